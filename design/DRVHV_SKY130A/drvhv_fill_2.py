@@ -1,0 +1,8 @@
+"""drvhv_fill_2: filler, 2 site(s) wide: rails, nwell and hvi, no devices."""
+from driverows.cells import fill
+
+CELL = {"name": "drvhv_fill_2", "class": "SPACER", "pins": {"VPWR": "POWER", "VGND": "GROUND"}}
+
+
+def generate(row):
+    return fill(row, "drvhv_fill_2", sites=2)

@@ -1,0 +1,97 @@
+"""Cell LEF written from the cell's GDS (the layout, not the generator's intent):
+pins are the met1/li1 pin-purpose shapes under a label, OBS is every other li1 and met1
+shape. Written atomically."""
+import os
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+from .tech import load_layers
+
+ROUTING_LAYERS = ("li1", "met1")
+
+
+def _fmt(v):
+    return f"{v:.3f}"
+
+
+def _rect(b):
+    (x0, y0), (x1, y1) = b
+    return f"RECT {_fmt(x0)} {_fmt(y0)} {_fmt(x1)} {_fmt(y1)} ;"
+
+
+def _inside(pt, b):
+    (x0, y0), (x1, y1) = b
+    return x0 <= pt[0] <= x1 and y0 <= pt[1] <= y1
+
+
+def read_cell_shapes(gds_path, cell_name):
+    """{'boundary': bbox, 'pins': {net: [(layer, bbox)]}, 'obs': [(layer, bbox)]}"""
+    layers = load_layers()
+    lib = gdstk.read_gds(str(gds_path))
+    cell = {c.name: c for c in lib.cells}[cell_name]
+    by_ld = {}
+    for poly in cell.get_polygons():
+        by_ld.setdefault((poly.layer, poly.datatype), []).append(poly.bounding_box())
+    boundary = by_ld[layers[("prBoundary", "drawing")]][0]
+    pins, pin_boxes = {}, set()
+    for lname in ROUTING_LAYERS:
+        for label in cell.get_labels():
+            if (label.layer, label.texttype) != layers[(lname, "label")]:
+                continue
+            for b in by_ld.get(layers[(lname, "pin")], []):
+                if _inside(label.origin, b):
+                    pins.setdefault(label.text, []).append((lname, b))
+                    pin_boxes.add((lname, tuple(map(tuple, b))))
+    obs = []
+    for lname in ROUTING_LAYERS:
+        for b in by_ld.get(layers[(lname, "drawing")], []):
+            if (lname, tuple(map(tuple, b))) not in pin_boxes:
+                obs.append((lname, b))
+    return {"boundary": boundary, "pins": pins, "obs": obs}
+
+
+def lef_text(meta, shapes, site_name):
+    (bx0, by0), (bx1, by1) = shapes["boundary"]
+    name = meta["name"]
+    cls = {"WELLTAP": "CORE WELLTAP", "SPACER": "CORE SPACER", "CORE": "CORE"}[meta["class"]]
+    out = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', f"MACRO {name}",
+           f"  CLASS {cls} ;", f"  FOREIGN {name} ;", f"  ORIGIN {_fmt(0.0 - bx0 + 0.0)} {_fmt(0.0 - by0 + 0.0)} ;",
+           f"  SIZE {_fmt(bx1 - bx0)} BY {_fmt(by1 - by0)} ;", "  SYMMETRY X Y ;",
+           f"  SITE {site_name} ;"]
+    for net in sorted(shapes["pins"]):
+        use = meta["pins"].get(net)
+        if use is None:
+            raise ValueError(f"{name}: layout pin {net} not declared in CELL['pins']")
+        direction = "INOUT" if use in ("POWER", "GROUND") else meta.get("directions", {}).get(net, "INPUT")
+        out += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use in ("POWER", "GROUND"):
+            out.append("    SHAPE ABUTMENT ;")
+        out.append("    PORT")
+        for lname, b in sorted(shapes["pins"][net], key=lambda s: (s[0], s[1][0][1], s[1][0][0])):
+            out += [f"      LAYER {lname} ;", f"        {_rect(b)}"]
+        out += ["    END", f"  END {net}"]
+    missing = set(meta["pins"]) - set(shapes["pins"])
+    if missing:
+        raise ValueError(f"{name}: declared pins {sorted(missing)} have no labelled shape in the layout")
+    if shapes["obs"]:
+        out.append("  OBS")
+        for lname in ROUTING_LAYERS:
+            boxes = sorted((b for l, b in shapes["obs"] if l == lname), key=lambda b: (b[0][1], b[0][0]))
+            if boxes:
+                out.append(f"    LAYER {lname} ;")
+                out += [f"      {_rect(b)}" for b in boxes]
+        out.append("  END")
+    out += [f"END {name}", "", "END LIBRARY", ""]
+    return "\n".join(out)
+
+
+def write_lef(meta, gds_path, lef_path, site_name):
+    text = lef_text(meta, read_cell_shapes(gds_path, meta["name"]), site_name)
+    lef_path = Path(lef_path)
+    fd, tmp = tempfile.mkstemp(dir=lef_path.parent, suffix=".lef.tmp")
+    with os.fdopen(fd, "w") as fh:
+        fh.write(text)
+    os.replace(tmp, lef_path)
+    return lef_path

@@ -1,0 +1,101 @@
+"""Load tech/rules.yaml and hand generators the relaxed column only.
+
+The loader validates every row (columns, grid, relaxed vs deck_min, rule name) and
+returns a RuleTable that maps a rule name to its relaxed value in integer nm.
+No other column leaves this module: that is what makes "generators read only the
+relaxed column" true by construction (tests/test_01_rules.py poisons deck_min to prove it).
+"""
+import re
+from pathlib import Path
+
+import yaml
+
+from . import ROOT, DriverowsError
+
+RULES_FILE = ROOT / "tech" / "rules.yaml"
+GRID_NM = 5  # sky130 manufacturing grid, 0.005 um
+COLUMNS = ("deck_min", "relaxed", "source")
+KINDS = ("min", "exact", "max")
+# The kit's rule families we know; a name outside them is a typo, not a new rule.
+FAMILIES = ("difftap", "hvdifftap", "poly", "hvpoly", "licon", "li", "ct", "m1", "via",
+            "m2", "nwell", "hvi", "hvntm", "nsd", "psd", "npc", "latchup")
+NAME_RE = re.compile(r"^(%s)\.[0-9a-z_+]+$" % "|".join(FAMILIES))
+
+
+def um_to_nm(value):
+    return int(round(value * 1000))
+
+
+class RuleTable:
+    """Relaxed rule values in nm, looked up by the kit's rule name."""
+
+    def __init__(self, relaxed_nm):
+        self._relaxed = dict(relaxed_nm)
+
+    def __getitem__(self, name):
+        try:
+            return self._relaxed[name]
+        except KeyError:
+            raise DriverowsError(f"rule '{name}' is not in {RULES_FILE.name}") from None
+
+    def um(self, name):
+        return self[name] / 1000.0
+
+    def names(self):
+        return sorted(self._relaxed)
+
+
+def check_rows(rows, path):
+    """Validate parsed rows; raise one DriverowsError naming the first bad row."""
+    if not isinstance(rows, dict) or not rows:
+        raise DriverowsError(f"{path}: no 'rules:' mapping found")
+    for name, row in rows.items():
+        where = f"{path}: rule '{name}'"
+        if not NAME_RE.match(str(name)):
+            raise DriverowsError(f"{where}: unknown rule name (families: {', '.join(FAMILIES)})")
+        if not isinstance(row, dict):
+            raise DriverowsError(f"{where}: row is not a mapping")
+        for col in COLUMNS:
+            if col not in row:
+                raise DriverowsError(f"{where}: missing column '{col}'")
+        extra = set(row) - set(COLUMNS) - {"kind"}
+        if extra:
+            raise DriverowsError(f"{where}: unknown column(s) {sorted(extra)}")
+        kind = row.get("kind", "min")
+        if kind not in KINDS:
+            raise DriverowsError(f"{where}: kind '{kind}' is not one of {KINDS}")
+        for col in ("deck_min", "relaxed"):
+            v = row[col]
+            if isinstance(v, bool) or not isinstance(v, (int, float)):
+                raise DriverowsError(f"{where}: {col} '{v}' is not a number")
+            if abs(v * 1000 / GRID_NM - round(v * 1000 / GRID_NM)) > 1e-6:
+                raise DriverowsError(f"{where}: {col} {v} is off the {GRID_NM / 1000} um grid")
+        deck, rel = um_to_nm(row["deck_min"]), um_to_nm(row["relaxed"])
+        if kind == "min" and rel < deck:
+            raise DriverowsError(f"{where}: relaxed {row['relaxed']} < deck_min {row['deck_min']}")
+        if kind == "max" and rel > deck:
+            raise DriverowsError(f"{where}: relaxed {row['relaxed']} > deck maximum {row['deck_min']}")
+        if kind == "exact" and rel != deck:
+            raise DriverowsError(f"{where}: exact rule has relaxed {row['relaxed']} != deck_min {row['deck_min']}")
+
+
+def load_rules(path=RULES_FILE):
+    """Parse and validate the rule table; return a RuleTable of relaxed values only."""
+    path = Path(path)
+    try:
+        data = yaml.safe_load(path.read_text())
+    except FileNotFoundError:
+        raise DriverowsError(f"rule table {path} not found") from None
+    except yaml.YAMLError as exc:
+        raise DriverowsError(f"{path}: not valid YAML ({exc.__class__.__name__})") from None
+    rows = (data or {}).get("rules") if isinstance(data, dict) else None
+    check_rows(rows, path.name)
+    return RuleTable({name: um_to_nm(row["relaxed"]) for name, row in rows.items()})
+
+
+def load_deck_rows(path=RULES_FILE):
+    """Full rows (deck_min included) for checkers only, never for generators."""
+    path = Path(path)
+    rows = yaml.safe_load(path.read_text())["rules"]
+    check_rows(rows, path.name)
+    return rows
