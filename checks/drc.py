@@ -34,7 +34,9 @@ def _run(cmd, cwd, timeout=900):
 
 
 def _workdir(gds, check):
-    d = WORK / "drc" / f"{Path(gds).stem}.{check}"
+    import hashlib  # one folder per layout path: damaged copies share names with the originals
+    tag = hashlib.sha1(str(Path(gds).resolve()).encode()).hexdigest()[:8]
+    d = WORK / "drc" / f"{Path(gds).stem}.{tag}.{check}"
     d.mkdir(parents=True, exist_ok=True)
     return d
 

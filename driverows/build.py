@@ -46,9 +46,13 @@ def main(argv=None):
     try:
         row = RowTemplate()
         names = args.cells or registry.cell_names()
-        designs = {n: build_cell(n, row) for n in sorted(set(names) | {arrays.TAP})}
+        for n in names:
+            registry.load(n)  # unknown names fail before anything is written
+        # the test layouts place every cell between taps, so --tests needs the tap too
+        wanted = sorted(set(names) | ({arrays.TAP} if args.tests else set()))
+        designs = {n: build_cell(n, row) for n in wanted}
         if args.tests:
-            build_tests(row, registry.cell_names() if not args.cells else names, designs)
+            build_tests(row, names, designs)
     except DriverowsError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2

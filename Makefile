@@ -1,0 +1,65 @@
+# driverows: `make` builds every cell (GDS + Magic views in build/, LEF in design/),
+# `make test` runs the tests. Both create the pinned venv first.
+SHELL   := /bin/bash
+PYTHON  ?= python3
+VENV    := .venv
+PY      := $(VENV)/bin/python
+NPROC   := $(shell nproc)
+LIB     := DRVHV_SKY130A
+DESIGN  := design/$(LIB)
+CELLS   := $(sort $(basename $(notdir $(wildcard $(DESIGN)/drvhv_*.py))))
+SOURCES := $(wildcard driverows/*.py tech/*.yaml)
+MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all venv gds lef mag test-layouts drc lvs test clean check-pdk
+.DELETE_ON_ERROR:
+
+all: gds lef mag test-layouts
+
+$(VENV)/.stamp: requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.stamp
+
+check-pdk:
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set (folder holding sky130A)" >&2; exit 2; }
+	@test -d "$(PDK_ROOT)/sky130A/libs.tech" || { echo "error: $(PDK_ROOT)/sky130A/libs.tech not found" >&2; exit 2; }
+
+# one entry per step and cell: generator -> GDS + LEF -> Magic view
+build/gds/%.gds $(DESIGN)/%.lef: $(DESIGN)/%.py $(SOURCES) | venv
+	$(PY) -m driverows.build $*
+
+gds: $(CELLS:%=build/gds/%.gds)
+lef: $(CELLS:%=$(DESIGN)/%.lef)
+
+build/mag/%.mag: build/gds/%.gds | check-pdk
+	@mkdir -p build/mag
+	cd build/mag && printf 'gds read ../gds/%s.gds\nload %s\nsave %s\nquit -noprompt\n' $* $* $* > $*.tcl \
+	  && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl </dev/null >$*.log 2>&1 && rm $*.tcl
+	@test -s $@
+
+mag: $(CELLS:%=build/mag/%.mag)
+
+# test layouts for the checks: each cell between taps, and the abutment array
+build/test/.stamp: $(CELLS:%=$(DESIGN)/%.py) $(SOURCES) | venv
+	$(PY) -m driverows.build --tests
+	touch $@
+test-layouts: build/test/.stamp
+
+drc: test-layouts | check-pdk
+	$(PY) -m checks.drc --jobs $(NPROC) --report reports/drc.md
+
+lvs: gds | check-pdk
+	$(PY) -m checks.lvs --report reports/lvs.md
+
+test: | venv check-pdk
+	@mkdir -p build && rm -f build/stages.tsv
+	@scripts/stage build $(MAKE) --no-print-directory -j$(NPROC) all
+	@scripts/stage pytest $(PY) -m pytest -q tests; rc=$$?; scripts/stage-table; exit $$rc
+
+clean:
+	rm -rf build .pytest_cache

@@ -1,0 +1,13 @@
+// drvhv_tap -- well tap: n-tap to VPWR, p-tap to VGND; no devices
+// No logic: an empty module whose only ports are the supplies (behind USE_POWER_PINS,
+// as the flow expects for physical-only cells).
+`timescale 1ns / 1ps
+`default_nettype none
+module drvhv_tap (
+`ifdef USE_POWER_PINS
+    inout wire VPWR,
+    inout wire VGND
+`endif
+);
+endmodule
+`default_nettype wire

@@ -1,0 +1,58 @@
+"""Shared fixtures. Tests run in hierarchy order: rules -> row -> cells -> checks -> damage."""
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from driverows import BUILD_DIR  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+_stages = []
+
+
+def record_stage(name, seconds, ok=True):
+    _stages.append((name, seconds, 0 if ok else 1))
+
+
+@pytest.fixture(scope="session")
+def row():
+    from driverows.row import RowTemplate
+    return RowTemplate()
+
+
+@pytest.fixture(scope="session")
+def drc_results():
+    """Every deck on every test layout, once per session, in parallel."""
+    from checks import drc
+    layouts = sorted((BUILD_DIR / "test").glob("*.gds"))
+    assert layouts, "no test layouts: `make` builds them"
+    t0 = time.monotonic()
+    results = drc.run_all([str(p) for p in layouts])
+    record_stage("drc (3 decks, all layouts)", time.monotonic() - t0, not any(r["count"] for r in results))
+    drc.write_report(results, ROOT / "reports" / "drc.md")
+    return results
+
+
+@pytest.fixture(scope="session")
+def lvs_results():
+    from concurrent.futures import ThreadPoolExecutor
+
+    from checks import lvs
+    from driverows import registry
+    t0 = time.monotonic()
+    with ThreadPoolExecutor() as pool:
+        results = list(pool.map(lvs.lvs_cell, registry.cell_names()))
+    record_stage("lvs (all cells)", time.monotonic() - t0, all(r["ok"] for r in results))
+    return results
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if _stages:
+        BUILD_DIR.mkdir(exist_ok=True)
+        with open(BUILD_DIR / "pytest-stages.tsv", "w") as fh:
+            for name, secs, rc in _stages:
+                fh.write(f"  {name}\t{secs:.1f}\t{rc}\n")

@@ -1,0 +1,46 @@
+"""Every registered cell has all its views, and the committed LEF is what the layout gives."""
+import shutil
+import subprocess
+
+import pytest
+import yaml
+
+from driverows import DESIGN_DIR, registry
+from driverows.build import cell_gds
+from driverows.lef import lef_text, read_cell_shapes
+
+CELLS = registry.cell_names()
+VIEWS = (".py", ".sch", ".sym", ".v", ".md", ".yaml", ".lef")
+
+
+def test_registry_has_the_foundation_cells():
+    assert {"drvhv_tap", "drvhv_fill_1", "drvhv_fill_2", "drvhv_fill_4"} <= set(CELLS)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_has_every_view(cell):
+    missing = [v for v in VIEWS if not (DESIGN_DIR / f"{cell}{v}").is_file()]
+    assert not missing, f"{cell} lacks {missing}"
+    spec = yaml.safe_load((DESIGN_DIR / f"{cell}.yaml").read_text())
+    assert spec["name"] == cell
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_lef_equals_layout_lef(cell, row):
+    meta = registry.load(cell).CELL
+    fresh = lef_text(meta, read_cell_shapes(cell_gds(cell), cell), row.site_name)
+    committed = (DESIGN_DIR / f"{cell}.lef").read_text()
+    assert committed == fresh
+    assert f"SITE {row.site_name} ;" in committed
+    assert ("CLASS CORE WELLTAP ;" if meta["class"] == "WELLTAP" else "CLASS CORE") in committed
+    assert "USE POWER ;" in committed and "USE GROUND ;" in committed
+
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("define", [[], ["-DUSE_POWER_PINS"]])
+def test_verilog_model_compiles(cell, define, tmp_path):
+    iverilog = shutil.which("iverilog")
+    assert iverilog, "iverilog not on PATH"
+    res = subprocess.run([iverilog, *define, "-o", str(tmp_path / "a.out"), str(DESIGN_DIR / f"{cell}.v")],
+                         capture_output=True, text=True)
+    assert res.returncode == 0, res.stderr

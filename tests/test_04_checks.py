@@ -1,0 +1,31 @@
+"""DRC (three decks) on each cell between taps and on the abutment array; LVS per cell."""
+from driverows import registry
+
+
+def test_every_cell_has_a_between_taps_layout_and_the_array_exists(drc_results):
+    layouts = {r["layout"] for r in drc_results}
+    for cell in registry.cell_names():
+        assert f"{cell}__between_taps" in layouts
+    assert "drvhv__abutment_array" in layouts
+
+
+def test_drc_clean_in_all_three_decks(drc_results):
+    bad = [f"{r['layout']}/{r['check']}: {r['count']} {r['detail']}" for r in drc_results if r["count"]]
+    assert not bad, "\n".join(bad)
+    assert {r["check"] for r in drc_results} == {"magic", "mr", "lydrc"}
+
+
+def test_lvs_clean(lvs_results):
+    bad = [f"{r['cell']}: {r['result']} ({r['report']})" for r in lvs_results if not r["ok"]]
+    assert not bad, "\n".join(bad)
+
+
+def test_abutment_array_holds_every_pair_and_mirror(row):
+    from driverows import arrays
+    cells = registry.cell_names()
+    seq = arrays.abutment_sequence(row, cells, {c: registry.generate(c, row).params["width"] for c in cells})
+    pairs = set(zip(seq, seq[1:]))
+    for a in cells:
+        for b in cells:
+            assert ((a, False), (b, False)) in pairs, (a, b)
+        assert ((a, False), (a, True)) in pairs, a

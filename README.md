@@ -1,0 +1,76 @@
+# driverows — DRVHV_SKY130A
+
+A thick-oxide standard-cell library for SkyWater sky130: `sky130_fd_pr__nfet_g5v0d10v5` /
+`pfet_g5v0d10v5` cells (L ≥ 0.5 µm) at 3.3 V that favour yield over density: every rule is
+drawn at a relaxed value above the deck minimum, every node on at least two contacts.
+
+## Set-up (two commands)
+
+```
+make        # venv with pinned packages, then every cell: GDS + Magic view (build/), LEF (design/)
+make test   # the same build, then pytest: rules -> row -> cells -> DRC/LVS -> damage
+```
+
+Both need the tools on PATH (magic, netgen, klayout, xschem, iverilog) and `$PDK_ROOT`
+holding `sky130A`. `make drc` and `make lvs` rerun the checks alone and rewrite
+`reports/drc.md` and `reports/lvs.md`. `.ci/run` calls `make test`, which ends with a
+per-stage time table.
+
+## Layout
+
+| path | what |
+|---|---|
+| `tech/rules.yaml` | the rule table: kit rule name, `deck_min`, `relaxed`, source. Generators read only `relaxed` (`driverows/rules.py`). |
+| `tech/row.yaml` | the row template's own choices: SITE `drvhv_site` 0.48 × 5.92 µm, 16 met1 tracks at 0.37 µm, li1 pin tracks at 0.48 µm, rail width, nwell height |
+| `tech/layers.yaml` | kit layer names → GDS layer/datatype |
+| `driverows/row.py` | the row template (laygo2 Design, grids): rails, nwell/hvi/implant bands, rail contacts, supply taps |
+| `driverows/registry.py` | the cell registry: every `design/DRVHV_SKY130A/<cell>.py` |
+| `driverows/gds.py`, `lef.py` | exporters: laygo2 objects → GDS (gdstk); GDS → LEF |
+| `driverows/arrays.py` | test layouts: cell between taps; abutment array |
+| `design/DRVHV_SKY130A/<cell>.*` | per cell: `.py` generator, `.sch`, `.sym`, `.v`, `.md`, `.yaml` spec, `.lef` |
+| `checks/drc.py`, `lvs.py`, `damage.py` | the check harness and the damaged copies that prove it can fail |
+| `tests/` | pytest, ordered by hierarchy; `tests/cases/` holds inputs the project writes itself |
+
+## Cells
+
+| cell | sites | class |
+|---|---|---|
+| drvhv_tap | 3 | CORE WELLTAP (n-tap to VPWR, p-tap to VGND, 2 licon cuts each, 3 mcon per rail) |
+| drvhv_fill_1 / _2 / _4 | 1 / 2 / 4 | CORE SPACER |
+
+Place a `drvhv_tap` so that no diffusion is farther than `latchup.2` (relaxed 12 µm) from it.
+
+## Row template
+
+Rails: met1 VPWR/VGND 0.48 µm wide, centred on the top/bottom edge, shared by flipped rows.
+nwell and hvi span the whole width; nwell from `nwell_bottom` (2.22 µm) to 15 nm past the
+VPWR edge, hvi from the VGND edge to the same height, so a row and its mirror merge them.
+p/n implants are full-width bands that stop `nsd.2/2` short of the rail edges, so a cell's
+band never meets an offset band of the same implant in the next row. Diffusion keeps
+`max(hvdifftap.15b, hvdifftap.15a, difftap.3)/2` and `hvdifftap.22` from the side edges.
+
+## Checks (strict from day one)
+
+The kit's HV checks are weaker than the SkyWater spec (see the rule table's sources), so
+every test layout runs three decks, each must report 0:
+
+- Magic `drc(full)` (fresh process);
+- the kit's `sky130A_mr.drc` with `feol`, `beol`, `offgrid`, `floating_met` on;
+- the kit's `sky130A.lydrc`, whose hvdifftap/hvpoly rules are behind a hard-coded
+  `FEOL = false`: the harness makes a run-time copy with FEOL on under `$TMPDIR/driverows-$UID/`,
+  outside the repository.
+
+LVS is netgen on a fresh-process Magic extraction against xschem's batch netlist
+(`set lvs_netlist 1`). Tap and fill cells hold no devices, where netgen reports
+"no elements"; for them the verdict is equal port lists.
+
+Damage tests (`tests/test_05_damage.py`): a copy of the tap whose nwell sits 0.01 µm inside
+`hvdifftap.20` of the p-tap (caught by lydrc only: Magic checks 0.13 µm there), and a copy with
+hvi removed over the n-tap (caught by mr and lydrc).
+
+## Tools and packages
+
+- Layout objects are laygo2 0.6.9 (Design, Rect, Pin, Instance, PlacementGrid, RoutingGrid).
+  Its GDS exporter ignores instance transforms (it says so and places every instance R0), so
+  the exporter is our own (`driverows/gds.py`, gdstk) — the only place we do not use laygo2.
+- laygo2 declares no dependencies; the venv pins numpy, pyyaml, matplotlib and gdspy for it.
