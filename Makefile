@@ -56,8 +56,9 @@ drc: test-layouts | check-pdk
 lvs: gds | check-pdk
 	$(PY) -m checks.lvs --report reports/lvs.md
 
-test: | venv check-pdk
-	@mkdir -p build && rm -f build/stages.tsv
+test: | check-pdk
+	@mkdir -p build && rm -f build/stages.tsv build/pytest-stages.tsv
+	@scripts/stage venv $(MAKE) --no-print-directory venv
 	@scripts/stage build $(MAKE) --no-print-directory -j$(NPROC) all
 	@scripts/stage pytest $(PY) -m pytest -q tests; rc=$$?; scripts/stage-table; exit $$rc
 

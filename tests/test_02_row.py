@@ -10,7 +10,7 @@ def test_site_and_tracks(row):
     ys = list(row.routing_grid.hgrid.elements)
     assert len(ys) == 16 and all(b - a == 370 for a, b in zip(ys, ys[1:]))
     assert row.routing_grid.vgrid.elements[0] == row.site_w // 2  # li1 pin track at site centre
-    assert list(row.placement_grid.vgrid.scope) == [0, 480]
+    assert (row.placement_grid.width, row.placement_grid.height) == (480, 5920)
 
 
 def test_every_cell_sits_on_the_site_with_rails_on_its_edges(row):
