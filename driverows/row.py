@@ -60,32 +60,57 @@ class RowTemplate:
         # drawn at the diff keepout; the mirrored row above shares the same band.
         self.nwell_ext = snap_up(max(0, r["hvdifftap.19"] - self.diff_keepout_y,
                                      r["hvdifftap.17"] - self.diff_keepout_y))
-        # Contact stack of a supply tap: two licon cuts on a vertical stripe.
-        self.tap_w = r["licon.1"] + 2 * r["licon.7"]
-        self.tap_h = 2 * r["licon.1"] + r["licon.2"] + 2 * r["licon.7"]
+        # Supply taps hold two licon cuts. The n-tap stacks them vertically (narrow, so the
+        # nwell encloses it by hvdifftap.19 even at a row end); the p-tap lays them side by
+        # side (short, so the hvntm band above it leaves room for the nfets).
+        two_cuts = 2 * r["licon.1"] + r["licon.2"] + 2 * r["licon.7"]
+        one_cut = r["licon.1"] + 2 * r["licon.7"]
+        self.ntap_size = (one_cut, two_cuts)
+        self.ptap_size = (two_cuts, one_cut)
         self._check_bands()
         self.placement_grid = self._placement_grid()
         self.routing_grid = self._routing_grid()
 
-    # ---- derived heights ----
+    # ---- band heights (y, nm); every cell uses the same ones ----
     @property
     def ptap_y(self):
-        return (self.diff_keepout_y, self.diff_keepout_y + self.tap_h)
+        return (self.diff_keepout_y, self.diff_keepout_y + self.ptap_size[1])
 
     @property
     def ntap_y(self):
-        return (self.height - self.diff_keepout_y - self.tap_h, self.height - self.diff_keepout_y)
+        return (self.height - self.diff_keepout_y - self.ntap_size[1], self.height - self.diff_keepout_y)
+
+    @property
+    def hvntm_y(self):
+        """hvntm band (HV n+ tip implant) drawn full width in every cell, so it never
+        leaves a narrow island or gap: above the p-tap by hvntm.6a, enclosing the nfet band."""
+        r = self.rules
+        return (self.ptap_y[1] + r["hvntm.6a"], self.nfet_y[1] + r["hvntm.3"])
+
+    @property
+    def nfet_y(self):
+        """Where nfet diffusion may sit: inside hvntm, hvdifftap.18 below the nwell."""
+        r = self.rules
+        return (self.ptap_y[1] + r["hvntm.6a"] + r["hvntm.3"], self.nwell_bottom - r["hvdifftap.18"])
+
+    @property
+    def pfet_y(self):
+        """Where pfet diffusion may sit: hvdifftap.17 inside the nwell, clear of the edge."""
+        return (self.nwell_bottom + self.rules["hvdifftap.17"], self.height - self.diff_keepout_y)
 
     def _check_bands(self):
         r = self.rules
-        if self.ptap_y[1] + r["hvdifftap.20"] > self.nwell_bottom:
-            raise DriverowsError("row.yaml: nwell_bottom too low for the p-tap (hvdifftap.20)")
+        tap_w = self.tap_sites * self.site_w
         if self.ntap_y[0] - r["hvdifftap.19"] < self.nwell_bottom:
             raise DriverowsError("row.yaml: nwell_bottom too high for the n-tap (hvdifftap.19)")
-        if self.tap_sites * self.site_w < 2 * self.diff_keepout + self.tap_w or \
-                (self.tap_sites * self.site_w - self.tap_w) // 2 < r["hvdifftap.19"]:
-            raise DriverowsError("row.yaml: tap_sites too small to enclose the n-tap at a row end")
-        if self.tap_sites * self.site_w + 2 * self.diff_keepout < r["hvdifftap.25"]:
+        if self.nfet_y[1] - self.nfet_y[0] < r["hvdifftap.14"]:
+            raise DriverowsError("row.yaml: nwell_bottom leaves no room for nfets")
+        if self.hvntm_y[1] - self.hvntm_y[0] < r["hvntm.1"]:
+            raise DriverowsError("row.yaml: hvntm band narrower than hvntm.1")
+        if tap_w < 2 * self.diff_keepout + self.ptap_size[0] or \
+                (tap_w - self.ntap_size[0]) // 2 < r["hvdifftap.19"]:
+            raise DriverowsError("row.yaml: tap_sites too small to hold the taps and enclose the n-tap at a row end")
+        if tap_w + 2 * self.diff_keepout < r["hvdifftap.25"]:
             raise DriverowsError("row.yaml: tap cell narrower than hvdifftap.25 allows")
 
     # ---- laygo2 grids ----
@@ -135,6 +160,7 @@ class RowTemplate:
         self.rect(dsn, "prBoundary", 0, 0, w, h, name="boundary")
         self.rect(dsn, "nwell", 0, self.nwell_bottom, w, h + self.nwell_ext, name="nwell")
         self.rect(dsn, "hvi", 0, 0, w, h + self.nwell_ext, name="hvi")
+        self.rect(dsn, "hvntm", 0, self.hvntm_y[0], w, self.hvntm_y[1], name="hvntm")
         if implants:
             lower, upper = implants
             k = self.implant_keepout
@@ -175,20 +201,23 @@ class RowTemplate:
                           x + r["ct.1"] // 2, y + r["ct.1"] // 2, name=f"mcon_{net}_{k}")
 
     def supply_tap(self, dsn, net, xc):
-        """A p-tap (VGND) or n-tap (VPWR) stripe centred at xc with two licon cuts,
-        strapped by li1 to the rail contacts."""
+        """A p-tap (VGND) or n-tap (VPWR) centred at xc with two licon cuts, strapped by
+        li1 to the rail contacts."""
         r = self.rules
+        w, h = self.ptap_size if net == "VGND" else self.ntap_size
         y0, y1 = self.ptap_y if net == "VGND" else self.ntap_y
-        x0 = xc - self.tap_w // 2
-        self.rect(dsn, "tap", x0, y0, x0 + self.tap_w, y1, name=f"tap_{net}")
-        cut, enc = r["licon.1"], r["licon.7"]
-        ys = [y0 + enc, y1 - enc - cut]
-        for i, yc in enumerate(ys):
-            self.rect(dsn, "licon1", xc - cut // 2, yc, xc + cut // 2, yc + cut, name=f"licon_{net}_{i}")
-        li_half = cut // 2 + r["li.5"]
-        ytop = ys[1] + cut + r["li.5"]
-        ybot = ys[0] - r["li.5"]
+        x0 = xc - w // 2
+        self.rect(dsn, "tap", x0, y0, x0 + w, y1, name=f"tap_{net}")
+        cut, enc, li = r["licon.1"], r["licon.7"], r["li.5"]
+        if net == "VGND":   # cuts side by side
+            cuts = [(x0 + enc, y0 + enc), (x0 + w - enc - cut, y0 + enc)]
+        else:               # cuts stacked
+            cuts = [(xc - cut // 2, y0 + enc), (xc - cut // 2, y1 - enc - cut)]
+        for i, (cx, cy) in enumerate(cuts):
+            self.rect(dsn, "licon1", cx, cy, cx + cut, cy + cut, name=f"licon_{net}_{i}")
+        lx0, ly0 = min(c[0] for c in cuts) - li, min(c[1] for c in cuts) - li
+        lx1, ly1 = max(c[0] for c in cuts) + cut + li, max(c[1] for c in cuts) + cut + li
         if net == "VGND":
-            self.rect(dsn, "li1", xc - li_half, 0, xc + li_half, ytop, name=f"li_tap_{net}")
+            self.rect(dsn, "li1", lx0, 0, lx1, ly1, name=f"li_tap_{net}")
         else:
-            self.rect(dsn, "li1", xc - li_half, ybot, xc + li_half, self.height, name=f"li_tap_{net}")
+            self.rect(dsn, "li1", lx0, ly0, lx1, self.height, name=f"li_tap_{net}")

@@ -29,7 +29,7 @@ MACRO drvhv_tap
   OBS
     LAYER li1 ;
       RECT 0.100 -0.105 1.340 0.105 ;
-      RECT 0.535 0.000 0.905 1.125 ;
+      RECT 0.355 0.000 1.085 0.765 ;
       RECT 0.535 4.795 0.905 5.920 ;
       RECT 0.100 5.815 1.340 6.025 ;
   END

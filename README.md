@@ -43,8 +43,12 @@ Place a `drvhv_tap` so that no diffusion is farther than `latchup.2` (relaxed 12
 ## Row template
 
 Rails: met1 VPWR/VGND 0.48 µm wide, centred on the top/bottom edge, shared by flipped rows.
-nwell and hvi span the whole width; nwell from `nwell_bottom` (2.22 µm) to 15 nm past the
+nwell and hvi span the whole width; nwell from `nwell_bottom` (3.20 µm) to 15 nm past the
 VPWR edge, hvi from the VGND edge to the same height, so a row and its mirror merge them.
+Every cell (tap and fill included) draws the hvntm band (HV n+ tip implant) full width from
+`hvntm.6a` above the p-tap to `hvntm.3` above the nfet band, so hvntm never forms a narrow
+island or gap between cells. Bands, in µm: p-tap 0.355–0.805, hvntm 1.02–2.935, nfet diff
+1.235–2.72, nwell ≥ 3.20, pfet diff 3.57–5.565, n-tap 4.755–5.565.
 p/n implants are full-width bands that stop `nsd.2/2` short of the rail edges, so a cell's
 band never meets an offset band of the same implant in the next row. Diffusion keeps
 `max(hvdifftap.15b, hvdifftap.15a, difftap.3)/2` and `hvdifftap.22` from the side edges.

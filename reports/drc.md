@@ -4,8 +4,8 @@ Counts of violations per deck (0 passes). magic = Magic drc(full); mr = sky130A_
 
 | layout | magic | mr | lydrc | seconds (magic / mr / lydrc) |
 |---|---|---|---|---|
-| drvhv__abutment_array | 0 | 0 | 0 | 1.5 / 4.9 / 7.0 |
-| drvhv_fill_1__between_taps | 0 | 0 | 0 | 1.5 / 4.6 / 6.6 |
-| drvhv_fill_2__between_taps | 0 | 0 | 0 | 1.5 / 4.8 / 6.5 |
-| drvhv_fill_4__between_taps | 0 | 0 | 0 | 1.3 / 4.6 / 6.5 |
-| drvhv_tap__between_taps | 0 | 0 | 0 | 1.4 / 4.6 / 6.4 |
+| drvhv__abutment_array | 0 | 0 | 0 | 2.5 / 7.0 / 10.4 |
+| drvhv_fill_1__between_taps | 0 | 0 | 0 | 1.7 / 6.1 / 10.1 |
+| drvhv_fill_2__between_taps | 0 | 0 | 0 | 2.2 / 6.6 / 9.1 |
+| drvhv_fill_4__between_taps | 0 | 0 | 0 | 1.8 / 5.6 / 7.7 |
+| drvhv_tap__between_taps | 0 | 0 | 0 | 1.7 / 5.2 / 7.5 |

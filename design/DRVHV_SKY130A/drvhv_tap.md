@@ -1,6 +1,6 @@
 # drvhv_tap
 
-Well tap. Ties the nwell (n-tap, two licon cuts) to VPWR and the p-substrate (p-tap, two licon cuts) to VGND. Both taps are strapped on li1 to the rails through three mcon cuts per rail on the site lattice. One tap cell must sit within latchup.2 (relaxed 12 um; deck 15 um) of every diffusion in a row.
+Well tap. Ties the nwell (n-tap, two licon cuts stacked, so the nwell encloses it by hvdifftap.19 even at a row end) to VPWR and the p-substrate (p-tap, two licon cuts side by side, low enough to leave the hvntm band above it) to VGND. Both taps are strapped on li1 to the rails through three mcon cuts per rail on the site lattice. One tap cell must sit within latchup.2 (relaxed 12 um; deck 15 um) of every diffusion in a row.
 
 | property | value |
 |---|---|
