@@ -96,8 +96,14 @@ def mr_drc(gds, top):
     return _lyrdb_items(report)
 
 
+_FEOL_DECK = []
+
+
 def lydrc_feol_copy():
-    """Run-time copy of sky130A.lydrc with FEOL on, outside the repository."""
+    """Run-time copy of sky130A.lydrc with FEOL on, outside the repository (made once per
+    process; callers running in threads get the same file)."""
+    if _FEOL_DECK:
+        return _FEOL_DECK[0]
     src = pdk_root() / "libs.tech" / "klayout" / "drc" / "sky130A.lydrc"
     text = html.unescape(re.search(r"<text>(.*)</text>", src.read_text(), re.S).group(1))
     text, n = re.subn(r"^FEOL\s*=\s*false", "FEOL = true", text, count=1, flags=re.M)
@@ -109,6 +115,7 @@ def lydrc_feol_copy():
     tmp = dest.with_suffix(f".{os.getpid()}.tmp")
     tmp.write_text(text)
     os.replace(tmp, dest)
+    _FEOL_DECK.append(dest)
     return dest
 
 
@@ -138,6 +145,7 @@ def run_all(layouts, jobs=None):
     """Every deck on every layout, in parallel (each job is its own tool process)."""
     jobs = jobs or os.cpu_count() or 2
     tasks = [(g, c) for g in layouts for c in CHECKS]
+    lydrc_feol_copy()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(lambda t: run_check(*t), tasks))
 

@@ -41,12 +41,13 @@ def xschem_netlist(cell, outdir):
 
 
 def magic_extract(gds, cell, outdir, caps=False):
+    """Extract `cell` of `gds` (hierarchically; netgen flattens what does not match)."""
     out_spice = outdir / f"{cell}.lay.spice"
     script = outdir / "extract.tcl"
     opts = "ext2spice cthresh 0\next2spice rthresh 0\n" if caps else "ext2spice lvs\n"
+    load = f"load {cell}\n"
     script.write_text(f"""gds read {Path(gds).resolve()}
-load {cell}
-extract all
+{load}extract all
 {opts}ext2spice -o {out_spice}
 quit -noprompt
 """)
@@ -71,6 +72,28 @@ def netgen_compare(layout, schem, cell, outdir):
     code, out = _run(["netgen", "-batch", "lvs", f"{layout} {cell}", f"{schem} {cell}",
                       str(setup), str(report)], outdir)
     return out + (report.read_text() if report.exists() else "")
+
+
+def compare(layout, schem, cell, schem_cell, outdir):
+    """netgen verdict: (ok, text). Match needs 'Circuits match uniquely.' and no property errors."""
+    report = outdir / "netgen.out"
+    setup = pdk_root() / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+    _run(["netgen", "-batch", "lvs", f"{layout} {cell}", f"{schem} {schem_cell}", str(setup), str(report)], outdir)
+    text = report.read_text() if report.exists() else ""
+    return "Circuits match uniquely." in text and "Property errors were found." not in text, text
+
+
+def lvs_structure(gds, top, reference_spice, ref_cell, tag):
+    """LVS of a flattened test structure against a reference netlist written elsewhere."""
+    t0 = time.monotonic()
+    outdir = WORK / "lvs" / tag
+    outdir.mkdir(parents=True, exist_ok=True)
+    schem = outdir / f"{ref_cell}.ref.spice"
+    schem.write_text(reference_spice)
+    layout = magic_extract(gds, top, outdir)
+    ok, _ = compare(layout, schem, top, ref_cell, outdir)
+    return {"cell": tag, "result": "match" if ok else "MISMATCH (see netgen.out)", "ok": ok,
+            "seconds": time.monotonic() - t0, "report": str(outdir / "netgen.out")}
 
 
 def lvs_cell(cell, gds=None):

@@ -3,7 +3,7 @@ array (every cell beside every other and beside itself mirrored, in three rows t
 a VPWR rail and a VGND rail)."""
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Instance
+from laygo2.object.physical import Instance, Pin
 
 from . import LIBRARY
 
@@ -30,9 +30,16 @@ def _place_row(dsn, row, seq, widths, y, mirrored):
     return x
 
 
-def between_taps(row, cell, widths):
+def between_taps(row, cell, designs):
+    """tap | cell | tap, with the cell's pins repeated as top-level pins so that the
+    structure extracts with ports (LVS of the structure needs them)."""
     dsn = Design(name=f"{cell}__between_taps", libname=LIBRARY)
+    widths = {n: d.params["width"] for n, d in designs.items()}
     _place_row(dsn, row, [(TAP, False), (cell, False), (TAP, False)], widths, 0, False)
+    x = widths[TAP]
+    for pin in designs[cell].pins.values():
+        xy = np.asarray(pin.xy) + np.array([x, 0])
+        dsn.append(Pin(xy=xy, layer=list(pin.layer), netname=pin.netname, name=pin.netname))
     return dsn
 
 

@@ -30,7 +30,7 @@ def build_tests(row, names, designs):
     widths = {n: d.params["width"] for n, d in designs.items()}
     out = {}
     for name in names:
-        top = arrays.between_taps(row, name, widths)
+        top = arrays.between_taps(row, name, designs)
         leafs = [designs[n] for n in sorted({arrays.TAP, name})]
         out[top.cellname] = write_gds(leafs + [top], TEST_DIR / f"{top.cellname}.gds")
     top = arrays.abutment_array(row, names, widths)

@@ -152,7 +152,8 @@ class RowTemplate:
     def new_cell(self, name, sites, implants=None):
         """A laygo2 Design holding the row's common layers for a cell of `sites` sites.
 
-        implants: None (fill) or (lower, upper) implant layer names, e.g. ("psdm", "nsdm").
+        implants: None (fill) or (lower, upper) implant layer names, e.g. ("psdm", "nsdm");
+        either may be None to leave that band without implant.
         """
         w, h = sites * self.site_w, self.height
         dsn = Design(name=name, libname=LIBRARY)
@@ -164,8 +165,10 @@ class RowTemplate:
         if implants:
             lower, upper = implants
             k = self.implant_keepout
-            self.rect(dsn, lower, 0, k, w, self.nwell_bottom, name="implant_lower")
-            self.rect(dsn, upper, 0, self.nwell_bottom, w, h - k, name="implant_upper")
+            if lower:
+                self.rect(dsn, lower, 0, k, w, self.nwell_bottom, name="implant_lower")
+            if upper:
+                self.rect(dsn, upper, 0, self.nwell_bottom, w, h - k, name="implant_upper")
         half = self.rail_w // 2
         for net, y in (("VGND", 0), ("VPWR", h)):
             self.rect(dsn, "met1", 0, y - half, w, y + half, name=f"rail_{net}")
@@ -199,6 +202,15 @@ class RowTemplate:
                     x + r["ct.1"] // 2 + r["ct.4"] <= w - self.li_keepout:
                 self.rect(dsn, "mcon", x - r["ct.1"] // 2, y - r["ct.1"] // 2,
                           x + r["ct.1"] // 2, y + r["ct.1"] // 2, name=f"mcon_{net}_{k}")
+
+    def tap_implants(self, dsn):
+        """Implant for the supply taps only, not full bands: a full psdm lower band would
+        meet a neighbour's nsdm lower band corner to corner at the nwell edge (and the
+        same for nsdm above), which breaks nsd.1/nsd.2 for whichever layer touches itself."""
+        r, w = self.rules, dsn.params["width"]
+        self.rect(dsn, "psdm", 0, self.implant_keepout, w, self.ptap_y[1] + r["psd.5a"], name="psdm_tap")
+        self.rect(dsn, "nsdm", 0, self.ntap_y[0] - r["nsd.5a"], w, self.height - self.implant_keepout,
+                  name="nsdm_tap")
 
     def supply_tap(self, dsn, net, xc):
         """A p-tap (VGND) or n-tap (VPWR) centred at xc with two licon cuts, strapped by

@@ -5,7 +5,8 @@ CELL = {"name": "drvhv_tap", "class": "WELLTAP", "pins": {"VPWR": "POWER", "VGND
 
 
 def generate(row):
-    dsn = row.new_cell("drvhv_tap", row.tap_sites, implants=("psdm", "nsdm"))
+    dsn = row.new_cell("drvhv_tap", row.tap_sites)
+    row.tap_implants(dsn)
     xc = dsn.params["width"] // 2
     for net in ("VGND", "VPWR"):
         row.rail_contacts(dsn, net)
