@@ -12,10 +12,10 @@ SOURCES := $(wildcard driverows/*.py tech/*.yaml)
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv gds lef mag test-layouts drc lvs test clean check-pdk
+.PHONY: all venv gds lef mag test-layouts prims drc lvs margin test clean check-pdk
 .DELETE_ON_ERROR:
 
-all: gds lef mag test-layouts
+all: gds lef mag test-layouts prims
 
 $(VENV)/.stamp: requirements.txt
 	rm -rf $(VENV)
@@ -50,11 +50,20 @@ build/test/.stamp: $(CELLS:%=$(DESIGN)/%.py) $(SOURCES) | venv
 	touch $@
 test-layouts: build/test/.stamp
 
-drc: test-layouts | check-pdk
+# FET primitive family (tech/primitives.yaml) and their test structures
+build/prim/.stamp: tech/primitives.yaml $(SOURCES) | venv
+	$(PY) -m driverows.primitives
+	touch $@
+prims: build/prim/.stamp
+
+drc: test-layouts prims | check-pdk
 	$(PY) -m checks.drc --jobs $(NPROC) --report reports/drc.md
 
-lvs: gds | check-pdk
+lvs: gds prims | check-pdk
 	$(PY) -m checks.lvs --report reports/lvs.md
+
+margin: test-layouts prims
+	$(PY) -m checks.margin --report reports/margin.md
 
 test: | check-pdk
 	@mkdir -p build && rm -f build/stages.tsv build/pytest-stages.tsv

@@ -3,6 +3,7 @@ the source GDS is never touched."""
 from pathlib import Path
 
 import gdstk
+import numpy as np
 
 from driverows.rules import load_deck_rows
 from driverows.tech import load_layers
@@ -48,4 +49,49 @@ def remove_hvi_under_ntap(gds, cell, out):
     for p in hvi:
         c.remove(p)
     c.add(*gdstk.boolean(hvi, [ntap], "not", layer=ld[0], datatype=ld[1]))
+    return _save(lib, out)
+
+
+def _pin_box(lib_cell, layer_name, net):
+    """Bounding box of the `layer_name` pin shape under the label `net`."""
+    lm = load_layers()
+    for lab in lib_cell.labels:
+        if lab.text == net and (lab.layer, lab.texttype) == lm[(layer_name, "label")]:
+            for p in lib_cell.polygons:
+                if (p.layer, p.datatype) == lm[(layer_name, "drawing")]:
+                    (x0, y0), (x1, y1) = p.bounding_box()
+                    if x0 <= lab.origin[0] <= x1 and y0 <= lab.origin[1] <= y1:
+                        return p
+    raise ValueError(f"no {layer_name} shape labelled {net}")
+
+
+def delete_one_drain_cut(gds, cell, out, net="D"):
+    """Delete one of the licon cuts of a drain stripe (a stripe strapped by the met1 net)."""
+    lib, c = _load(gds, cell)
+    strap = _pin_box(c, "met1", net).bounding_box()
+    inside = lambda p, b: b[0][0] <= p[0] <= b[1][0] and b[0][1] <= p[1] <= b[1][1]
+    centre = lambda p: tuple((np.asarray(p.bounding_box()[0]) + np.asarray(p.bounding_box()[1])) / 2)
+    drain_x = {round(centre(m)[0], 3) for m in _pick(c, "mcon") if inside(centre(m), strap)}
+    diff = [d.bounding_box() for d in _pick(c, "diff")]
+    cuts = [p for p in _pick(c, "licon1") if any(inside(centre(p), d) for d in diff)
+            and any(abs(centre(p)[0] - x) < 0.3 for x in drain_x)]
+    if len(cuts) < 2:
+        raise ValueError(f"{cell}: drain stripe of {net} has fewer than two cuts")
+    victim = min(cuts, key=lambda p: (centre(p)[0], centre(p)[1]))
+    c.remove(victim)
+    return _save(lib, out), centre(victim)
+
+
+def pull_met1_to_deck(gds, cell, out, net="D", rule="m1.4"):
+    """Pull the top edge of the met1 shape of `net` in until it encloses its top mcon by
+    the deck minimum of `rule` exactly (legal for DRC, short of our relaxed value)."""
+    deck = load_deck_rows()[rule]["deck_min"]
+    lib, c = _load(gds, cell)
+    strap = _pin_box(c, "met1", net)
+    (x0, y0), (x1, y1) = strap.bounding_box()
+    tops = [m.bounding_box()[1][1] for m in _pick(c, "mcon")
+            if x0 <= m.bounding_box()[0][0] and m.bounding_box()[1][0] <= x1 and y0 <= m.bounding_box()[0][1] <= y1]
+    ld = load_layers()[("met1", "drawing")]
+    c.remove(strap)
+    c.add(gdstk.rectangle((x0, y0), (x1, round(max(tops) + deck, 3)), layer=ld[0], datatype=ld[1]))
     return _save(lib, out)

@@ -174,6 +174,12 @@ def write_report(results, path):
     path.write_text("\n".join(lines) + "\n")
 
 
+def default_layouts():
+    """Library test layouts (build/test) and FET primitive test structures (build/prim)."""
+    return sorted(str(p) for p in (ROOT / "build" / "test").glob("*.gds")) + \
+        sorted(str(p) for p in (ROOT / "build" / "prim").glob("*__between_taps.gds"))
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("layouts", nargs="*", help="GDS files (default: build/test/*.gds)")
@@ -181,9 +187,9 @@ def main(argv=None):
     ap.add_argument("--report", default=None, help="write a Markdown report here")
     args = ap.parse_args(argv)
     try:
-        layouts = args.layouts or sorted(str(p) for p in (ROOT / "build" / "test").glob("*.gds"))
+        layouts = args.layouts or default_layouts()
         if not layouts:
-            raise DriverowsError("no test layouts: run `make` (python -m driverows.build --tests) first")
+            raise DriverowsError("no test layouts: run `make` first")
         results = run_all(layouts, args.jobs)
     except DriverowsError as exc:
         print(f"error: {exc}", file=sys.stderr)

@@ -229,9 +229,9 @@ def default_targets():
     tap, so wells and hvi continue past the cell's side edges as they will on silicon."""
     from driverows import registry
     from driverows.build import TEST_DIR
-    from driverows.primitives import family, test_structure_gds
+    from driverows.primitives import family, structure_gds
     return [(str(TEST_DIR / f"{c}__between_taps.gds"), f"{c}__between_taps") for c in registry.cell_names()] + \
-        [(str(test_structure_gds(p)), f"{p}__between_taps") for p in family()]
+        [(str(structure_gds(p)), f"{p}__between_taps") for p in family()]
 
 
 def write_report(results, path):

@@ -29,7 +29,7 @@ def prim_gds(name):
     return PRIM_DIR / f"{name}.gds"
 
 
-def test_structure_gds(name):
+def structure_gds(name):
     return PRIM_DIR / f"{name}__between_taps.gds"
 
 
@@ -40,7 +40,7 @@ def build(names, row=None):
         dsn = primitive_cell(row, name)
         write_gds([dsn], prim_gds(dsn.cellname))
         top = arrays.between_taps(row, dsn.cellname, {arrays.TAP: tap, dsn.cellname: dsn})
-        write_gds([tap, dsn, top], test_structure_gds(dsn.cellname))
+        write_gds([tap, dsn, top], structure_gds(dsn.cellname))
 
 
 def main(argv=None):

@@ -1,4 +1,4 @@
-"""Shared fixtures. Tests run in hierarchy order: rules -> row -> cells -> checks -> damage."""
+"""Shared fixtures. Tests run in hierarchy order: rules -> row -> primitives -> cells -> checks -> damage."""
 import sys
 import time
 from pathlib import Path
@@ -28,10 +28,10 @@ def row():
 def drc_results():
     """Every deck on every test layout, once per session, in parallel."""
     from checks import drc
-    layouts = sorted((BUILD_DIR / "test").glob("*.gds"))
+    layouts = drc.default_layouts()
     assert layouts, "no test layouts: `make` builds them"
     t0 = time.monotonic()
-    results = drc.run_all([str(p) for p in layouts])
+    results = drc.run_all(layouts)
     record_stage("drc (3 decks, all layouts)", time.monotonic() - t0, not any(r["count"] for r in results))
     drc.write_report(results, ROOT / "reports" / "drc.md")
     return results
@@ -39,14 +39,26 @@ def drc_results():
 
 @pytest.fixture(scope="session")
 def lvs_results():
-    from concurrent.futures import ThreadPoolExecutor
-
     from checks import lvs
     from driverows import registry
+    from driverows.primitives import family
     t0 = time.monotonic()
-    with ThreadPoolExecutor() as pool:
-        results = list(pool.map(lvs.lvs_cell, registry.cell_names()))
-    record_stage("lvs (all cells)", time.monotonic() - t0, all(r["ok"] for r in results))
+    results = lvs.run_all(registry.cell_names(), family())
+    record_stage("lvs (cells + primitives)", time.monotonic() - t0, all(r["ok"] for r in results))
+    return results
+
+
+@pytest.fixture(scope="session")
+def margin_results():
+    from concurrent.futures import ProcessPoolExecutor
+
+    from checks import margin
+    t0 = time.monotonic()
+    with ProcessPoolExecutor() as pool:
+        results = list(pool.map(margin._check, margin.default_targets()))
+    record_stage("margin (cells + primitives)", time.monotonic() - t0,
+                 not any(r["a"] or r["b"] for r in results))
+    margin.write_report(results, ROOT / "reports" / "margin.md")
     return results
 
 

@@ -12,8 +12,8 @@ make test   # the same build, then pytest: rules -> row -> cells -> DRC/LVS -> d
 ```
 
 Both need the tools on PATH (magic, netgen, klayout, xschem, iverilog) and `$PDK_ROOT`
-holding `sky130A`. `make drc` and `make lvs` rerun the checks alone and rewrite
-`reports/drc.md` and `reports/lvs.md`. `.ci/run` calls `make test`, which ends with a
+holding `sky130A`. `make drc`, `make lvs` and `make margin` rerun the checks alone and rewrite
+`reports/drc.md`, `reports/lvs.md` and `reports/margin.md`. `.ci/run` calls `make test`, which ends with a
 per-stage time table.
 
 ## Layout
@@ -28,7 +28,8 @@ per-stage time table.
 | `driverows/gds.py`, `lef.py` | exporters: laygo2 objects → GDS (gdstk); GDS → LEF |
 | `driverows/arrays.py` | test layouts: cell between taps; abutment array |
 | `design/DRVHV_SKY130A/<cell>.*` | per cell: `.py` generator, `.sch`, `.sym`, `.v`, `.md`, `.yaml` spec, `.lef` |
-| `checks/drc.py`, `lvs.py`, `damage.py` | the check harness and the damaged copies that prove it can fail |
+| `driverows/fet.py`, `primitives.py`, `tech/primitives.yaml` | FET primitives (NCH/PCH_<k>C<L>F, fingers) as laygo2 templates; the family built as test structures — see `docs/primitives.md` |
+| `checks/drc.py`, `lvs.py`, `margin.py`, `damage.py` | the check harness, the margin checker, and the damaged copies that prove they can fail |
 | `tests/` | pytest, ordered by hierarchy; `tests/cases/` holds inputs the project writes itself |
 
 ## Cells
@@ -72,9 +73,20 @@ Damage tests (`tests/test_05_damage.py`): a copy of the tap whose nwell sits 0.0
 `hvdifftap.20` of the p-tap (caught by lydrc only: Magic checks 0.13 µm there), and a copy with
 hvi removed over the n-tap (caught by mr and lydrc).
 
+## Margin checker
+
+`checks/margin.py` (KLayout's Python module) reads `tech/rules.yaml` and a GDS and lists
+(a) every width, spacing, enclosure or extension drawn below `relaxed` while at or above
+`deck_min`, and (b) every diff/tap–li1 and li1–met1 connection made by a single cut; it exits
+non-zero when either is non-empty. It runs on each cell and primitive between tap cells (a
+row starts and ends with `drvhv_tap`, so wells continue past a cell's side edges, as in a
+placed block — use `drvhv_tap` as the end cap). Damage tests: one drain cut deleted (listed
+in (b) while LVS still matches) and a met1 edge pulled to the m1.4 deck minimum (listed in (a)).
+
 ## Tools and packages
 
 - Layout objects are laygo2 0.6.9 (Design, Rect, Pin, Instance, PlacementGrid, RoutingGrid).
   Its GDS exporter ignores instance transforms (it says so and places every instance R0), so
   the exporter is our own (`driverows/gds.py`, gdstk) — the only place we do not use laygo2.
 - laygo2 declares no dependencies; the venv pins numpy, pyyaml, matplotlib and gdspy for it.
+- The margin checker uses the `klayout` module from PyPI (same 0.30 series as the `klayout` binary).

@@ -6,11 +6,11 @@
 |---|---|---|---|---|
 | drvhv_fill_1__between_taps | 0 | 0 | 0 | 0.05 |
 | drvhv_fill_2__between_taps | 0 | 0 | 0 | 0.05 |
-| drvhv_fill_4__between_taps | 0 | 0 | 0 | 0.05 |
+| drvhv_fill_4__between_taps | 0 | 0 | 0 | 0.07 |
 | drvhv_tap__between_taps | 0 | 0 | 0 | 0.05 |
 | NCH_1C1F0_NF1__between_taps | 0 | 0 | 0 | 0.05 |
 | NCH_1C1F0_NF2__between_taps | 0 | 0 | 0 | 0.05 |
-| NCH_1C1F0_NF3__between_taps | 0 | 0 | 0 | 0.07 |
+| NCH_1C1F0_NF3__between_taps | 0 | 0 | 0 | 0.06 |
 | NCH_1C1F0_NF4__between_taps | 0 | 0 | 0 | 0.07 |
 | NCH_1C2F0_NF1__between_taps | 0 | 0 | 0 | 0.05 |
 | NCH_1C2F0_NF2__between_taps | 0 | 0 | 0 | 0.05 |
@@ -35,14 +35,14 @@
 | PCH_1C1F0_NF1__between_taps | 0 | 0 | 0 | 0.05 |
 | PCH_1C1F0_NF2__between_taps | 0 | 0 | 0 | 0.05 |
 | PCH_1C1F0_NF3__between_taps | 0 | 0 | 0 | 0.05 |
-| PCH_1C1F0_NF4__between_taps | 0 | 0 | 0 | 0.05 |
+| PCH_1C1F0_NF4__between_taps | 0 | 0 | 0 | 0.04 |
 | PCH_1C2F0_NF1__between_taps | 0 | 0 | 0 | 0.05 |
 | PCH_1C2F0_NF2__between_taps | 0 | 0 | 0 | 0.05 |
 | PCH_1C2F0_NF3__between_taps | 0 | 0 | 0 | 0.05 |
 | PCH_1C2F0_NF4__between_taps | 0 | 0 | 0 | 0.05 |
 | PCH_2C1F0_NF1__between_taps | 0 | 0 | 0 | 0.05 |
 | PCH_2C1F0_NF2__between_taps | 0 | 0 | 0 | 0.05 |
-| PCH_2C1F0_NF3__between_taps | 0 | 0 | 0 | 0.05 |
+| PCH_2C1F0_NF3__between_taps | 0 | 0 | 0 | 0.04 |
 | PCH_2C1F0_NF4__between_taps | 0 | 0 | 0 | 0.05 |
 | PCH_2C2F0_NF1__between_taps | 0 | 0 | 0 | 0.05 |
 | PCH_2C2F0_NF2__between_taps | 0 | 0 | 0 | 0.05 |
@@ -50,9 +50,9 @@
 | PCH_2C2F0_NF4__between_taps | 0 | 0 | 0 | 0.05 |
 | PCH_4C1F0_NF1__between_taps | 0 | 0 | 0 | 0.05 |
 | PCH_4C1F0_NF2__between_taps | 0 | 0 | 0 | 0.05 |
-| PCH_4C1F0_NF3__between_taps | 0 | 0 | 0 | 0.05 |
-| PCH_4C1F0_NF4__between_taps | 0 | 0 | 0 | 0.06 |
-| PCH_4C2F0_NF1__between_taps | 0 | 0 | 0 | 0.05 |
+| PCH_4C1F0_NF3__between_taps | 0 | 0 | 0 | 0.06 |
+| PCH_4C1F0_NF4__between_taps | 0 | 0 | 0 | 0.05 |
+| PCH_4C2F0_NF1__between_taps | 0 | 0 | 0 | 0.04 |
 | PCH_4C2F0_NF2__between_taps | 0 | 0 | 0 | 0.05 |
-| PCH_4C2F0_NF3__between_taps | 0 | 0 | 0 | 0.05 |
-| PCH_4C2F0_NF4__between_taps | 0 | 0 | 0 | 0.06 |
+| PCH_4C2F0_NF3__between_taps | 0 | 0 | 0 | 0.04 |
+| PCH_4C2F0_NF4__between_taps | 0 | 0 | 0 | 0.05 |
