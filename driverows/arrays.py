@@ -43,29 +43,43 @@ def between_taps(row, cell, designs):
     return dsn
 
 
+def max_run(row):
+    """Longest run of cells between two tap cells: every diffusion then lies within the
+    latch-up distance (latchup.2, relaxed) of a tap. The same rule sets the flow's tap
+    interval, so a pair wider than this never abuts in a placed row."""
+    return 2 * row.rules["latchup.2"]
+
+
+def abutment_units(cells):
+    """Every ordered pair (a, b), and every cell beside itself mirrored."""
+    return [((a, False), (b, False)) for a in cells for b in cells] + [((b, False), (b, True)) for b in cells]
+
+
 def abutment_sequence(row, cells, widths):
-    """Every ordered pair (a, b) followed by b mirrored; a tap whenever the stretch since
-    the last tap would exceed the latch-up distance (rules: latchup.2, relaxed)."""
-    limit = row.rules["latchup.2"]
-    seq, since_tap = [(TAP, False)], 0
-    for a in cells:
-        for b in cells:
-            group = [(a, False), (b, False), (b, True)]
-            gw = sum(widths[c] for c, _ in group)
-            if since_tap + gw > limit:
-                seq.append((TAP, False))
-                since_tap = 0
-            seq += group
-            since_tap = 0 if b == TAP else since_tap + gw
+    """Units laid left to right with a tap whenever the run would pass max_run.
+    Returns (sequence, skipped units: those wider than max_run, which cannot abut in a row)."""
+    limit = max_run(row)
+    seq, run, skipped = [(TAP, False)], 0, []
+    for unit in abutment_units(cells):
+        uw = sum(widths[c] for c, _ in unit)
+        if uw > limit:
+            skipped.append(unit)
+            continue
+        if run + uw > limit:
+            seq.append((TAP, False))
+            run = 0
+        seq += list(unit)
+        run = 0 if unit[-1][0] == TAP else run + uw
     seq.append((TAP, False))
-    return seq
+    return seq, skipped
 
 
 def abutment_array(row, cells, widths):
     dsn = Design(name="drvhv__abutment_array", libname=LIBRARY)
-    seq = abutment_sequence(row, cells, widths)
+    seq, skipped = abutment_sequence(row, cells, widths)
     h = row.height
     _place_row(dsn, row, seq, widths, 0, False)               # VGND at y=0
     _place_row(dsn, row, seq[::-1], widths, h, True)          # shares VPWR at y=h
-    _place_row(dsn, row, seq[1:] + seq[:1], widths, 2 * h, False)  # shares VGND at y=2h
+    _place_row(dsn, row, [(c, not f) for c, f in seq], widths, 2 * h, False)  # shares VGND at y=2h
+    dsn.params = {"skipped": skipped}
     return dsn

@@ -34,6 +34,10 @@ def build_tests(row, names, designs):
         leafs = [designs[n] for n in sorted({arrays.TAP, name})]
         out[top.cellname] = write_gds(leafs + [top], TEST_DIR / f"{top.cellname}.gds")
     top = arrays.abutment_array(row, names, widths)
+    skipped = top.params["skipped"]
+    (TEST_DIR / "abutment_skipped.txt").write_text(
+        "# pairs wider than the tap interval (2 x latchup.2): they never abut in a placed row\n"
+        + "".join(f"{a[0]}{' (MY)' if a[1] else ''} | {b[0]}{' (MY)' if b[1] else ''}\n" for a, b in skipped))
     out[top.cellname] = write_gds([designs[n] for n in names] + [top], TEST_DIR / f"{ARRAY_NAME}.gds")
     return out
 

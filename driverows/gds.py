@@ -14,8 +14,17 @@ TRANSFORMS = {"R0": (0.0, False), "MX": (0.0, True), "MY": (np.pi, True), "R180"
 PIN_LABEL_PURPOSE = "label"
 
 
+def _on_grid(dsn, obj):
+    from . import DriverowsError
+    from .rules import GRID_NM
+    if np.any(np.asarray(obj.xy) % GRID_NM):
+        raise DriverowsError(f"{dsn.cellname}: {obj.layer[0]} shape {np.asarray(obj.xy).tolist()} is off the grid")
+
+
 def _cell_from_design(dsn, layers, cells):
     cell = gdstk.Cell(dsn.cellname)
+    for obj in list(dsn.rects.values()) + list(dsn.pins.values()):
+        _on_grid(dsn, obj)
     for rect in dsn.rects.values():
         layer, dt = layers[tuple(rect.layer)]
         (x0, y0), (x1, y1) = np.sort(np.asarray(rect.xy), axis=0) / 1000.0

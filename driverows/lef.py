@@ -10,6 +10,7 @@ import gdstk
 from .tech import load_layers
 
 ROUTING_LAYERS = ("li1", "met1")
+PIN_LAYERS = ROUTING_LAYERS + ("nwell", "pwell")   # VPB on nwell, VNB on pwell, as the field does
 
 
 def _fmt(v):
@@ -36,7 +37,7 @@ def read_cell_shapes(gds_path, cell_name):
         by_ld.setdefault((poly.layer, poly.datatype), []).append(poly.bounding_box())
     boundary = by_ld[layers[("prBoundary", "drawing")]][0]
     pins, pin_boxes = {}, set()
-    for lname in ROUTING_LAYERS:
+    for lname in PIN_LAYERS:
         for label in cell.get_labels():
             if (label.layer, label.texttype) != layers[(lname, "label")]:
                 continue
@@ -64,9 +65,10 @@ def lef_text(meta, shapes, site_name):
         use = meta["pins"].get(net)
         if use is None:
             raise ValueError(f"{name}: layout pin {net} not declared in CELL['pins']")
-        direction = "INOUT" if use in ("POWER", "GROUND") else meta.get("directions", {}).get(net, "INPUT")
+        direction = "INOUT" if use in ("POWER", "GROUND") else \
+            "OUTPUT" if net in meta.get("outputs", {}) else "INPUT"
         out += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
-        if use in ("POWER", "GROUND"):
+        if use in ("POWER", "GROUND") and net in ("VPWR", "VGND"):
             out.append("    SHAPE ABUTMENT ;")
         out.append("    PORT")
         for lname, b in sorted(shapes["pins"][net], key=lambda s: (s[0], s[1][0][1], s[1][0][0])):

@@ -51,6 +51,7 @@ class RowTemplate:
         self.diff_keepout = max(half_up(r["hvdifftap.15b"]), half_up(r["hvdifftap.15a"]),
                                 half_up(r["difftap.3"]), r["hvdifftap.22"])
         self.li_keepout = half_up(r["li.3"])
+        self.m1_keepout = half_up(r["m1.2"])
         # Implant bands stop short of the rail edges: the row above/below may hold another
         # cell whose band of the same implant sits offset in x (psd.2/nsd.2 across the edge).
         self.implant_keepout = max(half_up(r["nsd.2"]), half_up(r["psd.2"]))
