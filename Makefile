@@ -12,7 +12,7 @@ SOURCES := $(wildcard driverows/*.py tech/*.yaml)
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv gds lef mag test-layouts prims drc lvs margin test clean check-pdk
+.PHONY: all venv gds lef mag test-layouts prims drc lvs margin function test clean check-pdk
 .DELETE_ON_ERROR:
 
 all: gds lef mag test-layouts prims
@@ -64,6 +64,10 @@ lvs: gds prims | check-pdk
 
 margin: test-layouts prims
 	$(PY) -m checks.margin --report reports/margin.md
+
+# extracted (with caps) netlists in ngspice vs the Verilog model, every input combination
+function: gds | check-pdk
+	$(PY) -m checks.function --corners tt,ss
 
 test: | check-pdk
 	@mkdir -p build && rm -f build/stages.tsv build/pytest-stages.tsv

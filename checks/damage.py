@@ -65,18 +65,29 @@ def _pin_box(lib_cell, layer_name, net):
     raise ValueError(f"no {layer_name} shape labelled {net}")
 
 
-def delete_one_drain_cut(gds, cell, out, net="D"):
-    """Delete one of the licon cuts of a drain stripe (a stripe strapped by the met1 net)."""
+def delete_one_drain_cut(gds, cell, out, net="D", layer="met1"):
+    """Delete one of the licon cuts of a drain stripe of `net`: the stripes under the met1
+    strap(s) of that net (the pin itself when it is on met1, else the met1 shapes that meet
+    the li1 pin through mcon)."""
     lib, c = _load(gds, cell)
-    strap = _pin_box(c, "met1", net).bounding_box()
-    inside = lambda p, b: b[0][0] <= p[0] <= b[1][0] and b[0][1] <= p[1] <= b[1][1]
-    centre = lambda p: tuple((np.asarray(p.bounding_box()[0]) + np.asarray(p.bounding_box()[1])) / 2)
-    drain_x = {round(centre(m)[0], 3) for m in _pick(c, "mcon") if inside(centre(m), strap)}
-    diff = [d.bounding_box() for d in _pick(c, "diff")]
+    box = lambda p: p.bounding_box()
+    centre = lambda p: tuple((np.asarray(box(p)[0]) + np.asarray(box(p)[1])) / 2)
+    inside = lambda pt, b: b[0][0] <= pt[0] <= b[1][0] and b[0][1] <= pt[1] <= b[1][1]
+    pin = box(_pin_box(c, layer, net))
+    mcons = _pick(c, "mcon")
+    if layer == "met1":
+        straps = [pin]
+    else:
+        touch = [centre(m) for m in mcons if inside(centre(m), pin)]
+        straps = [box(m1) for m1 in _pick(c, "met1") if any(inside(t, box(m1)) for t in touch)]
+    drain_x = {round(centre(m)[0], 3) for m in mcons
+               if any(inside(centre(m), s) for s in straps) and not inside(centre(m), pin)} \
+        if layer != "met1" else {round(centre(m)[0], 3) for m in mcons if inside(centre(m), pin)}
+    diff = [box(d) for d in _pick(c, "diff")]
     cuts = [p for p in _pick(c, "licon1") if any(inside(centre(p), d) for d in diff)
             and any(abs(centre(p)[0] - x) < 0.3 for x in drain_x)]
     if len(cuts) < 2:
-        raise ValueError(f"{cell}: drain stripe of {net} has fewer than two cuts")
+        raise ValueError(f"{cell}: drain stripes of {net} hold fewer than two cuts")
     victim = min(cuts, key=lambda p: (centre(p)[0], centre(p)[1]))
     c.remove(victim)
     return _save(lib, out), centre(victim)
@@ -94,4 +105,13 @@ def pull_met1_to_deck(gds, cell, out, net="D", rule="m1.4"):
     ld = load_layers()[("met1", "drawing")]
     c.remove(strap)
     c.add(gdstk.rectangle((x0, y0), (x1, round(max(tops) + deck, 3)), layer=ld[0], datatype=ld[1]))
+    return _save(lib, out)
+
+
+def swap_labels(gds, cell, out, a, b):
+    """Swap two pin labels (text only; the shapes stay)."""
+    lib, c = _load(gds, cell)
+    for lab in c.labels:
+        if lab.text in (a, b):
+            lab.text = b if lab.text == a else a
     return _save(lib, out)

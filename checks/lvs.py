@@ -47,7 +47,8 @@ def magic_extract(gds, cell, outdir, caps=False):
     """Extract `cell` of `gds` (hierarchically; netgen flattens what does not match)."""
     out_spice = outdir / f"{cell}.lay.spice"
     script = outdir / "extract.tcl"
-    opts = "ext2spice cthresh 0\next2spice rthresh 0\n" if caps else "ext2spice lvs\n"
+    opts = ("ext2spice format ngspice\next2spice subcircuit top on\next2spice cthresh 0\n"
+            "ext2spice rthresh 0\n") if caps else "ext2spice lvs\n"
     load = f"load {cell}\n"
     script.write_text(f"""gds read {Path(gds).resolve()}
 {load}extract all
@@ -99,11 +100,11 @@ def lvs_structure(gds, top, reference_spice, ref_cell, tag):
             "seconds": time.monotonic() - t0, "report": str(outdir / "netgen.out")}
 
 
-def lvs_cell(cell, gds=None):
+def lvs_cell(cell, gds=None, tag=None):
     """{'cell', 'result': 'match'|'ports match (no devices)'|'MISMATCH ...', 'ok', 'seconds'}"""
     from driverows.build import cell_gds
     t0 = time.monotonic()
-    outdir = WORK / "lvs" / cell
+    outdir = WORK / "lvs" / (tag or cell)
     outdir.mkdir(parents=True, exist_ok=True)
     gds = gds or cell_gds(cell)
     if not Path(gds).exists():

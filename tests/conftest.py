@@ -68,3 +68,16 @@ def pytest_sessionfinish(session, exitstatus):
         with open(BUILD_DIR / "pytest-stages.tsv", "w") as fh:
             for name, secs, rc in _stages:
                 fh.write(f"  {name}\t{secs:.1f}\t{rc}\n")
+
+
+@pytest.fixture(scope="session")
+def function_results():
+    from concurrent.futures import ThreadPoolExecutor
+
+    from checks import function
+    t0 = time.monotonic()
+    cells = function.logic_cells()
+    with ThreadPoolExecutor() as pool:
+        results = list(pool.map(lambda c: function.check_cell(c, ("tt", "ss")), cells))
+    record_stage("function tt+ss (logic cells)", time.monotonic() - t0, all(r["ok"] for r in results))
+    return results

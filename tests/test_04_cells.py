@@ -44,3 +44,14 @@ def test_verilog_model_compiles(cell, define, tmp_path):
     res = subprocess.run([iverilog, *define, "-o", str(tmp_path / "a.out"), str(DESIGN_DIR / f"{cell}.v")],
                          capture_output=True, text=True)
     assert res.returncode == 0, res.stderr
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if registry.load(c).CELL.get("inputs")])
+def test_signal_pins_are_li1_on_tracks(cell, row):
+    meta = registry.load(cell).CELL
+    shapes = read_cell_shapes(cell_gds(cell), cell)
+    for net in list(meta["inputs"]) + list(meta["outputs"]):
+        (layer, ((x0, _), (x1, _))), = shapes["pins"][net]
+        assert layer == "li1"
+        centre = round((x0 + x1) / 2 * 1000)
+        assert (centre - row.site_w // 2) % row.li1_pitch == 0, f"{net} off the li1 tracks"

@@ -37,3 +37,59 @@ def test_abutment_array_holds_every_pair_and_mirror(row):
             assert unit in pairs, unit
     # every cell abuts itself mirrored at least across rows (rows 0/1 share VPWR, 1/2 VGND)
     assert {c for c, _ in seq} == set(cells) | {arrays.TAP}
+
+
+def test_extracted_function_matches_verilog_at_tt_and_ss(function_results):
+    from checks import function
+    assert {r["cell"] for r in function_results} == set(function.logic_cells())
+    bad = [f"{r['cell']} {c}: {v['mismatches']}" for r in function_results
+           for c, v in r["corners"].items() if not v["ok"]]
+    assert not bad, "\n".join(bad)
+
+
+def test_buf16_output_drain_cut_is_listed_while_lvs_passes(tmp_path):
+    from checks import damage, lvs, margin
+    from driverows.build import cell_gds
+    out, where = damage.delete_one_drain_cut(cell_gds("drvhv_buf_16"), "drvhv_buf_16",
+                                             tmp_path / "drvhv_buf_16.gds", net="X", layer="li1")
+    res = margin.check_gds(out, "drvhv_buf_16")
+    assert [b for b in res["b"] if b[0] == "diff/tap-li1"], res["b"]
+    assert lvs.lvs_cell("drvhv_buf_16", gds=out, tag="damaged_buf_16")["ok"]
+
+
+def test_function_check_can_fail(tmp_path):
+    """A copy of buf_2 with its A and X labels swapped must fail the function check."""
+    from checks import damage, function
+    from driverows.build import cell_gds
+    out = damage.swap_labels(cell_gds("drvhv_buf_2"), "drvhv_buf_2", tmp_path / "drvhv_buf_2.gds", "A", "X")
+    res = function._check("drvhv_buf_2", None, ("tt",), None, "damaged_buf_2", 0.0, out)
+    assert not res["ok"]
+
+
+def test_write_cells_report(drc_results, lvs_results, margin_results, function_results, row):
+    from driverows import ROOT
+    by_layout = {}
+    for r in drc_results:
+        by_layout.setdefault(r["layout"], {})[r["check"]] = r["count"]
+    lvs_by = {r["cell"]: r["result"] for r in lvs_results}
+    mar_by = {r["cell"]: (len(r["a"]), len(r["b"])) for r in margin_results}
+    fn_by = {r["cell"]: r for r in function_results}
+    lines = ["# Cells", "", f"Library count: {len(registry.cell_names())} cells. DRC counts are for the cell "
+             "between tap cells (magic / mr / lydrc); the abutment array is in reports/drc.md. "
+             "Function = extracted netlist with caps in ngspice vs the Verilog model in iverilog, "
+             "every input combination, swing >= 90 % / <= 10 % of VPWR. Written by `make test`.", "",
+             "| cell | area (um2) | DRC magic / mr / lydrc | LVS | margin (a) / (b) | function tt | function ss |",
+             "|---|---|---|---|---|---|---|"]
+    for cell in registry.cell_names():
+        dsn = registry.generate(cell, row)
+        area = dsn.params["width"] * dsn.params["height"] / 1e6
+        d = by_layout.get(f"{cell}__between_taps", {})
+        a, b = mar_by.get(f"{cell}__between_taps", ("-", "-"))
+        f = fn_by.get(cell)
+        ft = ("pass" if f["corners"]["tt"]["ok"] else "FAIL") if f else "n/a"
+        fs = ("pass" if f["corners"]["ss"]["ok"] else "FAIL") if f else "n/a"
+        lines.append(f"| {cell} | {area:.2f} | {d.get('magic')} / {d.get('mr')} / {d.get('lydrc')} | "
+                     f"{lvs_by.get(cell)} | {a} / {b} | {ft} | {fs} |")
+    arr = by_layout.get("drvhv__abutment_array", {})
+    lines += ["", f"Abutment array: magic {arr.get('magic')} / mr {arr.get('mr')} / lydrc {arr.get('lydrc')}."]
+    (ROOT / "reports" / "cells.md").write_text("\n".join(lines) + "\n")

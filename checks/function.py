@@ -1,0 +1,189 @@
+"""Extracted function check: the Magic extraction with parasitic caps, simulated in ngspice
+at each corner through every input combination, must give the same logic values as the
+cell's Verilog model run in iverilog on the same vectors, and every output must reach the
+stated swing (>= 90 % of VPWR for a 1, <= 10 % for a 0).
+
+Usage: python -m checks.function [--corners tt,ss] [cell ...]
+"""
+import argparse
+import itertools
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from driverows import DESIGN_DIR, DriverowsError, registry
+from driverows.tech import pdk_root
+
+from .drc import WORK
+from .lvs import magic_extract
+
+VDD = 3.3
+CORNERS = {"tt": 25, "ss": 100, "ff": -40}   # corner -> temperature (C), as the Liberty names them
+SWING_HI, SWING_LO = 0.9, 0.1
+HOLD_NS = 20.0      # each vector is held this long; outputs are sampled at its end
+EDGE_NS = 0.1
+LOAD_FF = 10.0
+
+
+def vectors(inputs):
+    """Every input combination, then back to the first so each output edge is driven."""
+    combos = list(itertools.product((0, 1), repeat=len(inputs)))
+    return combos + [combos[0]]
+
+
+def verilog_expect(cell, inputs, outputs, vecs, workdir):
+    """Run the cell's .v in iverilog on the vectors; return one dict of outputs per vector."""
+    tb = workdir / "tb.v"
+    regs = "".join(f"  reg {i};\n" for i in inputs)
+    wires = "".join(f"  wire {o};\n" for o in outputs)
+    conns = ", ".join(f".{p}({p})" for p in list(inputs) + list(outputs))
+    steps = []
+    for v in vecs:
+        steps.append(" ".join(f"{i} = 1'b{b};" for i, b in zip(inputs, v)) +
+                     f" #{int(HOLD_NS)}; $display(\"V {' '.join('%b' for _ in outputs)}\", {', '.join(outputs)});")
+    tb.write_text(f"`timescale 1ns/1ps\nmodule tb;\n{regs}{wires}  {cell} dut ({conns});\n"
+                  f"  initial begin\n    " + "\n    ".join(steps) + "\n    $finish;\n  end\nendmodule\n")
+    exe = workdir / "tb.vvp"
+    res = subprocess.run(["iverilog", "-o", str(exe), str(tb), str(DESIGN_DIR / f"{cell}.v")],
+                         capture_output=True, text=True)
+    if res.returncode:
+        raise DriverowsError(f"iverilog on {cell}.v failed: {res.stderr.strip()}")
+    out = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True).stdout
+    rows = [line.split()[1:] for line in out.splitlines() if line.startswith("V ")]
+    if len(rows) != len(vecs):
+        raise DriverowsError(f"{cell}: iverilog gave {len(rows)} of {len(vecs)} vectors")
+    return [{o: (None if b in "xz" else int(b)) for o, b in zip(outputs, r)} for r in rows]
+
+
+def _pwl(bits):
+    pts, t = [], 0.0
+    for k, b in enumerate(bits):
+        level = VDD * b
+        if k == 0:
+            pts.append(f"0 {level}")
+        else:
+            pts += [f"{t:.3f}n {VDD * bits[k - 1]}", f"{t + EDGE_NS:.3f}n {level}"]
+        t += HOLD_NS
+    return " ".join(pts)
+
+
+def spice_bench(cell, netlist, ports, inputs, outputs, vecs, corner):
+    lib = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    lines = [f"* function check {cell} {corner}", f".lib {lib} {corner}", f".include {netlist}",
+             f".temp {CORNERS[corner]}", f"VPWR VPWR 0 {VDD}", "VGND VGND 0 0"]
+    for i, name in enumerate(inputs):
+        lines.append(f"VIN{i} {name} 0 PWL({_pwl([v[i] for v in vecs])})")
+    for o in outputs:
+        lines.append(f"CL_{o} {o} 0 {LOAD_FF}f")
+    node = {"VPB": "VPWR", "VNB": "VGND"}
+    lines.append(f"XDUT {' '.join(node.get(p, p) for p in ports)} {cell}")
+    total = HOLD_NS * len(vecs)
+    meas = []
+    for k in range(len(vecs)):
+        t = HOLD_NS * (k + 1) - 0.5
+        for o in outputs:
+            meas.append(f"meas tran v_{o}_{k} FIND v({o}) AT={t:.3f}n")
+    lines += [".control", f"tran 0.02n {total:.1f}n", *meas, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ports_of(netlist, cell):
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise DriverowsError(f"{netlist}: no .subckt {cell}")
+    return m.group(1).split()
+
+
+def run_corner(cell, netlist, ports, inputs, outputs, vecs, corner, workdir):
+    deck = workdir / f"function_{corner}.spi"
+    deck.write_text(spice_bench(cell, netlist, ports, inputs, outputs, vecs, corner))
+    spinit = pdk_root() / "libs.tech" / "ngspice" / "spinit"
+    if spinit.exists():
+        shutil.copy(spinit, workdir / ".spiceinit")
+    res = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True, timeout=900)
+    vals = dict(re.findall(r"^(v_\w+)\s*=\s*([-+0-9.eE]+)", res.stdout, re.M))
+    got = []
+    for k in range(len(vecs)):
+        row = {}
+        for o in outputs:
+            key = f"v_{o.lower()}_{k}"
+            if key not in vals:
+                raise DriverowsError(f"{cell} {corner}: ngspice gave no {key}:\n{res.stdout[-1500:]}{res.stderr[-500:]}")
+            row[o] = float(vals[key])
+        got.append(row)
+    return got
+
+
+def check_cell(cell, corners=("tt", "ss"), netlist=None, tag=None):
+    """{'cell', 'corners': {corner: {'ok', 'mismatches', 'worst_hi', 'worst_lo'}}, 'ok', 'seconds'}"""
+    from driverows.build import cell_gds
+    t0 = time.monotonic()
+    meta = registry.load(cell).CELL if netlist is None else None
+    return _check(cell, meta, corners, netlist, tag, t0, cell_gds(cell))
+
+
+def _check(cell, meta, corners, netlist, tag, t0, gds):
+    meta = meta or registry.load(cell).CELL
+    inputs, outputs = list(meta["inputs"]), list(meta["outputs"])
+    workdir = WORK / "function" / (tag or cell)
+    workdir.mkdir(parents=True, exist_ok=True)
+    netlist = Path(netlist) if netlist else magic_extract(gds, cell, workdir, caps=True)
+    ports = ports_of(netlist, cell)
+    vecs = vectors(inputs)
+    expect = verilog_expect(cell, inputs, outputs, vecs, workdir)
+    result = {"cell": tag or cell, "corners": {}, "vectors": len(vecs)}
+    for corner in corners:
+        got = run_corner(cell, netlist, ports, inputs, outputs, vecs, corner, workdir)
+        mism, hi, lo = [], VDD, 0.0
+        for k, (e, g) in enumerate(zip(expect, got)):
+            for o in outputs:
+                v = g[o]
+                if e[o] == 1:
+                    hi = min(hi, v)
+                elif e[o] == 0:
+                    lo = max(lo, v)
+                level = 1 if v >= SWING_HI * VDD else 0 if v <= SWING_LO * VDD else None
+                if level != e[o]:
+                    mism.append(f"vector {dict(zip(inputs, vecs[k]))}: {o} = {v:.3f} V, model says {e[o]}")
+        result["corners"][corner] = {"ok": not mism, "mismatches": mism, "worst_hi": hi, "worst_lo": lo}
+    result["ok"] = all(c["ok"] for c in result["corners"].values())
+    result["seconds"] = time.monotonic() - t0
+    return result
+
+
+def logic_cells():
+    return [c for c in registry.cell_names() if registry.load(c).CELL.get("inputs")]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--corners", default="tt,ss")
+    args = ap.parse_args(argv)
+    try:
+        corners = args.corners.split(",")
+        bad = [c for c in corners if c not in CORNERS]
+        if bad:
+            raise DriverowsError(f"unknown corner '{bad[0]}' (known: {', '.join(CORNERS)})")
+        cells = args.cells or logic_cells()
+        with ThreadPoolExecutor() as pool:
+            results = list(pool.map(lambda c: check_cell(c, corners), cells))
+    except DriverowsError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+    for r in results:
+        for corner, c in r["corners"].items():
+            print(f"{r['cell']:16s} {corner} {'pass' if c['ok'] else 'FAIL'}  "
+                  f"min high {c['worst_hi']:.3f} V  max low {c['worst_lo']:.3f} V  {r['seconds']:.1f}s")
+            for m in c["mismatches"]:
+                print(f"    {m}")
+    return 0 if all(r["ok"] for r in results) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,25 @@
+// drvhv_inv_1 -- inverter, Y = !A. Functional model with power pins behind USE_POWER_PINS.
+// Specify delays (ns, rise:fall) are from the extracted netlist at tt, 3.3 V, 10 fF until
+// the Liberty of the characterisation issue replaces them; SDF annotation overrides them.
+`timescale 1ns / 1ps
+`default_nettype none
+`celldefine
+module drvhv_inv_1 (
+    output wire Y,
+    input  wire A
+`ifdef USE_POWER_PINS
+    ,
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB
+`endif
+);
+    assign Y = !A;
+
+    specify
+        (A => Y) = (0.112, 0.121);
+    endspecify
+endmodule
+`endcelldefine
+`default_nettype wire

@@ -38,6 +38,14 @@ per-stage time table.
 |---|---|---|
 | drvhv_tap | 3 | CORE WELLTAP (n-tap to VPWR, p-tap to VGND, 2 licon cuts each, 3 mcon per rail) |
 | drvhv_fill_1 / _2 / _4 | 1 / 2 / 4 | CORE SPACER |
+| drvhv_inv_1 / _2 / _4 / _8 / _16 | 5 / 7 / 10 / 17 / 31 | CORE: Y = !A, NCH_2C1F0 / PCH_5C1F0 × 1…16 fingers |
+| drvhv_buf_2 / _4 / _8 / _16 | 11 / 14 / 23 / 40 | CORE: X = A, two inverter stages (1→2, 1→4, 2→8, 4→16 fingers) |
+
+Logic cells: pins A and Y/X on li1 on the 0.48 µm tracks, VPWR/VGND met1 rails, VPB (nwell)
+and VNB (substrate) body pins tied by `drvhv_tap`. Wp/Wn = 1.77/0.69 per finger balances
+rise and fall at 3.3 V (switching threshold 1.578 V at tt). Sizes, area and measured delays
+are in each cell's datasheet (`design/DRVHV_SKY130A/<cell>.md`); results of every check per
+cell in `reports/cells.md`.
 
 Place a `drvhv_tap` so that no diffusion is farther than `latchup.2` (relaxed 12 µm) from it.
 
@@ -72,6 +80,15 @@ LVS is netgen on a fresh-process Magic extraction against xschem's batch netlist
 Damage tests (`tests/test_05_damage.py`): a copy of the tap whose nwell sits 0.01 µm inside
 `hvdifftap.20` of the p-tap (caught by lydrc only: Magic checks 0.13 µm there), and a copy with
 hvi removed over the n-tap (caught by mr and lydrc).
+
+## Extracted function check
+
+`checks/function.py` (`make function`): Magic extraction with parasitic caps (fresh process),
+ngspice 45 at tt (25 °C) and ss (100 °C), 3.3 V, every input combination held 20 ns with
+0.1 ns edges and 10 fF per output, against the cell's `.v` run in iverilog on the same
+vectors; outputs must reach ≥ 90 % / ≤ 10 % of VPWR. A copy of buf_2 with A and X labels
+swapped fails it (test). Damage: buf_16 with one output-drain cut deleted is listed by the
+margin checker while LVS still matches.
 
 ## Margin checker
 

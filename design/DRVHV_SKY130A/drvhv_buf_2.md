@@ -1,0 +1,45 @@
+# drvhv_buf_2
+
+Buffer: two inverter stages (stage ratio 2), X = A. Thick-oxide (g5v0d10v5) devices at 3.3 V, L = 0.5 µm.
+
+| property | value |
+|---|---|
+| function | `X = A` |
+| size | 5.28 µm × 5.92 µm (11 sites of drvhv_site) |
+| area | 31.26 µm² |
+| switching threshold (tt, 25 °C, 3.3 V) | 1.578 V (0.48 × VPWR) |
+| Wp/Wn | 1.77 / 0.69 = 2.57 per finger: tpHL and tpLH within 10 % at 3.3 V |
+
+## Pins
+
+| pin | direction | layer |
+|---|---|---|
+| A | input | li1, on a 0.48 µm li1 track |
+| X | output | li1, on a 0.48 µm li1 track |
+| VPWR / VGND | power / ground | met1 rails |
+| VPB / VNB | nwell / substrate body | tied by drvhv_tap, no current in the cell |
+
+## Devices
+
+| stage | NCH primitive | nfet | PCH primitive | pfet |
+|---|---|---|---|---|
+| 1 | NCH_2C1F0 × 1 | sky130_fd_pr__nfet_g5v0d10v5 W=0.69 L=0.5, nf=1 (total 0.69 µm) | PCH_5C1F0 × 1 | sky130_fd_pr__pfet_g5v0d10v5 W=1.77 L=0.5, nf=1 (total 1.77 µm) |
+| 2 | NCH_2C1F0 × 2 | sky130_fd_pr__nfet_g5v0d10v5 W=0.69 L=0.5, nf=2 (total 1.38 µm) | PCH_5C1F0 × 2 | sky130_fd_pr__pfet_g5v0d10v5 W=1.77 L=0.5, nf=2 (total 3.54 µm) |
+
+The 5.92 µm row gives the pfet a 1.77 µm finger (5 contacts) and the nfet band 1.485 µm; a
+4.07 µm row would hold about half, so the same drive would take about twice the fingers and
+width.
+
+## Timing (extracted netlist with parasitic caps, ngspice 45)
+
+Measured at tt, 25 °C, 3.3 V, 0.1 ns input edge, 20 fF load; 50 % to 50 %. The Liberty
+table of the characterisation issue will replace this row.
+
+| corner | tpHL (ns) | tpLH (ns) |
+|---|---|---|
+| tt_025C_3v30 | 0.243 | 0.235 |
+
+## Checks
+
+DRC (three decks) between taps and in the abutment array, LVS against `drvhv_buf_2.sch`, margin
+checker, and the extracted function check at tt and ss: `reports/cells.md`.
