@@ -12,7 +12,7 @@ SOURCES := $(wildcard driverows/*.py tech/*.yaml)
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv gds lef mag test-layouts prims drc lvs margin function test clean check-pdk
+.PHONY: all venv gds lef mag test-layouts prims drc lvs margin function liberty corners reltol char-bench test clean check-pdk
 .DELETE_ON_ERROR:
 
 all: gds lef mag test-layouts prims
@@ -68,6 +68,22 @@ margin: test-layouts prims
 # extracted (with caps) netlists in ngspice vs the Verilog model, every input combination
 function: gds | check-pdk
 	$(PY) -m checks.function --corners tt,ss
+
+# Liberty from our own ngspice runs (cached by content hash outside git; NO_RUN=1 redoes only
+# the measurements, NO_SHA=1 forces the simulations)
+CHAR_FLAGS := $(if $(NO_RUN),--no-run) $(if $(NO_SHA),--no-sha)
+liberty: gds | check-pdk
+	$(PY) -m driverows.char --corners tt_025C_3v30,ss_100C_3v30 $(CHAR_FLAGS)
+
+# heavy corners, outside CI: ff 3.3 V and the three 5 V corners
+corners: gds | check-pdk
+	$(PY) -m driverows.char --corners ff_n40C_3v30,tt_025C_5v00,ss_100C_5v00,ff_n40C_5v00 $(CHAR_FLAGS)
+
+reltol: gds | check-pdk
+	$(PY) -m checks.reltol
+
+char-bench: gds | check-pdk
+	$(PY) bench/char_bench.py
 
 test: | check-pdk
 	@mkdir -p build && rm -f build/stages.tsv build/pytest-stages.tsv

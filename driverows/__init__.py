@@ -5,6 +5,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = "DRVHV_SKY130A"
 DESIGN_DIR = ROOT / "design" / LIBRARY
 BUILD_DIR = ROOT / "build"
+LIB_DIR_NAME = "lib"
 
 
 class DriverowsError(Exception):

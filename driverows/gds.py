@@ -57,7 +57,8 @@ def write_gds(designs, path):
     os.close(fd)
     try:
         lib.write_gds(tmp)
-        os.replace(tmp, path)
+        os.chmod(tmp, 0o644)
+    os.replace(tmp, path)
     finally:
         if os.path.exists(tmp):
             os.unlink(tmp)

@@ -95,5 +95,6 @@ def write_lef(meta, gds_path, lef_path, site_name):
     fd, tmp = tempfile.mkstemp(dir=lef_path.parent, suffix=".lef.tmp")
     with os.fdopen(fd, "w") as fh:
         fh.write(text)
+    os.chmod(tmp, 0o644)
     os.replace(tmp, lef_path)
     return lef_path

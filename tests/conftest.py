@@ -81,3 +81,18 @@ def function_results():
         results = list(pool.map(lambda c: function.check_cell(c, ("tt", "ss")), cells))
     record_stage("function tt+ss (logic cells)", time.monotonic() - t0, all(r["ok"] for r in results))
     return results
+
+
+@pytest.fixture(scope="session")
+def char_results():
+    """Characterisation of every cell at the CI corners (the cache skips unchanged runs)."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from driverows import char, registry
+    out = {}
+    for corner in char.CI_CORNERS:
+        t0 = time.monotonic()
+        with ThreadPoolExecutor() as pool:
+            out[corner] = list(pool.map(lambda c: char.characterise(c, corner, {}), registry.cell_names()))
+        record_stage(f"characterise {corner}", time.monotonic() - t0)
+    return out

@@ -1,0 +1,4 @@
+@alter@
+op
+let @tag@ = -i(VPWR)
+print @tag@

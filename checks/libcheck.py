@@ -1,0 +1,114 @@
+"""Liberty checks: the committed files against a fresh run.
+
+- parse(): the cell -> output pin -> related pin -> table values of a Liberty file;
+- recheck(): one arc per cell re-simulated (fresh, never from the cache) at a mid-table
+  point must land within TOLERANCE of the Liberty's value;
+- sta_check(): OpenSTA reads the Liberty without a warning and reports a path through
+  every logic cell; yosys_check(): read_liberty, abc -liberty and dfflibmap -liberty accept it.
+"""
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+from driverows import DriverowsError, char, registry
+
+TOLERANCE = 0.10
+MID = (3, 3)   # index into the 7 x 7 table: 0.4 ns input transition, 20 fF x drive
+
+
+def parse(path):
+    """{cell: {'area': a, 'pins': {out: {related: {table: [[...]]}}}}} of a Liberty file."""
+    text = Path(path).read_text()
+    cells = {}
+    for m in re.finditer(r"\n  cell \((\w+)\) \{(.*?)\n  \}", text, re.S):
+        name, body = m.group(1), m.group(2)
+        cell = {"area": float(re.search(r"area : ([0-9.]+);", body).group(1)), "pins": {}}
+        for pm in re.finditer(r"\n    pin \((\w+)\) \{(.*?)\n    \}", body, re.S):
+            pin, pbody = pm.group(1), pm.group(2)
+            for tm in re.finditer(r"timing \(\) \{\s*related_pin : \"(\w+)\";(.*?)\n      \}", pbody, re.S):
+                tables = {}
+                for t in re.finditer(r"(cell_rise|cell_fall|rise_transition|fall_transition) \(\w+\) \{.*?values \((.*?)\);",
+                                     tm.group(2), re.S):
+                    rows = re.findall(r'"([^"]*)"', t.group(2))
+                    tables[t.group(1)] = [[float(x) for x in r.split(",")] for r in rows]
+                cell["pins"].setdefault(pin, {})[tm.group(1)] = tables
+        cells[name] = cell
+    return cells
+
+
+def recheck(cname, cell, lib_cells):
+    """Fresh simulation of the first arc at MID; returns (table value, simulated, rel. error) per delay."""
+    meta = registry.load(cell).CELL
+    arc = char.arcs(meta)[0]
+    pin, out, sense, _ = arc
+    slews, loads = char.axes(char.drive(cell))
+    i, j = MID
+    res = char.run_arc(cell, cname, arc, char.netlist(cell), {"no_sha": True},
+                       points=[(i, j, slews[i], loads[j])])
+    v = res["values"][(i, j)]
+    er = res["out_edge_after_rise"]
+    sim = {"cell_rise": v["d_in_rise" if er == "rise" else "d_in_fall"] * 1e9,
+           "cell_fall": v["d_in_fall" if er == "rise" else "d_in_rise"] * 1e9}
+    tables = lib_cells[cell]["pins"][out][pin]
+    return {k: (tables[k][i][j], s, abs(tables[k][i][j] - s) / s) for k, s in sim.items()}
+
+
+def _run(cmd, **kw):
+    p = subprocess.run(cmd, capture_output=True, text=True, **kw)
+    return p.returncode, p.stdout + p.stderr
+
+
+def test_netlist(cells):
+    """A Verilog netlist with one instance of each logic cell between its own ports."""
+    ports, body = [], []
+    for k, cell in enumerate(cells):
+        meta = registry.load(cell).CELL
+        conns = []
+        for p in meta["inputs"]:
+            ports.append(f"input i{k}_{p}")
+            conns.append(f".{p}(i{k}_{p})")
+        for o in meta["outputs"]:
+            ports.append(f"output o{k}_{o}")
+            conns.append(f".{o}(o{k}_{o})")
+        body.append(f"  {cell} u{k} ({', '.join(conns)});")
+    return "module libcheck_top (" + ", ".join(ports) + ");\n" + "\n".join(body) + "\nendmodule\n"
+
+
+def sta_check(lib):
+    cells = [c for c in registry.cell_names() if registry.load(c).CELL.get("inputs")]
+    with tempfile.TemporaryDirectory() as d:
+        v = Path(d) / "top.v"
+        v.write_text(test_netlist(cells))
+        tcl = [f"read_liberty {lib}", f"read_verilog {v}", "link_design libcheck_top",
+               "set_input_delay 0 [all_inputs]", "set_output_delay 0 [all_outputs]",
+               "set_load 0.01 [all_outputs]", "set_input_transition 0.2 [all_inputs]"]
+        for k, c in enumerate(cells):
+            pin = registry.load(c).CELL["inputs"][0]
+            tcl.append(f'puts "PATH {c}"; report_checks -unconstrained -through [get_pins u{k}/{pin}] -format full')
+        tcl.append("exit")
+        (Path(d) / "s.tcl").write_text("\n".join(tcl) + "\n")
+        code, out = _run(["sta", "-no_init", "-no_splash", "-exit", str(Path(d) / "s.tcl")])
+    warnings = [l for l in out.splitlines() if re.search(r"\b(Warning|Error)\b", l)]
+    paths = {c: (f"u{k}/" in out.split(f"PATH {c}")[1].split("PATH")[0]) if f"PATH {c}" in out else False
+             for k, c in enumerate(cells)}
+    return {"code": code, "warnings": warnings, "paths": paths, "log": out}
+
+
+def yosys_check(lib):
+    cells = [c for c in registry.cell_names() if registry.load(c).CELL.get("inputs")]
+    with tempfile.TemporaryDirectory() as d:
+        rtl = Path(d) / "rtl.v"
+        # combinational only until the library has flip-flops (the sequential issue adds a flop here)
+        rtl.write_text("module t(input a, input b, output y, output z, output w);\n"
+                       "  assign y = ~a; assign z = b; assign w = ~(~a);\nendmodule\n")
+        env = {"TMPDIR": "/tmp", "TERM": "xterm", "PATH": "/usr/local/bin:/usr/bin:/bin"}
+        code_ff, out_ff = _run(["yosys", "-q", "-p", f"read_liberty -lib {lib}; read_verilog {rtl}; "
+                                f"synth -top t; dfflibmap -liberty {lib}"], env=env)
+        script = (f"read_liberty -lib {lib}; read_verilog {rtl}; synth -top t; "
+                  f"dfflibmap -liberty {lib}; abc -liberty {lib}; opt_clean; stat -liberty {lib}")
+        code, out = _run(["yosys", "-q", "-p", script], env=env)
+        code2, out2 = _run(["yosys", "-p", f"read_liberty -lib {lib}"], env={"TMPDIR": "/tmp", "PATH": "/usr/local/bin:/usr/bin:/bin"})
+    return {"code": code, "log": out, "read_code": code2, "read_log": out2, "cells": cells,
+            "dfflibmap_code": code_ff, "dfflibmap_log": out_ff, "gate_classes": len({
+                registry.load(c).CELL["function"] for c in cells})}

@@ -1,0 +1,178 @@
+"""Liberty writer: one file per corner, lib/drvhv__<corner>.lib, from characterisation
+results. Numbers are written to 4 significant digits (the rounding the committed files are
+compared at). Units: ns, pF, V, mA, nW; internal power tables hold energy in pJ."""
+import os
+import re
+import tempfile
+from pathlib import Path
+
+from . import LIB_DIR_NAME, ROOT, registry
+from .row import RowTemplate
+
+LIB_NAME = "drvhv"
+SIG = 4
+
+
+def num(v):
+    return f"{v:.{SIG}g}"
+
+
+def lib_path(cname):
+    return ROOT / LIB_DIR_NAME / f"{LIB_NAME}__{cname}.lib"
+
+
+def _table(name, tpl, slews, loads, rows):
+    idx1 = ", ".join(num(s) for s in slews)
+    idx2 = ", ".join(num(c) for c in loads)
+    vals = ", \\\n".join('          "' + ", ".join(num(v) for v in row) + '"' for row in rows)
+    return (f"        {name} ({tpl}) {{\n          index_1 (\"{idx1}\");\n          index_2 (\"{idx2}\");\n"
+            f"          values ( \\\n{vals});\n        }}\n")
+
+
+def _when(state):
+    return " & ".join(p if v else f"!{p}" for p, v in state.items())
+
+
+def _pg_pins():
+    return ('    pg_pin (VPWR) { pg_type : primary_power; voltage_name : "VPWR"; }\n'
+            '    pg_pin (VGND) { pg_type : primary_ground; voltage_name : "VGND"; }\n'
+            '    pg_pin (VPB) { pg_type : nwell; physical_connection : device_layer; voltage_name : "VPB"; }\n'
+            '    pg_pin (VNB) { pg_type : pwell; physical_connection : device_layer; voltage_name : "VNB"; }\n')
+
+
+def cell_text(res, corner, row):
+    cell, meta = res["cell"], res["meta"]
+    dsn = registry.generate(cell, row)
+    area = dsn.params["width"] * dsn.params["height"] / 1e6   # equal to the LEF SIZE
+    out = [f"  cell ({cell}) {{", f"    area : {area:.4f};"]
+    if res.get("physical_only"):
+        out.append("    dont_touch : true;\n    dont_use : true;")
+        if meta["class"] == "WELLTAP":
+            out.append("    is_tap_cell : true;")
+        out.append('    pg_pin (VPWR) { pg_type : primary_power; voltage_name : "VPWR"; }')
+        out.append('    pg_pin (VGND) { pg_type : primary_ground; voltage_name : "VGND"; }')
+        out.append("  }")
+        return "\n".join(out) + "\n"
+    leak = res["leakage"]
+    out.append(f"    cell_leakage_power : {num(sum(v for _, v in leak) / len(leak))};")
+    for state, v in leak:
+        out.append(f'    leakage_power () {{ when : "{_when(state)}"; value : {num(v)}; related_pg_pin : VPWR; }}')
+    out.append(_pg_pins().rstrip("\n"))
+    for pin in meta["inputs"]:
+        c = res["pincap"][pin]
+        out.append(f"    pin ({pin}) {{\n      direction : input;\n      related_power_pin : VPWR;\n"
+                   f"      related_ground_pin : VGND;\n      capacitance : {num(c)};\n"
+                   f"      rise_capacitance : {num(c)};\n      fall_capacitance : {num(c)};\n    }}")
+    vdd = corner["vdd"]
+    for o, fn in meta["outputs"].items():
+        my = [a for a in res["arcs"] if a["arc"][1] == o]
+        slews, loads = my[0]["slews"], my[0]["loads"]
+        p = [f"    pin ({o}) {{", "      direction : output;", f'      function : "{fn}";',
+             "      related_power_pin : VPWR;", "      related_ground_pin : VGND;",
+             f"      max_capacitance : {num(loads[-1])};", f"      max_transition : {num(slews[-1])};"]
+        tpl = f"drvhv_7x7_x{registry_drive(cell)}"
+        for a in my:
+            pin, _, sense, _ = a["arc"]
+            v, er = a["values"], a["out_edge_after_rise"]
+            grid = lambda key, scale=1e9: [[v[(i, j)][key] * scale for j in range(len(loads))] for i in range(len(slews))]
+            # the output rise follows the input edge that gives it
+            rise_key, fall_key = ("in_rise", "in_fall") if er == "rise" else ("in_fall", "in_rise")
+            p.append(f"      timing () {{\n        related_pin : \"{pin}\";\n        timing_sense : {sense};")
+            p.append(_table("cell_rise", tpl, slews, loads, grid(f"d_{rise_key}")))
+            p.append(_table("rise_transition", tpl, slews, loads, grid(f"s_{rise_key}")))
+            p.append(_table("cell_fall", tpl, slews, loads, grid(f"d_{fall_key}")))
+            p.append(_table("fall_transition", tpl, slews, loads, grid(f"s_{fall_key}")))
+            p.append("      }")
+            # internal energy (pJ): supply energy minus, for an output rise, the C*V^2 the
+            # supply hands to the load (switching power is the tool's C*V^2/2 per toggle)
+            e = lambda key: [[-v[(i, j)][f"q_{key}"] * vdd * 1e12 for j in range(len(loads))] for i in range(len(slews))]
+            er_ = e(rise_key)
+            er_ = [[x - loads[j] * vdd * vdd for j, x in enumerate(rw)] for rw in er_]
+            p.append(f"      internal_power () {{\n        related_pin : \"{pin}\";")
+            p.append(_table("rise_power", f"drvhv_power_7x7_x{registry_drive(cell)}", slews, loads, er_))
+            p.append(_table("fall_power", f"drvhv_power_7x7_x{registry_drive(cell)}", slews, loads, e(fall_key)))
+            p.append("      }")
+        p.append("    }")
+        out += p
+    out.append("  }")
+    return "\n".join(out) + "\n"
+
+
+def registry_drive(cell):
+    from .char import drive
+    return drive(cell)
+
+
+def header(cname, corner, drives):
+    from .char import axes
+    nom = {"tt": "typical", "ss": "slow", "ff": "fast"}[corner["model"]]
+    t = [f"library ({LIB_NAME}__{cname}) {{",
+         "  /* DRVHV_SKY130A: sky130 g5v0d10v5 cells, characterised by driverows (ngspice 45 on",
+         f"     Magic-extracted netlists with parasitic caps), {corner['model']} models, {corner['temp']} C,"
+         f" {corner['vdd']} V. */",
+         "  technology (cmos);", "  delay_model : table_lookup;", '  time_unit : "1ns";', '  voltage_unit : "1V";',
+         '  current_unit : "1mA";', '  pulling_resistance_unit : "1kohm";', '  leakage_power_unit : "1nW";',
+         "  capacitive_load_unit (1, pf);",
+         "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
+         "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
+         "  slew_lower_threshold_pct_rise : 20;", "  slew_upper_threshold_pct_rise : 80;",
+         "  slew_lower_threshold_pct_fall : 20;", "  slew_upper_threshold_pct_fall : 80;",
+         "  slew_derate_from_library : 1.0;",
+         f"  nom_process : 1;", f"  nom_temperature : {corner['temp']};", f"  nom_voltage : {corner['vdd']};",
+         f'  voltage_map (VPWR, {corner["vdd"]});', '  voltage_map (VGND, 0);',
+         f'  voltage_map (VPB, {corner["vdd"]});', '  voltage_map (VNB, 0);',
+         f"  operating_conditions ({cname}) {{ process : 1; temperature : {corner['temp']}; "
+         f"voltage : {corner['vdd']}; tree_type : balanced_tree; }}",
+         f"  default_operating_conditions : {cname};",
+         "  default_cell_leakage_power : 0;", "  default_fanout_load : 1;", "  default_inout_pin_cap : 0;",
+         "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;", "  default_leakage_power_density : 0;",
+         f"  default_max_transition : {num(axes(1)[0][-1])};"]
+    for d in sorted(drives):
+        slews, loads = axes(d)
+        for kind, name in (("delay", f"drvhv_7x7_x{d}"), ("power", f"drvhv_power_7x7_x{d}")):
+            block = "lu_table_template" if kind == "delay" else "power_lut_template"
+            t.append(f"  {block} ({name}) {{\n    variable_1 : input_net_transition;\n"
+                     f"    variable_2 : total_output_net_capacitance;\n"
+                     f"    index_1 (\"{', '.join(num(s) for s in slews)}\");\n"
+                     f"    index_2 (\"{', '.join(num(c) for c in loads)}\");\n  }}")
+    return "\n".join(t) + "\n"
+
+
+def liberty_text(cname, results):
+    from .char import corner as corner_of, drive
+    corner = corner_of(cname)
+    row = RowTemplate()
+    drives = {drive(r["cell"]) for r in results if not r.get("physical_only")} or {1}
+    return header(cname, corner, drives) + "".join(cell_text(r, corner, row) for r in
+                                                   sorted(results, key=lambda r: r["cell"])) + "}\n"
+
+
+def same_at(a, b, digits=3):
+    """Two Liberty texts equal, numbers compared at `digits` significant digits (how the
+    committed files are checked against a fresh run)."""
+    tok = lambda t: re.findall(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?|[^\s\d.+-]+|[.+-]", t)
+    ta, tb = tok(a), tok(b)
+    if len(ta) != len(tb):
+        return False
+    for x, y in zip(ta, tb):
+        try:
+            fx, fy = float(x), float(y)
+        except ValueError:
+            if x != y:
+                return False
+            continue
+        if f"{fx:.{digits}g}" != f"{fy:.{digits}g}":
+            return False
+    return True
+
+
+def write_liberty(cname, results):
+    text = liberty_text(cname, results)
+    path = lib_path(cname)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, suffix=".lib.tmp")
+    with os.fdopen(fd, "w") as fh:
+        fh.write(text)
+    os.chmod(tmp, 0o644)
+    os.replace(tmp, path)
+    return path
