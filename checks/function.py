@@ -132,7 +132,11 @@ def _check(cell, meta, corners, netlist, tag, t0, gds):
     inputs, outputs = list(meta["inputs"]), list(meta["outputs"])
     workdir = WORK / "function" / (tag or cell)
     workdir.mkdir(parents=True, exist_ok=True)
-    netlist = Path(netlist) if netlist else magic_extract(gds, cell, workdir, caps=True)
+    if not netlist:
+        from driverows.netlist import merge_parallel
+        netlist = workdir / f"{cell}.sim.spice"
+        netlist.write_text(merge_parallel(magic_extract(gds, cell, workdir, caps=True).read_text()))
+    netlist = Path(netlist)
     ports = ports_of(netlist, cell)
     vecs = vectors(inputs)
     expect = verilog_expect(cell, inputs, outputs, vecs, workdir)

@@ -1,0 +1,44 @@
+"""Netlist helpers for simulation benches.
+
+merge_parallel(): fingers of one transistor come out of extraction as separate instances
+with the same gate, bulk, W, L and source/drain pair. They are merged into one instance
+with m = count and the per-finger mean of ad/as/pd/ps, so the total junction area and
+perimeter (hence the junction capacitance and leakage) are unchanged; the sky130 fet
+subcircuit costs the same per instance whatever its m, so a 16-finger cell simulates about
+16 times faster. Parasitic capacitors are kept as extracted.
+"""
+import re
+from collections import OrderedDict
+
+PARAM = re.compile(r"(\w+)=(\S+)")
+
+
+def merge_parallel(text):
+    text = re.sub(r"\n\+", " ", text)
+    groups, out = OrderedDict(), []
+    for line in text.splitlines():
+        tok = line.split()
+        if not tok or not tok[0].upper().startswith("X") or len(tok) < 6 or "=" not in line:
+            out.append(line)
+            continue
+        name, d, g, s, b, model = tok[:6]
+        params = dict(PARAM.findall(" ".join(tok[6:])))
+        if not {"w", "l"} <= set(params) or "m" in params:
+            out.append(line)
+            continue
+        if d > s:   # the device is symmetric: order the pair, swapping drain and source data
+            d, s = s, d
+            for a, b_ in (("ad", "as"), ("pd", "ps")):
+                params[a], params[b_] = params.get(b_), params.get(a)
+        key = (model, d, g, s, b, params["w"], params["l"])
+        if key not in groups:
+            groups[key] = {"name": name, "params": [], "pos": len(out)}
+            out.append(None)
+        groups[key]["params"].append(params)
+    for (model, d, g, s, b, w, l), grp in groups.items():
+        n = len(grp["params"])
+        mean = {k: sum(float(p[k]) for p in grp["params"]) / n
+                for k in ("ad", "as", "pd", "ps") if all(p.get(k) is not None for p in grp["params"])}
+        extra = " ".join(f"{k}={v:.6g}" for k, v in mean.items())
+        out[grp["pos"]] = f"{grp['name']} {d} {g} {s} {b} {model} {extra} w={w} l={l} m={n}"
+    return "\n".join(out) + "\n"

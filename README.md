@@ -90,6 +90,42 @@ vectors; outputs must reach ≥ 90 % / ≤ 10 % of VPWR. A copy of buf_2 with A 
 swapped fails it (test). Damage: buf_16 with one output-drain cut deleted is listed by the
 margin checker while LVS still matches.
 
+## Characterisation and Liberty
+
+Our own ngspice 45 runs on the Magic-extracted netlists with parasitic caps (`driverows/char.py`),
+with the testbench, the measure file and the spec kept apart as in the tutorial's cicsim flow:
+
+| file | what |
+|---|---|
+| `char/comb_arc.spi`, `comb_arc_point.spi` | testbench of one combinational arc: every (input transition × load) point of the table in ONE ngspice process (models load once: about 14 s here), each point writing its own raw file |
+| `char/comb_arc.meas` | the measures, applied to the kept raw files afterwards |
+| `char/pincap.spi`, `leakage.spi` | input capacitance (charge over a slow ramp) and leakage per input state |
+| `char/axes.yaml` | 7 × 7 axes: input transition 0.05–3.2 ns (20–80 %), load 2–160 fF × drive |
+| `char/corners.yaml` | corners: tt_025C_3v30 and ss_100C_3v30 (CI), ff_n40C_3v30 and tt/ss/ff 5 V (`make corners`) |
+| `design/DRVHV_SKY130A/<cell>.yaml` | the cell's spec (min/typ/max), checked before any run |
+
+A run is skipped when the SHA-256 of what it reads (netlist, bench text with axes, corner and
+supply, the model file, the ngspice version) is unchanged; results and raw files live in
+`$DRIVEROWS_CACHE` (default `~/.cache/driverows`), outside git. `make liberty NO_RUN=1` redoes
+only the measurements from kept raw files, `NO_SHA=1` forces the simulations. Parallel fingers
+of the extraction are merged into one instance with m = n and the mean ad/as/pd/ps (exact:
+the same delays to 7 digits on inv_16); parasitic caps are kept.
+
+Liberty: `lib/drvhv__<corner>.lib`, NLDM 7 × 7 cell_rise/fall, rise/fall_transition and
+rise/fall internal energy per arc (output rise: supply energy minus C·V² handed to the load),
+input capacitance, leakage per state, max_transition / max_capacitance = the last axis
+values, thresholds 50 % delay / 20–80 % slew, areas equal to the LEF. Checks in `make test`:
+tt and ss regenerated and equal to the committed files at 3 significant digits; OpenSTA
+reads them without a warning and times a path through every cell; Yosys `read_liberty` and
+`dfflibmap -liberty` accept them, and `abc -liberty` — which maps only onto libraries of
+three or more gate classes — parses them and stops at that verdict until the logic-cells
+issue adds NAND/NOR (the test then requires a full mapping); one arc per cell re-simulated
+fresh within 10 % of the table; the same arc at reltol 1e-6 vs the default 1e-3 in
+`reports/reltol.md`. `python bench/char_bench.py` (`make char-bench`) writes
+`reports/char_bench.md` (wall time per corner and per arc). CharLib 1.0.0 installs from PyPI
+but needs PySpice, which it does not declare, and numpy < 2: the side-by-side comparison is
+not done yet.
+
 ## Margin checker
 
 `checks/margin.py` (KLayout's Python module) reads `tech/rules.yaml` and a GDS and lists
