@@ -18,6 +18,8 @@ from pathlib import Path
 from driverows import DESIGN_DIR, DriverowsError, registry
 from driverows.tech import pdk_root
 
+from driverows.netlist import subckt_ports
+
 from .drc import WORK
 from .lvs import magic_extract
 
@@ -91,14 +93,6 @@ def spice_bench(cell, netlist, ports, inputs, outputs, vecs, corner):
     return "\n".join(lines)
 
 
-def ports_of(netlist, cell):
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise DriverowsError(f"{netlist}: no .subckt {cell}")
-    return m.group(1).split()
-
-
 def run_corner(cell, netlist, ports, inputs, outputs, vecs, corner, workdir):
     deck = workdir / f"function_{corner}.spi"
     deck.write_text(spice_bench(cell, netlist, ports, inputs, outputs, vecs, corner))
@@ -137,7 +131,7 @@ def _check(cell, meta, corners, netlist, tag, t0, gds):
         netlist = workdir / f"{cell}.sim.spice"
         netlist.write_text(merge_parallel(magic_extract(gds, cell, workdir, caps=True).read_text()))
     netlist = Path(netlist)
-    ports = ports_of(netlist, cell)
+    ports = subckt_ports(netlist, cell)
     vecs = vectors(inputs)
     expect = verilog_expect(cell, inputs, outputs, vecs, workdir)
     result = {"cell": tag or cell, "corners": {}, "vectors": len(vecs)}

@@ -20,6 +20,8 @@ from pathlib import Path
 from driverows import DESIGN_DIR, DriverowsError, registry
 from driverows.tech import pdk_root
 
+from driverows.netlist import subckt_ports
+
 from .drc import WORK
 
 
@@ -60,14 +62,6 @@ quit -noprompt
     if not out_spice.exists():
         raise DriverowsError(f"magic extraction of {cell} failed (exit {code}):\n{out[-1500:]}")
     return out_spice
-
-
-def subckt_ports(spice, cell):
-    text = re.sub(r"\n\+", " ", Path(spice).read_text())
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise DriverowsError(f"{spice}: no .subckt {cell}")
-    return set(m.group(1).split())
 
 
 def netgen_compare(layout, schem, cell, outdir):
@@ -113,7 +107,7 @@ def lvs_cell(cell, gds=None, tag=None):
     layout = magic_extract(gds, cell, outdir)
     text = netgen_compare(layout, schem, cell, outdir)
     if "has no elements" in text:
-        lp, sp = subckt_ports(layout, cell), subckt_ports(schem, cell)
+        lp, sp = set(subckt_ports(layout, cell)), set(subckt_ports(schem, cell))
         ok = lp == sp
         result = "ports match (no devices)" if ok else f"MISMATCH ports layout {sorted(lp)} vs schematic {sorted(sp)}"
     else:

@@ -25,6 +25,7 @@ from pathlib import Path
 import yaml
 
 from . import DESIGN_DIR, ROOT, DriverowsError, registry
+from .netlist import subckt_ports
 from .tech import pdk_root
 
 CHAR_DIR = ROOT / "char"
@@ -127,14 +128,6 @@ def netlist(cell):
     return merged
 
 
-def ports(netlist_path, cell):
-    text = re.sub(r"\n\+", " ", Path(netlist_path).read_text())
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise DriverowsError(f"{netlist_path}: no .subckt {cell}")
-    return m.group(1).split()
-
-
 _IDENTITY = []
 
 
@@ -189,7 +182,7 @@ def _common(cell, cname, net, opts):
     reltol = opts.get("reltol")
     return {"cell": cell, "corner": cname, "corner_model": c["model"], "lib": lib, "netlist": net,
             "temp": c["temp"], "vdd": c["vdd"], "options": f"reltol={reltol}" if reltol else "",
-            "ports": " ".join({"VPB": "VPWR", "VNB": "VGND"}.get(p, p) for p in ports(net, cell))}
+            "ports": " ".join({"VPB": "VPWR", "VNB": "VGND"}.get(p, p) for p in subckt_ports(net, cell))}
 
 
 def _static(vdd, levels, prefix="VS"):

@@ -1,12 +1,11 @@
 """Exporter: laygo2 Design objects to GDS with gdstk (laygo2's own gds exporter does not
 apply instance transforms, so the objects stay laygo2's and only the writer is ours)."""
-import os
-import tempfile
 from pathlib import Path
 
 import gdstk
 import numpy as np
 
+from .files import write_atomic
 from .tech import load_layers
 
 # laygo2 transform -> (rotation, x_reflection) for gdstk references
@@ -51,15 +50,4 @@ def write_gds(designs, path):
     for dsn in designs:
         cells[dsn.cellname] = _cell_from_design(dsn, layers, cells)
         lib.add(cells[dsn.cellname])
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, suffix=".gds.tmp")
-    os.close(fd)
-    try:
-        lib.write_gds(tmp)
-        os.chmod(tmp, 0o644)
-    os.replace(tmp, path)
-    finally:
-        if os.path.exists(tmp):
-            os.unlink(tmp)
-    return path
+    return write_atomic(path, None, writer=lib.write_gds)

@@ -1,12 +1,10 @@
 """Cell LEF written from the cell's GDS (the layout, not the generator's intent):
 pins are the met1/li1 pin-purpose shapes under a label, OBS is every other li1 and met1
 shape. Written atomically."""
-import os
-import tempfile
-from pathlib import Path
 
 import gdstk
 
+from .files import write_atomic
 from .tech import load_layers
 
 ROUTING_LAYERS = ("li1", "met1")
@@ -91,10 +89,4 @@ def lef_text(meta, shapes, site_name):
 
 def write_lef(meta, gds_path, lef_path, site_name):
     text = lef_text(meta, read_cell_shapes(gds_path, meta["name"]), site_name)
-    lef_path = Path(lef_path)
-    fd, tmp = tempfile.mkstemp(dir=lef_path.parent, suffix=".lef.tmp")
-    with os.fdopen(fd, "w") as fh:
-        fh.write(text)
-    os.chmod(tmp, 0o644)
-    os.replace(tmp, lef_path)
-    return lef_path
+    return write_atomic(lef_path, text)

@@ -1,12 +1,10 @@
 """Liberty writer: one file per corner, lib/drvhv__<corner>.lib, from characterisation
 results. Numbers are written to 4 significant digits (the rounding the committed files are
 compared at). Units: ns, pF, V, mA, nW; internal power tables hold energy in pJ."""
-import os
 import re
-import tempfile
-from pathlib import Path
 
 from . import LIB_DIR_NAME, ROOT, registry
+from .files import write_atomic
 from .row import RowTemplate
 
 LIB_NAME = "drvhv"
@@ -168,11 +166,4 @@ def same_at(a, b, digits=3):
 
 def write_liberty(cname, results):
     text = liberty_text(cname, results)
-    path = lib_path(cname)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, suffix=".lib.tmp")
-    with os.fdopen(fd, "w") as fh:
-        fh.write(text)
-    os.chmod(tmp, 0o644)
-    os.replace(tmp, path)
-    return path
+    return write_atomic(lib_path(cname), text)

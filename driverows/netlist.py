@@ -9,6 +9,9 @@ subcircuit costs the same per instance whatever its m, so a 16-finger cell simul
 """
 import re
 from collections import OrderedDict
+from pathlib import Path
+
+from . import DriverowsError
 
 PARAM = re.compile(r"(\w+)=(\S+)")
 
@@ -42,3 +45,12 @@ def merge_parallel(text):
         extra = " ".join(f"{k}={v:.6g}" for k, v in mean.items())
         out[grp["pos"]] = f"{grp['name']} {d} {g} {s} {b} {model} {extra} w={w} l={l} m={n}"
     return "\n".join(out) + "\n"
+
+
+def subckt_ports(spice, cell):
+    """The port list of `.subckt cell` in a SPICE file, in order."""
+    text = re.sub(r"\n\+", " ", Path(spice).read_text())
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise DriverowsError(f"{spice}: no .subckt {cell}")
+    return m.group(1).split()
