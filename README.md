@@ -123,8 +123,8 @@ issue adds NAND/NOR (the test then requires a full mapping); one arc per cell re
 fresh within 10 % of the table; the same arc at reltol 1e-6 vs the default 1e-3 in
 `reports/reltol.md`. `python bench/char_bench.py` (`make char-bench`) writes
 `reports/char_bench.md` (wall time per corner and per arc). CharLib 1.0.0 installs from PyPI
-but needs PySpice, which it does not declare, and numpy < 2: the side-by-side comparison is
-not done yet.
+(with PySpice, which it imports without declaring, and numpy < 2, in a venv of its own), but on
+our inverter its first trial stops with `.meas ... out of interval`: no side-by-side delays yet.
 
 ## Margin checker
 
