@@ -8,7 +8,7 @@ drawn at a relaxed value above the deck minimum, every node on at least two cont
 
 ```
 make        # venv with pinned packages, then every cell: GDS + Magic view (build/), LEF (design/)
-make test   # the same build, then pytest: rules -> row -> cells -> DRC/LVS -> damage
+make test   # the same build, then pytest: rules -> row -> primitives -> cells -> checks -> damage -> Liberty
 ```
 
 Both need the tools on PATH (magic, netgen, klayout, xschem, iverilog) and `$PDK_ROOT`
@@ -29,7 +29,11 @@ per-stage time table.
 | `driverows/arrays.py` | test layouts: cell between taps; abutment array |
 | `design/DRVHV_SKY130A/<cell>.*` | per cell: `.py` generator, `.sch`, `.sym`, `.v`, `.md`, `.yaml` spec, `.lef` |
 | `driverows/fet.py`, `primitives.py`, `tech/primitives.yaml` | FET primitives (NCH/PCH_<k>C<L>F, fingers) as laygo2 templates; the family built as test structures — see `docs/primitives.md` |
-| `checks/drc.py`, `lvs.py`, `margin.py`, `damage.py` | the check harness, the margin checker, and the damaged copies that prove they can fail |
+| `driverows/logic.py` | static CMOS cell bodies (inverter stages) built from the primitives |
+| `checks/drc.py`, `lvs.py`, `margin.py`, `function.py`, `damage.py` | the check harness (DRC, LVS, margin checker, extracted function check) and the damaged copies that prove they can fail |
+| `char/`, `driverows/char.py`, `liberty.py`, `netlist.py` | characterisation benches, measure files, axes and corners; the runner; the Liberty writer |
+| `lib/drvhv__<corner>.lib` | Liberty per corner (tt/ss 3.3 V in CI; ff 3.3 V and tt/ss/ff 5 V from `make corners`) |
+| `checks/libcheck.py`, `reltol.py`, `bench/char_bench.py` | Liberty checks (OpenSTA, Yosys, 10 % recheck), reltol report, characterisation benchmark |
 | `tests/` | pytest, ordered by hierarchy; `tests/cases/` holds inputs the project writes itself |
 
 ## Cells
@@ -47,7 +51,11 @@ rise and fall at 3.3 V (switching threshold 1.578 V at tt). Sizes, area and meas
 are in each cell's datasheet (`design/DRVHV_SKY130A/<cell>.md`); results of every check per
 cell in `reports/cells.md`.
 
-Place a `drvhv_tap` so that no diffusion is farther than `latchup.2` (relaxed 12 µm) from it.
+Tap rule: runs of cells between two `drvhv_tap` at most 2 × `latchup.2` (relaxed 12 µm) =
+24 µm, and every row starts and ends with a `drvhv_tap` (it is also the end cap: it keeps the
+nwell's row-end edge `hvdifftap.19` from the n-tap). The abutment array follows the same rule;
+pairs wider than 24 µm (which a placed row can never hold side by side) are listed in
+`build/test/abutment_skipped.txt`.
 
 ## Row template
 
