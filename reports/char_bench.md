@@ -4,35 +4,35 @@ Machine: 6 cores usable. Each arc = one ngspice 45 process simulating its 7 x 7 
 
 ## tt_025C_3v30
 
-Whole library, 9 arcs: **249.6 s** wall (simulate + measure); measure-only from kept raw files (`--no-run`): 0.4 s.
+Whole library, 9 arcs: **769.8 s** wall (simulate + measure); measure-only from kept raw files (`--no-run`): 0.4 s.
 
 | cell | arc | seconds |
 |---|---|---|
-| drvhv_buf_16 | A -> X | 231.5 |
-| drvhv_buf_2 | A -> X | 231.7 |
-| drvhv_buf_4 | A -> X | 230.7 |
-| drvhv_buf_8 | A -> X | 228.6 |
-| drvhv_inv_1 | A -> Y | 214.9 |
-| drvhv_inv_16 | A -> Y | 230.4 |
-| drvhv_inv_2 | A -> Y | 25.8 |
-| drvhv_inv_4 | A -> Y | 20.0 |
-| drvhv_inv_8 | A -> Y | 19.1 |
+| drvhv_buf_16 | A -> X | 751.1 |
+| drvhv_buf_2 | A -> X | 750.9 |
+| drvhv_buf_4 | A -> X | 750.9 |
+| drvhv_buf_8 | A -> X | 748.1 |
+| drvhv_inv_1 | A -> Y | 752.1 |
+| drvhv_inv_16 | A -> Y | 745.2 |
+| drvhv_inv_2 | A -> Y | 21.2 |
+| drvhv_inv_4 | A -> Y | 19.2 |
+| drvhv_inv_8 | A -> Y | 18.8 |
 
 ## ss_100C_3v30
 
-Whole library, 9 arcs: **181.1 s** wall (simulate + measure); measure-only from kept raw files (`--no-run`): 0.5 s.
+Whole library, 9 arcs: **165.2 s** wall (simulate + measure); measure-only from kept raw files (`--no-run`): 0.4 s.
 
 | cell | arc | seconds |
 |---|---|---|
-| drvhv_buf_16 | A -> X | 147.8 |
-| drvhv_buf_2 | A -> X | 160.2 |
-| drvhv_buf_4 | A -> X | 154.8 |
-| drvhv_buf_8 | A -> X | 165.8 |
-| drvhv_inv_1 | A -> Y | 163.1 |
-| drvhv_inv_16 | A -> Y | 163.2 |
-| drvhv_inv_2 | A -> Y | 28.1 |
-| drvhv_inv_4 | A -> Y | 23.2 |
-| drvhv_inv_8 | A -> Y | 21.0 |
+| drvhv_buf_16 | A -> X | 136.4 |
+| drvhv_buf_2 | A -> X | 147.9 |
+| drvhv_buf_4 | A -> X | 146.2 |
+| drvhv_buf_8 | A -> X | 146.5 |
+| drvhv_inv_1 | A -> Y | 123.1 |
+| drvhv_inv_16 | A -> Y | 147.6 |
+| drvhv_inv_2 | A -> Y | 28.8 |
+| drvhv_inv_4 | A -> Y | 23.5 |
+| drvhv_inv_8 | A -> Y | 19.0 |
 
 ## CharLib
 
@@ -41,3 +41,12 @@ without declaring it, and numpy 1.26, which it pins). Given the same extracted d
 netlist, models and 7 x 7 axes, it runs one ngspice-shared trial per table point and its
 first trial stopped with `.meas tran trans_out ... failed! out of interval` (its
 simulation window is sized for 1.8 V cells); no CharLib delays to compare yet.
+
+## Notes on these figures
+
+Measured while a CI run occupied cores 0-1: this host shows 8 CPUs but delivers about two
+cores of throughput, so the six arcs started together (the first six rows of each corner)
+shared them and each took ~6x its solo time; the last three rows ran with less company.
+Solo, one arc (drvhv_inv_1, tt, 49 points) takes 24.4 s wall on one core, of which ~14 s is
+loading the combined sky130 models (an `op` alone takes 14 s here) and ~10 s the 49
+transients; the measure-only pass over the kept raw files takes 0.4 s for the whole library.
