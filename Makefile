@@ -57,7 +57,7 @@ build/prim/.stamp: tech/primitives.yaml $(SOURCES) | venv
 prims: build/prim/.stamp
 
 drc: test-layouts prims | check-pdk
-	$(PY) -m checks.drc --jobs $(NPROC) --report reports/drc.md
+	$(PY) -m checks.drc --report reports/drc.md
 
 lvs: gds prims | check-pdk
 	$(PY) -m checks.lvs --report reports/lvs.md

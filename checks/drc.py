@@ -143,7 +143,8 @@ def run_check(gds, check):
 
 def run_all(layouts, jobs=None):
     """Every deck on every layout, in parallel (each job is its own tool process)."""
-    jobs = jobs or len(os.sched_getaffinity(0))
+    from driverows import jobs as default_jobs
+    jobs = jobs or default_jobs()
     tasks = [(g, c) for g in layouts for c in CHECKS]
     lydrc_feol_copy()
     with ThreadPoolExecutor(max_workers=jobs) as pool:

@@ -15,7 +15,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from driverows import DESIGN_DIR, DriverowsError, registry
+from driverows import DESIGN_DIR, DriverowsError, jobs, registry
 from driverows.tech import pdk_root
 
 from driverows.netlist import subckt_ports
@@ -169,7 +169,7 @@ def main(argv=None):
         if bad:
             raise DriverowsError(f"unknown corner '{bad[0]}' (known: {', '.join(CORNERS)})")
         cells = args.cells or logic_cells()
-        with ThreadPoolExecutor() as pool:
+        with ThreadPoolExecutor(max_workers=jobs()) as pool:
             results = list(pool.map(lambda c: check_cell(c, corners), cells))
     except DriverowsError as exc:
         print(f"error: {exc}", file=sys.stderr)

@@ -17,7 +17,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from driverows import DESIGN_DIR, DriverowsError, registry
+from driverows import DESIGN_DIR, DriverowsError, jobs, registry
 from driverows.tech import pdk_root
 
 from driverows.netlist import subckt_ports
@@ -128,7 +128,7 @@ def lvs_primitive(name):
 
 
 def run_all(cells, primitives):
-    with ThreadPoolExecutor() as pool:
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
         return list(pool.map(lvs_cell, cells)) + list(pool.map(lvs_primitive, primitives))
 
 

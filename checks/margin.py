@@ -18,7 +18,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from driverows import DriverowsError
+from driverows import DriverowsError, jobs
 from driverows.rules import load_deck_rows
 from driverows.tech import load_layers
 
@@ -259,7 +259,7 @@ def main(argv=None):
         missing = [g for g, _ in targets if not Path(g).exists()]
         if missing:
             raise DriverowsError(f"{missing[0]} missing: run `make` first")
-        with ProcessPoolExecutor() as pool:
+        with ProcessPoolExecutor(max_workers=jobs()) as pool:
             results = list(pool.map(_check, targets))
     except DriverowsError as exc:
         print(f"error: {exc}", file=sys.stderr)

@@ -24,7 +24,7 @@ from pathlib import Path
 
 import yaml
 
-from . import DESIGN_DIR, ROOT, DriverowsError, registry
+from . import DESIGN_DIR, ROOT, DriverowsError, jobs, registry
 from .netlist import subckt_ports
 from .tech import pdk_root
 
@@ -302,7 +302,7 @@ def main(argv=None):
             spec(c)
         for cname in cnames:
             t0 = time.monotonic()
-            with ThreadPoolExecutor() as pool:
+            with ThreadPoolExecutor(max_workers=jobs()) as pool:
                 results = list(pool.map(lambda c: characterise(c, cname, opts), cells))
             path = write_liberty(cname, results)
             ran = sum(a["ran"] for r in results for a in r.get("arcs", []))

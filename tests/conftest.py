@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from driverows import BUILD_DIR  # noqa: E402
+from driverows import BUILD_DIR, jobs  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 _stages = []
@@ -54,7 +54,7 @@ def margin_results():
 
     from checks import margin
     t0 = time.monotonic()
-    with ProcessPoolExecutor() as pool:
+    with ProcessPoolExecutor(max_workers=jobs()) as pool:
         results = list(pool.map(margin._check, margin.default_targets()))
     record_stage("margin (cells + primitives)", time.monotonic() - t0,
                  not any(r["a"] or r["b"] for r in results))
@@ -77,7 +77,7 @@ def function_results():
     from checks import function
     t0 = time.monotonic()
     cells = function.logic_cells()
-    with ThreadPoolExecutor() as pool:
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
         results = list(pool.map(lambda c: function.check_cell(c, ("tt", "ss")), cells))
     record_stage("function tt+ss (logic cells)", time.monotonic() - t0, all(r["ok"] for r in results))
     return results
@@ -92,7 +92,7 @@ def char_results():
     out = {}
     for corner in char.CI_CORNERS:
         t0 = time.monotonic()
-        with ThreadPoolExecutor() as pool:
+        with ThreadPoolExecutor(max_workers=jobs()) as pool:
             out[corner] = list(pool.map(lambda c: char.characterise(c, corner, {}), registry.cell_names()))
         record_stage(f"characterise {corner}", time.monotonic() - t0)
     return out
