@@ -4,55 +4,64 @@ netgen on the Magic extraction vs the xschem batch netlist (library cells) or th
 
 | cell | result | seconds |
 |---|---|---|
-| drvhv_fill_1 | ports match (no devices) | 0.6 |
-| drvhv_fill_2 | ports match (no devices) | 0.6 |
-| drvhv_fill_4 | ports match (no devices) | 0.6 |
-| drvhv_tap | ports match (no devices) | 0.6 |
-| NCH_1C1F0_NF1 | match | 0.7 |
-| NCH_1C1F0_NF2 | match | 0.8 |
-| NCH_1C1F0_NF3 | match | 1.0 |
-| NCH_1C1F0_NF4 | match | 1.0 |
-| NCH_1C2F0_NF1 | match | 0.8 |
-| NCH_1C2F0_NF2 | match | 1.1 |
-| NCH_1C2F0_NF3 | match | 0.7 |
-| NCH_1C2F0_NF4 | match | 1.1 |
-| NCH_2C1F0_NF1 | match | 1.0 |
-| NCH_2C1F0_NF2 | match | 1.0 |
-| NCH_2C1F0_NF3 | match | 1.1 |
-| NCH_2C1F0_NF4 | match | 1.0 |
-| NCH_2C2F0_NF1 | match | 0.8 |
-| NCH_2C2F0_NF2 | match | 0.7 |
-| NCH_2C2F0_NF3 | match | 1.0 |
-| NCH_2C2F0_NF4 | match | 1.0 |
-| NCH_4C1F0_NF1 | match | 0.6 |
-| NCH_4C1F0_NF2 | match | 1.1 |
-| NCH_4C1F0_NF3 | match | 1.0 |
-| NCH_4C1F0_NF4 | match | 0.9 |
-| NCH_4C2F0_NF1 | match | 1.0 |
-| NCH_4C2F0_NF2 | match | 0.7 |
-| NCH_4C2F0_NF3 | match | 1.1 |
-| NCH_4C2F0_NF4 | match | 0.7 |
-| PCH_1C1F0_NF1 | match | 0.8 |
-| PCH_1C1F0_NF2 | match | 0.8 |
-| PCH_1C1F0_NF3 | match | 0.8 |
-| PCH_1C1F0_NF4 | match | 0.8 |
-| PCH_1C2F0_NF1 | match | 0.7 |
-| PCH_1C2F0_NF2 | match | 0.7 |
-| PCH_1C2F0_NF3 | match | 0.9 |
-| PCH_1C2F0_NF4 | match | 0.8 |
-| PCH_2C1F0_NF1 | match | 1.2 |
-| PCH_2C1F0_NF2 | match | 0.8 |
-| PCH_2C1F0_NF3 | match | 1.2 |
-| PCH_2C1F0_NF4 | match | 1.1 |
-| PCH_2C2F0_NF1 | match | 1.1 |
-| PCH_2C2F0_NF2 | match | 0.7 |
-| PCH_2C2F0_NF3 | match | 0.7 |
-| PCH_2C2F0_NF4 | match | 0.8 |
-| PCH_4C1F0_NF1 | match | 0.7 |
-| PCH_4C1F0_NF2 | match | 0.8 |
-| PCH_4C1F0_NF3 | match | 0.8 |
-| PCH_4C1F0_NF4 | match | 0.7 |
-| PCH_4C2F0_NF1 | match | 0.7 |
-| PCH_4C2F0_NF2 | match | 0.7 |
-| PCH_4C2F0_NF3 | match | 0.6 |
-| PCH_4C2F0_NF4 | match | 0.6 |
+| drvhv_buf_16 | match | 1.6 |
+| drvhv_buf_2 | match | 1.6 |
+| drvhv_buf_4 | match | 1.5 |
+| drvhv_buf_8 | match | 1.5 |
+| drvhv_fill_1 | ports match (no devices) | 1.5 |
+| drvhv_fill_2 | ports match (no devices) | 1.5 |
+| drvhv_fill_4 | ports match (no devices) | 1.5 |
+| drvhv_inv_1 | match | 1.5 |
+| drvhv_inv_16 | match | 1.5 |
+| drvhv_inv_2 | match | 1.5 |
+| drvhv_inv_4 | match | 1.5 |
+| drvhv_inv_8 | match | 1.5 |
+| drvhv_tap | ports match (no devices) | 1.5 |
+| NCH_1C1F0_NF1 | match | 1.3 |
+| NCH_1C1F0_NF2 | match | 1.3 |
+| NCH_1C1F0_NF3 | match | 1.4 |
+| NCH_1C1F0_NF4 | match | 1.3 |
+| NCH_1C2F0_NF1 | match | 1.3 |
+| NCH_1C2F0_NF2 | match | 1.4 |
+| NCH_1C2F0_NF3 | match | 1.4 |
+| NCH_1C2F0_NF4 | match | 1.3 |
+| NCH_2C1F0_NF1 | match | 1.4 |
+| NCH_2C1F0_NF2 | match | 1.3 |
+| NCH_2C1F0_NF3 | match | 1.3 |
+| NCH_2C1F0_NF4 | match | 1.4 |
+| NCH_2C2F0_NF1 | match | 1.3 |
+| NCH_2C2F0_NF2 | match | 1.4 |
+| NCH_2C2F0_NF3 | match | 1.4 |
+| NCH_2C2F0_NF4 | match | 1.4 |
+| NCH_4C1F0_NF1 | match | 1.3 |
+| NCH_4C1F0_NF2 | match | 1.3 |
+| NCH_4C1F0_NF3 | match | 1.3 |
+| NCH_4C1F0_NF4 | match | 1.3 |
+| NCH_4C2F0_NF1 | match | 1.3 |
+| NCH_4C2F0_NF2 | match | 1.4 |
+| NCH_4C2F0_NF3 | match | 1.4 |
+| NCH_4C2F0_NF4 | match | 1.4 |
+| PCH_1C1F0_NF1 | match | 1.3 |
+| PCH_1C1F0_NF2 | match | 1.4 |
+| PCH_1C1F0_NF3 | match | 1.4 |
+| PCH_1C1F0_NF4 | match | 1.3 |
+| PCH_1C2F0_NF1 | match | 1.3 |
+| PCH_1C2F0_NF2 | match | 1.3 |
+| PCH_1C2F0_NF3 | match | 1.3 |
+| PCH_1C2F0_NF4 | match | 1.3 |
+| PCH_2C1F0_NF1 | match | 1.3 |
+| PCH_2C1F0_NF2 | match | 1.3 |
+| PCH_2C1F0_NF3 | match | 1.4 |
+| PCH_2C1F0_NF4 | match | 1.4 |
+| PCH_2C2F0_NF1 | match | 1.4 |
+| PCH_2C2F0_NF2 | match | 1.3 |
+| PCH_2C2F0_NF3 | match | 1.4 |
+| PCH_2C2F0_NF4 | match | 1.4 |
+| PCH_4C1F0_NF1 | match | 1.3 |
+| PCH_4C1F0_NF2 | match | 1.4 |
+| PCH_4C1F0_NF3 | match | 1.4 |
+| PCH_4C1F0_NF4 | match | 1.4 |
+| PCH_4C2F0_NF1 | match | 1.3 |
+| PCH_4C2F0_NF2 | match | 1.3 |
+| PCH_4C2F0_NF3 | match | 1.4 |
+| PCH_4C2F0_NF4 | match | 1.3 |
