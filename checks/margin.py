@@ -78,18 +78,16 @@ RULE_CHECKS = {
 def layers(layout, cell):
     lm = load_layers()
 
-    def reg(name):
+    def reg(name, merged=True):
         li = layout.find_layer(*lm[(name, "drawing")])
         r = db.Region() if li is None else db.Region(cell.begin_shapes_rec(li))
-        return r.merged()
-    L = {n: reg(k) for n, k in (("diff", "diff"), ("tap", "tap"), ("poly", "poly"), ("licon", "licon1"),
-                                 ("li", "li1"), ("mcon", "mcon"), ("met1", "met1"), ("nwell", "nwell"),
+        return r.merged() if merged else r
+    L = {n: reg(k) for n, k in (("diff", "diff"), ("tap", "tap"), ("poly", "poly"),
+                                 ("li", "li1"), ("met1", "met1"), ("nwell", "nwell"),
                                  ("hvi", "hvi"), ("hvntm", "hvntm"), ("nsdm", "nsdm"), ("psdm", "psdm"),
                                  ("npc", "npc"))}
-    L["licon"] = db.Region(cell.begin_shapes_rec(layout.find_layer(*lm[("licon1", "drawing")]))) \
-        if layout.find_layer(*lm[("licon1", "drawing")]) is not None else db.Region()
-    L["mcon"] = db.Region(cell.begin_shapes_rec(layout.find_layer(*lm[("mcon", "drawing")]))) \
-        if layout.find_layer(*lm[("mcon", "drawing")]) is not None else db.Region()
+    # cuts stay unmerged: each cut is counted on its own
+    L["licon"], L["mcon"] = reg("licon1", merged=False), reg("mcon", merged=False)
     L["gate"] = L["diff"] & L["poly"]
     L["sd"] = L["diff"] - L["poly"]
     L["poly_field"] = L["poly"] - L["diff"]

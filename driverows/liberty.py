@@ -39,6 +39,7 @@ def _pg_pins():
 
 
 def cell_text(res, corner, row):
+    from .char import drive
     cell, meta = res["cell"], res["meta"]
     dsn = registry.generate(cell, row)
     area = dsn.params["width"] * dsn.params["height"] / 1e6   # equal to the LEF SIZE
@@ -68,7 +69,7 @@ def cell_text(res, corner, row):
         p = [f"    pin ({o}) {{", "      direction : output;", f'      function : "{fn}";',
              "      related_power_pin : VPWR;", "      related_ground_pin : VGND;",
              f"      max_capacitance : {num(loads[-1])};", f"      max_transition : {num(slews[-1])};"]
-        tpl = f"drvhv_7x7_x{registry_drive(cell)}"
+        tpl = f"drvhv_7x7_x{drive(cell)}"
         for a in my:
             pin, _, sense, _ = a["arc"]
             v, er = a["values"], a["out_edge_after_rise"]
@@ -87,18 +88,13 @@ def cell_text(res, corner, row):
             er_ = e(rise_key)
             er_ = [[x - loads[j] * vdd * vdd for j, x in enumerate(rw)] for rw in er_]
             p.append(f"      internal_power () {{\n        related_pin : \"{pin}\";")
-            p.append(_table("rise_power", f"drvhv_power_7x7_x{registry_drive(cell)}", slews, loads, er_))
-            p.append(_table("fall_power", f"drvhv_power_7x7_x{registry_drive(cell)}", slews, loads, e(fall_key)))
+            p.append(_table("rise_power", f"drvhv_power_7x7_x{drive(cell)}", slews, loads, er_))
+            p.append(_table("fall_power", f"drvhv_power_7x7_x{drive(cell)}", slews, loads, e(fall_key)))
             p.append("      }")
         p.append("    }")
         out += p
     out.append("  }")
     return "\n".join(out) + "\n"
-
-
-def registry_drive(cell):
-    from .char import drive
-    return drive(cell)
 
 
 def header(cname, corner, drives):
