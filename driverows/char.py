@@ -95,18 +95,27 @@ def evaluate(function, values):
 
 
 def arcs(meta):
-    """[(input, output, sense, {other input: level})] with a sensitising assignment each."""
+    """[(input, output, sense, {other input: level})] with a sensitising assignment each.
+    An input that can move the output both ways (mux2's S) is non_unate: it is measured
+    with the first assignment that makes it positive, and its tables say so."""
     out = []
     inputs = list(meta["inputs"])
     for o, fn in meta["outputs"].items():
         for pin in inputs:
             others = [p for p in inputs if p != pin]
+            found = {}
             for combo in itertools.product((0, 1), repeat=len(others)):
                 st = dict(zip(others, combo))
                 lo, hi = evaluate(fn, {**st, pin: 0}), evaluate(fn, {**st, pin: 1})
                 if lo != hi:
-                    out.append((pin, o, "positive_unate" if hi > lo else "negative_unate", st))
-                    break
+                    found.setdefault("positive_unate" if hi > lo else "negative_unate", st)
+            if not found:
+                continue
+            if len(found) == 2:
+                out.append((pin, o, "non_unate", found["positive_unate"]))
+            else:
+                (sense, st), = found.items()
+                out.append((pin, o, sense, st))
     return out
 
 
@@ -207,7 +216,7 @@ def run_arc(cell, cname, arc, net, opts, points=None):
     tag = f"{cell}.{cname}.{pin}-{out}" + (".reltol" + str(opts["reltol"]) if opts.get("reltol") else "")
     d, ran = simulate(deck, Path(net).read_text(), CACHE / "runs" / tag, opts)
     # measurements, re-done from the kept raw files every time
-    er, ef = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+    er, ef = ("fall", "rise") if sense == "negative_unate" else ("rise", "fall")
     frac = {"rise": (SLEW_LO, SLEW_HI), "fall": (SLEW_HI, SLEW_LO)}
     meas_tpl = (CHAR_DIR / "comb_arc.meas").read_text()
     meas_tpl = "\n".join(l for l in meas_tpl.splitlines() if not l.startswith("*"))
@@ -269,9 +278,11 @@ def run_leakage(cell, cname, inputs, net, opts):
 def characterise(cell, cname, opts):
     meta = registry.load(cell).CELL
     spec(cell)
-    if not meta.get("inputs"):
+    if not hasattr(registry.load(cell), "DEVICES") and not meta.get("inputs"):
         return {"cell": cell, "meta": meta, "physical_only": True}
     net = netlist(cell)
+    if not meta.get("inputs"):   # ties and decaps: leakage and pins, no timing
+        return {"cell": cell, "meta": meta, "static": True, "leakage": run_leakage(cell, cname, [], net, opts)}
     arc_list = arcs(meta)
     res = {"cell": cell, "meta": meta, "arcs": [], "pincap": {}, "leakage": None}
     for arc in arc_list:

@@ -54,9 +54,15 @@ def cell_text(res, corner, row):
         return "\n".join(out) + "\n"
     leak = res["leakage"]
     out.append(f"    cell_leakage_power : {num(sum(v for _, v in leak) / len(leak))};")
-    for state, v in leak:
+    for state, v in (leak if len(leak) > 1 else []):
         out.append(f'    leakage_power () {{ when : "{_when(state)}"; value : {num(v)}; related_pg_pin : VPWR; }}')
     out.append(_pg_pins().rstrip("\n"))
+    if res.get("static"):
+        for o, fn in meta["outputs"].items():
+            out.append(f'    pin ({o}) {{\n      direction : output;\n      function : "{fn}";\n'
+                       f'      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n    }}')
+        out.append("  }")
+        return "\n".join(out) + "\n"
     for pin in meta["inputs"]:
         c = res["pincap"][pin]
         out.append(f"    pin ({pin}) {{\n      direction : input;\n      related_power_pin : VPWR;\n"
@@ -136,7 +142,7 @@ def liberty_text(cname, results):
     from .char import corner as corner_of, drive
     corner = corner_of(cname)
     row = RowTemplate()
-    drives = {drive(r["cell"]) for r in results if not r.get("physical_only")} or {1}
+    drives = {drive(r["cell"]) for r in results if not (r.get("physical_only") or r.get("static"))} or {1}
     return header(cname, corner, drives) + "".join(cell_text(r, corner, row) for r in
                                                    sorted(results, key=lambda r: r["cell"])) + "}\n"
 

@@ -1,0 +1,25 @@
+"""drvhv_nand2_4: 2-input NAND, Y = !(A & B), four times drvhv_nand2_1: four A-B stacks
+of NCH_3C1F0 in parallel, four PCH_5C1F0 per input."""
+from driverows.gates import gate_cell
+
+CELL = {"name": "drvhv_nand2_4", "class": "CORE", "function": "!(A&B)",
+        "inputs": ["A", "B"], "outputs": {"Y": "!(A&B)"},
+        "pins": {"A": "SIGNAL", "B": "SIGNAL", "Y": "SIGNAL", "VPWR": "POWER", "VGND": "GROUND", "VPB": "POWER", "VNB": "GROUND"}}
+NCH, PCH = "NCH_3C1F0", "PCH_5C1F0"
+# transistor-level description (schematic, LVS reference): name, drain, gate, source, mult
+DEVICES = [("MN1", "n1", "A", "VGND", 1),
+           ("MN2", "Y", "B", "n1", 1),
+           ("MN3", "Y", "B", "n2", 1),
+           ("MN4", "n2", "A", "VGND", 1),
+           ("MN5", "n3", "A", "VGND", 1),
+           ("MN6", "Y", "B", "n3", 1),
+           ("MN7", "Y", "B", "n4", 1),
+           ("MN8", "n4", "A", "VGND", 1),
+           ("MP1", "Y", "A", "VPWR", 4),
+           ("MP2", "Y", "B", "VPWR", 4)]
+# layout: gate columns left to right, S/D stripe nets between them (nfet row, pfet row)
+SEGMENTS = [{"gates": ["A", "B", "B", "A", "A", "B", "B", "A"], "n": ["VGND", "n1", "Y", "n2", "VGND", "n3", "Y", "n4", "VGND"], "p": ["VPWR", "Y", "VPWR", "Y", "VPWR", "Y", "VPWR", "Y", "VPWR"]}]
+
+
+def generate(row):
+    return gate_cell(row, CELL["name"], NCH, PCH, SEGMENTS, ["A", "B", "Y"], columns=["Y"])
