@@ -1,0 +1,38 @@
+# drvhv_nand2_1
+
+2-input NAND, Y = !(A & B). Series NCH_3C1F0 pair (W 1.05 each, 1.52 x the inverter's 0.69: worst edge within 1.5 x drvhv_inv_1), parallel PCH_5C1F0 (as drvhv_inv_1).
+
+| property | value |
+|---|---|
+| function | `Y = !(A&B)` |
+| size | 3.84 µm × 5.92 µm (8 sites of drvhv_site) |
+| area | 22.73 µm² |
+| gate columns | 2 (pitch 0.96 µm, gates and S/D stripes on li1 tracks) |
+| devices | NCH_3C1F0 (W=1.05) / PCH_5C1F0 (W=1.77), L=0.5 µm |
+
+## Pins
+
+| pin | direction | layer |
+|---|---|---|
+| A | input | li1 gate pad, on a 0.48 µm li1 track |
+| B | input | li1 gate pad, on a 0.48 µm li1 track |
+| Y | output | li1, on a 0.48 µm li1 track |
+| VPWR / VGND | power / ground | met1 rails |
+| VPB / VNB | nwell / substrate body | tied by drvhv_tap, no current in the cell |
+
+## Devices (the schematic's DEVICES list)
+
+| device | drain | gate | source | m |
+|---|---|---|---|---|
+| MN1 | n1 | A | VGND | 1 |
+| MN2 | Y | B | n1 | 1 |
+| MP1 | Y | A | VPWR | 1 |
+| MP2 | Y | B | VPWR | 1 |
+
+## DC level
+
+The output stays within 10 % of its rail while carrying 100 µA at tt and ss (test_08_logic_cells).
+
+## Checks
+
+DRC (three decks) between taps and in the abutment array, LVS against `drvhv_nand2_1.sch`, margin checker, function / DC check at tt and ss: `reports/cells.md`.

@@ -1,0 +1,44 @@
+# drvhv_nand2_4
+
+2-input NAND, Y = !(A & B), four times drvhv_nand2_1: four A-B stacks of NCH_3C1F0 in parallel, four PCH_5C1F0 per input.
+
+| property | value |
+|---|---|
+| function | `Y = !(A&B)` |
+| size | 9.60 µm × 5.92 µm (20 sites of drvhv_site) |
+| area | 56.83 µm² |
+| gate columns | 8 (pitch 0.96 µm, gates and S/D stripes on li1 tracks) |
+| devices | NCH_3C1F0 (W=1.05) / PCH_5C1F0 (W=1.77), L=0.5 µm |
+
+## Pins
+
+| pin | direction | layer |
+|---|---|---|
+| A | input | li1 gate pad, on a 0.48 µm li1 track |
+| B | input | li1 gate pad, on a 0.48 µm li1 track |
+| Y | output | li1, on a 0.48 µm li1 track |
+| VPWR / VGND | power / ground | met1 rails |
+| VPB / VNB | nwell / substrate body | tied by drvhv_tap, no current in the cell |
+
+## Devices (the schematic's DEVICES list)
+
+| device | drain | gate | source | m |
+|---|---|---|---|---|
+| MN1 | n1 | A | VGND | 1 |
+| MN2 | Y | B | n1 | 1 |
+| MN3 | Y | B | n2 | 1 |
+| MN4 | n2 | A | VGND | 1 |
+| MN5 | n3 | A | VGND | 1 |
+| MN6 | Y | B | n3 | 1 |
+| MN7 | Y | B | n4 | 1 |
+| MN8 | n4 | A | VGND | 1 |
+| MP1 | Y | A | VPWR | 4 |
+| MP2 | Y | B | VPWR | 4 |
+
+## DC level
+
+The output stays within 10 % of its rail while carrying 100 µA at tt and ss (test_08_logic_cells).
+
+## Checks
+
+DRC (three decks) between taps and in the abutment array, LVS against `drvhv_nand2_4.sch`, margin checker, function / DC check at tt and ss: `reports/cells.md`.

@@ -1,0 +1,44 @@
+# drvhv_nand3_1
+
+3-input NAND, Y = !(A & B & C). Two A-B-C stacks of NCH_3C1F0 in parallel (pull-down about drvhv_inv_1"s), two PCH_5C1F0 per input.
+
+| property | value |
+|---|---|
+| function | `Y = !(A&B&C)` |
+| size | 7.68 µm × 5.92 µm (16 sites of drvhv_site) |
+| area | 45.47 µm² |
+| gate columns | 6 (pitch 0.96 µm, gates and S/D stripes on li1 tracks) |
+| devices | NCH_3C1F0 (W=1.05) / PCH_5C1F0 (W=1.77), L=0.5 µm |
+
+## Pins
+
+| pin | direction | layer |
+|---|---|---|
+| A | input | li1 gate pad, on a 0.48 µm li1 track |
+| B | input | li1 gate pad, on a 0.48 µm li1 track |
+| C | input | li1 gate pad, on a 0.48 µm li1 track |
+| Y | output | li1, on a 0.48 µm li1 track |
+| VPWR / VGND | power / ground | met1 rails |
+| VPB / VNB | nwell / substrate body | tied by drvhv_tap, no current in the cell |
+
+## Devices (the schematic's DEVICES list)
+
+| device | drain | gate | source | m |
+|---|---|---|---|---|
+| MN1 | n1 | A | VGND | 1 |
+| MN2 | n2 | B | n1 | 1 |
+| MN3 | Y | C | n2 | 1 |
+| MN4 | Y | C | n3 | 1 |
+| MN5 | n3 | B | n4 | 1 |
+| MN6 | n4 | A | VGND | 1 |
+| MP1 | Y | A | VPWR | 2 |
+| MP2 | Y | B | VPWR | 2 |
+| MP3 | Y | C | VPWR | 2 |
+
+## DC level
+
+The output stays within 10 % of its rail while carrying 100 µA at tt and ss (test_08_logic_cells).
+
+## Checks
+
+DRC (three decks) between taps and in the abutment array, LVS against `drvhv_nand3_1.sch`, margin checker, function / DC check at tt and ss: `reports/cells.md`.

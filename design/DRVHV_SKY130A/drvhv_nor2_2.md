@@ -1,0 +1,44 @@
+# drvhv_nor2_2
+
+2-input NOR, Y = !(A | B), twice drvhv_nor2_1: four A-B stacks of PCH_5C1F0 in parallel, four NCH_2C1F0 per input.
+
+| property | value |
+|---|---|
+| function | `Y = !(A|B)` |
+| size | 9.60 µm × 5.92 µm (20 sites of drvhv_site) |
+| area | 56.83 µm² |
+| gate columns | 8 (pitch 0.96 µm, gates and S/D stripes on li1 tracks) |
+| devices | NCH_2C1F0 (W=0.69) / PCH_5C1F0 (W=1.77), L=0.5 µm |
+
+## Pins
+
+| pin | direction | layer |
+|---|---|---|
+| A | input | li1 gate pad, on a 0.48 µm li1 track |
+| B | input | li1 gate pad, on a 0.48 µm li1 track |
+| Y | output | li1, on a 0.48 µm li1 track |
+| VPWR / VGND | power / ground | met1 rails |
+| VPB / VNB | nwell / substrate body | tied by drvhv_tap, no current in the cell |
+
+## Devices (the schematic's DEVICES list)
+
+| device | drain | gate | source | m |
+|---|---|---|---|---|
+| MP1 | p1 | A | VPWR | 1 |
+| MP2 | Y | B | p1 | 1 |
+| MP3 | Y | B | p2 | 1 |
+| MP4 | p2 | A | VPWR | 1 |
+| MP5 | p3 | A | VPWR | 1 |
+| MP6 | Y | B | p3 | 1 |
+| MP7 | Y | B | p4 | 1 |
+| MP8 | p4 | A | VPWR | 1 |
+| MN1 | Y | A | VGND | 4 |
+| MN2 | Y | B | VGND | 4 |
+
+## DC level
+
+The output stays within 10 % of its rail while carrying 100 µA at tt and ss (test_08_logic_cells).
+
+## Checks
+
+DRC (three decks) between taps and in the abutment array, LVS against `drvhv_nor2_2.sch`, margin checker, function / DC check at tt and ss: `reports/cells.md`.
