@@ -12,7 +12,7 @@ SOURCES := $(wildcard driverows/*.py tech/*.yaml)
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv gds lef mag test-layouts prims drc lvs margin function liberty corners reltol char-bench test clean check-pdk
+.PHONY: all venv gds lef mag test-layouts prims drc lvs margin function static views liberty corners reltol char-bench test clean check-pdk
 .DELETE_ON_ERROR:
 
 all: gds lef mag test-layouts prims
@@ -68,6 +68,15 @@ margin: test-layouts prims
 # extracted (with caps) netlists in ngspice vs the Verilog model, every input combination
 function: gds | check-pdk
 	$(PY) -m checks.function --corners tt,ss
+
+# ties (output level under load) and decaps (VPWR-VGND capacitance, leakage) at tt and ss
+static: gds | check-pdk
+	$(PY) -m checks.static --corners tt,ss
+
+# gate-column cells: .sch/.sym from DEVICES, .v/.md/.yaml from CELL, layout and the tt Liberty
+GATE_CELLS = $(basename $(notdir $(shell grep -l '^DEVICES' $(DESIGN)/drvhv_*.py)))
+views: | venv
+	$(PY) -m driverows.views $(GATE_CELLS)
 
 # Liberty from our own ngspice runs (cached by content hash outside git; NO_RUN=1 redoes only
 # the measurements, NO_SHA=1 forces the simulations)

@@ -115,3 +115,21 @@ def swap_labels(gds, cell, out, a, b):
         if lab.text in (a, b):
             lab.text = b if lab.text == a else a
     return _save(lib, out)
+
+
+def cut_lane(gds, cell, out, net):
+    """Remove the met1 lane(s) that join the terminals of inner node `net` (the generator
+    names them lane_<net>_*), leaving the node split into its separate stripes."""
+    from driverows import registry
+    from driverows.row import RowTemplate
+    dsn = registry.generate(cell, RowTemplate())
+    spots = [np.asarray(r.xy).mean(axis=0) / 1000 for name, r in dsn.items()
+             if name.startswith(f"lane_{net}_")]
+    if not spots:
+        raise ValueError(f"{cell}: no met1 lane for net {net}")
+    lib, c = _load(gds, cell)
+    hit = [p for p in _pick(c, "met1") if any(p.contain(tuple(s)) for s in spots)]
+    if not hit:
+        raise ValueError(f"{cell}: lane of {net} not found in {gds}")
+    c.remove(*hit)
+    return _save(lib, out)

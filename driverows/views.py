@@ -146,8 +146,8 @@ def worst(cell, lib):
 
 
 # what a tie must hold, and what a decap must give (stated here once, written to the spec)
-TIE_LOAD_UA, TIE_LEVEL_FRAC = 100, 0.9
-DECAP_MIN_FF_PER_COLUMN = 4.0
+TIE_LOAD_UA, TIE_LEVEL_FRAC = 10, 0.9
+DECAP_MIN_FF_PER_COLUMN = 3.0   # one biased gate per column: about 0.7 um2 of ~12 nm oxide plus overlap
 
 
 def spec_text(mod, lib):

@@ -84,6 +84,18 @@ def function_results():
 
 
 @pytest.fixture(scope="session")
+def static_results():
+    from concurrent.futures import ThreadPoolExecutor
+
+    from checks import static
+    t0 = time.monotonic()
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
+        results = list(pool.map(lambda c: static.check_cell(c, ("tt", "ss")), static.static_cells()))
+    record_stage("tie/decap DC+AC tt+ss", time.monotonic() - t0, all(r["ok"] for r in results))
+    return results
+
+
+@pytest.fixture(scope="session")
 def char_results():
     """Characterisation of every cell at the CI corners (the cache skips unchanged runs)."""
     from concurrent.futures import ThreadPoolExecutor

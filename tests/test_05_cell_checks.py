@@ -66,7 +66,8 @@ def test_function_check_can_fail(tmp_path):
     assert not res["ok"]
 
 
-def test_write_cells_report(drc_results, lvs_results, margin_results, function_results, row):
+def test_write_cells_report(drc_results, lvs_results, margin_results, function_results, static_results, row):
+    from checks.static import describe
     from driverows import ROOT
     by_layout = {}
     for r in drc_results:
@@ -74,10 +75,12 @@ def test_write_cells_report(drc_results, lvs_results, margin_results, function_r
     lvs_by = {r["cell"]: r["result"] for r in lvs_results}
     mar_by = {r["cell"]: (len(r["a"]), len(r["b"])) for r in margin_results}
     fn_by = {r["cell"]: r for r in function_results}
+    st_by = {r["cell"]: r for r in static_results}
     lines = ["# Cells", "", f"Library count: {len(registry.cell_names())} cells. DRC counts are for the cell "
              "between tap cells (magic / mr / lydrc); the abutment array is in reports/drc.md. "
              "Function = extracted netlist with caps in ngspice vs the Verilog model in iverilog, "
-             "every input combination, swing >= 90 % / <= 10 % of VPWR. Written by `make test`.", "",
+             "every input combination, swing >= 90 % / <= 10 % of VPWR; for ties the output level under "
+             "load and for decaps the VPWR-VGND capacitance (checks.static). Written by `make test`.", "",
              "| cell | area (um2) | DRC magic / mr / lydrc | LVS | margin (a) / (b) | function tt | function ss |",
              "|---|---|---|---|---|---|---|"]
     for cell in registry.cell_names():
@@ -88,6 +91,9 @@ def test_write_cells_report(drc_results, lvs_results, margin_results, function_r
         f = fn_by.get(cell)
         ft = ("pass" if f["corners"]["tt"]["ok"] else "FAIL") if f else "n/a"
         fs = ("pass" if f["corners"]["ss"]["ok"] else "FAIL") if f else "n/a"
+        if cell in st_by:   # ties and decaps: the DC level / AC capacitance check instead
+            ft, fs = (("pass " if c["ok"] else "FAIL ") + describe(c) for c in
+                      (st_by[cell]["corners"]["tt"], st_by[cell]["corners"]["ss"]))
         lines.append(f"| {cell} | {area:.2f} | {d.get('magic')} / {d.get('mr')} / {d.get('lydrc')} | "
                      f"{lvs_by.get(cell)} | {a} / {b} | {ft} | {fs} |")
     arr = by_layout.get("drvhv__abutment_array", {})

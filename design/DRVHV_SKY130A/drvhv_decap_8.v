@@ -1,4 +1,4 @@
-// drvhv_decap_8 -- decoupling capacitor between VPWR and VGND, 8 gate columns. Functional model with power pins behind USE_POWER_PINS.
+// drvhv_decap_8 -- decoupling capacitor. Functional model with power pins behind USE_POWER_PINS.
 `timescale 1ns / 1ps
 `default_nettype none
 `celldefine

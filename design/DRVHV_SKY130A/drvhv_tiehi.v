@@ -1,4 +1,4 @@
-// drvhv_tiehi -- tie-high, HI = 1 through a PCH_5C1F0 drain (never the rail itself, so an input Functional model with power pins behind USE_POWER_PINS.
+// drvhv_tiehi -- HI = 1. Functional model with power pins behind USE_POWER_PINS.
 `timescale 1ns / 1ps
 `default_nettype none
 `celldefine

@@ -1,4 +1,4 @@
-// drvhv_tielo -- tie-low, LO = 0 through an NCH_3C1F0 drain (never the rail itself). The Functional model with power pins behind USE_POWER_PINS.
+// drvhv_tielo -- LO = 0. Functional model with power pins behind USE_POWER_PINS.
 `timescale 1ns / 1ps
 `default_nettype none
 `celldefine

@@ -1,0 +1,121 @@
+"""DC/AC checks for the cells without inputs, on the Magic extraction with parasitic caps:
+
+- tie cells: the output level while it carries the spec's load current (HI sources it to
+  VGND, LO sinks it from VPWR) must stay within level_frac of its rail;
+- decaps: small-signal capacitance VPWR-VGND at 3.3 V (AC, C = Im(I) / (2 pi f)) and the DC
+  leakage current, against the spec's capacitance_ff min and leakage_na max.
+
+Usage: python -m checks.static [--corners tt,ss] [cell ...]
+"""
+import argparse
+import math
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import yaml
+
+from driverows import DESIGN_DIR, DriverowsError, jobs, registry
+from driverows.netlist import merge_parallel, subckt_ports
+from driverows.tech import pdk_root
+
+from .drc import WORK
+from .function import CORNERS, VDD
+from .lvs import magic_extract
+
+FREQ_HZ = 1e6
+
+
+def static_cells():
+    return [c for c in registry.cell_names()
+            if hasattr(registry.load(c), "DEVICES") and not registry.load(c).CELL["inputs"]]
+
+
+def _deck(cell, net, corner, body):
+    lib = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    node = {"VPB": "VPWR", "VNB": "VGND"}
+    ports = " ".join(node.get(p, p) for p in subckt_ports(net, cell))
+    return "\n".join([f"* static check {cell} {corner}", f".lib {lib} {corner}", f".include {net}",
+                      f".temp {CORNERS[corner]}", f"VGND VGND 0 0", f"XDUT {ports} {cell}", *body, ".end", ""])
+
+
+def _ngspice(text, workdir, name):
+    (workdir / name).write_text(text)
+    spinit = pdk_root() / "libs.tech" / "ngspice" / "spinit"
+    if spinit.exists():
+        shutil.copy(spinit, workdir / ".spiceinit")
+    res = subprocess.run(["ngspice", "-b", name], cwd=workdir, capture_output=True, text=True, timeout=900)
+    return dict((k.lower(), float(v)) for k, v in re.findall(r"^([\w()]+)\s*=\s*([-+0-9.eE]+)", res.stdout, re.M)), res.stdout
+
+
+def check_cell(cell, corners=("tt", "ss"), gds=None, tag=None):
+    from driverows.build import cell_gds
+    t0 = time.monotonic()
+    meta = registry.load(cell).CELL
+    spec = yaml.safe_load((DESIGN_DIR / f"{cell}.yaml").read_text())["spec"]
+    workdir = WORK / "static" / (tag or cell)
+    workdir.mkdir(parents=True, exist_ok=True)
+    net = workdir / f"{cell}.sim.spice"
+    net.write_text(merge_parallel(magic_extract(gds or cell_gds(cell), cell, workdir, caps=True).read_text()))
+    out = {"cell": tag or cell, "corners": {}}
+    for corner in corners:
+        if meta["outputs"]:
+            (o, fn), = meta["outputs"].items()
+            amps = spec["dc_level"]["load_ua"] * 1e-6
+            frac = spec["dc_level"]["level_frac"]
+            # HI sources the load current into VGND; LO sinks it from VPWR
+            load = f"ILOAD {o} 0 {amps}" if fn == "1" else f"ILOAD 0 {o} {amps}"
+            vals, log = _ngspice(_deck(cell, net, corner, [f"VPWR VPWR 0 {VDD}", load, ".control", "op",
+                                                           f"print v({o})", ".endc"]), workdir, f"dc_{corner}.spi")
+            v = vals.get(f"v({o.lower()})")
+            if v is None:
+                raise DriverowsError(f"{cell} {corner}: no DC level in ngspice output:\n{log[-800:]}")
+            ok = v >= frac * VDD if fn == "1" else v <= (1 - frac) * VDD
+            out["corners"][corner] = {"ok": ok, "level_v": v, "load_ua": amps * 1e6}
+        else:
+            body = [f"VPWR VPWR 0 DC {VDD} AC 1", ".control", f"ac lin 1 {FREQ_HZ} {FREQ_HZ}",
+                    "let ci = -imag(i(VPWR))", "print ci", "op", "let ileak = -i(VPWR)", "print ileak", ".endc"]
+            vals, log = _ngspice(_deck(cell, net, corner, body), workdir, f"ac_{corner}.spi")
+            if "ci" not in vals or "ileak" not in vals:
+                raise DriverowsError(f"{cell} {corner}: no AC/DC result in ngspice output:\n{log[-800:]}")
+            c_ff = vals["ci"] / (2 * math.pi * FREQ_HZ) * 1e15
+            leak_na = vals["ileak"] * 1e9
+            ok = c_ff >= spec["capacitance_ff"]["min"] and abs(leak_na) <= spec["leakage_na"]["max"]
+            out["corners"][corner] = {"ok": ok, "capacitance_ff": c_ff, "leakage_na": leak_na}
+    out["ok"] = all(c["ok"] for c in out["corners"].values())
+    out["seconds"] = time.monotonic() - t0
+    return out
+
+
+def describe(corner_result):
+    c = corner_result
+    if "level_v" in c:
+        return f"{c['level_v']:.3f} V at {c['load_ua']:g} uA"
+    return f"{c['capacitance_ff']:.1f} fF, leakage {c['leakage_na']:.3g} nA"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--corners", default="tt,ss")
+    args = ap.parse_args(argv)
+    try:
+        cells = args.cells or static_cells()
+        for c in cells:
+            registry.load(c)
+        with ThreadPoolExecutor(max_workers=jobs()) as pool:
+            results = list(pool.map(lambda c: check_cell(c, tuple(args.corners.split(","))), cells))
+    except DriverowsError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+    for r in results:
+        for corner, c in r["corners"].items():
+            print(f"{r['cell']:16s} {corner} {'pass' if c['ok'] else 'FAIL'}  {describe(c)}  {r['seconds']:.1f}s")
+    return 0 if all(r["ok"] for r in results) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,63 @@
+"""Logic, tie and decap cells (gate columns, driverows.gates): stack sizing against the
+inverter of the same drive, tie levels and decap capacitance at tt and ss, and the damage
+that the function check and LVS must catch."""
+import pytest
+import yaml
+
+from driverows import DESIGN_DIR, registry
+from driverows.views import reference_inverter, worst
+
+GATE_CELLS = ["drvhv_nand2_1", "drvhv_nand2_2", "drvhv_nand2_4", "drvhv_nor2_1", "drvhv_nor2_2",
+              "drvhv_nand3_1", "drvhv_aoi21_1", "drvhv_oai21_1", "drvhv_mux2_1"]
+STATIC_CELLS = ["drvhv_tiehi", "drvhv_tielo", "drvhv_decap_4", "drvhv_decap_8"]
+
+
+def test_the_thirteen_cells_are_registered():
+    assert set(GATE_CELLS + STATIC_CELLS) <= set(registry.cell_names())
+
+
+@pytest.fixture(scope="module")
+def tt_lib():
+    from checks.libcheck import parse
+    from driverows.liberty import lib_path
+    return parse(lib_path("tt_025C_3v30"))
+
+
+@pytest.mark.parametrize("cell", GATE_CELLS)
+def test_worst_edge_within_stated_ratio_of_inverter(cell, tt_lib):
+    spec = yaml.safe_load((DESIGN_DIR / f"{cell}.yaml").read_text())
+    ref = reference_inverter(cell)
+    assert spec["reference_inverter"] == ref
+    ratio = max(worst(cell, tt_lib)) / max(worst(ref, tt_lib))
+    assert ratio <= spec["spec"]["worst_delay_ratio"]["max"], f"{cell}: {ratio:.2f} x {ref}"
+
+
+def test_ties_and_decaps_meet_their_dc_ac_spec(static_results):
+    assert {r["cell"] for r in static_results} == set(STATIC_CELLS)
+    bad = [f"{r['cell']} {c}: {v}" for r in static_results for c, v in r["corners"].items() if not v["ok"]]
+    assert not bad, "\n".join(bad)
+
+
+def test_tie_output_is_a_device_drain_not_a_rail():
+    """ESD-safe ties: the output net is no supply and is driven by exactly one device drain."""
+    for cell in ("drvhv_tiehi", "drvhv_tielo"):
+        mod = registry.load(cell)
+        (out,) = mod.CELL["outputs"]
+        drains = [d for d in mod.DEVICES if out in (d[1], d[3])]
+        assert len(drains) == 1 and drains[0][2] != out
+
+
+def test_mux2_with_s_and_a0_labels_swapped_fails_the_function_check(tmp_path):
+    from checks import damage, function
+    from driverows.build import cell_gds
+    out = damage.swap_labels(cell_gds("drvhv_mux2_1"), "drvhv_mux2_1", tmp_path / "drvhv_mux2_1.gds", "S", "A0")
+    res = function._check("drvhv_mux2_1", None, ("tt",), None, "damaged_mux2_1", 0.0, out)
+    assert not res["ok"]
+
+
+def test_aoi21_with_its_inner_node_cut_fails_lvs(tmp_path):
+    from checks import damage, lvs
+    from driverows.build import cell_gds
+    out = damage.cut_lane(cell_gds("drvhv_aoi21_1"), "drvhv_aoi21_1", tmp_path / "drvhv_aoi21_1.gds", "p1")
+    assert lvs.lvs_cell("drvhv_aoi21_1")["ok"]
+    assert not lvs.lvs_cell("drvhv_aoi21_1", gds=out, tag="damaged_aoi21_1")["ok"]

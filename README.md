@@ -30,6 +30,9 @@ per-stage time table.
 | `design/DRVHV_SKY130A/<cell>.*` | per cell: `.py` generator, `.sch`, `.sym`, `.v`, `.md`, `.yaml` spec, `.lef` |
 | `driverows/fet.py`, `primitives.py`, `tech/primitives.yaml` | FET primitives (NCH/PCH_<k>C<L>F, fingers) as laygo2 templates; the family built as test structures — see `docs/primitives.md` |
 | `driverows/logic.py` | static CMOS cell bodies (inverter stages) built from the primitives |
+| `driverows/gates.py` | multi-input cells on gate columns (NAND/NOR/AOI/OAI/MUX, ties, decaps): placement on li1 tracks and the met1 lane router |
+| `driverows/views.py` | views of the gate-column cells: `.sch`/`.sym` from the cell's `DEVICES`, `.v`/`.md`/`.yaml` from `CELL`, the layout and the tt Liberty (`make views`) |
+| `checks/static.py` | tie output level under load, decap capacitance and leakage (`make static`) |
 | `checks/drc.py`, `lvs.py`, `margin.py`, `function.py`, `damage.py` | the check harness (DRC, LVS, margin checker, extracted function check) and the damaged copies that prove they can fail |
 | `char/`, `driverows/char.py`, `liberty.py`, `netlist.py` | characterisation benches, measure files, axes and corners; the runner; the Liberty writer |
 | `lib/drvhv__<corner>.lib` | Liberty per corner (tt/ss 3.3 V in CI; ff 3.3 V and tt/ss/ff 5 V from `make corners`) |
@@ -44,12 +47,45 @@ per-stage time table.
 | drvhv_fill_1 / _2 / _4 | 1 / 2 / 4 | CORE SPACER |
 | drvhv_inv_1 / _2 / _4 / _8 / _16 | 5 / 7 / 10 / 17 / 31 | CORE: Y = !A, NCH_2C1F0 / PCH_5C1F0 × 1…16 fingers |
 | drvhv_buf_2 / _4 / _8 / _16 | 11 / 14 / 23 / 40 | CORE: X = A, two inverter stages (1→2, 1→4, 2→8, 4→16 fingers) |
+| drvhv_nand2_1 / _2 / _4 | 8 / 12 / 20 | CORE: Y = !(A&B); series NCH_3C1F0, parallel PCH_5C1F0 |
+| drvhv_nor2_1 / _2 | 12 / 20 | CORE: Y = !(A\|B); two (four) A-B pfet stacks in parallel |
+| drvhv_nand3_1 | 16 | CORE: Y = !(A&B&C); two A-B-C nfet stacks in parallel |
+| drvhv_aoi21_1 / drvhv_oai21_1 | 12 / 12 | CORE: Y = !(A1&A2\|B1) / Y = !((A1\|A2)&B1), B1 doubled |
+| drvhv_mux2_1 | 18 | CORE: X = S ? A1 : A0 (S inverter, AOI22-style core, output inverter) |
+| drvhv_tiehi / drvhv_tielo | 5 / 5 | CORE: HI / LO through a device drain, gate held by a diode-connected device |
+| drvhv_decap_4 / _8 | 11 / 19 | CORE SPACER: 4 / 8 gate columns, cross-coupled hi/lo gates |
 
 Logic cells: pins A and Y/X on li1 on the 0.48 µm tracks, VPWR/VGND met1 rails, VPB (nwell)
 and VNB (substrate) body pins tied by `drvhv_tap`. Wp/Wn = 1.77/0.69 per finger balances
 rise and fall at 3.3 V (switching threshold 1.578 V at tt). Sizes, area and measured delays
 are in each cell's datasheet (`design/DRVHV_SKY130A/<cell>.md`); results of every check per
 cell in `reports/cells.md`.
+
+### Gate-column cells (`driverows/gates.py`)
+
+Multi-input cells are drawn on gate columns two sites (0.96 µm) apart, so every gate and
+every S/D stripe between gates sits on a 0.48 µm li1 track. Each gate has its own poly
+contact: two licon cuts stacked along the gate in the nfet-pfet gap, under one npc band;
+the gap must hold `max(licon.14, licon.15 + npc.4)` on each side, which is why series nfet
+stacks use NCH_3C1F0 (W 1.05) rather than a taller device. Every S/D stripe is contacted,
+the inner nodes of series stacks included, so every node is on two cuts or more. A cell file
+gives its gate order and the nets of the stripes between gates (`SEGMENTS`), the nets that
+get an li1 column of their own, and a transistor list written from the function
+(`DEVICES`), from which the schematic is drawn: LVS then holds the drawn gate order to the
+intended topology (it caught a swapped stack order in nand2 on the first run). Routing is
+a small lane router: each net joining two or more terminals gets a met1 lane (two stacked
+mcon at each terminal) in one of six slots between the rails, or two lanes meeting at its
+column; li1 segments of different nets never share a track span, and lanes of different
+nets in one slot keep two tracks apart. Stated sizing: the worst edge of every gate is at
+most `worst_delay_ratio` (in its spec YAML) times the worst edge of the inverter of the same
+drive, from the tt Liberty at 0.1 ns / 20 fF × drive (test).
+
+Tie cells drive their output through one device drain (tiehi: pfet, gate held low by a
+diode-connected nfet; tielo the mirror), never a rail, and must hold the output within
+10 % of the rail while carrying 10 µA at tt and ss. Decaps use a cross-coupled pair (hi at
+VPWR, lo at VGND) so no gate sits on a rail; each gate column gives one biased gate
+(≥ 3 fF per column, stated in the spec). Liberty rows of ties and decaps carry area,
+leakage and pins, no timing.
 
 Tap rule: runs of cells between two `drvhv_tap` at most 2 × `latchup.2` (relaxed 12 µm) =
 24 µm, and every row starts and ends with a `drvhv_tap` (it is also the end cap: it keeps the

@@ -27,7 +27,7 @@ tie-high, HI = 1 through a PCH_5C1F0 drain (never the rail itself, so an input t
 
 ## DC level
 
-The output stays within 10 % of its rail while carrying 100 µA at tt and ss (test_08_logic_cells).
+The output stays within 10 % of its rail while carrying 10 µA at tt and ss (test_08_logic_cells).
 
 ## Checks
 

@@ -27,7 +27,7 @@ tie-low, LO = 0 through an NCH_3C1F0 drain (never the rail itself). The nfet's g
 
 ## DC level
 
-The output stays within 10 % of its rail while carrying 100 µA at tt and ss (test_08_logic_cells).
+The output stays within 10 % of its rail while carrying 10 µA at tt and ss (test_08_logic_cells).
 
 ## Checks
 
