@@ -10,8 +10,6 @@ Usage: python -m checks.static [--corners tt,ss] [cell ...]
 import argparse
 import math
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -43,12 +41,9 @@ def _deck(cell, net, corner, body):
 
 
 def _ngspice(text, workdir, name):
-    (workdir / name).write_text(text)
-    spinit = pdk_root() / "libs.tech" / "ngspice" / "spinit"
-    if spinit.exists():
-        shutil.copy(spinit, workdir / ".spiceinit")
-    res = subprocess.run(["ngspice", "-b", name], cwd=workdir, capture_output=True, text=True, timeout=900)
-    return dict((k.lower(), float(v)) for k, v in re.findall(r"^([\w()]+)\s*=\s*([-+0-9.eE]+)", res.stdout, re.M)), res.stdout
+    from driverows.char import _ngspice as run
+    log = run(text, workdir, name)
+    return dict((k.lower(), float(v)) for k, v in re.findall(r"^([\w()]+)\s*=\s*([-+0-9.eE]+)", log, re.M)), log
 
 
 def check_cell(cell, corners=("tt", "ss"), gds=None, tag=None):

@@ -5,7 +5,9 @@ with the same gate, bulk, W, L and source/drain pair. They are merged into one i
 with m = count and the per-finger mean of ad/as/pd/ps, so the total junction area and
 perimeter (hence the junction capacitance and leakage) are unchanged; the sky130 fet
 subcircuit costs the same per instance whatever its m, so a 16-finger cell simulates about
-16 times faster. Parasitic capacitors are kept as extracted.
+16 times faster. Parasitic capacitors are kept as extracted, but put in a canonical order
+(Magic writes them in hash-table order, which differs run to run and would defeat the
+characterisation cache's content hash).
 """
 import re
 from collections import OrderedDict
@@ -19,8 +21,15 @@ PARAM = re.compile(r"(\w+)=(\S+)")
 def merge_parallel(text):
     text = re.sub(r"\n\+", " ", text)
     groups, out = OrderedDict(), []
+    caps = []
     for line in text.splitlines():
         tok = line.split()
+        if len(tok) == 4 and tok[0].upper().startswith("C"):
+            if not caps:
+                out.append(None)   # where the capacitors go
+                cap_pos = len(out) - 1
+            caps.append((*sorted(tok[1:3]), tok[3]))
+            continue
         if not tok or not tok[0].upper().startswith("X") or len(tok) < 6 or "=" not in line:
             out.append(line)
             continue
@@ -44,6 +53,8 @@ def merge_parallel(text):
                 for k in ("ad", "as", "pd", "ps") if all(p.get(k) is not None for p in grp["params"])}
         extra = " ".join(f"{k}={v:.6g}" for k, v in mean.items())
         out[grp["pos"]] = f"{grp['name']} {d} {g} {s} {b} {model} {extra} w={w} l={l} m={n}"
+    if caps:
+        out[cap_pos] = "\n".join(f"C{i} {a} {b} {v}" for i, (a, b, v) in enumerate(sorted(caps)))
     return "\n".join(out) + "\n"
 
 

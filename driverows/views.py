@@ -162,7 +162,7 @@ def spec_text(mod, lib):
              f"name: {name}", f'function: "{fn}"']
     if meta["inputs"]:
         ref = reference_inverter(name)
-        ratio = old.get("worst_delay_ratio", {}).get("max", 2.0)
+        ratio = old.get("worst_delay_ratio", {}).get("max", 1.3)
         lines += ["conditions: {corner: tt, temp_c: 25, vdd: 3.3, input_transition_ns: 0.1, load_ff_per_drive: 20}",
                   f"reference_inverter: {ref}", "spec:",
                   f"  worst_delay_ratio: {{max: {ratio}}}   # worst edge over all arcs / {ref}'s worst edge"]

@@ -1,4 +1,6 @@
-// drvhv_aoi21_1 -- AND-OR-invert, Y = !(A1 & A2 | B1). A1-A2 NCH_3C1F0 stack parallel Functional model with power pins behind USE_POWER_PINS.
+// drvhv_aoi21_1 -- Y = !(A1&A2|B1). Functional model with power pins behind USE_POWER_PINS.
+// Specify delays (ns, rise, fall): tt_025C_3v30 Liberty at 0.1 ns input transition and
+// 20 fF x drive; SDF annotation from the Liberty overrides them.
 `timescale 1ns / 1ps
 `default_nettype none
 `celldefine
@@ -16,6 +18,12 @@ module drvhv_aoi21_1 (
 `endif
 );
     assign Y = ~(A1 & A2 | B1);
+
+    specify
+        (A1 => Y) = (0.278, 0.179);
+        (A2 => Y) = (0.251, 0.173);
+        (B1 => Y) = (0.172, 0.103);
+    endspecify
 endmodule
 `endcelldefine
 `default_nettype wire

@@ -1,4 +1,6 @@
-// drvhv_mux2_1 -- 2-input multiplexer, X = S ? A1 : A0 (non-inverting). S inverter, Functional model with power pins behind USE_POWER_PINS.
+// drvhv_mux2_1 -- X = (S&A1)|(!S&A0). Functional model with power pins behind USE_POWER_PINS.
+// Specify delays (ns, rise, fall): tt_025C_3v30 Liberty at 0.1 ns input transition and
+// 20 fF x drive; SDF annotation from the Liberty overrides them.
 `timescale 1ns / 1ps
 `default_nettype none
 `celldefine
@@ -16,6 +18,12 @@ module drvhv_mux2_1 (
 `endif
 );
     assign X = (S & A1) | (~S & A0);
+
+    specify
+        (A0 => X) = (0.342, 0.344);
+        (A1 => X) = (0.402, 0.397);
+        (S => X) = (0.350, 0.361);
+    endspecify
 endmodule
 `endcelldefine
 `default_nettype wire

@@ -1,4 +1,6 @@
 // drvhv_nand2_1 -- Y = !(A&B). Functional model with power pins behind USE_POWER_PINS.
+// Specify delays (ns, rise, fall): tt_025C_3v30 Liberty at 0.1 ns input transition and
+// 20 fF x drive; SDF annotation from the Liberty overrides them.
 `timescale 1ns / 1ps
 `default_nettype none
 `celldefine
@@ -15,6 +17,11 @@ module drvhv_nand2_1 (
 `endif
 );
     assign Y = ~(A & B);
+
+    specify
+        (A => Y) = (0.212, 0.221);
+        (B => Y) = (0.201, 0.217);
+    endspecify
 endmodule
 `endcelldefine
 `default_nettype wire

@@ -1,4 +1,6 @@
-// drvhv_nand2_4 -- 2-input NAND, Y = !(A & B), four times drvhv_nand2_1: four A-B stacks Functional model with power pins behind USE_POWER_PINS.
+// drvhv_nand2_4 -- Y = !(A&B). Functional model with power pins behind USE_POWER_PINS.
+// Specify delays (ns, rise, fall): tt_025C_3v30 Liberty at 0.1 ns input transition and
+// 20 fF x drive; SDF annotation from the Liberty overrides them.
 `timescale 1ns / 1ps
 `default_nettype none
 `celldefine
@@ -15,6 +17,11 @@ module drvhv_nand2_4 (
 `endif
 );
     assign Y = ~(A & B);
+
+    specify
+        (A => Y) = (0.213, 0.223);
+        (B => Y) = (0.201, 0.218);
+    endspecify
 endmodule
 `endcelldefine
 `default_nettype wire

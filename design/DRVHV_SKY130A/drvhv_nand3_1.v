@@ -1,4 +1,6 @@
-// drvhv_nand3_1 -- 3-input NAND, Y = !(A & B & C). Two A-B-C stacks of NCH_3C1F0 in Functional model with power pins behind USE_POWER_PINS.
+// drvhv_nand3_1 -- Y = !(A&B&C). Functional model with power pins behind USE_POWER_PINS.
+// Specify delays (ns, rise, fall): tt_025C_3v30 Liberty at 0.1 ns input transition and
+// 20 fF x drive; SDF annotation from the Liberty overrides them.
 `timescale 1ns / 1ps
 `default_nettype none
 `celldefine
@@ -16,6 +18,12 @@ module drvhv_nand3_1 (
 `endif
 );
     assign Y = ~(A & B & C);
+
+    specify
+        (A => Y) = (0.170, 0.221);
+        (B => Y) = (0.160, 0.213);
+        (C => Y) = (0.146, 0.196);
+    endspecify
 endmodule
 `endcelldefine
 `default_nettype wire

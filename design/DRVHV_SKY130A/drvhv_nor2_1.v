@@ -1,4 +1,6 @@
-// drvhv_nor2_1 -- 2-input NOR, Y = !(A | B). Two A-B stacks of PCH_5C1F0 in parallel Functional model with power pins behind USE_POWER_PINS.
+// drvhv_nor2_1 -- Y = !(A|B). Functional model with power pins behind USE_POWER_PINS.
+// Specify delays (ns, rise, fall): tt_025C_3v30 Liberty at 0.1 ns input transition and
+// 20 fF x drive; SDF annotation from the Liberty overrides them.
 `timescale 1ns / 1ps
 `default_nettype none
 `celldefine
@@ -15,6 +17,11 @@ module drvhv_nor2_1 (
 `endif
 );
     assign Y = ~(A | B);
+
+    specify
+        (A => Y) = (0.229, 0.159);
+        (B => Y) = (0.208, 0.138);
+    endspecify
 endmodule
 `endcelldefine
 `default_nettype wire

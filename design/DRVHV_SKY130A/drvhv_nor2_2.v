@@ -1,4 +1,6 @@
-// drvhv_nor2_2 -- 2-input NOR, Y = !(A | B), twice drvhv_nor2_1: four A-B stacks of Functional model with power pins behind USE_POWER_PINS.
+// drvhv_nor2_2 -- Y = !(A|B). Functional model with power pins behind USE_POWER_PINS.
+// Specify delays (ns, rise, fall): tt_025C_3v30 Liberty at 0.1 ns input transition and
+// 20 fF x drive; SDF annotation from the Liberty overrides them.
 `timescale 1ns / 1ps
 `default_nettype none
 `celldefine
@@ -15,6 +17,11 @@ module drvhv_nor2_2 (
 `endif
 );
     assign Y = ~(A | B);
+
+    specify
+        (A => Y) = (0.229, 0.159);
+        (B => Y) = (0.209, 0.138);
+    endspecify
 endmodule
 `endcelldefine
 `default_nettype wire

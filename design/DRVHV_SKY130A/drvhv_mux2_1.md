@@ -38,9 +38,15 @@
 | MP5 | m | Sb | p1 | 1 |
 | MP6 | m | A0 | p1 | 1 |
 
-## DC level
+## Timing (tt_025C_3v30 Liberty: 0.1 ns input transition, 20 fF × drive)
 
-The output stays within 10 % of its rail while carrying 100 µA at tt and ss (test_08_logic_cells).
+| arc | cell_rise (ns) | cell_fall (ns) |
+|---|---|---|
+| A0 → X | 0.342 | 0.344 |
+| A1 → X | 0.402 | 0.397 |
+| S → X | 0.350 | 0.361 |
+
+Worst edge 0.402 ns against drvhv_inv_1's 0.202 ns: ratio 1.99 (stated maximum in drvhv_mux2_1.yaml).
 
 ## Checks
 

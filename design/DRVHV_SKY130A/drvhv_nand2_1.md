@@ -29,9 +29,14 @@
 | MP1 | Y | A | VPWR | 1 |
 | MP2 | Y | B | VPWR | 1 |
 
-## DC level
+## Timing (tt_025C_3v30 Liberty: 0.1 ns input transition, 20 fF × drive)
 
-The output stays within 10 % of its rail while carrying 100 µA at tt and ss (test_08_logic_cells).
+| arc | cell_rise (ns) | cell_fall (ns) |
+|---|---|---|
+| A → Y | 0.212 | 0.221 |
+| B → Y | 0.201 | 0.217 |
+
+Worst edge 0.221 ns against drvhv_inv_1's 0.202 ns: ratio 1.10 (stated maximum in drvhv_nand2_1.yaml).
 
 ## Checks
 

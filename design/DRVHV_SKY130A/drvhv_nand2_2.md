@@ -31,9 +31,14 @@
 | MP1 | Y | A | VPWR | 2 |
 | MP2 | Y | B | VPWR | 2 |
 
-## DC level
+## Timing (tt_025C_3v30 Liberty: 0.1 ns input transition, 20 fF × drive)
 
-The output stays within 10 % of its rail while carrying 100 µA at tt and ss (test_08_logic_cells).
+| arc | cell_rise (ns) | cell_fall (ns) |
+|---|---|---|
+| A → Y | 0.213 | 0.223 |
+| B → Y | 0.200 | 0.217 |
+
+Worst edge 0.223 ns against drvhv_inv_2's 0.198 ns: ratio 1.12 (stated maximum in drvhv_nand2_2.yaml).
 
 ## Checks
 

@@ -35,9 +35,15 @@
 | MP2 | Y | B | VPWR | 2 |
 | MP3 | Y | C | VPWR | 2 |
 
-## DC level
+## Timing (tt_025C_3v30 Liberty: 0.1 ns input transition, 20 fF × drive)
 
-The output stays within 10 % of its rail while carrying 100 µA at tt and ss (test_08_logic_cells).
+| arc | cell_rise (ns) | cell_fall (ns) |
+|---|---|---|
+| A → Y | 0.170 | 0.221 |
+| B → Y | 0.160 | 0.213 |
+| C → Y | 0.146 | 0.196 |
+
+Worst edge 0.221 ns against drvhv_inv_1's 0.202 ns: ratio 1.09 (stated maximum in drvhv_nand3_1.yaml).
 
 ## Checks
 

@@ -31,9 +31,14 @@
 | MN1 | Y | A | VGND | 2 |
 | MN2 | Y | B | VGND | 2 |
 
-## DC level
+## Timing (tt_025C_3v30 Liberty: 0.1 ns input transition, 20 fF × drive)
 
-The output stays within 10 % of its rail while carrying 100 µA at tt and ss (test_08_logic_cells).
+| arc | cell_rise (ns) | cell_fall (ns) |
+|---|---|---|
+| A → Y | 0.229 | 0.159 |
+| B → Y | 0.208 | 0.138 |
+
+Worst edge 0.229 ns against drvhv_inv_1's 0.202 ns: ratio 1.13 (stated maximum in drvhv_nor2_1.yaml).
 
 ## Checks
 

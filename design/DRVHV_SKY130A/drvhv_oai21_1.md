@@ -1,13 +1,13 @@
 # drvhv_oai21_1
 
-OR-AND-invert, Y = !((A1 | A2) & B1). A1||A2 NCH_3C1F0 in series with two B1 NCH_3C1F0; A1-A2 PCH_5C1F0 stack parallel to two B1 PCH_5C1F0.
+OR-AND-invert, Y = !((A1 | A2) & B1). Two NCH_3C1F0 per input, A1||A2 in series with B1; two A1-A2 PCH_5C1F0 stacks and two B1 PCH_5C1F0 in parallel (every pull-up path as strong as drvhv_inv_1's pfet).
 
 | property | value |
 |---|---|
 | function | `Y = !((A1|A2)&B1)` |
-| size | 5.76 µm × 5.92 µm (12 sites of drvhv_site) |
-| area | 34.10 µm² |
-| gate columns | 4 (pitch 0.96 µm, gates and S/D stripes on li1 tracks) |
+| size | 7.68 µm × 5.92 µm (16 sites of drvhv_site) |
+| area | 45.47 µm² |
+| gate columns | 6 (pitch 0.96 µm, gates and S/D stripes on li1 tracks) |
 | devices | NCH_3C1F0 (W=1.05) / PCH_5C1F0 (W=1.77), L=0.5 µm |
 
 ## Pins
@@ -25,16 +25,24 @@ OR-AND-invert, Y = !((A1 | A2) & B1). A1||A2 NCH_3C1F0 in series with two B1 NCH
 
 | device | drain | gate | source | m |
 |---|---|---|---|---|
-| MN1 | n1 | A1 | VGND | 1 |
-| MN2 | n1 | A2 | VGND | 1 |
+| MN1 | n1 | A1 | VGND | 2 |
+| MN2 | n1 | A2 | VGND | 2 |
 | MN3 | Y | B1 | n1 | 2 |
 | MP1 | p1 | A1 | VPWR | 1 |
 | MP2 | Y | A2 | p1 | 1 |
-| MP3 | Y | B1 | VPWR | 2 |
+| MP3 | Y | A2 | p2 | 1 |
+| MP4 | p2 | A1 | VPWR | 1 |
+| MP5 | Y | B1 | VPWR | 2 |
 
-## DC level
+## Timing (tt_025C_3v30 Liberty: 0.1 ns input transition, 20 fF × drive)
 
-The output stays within 10 % of its rail while carrying 100 µA at tt and ss (test_08_logic_cells).
+| arc | cell_rise (ns) | cell_fall (ns) |
+|---|---|---|
+| A1 → Y | 0.284 | 0.183 |
+| A2 → Y | 0.263 | 0.160 |
+| B1 → Y | 0.137 | 0.144 |
+
+Worst edge 0.284 ns against drvhv_inv_1's 0.202 ns: ratio 1.41 (stated maximum in drvhv_oai21_1.yaml).
 
 ## Checks
 
