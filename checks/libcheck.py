@@ -100,14 +100,15 @@ def yosys_check(lib):
     with tempfile.TemporaryDirectory() as d:
         rtl = Path(d) / "rtl.v"
         # combinational only until the library has flip-flops (the sequential issue adds a flop here)
-        rtl.write_text("module t(input a, input b, output y, output z, output w);\n"
-                       "  assign y = ~a; assign z = b; assign w = ~(~a);\nendmodule\n")
+        rtl.write_text("module t(input a, input b, input c, input s, output y, output z, output w, output v, output u);\n"
+                       "  assign y = ~a; assign z = b; assign w = ~(a & b);\n"
+                       "  assign v = s ? b : a; assign u = ~((a | b) & c);\nendmodule\n")
         env = {"TMPDIR": "/tmp", "TERM": "xterm", "PATH": "/usr/local/bin:/usr/bin:/bin"}
         code_ff, out_ff = _run(["yosys", "-q", "-p", f"read_liberty -lib {lib}; read_verilog {rtl}; "
                                 f"synth -top t; dfflibmap -liberty {lib}"], env=env)
         script = (f"read_liberty -lib {lib}; read_verilog {rtl}; synth -top t; "
                   f"dfflibmap -liberty {lib}; abc -liberty {lib}; opt_clean; stat -liberty {lib}")
-        code, out = _run(["yosys", "-q", "-p", script], env=env)
+        code, out = _run(["yosys", "-p", script], env=env)
         code2, out2 = _run(["yosys", "-p", f"read_liberty -lib {lib}"], env={"TMPDIR": "/tmp", "PATH": "/usr/local/bin:/usr/bin:/bin"})
     return {"code": code, "log": out, "read_code": code2, "read_log": out2, "cells": cells,
             "dfflibmap_code": code_ff, "dfflibmap_log": out_ff, "gate_classes": len({

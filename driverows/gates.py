@@ -46,7 +46,7 @@ class GateCell:
         for seg in segments:
             if not (len(seg["n"]) == len(seg["p"]) == len(seg["gates"]) + 1):
                 raise DriverowsError(f"{name}: a segment needs one more stripe than gates per row")
-        self.segments, self.column_nets = segments, list(columns)
+        self.segments, self.column_nets = merge_segments(segments), list(columns)
         self._place()
 
     # ---- placement: x of every gate and stripe, on li1 tracks ----
@@ -209,8 +209,10 @@ class GateCell:
 
         opts = {n: options(n) for n in routed}
         choice = {}
+        deepest = [0]
 
         def search(i):
+            deepest[0] = max(deepest[0], i)
             if i == len(routed):
                 return True
             n = routed[i]
@@ -222,7 +224,8 @@ class GateCell:
             return False
 
         if not search(0):
-            raise DriverowsError(f"{self.name}: no lane assignment routes every net; reorder the gates")
+            raise DriverowsError(f"{self.name}: no lane assignment routes every net (routed {routed[:deepest[0]]}, "
+                                 f"stuck at '{routed[deepest[0]]}'); reorder the gates or give it a column")
         segs, lanes = apply(choice)
         return segs, [(n, slots[s], xs) for n, s, _, _, xs in lanes]
 
@@ -272,6 +275,37 @@ class GateCell:
         body_pins(row, dsn)
         dsn.params.update({"W_n": self.gn.W, "W_p": self.gp.W, "L": self.L, "gates": len(self.gates)})
         return dsn
+
+
+def merge_segments(segments):
+    """Join neighbouring segments that meet on the same supply stripes (VGND below, VPWR
+    above): they share that stripe instead of a diffusion break."""
+    out = []
+    for seg in segments:
+        if out and out[-1]["n"][-1] == seg["n"][0] == "VGND" and out[-1]["p"][-1] == seg["p"][0] == "VPWR":
+            prev = out.pop()
+            seg = {"gates": prev["gates"] + seg["gates"], "n": prev["n"] + seg["n"][1:],
+                   "p": prev["p"] + seg["p"][1:]}
+        out.append(dict(seg))
+    return out
+
+
+def nand(inputs, out, tag, output_right=True):
+    """A NAND segment: the nfet stack with inputs[0] next to VGND, pfets in parallel; the
+    output stripe at the right (or left) end in both rows, supplies at the other end."""
+    k = len(inputs)
+    inner = [f"{tag}_s{i}" for i in range(1, k)]
+    n = ["VGND", *inner, out]
+    p = ["VPWR" if i % 2 == 0 else out for i in range(k + 1)]
+    if k % 2 == 0:     # an even stack ends on VPWR in the pfet row: start on the output
+        p = [out if i % 2 == 0 else "VPWR" for i in range(k + 1)]
+    seg = {"gates": list(inputs), "n": n, "p": p}
+    return seg if output_right else {"gates": seg["gates"][::-1], "n": seg["n"][::-1], "p": seg["p"][::-1]}
+
+
+def inverter(inp, out, output_right=True):
+    seg = {"gates": [inp], "n": ["VGND", out], "p": ["VPWR", out]}
+    return seg if output_right else {"gates": [inp], "n": [out, "VGND"], "p": [out, "VPWR"]}
 
 
 def gate_cell(row, name, nch, pch, segments, pins, columns=()):

@@ -29,6 +29,8 @@ def test_missing_corner_is_one_error():
 def test_arcs_and_unateness():
     assert char.arcs(registry.load("drvhv_inv_1").CELL) == [("A", "Y", "negative_unate", {})]
     assert char.arcs(registry.load("drvhv_buf_2").CELL) == [("A", "X", "positive_unate", {})]
+    senses = {a[0]: a[2] for a in char.arcs(registry.load("drvhv_mux2_1").CELL)}
+    assert senses == {"A0": "positive_unate", "A1": "positive_unate", "S": "non_unate"}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -60,12 +62,11 @@ def test_yosys_accepts_liberty(corner):
     res = libcheck.yosys_check(lib_path(corner))
     assert res["read_code"] == 0, res["read_log"][-2000:]
     assert res["dfflibmap_code"] == 0, res["dfflibmap_log"][-2000:]
-    if res["gate_classes"] >= 3:
-        assert res["code"] == 0, res["log"][-2000:]
-    else:
-        # ABC maps only onto libraries of three or more gate classes; with inverters and
-        # buffers alone it must get as far as that verdict (it parsed the Liberty).
-        assert "Library with only 2 cell classes cannot be used" in res["log"], res["log"][-2000:]
+    # ABC maps only onto libraries of three or more gate classes (NAND/NOR/... are here now)
+    assert res["gate_classes"] >= 3
+    assert res["code"] == 0, res["log"][-2000:]
+    stat = res["log"].split("Printing statistics")[-1]
+    assert "drvhv_" in stat and "$_" not in stat, stat[-2000:]
 
 
 @pytest.mark.parametrize("cell", LOGIC)

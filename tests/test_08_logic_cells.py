@@ -61,3 +61,16 @@ def test_aoi21_with_its_inner_node_cut_fails_lvs(tmp_path):
     out = damage.cut_lane(cell_gds("drvhv_aoi21_1"), "drvhv_aoi21_1", tmp_path / "drvhv_aoi21_1.gds", "p1")
     assert lvs.lvs_cell("drvhv_aoi21_1")["ok"]
     assert not lvs.lvs_cell("drvhv_aoi21_1", gds=out, tag="damaged_aoi21_1")["ok"]
+
+
+@pytest.mark.parametrize("cell", GATE_CELLS + STATIC_CELLS)
+def test_committed_views_equal_the_writer(cell, row, tt_lib):
+    """.sch/.sym from DEVICES and .v/.md/.yaml from CELL, layout and the committed tt Liberty
+    are what driverows.views writes (`make views` after a Liberty change)."""
+    from driverows import views
+    mod = registry.load(cell)
+    fresh = {".sch": views.sch_text(mod, row), ".sym": views.sym_text(mod.CELL),
+             ".v": views.verilog_text(mod, tt_lib.get(cell)), ".yaml": views.spec_text(mod, tt_lib),
+             ".md": views.datasheet_text(mod, registry.generate(cell, row), row, tt_lib)}
+    stale = [ext for ext, text in fresh.items() if (DESIGN_DIR / f"{cell}{ext}").read_text() != text]
+    assert not stale, f"{cell}: {stale} differ from `make views`"
