@@ -133,3 +133,29 @@ def cut_lane(gds, cell, out, net):
         raise ValueError(f"{cell}: lane of {net} not found in {gds}")
     c.remove(*hit)
     return _save(lib, out)
+
+
+def delete_node_contacts(gds, cell, out, net):
+    """Delete every licon1 cut and mcon on the S/D stripes of node `net` of a gate-column
+    cell (positions from its generator), leaving its diffusion unconnected."""
+    from driverows import registry
+    from driverows.gates import GateCell
+    from driverows.row import RowTemplate
+    mod = registry.load(cell)
+    g = GateCell(RowTemplate(), cell, mod.NCH, mod.PCH, mod.SEGMENTS)
+    spans = []
+    for x, nn, pn in g.stripes:
+        for tag, geo, name in (("n", g.gn, nn), ("p", g.gp, pn)):
+            if name == net:
+                spans.append((x / 1000, geo.y0 / 1000, geo.y1 / 1000))
+    if not spans:
+        raise ValueError(f"{cell}: no S/D stripe of {net}")
+    lib, c = _load(gds, cell)
+    victims = []
+    for p in _pick(c, "licon1") + _pick(c, "mcon"):
+        (x0, y0), (x1, y1) = p.bounding_box()
+        xc, yc = (x0 + x1) / 2, (y0 + y1) / 2
+        if any(abs(xc - x) < 0.05 and ya - 0.5 <= yc <= yb + 0.5 for x, ya, yb in spans):
+            victims.append(p)
+    c.remove(*victims)
+    return _save(lib, out), len(victims)

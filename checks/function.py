@@ -15,7 +15,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from driverows import DESIGN_DIR, DriverowsError, jobs, registry
+import yaml
+
+from driverows import DESIGN_DIR, ROOT, DriverowsError, jobs, registry
 from driverows.tech import pdk_root
 
 from driverows.netlist import subckt_ports
@@ -31,8 +33,21 @@ EDGE_NS = 0.1
 LOAD_FF = 10.0
 
 
-def vectors(inputs):
-    """Every input combination, then back to the first so each output edge is driven."""
+SEQUENCES = ROOT / "tests" / "cases"
+
+
+def vectors(inputs, cell=None):
+    """Every input combination, then back to the first so each output edge is driven; for
+    a sequential cell, its stimulus sequence (tests/cases/<cell>_sequence.yaml), whose rows
+    are compared step by step (cycle by cycle) with the Verilog model."""
+    seq = SEQUENCES / f"{cell}_sequence.yaml"
+    if cell and seq.exists():
+        data = yaml.safe_load(seq.read_text())
+        if list(data.get("inputs", [])) != list(inputs):
+            raise DriverowsError(f"{seq.name}: inputs {data.get('inputs')} are not the cell's {list(inputs)}")
+        return [tuple(int(b) for b in row) for row in data["steps"]]
+    if cell and registry.load(cell).CELL.get("sequential"):
+        raise DriverowsError(f"{cell} is sequential and has no stimulus {seq.name}")
     combos = list(itertools.product((0, 1), repeat=len(inputs)))
     return combos + [combos[0]]
 
@@ -132,7 +147,7 @@ def _check(cell, meta, corners, netlist, tag, t0, gds):
         netlist.write_text(merge_parallel(magic_extract(gds, cell, workdir, caps=True).read_text()))
     netlist = Path(netlist)
     ports = subckt_ports(netlist, cell)
-    vecs = vectors(inputs)
+    vecs = vectors(inputs, cell)
     expect = verilog_expect(cell, inputs, outputs, vecs, workdir)
     result = {"cell": tag or cell, "corners": {}, "vectors": len(vecs)}
     for corner in corners:

@@ -28,11 +28,17 @@ def parse(path):
             pin, pbody = pm.group(1), pm.group(2)
             for tm in re.finditer(r"timing \(\) \{\s*related_pin : \"(\w+)\";(.*?)\n      \}", pbody, re.S):
                 tables = {}
-                for t in re.finditer(r"(cell_rise|cell_fall|rise_transition|fall_transition) \(\w+\) \{.*?values \((.*?)\);",
-                                     tm.group(2), re.S):
+                for t in re.finditer(r"(cell_rise|cell_fall|rise_transition|fall_transition|rise_constraint|"
+                                     r"fall_constraint) \(\w+\) \{.*?values \((.*?)\);", tm.group(2), re.S):
                     rows = re.findall(r'"([^"]*)"', t.group(2))
                     tables[t.group(1)] = [[float(x) for x in r.split(",")] for r in rows]
-                cell["pins"].setdefault(pin, {})[tm.group(1)] = tables
+                ttype = re.search(r"timing_type : (\w+);", tm.group(2))
+                if ttype and ttype.group(1) not in ("rising_edge", "falling_edge", "clear", "preset"):
+                    cell.setdefault("constraints", {})[(pin, tm.group(1), ttype.group(1))] = tables
+                else:
+                    cell["pins"].setdefault(pin, {})[tm.group(1)] = tables
+            for mw in re.finditer(r"min_pulse_width_(high|low) : ([0-9.eE+-]+);", pbody):
+                cell.setdefault("min_pulse_width", {})[(pin, mw.group(1))] = float(mw.group(2))
         cells[name] = cell
     return cells
 
@@ -95,14 +101,40 @@ def sta_check(lib):
     return {"code": code, "warnings": warnings, "paths": paths, "log": out}
 
 
+def sta_two_flops(lib, period=10.0):
+    """OpenSTA on two drvhv_dfrtp_1 with an inverter between them: the setup and hold
+    checks of the second flop, from the Liberty's constraint tables."""
+    v = ("module two_flops (input clk, input rst_n, input d, output q);\n  wire q1, n1;\n"
+         "  drvhv_dfrtp_1 f1 (.CLK(clk), .D(d), .RESET_B(rst_n), .Q(q1));\n"
+         "  drvhv_inv_1 i1 (.A(q1), .Y(n1));\n"
+         "  drvhv_dfrtp_1 f2 (.CLK(clk), .D(n1), .RESET_B(rst_n), .Q(q));\nendmodule\n")
+    with tempfile.TemporaryDirectory() as d:
+        (Path(d) / "t.v").write_text(v)
+        tcl = [f"read_liberty {lib}", f"read_verilog {Path(d) / 't.v'}", "link_design two_flops",
+               f"create_clock -name clk -period {period} [get_ports clk]",
+               "set_input_transition 0.1 [all_inputs]", "set_input_delay 0 -clock clk [get_ports {d rst_n}]",
+               "set_output_delay 0 -clock clk [get_ports q]", "set_load 0.01 [all_outputs]",
+               'puts "SETUP"; report_checks -path_delay max -to [get_pins f2/D] -format full',
+               'puts "HOLD"; report_checks -path_delay min -to [get_pins f2/D] -format full', "exit"]
+        (Path(d) / "s.tcl").write_text("\n".join(tcl) + "\n")
+        code, out = _run(["sta", "-no_init", "-no_splash", "-exit", str(Path(d) / "s.tcl")])
+    setup, hold = out.split("SETUP")[-1].split("HOLD")[0], out.split("HOLD")[-1]
+    slack = lambda t: [float(x) for x in re.findall(r"(-?[0-9.]+)\s+slack", t)]  # noqa: E731
+    return {"code": code, "log": out, "setup_time": "library setup time" in setup,
+            "hold_time": "library hold time" in hold, "setup_slack": slack(setup), "hold_slack": slack(hold)}
+
+
 def yosys_check(lib):
     cells = [c for c in registry.cell_names() if registry.load(c).CELL.get("inputs")]
     with tempfile.TemporaryDirectory() as d:
         rtl = Path(d) / "rtl.v"
         # combinational only until the library has flip-flops (the sequential issue adds a flop here)
-        rtl.write_text("module t(input a, input b, input c, input s, output y, output z, output w, output v, output u);\n"
+        rtl.write_text("module t(input a, input b, input c, input s, input clk, input rst_n, output y, output z,\n"
+                       "         output w, output v, output u, output reg r);\n"
                        "  assign y = ~a; assign z = b; assign w = ~(a & b);\n"
-                       "  assign v = s ? b : a; assign u = ~((a | b) & c);\nendmodule\n")
+                       "  assign v = s ? b : a; assign u = ~((a | b) & c);\n"
+                       "  always @(posedge clk or negedge rst_n) if (!rst_n) r <= 1'b0; else r <= a ^ r;\n"
+                       "endmodule\n")
         env = {"TMPDIR": "/tmp", "TERM": "xterm", "PATH": "/usr/local/bin:/usr/bin:/bin"}
         code_ff, out_ff = _run(["yosys", "-q", "-p", f"read_liberty -lib {lib}; read_verilog {rtl}; "
                                 f"synth -top t; dfflibmap -liberty {lib}"], env=env)

@@ -99,6 +99,8 @@ def arcs(meta):
     An input that can move the output both ways (mux2's S) is non_unate: it is measured
     with the first assignment that makes it positive, and its tables say so."""
     out = []
+    if meta.get("sequential"):   # their arcs are edges and constraints: driverows.seqchar
+        return out
     inputs = list(meta["inputs"])
     for o, fn in meta["outputs"].items():
         for pin in inputs:
@@ -281,6 +283,9 @@ def characterise(cell, cname, opts):
     if not hasattr(registry.load(cell), "DEVICES") and not meta.get("inputs"):
         return {"cell": cell, "meta": meta, "physical_only": True}
     net = netlist(cell)
+    if meta.get("sequential"):
+        from .seqchar import characterise as characterise_sequential
+        return characterise_sequential(cell, cname, opts, meta, net)
     if not meta.get("inputs"):   # ties and decaps: leakage and pins, no timing
         return {"cell": cell, "meta": meta, "static": True, "leakage": run_leakage(cell, cname, [], net, opts)}
     arc_list = arcs(meta)

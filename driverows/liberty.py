@@ -38,6 +38,101 @@ def _pg_pins():
             '    pg_pin (VNB) { pg_type : pwell; physical_connection : device_layer; voltage_name : "VNB"; }\n')
 
 
+def _grid(v, key, n_i, n_j, scale=1e9):
+    return [[v[(i, j)][key] * scale for j in range(n_j)] for i in range(n_i)]
+
+
+def _edge_timing(related, ttype, e, tpl, fall_only=False, sense=None):
+    """A timing group of an edge arc (rising_edge / clear) from seqchar.edge_arc tables."""
+    v, slews, loads = e["values"], e["slews"], e["loads"]
+    n_i, n_j = len(slews), len(loads)
+    t = [f"      timing () {{\n        related_pin : \"{related}\";\n        timing_type : {ttype};"]
+    if sense:
+        t.append(f"        timing_sense : {sense};")
+    if not fall_only:
+        t.append(_table("cell_rise", tpl, slews, loads, _grid(v, "d_rise", n_i, n_j)))
+        t.append(_table("rise_transition", tpl, slews, loads, _grid(v, "s_rise", n_i, n_j)))
+    t.append(_table("cell_fall", tpl, slews, loads, _grid(v, "d_fall", n_i, n_j)))
+    t.append(_table("fall_transition", tpl, slews, loads, _grid(v, "s_fall", n_i, n_j)))
+    t.append("      }")
+    return t
+
+
+def _constraint(related, ttype, rise, fall):
+    from .seqchar import CONSTRAINT_SLEWS
+    t = [f"      timing () {{\n        related_pin : \"{related}\";\n        timing_type : {ttype};"]
+    for name, tab in (("rise_constraint", rise), ("fall_constraint", fall)):
+        if tab:
+            t.append(_table(name, "drvhv_constraint_3x3", CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, tab))
+    t.append("      }")
+    return t
+
+
+def seq_cell_text(res, corner, out):
+    """Flop (ff group, CLK -> Q rising_edge, RESET_B -> Q clear, setup/hold of D and
+    recovery/removal of RESET_B against CLK rise, min pulse widths) or latch (latch group,
+    D -> Q transparent, GATE -> Q rising_edge, setup/hold of D against GATE fall)."""
+    from .char import drive
+    meta, kind = res["meta"], res["sequential"]
+    seq, c, p = meta["sequential"], res["checks"]["constraints"], res["checks"]["pulses"]
+    tpl = f"drvhv_7x7_x{drive(res['cell'])}"
+    if kind == "ff":
+        out.append(f'    ff (IQ, IQ_N) {{ clocked_on : "{seq["clocked_on"]}"; next_state : "{seq["next_state"]}"; '
+                   f'clear : "{seq["clear"]}"; }}')
+        clock, edge = "CLK", "rising"
+    else:
+        out.append(f'    latch (IQ, IQ_N) {{ enable : "{seq["enable"]}"; data_in : "{seq["data_in"]}"; }}')
+        clock, edge = "GATE", "falling"
+    for pin in meta["inputs"]:
+        cap = res["pincap"][pin]
+        b = [f"    pin ({pin}) {{", "      direction : input;", "      related_power_pin : VPWR;",
+             "      related_ground_pin : VGND;", f"      capacitance : {num(cap)};"]
+        if pin == clock:
+            b.append("      clock : true;")
+            if f"{pin}_high" in p:
+                b.append(f"      min_pulse_width_high : {num(p[f'{pin}_high'])};")
+            if f"{pin}_low" in p:
+                b.append(f"      min_pulse_width_low : {num(p[f'{pin}_low'])};")
+        if pin == "D":
+            b += _constraint(clock, f"setup_{edge}", c["setup_rise"], c["setup_fall"])
+            b += _constraint(clock, f"hold_{edge}", c["hold_rise"], c["hold_fall"])
+        if pin == "RESET_B":
+            b.append(f"      min_pulse_width_low : {num(p['RESET_B_low'])};")
+            b += _constraint(clock, "recovery_rising", c["recovery_rise"], None)
+            b += _constraint(clock, "removal_rising", c["removal_rise"], None)
+        b.append("    }")
+        out += b
+    q = ["    pin (Q) {", "      direction : output;", '      function : "IQ";', "      related_power_pin : VPWR;",
+         "      related_ground_pin : VGND;"]
+    first = next(iter(res["edges"].values()))
+    q += [f"      max_capacitance : {num(first['loads'][-1])};", f"      max_transition : {num(first['slews'][-1])};"]
+    if kind == "ff":
+        q += _edge_timing("CLK", "rising_edge", res["edges"]["clk_q"], tpl)
+        q += _edge_timing("RESET_B", "clear", res["edges"]["clear"], tpl, fall_only=True, sense="positive_unate")
+    else:
+        a = res["arcs"][0]
+        v, slews, loads = a["values"], a["slews"], a["loads"]
+        g = lambda key: _grid(v, key, len(slews), len(loads))
+        q += ['      timing () {\n        related_pin : "D";\n        timing_sense : positive_unate;',
+              _table("cell_rise", tpl, slews, loads, g("d_in_rise")),
+              _table("rise_transition", tpl, slews, loads, g("s_in_rise")),
+              _table("cell_fall", tpl, slews, loads, g("d_in_fall")),
+              _table("fall_transition", tpl, slews, loads, g("s_in_fall")), "      }"]
+        q += _edge_timing("GATE", "rising_edge", res["edges"]["gate_q"], tpl)
+    # internal energy of the clock-to-output edges (pJ), as for the combinational arcs
+    e = res["edges"]["clk_q" if kind == "ff" else "gate_q"]
+    vdd = corner["vdd"]
+    en = lambda key: [[-e["values"][(i, j)][key] * vdd * 1e12 - (e["loads"][j] * vdd * vdd if key == "q_rise" else 0)
+                       for j in range(len(e["loads"]))] for i in range(len(e["slews"]))]
+    ptpl = f"drvhv_power_7x7_x{drive(res['cell'])}"
+    q += [f'      internal_power () {{\n        related_pin : "{clock}";',
+          _table("rise_power", ptpl, e["slews"], e["loads"], en("q_rise")),
+          _table("fall_power", ptpl, e["slews"], e["loads"], en("q_fall")), "      }", "    }"]
+    out += q
+    out.append("  }")
+    return "\n".join(out) + "\n"
+
+
 def cell_text(res, corner, row):
     from .char import drive
     cell, meta = res["cell"], res["meta"]
@@ -57,6 +152,8 @@ def cell_text(res, corner, row):
     for state, v in (leak if len(leak) > 1 else []):
         out.append(f'    leakage_power () {{ when : "{_when(state)}"; value : {num(v)}; related_pg_pin : VPWR; }}')
     out.append(_pg_pins().rstrip("\n"))
+    if res.get("sequential"):
+        return seq_cell_text(res, corner, out)
     if res.get("static"):
         for o, fn in meta["outputs"].items():
             out.append(f'    pin ({o}) {{\n      direction : output;\n      function : "{fn}";\n'
@@ -127,6 +224,11 @@ def header(cname, corner, drives):
          "  default_cell_leakage_power : 0;", "  default_fanout_load : 1;", "  default_inout_pin_cap : 0;",
          "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;", "  default_leakage_power_density : 0;",
          f"  default_max_transition : {num(axes(1)[0][-1])};"]
+    from .seqchar import CONSTRAINT_SLEWS
+    t.append(f"  lu_table_template (drvhv_constraint_3x3) {{\n    variable_1 : related_pin_transition;\n"
+             f"    variable_2 : constrained_pin_transition;\n"
+             f"    index_1 (\"{', '.join(num(s) for s in CONSTRAINT_SLEWS)}\");\n"
+             f"    index_2 (\"{', '.join(num(s) for s in CONSTRAINT_SLEWS)}\");\n  }}")
     for d in sorted(drives):
         slews, loads = axes(d)
         for kind, name in (("delay", f"drvhv_7x7_x{d}"), ("power", f"drvhv_power_7x7_x{d}")):

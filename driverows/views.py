@@ -104,7 +104,8 @@ def delays(cell, lib):
     i, j = POINT
     for o, rel in (lib.get(cell) or {}).get("pins", {}).items():
         for pin, t in rel.items():
-            out[(pin, o)] = (t["cell_rise"][i][j], t["cell_fall"][i][j])
+            # a clear arc has only the output fall
+            out[(pin, o)] = (t["cell_rise"][i][j] if "cell_rise" in t else None, t["cell_fall"][i][j])
     return out
 
 
@@ -120,6 +121,13 @@ def verilog_text(mod, lib_cell):
     else:
         power = "`ifdef USE_POWER_PINS\n" + ",\n".join(pw) + "\n`endif\n"
     body = []
+    if meta.get("sequential"):
+        body, note = _sequential_body(meta, lib_cell)
+        first = " ".join(mod.__doc__.split(": ", 1)[1].split()).split(". ")[0]
+        return (f"// {meta['name']} -- {first}. Functional model with power "
+                f"pins behind USE_POWER_PINS.\n{note}`timescale 1ns / 1ps\n`default_nettype none\n`celldefine\n"
+                f"module {meta['name']} (\n{head}\n{power});\n" + "\n".join(body)
+                + "\nendmodule\n`endcelldefine\n`default_nettype wire\n")
     for o, fn in meta["outputs"].items():
         rhs = f"1'b{fn}" if fn in ("0", "1") else _vexpr(fn)
         body.append(f"    assign {o} = {rhs};")
@@ -135,6 +143,44 @@ def verilog_text(mod, lib_cell):
             + "\n".join(body) + ("\n" if body else "") + "endmodule\n`endcelldefine\n`default_nettype wire\n")
 
 
+def _sequential_body(meta, lib_cell):
+    """reg with the reset / enable behaviour; specify with the edge delays and the timing
+    checks ($setup, $hold, $recovery, $removal, $width) from the tt Liberty."""
+    name, kind = meta["name"], meta["sequential"]["kind"]
+    lib = {name: lib_cell} if lib_cell else {}
+    fig, d = seq_figures(name, lib), delays(name, lib)
+    if kind == "ff":
+        body = ["    reg IQ;", "    always @(posedge CLK or negedge RESET_B)", "        if (!RESET_B) IQ <= 1'b0;",
+                "        else IQ <= D;", "    assign Q = IQ;"]
+    else:
+        body = ["    reg IQ;", "    always @(D or GATE)", "        if (GATE) IQ <= D;", "    assign Q = IQ;"]
+    if not fig:
+        return body, ""
+    f = lambda v: f"{max(v, 0.0):.3f}"   # noqa: E731  (a negative constraint is no check)
+    mpw = lib_cell.get("min_pulse_width", {})
+    sp = ["", "    specify"]
+    if kind == "ff":
+        r, fl = d[("CLK", "Q")]
+        sp += [f"        (posedge CLK => (Q +: D)) = ({r:.3f}, {fl:.3f});",
+               f"        (RESET_B => Q) = ({d[('RESET_B', 'Q')][1]:.3f}, {d[('RESET_B', 'Q')][1]:.3f});",
+               f"        $setup(D, posedge CLK, {f(fig['setup'])});", f"        $hold(posedge CLK, D, {f(fig['hold'])});",
+               f"        $recovery(posedge RESET_B, posedge CLK, {f(fig['recovery'])});",
+               f"        $removal(posedge RESET_B, posedge CLK, {f(fig['removal'])});",
+               f"        $width(posedge CLK, {f(mpw[('CLK', 'high')])});",
+               f"        $width(negedge CLK, {f(mpw[('CLK', 'low')])});",
+               f"        $width(negedge RESET_B, {f(mpw[('RESET_B', 'low')])});"]
+    else:
+        r, fl = d[("GATE", "Q")]
+        dr, df = d[("D", "Q")]
+        sp += [f"        (D => Q) = ({dr:.3f}, {df:.3f});",
+               f"        (posedge GATE => (Q +: D)) = ({r:.3f}, {fl:.3f});",
+               f"        $setup(D, negedge GATE, {f(fig['setup'])});", f"        $hold(negedge GATE, D, {f(fig['hold'])});",
+               f"        $width(posedge GATE, {f(mpw[('GATE', 'high')])});"]
+    note = ("// Specify delays and timing checks (ns): tt_025C_3v30 Liberty, 0.1 ns edges, 20 fF; the\n"
+            "// checks take each constraint's worst (rise/fall) value; SDF from the Liberty overrides them.\n")
+    return body + sp + ["    endspecify"], note
+
+
 def reference_inverter(cell):
     from .char import drive
     return f"drvhv_inv_{drive(cell)}"
@@ -142,7 +188,27 @@ def reference_inverter(cell):
 
 def worst(cell, lib):
     d = delays(cell, lib)
-    return (max(r for r, _ in d.values()), max(f for _, f in d.values())) if d else None
+    return (max(r for r, _ in d.values() if r is not None), max(f for _, f in d.values())) if d else None
+
+
+# stated limits of the sequential cells at tt and ss, 0.1 ns edges (written to their spec)
+SEQ_LIMITS_NS = {"clk_to_q": 2.5, "setup": 1.5, "hold": 1.0, "recovery": 1.5, "removal": 1.0,
+                 "min_pulse_width": 1.5}
+
+
+def seq_figures(cell, lib):
+    """{'clk_to_q', 'setup', 'hold', 'recovery', 'removal', 'min_pulse_width'} in ns from a
+    Liberty: worst over edges at POINT; constraints at the sharpest edges (table [0][0])."""
+    c = lib.get(cell) or {}
+    if not c.get("constraints"):
+        return {}
+    clock = "CLK" if "CLK" in registry.load(cell).CELL["inputs"] else "GATE"
+    fig = {"clk_to_q": max(v for v in delays(cell, lib)[(clock, "Q")] if v is not None)}
+    for (pin, rel, ttype), t in c["constraints"].items():
+        key = ttype.split("_")[0]
+        fig[key] = max([fig.get(key, -1e9)] + [tab[0][0] for tab in t.values()])
+    fig["min_pulse_width"] = max(c.get("min_pulse_width", {}).values())
+    return fig
 
 
 # what a tie must hold, and what a decap must give (stated here once, written to the spec)
@@ -160,7 +226,15 @@ def spec_text(mod, lib):
     fn = "; ".join(f"{o} = {f}" for o, f in meta["outputs"].items()) or "decoupling capacitor"
     lines = [f"# {name} spec: min / typ / max, read by characterisation and the cell tests.",
              f"name: {name}", f'function: "{fn}"']
-    if meta["inputs"]:
+    if meta.get("sequential"):
+        fig = seq_figures(name, lib)
+        lines += ["conditions: {corners: [tt, ss], vdd: 3.3, input_transition_ns: 0.1, load_ff_per_drive: 20}",
+                  "spec:   # max: stated limit at tt and ss; typ: the tt Liberty"]
+        for key, lim in SEQ_LIMITS_NS.items():
+            typ = f"typ: {fig[key]:.3f}, " if key in fig else ""
+            lines.append(f"  {key}_ns: {{{typ}max: {lim}}}")
+        lines.append("  swing:    {high_min_frac: 0.9, low_max_frac: 0.1}   # of VPWR, at tt and ss")
+    elif meta["inputs"]:
         ref = reference_inverter(name)
         ratio = old.get("worst_delay_ratio", {}).get("max", 1.3)
         lines += ["conditions: {corner: tt, temp_c: 25, vdd: 3.3, input_transition_ns: 0.1, load_ff_per_drive: 20}",
@@ -209,8 +283,13 @@ def datasheet_text(mod, dsn, row, lib):
         rw = worst(ref, lib)
         out += ["", "## Timing (tt_025C_3v30 Liberty: 0.1 ns input transition, 20 fF × drive)", "",
                 "| arc | cell_rise (ns) | cell_fall (ns) |", "|---|---|---|"]
-        out += [f"| {i} → {o} | {r:.3f} | {f:.3f} |" for (i, o), (r, f) in sorted(d.items())]
-        if rw:
+        out += [f"| {i} → {o} | {'-' if r is None else f'{r:.3f}'} | {f:.3f} |" for (i, o), (r, f) in sorted(d.items())]
+        fig = seq_figures(name, lib)
+        if fig:
+            out += ["", "Constraints and pulse widths (tt, sharpest edges; 3 × 3 tables in the Liberty; stated "
+                    f"limits at tt and ss in {name}.yaml):", "", "| figure | ns | limit |", "|---|---|---|"]
+            out += [f"| {k} | {v:.3f} | {SEQ_LIMITS_NS[k]} |" for k, v in fig.items()]
+        elif rw:
             cw = worst(name, lib)
             out += ["", f"Worst edge {max(cw):.3f} ns against {ref}'s {max(rw):.3f} ns: ratio "
                     f"{max(cw) / max(rw):.2f} (stated maximum in {name}.yaml)."]

@@ -8,7 +8,8 @@ from driverows import DriverowsError, char, registry
 from driverows.liberty import lib_path, liberty_text, same_at
 
 CORNERS = char.CI_CORNERS
-LOGIC = [c for c in registry.cell_names() if registry.load(c).CELL.get("inputs")]
+LOGIC = [c for c in registry.cell_names() if registry.load(c).CELL.get("inputs")
+         and not registry.load(c).CELL.get("sequential")]   # sequential: test_09
 
 
 def test_cell_without_spec_is_one_error():

@@ -63,7 +63,7 @@ def test_aoi21_with_its_inner_node_cut_fails_lvs(tmp_path):
     assert not lvs.lvs_cell("drvhv_aoi21_1", gds=out, tag="damaged_aoi21_1")["ok"]
 
 
-@pytest.mark.parametrize("cell", GATE_CELLS + STATIC_CELLS)
+@pytest.mark.parametrize("cell", [c for c in registry.cell_names() if hasattr(registry.load(c), "DEVICES")])
 def test_committed_views_equal_the_writer(cell, row, tt_lib):
     """.sch/.sym from DEVICES and .v/.md/.yaml from CELL, layout and the committed tt Liberty
     are what driverows.views writes (`make views` after a Liberty change)."""

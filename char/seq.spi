@@ -1,0 +1,21 @@
+* Sequential bench: @cell@, @what@, corner @corner@.
+* Inputs are PWL sources whose edge times are parameters (@params@), so one process runs
+* every point of a table or of a bisection round by alterparam; each point writes its own
+* raw file and the measure files (seq_edge.meas, seq_check.meas) are applied afterwards.
+* The edge under test ramps over 'slew/0.6' (slew is 20-80 %), the constrained input over
+* 'dslew/0.6', every other edge over 0.1 ns.
+.lib @lib@ @corner_model@
+.include @netlist@
+.temp @temp@
+.param slew=0.1n dslew=0.1n load=10f off=0 w=1n
+@sources@
+VPWR VPWR 0 @vdd@
+VGND VGND 0 0
+CL @out@ 0 'load'
+XDUT @ports@ @cell@
+.options @options@
+.control
+set noaskquit
+@points@
+.endc
+.end

@@ -1,0 +1,4 @@
+@alter@
+reset
+tran @tstep@n @tstop@n
+write @raw@ @vectors@ i(VPWR)

@@ -1,0 +1,63 @@
+"""Sequential cells: the flop and the latch in the Liberty (groups, edges, constraints,
+pulse widths) against their spec, Yosys mapping onto the flop, OpenSTA setup/hold on a
+two-flop path, and the damage LVS must catch. DRC, LVS, margin and the cycle-by-cycle
+function check run for them with every other cell (test_05)."""
+import pytest
+import yaml
+
+from checks import libcheck
+from driverows import DESIGN_DIR, char, registry
+from driverows.liberty import lib_path
+from driverows.views import SEQ_LIMITS_NS, seq_figures
+
+SEQ = ["drvhv_dfrtp_1", "drvhv_dlxtp_1"]
+
+
+def test_sequential_cells_are_registered_with_their_stimulus():
+    from checks.function import SEQUENCES
+    for cell in SEQ:
+        assert registry.load(cell).CELL["sequential"]
+        assert (SEQUENCES / f"{cell}_sequence.yaml").is_file()
+
+
+@pytest.mark.parametrize("corner", char.CI_CORNERS)
+@pytest.mark.parametrize("cell", SEQ)
+def test_liberty_has_the_sequential_model_within_spec(cell, corner):
+    text = lib_path(corner).read_text()
+    body = text.split(f"cell ({cell})")[1].split("\n  cell (")[0]
+    kind = registry.load(cell).CELL["sequential"]["kind"]
+    assert (f"{kind} (IQ, IQ_N)") in body
+    need = (["rising_edge", "clear", "setup_rising", "hold_rising", "recovery_rising", "removal_rising",
+             "min_pulse_width_high", "min_pulse_width_low", "internal_power", "leakage_power"] if kind == "ff" else
+            ["rising_edge", "setup_falling", "hold_falling", "min_pulse_width_high", "internal_power"])
+    assert not [n for n in need if n not in body]
+    fig = seq_figures(cell, libcheck.parse(lib_path(corner)))
+    spec = yaml.safe_load((DESIGN_DIR / f"{cell}.yaml").read_text())["spec"]
+    for key, v in fig.items():
+        assert v <= spec[f"{key}_ns"]["max"] == SEQ_LIMITS_NS[key], f"{cell} {corner} {key} {v:.3f} ns"
+    assert fig["clk_to_q"] > 0 and fig["min_pulse_width"] > 0
+
+
+@pytest.mark.parametrize("corner", char.CI_CORNERS)
+def test_opensta_checks_setup_and_hold_on_a_two_flop_path(corner):
+    res = libcheck.sta_two_flops(lib_path(corner))
+    assert res["code"] == 0, res["log"][-2000:]
+    assert res["setup_time"] and res["hold_time"], res["log"][-3000:]
+    assert res["setup_slack"] and res["hold_slack"] and min(res["hold_slack"]) > 0, res["log"][-3000:]
+
+
+@pytest.mark.parametrize("corner", char.CI_CORNERS)
+def test_yosys_maps_the_async_reset_flop_onto_dfrtp(corner):
+    res = libcheck.yosys_check(lib_path(corner))
+    assert res["code"] == 0, res["log"][-2000:]
+    stat = res["log"].split("Printing statistics")[-1]
+    assert "drvhv_dfrtp_1" in stat, stat[-2000:]
+
+
+def test_flop_without_master_node_contacts_fails_lvs(tmp_path):
+    from checks import damage, lvs
+    from driverows.build import cell_gds
+    out, n = damage.delete_node_contacts(cell_gds("drvhv_dfrtp_1"), "drvhv_dfrtp_1",
+                                         tmp_path / "drvhv_dfrtp_1.gds", "n4")
+    assert n >= 4
+    assert not lvs.lvs_cell("drvhv_dfrtp_1", gds=out, tag="damaged_dfrtp_1")["ok"]

@@ -54,6 +54,8 @@ per-stage time table.
 | drvhv_mux2_1 | 18 | CORE: X = S ? A1 : A0 (S inverter, AOI22-style core, output inverter) |
 | drvhv_tiehi / drvhv_tielo | 5 / 5 | CORE: HI / LO through a device drain, gate held by a diode-connected device |
 | drvhv_decap_4 / _8 | 11 / 19 | CORE SPACER: 4 / 8 gate columns, cross-coupled hi/lo gates |
+| drvhv_dfrtp_1 | 47 | CORE: positive-edge D flop, asynchronous active-low RESET_B, Q (six-NAND edge-triggered flop + output inverter) |
+| drvhv_dlxtp_1 | 29 | CORE: transparent-high D latch (four-NAND gated latch + output inverter) |
 
 Logic cells: pins A and Y/X on li1 on the 0.48 µm tracks, VPWR/VGND met1 rails, VPB (nwell)
 and VNB (substrate) body pins tied by `drvhv_tap`. Wp/Wn = 1.77/0.69 per finger balances
@@ -86,6 +88,28 @@ diode-connected nfet; tielo the mirror), never a rail, and must hold the output 
 VPWR, lo at VGND) so no gate sits on a rail; each gate column gives one biased gate
 (≥ 3 fF per column, stated in the spec). Liberty rows of ties and decaps carry area,
 leakage and pins, no timing.
+
+### Sequential cells
+
+The flop and the latch are static and ratio-free: every node is driven by a complementary
+NAND gate (the classic six-NAND edge-triggered flop with the clear on three gates; the
+four-NAND gated latch whose reset input is `!(sn & GATE)`, so set and reset never fall
+together), so nothing is sized against a keeper or a transmission gate and the same cells
+work at ss, ff and 5 V. They are gate-column cells like the logic above (`driverows.gates.nand`
+/ `inverter` segments, merged where they meet on supply stripes). The function check drives
+a stimulus written for each (`tests/cases/<cell>_sequence.yaml`: reset, load 0/1, hold,
+asynchronous reset with the clock high; transparent/opaque phases for the latch) and
+compares the extracted netlist in ngspice with the Verilog model in iverilog step by step.
+
+Characterisation (`driverows/seqchar.py`, benches `char/seq.spi`, `seq_point.spi`, measures
+`char/seq_edge.meas`, `seq_check.meas`): CLK → Q (rising_edge), RESET_B → Q (clear) and
+GATE → Q as 7 × 7 tables; the latch's transparent D → Q as a combinational arc; setup/hold
+of D and recovery/removal of RESET_B as 3 × 3 rise/fall constraint tables over the clock's
+and the data's transition (0.1/0.4/1.6 ns), and the minimum pulse widths, found by a search
+that tries seven offsets per round for three rounds (8 ps resolution), every point of a
+round in one ngspice process and each round cached by content hash. Pass = the output ends
+right and, where it must move, within 10 % of its delay at a safe offset. All times are 50 %
+to 50 % (every PWL ramp is centred on its time).
 
 Tap rule: runs of cells between two `drvhv_tap` at most 2 × `latchup.2` (relaxed 12 µm) =
 24 µm, and every row starts and ends with a `drvhv_tap` (it is also the end cap: it keeps the
