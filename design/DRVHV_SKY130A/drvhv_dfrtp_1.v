@@ -1,4 +1,6 @@
 // drvhv_dfrtp_1 -- positive-edge D flip-flop with active-low asynchronous reset RESET_B, output Q. Functional model with power pins behind USE_POWER_PINS.
+// Specify delays and timing checks (ns): tt_025C_3v30 Liberty, 0.1 ns edges, 20 fF; the
+// checks take each constraint's worst (rise/fall) value; SDF from the Liberty overrides them.
 `timescale 1ns / 1ps
 `default_nettype none
 `celldefine
@@ -20,6 +22,18 @@ module drvhv_dfrtp_1 (
         if (!RESET_B) IQ <= 1'b0;
         else IQ <= D;
     assign Q = IQ;
+
+    specify
+        (posedge CLK => (Q +: D)) = (0.979, 0.656);
+        (RESET_B => Q) = (0.338, 0.338);
+        $setup(D, posedge CLK, 0.367);
+        $hold(posedge CLK, D, 0.094);
+        $recovery(posedge RESET_B, posedge CLK, 0.383);
+        $removal(posedge RESET_B, posedge CLK, 0.047);
+        $width(posedge CLK, 0.469);
+        $width(negedge CLK, 0.249);
+        $width(negedge RESET_B, 0.339);
+    endspecify
 endmodule
 `endcelldefine
 `default_nettype wire

@@ -1,4 +1,6 @@
 // drvhv_dlxtp_1 -- transparent-high D latch (D, GATE, Q). Functional model with power pins behind USE_POWER_PINS.
+// Specify delays and timing checks (ns): tt_025C_3v30 Liberty, 0.1 ns edges, 20 fF; the
+// checks take each constraint's worst (rise/fall) value; SDF from the Liberty overrides them.
 `timescale 1ns / 1ps
 `default_nettype none
 `celldefine
@@ -18,6 +20,14 @@ module drvhv_dlxtp_1 (
     always @(D or GATE)
         if (GATE) IQ <= D;
     assign Q = IQ;
+
+    specify
+        (D => Q) = (0.729, 0.649);
+        (posedge GATE => (Q +: D)) = (0.708, 0.468);
+        $setup(D, negedge GATE, 0.445);
+        $hold(negedge GATE, D, 0.000);
+        $width(posedge GATE, 0.272);
+    endspecify
 endmodule
 `endcelldefine
 `default_nettype wire

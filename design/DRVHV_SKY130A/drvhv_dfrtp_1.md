@@ -60,9 +60,23 @@ positive-edge D flip-flop with active-low asynchronous reset RESET_B, output Q. 
 | MN7 | Q | n6 | VGND | 1 |
 | MP7 | Q | n6 | VPWR | 1 |
 
-## DC level
+## Timing (tt_025C_3v30 Liberty: 0.1 ns input transition, 20 fF × drive)
 
-The output stays within 10 % of its rail while carrying 10 µA at tt and ss (test_08_logic_cells).
+| arc | cell_rise (ns) | cell_fall (ns) |
+|---|---|---|
+| CLK → Q | 0.979 | 0.656 |
+| RESET_B → Q | - | 0.338 |
+
+Constraints and pulse widths (tt, sharpest edges; 3 × 3 tables in the Liberty; stated limits at tt and ss in drvhv_dfrtp_1.yaml):
+
+| figure | ns | limit |
+|---|---|---|
+| clk_to_q | 0.979 | 2.5 |
+| setup | 0.367 | 1.5 |
+| hold | 0.094 | 1.0 |
+| recovery | 0.383 | 1.5 |
+| removal | 0.047 | 1.0 |
+| min_pulse_width | 0.469 | 1.5 |
 
 ## Checks
 
