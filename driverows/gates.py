@@ -207,6 +207,37 @@ class GateCell:
                             return False
             return True
 
+        ct, hw = r["ct.1"] // 2, self.li_w // 2
+        land = (ct + r["m1.5"], ct + r["m1.4"])    # half sizes of a met1 via landing on a pin
+
+        def pin_access(segs, lanes):
+            """{pin: li1 span} giving every pin one met1 track where a router's mcon + met1
+            landing fits inside the pin's li1 and clear of every lane (lanes are OBS to the
+            router), or None. A gate-pad pin may grow along its gate (nothing else is on
+            that track) to reach a free track."""
+            metal = [(x0 - ct - r["m1.5"], slots[sl][0], x1 + ct + r["m1.5"], slots[sl][1])
+                     for _, sl, x0, x1, _ in lanes]
+            spans = {}
+            for net in pins:
+                n, x, (a, b), kind = max((t for t in segs if t[0] == net), key=lambda t: (t[2][1] - t[2][0], -t[1]))
+                lo, hi = (self.gn.y0, self.gp.y1) if kind == "gate" else (a, b)
+                best = None
+                for k in range(self.row.m1_count):
+                    y = self.row.met1_track_y(k)
+                    y0, y1 = y - ct - r["ct.4"], y + ct + r["ct.4"]
+                    if y0 < lo or y1 > hi:
+                        continue
+                    lx0, ly0, lx1, ly1 = x - land[0], y - land[1], x + land[0], y + land[1]
+                    if all(lx0 - mx1 >= r["m1.2"] or mx0 - lx1 >= r["m1.2"] or ly0 - my1 >= r["m1.2"]
+                           or my0 - ly1 >= r["m1.2"] for mx0, my0, mx1, my1 in metal):
+                        span = (min(a, y0), max(b, y1))
+                        if best is None or span[1] - span[0] < best[1] - best[0]:
+                            best = span
+                if best is None:
+                    return None
+                spans[net] = (x, best)
+            return spans
+
         opts = {n: options(n) for n in routed}
         choice = {}
         deepest = [0]
@@ -214,7 +245,7 @@ class GateCell:
         def search(i):
             deepest[0] = max(deepest[0], i)
             if i == len(routed):
-                return True
+                return pin_access(*apply(choice)) is not None
             n = routed[i]
             for opt in opts[n]:
                 choice[n] = opt
@@ -224,10 +255,12 @@ class GateCell:
             return False
 
         if not search(0):
-            raise DriverowsError(f"{self.name}: no lane assignment routes every net (routed {routed[:deepest[0]]}, "
-                                 f"stuck at '{routed[deepest[0]]}'); reorder the gates or give it a column")
+            stuck = routed[deepest[0]] if deepest[0] < len(routed) else "pin access"
+            raise DriverowsError(f"{self.name}: no lane assignment routes every net and leaves every pin an "
+                                 f"access track (routed {routed[:deepest[0]]}, stuck at '{stuck}'); reorder the gates "
+                                 f"or give it a column")
         segs, lanes = apply(choice)
-        return segs, [(n, slots[s], xs) for n, s, _, _, xs in lanes]
+        return segs, [(n, slots[s], xs) for n, s, _, _, xs in lanes], pin_access(segs, lanes)
 
     # ---- drawing ----
     def draw(self, pins):
@@ -256,7 +289,7 @@ class GateCell:
         xs = [x for x, _ in self.gates]
         enc = r["licon.15"]
         row.rect(dsn, "npc", xs[0] - cut // 2 - enc, c0 - enc, xs[-1] + cut // 2 + enc, c1 + cut + enc, name="npc")
-        segs, lanes = self.route(pins)
+        segs, lanes, pin_spans = self.route(pins)
         hw = self.li_w // 2
         for i, (net, x, (a, b), kind) in enumerate(segs):
             row.rect(dsn, "li1", x - hw, a, x + hw, b, name=f"li_{net}_{i}")
@@ -267,10 +300,10 @@ class GateCell:
             for x in xs:
                 for k, (m0, m1) in enumerate(self._mcons(slot)):
                     row.rect(dsn, "mcon", x - ct // 2, m0, x + ct // 2, m1, name=f"mcon_{net}_{slot[0]}_{x}_{k}")
-        for net in pins:
-            # the pin is the net's tallest li1 segment: a gate pad for inputs, a stripe for outputs
-            cand = [s for s in segs if s[0] == net]
-            n, x, (a, b), _ = max(cand, key=lambda s: (s[2][1] - s[2][0], -s[1]))
+        for net, (x, (a, b)) in pin_spans.items():
+            # the pin: the net's tallest li1 segment (a gate pad for inputs, a stripe or column
+            # for outputs), grown along its gate where it needed a free access track
+            row.rect(dsn, "li1", x - hw, a, x + hw, b, name=f"li_pin_{net}")
             add_pin(dsn, net, "li1", (x - hw, a, x + hw, b))
         body_pins(row, dsn)
         dsn.params.update({"W_n": self.gn.W, "W_p": self.gp.W, "L": self.L, "gates": len(self.gates)})

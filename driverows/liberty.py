@@ -232,8 +232,11 @@ def header(cname, corner, drives):
     for d in sorted(drives):
         slews, loads = axes(d)
         for kind, name in (("delay", f"drvhv_7x7_x{d}"), ("power", f"drvhv_power_7x7_x{d}")):
-            block = "lu_table_template" if kind == "delay" else "power_lut_template"
-            t.append(f"  {block} ({name}) {{\n    variable_1 : input_net_transition;\n"
+            # the Liberty variable names differ: power tables index input_transition_time (OpenSTA
+            # crashed in report_power on input_net_transition there)
+            block, var = (("lu_table_template", "input_net_transition") if kind == "delay"
+                          else ("power_lut_template", "input_transition_time"))
+            t.append(f"  {block} ({name}) {{\n    variable_1 : {var};\n"
                      f"    variable_2 : total_output_net_capacitance;\n"
                      f"    index_1 (\"{', '.join(num(s) for s in slews)}\");\n"
                      f"    index_2 (\"{', '.join(num(c) for c in loads)}\");\n  }}")

@@ -18,7 +18,8 @@ COLUMNS = ("deck_min", "relaxed", "source")
 KINDS = ("min", "exact", "max")
 # The kit's rule families we know; a name outside them is a typo, not a new rule.
 FAMILIES = ("difftap", "hvdifftap", "poly", "hvpoly", "licon", "li", "ct", "m1", "via",
-            "m2", "nwell", "hvi", "hvntm", "nsd", "psd", "npc", "latchup")
+            "m2", "via2", "m3", "via3", "m4", "via4", "m5", "nwell", "hvi", "hvntm", "nsd", "psd", "npc",
+            "latchup")
 NAME_RE = re.compile(r"^(%s)\.[0-9a-z_+]+$" % "|".join(FAMILIES))
 
 

@@ -13,7 +13,7 @@ MACRO drvhv_dfrtp_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.895 1.340 6.105 3.290 ;
+        RECT 5.895 1.340 6.105 4.360 ;
     END
   END CLK
   PIN D
@@ -21,7 +21,7 @@ MACRO drvhv_dfrtp_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 11.655 2.560 11.865 3.290 ;
+        RECT 11.655 1.560 11.865 3.290 ;
     END
   END D
   PIN Q
@@ -37,7 +37,7 @@ MACRO drvhv_dfrtp_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.935 2.220 5.145 3.290 ;
+        RECT 4.935 1.560 5.145 3.290 ;
     END
   END RESET_B
   PIN VGND
@@ -100,7 +100,9 @@ MACRO drvhv_dfrtp_1
       RECT 17.895 1.215 18.105 4.570 ;
       RECT 18.855 1.215 19.065 2.305 ;
       RECT 21.735 1.215 21.945 2.810 ;
+      RECT 5.895 1.340 6.105 3.290 ;
       RECT 8.775 1.340 8.985 3.290 ;
+      RECT 4.935 2.220 5.145 3.290 ;
       RECT 12.615 2.220 12.825 3.290 ;
       RECT 15.495 2.220 15.705 3.290 ;
       RECT 1.095 2.560 1.305 5.450 ;
@@ -108,6 +110,7 @@ MACRO drvhv_dfrtp_1
       RECT 3.975 2.560 4.185 4.570 ;
       RECT 7.815 2.560 8.025 3.690 ;
       RECT 9.735 2.560 9.945 5.450 ;
+      RECT 11.655 2.560 11.865 3.290 ;
       RECT 13.575 2.560 13.785 4.570 ;
       RECT 14.535 2.560 14.745 4.570 ;
       RECT 16.455 2.560 16.665 4.570 ;

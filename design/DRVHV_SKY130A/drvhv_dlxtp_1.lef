@@ -13,7 +13,7 @@ MACRO drvhv_dlxtp_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.095 2.560 1.305 3.290 ;
+        RECT 1.095 2.300 1.305 3.290 ;
     END
   END D
   PIN GATE
@@ -21,7 +21,7 @@ MACRO drvhv_dlxtp_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.055 2.220 2.265 3.290 ;
+        RECT 2.055 1.560 2.265 3.290 ;
     END
   END GATE
   PIN Q
@@ -83,7 +83,9 @@ MACRO drvhv_dlxtp_1
       RECT 10.215 1.215 10.425 2.305 ;
       RECT 11.175 1.215 11.385 3.690 ;
       RECT 13.095 1.215 13.305 2.810 ;
+      RECT 2.055 2.220 2.265 3.290 ;
       RECT 4.935 2.220 5.145 3.290 ;
+      RECT 1.095 2.560 1.305 3.290 ;
       RECT 3.975 2.560 4.185 3.690 ;
       RECT 6.855 2.560 7.065 3.690 ;
       RECT 7.815 2.560 8.025 3.690 ;

@@ -13,7 +13,7 @@ MACRO drvhv_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.855 2.560 7.065 3.290 ;
+        RECT 6.855 2.300 7.065 3.290 ;
     END
   END A0
   PIN A1
@@ -21,7 +21,7 @@ MACRO drvhv_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.975 2.560 4.185 3.290 ;
+        RECT 3.975 1.560 4.185 3.290 ;
     END
   END A1
   PIN S
@@ -90,6 +90,8 @@ MACRO drvhv_mux2_1
       RECT 0.615 2.220 0.825 5.360 ;
       RECT 5.895 2.220 6.105 3.290 ;
       RECT 2.055 2.560 2.265 3.690 ;
+      RECT 3.975 2.560 4.185 3.290 ;
+      RECT 6.855 2.560 7.065 3.290 ;
       RECT 6.375 3.100 6.585 5.360 ;
       RECT 1.575 3.550 1.785 5.920 ;
       RECT 3.495 3.550 3.705 5.360 ;

@@ -13,7 +13,7 @@ MACRO drvhv_nand2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.095 2.220 1.305 3.290 ;
+        RECT 1.095 2.220 1.305 3.620 ;
     END
   END A
   PIN B
@@ -21,7 +21,7 @@ MACRO drvhv_nand2_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.055 2.560 2.265 3.690 ;
+        RECT 2.055 2.560 2.265 5.100 ;
     END
   END B
   PIN VGND
@@ -78,9 +78,11 @@ MACRO drvhv_nand2_4
       RECT 5.415 1.215 5.625 2.305 ;
       RECT 6.375 1.215 6.585 2.305 ;
       RECT 7.335 1.215 7.545 2.305 ;
+      RECT 1.095 2.220 1.305 3.290 ;
       RECT 3.975 2.220 4.185 3.290 ;
       RECT 4.935 2.220 5.145 3.290 ;
       RECT 7.815 2.220 8.025 3.290 ;
+      RECT 2.055 2.560 2.265 3.690 ;
       RECT 3.015 2.560 3.225 3.690 ;
       RECT 5.895 2.560 6.105 3.690 ;
       RECT 6.855 2.560 7.065 3.690 ;

@@ -13,7 +13,7 @@ MACRO drvhv_nand3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.095 2.220 1.305 3.290 ;
+        RECT 1.095 2.220 1.305 3.620 ;
     END
   END A
   PIN B
@@ -21,7 +21,7 @@ MACRO drvhv_nand3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.055 2.560 2.265 3.690 ;
+        RECT 2.055 1.560 2.265 3.690 ;
     END
   END B
   PIN C
@@ -29,7 +29,7 @@ MACRO drvhv_nand3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.015 0.460 3.225 3.290 ;
+        RECT 3.015 0.460 3.225 5.100 ;
     END
   END C
   PIN VGND
@@ -79,13 +79,16 @@ MACRO drvhv_nand3_1
       RECT 0.100 -0.105 7.580 0.105 ;
       RECT 0.615 0.000 0.825 2.305 ;
       RECT 6.375 0.000 6.585 2.305 ;
+      RECT 3.015 0.460 3.225 3.290 ;
       RECT 3.975 0.460 4.185 3.290 ;
       RECT 1.575 1.215 1.785 2.305 ;
       RECT 2.535 1.215 2.745 2.305 ;
       RECT 3.495 1.215 3.705 2.305 ;
       RECT 4.455 1.215 4.665 2.305 ;
       RECT 5.415 1.215 5.625 2.305 ;
+      RECT 1.095 2.220 1.305 3.290 ;
       RECT 5.895 2.220 6.105 3.290 ;
+      RECT 2.055 2.560 2.265 3.690 ;
       RECT 4.935 2.560 5.145 3.690 ;
       RECT 0.615 3.550 0.825 5.920 ;
       RECT 1.575 3.550 1.785 5.360 ;

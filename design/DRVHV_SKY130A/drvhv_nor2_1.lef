@@ -13,7 +13,7 @@ MACRO drvhv_nor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.095 2.220 1.305 3.110 ;
+        RECT 1.095 2.220 1.305 3.620 ;
     END
   END A
   PIN B
@@ -21,7 +21,7 @@ MACRO drvhv_nor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.055 2.380 2.265 3.690 ;
+        RECT 2.055 2.380 2.265 5.100 ;
     END
   END B
   PIN VGND
@@ -74,7 +74,9 @@ MACRO drvhv_nor2_1
       RECT 4.455 0.000 4.665 1.945 ;
       RECT 1.575 1.215 1.785 1.945 ;
       RECT 3.495 1.215 3.705 1.945 ;
+      RECT 1.095 2.220 1.305 3.110 ;
       RECT 3.975 2.220 4.185 3.110 ;
+      RECT 2.055 2.380 2.265 3.690 ;
       RECT 3.015 2.380 3.225 3.690 ;
       RECT 0.615 3.550 0.825 5.920 ;
       RECT 1.575 3.550 1.785 5.360 ;

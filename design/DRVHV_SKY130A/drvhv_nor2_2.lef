@@ -13,7 +13,7 @@ MACRO drvhv_nor2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.095 2.220 1.305 3.110 ;
+        RECT 1.095 2.220 1.305 3.620 ;
     END
   END A
   PIN B
@@ -21,7 +21,7 @@ MACRO drvhv_nor2_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.055 2.380 2.265 3.690 ;
+        RECT 2.055 2.380 2.265 5.100 ;
     END
   END B
   PIN VGND
@@ -78,9 +78,11 @@ MACRO drvhv_nor2_2
       RECT 3.495 1.215 3.705 1.945 ;
       RECT 5.415 1.215 5.625 1.945 ;
       RECT 7.335 1.215 7.545 1.945 ;
+      RECT 1.095 2.220 1.305 3.110 ;
       RECT 3.975 2.220 4.185 3.110 ;
       RECT 4.935 2.220 5.145 3.110 ;
       RECT 7.815 2.220 8.025 3.110 ;
+      RECT 2.055 2.380 2.265 3.690 ;
       RECT 3.015 2.380 3.225 3.690 ;
       RECT 5.895 2.380 6.105 3.690 ;
       RECT 6.855 2.380 7.065 3.690 ;

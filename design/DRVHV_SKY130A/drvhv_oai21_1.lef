@@ -13,7 +13,7 @@ MACRO drvhv_oai21_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.095 2.220 1.305 3.290 ;
+        RECT 1.095 2.220 1.305 3.620 ;
     END
   END A1
   PIN A2
@@ -21,7 +21,7 @@ MACRO drvhv_oai21_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.055 2.560 2.265 3.690 ;
+        RECT 2.055 2.560 2.265 5.100 ;
     END
   END A2
   PIN B1
@@ -29,7 +29,7 @@ MACRO drvhv_oai21_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.935 2.560 5.145 3.690 ;
+        RECT 4.935 2.560 5.145 5.100 ;
     END
   END B1
   PIN VGND
@@ -84,8 +84,11 @@ MACRO drvhv_oai21_1
       RECT 4.455 1.215 4.665 2.305 ;
       RECT 5.415 1.215 5.625 2.810 ;
       RECT 6.375 1.215 6.585 2.305 ;
+      RECT 1.095 2.220 1.305 3.290 ;
       RECT 3.975 2.220 4.185 3.290 ;
+      RECT 2.055 2.560 2.265 3.690 ;
       RECT 3.015 2.560 3.225 3.690 ;
+      RECT 4.935 2.560 5.145 3.690 ;
       RECT 5.895 2.560 6.105 3.690 ;
       RECT 0.615 3.550 0.825 5.920 ;
       RECT 1.575 3.550 1.785 5.360 ;

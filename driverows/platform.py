@@ -1,0 +1,111 @@
+"""The generated files of the drvhv OpenROAD platform (platform/drvhv/), from the rule table
+(relaxed column) and the row template:
+
+- drvhv.tlef: routing layers li1-met5 with our widths, spacings and track pitches, the cut
+  layers, default vias with our enclosures, and the SITE;
+- make_tracks.tcl: the same pitches as routing tracks;
+- tapcell.tcl: drvhv_tap every 2 x latchup.2 along each row.
+
+Usage: python -m driverows.platform   (writes them; the rest of platform/drvhv is source)
+"""
+import sys
+
+from . import ROOT, DriverowsError
+from .files import write_atomic
+from .row import RowTemplate
+
+PLATFORM_DIR = ROOT / "platform" / "drvhv"
+
+# routing layers: (name, direction, pitch in nm or None for the row's own, width rule,
+# spacing rule, sheet resistance ohm/sq, area cap pF/um2, edge cap pF/um); RC are the kit's
+# nominal values, for estimates only (sign-off timing is the Liberty's)
+METALS = [("li1", "VERTICAL", "li1", "li.1", "li.3", 12.8, 36.99e-6, 40.7e-6),
+          ("met1", "HORIZONTAL", "met1", "m1.1", "m1.2", 0.125, 25.78e-6, 40.57e-6),
+          ("met2", "VERTICAL", 480, "m2.1", "m2.2", 0.125, 17.5e-6, 37.76e-6),
+          ("met3", "HORIZONTAL", 740, "m3.1", "m3.2", 0.047, 12.37e-6, 40.99e-6),
+          ("met4", "VERTICAL", 960, "m4.1", "m4.2", 0.047, 8.42e-6, 36.68e-6),
+          ("met5", "HORIZONTAL", 3700, "m5.1", "m5.2", 0.0285, 6.32e-6, 38.85e-6)]
+# cuts: (name, size rule, spacing rule, (lower enclosure: long side, short side), (upper ...))
+CUTS = [("mcon", "ct.1", "ct.2", ("ct.4", "ct.4"), ("m1.5", "m1.4")),
+        ("via", "via.1a", "via.2", ("via.5a", "via.4a"), ("m2.5", "m2.4")),
+        ("via2", "via2.1a", "via2.2", ("via2.5", "via2.4"), ("m3.4", "m3.4")),
+        ("via3", "via3.1", "via3.2", ("via3.5", "via3.4"), ("m4.3", "m4.3")),
+        ("via4", "via4.1", "via4.2", ("via4.4", "via4.4"), ("m5.3", "m5.3"))]
+
+
+def _um(nm):
+    return f"{nm / 1000:.3f}"
+
+
+def tlef_text(row=None):
+    row = row or RowTemplate()
+    r = row.rules
+    pitch = {"li1": row.li1_pitch, "met1": row.m1_pitch}
+    out = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+           "UNITS", "  DATABASE MICRONS 1000 ;", "END UNITS", "", "MANUFACTURINGGRID 0.005 ;", "",
+           f"SITE {row.site_name}", "  CLASS CORE ;", "  SYMMETRY Y ;",
+           f"  SIZE {_um(row.site_w)} BY {_um(row.height)} ;", f"END {row.site_name}", "",
+           "LAYER nwell\n  TYPE MASTERSLICE ;\nEND nwell", "", "LAYER pwell\n  TYPE MASTERSLICE ;\nEND pwell", ""]
+    for k, (name, direction, p, w, s, rsq, carea, cedge) in enumerate(METALS):
+        p = pitch[p] if isinstance(p, str) else p
+        if r[w] + r[s] > p:
+            raise DriverowsError(f"{name}: width {w} + spacing {s} exceed the track pitch {p} nm")
+        out += [f"LAYER {name}", "  TYPE ROUTING ;", f"  DIRECTION {direction} ;", f"  PITCH {_um(p)} ;",
+                f"  OFFSET {_um(p // 2)} ;", f"  WIDTH {_um(r[w])} ;", f"  SPACING {_um(r[s])} ;",
+                f"  RESISTANCE RPERSQ {rsq} ;", f"  CAPACITANCE CPERSQDIST {carea:.4e} ;",
+                f"  EDGECAPACITANCE {cedge:.4e} ;", f"END {name}", ""]
+        if k < len(CUTS):
+            cut, size, space = CUTS[k][:3]
+            out += [f"LAYER {cut}", "  TYPE CUT ;", f"  WIDTH {_um(r[size])} ;", f"  SPACING {_um(r[space])} ;",
+                    f"END {cut}", ""]
+    for k, (cut, size, _, lo, hi) in enumerate(CUTS):
+        h = r[size] // 2
+        lower, upper = METALS[k][0], METALS[k + 1][0]
+        out += [f"VIA {cut}_C DEFAULT"]
+        for layer, (long_side, short_side) in ((lower, lo), (upper, hi)):
+            ex, ey = r[long_side], r[short_side]
+            out += [f"  LAYER {layer} ;", f"    RECT {_um(-h - ex)} {_um(-h - ey)} {_um(h + ex)} {_um(h + ey)} ;"]
+            if layer == lower:
+                out += [f"  LAYER {cut} ;", f"    RECT {_um(-h)} {_um(-h)} {_um(h)} {_um(h)} ;"]
+        out += [f"END {cut}_C", ""]
+    out.append("END LIBRARY")
+    return "\n".join(out) + "\n"
+
+
+def _pitches(row):
+    return [(name, row.li1_pitch if p == "li1" else row.m1_pitch if p == "met1" else p)
+            for name, _, p, *_ in METALS]
+
+
+def tracks_text(row=None):
+    row = row or RowTemplate()
+    lines = ["# routing tracks of the drvhv platform: written by driverows.platform from tech/row.yaml"]
+    for name, p in _pitches(row):
+        lines.append(f"make_tracks {name} -x_offset {_um(p // 2)} -x_pitch {_um(p)} "
+                     f"-y_offset {_um(p // 2)} -y_pitch {_um(p)}")
+    return "\n".join(lines) + "\n"
+
+
+def tapcell_text(row=None):
+    row = row or RowTemplate()
+    dist = 2 * row.rules["latchup.2"]
+    return ("# -distance 2 x latchup.2 (relaxed): OpenROAD puts a tap every `distance` along each row, so\n"
+            "# every n-diffusion lies within latchup.2 of a tap, the library's own rule (runs of cells between\n"
+            "# two taps at most 2 x latchup.2); written by driverows.platform from tech/rules.yaml\n"
+            f"tapcell -distance {_um(dist)} -tapcell_master \"$::env(TAP_CELL_NAME)\" "
+            "-endcap_master \"$::env(TAP_CELL_NAME)\"\n")
+
+
+def main(argv=None):
+    try:
+        write_atomic(PLATFORM_DIR / "drvhv.tlef", tlef_text())
+        write_atomic(PLATFORM_DIR / "make_tracks.tcl", tracks_text())
+        write_atomic(PLATFORM_DIR / "tapcell.tcl", tapcell_text())
+    except DriverowsError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

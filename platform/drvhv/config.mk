@@ -1,0 +1,46 @@
+# drvhv: our own OpenROAD-flow-scripts platform for DRVHV_SKY130A (g5v0d10v5 cells, 3.3 V).
+# Used with PLATFORM_DIR set to this folder and the flow run from $FLOW_HOME; DRIVEROWS is the
+# repository root. drvhv.tlef, make_tracks.tcl and tapcell.tcl are written by
+# `python -m driverows.platform` from the rule table; the cell LEF/GDS/Liberty are the
+# library's own views (build/ holds what is rebuilt from source).
+export PROCESS = 130
+
+export TECH_LEF = $(PLATFORM_DIR)/drvhv.tlef
+export SC_LEF = $(DRIVEROWS)/build/platform/drvhv_cells.lef
+export LIB_FILES = $(DRIVEROWS)/lib/drvhv__tt_025C_3v30.lib $(ADDITIONAL_LIBS)
+export GDS_FILES = $(sort $(wildcard $(DRIVEROWS)/build/gds/drvhv_*.gds)) $(ADDITIONAL_GDS)
+
+# physical-only cells are placed by their own steps, never by synthesis or resizing
+export DONT_USE_CELLS = drvhv_tap drvhv_fill_1 drvhv_fill_2 drvhv_fill_4 drvhv_decap_4 drvhv_decap_8
+# filler: decaps first (they fill and decouple), then the plain fills
+export FILL_CELLS = drvhv_decap_8 drvhv_decap_4 drvhv_fill_4 drvhv_fill_2 drvhv_fill_1
+
+export TIEHI_CELL_AND_PORT = drvhv_tiehi HI
+export TIELO_CELL_AND_PORT = drvhv_tielo LO
+export MIN_BUF_CELL_AND_PORTS = drvhv_buf_2 A X
+export ABC_DRIVER_CELL = drvhv_buf_2
+export ABC_LOAD_IN_FF = 10
+export LATCH_MAP_FILE = $(PLATFORM_DIR)/cells_latch.v
+export CLKGATE_MAP_FILE = $(PLATFORM_DIR)/cells_clkgate.v
+export ADDER_MAP_FILE ?=
+
+export PLACE_SITE = drvhv_site
+export IO_PLACER_H ?= met3
+export IO_PLACER_V ?= met2
+export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
+export TAP_CELL_NAME = drvhv_tap
+export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
+export MAKE_TRACKS = $(PLATFORM_DIR)/make_tracks.tcl
+
+export PLACE_DENSITY ?= 0.50
+export MIN_ROUTING_LAYER ?= met1
+export MIN_CLK_ROUTING_LAYER ?= met3
+export MAX_ROUTING_LAYER ?= met4
+export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
+export SET_RC_TCL = $(PLATFORM_DIR)/setRC.tcl
+
+export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/drvhv.lyt
+
+export PWR_NETS_VOLTAGES ?= VDD 3.3
+export GND_NETS_VOLTAGES ?= VSS 0.0
+export IR_DROP_LAYER ?= met1
