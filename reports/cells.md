@@ -1,6 +1,6 @@
 # Cells
 
-Library count: 26 cells. DRC counts are for the cell between tap cells (magic / mr / lydrc); the abutment array is in reports/drc.md. Function = extracted netlist with caps in ngspice vs the Verilog model in iverilog, every input combination, swing >= 90 % / <= 10 % of VPWR; for ties the output level under load and for decaps the VPWR-VGND capacitance (checks.static). Written by `make test`.
+Library count: 28 cells. DRC counts are for the cell between tap cells (magic / mr / lydrc); the abutment array is in reports/drc.md. Function = extracted netlist with caps in ngspice vs the Verilog model in iverilog, every input combination, swing >= 90 % / <= 10 % of VPWR; for ties the output level under load and for decaps the VPWR-VGND capacitance (checks.static). Written by `make test`.
 
 | cell | area (um2) | DRC magic / mr / lydrc | LVS | margin (a) / (b) | function tt | function ss |
 |---|---|---|---|---|---|---|
@@ -11,6 +11,8 @@ Library count: 26 cells. DRC counts are for the cell between tap cells (magic / 
 | drvhv_buf_8 | 65.36 | 0 / 0 / 0 | match | 0 / 0 | pass | pass |
 | drvhv_decap_4 | 31.26 | 0 / 0 / 0 | match | 0 / 0 | pass 13.3 fF, leakage 2.22e-07 nA | pass 13.2 fF, leakage 6.94e-08 nA |
 | drvhv_decap_8 | 53.99 | 0 / 0 / 0 | match | 0 / 0 | pass 26.1 fF, leakage -3.89e-07 nA | pass 25.8 fF, leakage -4.02e-07 nA |
+| drvhv_dfrtp_1 | 133.56 | 0 / 0 / 0 | match | 0 / 0 | pass | pass |
+| drvhv_dlxtp_1 | 82.41 | 0 / 0 / 0 | match | 0 / 0 | pass | pass |
 | drvhv_fill_1 | 2.84 | 0 / 0 / 0 | ports match (no devices) | 0 / 0 | n/a | n/a |
 | drvhv_fill_2 | 5.68 | 0 / 0 / 0 | ports match (no devices) | 0 / 0 | n/a | n/a |
 | drvhv_fill_4 | 11.37 | 0 / 0 / 0 | ports match (no devices) | 0 / 0 | n/a | n/a |
