@@ -12,7 +12,7 @@ SOURCES := $(wildcard driverows/*.py tech/*.yaml)
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv gds lef mag test-layouts prims drc lvs margin function static views liberty corners reltol char-bench test clean check-pdk
+.PHONY: all venv gds lef mag test-layouts prims drc lvs margin function static views platform block block-flow liberty corners reltol char-bench test clean check-pdk
 .DELETE_ON_ERROR:
 
 all: gds lef mag test-layouts prims
@@ -77,6 +77,28 @@ static: gds | check-pdk
 GATE_CELLS = $(basename $(notdir $(shell grep -l '^DEVICES' $(DESIGN)/drvhv_*.py)))
 views: | venv
 	$(PY) -m driverows.views $(GATE_CELLS)
+
+# the drvhv OpenROAD platform's generated files (tech LEF, tracks, tap rule) from the rule table
+platform: | venv
+	$(PY) -m driverows.platform
+
+# routed block on our platform: synthesis -> floorplan -> place -> CTS -> route -> GDS merge
+# (OpenROAD-flow-scripts from $(FLOW_HOME), results in build/block), then its sign-off
+# (three DRC decks, LVS, margin, gate-level simulation, OpenSTA tt/ss) -> reports/block.md
+BLOCK      ?= counter8
+BLOCK_WORK := $(CURDIR)/build/block
+ORFS_ARGS   = DESIGN_CONFIG=$(CURDIR)/block/$(BLOCK)/config.mk PLATFORM_DIR=$(CURDIR)/platform/drvhv \
+              DRIVEROWS=$(CURDIR) WORK_HOME=$(BLOCK_WORK)
+build/platform/drvhv_cells.lef: $(CELLS:%=$(DESIGN)/%.lef)
+	@mkdir -p $(dir $@)
+	{ printf 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'; \
+	  for f in $^; do sed -n '/^MACRO/,/^END drvhv/p' $$f; done; echo "END LIBRARY"; } > $@
+block-flow: gds build/platform/drvhv_cells.lef | check-pdk
+	@test -n "$(FLOW_HOME)" || { echo "error: FLOW_HOME is not set (OpenROAD-flow-scripts flow/)" >&2; exit 2; }
+	rm -rf $(BLOCK_WORK)
+	$(MAKE) -C $(FLOW_HOME) $(ORFS_ARGS) > build/block.log 2>&1 || { tail -30 build/block.log; exit 1; }
+block: block-flow
+	$(PY) -m checks.block --design $(BLOCK)
 
 # Liberty from our own ngspice runs (cached by content hash outside git; NO_RUN=1 redoes only
 # the measurements, NO_SHA=1 forces the simulations)

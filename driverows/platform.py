@@ -16,15 +16,15 @@ from .row import RowTemplate
 
 PLATFORM_DIR = ROOT / "platform" / "drvhv"
 
-# routing layers: (name, direction, pitch in nm or None for the row's own, width rule,
-# spacing rule, sheet resistance ohm/sq, area cap pF/um2, edge cap pF/um); RC are the kit's
-# nominal values, for estimates only (sign-off timing is the Liberty's)
-METALS = [("li1", "VERTICAL", "li1", "li.1", "li.3", 12.8, 36.99e-6, 40.7e-6),
-          ("met1", "HORIZONTAL", "met1", "m1.1", "m1.2", 0.125, 25.78e-6, 40.57e-6),
-          ("met2", "VERTICAL", 480, "m2.1", "m2.2", 0.125, 17.5e-6, 37.76e-6),
-          ("met3", "HORIZONTAL", 740, "m3.1", "m3.2", 0.047, 12.37e-6, 40.99e-6),
-          ("met4", "VERTICAL", 960, "m4.1", "m4.2", 0.047, 8.42e-6, 36.68e-6),
-          ("met5", "HORIZONTAL", 3700, "m5.1", "m5.2", 0.0285, 6.32e-6, 38.85e-6)]
+# routing layers: (name, direction, pitch in nm or the row's own, width rule, spacing rule,
+# minimum-area rule, sheet resistance ohm/sq, area cap pF/um2, edge cap pF/um); RC are the
+# kit's nominal values, for estimates only (sign-off timing is the Liberty's)
+METALS = [("li1", "VERTICAL", "li1", "li.1", "li.3", "li.6", 12.8, 36.99e-6, 40.7e-6),
+          ("met1", "HORIZONTAL", "met1", "m1.1", "m1.2", "m1.6", 0.125, 25.78e-6, 40.57e-6),
+          ("met2", "VERTICAL", 480, "m2.1", "m2.2", "m2.6", 0.125, 17.5e-6, 37.76e-6),
+          ("met3", "HORIZONTAL", 740, "m3.1", "m3.2", "m3.6", 0.047, 12.37e-6, 40.99e-6),
+          ("met4", "VERTICAL", 960, "m4.1", "m4.2", "m4.4a", 0.047, 8.42e-6, 36.68e-6),
+          ("met5", "HORIZONTAL", 3700, "m5.1", "m5.2", "m5.4", 0.0285, 6.32e-6, 38.85e-6)]
 # cuts: (name, size rule, spacing rule, (lower enclosure: long side, short side), (upper ...))
 CUTS = [("mcon", "ct.1", "ct.2", ("ct.4", "ct.4"), ("m1.5", "m1.4")),
         ("via", "via.1a", "via.2", ("via.5a", "via.4a"), ("m2.5", "m2.4")),
@@ -46,12 +46,13 @@ def tlef_text(row=None):
            f"SITE {row.site_name}", "  CLASS CORE ;", "  SYMMETRY Y ;",
            f"  SIZE {_um(row.site_w)} BY {_um(row.height)} ;", f"END {row.site_name}", "",
            "LAYER nwell\n  TYPE MASTERSLICE ;\nEND nwell", "", "LAYER pwell\n  TYPE MASTERSLICE ;\nEND pwell", ""]
-    for k, (name, direction, p, w, s, rsq, carea, cedge) in enumerate(METALS):
+    for k, (name, direction, p, w, s, area, rsq, carea, cedge) in enumerate(METALS):
         p = pitch[p] if isinstance(p, str) else p
         if r[w] + r[s] > p:
             raise DriverowsError(f"{name}: width {w} + spacing {s} exceed the track pitch {p} nm")
         out += [f"LAYER {name}", "  TYPE ROUTING ;", f"  DIRECTION {direction} ;", f"  PITCH {_um(p)} ;",
                 f"  OFFSET {_um(p // 2)} ;", f"  WIDTH {_um(r[w])} ;", f"  SPACING {_um(r[s])} ;",
+                f"  AREA {r[area] / 1e6:.4f} ;",
                 f"  RESISTANCE RPERSQ {rsq} ;", f"  CAPACITANCE CPERSQDIST {carea:.4e} ;",
                 f"  EDGECAPACITANCE {cedge:.4e} ;", f"END {name}", ""]
         if k < len(CUTS):

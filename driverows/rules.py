@@ -15,7 +15,7 @@ from . import ROOT, DriverowsError
 RULES_FILE = ROOT / "tech" / "rules.yaml"
 GRID_NM = 5  # sky130 manufacturing grid, 0.005 um
 COLUMNS = ("deck_min", "relaxed", "source")
-KINDS = ("min", "exact", "max")
+KINDS = ("min", "exact", "max", "area")   # area: um2, stored as nm2
 # The kit's rule families we know; a name outside them is a typo, not a new rule.
 FAMILIES = ("difftap", "hvdifftap", "poly", "hvpoly", "licon", "li", "ct", "m1", "via",
             "m2", "via2", "m3", "via3", "m4", "via4", "m5", "nwell", "hvi", "hvntm", "nsd", "psd", "npc",
@@ -69,10 +69,11 @@ def check_rows(rows, path):
             v = row[col]
             if isinstance(v, bool) or not isinstance(v, (int, float)):
                 raise DriverowsError(f"{where}: {col} '{v}' is not a number")
-            if abs(v * 1000 / GRID_NM - round(v * 1000 / GRID_NM)) > 1e-6:
+            if kind != "area" and abs(v * 1000 / GRID_NM - round(v * 1000 / GRID_NM)) > 1e-6:
                 raise DriverowsError(f"{where}: {col} {v} is off the {GRID_NM / 1000} um grid")
-        deck, rel = um_to_nm(row["deck_min"]), um_to_nm(row["relaxed"])
-        if kind == "min" and rel < deck:
+        deck, rel = (um_to_nm(row["deck_min"]), um_to_nm(row["relaxed"])) if kind != "area" else \
+            (row["deck_min"], row["relaxed"])
+        if kind in ("min", "area") and rel < deck:
             raise DriverowsError(f"{where}: relaxed {row['relaxed']} < deck_min {row['deck_min']}")
         if kind == "max" and rel > deck:
             raise DriverowsError(f"{where}: relaxed {row['relaxed']} > deck maximum {row['deck_min']}")
@@ -91,7 +92,8 @@ def load_rules(path=RULES_FILE):
         raise DriverowsError(f"{path}: not valid YAML ({exc.__class__.__name__})") from None
     rows = (data or {}).get("rules") if isinstance(data, dict) else None
     check_rows(rows, path.name)
-    return RuleTable({name: um_to_nm(row["relaxed"]) for name, row in rows.items()})
+    return RuleTable({name: (round(row["relaxed"] * 1e6) if row.get("kind") == "area" else um_to_nm(row["relaxed"]))
+                      for name, row in rows.items()})
 
 
 def load_deck_rows(path=RULES_FILE):

@@ -1,7 +1,11 @@
+# counter8 on the drvhv platform: `make block` runs it from $(FLOW_HOME) with PLATFORM_DIR and
+# DRIVEROWS set (see the Makefile).
 export DESIGN_NAME = counter8
 export DESIGN_NICKNAME = counter8
 export PLATFORM = drvhv
 export VERILOG_FILES = $(DRIVEROWS)/block/counter8/counter8.v
 export SDC_FILE = $(DRIVEROWS)/block/counter8/counter8.sdc
-export CORE_UTILIZATION = 15
+export FOOTPRINT_TCL = $(DRIVEROWS)/block/counter8/keep.tcl
+export CORE_UTILIZATION = 20
 export PLACE_DENSITY = 0.45
+export GPL_TIMING_DRIVEN = 0

@@ -1,14 +1,44 @@
-// 8-bit loadable counter with active-low asynchronous reset; each output bit drives a
-// drvhv_buf_16 that drives the pin (pads and long wires beside HV blocks).
+// counter8: 8-bit loadable counter with active-low asynchronous reset, the routed block that
+// proves DRVHV_SKY130A cells place and route. Each output bit leaves through a drvhv_buf_16
+// (pads and long wires beside HV blocks). Cells that synthesis would not pick for this logic
+// by itself are instantiated by name (and kept, see keep.tcl) on real nets: a "count enable
+// qualifier" chain that is logically 1 (it ANDs en with a function of tie cells and a status
+// latch whose result is always 1), so every cell of the library sits on a path that the
+// gate-level simulation exercises.
 module counter8 (input clk, input rst_n, input load, input en, input [7:0] d, output [7:0] q);
   reg [7:0] cnt;
+  wire hi, lo, st, q1, q2, q3, q4, q5, q6, q7, q8, q9, q10, q11, q12, q13, q14, ok;
+  // ties: the library's only constant sources (never a rail on a gate)
+  (* keep *) drvhv_tiehi keep_hi (.HI(hi));
+  (* keep *) drvhv_tielo keep_lo (.LO(lo));
+  // status latch: transparent while en is high, holds the counter's LSB otherwise
+  (* keep *) drvhv_dlxtp_1 keep_st (.D(cnt[0]), .GATE(en), .Q(st));
+  // qualifier chain over every drive and gate; each stage's side inputs are ties, so the
+  // chain's output is 1 whatever st is: ok = 1
+  (* keep *) drvhv_inv_2  keep_c1  (.A(st), .Y(q1));                    // !st
+  (* keep *) drvhv_inv_4  keep_c2  (.A(q1), .Y(q2));                    // st
+  (* keep *) drvhv_inv_8  keep_c3  (.A(q2), .Y(q3));                    // !st
+  (* keep *) drvhv_inv_16 keep_c4  (.A(q3), .Y(q4));                    // st
+  (* keep *) drvhv_buf_4  keep_c5  (.A(q4), .X(q5));                    // st
+  (* keep *) drvhv_buf_8  keep_c6  (.A(q5), .X(q6));                    // st
+  (* keep *) drvhv_nand2_2 keep_c7 (.A(q6), .B(hi), .Y(q7));            // !st
+  (* keep *) drvhv_nand2_4 keep_c8 (.A(q7), .B(hi), .Y(q8));            // st
+  (* keep *) drvhv_nor2_1 keep_c9  (.A(q8), .B(lo), .Y(q9));            // !st
+  (* keep *) drvhv_nor2_2 keep_c10 (.A(q9), .B(lo), .Y(q10));           // st
+  (* keep *) drvhv_aoi21_1 keep_c11 (.A1(q10), .A2(hi), .B1(lo), .Y(q11));   // !st
+  (* keep *) drvhv_oai21_1 keep_c12 (.A1(q11), .A2(lo), .B1(hi), .Y(q12));   // st
+  (* keep *) drvhv_mux2_1 keep_c13 (.A0(q12), .A1(q11), .S(q12), .X(q13));  // st ? !st : st = 0
+  (* keep *) drvhv_nand3_1 keep_c14 (.A(q13), .B(hi), .C(hi), .Y(q14));     // 1
+  (* keep *) drvhv_buf_2 keep_c15 (.A(q14), .X(ok));                        // 1
+  // decaps: placed and routed around like any cell (never as post-route filler)
+  (* keep *) drvhv_decap_8 keep_dc8 ();
+  (* keep *) drvhv_decap_4 keep_dc4 ();
   always @(posedge clk or negedge rst_n)
     if (!rst_n) cnt <= 8'd0;
     else if (load) cnt <= d;
-    else if (en) cnt <= cnt + 8'd1;
+    else if (en & ok) cnt <= cnt + 8'd1;
   genvar i;
   generate for (i = 0; i < 8; i = i + 1) begin : out
-    // synthesis would not pick the x16 buffer for a pin by itself: instantiated
-    (* keep *) drvhv_buf_16 drv (.A(cnt[i]), .X(q[i]));
+    (* keep *) drvhv_buf_16 keep_drv (.A(cnt[i]), .X(q[i]));
   end endgenerate
 endmodule

@@ -12,8 +12,9 @@ export GDS_FILES = $(sort $(wildcard $(DRIVEROWS)/build/gds/drvhv_*.gds)) $(ADDI
 
 # physical-only cells are placed by their own steps, never by synthesis or resizing
 export DONT_USE_CELLS = drvhv_tap drvhv_fill_1 drvhv_fill_2 drvhv_fill_4 drvhv_decap_4 drvhv_decap_8
-# filler: decaps first (they fill and decouple), then the plain fills
-export FILL_CELLS = drvhv_decap_8 drvhv_decap_4 drvhv_fill_4 drvhv_fill_2 drvhv_fill_1
+# filler after routing: the plain fills only. A decap as filler would land under routed met1
+# that never saw its met1 lanes (LVS caught the shorts); blocks place decaps before routing
+export FILL_CELLS = drvhv_fill_4 drvhv_fill_2 drvhv_fill_1
 
 export TIEHI_CELL_AND_PORT = drvhv_tiehi HI
 export TIELO_CELL_AND_PORT = drvhv_tielo LO

@@ -29,6 +29,7 @@ LAYER li1
   OFFSET 0.240 ;
   WIDTH 0.200 ;
   SPACING 0.200 ;
+  AREA 0.0620 ;
   RESISTANCE RPERSQ 12.8 ;
   CAPACITANCE CPERSQDIST 3.6990e-05 ;
   EDGECAPACITANCE 4.0700e-05 ;
@@ -47,6 +48,7 @@ LAYER met1
   OFFSET 0.185 ;
   WIDTH 0.160 ;
   SPACING 0.160 ;
+  AREA 0.0920 ;
   RESISTANCE RPERSQ 0.125 ;
   CAPACITANCE CPERSQDIST 2.5780e-05 ;
   EDGECAPACITANCE 4.0570e-05 ;
@@ -65,6 +67,7 @@ LAYER met2
   OFFSET 0.240 ;
   WIDTH 0.160 ;
   SPACING 0.160 ;
+  AREA 0.0750 ;
   RESISTANCE RPERSQ 0.125 ;
   CAPACITANCE CPERSQDIST 1.7500e-05 ;
   EDGECAPACITANCE 3.7760e-05 ;
@@ -83,6 +86,7 @@ LAYER met3
   OFFSET 0.370 ;
   WIDTH 0.330 ;
   SPACING 0.330 ;
+  AREA 0.2650 ;
   RESISTANCE RPERSQ 0.047 ;
   CAPACITANCE CPERSQDIST 1.2370e-05 ;
   EDGECAPACITANCE 4.0990e-05 ;
@@ -101,6 +105,7 @@ LAYER met4
   OFFSET 0.480 ;
   WIDTH 0.330 ;
   SPACING 0.330 ;
+  AREA 0.2650 ;
   RESISTANCE RPERSQ 0.047 ;
   CAPACITANCE CPERSQDIST 8.4200e-06 ;
   EDGECAPACITANCE 3.6680e-05 ;
@@ -119,6 +124,7 @@ LAYER met5
   OFFSET 1.850 ;
   WIDTH 1.760 ;
   SPACING 1.760 ;
+  AREA 4.4000 ;
   RESISTANCE RPERSQ 0.0285 ;
   CAPACITANCE CPERSQDIST 6.3200e-06 ;
   EDGECAPACITANCE 3.8850e-05 ;

@@ -1,10 +1,6 @@
 # Power grid of drvhv blocks: met1 follow-pin rails on the cells' own rails (0.48 um on the
 # 5.92 um rows), met4 straps, met5 straps on top, connected met1-met4-met5.
-add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {^VPWR$} -power
-add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {^VPB$}
-add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {^VGND$} -ground
-add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {^VNB$}
-global_connect
+source [file join [file dirname [info script]] global_connect.tcl]
 set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {met5}
 add_pdn_stripe -grid {grid} -layer {met1} -width {0.48} -followpins

@@ -1,0 +1,206 @@
+"""Sign-off of a routed block (block/<name>/, run by `make block` on the drvhv platform):
+
+- DRC: the three decks (checks.drc) on the merged GDS;
+- LVS: netgen, Magic's extraction of the merged GDS against OpenROAD's netlist with power
+  pins (write_verilog -include_pwr_gnd) over our cells' xschem netlists;
+- margin checker on what the router drew (the top cell's own shapes: wires and vias); the
+  cells inside are margin-checked one by one between taps (the flat whole block takes the
+  checker, whose spacing checks are quadratic, well over ten minutes);
+- gate-level simulation of the routed netlist with the cells' Verilog models in iverilog
+  against the block's RTL testbench;
+- OpenSTA at tt and ss: worst setup slack at the SDC's clock and the resulting fmax;
+- cell usage: every cell of the library in the routed block.
+Writes reports/block.md.
+
+Usage: python -m checks.block [--design counter8] [--report reports/block.md]
+"""
+import argparse
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from driverows import BUILD_DIR, DESIGN_DIR, ROOT, DriverowsError, registry
+from driverows.liberty import lib_path
+from driverows.tech import pdk_root
+
+from . import drc, lvs, margin
+from .drc import WORK
+
+BLOCK_DIR = ROOT / "block"
+
+
+def results(design):
+    d = BUILD_DIR / "block" / "results" / "drvhv" / design / "base"
+    if not (d / "6_final.gds").exists():
+        raise DriverowsError(f"{d}/6_final.gds missing: run `make block` first")
+    return d
+
+
+def _run(cmd, cwd, timeout=1800):
+    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    return p.returncode, p.stdout + p.stderr
+
+
+def power_netlist(design, work):
+    out = work / f"{design}_pwr.v"
+    (work / "wv.tcl").write_text(f"read_db {results(design) / '6_final.odb'}\n"
+                                 f"write_verilog -include_pwr_gnd {out}\nexit\n")
+    code, log = _run(["openroad", "-no_init", "-exit", str(work / "wv.tcl")], work)
+    if not out.exists():
+        raise DriverowsError(f"openroad write_verilog failed (exit {code}):\n{log[-1500:]}")
+    return out
+
+
+def routing_only(gds, design, out):
+    """A copy of the block's top cell without its instances: the router's wires and vias."""
+    import klayout.db as kdb
+    src = kdb.Layout()
+    src.read(str(gds))
+    dst = kdb.Layout()
+    dst.dbu = src.dbu
+    top = dst.create_cell(design)
+    for li in src.layer_indexes():
+        info = src.get_info(li)
+        top.shapes(dst.layer(info)).insert(src.top_cell().shapes(li))
+    dst.write(str(out))
+    return out
+
+
+def usage(netlist):
+    text = Path(netlist).read_text()
+    return {c: len(re.findall(rf"^\s*{c}\s", text, re.M)) for c in registry.cell_names()}
+
+
+def without_empty_cells(netlist, out):
+    """The netlist without instances of cells that hold no devices (tap, fill): Magic's
+    extraction has nothing of them, and netgen would count them as black boxes."""
+    empty = {c for c in registry.cell_names() if not hasattr(registry.load(c), "DEVICES")
+             and not registry.load(c).CELL.get("inputs")}
+    text = Path(netlist).read_text()
+    text = re.sub(rf"^\s*({'|'.join(sorted(empty))})\s+\S+\s*\(.*?\);\s*$", "", text, flags=re.M | re.S)
+    Path(out).write_text(text)
+    return out
+
+
+def block_lvs(design, work, netlist):
+    netlist = without_empty_cells(netlist, work / f"{design}_lvs.v")
+    cells = work / "cells.spice"
+    parts = []
+    for c in registry.cell_names():
+        d = work / "cells" / c
+        d.mkdir(parents=True, exist_ok=True)
+        parts.append(lvs.xschem_netlist(c, d).read_text())
+    cells.write_text("\n".join(parts))
+    layout = lvs.magic_extract(results(design) / "6_final.gds", design, work)
+    setup = pdk_root() / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+    report = work / "netgen.out"
+    (work / "lvs.tcl").write_text(f"set c1 [readnet spice {layout}]\nset c2 [readnet spice {cells}]\n"
+                                  f"readnet verilog {netlist} $c2\n"
+                                  f'lvs "$c1 {design}" "$c2 {design}" {setup} {report}\nquit\n')
+    code, log = _run(["netgen", "-batch", "source", str(work / "lvs.tcl")], work)
+    text = report.read_text() if report.exists() else log
+    ok = "Circuits match uniquely." in text and "Property errors were found." not in text \
+        and "Netlists do not match" not in text
+    return {"ok": ok, "report": str(report), "tail": text[-1500:]}
+
+
+def gls(design, work):
+    tb = BLOCK_DIR / design / f"{design}_tb.v"
+    models = [str(DESIGN_DIR / f"{c}.v") for c in registry.cell_names()]
+    exe = work / "gls.vvp"
+    code, log = _run(["iverilog", "-o", str(exe), "-DGLS", str(tb), str(results(design) / "6_final.v"), *models], work)
+    if code:
+        raise DriverowsError(f"iverilog on the routed {design} failed:\n{log[-1500:]}")
+    code, out = _run(["vvp", "-n", str(exe)], work)
+    checks = re.findall(r"^CHECK (\w+) (\d+) (PASS|FAIL)", out, re.M)
+    return {"ok": code == 0 and bool(checks) and all(s == "PASS" for *_, s in checks) and "GLS PASS" in out,
+            "checks": len(checks), "log": out[-1500:]}
+
+
+def sta(design, corner, work):
+    sdc = results(design) / "6_final.sdc"
+    tcl = work / f"sta_{corner}.tcl"
+    tcl.write_text(f"read_liberty {lib_path(corner)}\nread_verilog {results(design) / '6_final.v'}\n"
+                   f"link_design {design}\nread_sdc {sdc}\n"
+                   "set p [get_property [get_clocks clk] period]\nset s [sta::worst_slack -max]\n"
+                   'puts "PERIOD $p SLACK $s"\nreport_checks -path_delay max -format full\nexit\n')
+    code, out = _run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], work)
+    m = re.search(r"PERIOD ([0-9.eE+-]+) SLACK ([0-9.eE+-]+)", out)
+    if not m:
+        raise DriverowsError(f"OpenSTA on {design} at {corner} gave no slack:\n{out[-1500:]}")
+    period, slack = float(m.group(1)), float(m.group(2))
+    return {"period": period, "slack": slack, "fmax_mhz": 1000.0 / (period - slack)}
+
+
+def run(design):
+    work = WORK / "block" / design
+    work.mkdir(parents=True, exist_ok=True)
+    t0, times = time.monotonic(), {}
+    gds = results(design) / "6_final.gds"
+    res = {"design": design}
+    res["drc"] = drc.run_all([gds])
+    times["drc"] = time.monotonic() - t0
+    net = power_netlist(design, work)
+    res["usage"] = usage(net)
+    t = time.monotonic()
+    res["lvs"] = block_lvs(design, work, net)
+    times["lvs"] = time.monotonic() - t
+    t = time.monotonic()
+    res["margin"] = margin.check_gds(routing_only(gds, design, work / f"{design}_routing.gds"), design)
+    times["margin"] = time.monotonic() - t
+    t = time.monotonic()
+    res["gls"] = gls(design, work)
+    times["gls"] = time.monotonic() - t
+    res["sta"] = {c: sta(design, c, work) for c in ("tt_025C_3v30", "ss_100C_3v30")}
+    res["times"] = times
+    return res
+
+
+def write_report(res, path):
+    d = res["design"]
+    rep = BUILD_DIR / "block" / "reports" / "drvhv" / d / "base"
+    util = ""
+    for f in sorted(rep.glob("6_*.rpt")) + sorted(rep.glob("*.log")):
+        m = re.search(r"design area ([0-9.]+) \S+ ([0-9.]+)% utilization", f.read_text())
+        if m:
+            util = f"design area {m.group(1)} µm², {m.group(2)} % utilisation"
+    lines = [f"# Routed block: {d}", "", "Written by `make block` (checks/block.py) from the OpenROAD-flow-scripts "
+             "run on our platform `platform/drvhv` (build/block/, not committed).", "",
+             f"Area: {util or 'see build/block/reports'}.", "", "| check | result |", "|---|---|"]
+    for r in res["drc"]:
+        lines.append(f"| DRC {r['check']} | {r['count']} |")
+    lines += [f"| LVS (netgen, Magic extraction vs OpenROAD netlist with power) | "
+              f"{'match' if res['lvs']['ok'] else 'MISMATCH'} |",
+              f"| margin checker (a) / (b) | {len(res['margin']['a'])} / {len(res['margin']['b'])} |",
+              f"| gate-level simulation (iverilog, routed netlist) | {'pass' if res['gls']['ok'] else 'FAIL'} "
+              f"({res['gls']['checks']} checks) |"]
+    for c, s in res["sta"].items():
+        lines.append(f"| OpenSTA {c}: period {s['period']:g} ns, worst setup slack {s['slack']:.3f} ns | "
+                     f"fmax {s['fmax_mhz']:.1f} MHz |")
+    lines += ["", "## Cell usage (every library cell at least once)", "", "| cell | instances |", "|---|---|"]
+    lines += [f"| {c} | {n} |" for c, n in res["usage"].items()]
+    lines += ["", "Check times: " + ", ".join(f"{k} {v:.1f} s" for k, v in res["times"].items()) + "."]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--design", default="counter8")
+    ap.add_argument("--report", default=str(ROOT / "reports" / "block.md"))
+    args = ap.parse_args(argv)
+    try:
+        res = run(args.design)
+    except DriverowsError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+    write_report(res, args.report)
+    bad = [r for r in res["drc"] if r["count"]] or not res["lvs"]["ok"] or res["margin"]["a"] or \
+        res["margin"]["b"] or not res["gls"]["ok"] or [c for c, n in res["usage"].items() if not n]
+    print(Path(args.report).read_text())
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,59 @@
+"""The routed block on our own platform (issue: a routed block that uses every cell): the
+platform's generated files match the rule table, and counter8 through OpenROAD-flow-scripts
+is clean in the three DRC decks, LVS, the margin checker and gate-level simulation, uses
+every cell, and meets its clock at tt and ss (reports/block.md)."""
+import subprocess
+import time
+
+import pytest
+
+from conftest import ROOT, record_stage
+from driverows import registry
+
+
+def test_platform_files_are_what_the_rule_table_gives(row):
+    from driverows import platform
+    for name, text in (("drvhv.tlef", platform.tlef_text(row)), ("make_tracks.tcl", platform.tracks_text(row)),
+                       ("tapcell.tcl", platform.tapcell_text(row))):
+        assert (platform.PLATFORM_DIR / name).read_text() == text, f"{name}: run `make platform`"
+
+
+@pytest.fixture(scope="module")
+def block_results():
+    from checks import block
+    t0 = time.monotonic()
+    res = subprocess.run(["make", "--no-print-directory", "block-flow"], cwd=ROOT, capture_output=True, text=True)
+    record_stage("block flow (ORFS synth..GDS)", time.monotonic() - t0, res.returncode == 0)
+    assert res.returncode == 0, res.stdout[-3000:] + res.stderr[-2000:]
+    t0 = time.monotonic()
+    out = block.run("counter8")
+    block.write_report(out, ROOT / "reports" / "block.md")
+    record_stage("block sign-off (DRC, LVS, margin, GLS, STA)", time.monotonic() - t0)
+    return out
+
+
+def test_block_drc_clean_in_all_three_decks(block_results):
+    assert {r["check"]: r["count"] for r in block_results["drc"]} == {"magic": 0, "mr": 0, "lydrc": 0}
+
+
+def test_block_lvs_matches(block_results):
+    assert block_results["lvs"]["ok"], block_results["lvs"]["tail"]
+
+
+def test_block_margin_checker_empty(block_results):
+    assert not block_results["margin"]["a"] and not block_results["margin"]["b"], \
+        (block_results["margin"]["a"][:5], block_results["margin"]["b"][:5])
+
+
+def test_block_gate_level_simulation_passes(block_results):
+    assert block_results["gls"]["ok"], block_results["gls"]["log"]
+
+
+def test_block_uses_every_cell(block_results):
+    missing = [c for c in registry.cell_names() if not block_results["usage"][c]]
+    assert not missing
+
+
+def test_block_meets_its_clock_at_tt_and_ss(block_results):
+    for corner, s in block_results["sta"].items():
+        assert s["slack"] > 0, f"{corner}: worst setup slack {s['slack']:.3f} ns"

@@ -11,8 +11,9 @@ make        # venv with pinned packages, then every cell: GDS + Magic view (buil
 make test   # the same build, then pytest: rules -> row -> primitives -> cells -> checks -> damage -> Liberty
 ```
 
-Both need the tools on PATH (magic, netgen, klayout, xschem, iverilog) and `$PDK_ROOT`
-holding `sky130A`. `make drc`, `make lvs` and `make margin` rerun the checks alone and rewrite
+Both need the tools on PATH (magic, netgen, klayout, xschem, iverilog, ngspice, yosys,
+openroad, sta), `$PDK_ROOT` holding `sky130A` and, for the routed block, `$FLOW_HOME` (the
+OpenROAD-flow-scripts `flow/` folder). `make drc`, `make lvs` and `make margin` rerun the checks alone and rewrite
 `reports/drc.md`, `reports/lvs.md` and `reports/margin.md`. `.ci/run` calls `make test`, which ends with a
 per-stage time table.
 
@@ -32,6 +33,8 @@ per-stage time table.
 | `driverows/logic.py` | static CMOS cell bodies (inverter stages) built from the primitives |
 | `driverows/gates.py` | multi-input cells on gate columns (NAND/NOR/AOI/OAI/MUX, ties, decaps): placement on li1 tracks and the met1 lane router |
 | `driverows/views.py` | views of the gate-column cells: `.sch`/`.sym` from the cell's `DEVICES`, `.v`/`.md`/`.yaml` from `CELL`, the layout and the tt Liberty (`make views`) |
+| `platform/drvhv/`, `driverows/platform.py` | our OpenROAD-flow-scripts platform: `config.mk`, PDN, RC, KLayout `.lyt`, latch map; `drvhv.tlef`, `make_tracks.tcl`, `tapcell.tcl` written from the rule table (`make platform`) |
+| `block/counter8/`, `checks/block.py` | the routed block (RTL, SDC, testbench) and its sign-off (`make block` → `reports/block.md`) |
 | `checks/static.py` | tie output level under load, decap capacitance and leakage (`make static`) |
 | `checks/drc.py`, `lvs.py`, `margin.py`, `function.py`, `damage.py` | the check harness (DRC, LVS, margin checker, extracted function check) and the damaged copies that prove they can fail |
 | `char/`, `driverows/char.py`, `liberty.py`, `netlist.py` | characterisation benches, measure files, axes and corners; the runner; the Liberty writer |
@@ -203,6 +206,29 @@ non-zero when either is non-empty. It runs on each cell and primitive between ta
 row starts and ends with `drvhv_tap`, so wells continue past a cell's side edges, as in a
 placed block — use `drvhv_tap` as the end cap). Damage tests: one drain cut deleted (listed
 in (b) while LVS still matches) and a met1 edge pulled to the m1.4 deck minimum (listed in (a)).
+
+## Routed block (`make block`)
+
+`platform/drvhv` is a small OpenROAD-flow-scripts platform of our own, used with
+`PLATFORM_DIR` from `$FLOW_HOME`. Its tech LEF is written from the rule table (li1–met5 at
+our relaxed widths, spacings and minimum areas; mcon/via–via4 with our enclosures; the SITE),
+tracks from the row template (li1 0.48, met1 0.37, met2 0.48, met3 0.74, met4 0.96, met5
+3.7 µm), taps every 2 × `latchup.2` (= the library's own rule), PDN on the met1 rails with
+met4/met5 straps, ties `drvhv_tiehi`/`drvhv_tielo`, minimum buffer `drvhv_buf_2`, fillers
+`drvhv_fill_4/2/1`. Decaps are not fillers: a filler lands after routing, under met1 that
+never saw its met1 lanes (LVS caught those shorts), so blocks place decaps as cells.
+`block/counter8` is an 8-bit loadable counter with active-low reset whose outputs leave
+through `drvhv_buf_16`; the cells synthesis would not pick are instantiated on a qualifier
+chain that is logically 1 (kept by `keep.tcl`), so every cell of the library is in the
+routed netlist. `make block` runs synthesis → floorplan → place → CTS → route → GDS merge
+(build/block, not committed), then `checks/block.py`: the three DRC decks on the merged
+GDS, netgen LVS of its Magic extraction against OpenROAD's netlist with power pins over our
+cells' xschem netlists, the margin checker on the router's wires and vias (the cells inside
+are checked one by one between taps: the flat block takes the checker over ten minutes),
+iverilog gate-level simulation against `counter8_tb.v`, and OpenSTA at tt and ss (no wire
+parasitics: STA on the netlist). Results: `reports/block.md`. Gate cells keep one free met1
+track over every pin (the lane router checks it), which detailed routing needed to reach
+pins under the cells' met1 lanes.
 
 ## Tools and packages
 

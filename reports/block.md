@@ -1,0 +1,51 @@
+# Routed block: counter8
+
+Written by `make block` (checks/block.py) from the OpenROAD-flow-scripts run on our platform `platform/drvhv` (build/block/, not committed).
+
+Area: see build/block/reports.
+
+| check | result |
+|---|---|
+| DRC magic | 0 |
+| DRC mr | 0 |
+| DRC lydrc | 0 |
+| LVS (netgen, Magic extraction vs OpenROAD netlist with power) | match |
+| margin checker (a) / (b) | 0 / 0 |
+| gate-level simulation (iverilog, routed netlist) | pass (9 checks) |
+| OpenSTA tt_025C_3v30: period 10 ns, worst setup slack 6.918 ns | fmax 324.4 MHz |
+| OpenSTA ss_100C_3v30: period 10 ns, worst setup slack 6.354 ns | fmax 274.3 MHz |
+
+## Cell usage (every library cell at least once)
+
+| cell | instances |
+|---|---|
+| drvhv_aoi21_1 | 1 |
+| drvhv_buf_16 | 9 |
+| drvhv_buf_2 | 10 |
+| drvhv_buf_4 | 1 |
+| drvhv_buf_8 | 4 |
+| drvhv_decap_4 | 1 |
+| drvhv_decap_8 | 1 |
+| drvhv_dfrtp_1 | 8 |
+| drvhv_dlxtp_1 | 1 |
+| drvhv_fill_1 | 70 |
+| drvhv_fill_2 | 79 |
+| drvhv_fill_4 | 1387 |
+| drvhv_inv_1 | 10 |
+| drvhv_inv_16 | 1 |
+| drvhv_inv_2 | 1 |
+| drvhv_inv_4 | 2 |
+| drvhv_inv_8 | 1 |
+| drvhv_mux2_1 | 9 |
+| drvhv_nand2_1 | 25 |
+| drvhv_nand2_2 | 2 |
+| drvhv_nand2_4 | 3 |
+| drvhv_nand3_1 | 4 |
+| drvhv_nor2_1 | 8 |
+| drvhv_nor2_2 | 2 |
+| drvhv_oai21_1 | 3 |
+| drvhv_tap | 131 |
+| drvhv_tiehi | 1 |
+| drvhv_tielo | 1 |
+
+Check times: drc 23.3 s, lvs 19.3 s, margin 0.1 s, gls 0.0 s.
