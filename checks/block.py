@@ -162,10 +162,11 @@ def write_report(res, path):
     d = res["design"]
     rep = BUILD_DIR / "block" / "reports" / "drvhv" / d / "base"
     util = ""
-    for f in sorted(rep.glob("6_*.rpt")) + sorted(rep.glob("*.log")):
-        m = re.search(r"design area ([0-9.]+) \S+ ([0-9.]+)% utilization", f.read_text())
+    logs = BUILD_DIR / "block" / "logs" / "drvhv" / d / "base"
+    for f in sorted(rep.glob("6_*.rpt")) + sorted(logs.glob("6_*.log")):
+        m = re.search(r"[Dd]esign area ([0-9.]+) u?m\^?2 ([0-9.]+)% utilization", f.read_text())
         if m:
-            util = f"design area {m.group(1)} µm², {m.group(2)} % utilisation"
+            util = f"cell area {m.group(1)} µm², {m.group(2)} % utilisation of the core"
     lines = [f"# Routed block: {d}", "", "Written by `make block` (checks/block.py) from the OpenROAD-flow-scripts "
              "run on our platform `platform/drvhv` (build/block/, not committed).", "",
              f"Area: {util or 'see build/block/reports'}.", "", "| check | result |", "|---|---|"]

@@ -2,7 +2,7 @@
 
 Written by `make block` (checks/block.py) from the OpenROAD-flow-scripts run on our platform `platform/drvhv` (build/block/, not committed).
 
-Area: see build/block/reports.
+Area: cell area 6306 µm², 28 % utilisation of the core.
 
 | check | result |
 |---|---|
@@ -48,4 +48,4 @@ Area: see build/block/reports.
 | drvhv_tiehi | 1 |
 | drvhv_tielo | 1 |
 
-Check times: drc 23.3 s, lvs 19.3 s, margin 0.1 s, gls 0.0 s.
+Check times: drc 26.7 s, lvs 25.8 s, margin 0.1 s, gls 0.0 s.
