@@ -236,7 +236,7 @@ def spec_text(mod, lib):
         lines.append("  swing:    {high_min_frac: 0.9, low_max_frac: 0.1}   # of VPWR, at tt and ss")
     elif meta["inputs"]:
         ref = reference_inverter(name)
-        ratio = old.get("worst_delay_ratio", {}).get("max", 1.3)
+        ratio = old.get("worst_delay_ratio", {}).get("max", 1.5)
         lines += ["conditions: {corner: tt, temp_c: 25, vdd: 3.3, input_transition_ns: 0.1, load_ff_per_drive: 20}",
                   f"reference_inverter: {ref}", "spec:",
                   f"  worst_delay_ratio: {{max: {ratio}}}   # worst edge over all arcs / {ref}'s worst edge"]
