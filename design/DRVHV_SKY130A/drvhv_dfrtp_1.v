@@ -24,10 +24,10 @@ module drvhv_dfrtp_1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.979, 0.656);
+        (posedge CLK => (Q +: D)) = (0.981, 0.655);
         (RESET_B => Q) = (0.338, 0.338);
         $setup(D, posedge CLK, 0.367);
-        $hold(posedge CLK, D, 0.094);
+        $hold(posedge CLK, D, 0.086);
         $recovery(posedge RESET_B, posedge CLK, 0.383);
         $removal(posedge RESET_B, posedge CLK, 0.047);
         $width(posedge CLK, 0.469);

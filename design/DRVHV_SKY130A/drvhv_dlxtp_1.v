@@ -23,7 +23,7 @@ module drvhv_dlxtp_1 (
 
     specify
         (D => Q) = (0.729, 0.649);
-        (posedge GATE => (Q +: D)) = (0.708, 0.468);
+        (posedge GATE => (Q +: D)) = (0.709, 0.468);
         $setup(D, negedge GATE, 0.445);
         $hold(negedge GATE, D, 0.000);
         $width(posedge GATE, 0.272);

@@ -21,7 +21,7 @@ module drvhv_mux2_1 (
 
     specify
         (A0 => X) = (0.342, 0.344);
-        (A1 => X) = (0.402, 0.397);
+        (A1 => X) = (0.403, 0.397);
         (S => X) = (0.350, 0.361);
     endspecify
 endmodule

@@ -20,7 +20,7 @@ module drvhv_nand2_2 (
 
     specify
         (A => Y) = (0.213, 0.223);
-        (B => Y) = (0.200, 0.217);
+        (B => Y) = (0.201, 0.218);
     endspecify
 endmodule
 `endcelldefine

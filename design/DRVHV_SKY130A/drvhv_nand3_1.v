@@ -21,8 +21,8 @@ module drvhv_nand3_1 (
 
     specify
         (A => Y) = (0.170, 0.221);
-        (B => Y) = (0.160, 0.213);
-        (C => Y) = (0.146, 0.196);
+        (B => Y) = (0.160, 0.214);
+        (C => Y) = (0.146, 0.197);
     endspecify
 endmodule
 `endcelldefine

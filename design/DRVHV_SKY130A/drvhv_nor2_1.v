@@ -19,8 +19,8 @@ module drvhv_nor2_1 (
     assign Y = ~(A | B);
 
     specify
-        (A => Y) = (0.229, 0.159);
-        (B => Y) = (0.208, 0.138);
+        (A => Y) = (0.230, 0.159);
+        (B => Y) = (0.209, 0.138);
     endspecify
 endmodule
 `endcelldefine

@@ -64,16 +64,16 @@ positive-edge D flip-flop with active-low asynchronous reset RESET_B, output Q. 
 
 | arc | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|
-| CLK → Q | 0.979 | 0.656 |
+| CLK → Q | 0.981 | 0.655 |
 | RESET_B → Q | - | 0.338 |
 
 Constraints and pulse widths (tt, sharpest edges; 3 × 3 tables in the Liberty; stated limits at tt and ss in drvhv_dfrtp_1.yaml):
 
 | figure | ns | limit |
 |---|---|---|
-| clk_to_q | 0.979 | 2.5 |
+| clk_to_q | 0.981 | 2.5 |
 | setup | 0.367 | 1.5 |
-| hold | 0.094 | 1.0 |
+| hold | 0.086 | 1.0 |
 | recovery | 0.383 | 1.5 |
 | removal | 0.047 | 1.0 |
 | min_pulse_width | 0.469 | 1.5 |

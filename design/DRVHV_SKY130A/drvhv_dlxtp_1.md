@@ -48,13 +48,13 @@ transparent-high D latch (D, GATE, Q). Static, ratio-free: the four-NAND gated l
 | arc | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|
 | D → Q | 0.729 | 0.649 |
-| GATE → Q | 0.708 | 0.468 |
+| GATE → Q | 0.709 | 0.468 |
 
 Constraints and pulse widths (tt, sharpest edges; 3 × 3 tables in the Liberty; stated limits at tt and ss in drvhv_dlxtp_1.yaml):
 
 | figure | ns | limit |
 |---|---|---|
-| clk_to_q | 0.708 | 2.5 |
+| clk_to_q | 0.709 | 2.5 |
 | setup | 0.445 | 1.5 |
 | hold | -0.281 | 1.0 |
 | min_pulse_width | 0.272 | 1.5 |

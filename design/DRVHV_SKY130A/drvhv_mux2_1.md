@@ -43,10 +43,10 @@
 | arc | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|
 | A0 → X | 0.342 | 0.344 |
-| A1 → X | 0.402 | 0.397 |
+| A1 → X | 0.403 | 0.397 |
 | S → X | 0.350 | 0.361 |
 
-Worst edge 0.402 ns against drvhv_inv_1's 0.202 ns: ratio 1.99 (stated maximum in drvhv_mux2_1.yaml).
+Worst edge 0.403 ns against drvhv_inv_1's 0.202 ns: ratio 1.99 (stated maximum in drvhv_mux2_1.yaml).
 
 ## Checks
 

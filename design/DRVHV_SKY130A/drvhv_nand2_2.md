@@ -36,7 +36,7 @@
 | arc | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|
 | A → Y | 0.213 | 0.223 |
-| B → Y | 0.200 | 0.217 |
+| B → Y | 0.201 | 0.218 |
 
 Worst edge 0.223 ns against drvhv_inv_2's 0.198 ns: ratio 1.12 (stated maximum in drvhv_nand2_2.yaml).
 

@@ -40,10 +40,10 @@
 | arc | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|
 | A → Y | 0.170 | 0.221 |
-| B → Y | 0.160 | 0.213 |
-| C → Y | 0.146 | 0.196 |
+| B → Y | 0.160 | 0.214 |
+| C → Y | 0.146 | 0.197 |
 
-Worst edge 0.221 ns against drvhv_inv_1's 0.202 ns: ratio 1.09 (stated maximum in drvhv_nand3_1.yaml).
+Worst edge 0.221 ns against drvhv_inv_1's 0.202 ns: ratio 1.10 (stated maximum in drvhv_nand3_1.yaml).
 
 ## Checks
 

@@ -35,10 +35,10 @@
 
 | arc | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|
-| A → Y | 0.229 | 0.159 |
-| B → Y | 0.208 | 0.138 |
+| A → Y | 0.230 | 0.159 |
+| B → Y | 0.209 | 0.138 |
 
-Worst edge 0.229 ns against drvhv_inv_1's 0.202 ns: ratio 1.13 (stated maximum in drvhv_nor2_1.yaml).
+Worst edge 0.230 ns against drvhv_inv_1's 0.202 ns: ratio 1.14 (stated maximum in drvhv_nor2_1.yaml).
 
 ## Checks
 

@@ -39,10 +39,10 @@
 
 | arc | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|
-| A → Y | 0.229 | 0.159 |
-| B → Y | 0.209 | 0.138 |
+| A → Y | 0.230 | 0.159 |
+| B → Y | 0.209 | 0.139 |
 
-Worst edge 0.229 ns against drvhv_inv_2's 0.198 ns: ratio 1.16 (stated maximum in drvhv_nor2_2.yaml).
+Worst edge 0.230 ns against drvhv_inv_2's 0.198 ns: ratio 1.16 (stated maximum in drvhv_nor2_2.yaml).
 
 ## Checks
 
