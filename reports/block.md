@@ -12,8 +12,8 @@ Area: cell area 6306 µm², 28 % utilisation of the core.
 | LVS (netgen, Magic extraction vs OpenROAD netlist with power) | match |
 | margin checker (a) / (b) | 0 / 0 |
 | gate-level simulation (iverilog, routed netlist) | pass (9 checks) |
-| OpenSTA tt_025C_3v30: period 10 ns, worst setup slack 6.918 ns | fmax 324.4 MHz |
-| OpenSTA ss_100C_3v30: period 10 ns, worst setup slack 6.354 ns | fmax 274.3 MHz |
+| OpenSTA tt_025C_3v30: period 10 ns, worst setup slack 6.915 ns | fmax 324.1 MHz |
+| OpenSTA ss_100C_3v30: period 10 ns, worst setup slack 6.350 ns | fmax 274.0 MHz |
 
 ## Cell usage (every library cell at least once)
 
@@ -48,4 +48,4 @@ Area: cell area 6306 µm², 28 % utilisation of the core.
 | drvhv_tiehi | 1 |
 | drvhv_tielo | 1 |
 
-Check times: drc 26.7 s, lvs 25.8 s, margin 0.1 s, gls 0.0 s.
+Check times: drc 15.1 s, lvs 15.6 s, margin 0.0 s, gls 0.0 s.
