@@ -23,7 +23,7 @@ from driverows.tech import pdk_root
 from driverows.netlist import subckt_ports
 
 from .drc import WORK
-from .lvs import magic_extract
+from .lvs import sim_netlist
 
 VDD = 3.3
 CORNERS = {"tt": 25, "ss": 100, "ff": -40}   # corner -> temperature (C), as the Liberty names them
@@ -141,11 +141,7 @@ def _check(cell, meta, corners, netlist, tag, t0, gds):
     inputs, outputs = list(meta["inputs"]), list(meta["outputs"])
     workdir = WORK / "function" / (tag or cell)
     workdir.mkdir(parents=True, exist_ok=True)
-    if not netlist:
-        from driverows.netlist import merge_parallel
-        netlist = workdir / f"{cell}.sim.spice"
-        netlist.write_text(merge_parallel(magic_extract(gds, cell, workdir, caps=True).read_text()))
-    netlist = Path(netlist)
+    netlist = Path(netlist) if netlist else sim_netlist(gds, cell, workdir)
     ports = subckt_ports(netlist, cell)
     vecs = vectors(inputs, cell)
     expect = verilog_expect(cell, inputs, outputs, vecs, workdir)

@@ -64,6 +64,15 @@ quit -noprompt
     return out_spice
 
 
+def sim_netlist(gds, cell, outdir):
+    """Extraction with parasitic caps, parallel fingers merged: the netlist every simulation
+    (characterisation, function and static checks) runs on, written to outdir/<cell>.sim.spice."""
+    from driverows.netlist import merge_parallel
+    out = Path(outdir) / f"{cell}.sim.spice"
+    out.write_text(merge_parallel(magic_extract(gds, cell, outdir, caps=True).read_text()))
+    return out
+
+
 def netgen_compare(layout, schem, cell, outdir):
     report = outdir / "netgen.out"
     setup = pdk_root() / "libs.tech" / "netgen" / "sky130A_setup.tcl"

@@ -17,12 +17,12 @@ from concurrent.futures import ThreadPoolExecutor
 import yaml
 
 from driverows import DESIGN_DIR, DriverowsError, jobs, registry
-from driverows.netlist import merge_parallel, subckt_ports
+from driverows.netlist import subckt_ports
 from driverows.tech import pdk_root
 
 from .drc import WORK
 from .function import CORNERS, VDD
-from .lvs import magic_extract
+from .lvs import sim_netlist
 
 FREQ_HZ = 1e6
 
@@ -53,8 +53,7 @@ def check_cell(cell, corners=("tt", "ss"), gds=None, tag=None):
     spec = yaml.safe_load((DESIGN_DIR / f"{cell}.yaml").read_text())["spec"]
     workdir = WORK / "static" / (tag or cell)
     workdir.mkdir(parents=True, exist_ok=True)
-    net = workdir / f"{cell}.sim.spice"
-    net.write_text(merge_parallel(magic_extract(gds or cell_gds(cell), cell, workdir, caps=True).read_text()))
+    net = sim_netlist(gds or cell_gds(cell), cell, workdir)
     out = {"cell": tag or cell, "corners": {}}
     for corner in corners:
         if meta["outputs"]:

@@ -125,18 +125,15 @@ def arcs(meta):
 def netlist(cell):
     """Magic extraction with parasitic caps (fresh Magic process), parallel fingers merged
     (driverows.netlist.merge_parallel), kept per cell."""
-    from checks.lvs import magic_extract
+    from checks.lvs import sim_netlist
 
     from .build import cell_gds
-    from .netlist import merge_parallel
     d = CACHE / "netlists" / cell
     d.mkdir(parents=True, exist_ok=True)
     gds = cell_gds(cell)
     if not gds.exists():
         raise DriverowsError(f"{gds} missing: run `make` first")
-    merged = d / f"{cell}.sim.spice"
-    merged.write_text(merge_parallel(magic_extract(gds, cell, d, caps=True).read_text()))
-    return merged
+    return sim_netlist(gds, cell, d)
 
 
 _IDENTITY = []
