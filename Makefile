@@ -12,7 +12,7 @@ SOURCES := $(wildcard driverows/*.py tech/*.yaml)
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv gds lef mag test-layouts prims drc lvs margin function static views platform block block-flow liberty corners reltol char-bench test clean check-pdk
+.PHONY: all venv gds lef mag test-layouts prims drc lvs margin xor lef-check function static views platform block block-flow liberty corners reltol char-bench test clean check-pdk
 .DELETE_ON_ERROR:
 
 all: gds lef mag test-layouts prims
@@ -64,6 +64,14 @@ lvs: gds prims | check-pdk
 
 margin: test-layouts prims
 	$(PY) -m checks.margin --report reports/margin.md
+
+# XOR of diff/poly/met1 against every kit standard cell under $PDK_ROOT: no cell of ours is a copy
+xor: gds | check-pdk
+	$(PY) -m checks.xor_kit --report reports/xor_kit.md
+
+# every LEF pin on a labelled layout shape of its net, SIZE = prBoundary
+lef-check: gds
+	$(PY) -m checks.lef_layout
 
 # extracted (with caps) netlists in ngspice vs the Verilog model, every input combination
 function: gds | check-pdk

@@ -1,5 +1,6 @@
-"""Damaged copies of layouts, to prove each check can fail. Always written to a new file;
-the source GDS is never touched."""
+"""Damaged copies of layouts and views, to prove each check can fail. Always written to a new
+file; the source is never touched."""
+import re
 from pathlib import Path
 
 import gdstk
@@ -159,3 +160,38 @@ def delete_node_contacts(gds, cell, out, net):
             victims.append(p)
     c.remove(*victims)
     return _save(lib, out), len(victims)
+
+
+def move_lef_pin(lef, out, net, dx):
+    """Copy of a cell LEF with every RECT of PIN `net` shifted `dx` um in x (off its shape)."""
+    text = Path(lef).read_text()
+    m = re.search(rf"^(\s*PIN {net}\n)(.*?)(^\s*END {net}$)", text, re.M | re.S)
+    if not m:
+        raise ValueError(f"{lef}: no PIN {net}")
+
+    def shift(r):
+        x0, y0, x1, y1 = (float(v) for v in r.groups())
+        return f"RECT {x0 + dx:.3f} {y0:.3f} {x1 + dx:.3f} {y1:.3f} ;"
+    body = re.sub(r"RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;", shift, m.group(2))
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text[:m.start(2)] + body + text[m.end(2):])
+    return out
+
+
+def halve_liberty_delay(lib, out, cell, table="cell_rise"):
+    """Copy of a Liberty file with every value of `table` in `cell`'s first timing group halved."""
+    text = Path(lib).read_text()
+    c = re.search(rf"\n  cell \({cell}\) \{{.*?\n  \}}", text, re.S)
+    if not c:
+        raise ValueError(f"{lib}: no cell {cell}")
+    t = re.search(rf"{table} \(\w+\) \{{.*?values \((.*?)\);", c.group(0), re.S)
+    if not t:
+        raise ValueError(f"{lib}: {cell} has no {table}")
+    half = re.sub(r'"([^"]*)"', lambda r: '"' + ", ".join(f"{float(v) / 2:.6g}" for v in r.group(1).split(","))
+                  + '"', t.group(1))
+    start = c.start() + t.start(1)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text[:start] + half + text[start + len(t.group(1)):])
+    return out

@@ -5,11 +5,18 @@ import subprocess
 import pytest
 import yaml
 
-from driverows import DESIGN_DIR, registry
+from driverows import DESIGN_DIR, ROOT, registry
 from driverows.build import cell_gds
 from driverows.lef import lef_text, read_cell_shapes
 
 CELLS = registry.cell_names()
+
+
+def _committed(path):
+    """The file as committed (git HEAD); the work tree's copy outside a git checkout."""
+    res = subprocess.run(["git", "show", f"HEAD:{path.relative_to(ROOT)}"], cwd=ROOT,
+                         capture_output=True, text=True)
+    return res.stdout if res.returncode == 0 else path.read_text()
 VIEWS = (".py", ".sch", ".sym", ".v", ".md", ".yaml", ".lef")
 
 
@@ -29,11 +36,19 @@ def test_cell_has_every_view(cell):
 def test_committed_lef_equals_layout_lef(cell, row):
     meta = registry.load(cell).CELL
     fresh = lef_text(meta, read_cell_shapes(cell_gds(cell), cell), row.site_name)
-    committed = (DESIGN_DIR / f"{cell}.lef").read_text()
-    assert committed == fresh
+    # `make` rewrites design/*.lef, so "committed" is the file in git's HEAD, not the work tree
+    committed = _committed(DESIGN_DIR / f"{cell}.lef")
+    assert committed == fresh, f"{cell}.lef: regenerated LEF differs from the committed one"
     assert f"SITE {row.site_name} ;" in committed
     assert ("CLASS CORE WELLTAP ;" if meta["class"] == "WELLTAP" else "CLASS CORE") in committed
     assert "USE POWER ;" in committed and "USE GROUND ;" in committed
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lef_pins_sit_on_the_layout_shapes(cell):
+    from checks import lef_layout
+    bad = lef_layout.check(cell, (DESIGN_DIR / f"{cell}.lef").read_text(), cell_gds(cell))
+    assert not bad, "\n".join(bad)
 
 
 @pytest.mark.parametrize("cell", CELLS)

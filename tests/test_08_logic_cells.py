@@ -1,6 +1,6 @@
 """Logic, tie and decap cells (gate columns, driverows.gates): stack sizing against the
-inverter of the same drive, tie levels and decap capacitance at tt and ss, and the damage
-that the function check and LVS must catch."""
+inverter of the same drive, tie levels and decap capacitance at tt and ss (their damage is in
+test_06_damage)."""
 import pytest
 import yaml
 
@@ -45,22 +45,6 @@ def test_tie_output_is_a_device_drain_not_a_rail():
         (out,) = mod.CELL["outputs"]
         drains = [d for d in mod.DEVICES if out in (d[1], d[3])]
         assert len(drains) == 1 and drains[0][2] != out
-
-
-def test_mux2_with_s_and_a0_labels_swapped_fails_the_function_check(tmp_path):
-    from checks import damage, function
-    from driverows.build import cell_gds
-    out = damage.swap_labels(cell_gds("drvhv_mux2_1"), "drvhv_mux2_1", tmp_path / "drvhv_mux2_1.gds", "S", "A0")
-    res = function._check("drvhv_mux2_1", None, ("tt",), None, "damaged_mux2_1", 0.0, out)
-    assert not res["ok"]
-
-
-def test_aoi21_with_its_inner_node_cut_fails_lvs(tmp_path):
-    from checks import damage, lvs
-    from driverows.build import cell_gds
-    out = damage.cut_lane(cell_gds("drvhv_aoi21_1"), "drvhv_aoi21_1", tmp_path / "drvhv_aoi21_1.gds", "p1")
-    assert lvs.lvs_cell("drvhv_aoi21_1")["ok"]
-    assert not lvs.lvs_cell("drvhv_aoi21_1", gds=out, tag="damaged_aoi21_1")["ok"]
 
 
 @pytest.mark.parametrize("cell", [c for c in registry.cell_names() if hasattr(registry.load(c), "DEVICES")])

@@ -1,6 +1,6 @@
 """Sequential cells: the flop and the latch in the Liberty (groups, edges, constraints,
 pulse widths) against their spec, Yosys mapping onto the flop, OpenSTA setup/hold on a
-two-flop path, and the damage LVS must catch. DRC, LVS, margin and the cycle-by-cycle
+two-flop path (the flop's damage is in test_06_damage). DRC, LVS, margin and the cycle-by-cycle
 function check run for them with every other cell (test_05)."""
 import pytest
 import yaml
@@ -52,12 +52,3 @@ def test_yosys_maps_the_async_reset_flop_onto_dfrtp(corner):
     assert res["code"] == 0, res["log"][-2000:]
     stat = res["log"].split("Printing statistics")[-1]
     assert "drvhv_dfrtp_1" in stat, stat[-2000:]
-
-
-def test_flop_without_master_node_contacts_fails_lvs(tmp_path):
-    from checks import damage, lvs
-    from driverows.build import cell_gds
-    out, n = damage.delete_node_contacts(cell_gds("drvhv_dfrtp_1"), "drvhv_dfrtp_1",
-                                         tmp_path / "drvhv_dfrtp_1.gds", "n4")
-    assert n >= 4
-    assert not lvs.lvs_cell("drvhv_dfrtp_1", gds=out, tag="damaged_dfrtp_1")["ok"]

@@ -1,0 +1,99 @@
+"""The damage suite: each damaged copy must be caught by the check named for it. Every damage
+works on a copy in tmp_path; the test proves the source is byte-for-byte unchanged."""
+import hashlib
+
+import pytest
+
+from checks import damage
+from driverows import BUILD_DIR, DESIGN_DIR
+from driverows.build import cell_gds
+from driverows.liberty import lib_path
+
+TAP_ROW = BUILD_DIR / "test" / "drvhv_tap__between_taps.gds"
+
+
+def _drc_flags(gds):
+    from checks import drc
+    return {r["check"]: r["count"] for r in drc.run_all([str(gds)]) if r["count"]}
+
+
+def spacing_below_rule(tmp):
+    """nwell pulled 0.01 um inside hvdifftap.20 of the p-tap (caught by lydrc only)."""
+    out = damage.cut_nwell_to_ptap_spacing(TAP_ROW, "drvhv_tap", tmp / TAP_ROW.name)
+    return [TAP_ROW], ("DRC", bool(_drc_flags(out)))
+
+
+def hvi_removed(tmp):
+    out = damage.remove_hvi_under_ntap(TAP_ROW, "drvhv_tap", tmp / TAP_ROW.name)
+    return [TAP_ROW], ("DRC", bool(_drc_flags(out)))
+
+
+def node_contacts_removed(tmp):
+    """Every cut of the flop's master node n4 deleted: the node's last contact is gone."""
+    from checks import lvs
+    src = cell_gds("drvhv_dfrtp_1")
+    out, n = damage.delete_node_contacts(src, "drvhv_dfrtp_1", tmp / src.name, "n4")
+    assert n >= 4
+    return [src], ("LVS", not lvs.lvs_cell("drvhv_dfrtp_1", gds=out, tag="damaged_dfrtp_1")["ok"])
+
+
+def inputs_swapped(tmp):
+    """S and A0 of the mux (an asymmetric cell) swapped: the layout still matches a mux."""
+    from checks import function
+    src = cell_gds("drvhv_mux2_1")
+    out = damage.swap_labels(src, "drvhv_mux2_1", tmp / src.name, "S", "A0")
+    res = function._check("drvhv_mux2_1", None, ("tt",), None, "damaged_mux2_1", 0.0, out)
+    return [src], ("function", not res["ok"])
+
+
+def inner_node_cut(tmp):
+    """aoi21's pull-up inner node p1 split by removing its met1 lane."""
+    from checks import lvs
+    src = cell_gds("drvhv_aoi21_1")
+    out = damage.cut_lane(src, "drvhv_aoi21_1", tmp / src.name, "p1")
+    return [src], ("LVS", not lvs.lvs_cell("drvhv_aoi21_1", gds=out, tag="damaged_aoi21_1")["ok"])
+
+
+def lef_pin_moved(tmp):
+    """nand2_1's pin A moved one li1 track (0.48 um) sideways, off its shape."""
+    from checks import lef_layout
+    src = DESIGN_DIR / "drvhv_nand2_1.lef"
+    out = damage.move_lef_pin(src, tmp / src.name, "A", 0.48)
+    bad = lef_layout.check("drvhv_nand2_1", out.read_text(), cell_gds("drvhv_nand2_1"))
+    return [src], ("LEF-versus-layout", any("pin A" in b for b in bad))
+
+
+def liberty_delay_halved(tmp):
+    """inv_1's cell_rise table halved in a copy of the tt Liberty."""
+    from checks import libcheck
+    src = lib_path("tt_025C_3v30")
+    out = damage.halve_liberty_delay(src, tmp / src.name, "drvhv_inv_1")
+    err = libcheck.recheck("tt_025C_3v30", "drvhv_inv_1", libcheck.parse(out))["cell_rise"][2]
+    return [src], ("Liberty-versus-simulation", err > libcheck.TOLERANCE)
+
+
+DAMAGES = [spacing_below_rule, hvi_removed, node_contacts_removed, inputs_swapped, inner_node_cut,
+           lef_pin_moved, liberty_delay_halved]
+
+
+def _sha(path):
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+@pytest.mark.parametrize("make_damage", DAMAGES, ids=[d.__name__ for d in DAMAGES])
+def test_damage_is_caught_on_a_copy(make_damage, tmp_path):
+    sources = {p: _sha(p) for p in [TAP_ROW, cell_gds("drvhv_dfrtp_1"), cell_gds("drvhv_mux2_1"),
+                                    cell_gds("drvhv_aoi21_1"), DESIGN_DIR / "drvhv_nand2_1.lef",
+                                    lib_path("tt_025C_3v30")]}
+    touched, (check, caught) = make_damage(tmp_path)
+    assert all(_sha(p) == sources[p] for p in sources), "damage must work on a copy"
+    assert set(touched) <= set(sources)
+    assert caught, f"{make_damage.__name__} was not caught by the {check} check"
+
+
+def test_the_checks_pass_the_undamaged_sources():
+    """The same checks on the sources pass, so each catch above is the damage's doing."""
+    from checks import lef_layout, lvs
+    assert not lef_layout.check("drvhv_nand2_1", (DESIGN_DIR / "drvhv_nand2_1.lef").read_text(),
+                                cell_gds("drvhv_nand2_1"))
+    assert lvs.lvs_cell("drvhv_aoi21_1")["ok"]
