@@ -165,6 +165,9 @@ def _hash(*parts):
     return h.hexdigest()[:20]
 
 
+RUNS = {"simulated": 0, "cached": 0}   # per process, for the CI time table
+
+
 def simulate(deck, net_text, workdir_root, opts):
     """Run `deck` unless its hash is cached (or --no-sha); with --no-run, require the cache."""
     key = _hash(deck, net_text, model_identity())
@@ -175,7 +178,9 @@ def simulate(deck, net_text, workdir_root, opts):
             raise DriverowsError(f"--no-run: no kept results for {workdir_root.name} ({key}); run without --no-run")
         return d, False
     if done.exists() and not opts.get("no_sha"):
+        RUNS["cached"] += 1
         return d, False
+    RUNS["simulated"] += 1
     if d.exists():
         shutil.rmtree(d)
     log = _ngspice(deck, d, "bench.spi")

@@ -104,7 +104,10 @@ def char_results():
     out = {}
     for corner in char.CI_CORNERS:
         t0 = time.monotonic()
+        before = dict(char.RUNS)
         with ThreadPoolExecutor(max_workers=jobs()) as pool:
             out[corner] = list(pool.map(lambda c: char.characterise(c, corner, {}), registry.cell_names()))
-        record_stage(f"characterise {corner}", time.monotonic() - t0)
+        ran = {k: char.RUNS[k] - before[k] for k in before}
+        record_stage(f"characterise {corner} ({ran['simulated']} benches simulated, {ran['cached']} from cache)",
+                     time.monotonic() - t0)
     return out

@@ -14,8 +14,9 @@ make test   # the same build, then pytest: rules -> row -> primitives -> cells -
 Both need the tools on PATH (magic, netgen, klayout, xschem, iverilog, ngspice, yosys,
 openroad, sta), `$PDK_ROOT` holding `sky130A` and, for the routed block, `$FLOW_HOME` (the
 OpenROAD-flow-scripts `flow/` folder). `make drc`, `make lvs` and `make margin` rerun the checks alone and rewrite
-`reports/drc.md`, `reports/lvs.md` and `reports/margin.md`. `.ci/run` calls `make test`, which ends with a
-per-stage time table.
+`reports/drc.md`, `reports/lvs.md` and `reports/margin.md`; `make xor` and `make lef-check` run the
+kit XOR and the LEF-versus-layout check. `.ci/run` calls `make test`, which ends with a
+per-stage time table, also kept in `reports/ci-times.md` (one section per core count).
 
 ## Layout
 
@@ -36,7 +37,7 @@ per-stage time table.
 | `platform/drvhv/`, `driverows/platform.py` | our OpenROAD-flow-scripts platform: `config.mk`, PDN, RC, KLayout `.lyt`, latch map; `drvhv.tlef`, `make_tracks.tcl`, `tapcell.tcl` written from the rule table (`make platform`) |
 | `block/counter8/`, `checks/block.py` | the routed block (RTL, SDC, testbench) and its sign-off (`make block` → `reports/block.md`) |
 | `checks/static.py` | tie output level under load, decap capacitance and leakage (`make static`) |
-| `checks/drc.py`, `lvs.py`, `margin.py`, `function.py`, `damage.py` | the check harness (DRC, LVS, margin checker, extracted function check) and the damaged copies that prove they can fail |
+| `checks/drc.py`, `lvs.py`, `margin.py`, `function.py`, `lef_layout.py`, `xor_kit.py`, `damage.py` | the check harness (DRC, LVS, margin checker, extracted function check, LEF versus layout, XOR against the kit) and the damaged copies that prove they can fail |
 | `char/`, `driverows/char.py`, `liberty.py`, `netlist.py` | characterisation benches, measure files, axes and corners; the runner; the Liberty writer |
 | `lib/drvhv__<corner>.lib` | Liberty per corner (tt/ss 3.3 V in CI; ff 3.3 V and tt/ss/ff 5 V from `make corners`) |
 | `checks/libcheck.py`, `reltol.py`, `bench/char_bench.py` | Liberty checks (OpenSTA, Yosys, 10 % recheck), reltol report, characterisation benchmark |
@@ -148,9 +149,46 @@ LVS is netgen on a fresh-process Magic extraction against xschem's batch netlist
 (`set lvs_netlist 1`). Tap and fill cells hold no devices, where netgen reports
 "no elements"; for them the verdict is equal port lists.
 
-Damage tests (`tests/test_05_damage.py`): a copy of the tap whose nwell sits 0.01 µm inside
-`hvdifftap.20` of the p-tap (caught by lydrc only: Magic checks 0.13 µm there), and a copy with
-hvi removed over the n-tap (caught by mr and lydrc).
+## Landing check (`make test`, `.ci/run`)
+
+Every landing rebuilds every cell from source and runs, in `tests/` order: the rule table and
+row; the primitives; every view of every cell, the committed LEF against the LEF regenerated
+from the layout (compared with the file in git `HEAD`, since `make` rewrites `design/*.lef`),
+and the LEF-versus-layout check; the three DRC decks on every cell between taps and on the
+abutment array; LVS; the margin checker; extracted function checks at tt and ss; the damage
+suite; Liberty tt/ss regenerated and equal to the committed files, one arc per cell
+re-simulated within 10 %, OpenSTA and Yosys on the Liberty; the routed block with its DRC,
+LVS, margin, GLS and STA; the XOR against the kit. Heavy corners (ff, 5 V) stay behind
+`make corners`. Times: `reports/ci-times.md`.
+
+**LEF versus layout** (`checks/lef_layout.py`): parses the LEF text (not the writer's data) and
+requires every PIN RECT to lie on a drawn shape of its layer that carries the pin's label in the
+GDS, every labelled net to be a LEF pin, and SIZE to be the prBoundary.
+
+**XOR against the kit** (`checks/xor_kit.py`, KLayout's `klayout.db`): every GDS under
+`$PDK_ROOT` whose path names `sky130_fd_sc_*` is read (here sky130_fd_sc_hd, sky130_fd_sc_hdll
+and one loose hd cell: 771 cells); each of our cells' diff, poly and met1 is XORed with each
+kit cell after aligning the lower-left corner of the three layers, in R0, MX, MY and R180. A
+pair is a copy when any layer holding shapes XORs to nothing; any copy fails the check.
+`reports/xor_kit.md` lists each cell's closest kit cell and its XOR area. The test proves the
+check can fail: the kit's nand2_1, flattened, and again moved and mirrored, is found as a copy.
+
+**Damage suite** (`tests/test_06_damage.py`, damaged copies from `checks/damage.py`, all in a
+temporary folder; the test hashes the sources before and after):
+
+| damage | copy of | caught by |
+|---|---|---|
+| nwell 0.01 µm inside `hvdifftap.20` of the p-tap | tap between taps | DRC (lydrc only: Magic checks 0.13 µm there) |
+| hvi removed over the n-tap | tap between taps | DRC (mr and lydrc) |
+| every contact of node n4 deleted (its last contact gone) | drvhv_dfrtp_1 | LVS |
+| S and A0 labels swapped | drvhv_mux2_1 | extracted function check |
+| inner node p1's met1 lane cut | drvhv_aoi21_1 | LVS |
+| pin A moved one li1 track off its shape | drvhv_nand2_1.lef | LEF versus layout |
+| cell_rise of inv_1 halved | tt Liberty | Liberty versus simulation (10 %) |
+
+Check-specific damage sits beside its check: buf_16 with one drain cut deleted (margin lists
+it while LVS matches), buf_2 with A and X swapped (function), a met1 edge at the deck minimum
+(margin).
 
 ## Extracted function check
 
