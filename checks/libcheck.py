@@ -1,7 +1,7 @@
 """Liberty checks: the committed files against a fresh run.
 
 - parse(): the cell -> output pin -> related pin -> table values of a Liberty file;
-- recheck(): one arc per cell re-simulated (fresh, never from the cache) at a mid-table
+- recheck(): one arc per cell (the clock/gate -> Q edge of a sequential cell) re-simulated (fresh, never from the cache) at a mid-table
   point must land within TOLERANCE of the Liberty's value;
 - sta_check(): OpenSTA reads the Liberty without a warning and reports a path through
   every logic cell; yosys_check(): read_liberty, abc -liberty and dfflibmap -liberty accept it.
@@ -46,6 +46,8 @@ def parse(path):
 def recheck(cname, cell, lib_cells):
     """Fresh simulation of the first arc at MID; returns (table value, simulated, rel. error) per delay."""
     meta = registry.load(cell).CELL
+    if meta.get("sequential"):
+        return _recheck_edge(cname, cell, meta, lib_cells)
     arc = char.arcs(meta)[0]
     pin, out, sense, _ = arc
     slews, loads = char.axes(char.drive(cell))
@@ -58,6 +60,18 @@ def recheck(cname, cell, lib_cells):
            "cell_fall": v["d_in_fall" if er == "rise" else "d_in_rise"] * 1e9}
     tables = lib_cells[cell]["pins"][out][pin]
     return {k: (tables[k][i][j], s, abs(tables[k][i][j] - s) / s) for k, s in sim.items()}
+
+
+def _recheck_edge(cname, cell, meta, lib_cells):
+    """Sequential cells: the clock (or gate) -> Q edge at MID, fresh."""
+    from driverows import seqchar
+    name, pin = ("clk_q", "CLK") if meta["sequential"]["kind"] == "ff" else ("gate_q", "GATE")
+    bench = seqchar.benches(meta)[0][name]
+    res = seqchar.edge_arc(cell, cname, bench, char.netlist(cell), {"no_sha": True}, char.drive(cell), points=[MID])
+    v = res["values"][MID]
+    tables = lib_cells[cell]["pins"]["Q"][pin]
+    return {k: (tables[k][MID[0]][MID[1]], v[m] * 1e9, abs(tables[k][MID[0]][MID[1]] - v[m] * 1e9) / (v[m] * 1e9))
+            for k, m in (("cell_rise", "d_rise"), ("cell_fall", "d_fall"))}
 
 
 def _run(cmd, **kw):

@@ -139,30 +139,25 @@ def _measure(d, blocks, names):
     return out
 
 
-def edge_arc(cell, cname, bench, net, opts, drive=1):
-    """7 x 7 tables of one edge arc: {'slews', 'loads', 'values': {(i, j): {d_rise, ...}}}."""
+def edge_arc(cell, cname, bench, net, opts, drive=1, points=None):
+    """7 x 7 tables of one edge arc: {'slews', 'loads', 'values': {(i, j): {d_rise, ...}}};
+    `points` [(i, j)] simulates only those (a recheck)."""
     slews, loads = axes(drive)
+    grid = points or [(i, j) for i in range(len(slews)) for j in range(len(loads))]
     pins = list(bench["src"])
-    pts = "\n".join(_point({"slew": f"{s}n", "load": f"{round(c * 1000, 6)}f"}, f"p_{i}_{j}.raw", pins, tstop=22)
-                    for i, s in enumerate(slews) for j, c in enumerate(loads))
+    pts = "\n".join(_point({"slew": f"{slews[i]}n", "load": f"{round(loads[j] * 1000, 6)}f"}, f"p_{i}_{j}.raw",
+                           pins, tstop=22) for i, j in grid)
     deck, base = _deck(cell, cname, net, opts, bench["src"], f"{bench['edge']} -> Q", pts)
     d, ran = simulate(deck, Path(net).read_text(), CACHE / "runs" / f"{cell}.{cname}.{bench['edge']}-Q", opts)
     vdd = base["vdd"]
     tpl = "\n".join(l for l in (CHAR_DIR / "seq_edge.meas").read_text().splitlines() if not l.startswith("*"))
     td_r, td_f = bench["td"]
-    blocks = []
-    for i in range(len(slews)):
-        for j in range(len(loads)):
-            blocks.append((f"p_{i}_{j}.raw", fill(
-                tpl, **{"in": bench["edge"].lower(), "out": "q"}, edge_in=bench["edge_kind"], v50=vdd / 2,
-                v_lo=vdd * SLEW_LO, v_hi=vdd * SLEW_HI, td_rise=td_r if td_r is not None else td_f,
-                td_fall=td_f, w_rise1=(td_r or td_f) + 4.5, w_fall1=td_f + 4.5)))
+    blocks = [(f"p_{i}_{j}.raw", fill(
+        tpl, **{"in": bench["edge"].lower(), "out": "q"}, edge_in=bench["edge_kind"], v50=vdd / 2,
+        v_lo=vdd * SLEW_LO, v_hi=vdd * SLEW_HI, td_rise=td_r if td_r is not None else td_f,
+        td_fall=td_f, w_rise1=(td_r or td_f) + 4.5, w_fall1=td_f + 4.5)) for i, j in grid]
     got = _measure(d, blocks, ["d_rise", "d_fall", "s_rise", "s_fall", "q_rise", "q_fall"])
-    values, k = {}, 0
-    for i in range(len(slews)):
-        for j in range(len(loads)):
-            values[(i, j)] = got.get(k, {})
-            k += 1
+    values = {ij: got.get(k, {}) for k, ij in enumerate(grid)}
     need = ("d_fall", "s_fall") if td_r is None else ("d_rise", "d_fall", "s_rise", "s_fall")
     missing = [ij for ij, v in values.items() if any(n not in v for n in need)]
     if missing:

@@ -8,8 +8,7 @@ from driverows import DriverowsError, char, registry
 from driverows.liberty import lib_path, liberty_text, same_at
 
 CORNERS = char.CI_CORNERS
-LOGIC = [c for c in registry.cell_names() if registry.load(c).CELL.get("inputs")
-         and not registry.load(c).CELL.get("sequential")]   # sequential: test_09
+TIMED = [c for c in registry.cell_names() if registry.load(c).CELL.get("inputs")]   # ties/decaps: no arcs
 
 
 def test_cell_without_spec_is_one_error():
@@ -70,7 +69,7 @@ def test_yosys_accepts_liberty(corner):
     assert "drvhv_" in stat and "$_" not in stat, stat[-2000:]
 
 
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", TIMED)
 def test_one_arc_per_cell_within_10_percent(cell):
     lib = libcheck.parse(lib_path("tt_025C_3v30"))
     for key, (table, sim, err) in libcheck.recheck("tt_025C_3v30", cell, lib).items():
