@@ -60,6 +60,8 @@ def _aligned(regions, orient):
 
 def load_cells(path, top=None, prefix=None):
     """[(name, regions)] of one GDS: the cell `top`, or every cell whose name starts with prefix."""
+    if not Path(path).is_file():
+        raise DriverowsError(f"{path}: no such GDS")
     ly = db.Layout()
     ly.read(str(path))
     out = []
@@ -150,12 +152,17 @@ def main(argv=None):
     ap.add_argument("--report", help="write a Markdown report here")
     args = ap.parse_args(argv)
     try:
+        bad = [t for t in args.targets if t.count(":") != 1]
+        if bad:
+            raise DriverowsError(f"targets must be GDS:TOPCELL, got {bad}")
         targets = [(t.split(":")[1], Path(t.split(":")[0])) for t in args.targets] or default_targets()
+        for name, path in targets:
+            load_cells(path, top=name)   # a bad target fails before the kit is read
         t0 = time.monotonic()
         kit = kit_cells()
         results = check_all(targets, kit)
         secs = time.monotonic() - t0
-    except (DriverowsError, ValueError, IndexError) as exc:
+    except DriverowsError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2
     for r in results:
