@@ -18,6 +18,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -133,7 +134,16 @@ def netlist(cell):
     gds = cell_gds(cell)
     if not gds.exists():
         raise DriverowsError(f"{gds} missing: run `make` first")
-    return sim_netlist(gds, cell, d)
+    # corners of one cell run side by side in threads: extract once per layout, never twice
+    # into the same folder at the same time (a half-written netlist changes the content hash)
+    with _NETLIST_LOCKS.setdefault(cell, threading.Lock()):
+        key = (str(gds), gds.stat().st_mtime_ns)
+        if _NETLISTS.get(cell, (None,))[0] != key or not _NETLISTS[cell][1].exists():
+            _NETLISTS[cell] = (key, sim_netlist(gds, cell, d))
+        return _NETLISTS[cell][1]
+
+
+_NETLIST_LOCKS, _NETLISTS = {}, {}
 
 
 _IDENTITY = []
@@ -301,6 +311,17 @@ def characterise(cell, cname, opts):
     return res
 
 
+def characterise_all(cells, cnames, opts):
+    """{corner: [result per cell, in the order of cells]}: one pool over every (corner, cell),
+    the sequential cells first, since their constraint searches run round after round and
+    would otherwise be the tail of the run."""
+    seq_first = sorted(cells, key=lambda c: not registry.load(c).CELL.get("sequential"))
+    tasks = [(cname, c) for c in seq_first for cname in cnames]
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
+        res = dict(zip(tasks, pool.map(lambda t: characterise(t[1], t[0], opts), tasks)))
+    return {cname: [res[(cname, c)] for c in cells] for cname in cnames}
+
+
 def main(argv=None):
     from .liberty import write_liberty
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -318,13 +339,12 @@ def main(argv=None):
         for c in cells:
             registry.load(c)
             spec(c)
-        for cname in cnames:
-            t0 = time.monotonic()
-            with ThreadPoolExecutor(max_workers=jobs()) as pool:
-                results = list(pool.map(lambda c: characterise(c, cname, opts), cells))
-            path = write_liberty(cname, results)
-            ran = sum(a["ran"] for r in results for a in r.get("arcs", []))
-            print(f"{cname}: {len(results)} cells, {ran} arcs simulated, {time.monotonic() - t0:.1f} s -> {path}")
+        t0 = time.monotonic()
+        before = dict(RUNS)
+        for cname, results in characterise_all(cells, cnames, opts).items():
+            print(f"{cname}: {len(results)} cells -> {write_liberty(cname, results)}")
+        print(f"{RUNS['simulated'] - before['simulated']} benches simulated, "
+              f"{RUNS['cached'] - before['cached']} from cache, {time.monotonic() - t0:.1f} s")
     except DriverowsError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2

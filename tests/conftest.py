@@ -98,16 +98,10 @@ def static_results():
 @pytest.fixture(scope="session")
 def char_results():
     """Characterisation of every cell at the CI corners (the cache skips unchanged runs)."""
-    from concurrent.futures import ThreadPoolExecutor
-
     from driverows import char, registry
-    out = {}
-    for corner in char.CI_CORNERS:
-        t0 = time.monotonic()
-        before = dict(char.RUNS)
-        with ThreadPoolExecutor(max_workers=jobs()) as pool:
-            out[corner] = list(pool.map(lambda c: char.characterise(c, corner, {}), registry.cell_names()))
-        ran = {k: char.RUNS[k] - before[k] for k in before}
-        record_stage(f"characterise {corner} ({ran['simulated']} benches simulated, {ran['cached']} from cache)",
-                     time.monotonic() - t0)
+    t0 = time.monotonic()
+    before = dict(char.RUNS)
+    out = char.characterise_all(registry.cell_names(), char.CI_CORNERS, {})
+    record_stage(f"characterise {'+'.join(char.CI_CORNERS)} ({char.RUNS['simulated'] - before['simulated']} "
+                 f"benches simulated, {char.RUNS['cached'] - before['cached']} from cache)", time.monotonic() - t0)
     return out

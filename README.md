@@ -157,9 +157,15 @@ from the layout (compared with the file in git `HEAD`, since `make` rewrites `de
 and the LEF-versus-layout check; the three DRC decks on every cell between taps and on the
 abutment array; LVS; the margin checker; extracted function checks at tt and ss; the damage
 suite; Liberty tt/ss regenerated and equal to the committed files, one arc per cell
-re-simulated within 10 %, OpenSTA and Yosys on the Liberty; the routed block with its DRC,
+re-simulated within 10 % (the clock/gate → Q edge for the flop and latch), OpenSTA and Yosys on the Liberty; the routed block with its DRC,
 LVS, margin, GLS and STA; the XOR against the kit. Heavy corners (ff, 5 V) stay behind
 `make corners`. Times: `reports/ci-times.md`.
+
+Characterisation runs one pool over every (corner, cell), the flop and latch first: their
+setup/hold searches go round after round and, left to the end of a corner, were its tail.
+The corners of one cell then run side by side, so the extraction behind them is done once
+per layout under a lock (`char.netlist`): two extractions into one folder at once gave a
+half-written netlist, a new content hash and wrong tables.
 
 **LEF versus layout** (`checks/lef_layout.py`): parses the LEF text (not the writer's data) and
 requires every PIN RECT to lie on a drawn shape of its layer that carries the pin's label in the
