@@ -48,4 +48,4 @@ Area: cell area 6306 µm², 28 % utilisation of the core.
 | drvhv_tiehi | 1 |
 | drvhv_tielo | 1 |
 
-Check times: drc 15.1 s, lvs 15.6 s, margin 0.0 s, gls 0.0 s.
+Check times: drc 33.2 s, lvs 39.1 s, margin 0.1 s, gls 0.0 s.

@@ -9,4 +9,4 @@ drvhv_inv_1 A->Y at tt_025C_3v30, all 49 points of the table: ngspice default re
 | transition after input rise | 5.745 % | (0, 0) |
 | transition after input fall | 5.870 % | (0, 0) |
 
-Wall time (cache permitting): reltol 1e-3 0.0 s, reltol 1e-06 0.0 s.
+Wall time (cache permitting): reltol 1e-3 0.1 s, reltol 1e-06 9.2 s.
