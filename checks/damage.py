@@ -6,6 +6,7 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
+from driverows.files import write_atomic
 from driverows.rules import load_deck_rows
 from driverows.tech import load_layers
 
@@ -173,10 +174,7 @@ def move_lef_pin(lef, out, net, dx):
         x0, y0, x1, y1 = (float(v) for v in r.groups())
         return f"RECT {x0 + dx:.3f} {y0:.3f} {x1 + dx:.3f} {y1:.3f} ;"
     body = re.sub(r"RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;", shift, m.group(2))
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text[:m.start(2)] + body + text[m.end(2):])
-    return out
+    return write_atomic(out, text[:m.start(2)] + body + text[m.end(2):])
 
 
 def halve_liberty_delay(lib, out, cell, table="cell_rise"):
@@ -191,7 +189,4 @@ def halve_liberty_delay(lib, out, cell, table="cell_rise"):
     half = re.sub(r'"([^"]*)"', lambda r: '"' + ", ".join(f"{float(v) / 2:.6g}" for v in r.group(1).split(","))
                   + '"', t.group(1))
     start = c.start() + t.start(1)
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text[:start] + half + text[start + len(t.group(1)):])
-    return out
+    return write_atomic(out, text[:start] + half + text[start + len(t.group(1)):])

@@ -70,8 +70,8 @@ def _recheck_edge(cname, cell, meta, lib_cells):
     res = seqchar.edge_arc(cell, cname, bench, char.netlist(cell), {"no_sha": True}, char.drive(cell), points=[MID])
     v = res["values"][MID]
     tables = lib_cells[cell]["pins"]["Q"][pin]
-    return {k: (tables[k][MID[0]][MID[1]], v[m] * 1e9, abs(tables[k][MID[0]][MID[1]] - v[m] * 1e9) / (v[m] * 1e9))
-            for k, m in (("cell_rise", "d_rise"), ("cell_fall", "d_fall"))}
+    sim = {"cell_rise": v["d_rise"] * 1e9, "cell_fall": v["d_fall"] * 1e9}
+    return {k: (tables[k][MID[0]][MID[1]], s, abs(tables[k][MID[0]][MID[1]] - s) / s) for k, s in sim.items()}
 
 
 def _run(cmd, **kw):

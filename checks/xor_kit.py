@@ -74,21 +74,22 @@ def load_cells(path, top=None, prefix=None):
 
 
 def kit_cells():
-    """Every kit standard cell once (a cell in two GDS files is kept from the first)."""
+    """Every kit standard cell once (a cell in two GDS files is kept from the first), as
+    (file, {orientation: aligned regions}): aligned once here, not once per cell of ours."""
     seen = {}
     for f in kit_gds_files():
         for name, regs in load_cells(f, prefix=KIT_PREFIX):
-            seen.setdefault(name, (str(f), regs))
+            if name not in seen:
+                seen[name] = (str(f), {o: _aligned(regs, o) for o in ORIENTATIONS})
     return seen
 
 
-def compare(ours, kit):
+def compare(a, kit):
     """Smallest XOR area (um2) over orientations, per layer, and the copies found:
-    [(orientation, layer)] where a layer holding shapes XORs to nothing."""
-    a = _aligned(ours, "R0")
+    [(orientation, layer)] where a layer holding shapes XORs to nothing. `a`: our cell
+    aligned in R0; `kit`: {orientation: aligned regions}."""
     best, copies = {}, []
-    for orient in ORIENTATIONS:
-        b = _aligned(kit, orient)
+    for orient, b in kit.items():
         for name in LAYERS:
             if a[name].is_empty() and b[name].is_empty():
                 continue
@@ -105,16 +106,16 @@ _KIT = {}   # set before the pool forks: klayout Regions do not pickle
 
 def _check_one(args):
     name, path = args
-    kit = _KIT
     ((_, ours),) = load_cells(path, top=name)
+    ours = _aligned(ours, "R0")
     copies, closest = [], (None, float("inf"))
-    for kname, (_, kregs) in kit.items():
+    for kname, (_, kregs) in _KIT.items():
         best, found = compare(ours, kregs)
         copies += [(kname, o, l) for o, l in found]
         total = sum(best.values())
         if total < closest[1]:
             closest = (kname, total)
-    return {"cell": name, "compared": len(kit), "copies": copies, "closest": closest}
+    return {"cell": name, "compared": len(_KIT), "copies": copies, "closest": closest}
 
 
 def check_all(targets, kit=None):

@@ -312,14 +312,16 @@ def characterise(cell, cname, opts):
 
 
 def characterise_all(cells, cnames, opts):
-    """{corner: [result per cell, in the order of cells]}: one pool over every (corner, cell),
-    the sequential cells first, since their constraint searches run round after round and
-    would otherwise be the tail of the run."""
+    """({corner: [result per cell, in the order of cells]}, {'simulated': n, 'cached': n}):
+    one pool over every (corner, cell), the sequential cells first, since their constraint
+    searches run round after round and would otherwise be the tail of the run."""
     seq_first = sorted(cells, key=lambda c: not registry.load(c).CELL.get("sequential"))
     tasks = [(cname, c) for c in seq_first for cname in cnames]
+    before = dict(RUNS)
     with ThreadPoolExecutor(max_workers=jobs()) as pool:
         res = dict(zip(tasks, pool.map(lambda t: characterise(t[1], t[0], opts), tasks)))
-    return {cname: [res[(cname, c)] for c in cells] for cname in cnames}
+    return ({cname: [res[(cname, c)] for c in cells] for cname in cnames},
+            {k: RUNS[k] - before[k] for k in RUNS})
 
 
 def main(argv=None):
@@ -340,11 +342,10 @@ def main(argv=None):
             registry.load(c)
             spec(c)
         t0 = time.monotonic()
-        before = dict(RUNS)
-        for cname, results in characterise_all(cells, cnames, opts).items():
+        out, ran = characterise_all(cells, cnames, opts)
+        for cname, results in out.items():
             print(f"{cname}: {len(results)} cells -> {write_liberty(cname, results)}")
-        print(f"{RUNS['simulated'] - before['simulated']} benches simulated, "
-              f"{RUNS['cached'] - before['cached']} from cache, {time.monotonic() - t0:.1f} s")
+        print(f"{ran['simulated']} benches simulated, {ran['cached']} from cache, {time.monotonic() - t0:.1f} s")
     except DriverowsError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2

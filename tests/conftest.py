@@ -100,8 +100,7 @@ def char_results():
     """Characterisation of every cell at the CI corners (the cache skips unchanged runs)."""
     from driverows import char, registry
     t0 = time.monotonic()
-    before = dict(char.RUNS)
-    out = char.characterise_all(registry.cell_names(), char.CI_CORNERS, {})
-    record_stage(f"characterise {'+'.join(char.CI_CORNERS)} ({char.RUNS['simulated'] - before['simulated']} "
-                 f"benches simulated, {char.RUNS['cached'] - before['cached']} from cache)", time.monotonic() - t0)
+    out, ran = char.characterise_all(registry.cell_names(), char.CI_CORNERS, {})
+    record_stage(f"characterise {'+'.join(char.CI_CORNERS)} ({ran['simulated']} benches simulated, "
+                 f"{ran['cached']} from cache)", time.monotonic() - t0)
     return out
