@@ -23,7 +23,7 @@ from driverows.tech import pdk_root
 from driverows.netlist import subckt_ports
 
 from .drc import WORK
-from .lvs import sim_netlist
+from driverows.extract import sim_netlist
 
 VDD = 3.3
 CORNERS = {"tt": 25, "ss": 100, "ff": -40}   # corner -> temperature (C), as the Liberty names them

@@ -22,6 +22,8 @@ from driverows.tech import pdk_root
 
 from driverows.netlist import subckt_ports
 
+from driverows.extract import magic_extract, sim_netlist  # noqa: F401  (re-exported for checks)
+
 from .drc import WORK
 
 
@@ -43,34 +45,6 @@ def xschem_netlist(cell, outdir):
     if not net.exists():
         raise DriverowsError(f"xschem netlist of {cell} failed (exit {code}):\n{out[-1500:]}")
     return net
-
-
-def magic_extract(gds, cell, outdir, caps=False):
-    """Extract `cell` of `gds` (hierarchically; netgen flattens what does not match)."""
-    out_spice = outdir / f"{cell}.lay.spice"
-    script = outdir / "extract.tcl"
-    opts = ("ext2spice format ngspice\next2spice subcircuit top on\next2spice cthresh 0\n"
-            "ext2spice rthresh 0\n") if caps else "ext2spice lvs\n"
-    load = f"load {cell}\n"
-    script.write_text(f"""gds read {Path(gds).resolve()}
-{load}extract all
-{opts}ext2spice -o {out_spice}
-quit -noprompt
-""")
-    rc = pdk_root() / "libs.tech" / "magic" / "sky130A.magicrc"
-    code, out = _run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], outdir)
-    if not out_spice.exists():
-        raise DriverowsError(f"magic extraction of {cell} failed (exit {code}):\n{out[-1500:]}")
-    return out_spice
-
-
-def sim_netlist(gds, cell, outdir):
-    """Extraction with parasitic caps, parallel fingers merged: the netlist every simulation
-    (characterisation, function and static checks) runs on, written to outdir/<cell>.sim.spice."""
-    from driverows.netlist import merge_parallel
-    out = Path(outdir) / f"{cell}.sim.spice"
-    out.write_text(merge_parallel(magic_extract(gds, cell, outdir, caps=True).read_text()))
-    return out
 
 
 def netgen_compare(layout, schem, cell, outdir):

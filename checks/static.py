@@ -22,7 +22,7 @@ from driverows.tech import pdk_root
 
 from .drc import WORK
 from .function import CORNERS, VDD
-from .lvs import sim_netlist
+from driverows.extract import sim_netlist
 
 FREQ_HZ = 1e6
 

@@ -26,6 +26,7 @@ from pathlib import Path
 import yaml
 
 from . import DESIGN_DIR, ROOT, DriverowsError, jobs, registry
+from .extract import sim_netlist
 from .netlist import subckt_ports
 from .tech import pdk_root
 
@@ -126,8 +127,6 @@ def arcs(meta):
 def netlist(cell):
     """Magic extraction with parasitic caps (fresh Magic process), parallel fingers merged
     (driverows.netlist.merge_parallel), kept per cell."""
-    from checks.lvs import sim_netlist
-
     from .build import cell_gds
     d = CACHE / "netlists" / cell
     d.mkdir(parents=True, exist_ok=True)
