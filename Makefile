@@ -112,11 +112,11 @@ block: block-flow
 # the measurements, NO_SHA=1 forces the simulations)
 CHAR_FLAGS := $(if $(NO_RUN),--no-run) $(if $(NO_SHA),--no-sha)
 liberty: gds | check-pdk
-	$(PY) -m driverows.char --corners tt_025C_3v30,ss_100C_3v30 $(CHAR_FLAGS)
+	$(PY) -m driverows.characterise --corners tt_025C_3v30,ss_100C_3v30 $(CHAR_FLAGS)
 
 # heavy corners, outside CI: ff 3.3 V and the three 5 V corners
 corners: gds | check-pdk
-	$(PY) -m driverows.char --corners ff_n40C_3v30,tt_025C_5v00,ss_100C_5v00,ff_n40C_5v00 $(CHAR_FLAGS)
+	$(PY) -m driverows.characterise --corners ff_n40C_3v30,tt_025C_5v00,ss_100C_5v00,ff_n40C_5v00 $(CHAR_FLAGS)
 
 reltol: gds | check-pdk
 	$(PY) -m checks.reltol

@@ -2,7 +2,7 @@
 * One process simulates every (input transition x load) point; each point writes its own
 * raw file, and comb_arc.meas is applied to the kept raw files afterwards.
 * Input edges: rise at @t_rise@, fall at @t_fall@; full-swing ramp = slew / 0.6 (slew is 20-80 %).
-.lib @lib@ @corner_model@
+@models@
 .include @netlist@
 .temp @temp@
 .param slew=0.1n load=10f

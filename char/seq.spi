@@ -4,7 +4,7 @@
 * raw file and the measure files (seq_edge.meas, seq_check.meas) are applied afterwards.
 * The edge under test ramps over 'slew/0.6' (slew is 20-80 %), the constrained input over
 * 'dslew/0.6', every other edge over 0.1 ns.
-.lib @lib@ @corner_model@
+@models@
 .include @netlist@
 .temp @temp@
 .param slew=0.1n dslew=0.1n load=10f off=0 w=1n

@@ -22,7 +22,7 @@ import time
 from pathlib import Path
 
 from driverows import BUILD_DIR, DESIGN_DIR, ROOT, DriverowsError, registry
-from driverows.liberty import lib_path
+from driverows.characterise.liberty import lib_path
 from driverows.tech import pdk_root
 
 from . import drc, lvs, margin

@@ -177,16 +177,28 @@ def move_lef_pin(lef, out, net, dx):
     return write_atomic(out, text[:m.start(2)] + body + text[m.end(2):])
 
 
-def halve_liberty_delay(lib, out, cell, table="cell_rise"):
-    """Copy of a Liberty file with every value of `table` in `cell`'s first timing group halved."""
+def edit_liberty_table(lib, out, cell, table, change, timing_type=None):
+    """Copy of a Liberty file with change(value) applied to every value of `table` in `cell`'s
+    first timing group (of `timing_type`, when given: e.g. setup_rising)."""
     text = Path(lib).read_text()
     c = re.search(rf"\n  cell \({cell}\) \{{.*?\n  \}}", text, re.S)
     if not c:
         raise ValueError(f"{lib}: no cell {cell}")
-    t = re.search(rf"{table} \(\w+\) \{{.*?values \((.*?)\);", c.group(0), re.S)
+    at = 0
+    if timing_type:
+        anchor = re.search(rf"timing_type : {timing_type};", c.group(0))
+        if not anchor:
+            raise ValueError(f"{lib}: {cell} has no {timing_type} group")
+        at = anchor.end()
+    t = re.compile(rf"{table} \(\w+\) \{{.*?values \((.*?)\);", re.S).search(c.group(0), at)
     if not t:
         raise ValueError(f"{lib}: {cell} has no {table}")
-    half = re.sub(r'"([^"]*)"', lambda r: '"' + ", ".join(f"{float(v) / 2:.6g}" for v in r.group(1).split(","))
-                  + '"', t.group(1))
+    new = re.sub(r'"([^"]*)"', lambda r: '"' + ", ".join(f"{change(float(v)):.6g}" for v in r.group(1).split(","))
+                 + '"', t.group(1))
     start = c.start() + t.start(1)
-    return write_atomic(out, text[:start] + half + text[start + len(t.group(1)):])
+    return write_atomic(out, text[:start] + new + text[start + len(t.group(1)):])
+
+
+def halve_liberty_delay(lib, out, cell, table="cell_rise"):
+    """Copy of a Liberty file with every value of `table` in `cell`'s first timing group halved."""
+    return edit_liberty_table(lib, out, cell, table, lambda v: v / 2)

@@ -1,8 +1,8 @@
 """Liberty checks: the committed files against a fresh run.
 
-- parse(): the cell -> output pin -> related pin -> table values of a Liberty file;
-- recheck(): one arc per cell (the clock/gate -> Q edge of a sequential cell) re-simulated (fresh, never from the cache) at a mid-table
-  point must land within TOLERANCE of the Liberty's value;
+- recheck(): one arc per cell (the clock/gate -> Q edge of a sequential cell, and its setup
+  and hold of D) re-simulated (fresh, never from the cache) at a mid-table point must land
+  within TOLERANCE of the Liberty's value;
 - sta_check(): OpenSTA reads the Liberty without a warning and reports a path through
   every logic cell; yosys_check(): read_liberty, abc -liberty and dfflibmap -liberty accept it.
 """
@@ -11,67 +11,62 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from driverows import DriverowsError, char, registry
+from driverows import DriverowsError, registry
+from driverows.characterise import sequential
+from driverows.characterise.combinational import arcs, run_arc
+from driverows.characterise.liberty import parse  # noqa: F401  (the checks read Liberty through it)
+from driverows.characterise.runner import axes, drive, netlist
 
 TOLERANCE = 0.10
-MID = (3, 3)   # index into the 7 x 7 table: 0.4 ns input transition, 20 fF x drive
-
-
-def parse(path):
-    """{cell: {'area': a, 'pins': {out: {related: {table: [[...]]}}}}} of a Liberty file."""
-    text = Path(path).read_text()
-    cells = {}
-    for m in re.finditer(r"\n  cell \((\w+)\) \{(.*?)\n  \}", text, re.S):
-        name, body = m.group(1), m.group(2)
-        cell = {"area": float(re.search(r"area : ([0-9.]+);", body).group(1)), "pins": {}}
-        for pm in re.finditer(r"\n    pin \((\w+)\) \{(.*?)\n    \}", body, re.S):
-            pin, pbody = pm.group(1), pm.group(2)
-            for tm in re.finditer(r"timing \(\) \{\s*related_pin : \"(\w+)\";(.*?)\n      \}", pbody, re.S):
-                tables = {}
-                for t in re.finditer(r"(cell_rise|cell_fall|rise_transition|fall_transition|rise_constraint|"
-                                     r"fall_constraint) \(\w+\) \{.*?values \((.*?)\);", tm.group(2), re.S):
-                    rows = re.findall(r'"([^"]*)"', t.group(2))
-                    tables[t.group(1)] = [[float(x) for x in r.split(",")] for r in rows]
-                ttype = re.search(r"timing_type : (\w+);", tm.group(2))
-                if ttype and ttype.group(1) not in ("rising_edge", "falling_edge", "clear", "preset"):
-                    cell.setdefault("constraints", {})[(pin, tm.group(1), ttype.group(1))] = tables
-                else:
-                    cell["pins"].setdefault(pin, {})[tm.group(1)] = tables
-            for mw in re.finditer(r"min_pulse_width_(high|low) : ([0-9.eE+-]+);", pbody):
-                cell.setdefault("min_pulse_width", {})[(pin, mw.group(1))] = float(mw.group(2))
-        cells[name] = cell
-    return cells
+MID = (3, 3)              # index into the 7 x 7 table: 0.4 ns input transition, 20 fF x drive
+MID_CONSTRAINT = (1, 1)   # index into the 3 x 3 constraint table: 0.4 ns clock and data
 
 
 def recheck(cname, cell, lib_cells):
-    """Fresh simulation of the first arc at MID; returns (table value, simulated, rel. error) per delay."""
+    """Fresh simulation (never from the cache) of one arc per cell at a mid-table point, and
+    for a sequential cell also the setup and hold of D at MID_CONSTRAINT: {what: (table value,
+    simulated, allowed difference)}, all in ns. A delay is allowed TOLERANCE of itself; a
+    constraint TOLERANCE of itself or one step of the bisection that found it, whichever is
+    larger (the search cannot place a constraint closer than its step)."""
     meta = registry.load(cell).CELL
     if meta.get("sequential"):
-        return _recheck_edge(cname, cell, meta, lib_cells)
-    arc = char.arcs(meta)[0]
+        return {**_recheck_edge(cname, cell, meta, lib_cells), **_recheck_constraints(cname, cell, meta, lib_cells)}
+    arc = arcs(meta)[0]
     pin, out, sense, _ = arc
-    slews, loads = char.axes(char.drive(cell))
+    slews, loads = axes(drive(cell))
     i, j = MID
-    res = char.run_arc(cell, cname, arc, char.netlist(cell), {"no_sha": True},
-                       points=[(i, j, slews[i], loads[j])])
+    res = run_arc(cell, cname, arc, netlist(cell), {"no_sha": True}, points=[(i, j, slews[i], loads[j])])
     v = res["values"][(i, j)]
     er = res["out_edge_after_rise"]
     sim = {"cell_rise": v["d_in_rise" if er == "rise" else "d_in_fall"] * 1e9,
            "cell_fall": v["d_in_fall" if er == "rise" else "d_in_rise"] * 1e9}
     tables = lib_cells[cell]["pins"][out][pin]
-    return {k: (tables[k][i][j], s, abs(tables[k][i][j] - s) / s) for k, s in sim.items()}
+    return {k: (tables[k][i][j], s, TOLERANCE * abs(s)) for k, s in sim.items()}
 
 
 def _recheck_edge(cname, cell, meta, lib_cells):
     """Sequential cells: the clock (or gate) -> Q edge at MID, fresh."""
-    from driverows import seqchar
     name, pin = ("clk_q", "CLK") if meta["sequential"]["kind"] == "ff" else ("gate_q", "GATE")
-    bench = seqchar.benches(meta)[0][name]
-    res = seqchar.edge_arc(cell, cname, bench, char.netlist(cell), {"no_sha": True}, char.drive(cell), points=[MID])
+    bench = sequential.benches(meta)[0][name]
+    res = sequential.edge_arc(cell, cname, bench, netlist(cell), {"no_sha": True}, drive(cell), points=[MID])
     v = res["values"][MID]
     tables = lib_cells[cell]["pins"]["Q"][pin]
     sim = {"cell_rise": v["d_rise"] * 1e9, "cell_fall": v["d_fall"] * 1e9}
-    return {k: (tables[k][MID[0]][MID[1]], s, abs(tables[k][MID[0]][MID[1]] - s) / s) for k, s in sim.items()}
+    return {k: (tables[k][MID[0]][MID[1]], s, TOLERANCE * abs(s)) for k, s in sim.items()}
+
+
+def _recheck_constraints(cname, cell, meta, lib_cells):
+    """Setup and hold of D (data rising) at MID_CONSTRAINT, searched afresh."""
+    clock, edge = ("CLK", "rising") if meta["sequential"]["kind"] == "ff" else ("GATE", "falling")
+    i, j = MID_CONSTRAINT
+    found = sequential.bisect(cell, cname, netlist(cell), {"no_sha": True}, meta,
+                              only={"setup_rise": [MID_CONSTRAINT], "hold_rise": [MID_CONSTRAINT]})
+    out = {}
+    for kind in ("setup", "hold"):
+        sim = found["constraints"][f"{kind}_rise"][i][j]
+        table = lib_cells[cell]["constraints"][("D", clock, f"{kind}_{edge}")]["rise_constraint"][i][j]
+        out[f"{kind}_{edge} rise_constraint"] = (table, sim, max(TOLERANCE * abs(sim), sequential.step_ns()))
+    return out
 
 
 def _run(cmd, **kw):

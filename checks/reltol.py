@@ -5,19 +5,21 @@ Usage: python -m checks.reltol"""
 import sys
 import time
 
-from driverows import ROOT, char
+from driverows import ROOT, registry
+from driverows.characterise.combinational import arcs, run_arc
+from driverows.characterise.runner import netlist
 
 CELL, CORNER, TIGHT = "drvhv_inv_1", "tt_025C_3v30", 1e-6
 
 
 def compare():
-    meta = char.registry.load(CELL).CELL
-    arc = char.arcs(meta)[0]
-    net = char.netlist(CELL)
+    meta = registry.load(CELL).CELL
+    arc = arcs(meta)[0]
+    net = netlist(CELL)
     t0 = time.monotonic()
-    base = char.run_arc(CELL, CORNER, arc, net, {})
+    base = run_arc(CELL, CORNER, arc, net, {})
     t1 = time.monotonic()
-    tight = char.run_arc(CELL, CORNER, arc, net, {"reltol": TIGHT})
+    tight = run_arc(CELL, CORNER, arc, net, {"reltol": TIGHT})
     t2 = time.monotonic()
     worst = {}
     for key in ("d_in_rise", "d_in_fall", "s_in_rise", "s_in_fall"):

@@ -41,7 +41,7 @@ def _deck(cell, net, corner, body):
 
 
 def _ngspice(text, workdir, name):
-    from driverows.char import _ngspice as run
+    from driverows.characterise.runner import ngspice as run
     log = run(text, workdir, name)
     return dict((k.lower(), float(v)) for k, v in re.findall(r"^([\w()]+)\s*=\s*([-+0-9.eE]+)", log, re.M)), log
 

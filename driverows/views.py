@@ -88,8 +88,7 @@ POINT = (1, 3)     # Liberty table point quoted in .v/.md/.yaml: 0.1 ns input, 2
 
 
 def _liberty():
-    from checks.libcheck import parse
-    from .liberty import lib_path
+    from .characterise.liberty import lib_path, parse
     path = lib_path(LIB_TT)
     return parse(path) if path.exists() else {}
 

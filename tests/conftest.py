@@ -98,9 +98,11 @@ def static_results():
 @pytest.fixture(scope="session")
 def char_results():
     """Characterisation of every cell at the CI corners (the cache skips unchanged runs)."""
-    from driverows import char, registry
+    from driverows import registry
+    from driverows.characterise.batch import characterise_all
+    from driverows.characterise.runner import CI_CORNERS
     t0 = time.monotonic()
-    out, ran = char.characterise_all(registry.cell_names(), char.CI_CORNERS, {})
-    record_stage(f"characterise {'+'.join(char.CI_CORNERS)} ({ran['simulated']} benches simulated, "
+    out, ran = characterise_all(registry.cell_names(), CI_CORNERS, {})
+    record_stage(f"characterise {'+'.join(CI_CORNERS)} ({ran['simulated']} benches simulated, "
                  f"{ran['cached']} from cache)", time.monotonic() - t0)
     return out

@@ -7,7 +7,7 @@ import pytest
 from checks import damage
 from driverows import BUILD_DIR, DESIGN_DIR
 from driverows.build import cell_gds
-from driverows.liberty import lib_path
+from driverows.characterise.liberty import lib_path, parse
 
 TAP_ROW = BUILD_DIR / "test" / "drvhv_tap__between_taps.gds"
 
@@ -68,12 +68,23 @@ def liberty_delay_halved(tmp):
     from checks import libcheck
     src = lib_path("tt_025C_3v30")
     out = damage.halve_liberty_delay(src, tmp / src.name, "drvhv_inv_1")
-    err = libcheck.recheck("tt_025C_3v30", "drvhv_inv_1", libcheck.parse(out))["cell_rise"][2]
-    return [src], ("Liberty-versus-simulation", err > libcheck.TOLERANCE)
+    table, sim, allowed = libcheck.recheck("tt_025C_3v30", "drvhv_inv_1", parse(out))["cell_rise"]
+    return [src], ("Liberty-versus-simulation", abs(table - sim) > allowed)
+
+
+def liberty_setup_times_ten(tmp):
+    """dfrtp_1's setup_rising rise_constraint table x 10 in a copy of the tt Liberty."""
+    from checks import libcheck
+    src = lib_path("tt_025C_3v30")
+    out = damage.edit_liberty_table(src, tmp / src.name, "drvhv_dfrtp_1", "rise_constraint", lambda v: v * 10,
+                                    timing_type="setup_rising")
+    table, sim, allowed = libcheck.recheck("tt_025C_3v30", "drvhv_dfrtp_1", parse(out))[
+        "setup_rising rise_constraint"]
+    return [src], ("Liberty-versus-simulation (constraint)", abs(table - sim) > allowed)
 
 
 DAMAGES = [spacing_below_rule, hvi_removed, node_contacts_removed, inputs_swapped, inner_node_cut,
-           lef_pin_moved, liberty_delay_halved]
+           lef_pin_moved, liberty_delay_halved, liberty_setup_times_ten]
 
 
 def _sha(path):
@@ -97,3 +108,19 @@ def test_the_checks_pass_the_undamaged_sources():
     assert not lef_layout.check("drvhv_nand2_1", (DESIGN_DIR / "drvhv_nand2_1.lef").read_text(),
                                 cell_gds("drvhv_nand2_1"))
     assert lvs.lvs_cell("drvhv_aoi21_1")["ok"]
+
+
+def test_constraint_recheck_passes_one_picosecond(tmp_path):
+    """A setup/hold table moved by +1 ps is within the recheck's limit: the ×10 catch above is
+    the damage's doing, not a check that fails on any change."""
+    from checks import libcheck
+    src = lib_path("tt_025C_3v30")
+    out = tmp_path / src.name
+    damage.edit_liberty_table(src, out, "drvhv_dfrtp_1", "rise_constraint", lambda v: v + 0.001,
+                              timing_type="setup_rising")
+    damage.edit_liberty_table(out, out, "drvhv_dfrtp_1", "rise_constraint", lambda v: v + 0.001,
+                              timing_type="hold_rising")
+    got = libcheck.recheck("tt_025C_3v30", "drvhv_dfrtp_1", parse(out))
+    for key in ("setup_rising rise_constraint", "hold_rising rise_constraint"):
+        table, sim, allowed = got[key]
+        assert abs(table - sim) <= allowed, f"{key}: table {table} vs fresh {sim} (allowed {allowed})"

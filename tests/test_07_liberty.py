@@ -4,32 +4,34 @@ import pytest
 
 from checks import libcheck
 from conftest import CASES
-from driverows import DriverowsError, char, registry
-from driverows.liberty import lib_path, liberty_text, same_at
+from driverows import DriverowsError, registry
+from driverows.characterise import runner
+from driverows.characterise.combinational import arcs
+from driverows.characterise.liberty import lib_path, liberty_text, parse, same_at
 
-CORNERS = char.CI_CORNERS
+CORNERS = runner.CI_CORNERS
 TIMED = [c for c in registry.cell_names() if registry.load(c).CELL.get("inputs")]   # ties/decaps: no arcs
 
 
 def test_cell_without_spec_is_one_error():
     with pytest.raises(DriverowsError, match="has no spec YAML"):
-        char.spec("drvhv_nospec_1")
+        runner.spec("drvhv_nospec_1")
 
 
 def test_spec_with_min_above_max_is_one_error():
     with pytest.raises(DriverowsError, match="out of order"):
-        char.spec("drvhv_inv_1", CASES / "spec_min_gt_max.yaml")
+        runner.spec("drvhv_inv_1", CASES / "spec_min_gt_max.yaml")
 
 
 def test_missing_corner_is_one_error():
     with pytest.raises(DriverowsError, match="unknown corner 'tt_025C_9v99'"):
-        char.corner("tt_025C_9v99")
+        runner.corner("tt_025C_9v99")
 
 
 def test_arcs_and_unateness():
-    assert char.arcs(registry.load("drvhv_inv_1").CELL) == [("A", "Y", "negative_unate", {})]
-    assert char.arcs(registry.load("drvhv_buf_2").CELL) == [("A", "X", "positive_unate", {})]
-    senses = {a[0]: a[2] for a in char.arcs(registry.load("drvhv_mux2_1").CELL)}
+    assert arcs(registry.load("drvhv_inv_1").CELL) == [("A", "Y", "negative_unate", {})]
+    assert arcs(registry.load("drvhv_buf_2").CELL) == [("A", "X", "positive_unate", {})]
+    senses = {a[0]: a[2] for a in arcs(registry.load("drvhv_mux2_1").CELL)}
     assert senses == {"A0": "positive_unate", "A1": "positive_unate", "S": "non_unate"}
 
 
@@ -44,7 +46,7 @@ def test_committed_liberty_equals_regenerated(corner, char_results):
 def test_liberty_area_equals_lef(corner):
     from driverows.lef import read_cell_shapes
     from driverows.build import cell_gds
-    cells = libcheck.parse(lib_path(corner))
+    cells = parse(lib_path(corner))
     for cell in registry.cell_names():
         (x0, y0), (x1, y1) = read_cell_shapes(cell_gds(cell), cell)["boundary"]
         assert abs(cells[cell]["area"] - (x1 - x0) * (y1 - y0)) < 1e-3, cell
@@ -71,9 +73,13 @@ def test_yosys_accepts_liberty(corner):
 
 @pytest.mark.parametrize("cell", TIMED)
 def test_one_arc_per_cell_within_10_percent(cell):
-    lib = libcheck.parse(lib_path("tt_025C_3v30"))
-    for key, (table, sim, err) in libcheck.recheck("tt_025C_3v30", cell, lib).items():
-        assert err <= libcheck.TOLERANCE, f"{cell} {key}: table {table} ns vs simulated {sim:.4g} ns"
+    lib = parse(lib_path("tt_025C_3v30"))
+    got = libcheck.recheck("tt_025C_3v30", cell, lib)
+    if registry.load(cell).CELL.get("sequential"):   # the setup and hold of D are rechecked too
+        assert {"setup_rising rise_constraint", "setup_falling rise_constraint",
+                "hold_rising rise_constraint", "hold_falling rise_constraint"} & set(got)
+    for key, (table, sim, allowed) in got.items():
+        assert abs(table - sim) <= allowed, f"{cell} {key}: table {table} ns vs simulated {sim:.4g} ns"
 
 
 def test_reltol_report():
@@ -82,3 +88,99 @@ def test_reltol_report():
     assert reltol.main() == 0
     from driverows import ROOT
     assert "| delay after input rise |" in (ROOT / "reports" / "reltol.md").read_text()
+
+
+# ---- the characterisation itself: models, pool, leakage, energy windows ----
+SAMPLE = [("drvhv_inv_1", [(1, 3), (6, 6)]), ("drvhv_nand2_1", [(3, 0)]), ("drvhv_mux2_1", [(0, 6)])]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_model_subset_gives_the_tables_of_the_full_library(corner):
+    """The run-time cut of the kit's model library against the whole library, on a sample of
+    arcs and points at each CI corner: the same measured values."""
+    from driverows.characterise.combinational import run_arc
+    from driverows.characterise.runner import netlist
+    slews, _ = None, None
+    for cell, points in SAMPLE:
+        arc = arcs(registry.load(cell).CELL)[0]
+        sl, ld = runner.axes(runner.drive(cell))
+        pts = [(i, j, sl[i], ld[j]) for i, j in points]
+        cut = run_arc(cell, corner, arc, netlist(cell), {}, points=pts)["values"]
+        full = run_arc(cell, corner, arc, netlist(cell), {"full_models": True}, points=pts)["values"]
+        for ij in cut:
+            for key in ("d_in_rise", "d_in_fall", "s_in_rise", "s_in_fall", "q_in_rise", "q_in_fall"):
+                assert f"{cut[ij][key]:.6g}" == f"{full[ij][key]:.6g}", (cell, corner, ij, key)
+
+
+def test_model_comparison_can_fail():
+    """The comparison above tells corners apart: tt models against the full library at ss differ."""
+    from driverows.characterise import models
+    assert models.subset("tt", runner.CACHE).read_text() != models.subset("ss", runner.CACHE).read_text()
+    from driverows.characterise.combinational import run_arc
+    from driverows.characterise.runner import netlist
+    arc = arcs(registry.load("drvhv_inv_1").CELL)[0]
+    sl, ld = runner.axes(1)
+    pt = [(1, 3, sl[1], ld[3])]
+    tt = run_arc("drvhv_inv_1", "tt_025C_3v30", arc, netlist("drvhv_inv_1"), {}, points=pt)["values"][(1, 3)]
+    ss = run_arc("drvhv_inv_1", "ss_100C_3v30", arc, netlist("drvhv_inv_1"), {"full_models": True},
+                 points=pt)["values"][(1, 3)]
+    assert f"{tt['d_in_rise']:.6g}" != f"{ss['d_in_rise']:.6g}"
+
+
+def test_at_most_jobs_simulators_ran_at_once(char_results):
+    from driverows import jobs
+    pool = runner.pool()
+    assert pool.workers == jobs() and 1 <= pool.most_active <= jobs()
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_no_state_of_any_cell_leaks_more_than_1_nA(corner, char_results):
+    if not corner.startswith("tt"):
+        return   # the 1 nA bound is stated at tt; ss at 100 C leaks more by nature
+    vdd = runner.corner(corner)["vdd"]
+    bad = [(r["cell"], st, f"{nw / vdd:.3g} nA") for r in char_results[corner] if r.get("leakage")
+           for st, nw in r["leakage"] if nw / vdd > 1.0]
+    assert not bad, bad
+
+
+def test_leakage_check_catches_a_latch_left_at_its_operating_point():
+    """Damage: the latch's leakage taken at a bare operating point (no transient to write the
+    state) sits at its metastable midpoint and breaks the 1 nA bound."""
+    from driverows.characterise.combinational import run_static
+    from driverows.characterise.runner import netlist
+    meta = registry.load("drvhv_dlxtp_1").CELL
+    _, leak = run_static("drvhv_dlxtp_1", "tt_025C_3v30", netlist("drvhv_dlxtp_1"), {}, {}, list(meta["inputs"]))
+    assert max(nw for _, nw in leak) / 3.3 > 1.0, leak
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_supply_energy_of_an_output_rise_never_falls_as_load_rises(corner, char_results):
+    """What the supply delivers for an output rise (internal energy + C*V^2) grows with the load
+    at every input transition; an energy window closing on a still-moving output loses most at
+    the largest loads and breaks this. (Internal energy alone may fall with load at slow inputs:
+    a heavier output moves later, so less short-circuit current flows; both runners also check
+    that every window closes after its output has settled.)"""
+    vdd = runner.corner(corner)["vdd"]
+    lib = parse(lib_path(corner))
+    bad = []
+    for cell, data in lib.items():
+        for (out, rel, kind), tab in data.get("power", {}).items():
+            if kind != "rise_power":
+                continue
+            for i, row in enumerate(tab["values"]):
+                total = [e + c * vdd * vdd for e, c in zip(row, tab["loads"])]
+                if any(b < a for a, b in zip(total, total[1:])):
+                    bad.append((cell, rel, i, total))
+    assert not bad, bad[:3]
+
+
+def test_energy_window_check_catches_a_short_window():
+    """Damage: inputs held 6 ns instead of 12 ns; the output has not settled at the slowest
+    point when the window closes, and the run refuses to make a table."""
+    from driverows.characterise.combinational import run_arc
+    from driverows.characterise.runner import netlist
+    arc = arcs(registry.load("drvhv_inv_1").CELL)[0]
+    sl, ld = runner.axes(1)
+    with pytest.raises(DriverowsError, match="not settled inside its energy window"):
+        run_arc("drvhv_inv_1", "tt_025C_3v30", arc, netlist("drvhv_inv_1"), {"hold_ns": 6.0},
+                points=[(6, 6, sl[6], ld[6])])

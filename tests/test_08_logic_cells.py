@@ -18,8 +18,7 @@ def test_the_thirteen_cells_are_registered():
 
 @pytest.fixture(scope="module")
 def tt_lib():
-    from checks.libcheck import parse
-    from driverows.liberty import lib_path
+    from driverows.characterise.liberty import lib_path, parse
     return parse(lib_path("tt_025C_3v30"))
 
 

@@ -6,8 +6,9 @@ import pytest
 import yaml
 
 from checks import libcheck
-from driverows import DESIGN_DIR, char, registry
-from driverows.liberty import lib_path
+from driverows import DESIGN_DIR, registry
+from driverows.characterise.liberty import lib_path, parse
+from driverows.characterise.runner import CI_CORNERS
 from driverows.views import SEQ_LIMITS_NS, seq_figures
 
 SEQ = ["drvhv_dfrtp_1", "drvhv_dlxtp_1"]
@@ -20,7 +21,7 @@ def test_sequential_cells_are_registered_with_their_stimulus():
         assert (SEQUENCES / f"{cell}_sequence.yaml").is_file()
 
 
-@pytest.mark.parametrize("corner", char.CI_CORNERS)
+@pytest.mark.parametrize("corner", CI_CORNERS)
 @pytest.mark.parametrize("cell", SEQ)
 def test_liberty_has_the_sequential_model_within_spec(cell, corner):
     text = lib_path(corner).read_text()
@@ -31,14 +32,14 @@ def test_liberty_has_the_sequential_model_within_spec(cell, corner):
              "min_pulse_width_high", "min_pulse_width_low", "internal_power", "leakage_power"] if kind == "ff" else
             ["rising_edge", "setup_falling", "hold_falling", "min_pulse_width_high", "internal_power"])
     assert not [n for n in need if n not in body]
-    fig = seq_figures(cell, libcheck.parse(lib_path(corner)))
+    fig = seq_figures(cell, parse(lib_path(corner)))
     spec = yaml.safe_load((DESIGN_DIR / f"{cell}.yaml").read_text())["spec"]
     for key, v in fig.items():
         assert v <= spec[f"{key}_ns"]["max"] == SEQ_LIMITS_NS[key], f"{cell} {corner} {key} {v:.3f} ns"
     assert fig["clk_to_q"] > 0 and fig["min_pulse_width"] > 0
 
 
-@pytest.mark.parametrize("corner", char.CI_CORNERS)
+@pytest.mark.parametrize("corner", CI_CORNERS)
 def test_opensta_checks_setup_and_hold_on_a_two_flop_path(corner):
     res = libcheck.sta_two_flops(lib_path(corner))
     assert res["code"] == 0, res["log"][-2000:]
@@ -46,7 +47,7 @@ def test_opensta_checks_setup_and_hold_on_a_two_flop_path(corner):
     assert res["setup_slack"] and res["hold_slack"] and min(res["hold_slack"]) > 0, res["log"][-3000:]
 
 
-@pytest.mark.parametrize("corner", char.CI_CORNERS)
+@pytest.mark.parametrize("corner", CI_CORNERS)
 def test_yosys_maps_the_async_reset_flop_onto_dfrtp(corner):
     res = libcheck.yosys_check(lib_path(corner))
     assert res["code"] == 0, res["log"][-2000:]

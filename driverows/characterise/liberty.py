@@ -1,11 +1,14 @@
 """Liberty writer: one file per corner, lib/drvhv__<corner>.lib, from characterisation
-results. Numbers are written to 4 significant digits (the rounding the committed files are
+results (and `parse`, the reader the checks and the datasheets use). Numbers are written to 4 significant digits (the rounding the committed files are
 compared at). Units: ns, pF, V, mA, nW; internal power tables hold energy in pJ."""
 import re
+from pathlib import Path
 
-from . import LIB_DIR_NAME, ROOT, registry
-from .files import write_atomic
-from .row import RowTemplate
+from .. import LIB_DIR_NAME, ROOT, registry
+from ..files import write_atomic
+from ..row import RowTemplate
+from .runner import axes, corner as corner_of, drive
+from .sequential import CONSTRAINT_SLEWS
 
 LIB_NAME = "drvhv"
 SIG = 4
@@ -15,8 +18,8 @@ def num(v):
     return f"{v:.{SIG}g}"
 
 
-def lib_path(cname):
-    return ROOT / LIB_DIR_NAME / f"{LIB_NAME}__{cname}.lib"
+def lib_path(cname, lib_dir=None):
+    return Path(lib_dir or ROOT / LIB_DIR_NAME) / f"{LIB_NAME}__{cname}.lib"
 
 
 def _table(name, tpl, slews, loads, rows):
@@ -59,7 +62,6 @@ def _edge_timing(related, ttype, e, tpl, fall_only=False, sense=None):
 
 
 def _constraint(related, ttype, rise, fall):
-    from .seqchar import CONSTRAINT_SLEWS
     t = [f"      timing () {{\n        related_pin : \"{related}\";\n        timing_type : {ttype};"]
     for name, tab in (("rise_constraint", rise), ("fall_constraint", fall)):
         if tab:
@@ -72,7 +74,6 @@ def seq_cell_text(res, corner, out):
     """Flop (ff group, CLK -> Q rising_edge, RESET_B -> Q clear, setup/hold of D and
     recovery/removal of RESET_B against CLK rise, min pulse widths) or latch (latch group,
     D -> Q transparent, GATE -> Q rising_edge, setup/hold of D against GATE fall)."""
-    from .char import drive
     meta, kind = res["meta"], res["sequential"]
     seq, c, p = meta["sequential"], res["checks"]["constraints"], res["checks"]["pulses"]
     tpl = f"drvhv_7x7_x{drive(res['cell'])}"
@@ -134,7 +135,6 @@ def seq_cell_text(res, corner, out):
 
 
 def cell_text(res, corner, row):
-    from .char import drive
     cell, meta = res["cell"], res["meta"]
     dsn = registry.generate(cell, row)
     area = dsn.params["width"] * dsn.params["height"] / 1e6   # equal to the LEF SIZE
@@ -201,7 +201,6 @@ def cell_text(res, corner, row):
 
 
 def header(cname, corner, drives):
-    from .char import axes
     nom = {"tt": "typical", "ss": "slow", "ff": "fast"}[corner["model"]]
     t = [f"library ({LIB_NAME}__{cname}) {{",
          "  /* DRVHV_SKY130A: sky130 g5v0d10v5 cells, characterised by driverows (ngspice 45 on",
@@ -224,7 +223,6 @@ def header(cname, corner, drives):
          "  default_cell_leakage_power : 0;", "  default_fanout_load : 1;", "  default_inout_pin_cap : 0;",
          "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;", "  default_leakage_power_density : 0;",
          f"  default_max_transition : {num(axes(1)[0][-1])};"]
-    from .seqchar import CONSTRAINT_SLEWS
     t.append(f"  lu_table_template (drvhv_constraint_3x3) {{\n    variable_1 : related_pin_transition;\n"
              f"    variable_2 : constrained_pin_transition;\n"
              f"    index_1 (\"{', '.join(num(s) for s in CONSTRAINT_SLEWS)}\");\n"
@@ -244,7 +242,6 @@ def header(cname, corner, drives):
 
 
 def liberty_text(cname, results):
-    from .char import corner as corner_of, drive
     corner = corner_of(cname)
     row = RowTemplate()
     drives = {drive(r["cell"]) for r in results if not (r.get("physical_only") or r.get("static"))} or {1}
@@ -271,6 +268,44 @@ def same_at(a, b, digits=3):
     return True
 
 
-def write_liberty(cname, results):
+def write_liberty(cname, results, lib_dir=None):
     text = liberty_text(cname, results)
-    return write_atomic(lib_path(cname), text)
+    return write_atomic(lib_path(cname, lib_dir), text)
+
+
+def parse(path):
+    """{cell: {'area', 'pins': {out: {related: {table: rows}}}, 'constraints': {(pin, related,
+    timing_type): {table: rows}}, 'min_pulse_width': {(pin, high|low): ns}}} of a Liberty file."""
+    text = Path(path).read_text()
+    cells = {}
+    for m in re.finditer(r"\n  cell \((\w+)\) \{(.*?)\n  \}", text, re.S):
+        name, body = m.group(1), m.group(2)
+        cell = {"area": float(re.search(r"area : ([0-9.]+);", body).group(1)), "pins": {}}
+        for pm in re.finditer(r"\n    pin \((\w+)\) \{(.*?)\n    \}", body, re.S):
+            pin, pbody = pm.group(1), pm.group(2)
+            for tm in re.finditer(r"timing \(\) \{\s*related_pin : \"(\w+)\";(.*?)\n      \}", pbody, re.S):
+                tables = {}
+                for t in re.finditer(r"(cell_rise|cell_fall|rise_transition|fall_transition|rise_constraint|"
+                                     r"fall_constraint) \(\w+\) \{.*?values \((.*?)\);", tm.group(2), re.S):
+                    rows = re.findall(r'"([^"]*)"', t.group(2))
+                    tables[t.group(1)] = [[float(x) for x in r.split(",")] for r in rows]
+                ttype = re.search(r"timing_type : (\w+);", tm.group(2))
+                if ttype and ttype.group(1) not in ("rising_edge", "falling_edge", "clear", "preset"):
+                    cell.setdefault("constraints", {})[(pin, tm.group(1), ttype.group(1))] = tables
+                else:
+                    cell["pins"].setdefault(pin, {})[tm.group(1)] = tables
+            for ip in re.finditer(r"internal_power \(\) \{\s*related_pin : \"(\w+)\";(.*?)\n      \}", pbody, re.S):
+                for t in re.finditer(r'(rise_power|fall_power) \(\w+\) \{.*?index_2 \("([^"]*)"\);.*?values \((.*?)\);',
+                                     ip.group(2), re.S):
+                    rows = re.findall(r'"([^"]*)"', t.group(3))
+                    cell.setdefault("power", {})[(pin, ip.group(1), t.group(1))] = {
+                        "loads": [float(x) for x in t.group(2).split(",")],
+                        "values": [[float(x) for x in r.split(",")] for r in rows]}
+            for mw in re.finditer(r"min_pulse_width_(high|low) : ([0-9.eE+-]+);", pbody):
+                cell.setdefault("min_pulse_width", {})[(pin, mw.group(1))] = float(mw.group(2))
+        cell["leakage"] = [float(v) for v in re.findall(r'leakage_power \(\) \{ when : "[^"]*"; value : ([-0-9.eE+]+);', body)]
+        lk = re.search(r"cell_leakage_power : ([-0-9.eE+]+);", body)
+        if lk:
+            cell["cell_leakage"] = float(lk.group(1))
+        cells[name] = cell
+    return cells

@@ -1,4 +1,0 @@
-@alter@
-op
-let @tag@ = -i(VPWR)
-print @tag@

@@ -1,0 +1,3 @@
+* leakage of the combinational instances at the DC operating point
+op
+@prints@

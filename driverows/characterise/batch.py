@@ -1,0 +1,42 @@
+"""Characterise cells at corners: one orchestrating thread per (corner, cell), every
+simulator process through the runner's one pool (jobs() at a time)."""
+from concurrent.futures import ThreadPoolExecutor
+
+from .. import registry
+from . import runner, sequential
+from .combinational import arcs, run_arc, run_static
+from .runner import netlist, spec
+
+
+def characterise(cell, cname, opts):
+    mod = registry.load(cell)
+    meta = mod.CELL
+    spec(cell)
+    if not hasattr(mod, "DEVICES") and not meta.get("inputs"):
+        return {"cell": cell, "meta": meta, "physical_only": True}
+    net = netlist(cell)
+    if meta.get("sequential"):
+        return sequential.characterise(cell, cname, opts, meta, net)
+    inputs = list(meta.get("inputs") or [])
+    if not inputs:   # ties and decaps: leakage and pins, no timing
+        _, leak = run_static(cell, cname, net, opts, {}, [])
+        return {"cell": cell, "meta": meta, "static": True, "leakage": leak}
+    arc_list = arcs(meta)
+    res = {"cell": cell, "meta": meta, "arcs": [run_arc(cell, cname, arc, net, opts) for arc in arc_list]}
+    pin_states = {}
+    for pin, _, _, st in arc_list:
+        pin_states.setdefault(pin, st)
+    res["pincap"], res["leakage"] = run_static(cell, cname, net, opts, pin_states, inputs)
+    return res
+
+
+def characterise_all(cells, cnames, opts):
+    """({corner: [result per cell, in the order of cells]}, {'simulated': n, 'cached': n}).
+    The orchestrating threads only wait; the pool decides what runs, the sequential cells'
+    search rounds first."""
+    tasks = [(cname, c) for c in cells for cname in cnames]
+    before = dict(runner.RUNS)
+    with ThreadPoolExecutor(max_workers=max(1, len(tasks))) as orchestrators:
+        res = dict(zip(tasks, orchestrators.map(lambda t: characterise(t[1], t[0], opts), tasks)))
+    return ({cname: [res[(cname, c)] for c in cells] for cname in cnames},
+            {k: runner.RUNS[k] - before[k] for k in runner.RUNS})

@@ -1,0 +1,166 @@
+"""Combinational cells: logic functions and their sensitised arcs, the 7 x 7 arc tables
+(char/comb_arc.spi + comb_arc.meas, one ngspice process per input-transition row) and the
+static deck of every cell (char/static.spi: input capacitance and leakage in one process)."""
+import itertools
+from pathlib import Path
+
+from .. import DriverowsError
+from .runner import (CACHE, SETTLE, SLEW_HI, SLEW_LO, TSTEP_NS, axes, common, drive, fill, measure, simulate,
+                     simulate_table, template)
+
+T_RISE_NS, HOLD_NS = 1.0, 12.0       # input rises at T_RISE_NS, falls HOLD_NS later
+INF = float("inf")
+
+
+# ---- logic functions (Liberty syntax: ! & | ^ and parentheses) ----
+def evaluate(function, values):
+    expr = function.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
+    return int(bool(eval(expr, {"__builtins__": {}}, {k: bool(v) for k, v in values.items()})))
+
+
+def arcs(meta):
+    """[(input, output, sense, {other input: level})] with a sensitising assignment each.
+    An input that can move the output both ways (mux2's S) is non_unate: it is measured
+    with the first assignment that makes it positive, and its tables say so."""
+    out = []
+    if meta.get("sequential"):   # their arcs are edges and constraints: .sequential
+        return out
+    inputs = list(meta["inputs"])
+    for o, fn in meta["outputs"].items():
+        for pin in inputs:
+            others = [p for p in inputs if p != pin]
+            found = {}
+            for combo in itertools.product((0, 1), repeat=len(others)):
+                st = dict(zip(others, combo))
+                lo, hi = evaluate(fn, {**st, pin: 0}), evaluate(fn, {**st, pin: 1})
+                if lo != hi:
+                    found.setdefault("positive_unate" if hi > lo else "negative_unate", st)
+            if not found:
+                continue
+            if len(found) == 2:
+                out.append((pin, o, "non_unate", found["positive_unate"]))
+            else:
+                (sense, st), = found.items()
+                out.append((pin, o, sense, st))
+    return out
+
+
+def _static(vdd, levels, prefix="VS", suffix=""):
+    return "\n".join(f"{prefix}_{p}{suffix} {p}{suffix} 0 {vdd * v}" for p, v in levels.items())
+
+
+def run_arc(cell, cname, arc, net, opts, points=None, priority=1):
+    """Simulate (or reuse) and measure one arc on its table grid; returns the tables.
+    opts['hold_ns'] shortens the time between the input edges (a damaged window, for the
+    test that proves the settling check can fail)."""
+    pin, out, sense, st = arc
+    base = common(cell, cname, net, opts)
+    vdd = base["vdd"]
+    slews, loads = axes(drive(cell))
+    grid = points or [(i, j, s, c) for i, s in enumerate(slews) for j, c in enumerate(loads)]
+    hold = opts.get("hold_ns", HOLD_NS)
+    t_fall = T_RISE_NS + hold
+    tstop = T_RISE_NS + 2 * hold
+    point_tpl = template("comb_arc_point.spi")
+
+    def deck_for(pts):
+        text = "\n".join(fill(point_tpl, slew=s, load=round(c * 1000, 6), tstep=TSTEP_NS, tstop=tstop,
+                               raw=f"p_{i}_{j}.raw", **{"in": pin, "out": out}) for i, j, s, c in pts)
+        return fill(template("comb_arc.spi"), **base, points=text, **{"in": pin, "out": out},
+                    t_rise=f"{T_RISE_NS}n", t_fall=f"{t_fall}n", v_in0=0, v_in1=vdd, static_inputs=_static(vdd, st))
+    tag = f"{cell}.{cname}.{pin}-{out}" + (".reltol" + str(opts["reltol"]) if opts.get("reltol") else "")
+    runs = simulate_table(grid, deck_for, Path(net).read_text(), CACHE / "runs" / tag, opts, priority)
+    # measurements, re-done from the kept raw files every time
+    er, ef = ("fall", "rise") if sense == "negative_unate" else ("rise", "fall")
+    frac = {"rise": (SLEW_LO, SLEW_HI), "fall": (SLEW_HI, SLEW_LO)}
+    settle = {"rise": 1 - SETTLE, "fall": SETTLE}
+    win_r, win_f = T_RISE_NS - 0.1, t_fall - 0.1
+    meas_tpl = template("comb_arc.meas")
+    names = ["d_in_rise", "d_in_fall", "s_in_rise", "s_in_fall", "q_in_rise", "q_in_fall", "e_in_rise", "e_in_fall"]
+    vals = {}
+    for pts, d, _ in runs:
+        blocks = [(f"p_{i}_{j}.raw", fill(
+            meas_tpl, **{"in": pin.lower(), "out": out.lower()}, v50=vdd / 2, edge_r=er, edge_f=ef,
+            v_from_r=vdd * frac[er][0], v_to_r=vdd * frac[er][1], v_from_f=vdd * frac[ef][0],
+            v_to_f=vdd * frac[ef][1], v_settle_r=vdd * settle[er], v_settle_f=vdd * settle[ef],
+            t_rise_win=win_r, t_fall_win=win_f, tstop=tstop)) for i, j, _, _ in pts]
+        got = measure(d, blocks, names)
+        vals.update({(i, j): got.get(k, {}) for k, (i, j, _, _) in enumerate(pts)})
+    d = runs[0][1].parent
+    missing = [ij for ij, v in vals.items() if any(n not in v for n in names[:6])]
+    if missing:
+        raise DriverowsError(f"{tag}: measurements missing at {missing[:3]} (see {d}.row*/measure.spi): "
+                             f"{sorted(set(names) - set(vals[missing[0]]))}")
+    # every energy window must close after the output has settled
+    # (a settling time ngspice could not find: the output never came within 1 % of its rail)
+    late = [(ij, v.get("e_in_rise", INF) * 1e9, v.get("e_in_fall", INF) * 1e9) for ij, v in vals.items()
+            if v.get("e_in_rise", INF) * 1e9 >= win_f or v.get("e_in_fall", INF) * 1e9 >= tstop]
+    if late:
+        raise DriverowsError(f"{tag}: the output has not settled inside its energy window at {late[:3]} "
+                             f"(windows end {win_f} / {tstop} ns)")
+    return {"arc": arc, "sense": sense, "slews": slews, "loads": loads, "values": vals,
+            "out_edge_after_rise": er, "ran": any(r for _, _, r in runs), "windows_ns": (win_f, tstop)}
+
+
+def run_static(cell, cname, net, opts, pin_states, inputs, leak_stimuli=None, priority=1):
+    """Input capacitance per pin and leakage per input state in one ngspice process:
+    ({pin: pF}, [(state, nW)]). `pin_states` {pin: {other input: level}} holds the other inputs
+    while one pin's capacitance is measured. `leak_stimuli` (sequential cells) gives for each
+    state {pin: PWL text} that writes it ('states'), the output's name and expected level per
+    state ('output', 'q') and 'settle' (t_set, t_stop ns); without it the states are DC levels
+    at the operating point."""
+    base = common(cell, cname, net, opts)
+    vdd, ports = base["vdd"], base["ports"].split()
+    states = list(itertools.product((0, 1), repeat=len(inputs)))
+    inst, cap_meas, leak = [], [], []
+
+    def dut(name, suffix, supply="VPWR"):
+        nets = [supply if p == "VPWR" else p if p == "VGND" else f"{p}{suffix}" for p in ports]
+        return f"{name} {' '.join(nets)} {cell}"
+
+    for pin, st in pin_states.items():
+        sfx = f"_c{pin}"
+        inst += [f"VC_{pin} {pin}{sfx} 0 PWL(0 0 1n 0 3n {vdd} 6n {vdd} 8n 0)", _static(vdd, st, suffix=sfx),
+                 dut(f"XC_{pin}", sfx)]
+        cap_meas += [f"meas tran qr_{pin} integ i(VC_{pin}) from=0.9n to=5n",
+                     f"meas tran qf_{pin} integ i(VC_{pin}) from=5n to=10n"]
+    for k, st in enumerate(states):
+        sfx = f"_l{k}"
+        inst.append(f"VPWR_L{k} VPWR{sfx} 0 {vdd}")
+        if leak_stimuli:
+            inst += [f"VL_{p}{sfx} {p}{sfx} 0 {pwl}" for p, pwl in leak_stimuli["states"][k].items()]
+        else:
+            inst.append(_static(vdd, dict(zip(inputs, st)), prefix="VL", suffix=sfx))
+        inst.append(dut(f"XL_{k}", sfx, supply=f"VPWR{sfx}"))
+    if leak_stimuli:
+        t_set, t_stop = leak_stimuli["settle"]
+        out = leak_stimuli["output"]
+        meas = [f"meas tran leak_{k} avg i(VPWR_L{k}) from={t_stop * 0.9}n to={t_stop}n" for k in range(len(states))]
+        meas += [f"meas tran state_{k} find v({out}_l{k}) at={t_stop}n" for k in range(len(states))]
+        leak_control = fill(template("static_leak_tran.spi"), t_set=t_set, t_stop=t_stop, t_max=t_stop / 10,
+                            t_step=10, meas="\n".join(meas))
+    else:
+        leak_control = fill(template("static_leak_op.spi"), prints="\n".join(
+            f"let leak_{k} = i(VPWR_L{k})\nprint leak_{k}" for k in range(len(states))))
+    deck = fill(template("static.spi"), **base, instances="\n".join(i for i in inst if i),
+                cap_meas="\n".join(cap_meas), leak_control=leak_control, tstep=TSTEP_NS)
+    d, _ = simulate(deck, Path(net).read_text(), CACHE / "runs" / f"{cell}.{cname}.static", opts, priority)
+    text = (d / "bench.log").read_text()
+    val = lambda name: _value(text, name, cell, cname, d)  # noqa: E731
+    caps = {pin: (abs(val(f"qr_{pin}")) + abs(val(f"qf_{pin}"))) / 2 / vdd * 1e12 for pin in pin_states}
+    # the supply source's current is negative when it delivers power
+    leakage = [(dict(zip(inputs, st)), -val(f"leak_{k}") * vdd * 1e9) for k, st in enumerate(states)]
+    if leak_stimuli:   # the leakage belongs to the state the stimulus meant to write
+        wrong = [(k, leak_stimuli["q"][k], val(f"state_{k}")) for k in range(len(states))
+                 if abs(val(f"state_{k}") - vdd * leak_stimuli["q"][k]) > 0.1 * vdd]
+        if wrong:
+            raise DriverowsError(f"{cell} {cname}: leakage states not written (state, Q wanted, Q got): {wrong}")
+    return caps, leakage
+
+
+def _value(text, name, cell, cname, d):
+    import re
+    m = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.M | re.I)   # ngspice lowercases names
+    if not m:
+        raise DriverowsError(f"{cell} {cname}: {name} not measured (see {d}/bench.log)")
+    return float(m.group(1))

@@ -1,0 +1,327 @@
+"""Sequential cells (flop and latch): edge arcs, constraints and pulse widths, leakage per
+state.
+
+- edge arcs (CLK -> Q rising_edge, RESET_B -> Q clear, GATE -> Q) as 7 x 7 tables, one
+  process per input-transition row, char/seq.spi + char/seq_edge.meas; each output edge has its own
+  energy window, PERIOD_NS long, that opens before the slowest input ramp starts and must
+  close after Q has settled (checked at every point); the latch's transparent D -> Q arc is a
+  combinational arc (combinational.run_arc with GATE held high);
+- constraints (setup/hold of D, recovery/removal of RESET_B, 3 x 3 tables over the clock's
+  and the constrained pin's transition) and minimum pulse widths: bisection on the offset
+  (or width), ROUNDS halvings of the search range (4 ns / 2^9 = 7.8 ps), every task's point of
+  a round in its own process (models load in ~0.05 s), each cached; pass = the output ends
+  at the right level and, where it must move, moves within 10 % of its delay at the safe end
+  of the range (the usual push-out criterion); char/seq_check.meas;
+- input capacitance and leakage in the static deck, the leakage after a transient that
+  writes each state (a bare operating point leaves the closed latch at its metastable
+  midpoint, 161 uA).
+"""
+import tempfile
+from pathlib import Path
+
+from .. import DriverowsError
+from .combinational import run_arc, run_static
+from .runner import (CACHE, SETTLE, SLEW_HI, SLEW_LO, TSTEP_NS, axes, common, drive, fill, measure, simulate_many,
+                     simulate_table, template)
+
+T_EDGE, TSTOP = 10.0, 16.0           # ns: the edge under test, end of each constraint run
+PUSH_OUT = 1.10                      # a constraint holds while clock-to-output stays within 10 %
+ROUNDS = 9                           # bisection rounds: range / 2^9 (7.8 ps for 4 ns)
+CONSTRAINT_SLEWS = (0.1, 0.4, 1.6)   # ns, 20-80 %: index_1 (clock) and index_2 (data)
+FAST = "0.1n"                        # every edge not under test
+PERIOD_NS = 20.0                     # edge benches: time from one measured edge to the next
+E1, E2 = 10.0, 50.0                  # ... the two measured edges (Q rises after E1, falls after E2)
+WIN_LEAD = 3.0                       # a window opens this long before its edge (> 3.2 ns / 0.6 / 2)
+PRIORITY = 0                         # the pool runs these first: each search round waits for the last
+
+
+def _pwl(v0, events, vdd):
+    """PWL text from (time expression, level 0/1, ramp expression) events; each ramp is
+    centred on its time, so offsets and delays are 50 % to 50 %."""
+    pts, prev = [f"0 {v0 * vdd}"], v0
+    for t, lvl, ramp in events:
+        pts += [f"'{t}-({ramp})/2' {prev * vdd}", f"'{t}+({ramp})/2' {lvl * vdd}"]
+        prev = lvl
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def _ns(v):
+    return f"{v}n"
+
+
+# ---- stimuli: {pin: (initial level, [(time, level, ramp), ...])} per bench ----
+def flop_benches():
+    clk, d, rb = "CLK", "D", "RESET_B"
+    reset = (0, [(_ns(1), 1, FAST)])
+    b = {}
+    # CLK -> Q: capture 1 at E1; clock falls and D falls between the windows; capture 0 at E2
+    b["clk_q"] = {"edge": clk, "edge_kind": "rise", "td": (E1 - WIN_LEAD, E2 - WIN_LEAD), "tstop": E2 + PERIOD_NS,
+                  "src": {rb: reset, d: (1, [(_ns(E1 + PERIOD_NS + 4), 0, FAST)]),
+                          clk: (0, [(_ns(E1), 1, "slew/0.6"), (_ns(E1 + PERIOD_NS), 0, FAST),
+                                    (_ns(E2), 1, "slew/0.6")])}}
+    # RESET_B -> Q (clear): capture 1 at 4 ns, reset falls at E1
+    b["clear"] = {"edge": rb, "edge_kind": "fall", "td": (None, E1 - WIN_LEAD), "tstop": E1 + PERIOD_NS,
+                  "src": {rb: (0, [(_ns(1), 1, FAST), (_ns(E1), 0, "slew/0.6")]), d: (1, []),
+                          clk: (0, [(_ns(4), 1, FAST)])}}
+    pre = [(_ns(2), 1, FAST), (_ns(4), 0, FAST)]
+    q1 = {rb: reset, clk: (0, pre)}   # preamble: Q = 1 from the edge at 2 ns
+    edge = (_ns(T_EDGE), 1, "slew/0.6")
+    checks = {
+        # name: (stimulus with 'off', pass kind, expected end, search range ns)
+        "setup_rise": ({rb: reset, d: (0, [(f"{T_EDGE}n-off", 1, "dslew/0.6")]), clk: (0, [edge])},
+                       "capture", 1, (-1.0, 3.0)),
+        "setup_fall": ({**q1, d: (1, [(f"{T_EDGE}n-off", 0, "dslew/0.6")]),
+                        clk: (0, [*pre, edge])}, "capture", 0, (-1.0, 3.0)),
+        "hold_rise": ({**q1, d: (1, [(_ns(5), 0, FAST), (f"{T_EDGE}n+off", 1, "dslew/0.6")]),
+                       clk: (0, [*pre, edge])}, "capture", 0, (-2.0, 2.0)),
+        "hold_fall": ({rb: reset, d: (0, [(_ns(5), 1, FAST), (f"{T_EDGE}n+off", 0, "dslew/0.6")]),
+                       clk: (0, [edge])}, "capture", 1, (-2.0, 2.0)),
+        "recovery_rise": ({rb: (0, [(f"{T_EDGE}n-off", 1, "dslew/0.6")]), d: (1, []), clk: (0, [edge])},
+                          "capture", 1, (-1.0, 3.0)),
+        "removal_rise": ({rb: (0, [(f"{T_EDGE}n+off", 1, "dslew/0.6")]), d: (1, []), clk: (0, [edge])},
+                         "stay", 0, (-2.0, 2.0)),
+    }
+    pulses = {
+        "CLK_high": ({rb: reset, d: (1, []), clk: (0, [(_ns(T_EDGE), 1, FAST), (f"{T_EDGE}n+w", 0, FAST)])},
+                     "end", 1),
+        "CLK_low": ({rb: reset, d: (0, [(_ns(5), 1, FAST)]),
+                     clk: (1, [(_ns(T_EDGE), 0, FAST), (f"{T_EDGE}n+w", 1, FAST)])}, "end", 1),
+        "RESET_B_low": ({rb: (0, [(_ns(1), 1, FAST), (_ns(T_EDGE), 0, FAST), (f"{T_EDGE}n+w", 1, FAST)]),
+                         d: (1, []), clk: (0, [(_ns(3), 1, FAST)])}, "end", 0),
+    }
+    return b, checks, pulses
+
+
+def latch_benches():
+    g, d = "GATE", "D"
+    # GATE -> Q: closed at 2 ns, D rises at 4 ns, GATE opens at E1 (Q rises); closed again and
+    # D falls between the windows; GATE opens at E2 (Q falls)
+    b = {"gate_q": {"edge": g, "edge_kind": "rise", "td": (E1 - WIN_LEAD, E2 - WIN_LEAD), "tstop": E2 + PERIOD_NS,
+                    "src": {g: (1, [(_ns(2), 0, FAST), (_ns(E1), 1, "slew/0.6"), (_ns(E1 + PERIOD_NS), 0, FAST),
+                                    (_ns(E2), 1, "slew/0.6")]),
+                            d: (0, [(_ns(4), 1, FAST), (_ns(E1 + PERIOD_NS + 4), 0, FAST)])}}}
+    fall = (_ns(T_EDGE), 0, "slew/0.6")
+    checks = {
+        "setup_rise": ({g: (1, [fall]), d: (0, [(f"{T_EDGE}n-off", 1, "dslew/0.6")])}, "end", 1, (-1.0, 3.0)),
+        "setup_fall": ({g: (1, [fall]), d: (1, [(f"{T_EDGE}n-off", 0, "dslew/0.6")])}, "end", 0, (-1.0, 3.0)),
+        "hold_rise": ({g: (1, [fall]), d: (0, [(f"{T_EDGE}n+off", 1, "dslew/0.6")])}, "stay", 0, (-2.0, 2.0)),
+        "hold_fall": ({g: (1, [fall]), d: (1, [(f"{T_EDGE}n+off", 0, "dslew/0.6")])}, "stay", 1, (-2.0, 2.0)),
+    }
+    pulses = {"GATE_high": ({g: (1, [(_ns(2), 0, FAST), (_ns(T_EDGE), 1, FAST), (f"{T_EDGE}n+w", 0, FAST)]),
+                             d: (0, [(_ns(5), 1, FAST)])}, "end", 1)}
+    return b, checks, pulses
+
+
+def benches(meta):
+    kind = meta["sequential"]["kind"]
+    return {"ff": flop_benches, "latch": latch_benches}[kind]()
+
+
+# ---- leakage: a transient writes each input state (and the stored bit with it) ----
+LEAK_SETTLE_NS = (9.0, 1.0e7)        # the state is written by 9 ns, the current averaged near 10 ms
+
+
+def leakage_stimuli(kind, inputs, vdd):
+    """{'states': [{pin: PWL}], 'q': [Q written], 'output', 'settle': (t_set, t_stop)}, states in the order of
+    itertools.product over `inputs`. Flop: reset released at 1 ns, D captured at 3 ns, then
+    CLK and RESET_B go to their final levels; latch: transparent until 3 ns (Q = D), then
+    GATE goes to its final level."""
+    import itertools
+    states, q = [], []
+    for st in itertools.product((0, 1), repeat=len(inputs)):
+        s = dict(zip(inputs, st))
+        if kind == "ff":
+            src = {"RESET_B": (0, [(_ns(1), 1, FAST)] + ([(_ns(8), 0, FAST)] if not s["RESET_B"] else [])),
+                   "D": (s["D"], []),
+                   "CLK": (0, [(_ns(3), 1, FAST), (_ns(5), 0, FAST)] + ([(_ns(7), 1, FAST)] if s["CLK"] else []))}
+        else:
+            src = {"GATE": (1, [] if s["GATE"] else [(_ns(3), 0, FAST)]), "D": (s["D"], [])}
+        states.append({p: _pwl(v0, ev, vdd) for p, (v0, ev) in src.items()})
+        q.append(0 if kind == "ff" and not s["RESET_B"] else s["D"])
+    return {"states": states, "q": q, "output": "Q", "settle": LEAK_SETTLE_NS}
+
+
+# ---- decks ----
+def _sources(src, vdd):
+    return "\n".join(f"V_{p} {p} 0 {_pwl(v0, ev, vdd)}" for p, (v0, ev) in src.items())
+
+
+def _deck(cell, cname, net, opts, src, what, points, out="Q"):
+    base = common(cell, cname, net, opts)
+    return fill(template("seq.spi"), **base, what=what, sources=_sources(src, base["vdd"]),
+                params="slew dslew load off w", points=points, out=out), base
+
+
+def _point(alter, raw, pins, out="Q", tstop=TSTOP):
+    return fill(template("seq_point.spi"), alter="\n".join(f"alterparam {k}={v}" for k, v in alter.items()),
+                tstep=TSTEP_NS, tstop=tstop, raw=raw, vectors=" ".join(f"v({p})" for p in [*pins, out]))
+
+
+def edge_arc(cell, cname, bench, net, opts, drive=1, points=None):
+    """7 x 7 tables of one edge arc: {'slews', 'loads', 'values': {(i, j): {d_rise, ...}}};
+    `points` [(i, j)] simulates only those (a recheck)."""
+    slews, loads = axes(drive)
+    grid = points or [(i, j) for i in range(len(slews)) for j in range(len(loads))]
+    pins = list(bench["src"])
+    tstop = bench["tstop"]
+
+    def deck_for(pts):
+        text = "\n".join(_point({"slew": f"{slews[i]}n", "load": f"{round(loads[j] * 1000, 6)}f"},
+                                f"p_{i}_{j}.raw", pins, tstop=tstop) for i, j in pts)
+        return _deck(cell, cname, net, opts, bench["src"], f"{bench['edge']} -> Q", text)[0]
+    runs = simulate_table(grid, deck_for, Path(net).read_text(),
+                          CACHE / "runs" / f"{cell}.{cname}.{bench['edge']}-Q", opts, PRIORITY)
+    vdd = common(cell, cname, net, opts)["vdd"]
+    td_r, td_f = bench["td"]
+    td_r = td_r if td_r is not None else td_f
+    win_r, win_f = td_r + PERIOD_NS, td_f + PERIOD_NS
+    values = {}
+    for pts, d, _ in runs:
+        blocks = [(f"p_{i}_{j}.raw", fill(
+            template("seq_edge.meas"), **{"in": bench["edge"].lower(), "out": "q"}, edge_in=bench["edge_kind"],
+            v50=vdd / 2, v_lo=vdd * SLEW_LO, v_hi=vdd * SLEW_HI, v_settle_r=vdd * (1 - SETTLE),
+            v_settle_f=vdd * SETTLE, td_rise=td_r, td_fall=td_f, w_rise1=win_r, w_fall1=win_f)) for i, j in pts]
+        got = measure(d, blocks, ["d_rise", "d_fall", "s_rise", "s_fall", "q_rise", "q_fall", "e_rise", "e_fall"])
+        values.update({ij: got.get(k, {}) for k, ij in enumerate(pts)})
+    d = runs[0][1].parent
+    clear = bench["td"][0] is None
+    need = ("d_fall", "s_fall") if clear else ("d_rise", "d_fall", "s_rise", "s_fall")
+    missing = [ij for ij, v in values.items() if any(n not in v for n in need)]
+    if missing:
+        raise DriverowsError(f"{cell} {cname} {bench['edge']} -> Q: measurements missing at {missing[:3]} (see {d})")
+    inf = float("inf")   # a settling time ngspice could not find: Q never came within 1 % of its rail
+    late = [ij for ij, v in values.items()
+            if v.get("e_fall", inf) * 1e9 >= win_f or (not clear and v.get("e_rise", inf) * 1e9 >= win_r)]
+    if late:
+        raise DriverowsError(f"{cell} {cname} {bench['edge']} -> Q: Q has not settled inside its energy window "
+                             f"at {late[:3]} (see {d})")
+    return {"slews": slews, "loads": loads, "values": values, "ran": any(r for _, _, r in runs)}
+
+
+# ---- constraints and pulse widths by bisection ----
+def _passes(kind, expect, m, vdd, ref):
+    lo, hi = 0.1 * vdd, 0.9 * vdd
+    end_ok = m.get("q_end", vdd / 2) >= hi if expect else m.get("q_end", vdd / 2) <= lo
+    if kind == "end":
+        return end_ok
+    if kind == "stay":      # the output must not move: no excursion past 10 %/90 %
+        return (m.get("q_max", vdd) < lo) if expect == 0 else (m.get("q_min", 0) > hi)
+    return end_ok and "d_q" in m and m["d_q"] <= PUSH_OUT * ref
+
+
+def search_tasks(meta, only=None):
+    """Every constraint table entry and pulse width as a search task; `only` {name: [(i, j)]}
+    keeps a few (a recheck)."""
+    _, checks, pulses = benches(meta)
+    tasks = []
+    for name, (src, kind, expect, (lo, hi)) in checks.items():
+        for i, cs in enumerate(CONSTRAINT_SLEWS):
+            for j, ds in enumerate(CONSTRAINT_SLEWS):
+                if only is None or (i, j) in only.get(name, ()):
+                    tasks.append({"name": name, "ij": (i, j), "src": src, "kind": kind, "expect": expect,
+                                  "lo": lo, "hi": hi, "param": "off",
+                                  "alter": {"slew": f"{cs}n", "dslew": f"{ds}n"}})
+    for name, (src, kind, expect) in pulses.items():
+        if only is None or name in only:
+            tasks.append({"name": name, "ij": None, "src": src, "kind": kind, "expect": expect,
+                          "lo": 0.12, "hi": 3.0, "param": "w", "alter": {}})
+    return tasks
+
+
+def step_ns(task_range=4.0):
+    """The search's resolution for a range: what a recheck can hold a table value to."""
+    return task_range / 2 ** ROUNDS
+
+
+def bisect(cell, cname, net, opts, meta, only=None):
+    """{'constraints': {name: 3x3 table ns}, 'pulses': {name: ns}}: each value is the
+    smallest offset (width) found to pass, to step_ns() of its range."""
+    tasks = search_tasks(meta, only)
+    vdd = common(cell, cname, net, opts)["vdd"]
+    edge_pin = "CLK" if meta["sequential"]["kind"] == "ff" else "GATE"
+    # reference clock-to-output delay of each capture task, at its safe end (hi)
+    refs = _round(cell, cname, net, opts, tasks, [t["hi"] for t in tasks], "ref", edge_pin, vdd)
+    for t, m in zip(tasks, refs):
+        t["ref"] = m.get("d_q")
+        if not _passes(t["kind"], t["expect"], m, vdd, t["ref"] or 0):
+            raise DriverowsError(f"{cell} {cname} {t['name']} {t['ij']}: fails even at the safe end ({m})")
+    for r in range(ROUNDS):
+        mids = [(t["lo"] + t["hi"]) / 2 for t in tasks]
+        got = _round(cell, cname, net, opts, tasks, mids, f"r{r}", edge_pin, vdd)
+        for t, v, m in zip(tasks, mids, got):
+            if _passes(t["kind"], t["expect"], m, vdd, t["ref"] or 0):
+                t["hi"] = v
+            else:
+                t["lo"] = v
+    res = {"constraints": {}, "pulses": {}}
+    for t in tasks:
+        if t["ij"] is None:
+            res["pulses"][t["name"]] = t["hi"]
+        else:
+            tab = res["constraints"].setdefault(t["name"], [[None] * 3 for _ in range(3)])
+            tab[t["ij"][0]][t["ij"][1]] = t["hi"]
+    return res
+
+
+def _round(cell, cname, net, opts, tasks, values, tag, edge_pin, vdd):
+    """One point per task, each its own process, all submitted at once; measures per task."""
+    items, metas = [], []
+    for t, v in zip(tasks, values):
+        pins = list(t["src"])
+        pts = _point({**t["alter"], t["param"]: f"{v:.4f}n"}, "c.raw", pins)
+        deck, _ = _deck(cell, cname, net, opts, t["src"], f"{t['name']} {t['ij']} round {tag}", pts)
+        ij = "" if t["ij"] is None else f".{t['ij'][0]}{t['ij'][1]}"
+        items.append((deck, Path(net).read_text(), CACHE / "runs" / f"{cell}.{cname}.{t['name']}{ij}.{tag}"))
+    runs = simulate_many(items, opts, PRIORITY)
+    blocks = []
+    for t, (d, _) in zip(tasks, runs):
+        # the edge under test: the clock for constraints and pulse starts; its polarity
+        # follows the cell (flop: CLK rise, latch: GATE fall); RESET_B low pulse: its fall
+        e_pin, e_kind = _edge_of(t["name"], edge_pin)
+        blocks.append((d / "c.raw", fill(
+            template("seq_check.meas"), **{"in": e_pin.lower(), "out": "q"}, v50=vdd / 2, edge_in=e_kind,
+            out_edge="rise" if t["expect"] else "fall", td=T_EDGE - 0.5 if e_pin != "D" else 0, tstop=TSTOP - 0.05)))
+    # one measuring process for the whole round, in a folder of its own
+    CACHE.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=CACHE, prefix="measure.") as tmp:
+        got = measure(Path(tmp), blocks, ["q_end", "q_max", "q_min", "d_q"])
+    return [got.get(k, {}) for k in range(len(tasks))]
+
+
+def _edge_of(name, edge_pin):
+    if name.startswith("RESET_B"):
+        return "RESET_B", "fall"
+    if name.endswith("_low"):
+        return edge_pin, "fall"
+    if edge_pin == "GATE":
+        return "GATE", "fall" if not name.startswith("GATE") else "rise"
+    return edge_pin, "rise"
+
+
+# static levels of the other inputs while one input's capacitance is measured
+PINCAP_STATES = {"ff": {"CLK": {"D": 0, "RESET_B": 1}, "D": {"CLK": 0, "RESET_B": 1},
+                        "RESET_B": {"CLK": 0, "D": 0}},
+                 "latch": {"D": {"GATE": 0}, "GATE": {"D": 0}}}
+
+
+def characterise(cell, cname, opts, meta, net):
+    """Every table of a flop or latch. The edge tables, the searches, the latch's D -> Q arc
+    and the static deck do not depend on one another: they are waited for side by side, so
+    the pool always holds this cell's work while the search rounds follow one another."""
+    from concurrent.futures import ThreadPoolExecutor
+    kind = meta["sequential"]["kind"]
+    edges, _, _ = benches(meta)
+    vdd = common(cell, cname, net, opts)["vdd"]
+    with ThreadPoolExecutor(max_workers=len(edges) + 3) as waiters:
+        edge_f = {name: waiters.submit(edge_arc, cell, cname, b, net, opts, drive(cell)) for name, b in edges.items()}
+        checks_f = waiters.submit(bisect, cell, cname, net, opts, meta)
+        arc_f = (waiters.submit(run_arc, cell, cname, ("D", "Q", "positive_unate", {"GATE": 1}), net, opts,
+                                priority=PRIORITY) if kind == "latch" else None)
+        static_f = waiters.submit(run_static, cell, cname, net, opts, PINCAP_STATES[kind], list(meta["inputs"]),
+                                  leakage_stimuli(kind, list(meta["inputs"]), vdd), priority=PRIORITY)
+        res = {"cell": cell, "meta": meta, "sequential": kind,
+               "edges": {name: f.result() for name, f in edge_f.items()}, "checks": checks_f.result(),
+               # the latch's transparent D -> Q: a combinational arc with GATE held high
+               "arcs": [arc_f.result()] if arc_f else []}
+        res["pincap"], res["leakage"] = static_f.result()
+    return res

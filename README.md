@@ -38,7 +38,8 @@ per-stage time table, also kept in `reports/ci-times.md` (one section per core c
 | `block/counter8/`, `checks/block.py` | the routed block (RTL, SDC, testbench) and its sign-off (`make block` → `reports/block.md`) |
 | `checks/static.py` | tie output level under load, decap capacitance and leakage (`make static`) |
 | `checks/drc.py`, `lvs.py`, `margin.py`, `function.py`, `lef_layout.py`, `xor_kit.py`, `damage.py` | the check harness (DRC, LVS, margin checker, extracted function check, LEF versus layout, XOR against the kit) and the damaged copies that prove they can fail |
-| `char/`, `driverows/char.py`, `liberty.py`, `netlist.py` | characterisation benches, measure files, axes and corners; the runner; the Liberty writer |
+| `char/`, `driverows/characterise/` | characterisation benches, measure files, axes and corners (`char/`); the package: `models` (kit models cut to g5v0d10v5 at run time) → `runner` (cache, the one simulator pool) → `combinational` → `sequential` → `batch` → `liberty` (writer and reader), imports running that way only |
+| `driverows/extract.py`, `netlist.py` | Magic extraction in a fresh process; the simulation netlist (parasitic caps, merged fingers) that characterisation, views and the function checks share |
 | `lib/drvhv__<corner>.lib` | Liberty per corner (tt/ss 3.3 V in CI; ff 3.3 V and tt/ss/ff 5 V from `make corners`) |
 | `checks/libcheck.py`, `reltol.py`, `bench/char_bench.py` | Liberty checks (OpenSTA, Yosys, 10 % recheck), reltol report, characterisation benchmark |
 | `tests/` | pytest, ordered by hierarchy; `tests/cases/` holds inputs the project writes itself |
@@ -105,15 +106,25 @@ a stimulus written for each (`tests/cases/<cell>_sequence.yaml`: reset, load 0/1
 asynchronous reset with the clock high; transparent/opaque phases for the latch) and
 compares the extracted netlist in ngspice with the Verilog model in iverilog step by step.
 
-Characterisation (`driverows/seqchar.py`, benches `char/seq.spi`, `seq_point.spi`, measures
-`char/seq_edge.meas`, `seq_check.meas`): CLK → Q (rising_edge), RESET_B → Q (clear) and
+Characterisation (`driverows/characterise/sequential.py`, benches `char/seq.spi`, `seq_point.spi`,
+measures `char/seq_edge.meas`, `seq_check.meas`): CLK → Q (rising_edge), RESET_B → Q (clear) and
 GATE → Q as 7 × 7 tables; the latch's transparent D → Q as a combinational arc; setup/hold
 of D and recovery/removal of RESET_B as 3 × 3 rise/fall constraint tables over the clock's
-and the data's transition (0.1/0.4/1.6 ns), and the minimum pulse widths, found by a search
-that tries seven offsets per round for three rounds (8 ps resolution), every point of a
-round in one ngspice process and each round cached by content hash. Pass = the output ends
-right and, where it must move, within 10 % of its delay at a safe offset. All times are 50 %
-to 50 % (every PWL ramp is centred on its time).
+and the data's transition (0.1/0.4/1.6 ns), and the minimum pulse widths, found by bisection:
+nine halvings of the search range (4 ns / 2⁹ = 7.8 ps, the grid the earlier 7-point × 3-round
+search used: every constraint came out identical), one process per point, all tasks of a round
+at once, each point cached by content hash. Pass = the output ends right and, where it must
+move, within 10 % of its delay at a safe offset. All times are 50 % to 50 % (every PWL ramp
+is centred on its time). The clock → Q benches space their measured edges 20 ns apart, and
+each edge's energy window opens 3 ns before the edge (before the slowest ramp starts) and
+closes 20 ns later; the runner requires Q to have settled within 1 % of its rail inside the
+window at every point (the old 4.5 ns window closed before Q settled at the largest load:
+CLK → Q rise energy fell from 0.444 to 0.382 pJ there). Leakage per input state is measured
+after a transient that writes the state (reset, capture D, then the final CLK/GATE and
+RESET_B levels; Q is read back to prove the state), held until every internal node has
+settled (10 ms, with the time step growing): a bare operating point had left the closed
+latch at its metastable midpoint (0.53 mW), and a 1 µs hold still read several times the
+settled leakage. Every state of every cell now leaks under 1 nA at tt (test).
 
 Tap rule: runs of cells between two `drvhv_tap` at most 2 × `latchup.2` (relaxed 12 µm) =
 24 µm, and every row starts and ends with a `drvhv_tap` (it is also the end cap: it keeps the
@@ -161,11 +172,15 @@ re-simulated within 10 % (the clock/gate → Q edge for the flop and latch), Ope
 LVS, margin, GLS and STA; the XOR against the kit. Heavy corners (ff, 5 V) stay behind
 `make corners`. Times: `reports/ci-times.md`.
 
-Characterisation runs one pool over every (corner, cell), the flop and latch first: their
-setup/hold searches go round after round and, left to the end of a corner, were its tail.
-The corners of one cell then run side by side, so the extraction behind them is done once
-per layout under a lock (`char.netlist`): two extractions into one folder at once gave a
-half-written netlist, a new content hash and wrong tables.
+Characterisation runs every simulator process of a run through one pool (`runner.SimPool`:
+as many workers as the CPUs this process may use, `DRIVEROWS_JOBS` overrides); one waiting
+thread per (corner, cell) submits to it, so nothing nests and at most that many simulators
+run at once (a test reads the pool's high-water mark). Jobs carry a priority: the flop's and
+latch's search rounds go first, since each round waits for the one before. Tables run one
+process per input-transition row. The corners of one cell run side by side, so the
+extraction behind them is done once per layout under a lock (`runner.netlist`): two
+extractions into one folder at once gave a half-written netlist, a new content hash and
+wrong tables.
 
 **LEF versus layout** (`checks/lef_layout.py`): parses the LEF text (not the writer's data) and
 requires every PIN RECT to lie on a drawn shape of its layer that carries the pin's label in the
@@ -207,17 +222,28 @@ margin checker while LVS still matches.
 
 ## Characterisation and Liberty
 
-Our own ngspice 45 runs on the Magic-extracted netlists with parasitic caps (`driverows/char.py`),
-with the testbench, the measure file and the spec kept apart as in the tutorial's cicsim flow:
+Our own ngspice 45 runs on the Magic-extracted netlists with parasitic caps
+(`driverows/characterise/`), with the testbench, the measure file and the spec kept apart as
+in the tutorial's cicsim flow:
 
 | file | what |
 |---|---|
-| `char/comb_arc.spi`, `comb_arc_point.spi` | testbench of one combinational arc: every (input transition × load) point of the table in ONE ngspice process (models load once: about 14 s here), each point writing its own raw file |
-| `char/comb_arc.meas` | the measures, applied to the kept raw files afterwards |
-| `char/pincap.spi`, `leakage.spi` | input capacitance (charge over a slow ramp) and leakage per input state |
+| `char/comb_arc.spi`, `comb_arc_point.spi` | testbench of one combinational arc: the loads of one input transition (a table row) in one ngspice process, each point writing its own raw file |
+| `char/comb_arc.meas` | the measures, applied to the kept raw files afterwards, with the output's settling time (it must fall inside the energy window) |
+| `char/static.spi`, `static_leak_op.spi`, `static_leak_tran.spi` | one deck per cell: input capacitance (charge over a slow ramp) of every pin and leakage of every input state, one copy of the cell per measurement, each on its own supply |
 | `char/axes.yaml` | 7 × 7 axes: input transition 0.05–3.2 ns (20–80 %), load 2–160 fF × drive |
 | `char/corners.yaml` | corners: tt_025C_3v30 and ss_100C_3v30 (CI), ff_n40C_3v30 and tt/ss/ff 5 V (`make corners`) |
 | `design/DRVHV_SKY130A/<cell>.yaml` | the cell's spec (min/typ/max), checked before any run |
+
+**Models.** Loading the kit's whole `combined/sky130.lib.spice` cost 3.2–3.9 s per ngspice
+process, more than most simulations. `characterise/models.py` cuts it at run time: one `.lib`
+section (tt, ss, ff, …) with its `.include` tree flattened, every `.param` kept, only the
+`.subckt` blocks of `sky130_fd_pr__nfet_g5v0d10v5` / `pfet_g5v0d10v5` (which carry their own
+binned models), no other model card. The file lives in the cache, outside the repository,
+named by the SHA-256 of the kit files it came from, and its content is in every run's cache
+key; it loads in about 0.1 s. A test holds it to the full library on a sample of arcs and
+points at each CI corner (identical measured values), and shows the comparison tells tt
+from ss.
 
 A run is skipped when the SHA-256 of what it reads (netlist, bench text with axes, corner and
 supply, the model file, the ngspice version) is unchanged; results and raw files live in
@@ -235,11 +261,16 @@ reads them without a warning and times a path through every cell; Yosys `read_li
 `dfflibmap -liberty` accept them, and `abc -liberty` — which maps only onto libraries of
 three or more gate classes — parses them and stops at that verdict until the logic-cells
 issue adds NAND/NOR (the test then requires a full mapping); one arc per cell re-simulated
-fresh within 10 % of the table; the same arc at reltol 1e-6 vs the default 1e-3 in
-`reports/reltol.md`. `python bench/char_bench.py` (`make char-bench`) writes
-`reports/char_bench.md` (wall time per corner and per arc). CharLib 1.0.0 installs from PyPI
-(with PySpice, which it imports without declaring, and numpy < 2, in a venv of its own), but on
-our inverter its first trial stops with `.meas ... out of interval`: no side-by-side delays yet.
+fresh within 10 % of the table, and for the flop and latch also the setup and hold of D at the
+middle of the constraint table, searched afresh, within 10 % or one search step (7.8 ps),
+whichever is larger (a setup table ×10 fails it, +1 ps does not); the same arc at reltol 1e-6
+vs the default 1e-3 in `reports/reltol.md`. Energy: every table point's window closes after
+the output has settled (a 6 ns hold is refused: test), and the supply energy of an output
+rise (internal + C·V²) never falls as the load rises. Internal energy alone may fall with load
+at slow inputs, and does in correct data (inv_1 at 3.2 ns: 0.222 → 0.119 pJ from 2 to 160 fF):
+a heavier output moves later, so less short-circuit current flows while the input ramps.
+`python bench/char_bench.py` (`make char-bench`) times the whole library per corner, cold, on
+2 and 8 CPUs, into `reports/char_bench.md`.
 
 ## Margin checker
 
