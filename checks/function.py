@@ -24,6 +24,8 @@ from driverows.netlist import subckt_ports
 
 from .drc import WORK
 from driverows.extract import sim_netlist
+from driverows.characterise.models import deck_line
+from driverows.characterise.runner import CACHE
 
 VDD = 3.3
 CORNERS = {"tt": 25, "ss": 100, "ff": -40}   # corner -> temperature (C), as the Liberty names them
@@ -89,8 +91,10 @@ def _pwl(bits):
 
 
 def spice_bench(cell, netlist, ports, inputs, outputs, vecs, corner):
-    lib = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
-    lines = [f"* function check {cell} {corner}", f".lib {lib} {corner}", f".include {netlist}",
+    # the kit's models cut to our devices (driverows.characterise.models): held equal to the
+    # full library by test_07; it loads in 0.1 s instead of 3.5 s
+    models = deck_line(corner, CACHE)
+    lines = [f"* function check {cell} {corner}", models, f".include {netlist}",
              f".temp {CORNERS[corner]}", f"VPWR VPWR 0 {VDD}", "VGND VGND 0 0"]
     for i, name in enumerate(inputs):
         lines.append(f"VIN{i} {name} 0 PWL({_pwl([v[i] for v in vecs])})")

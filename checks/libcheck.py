@@ -11,10 +11,9 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from driverows import DriverowsError, registry
+from driverows import registry
 from driverows.characterise import sequential
 from driverows.characterise.combinational import arcs, run_arc
-from driverows.characterise.liberty import parse  # noqa: F401  (the checks read Liberty through it)
 from driverows.characterise.runner import axes, drive, netlist
 
 TOLERANCE = 0.10

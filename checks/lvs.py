@@ -22,7 +22,7 @@ from driverows.tech import pdk_root
 
 from driverows.netlist import subckt_ports
 
-from driverows.extract import magic_extract, sim_netlist  # noqa: F401  (re-exported for checks)
+from driverows.extract import magic_extract
 
 from .drc import WORK
 

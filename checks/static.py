@@ -18,11 +18,12 @@ import yaml
 
 from driverows import DESIGN_DIR, DriverowsError, jobs, registry
 from driverows.netlist import subckt_ports
-from driverows.tech import pdk_root
 
 from .drc import WORK
 from .function import CORNERS, VDD
 from driverows.extract import sim_netlist
+from driverows.characterise.models import deck_line
+from driverows.characterise.runner import CACHE
 
 FREQ_HZ = 1e6
 
@@ -33,10 +34,12 @@ def static_cells():
 
 
 def _deck(cell, net, corner, body):
-    lib = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    # the kit's models cut to our devices (driverows.characterise.models): held equal to the
+    # full library by test_07; it loads in 0.1 s instead of 3.5 s
+    models = deck_line(corner, CACHE)
     node = {"VPB": "VPWR", "VNB": "VGND"}
     ports = " ".join(node.get(p, p) for p in subckt_ports(net, cell))
-    return "\n".join([f"* static check {cell} {corner}", f".lib {lib} {corner}", f".include {net}",
+    return "\n".join([f"* static check {cell} {corner}", models, f".include {net}",
                       f".temp {CORNERS[corner]}", f"VGND VGND 0 0", f"XDUT {ports} {cell}", *body, ".end", ""])
 
 

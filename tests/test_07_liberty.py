@@ -100,7 +100,6 @@ def test_model_subset_gives_the_tables_of_the_full_library(corner):
     arcs and points at each CI corner: the same measured values."""
     from driverows.characterise.combinational import run_arc
     from driverows.characterise.runner import netlist
-    slews, _ = None, None
     for cell, points in SAMPLE:
         arc = arcs(registry.load(cell).CELL)[0]
         sl, ld = runner.axes(runner.drive(cell))

@@ -112,7 +112,7 @@ def run_static(cell, cname, net, opts, pin_states, inputs, leak_stimuli=None, pr
     base = common(cell, cname, net, opts)
     vdd, ports = base["vdd"], base["ports"].split()
     states = list(itertools.product((0, 1), repeat=len(inputs)))
-    inst, cap_meas, leak = [], [], []
+    inst, cap_meas = [], []
 
     def dut(name, suffix, supply="VPWR"):
         nets = [supply if p == "VPWR" else p if p == "VGND" else f"{p}{suffix}" for p in ports]

@@ -9,7 +9,6 @@ outside the repository, rebuilt from $PDK_ROOT whenever the kit's files change, 
 content is part of every simulation's cache key (`identity`). A test holds its tables equal
 to those of the full library."""
 import hashlib
-import re
 import subprocess
 import threading
 from pathlib import Path

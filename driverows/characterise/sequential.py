@@ -265,7 +265,7 @@ def bisect(cell, cname, net, opts, meta, only=None):
 
 def _round(cell, cname, net, opts, tasks, values, tag, edge_pin, vdd):
     """One point per task, each its own process, all submitted at once; measures per task."""
-    items, metas = [], []
+    items = []
     for t, v in zip(tasks, values):
         pins = list(t["src"])
         pts = _point({**t["alter"], t["param"]: f"{v:.4f}n"}, "c.raw", pins)
