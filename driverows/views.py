@@ -181,7 +181,7 @@ def _sequential_body(meta, lib_cell):
 
 
 def reference_inverter(cell):
-    from .char import drive
+    from .characterise.runner import drive
     return f"drvhv_inv_{drive(cell)}"
 
 

@@ -24,7 +24,7 @@ module drvhv_dfrtp_1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.981, 0.655);
+        (posedge CLK => (Q +: D)) = (0.981, 0.656);
         (RESET_B => Q) = (0.338, 0.338);
         $setup(D, posedge CLK, 0.367);
         $hold(posedge CLK, D, 0.086);

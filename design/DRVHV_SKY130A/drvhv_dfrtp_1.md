@@ -64,7 +64,7 @@ positive-edge D flip-flop with active-low asynchronous reset RESET_B, output Q. 
 
 | arc | cell_rise (ns) | cell_fall (ns) |
 |---|---|---|
-| CLK → Q | 0.981 | 0.655 |
+| CLK → Q | 0.981 | 0.656 |
 | RESET_B → Q | - | 0.338 |
 
 Constraints and pulse widths (tt, sharpest edges; 3 × 3 tables in the Liberty; stated limits at tt and ss in drvhv_dfrtp_1.yaml):
