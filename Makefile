@@ -12,7 +12,7 @@ SOURCES := $(wildcard driverows/*.py tech/*.yaml)
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv gds lef mag test-layouts prims drc lvs margin xor lef-check function static views platform block block-flow liberty corners reltol char-bench test clean check-pdk
+.PHONY: all venv gds lef mag test-layouts prims drc lvs margin xor lef-check function static views platform block block-flow liberty corners reltol char-bench peer-venv peer-bench test clean check-pdk
 .DELETE_ON_ERROR:
 
 all: gds lef mag test-layouts prims
@@ -123,6 +123,19 @@ reltol: gds | check-pdk
 
 char-bench: gds | check-pdk
 	$(PY) bench/char_bench.py
+
+# peer characteriser (CharLib, PyPI) in a venv of its own, side by side with ours on
+# drvhv_inv_1 at tt_025C_3v30 -> reports/char_peer.md (about an hour on one core)
+PEER_VENV := build/peer-venv
+$(PEER_VENV)/.stamp: bench/peer-requirements.txt
+	rm -rf $(PEER_VENV)
+	$(PYTHON) -m venv $(PEER_VENV)
+	$(PEER_VENV)/bin/pip install -q -r bench/peer-requirements.txt
+	touch $@
+peer-venv: $(PEER_VENV)/.stamp
+
+peer-bench: gds peer-venv | check-pdk
+	$(PY) bench/peer_char.py --peer-python $(PEER_VENV)/bin/python
 
 test: | check-pdk
 	@mkdir -p build && rm -f build/stages.tsv build/pytest-stages.tsv

@@ -237,9 +237,16 @@ three or more gate classes — parses them and stops at that verdict until the l
 issue adds NAND/NOR (the test then requires a full mapping); one arc per cell re-simulated
 fresh within 10 % of the table; the same arc at reltol 1e-6 vs the default 1e-3 in
 `reports/reltol.md`. `python bench/char_bench.py` (`make char-bench`) writes
-`reports/char_bench.md` (wall time per corner and per arc). CharLib 1.0.0 installs from PyPI
-(with PySpice, which it imports without declaring, and numpy < 2, in a venv of its own), but on
-our inverter its first trial stops with `.meas ... out of interval`: no side-by-side delays yet.
+`reports/char_bench.md` (wall time per corner and per arc). Peer characteriser: `make peer-bench`
+runs CharLib 1.0.0 (PyPI; lctime is refused by PyPI) from its own venv (`make peer-venv` ->
+build/peer-venv, pins in `bench/peer-requirements.txt`) on drvhv_inv_1 at tt_025C_3v30 with the
+same extracted netlist, models, axes and thresholds, next to a fresh run of ours, and writes
+`reports/char_peer.md`: delays within 0.35 % and transitions within 0.7 % at every one of the
+49 points (mean under 0.03 %); CharLib took ~50-70x our wall time (one model load per transient).
+`bench/peer_charlib.py` runs CharLib's own `charlib run` with two shims around PyPI PySpice 1.5
+(`.meas` results read from ngspice's output, as CharLib's git-only PySpice fork does; one forked
+libngspice state per simulation, since repeated loads in one instance grow slower each time); a
+run-time wrapper ties VPB/VNB to the rails, which CharLib would otherwise float.
 
 ## Margin checker
 

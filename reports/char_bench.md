@@ -36,11 +36,7 @@ Whole library, 9 arcs: **165.2 s** wall (simulate + measure); measure-only from 
 
 ## CharLib
 
-CharLib 1.0.0 installs from PyPI (in a venv of its own, with PySpice 1.5, which it imports
-without declaring it, and numpy 1.26, which it pins). Given the same extracted drvhv_inv_1
-netlist, models and 7 x 7 axes, it runs one ngspice-shared trial per table point and its
-first trial stopped with `.meas tran trans_out ... failed! out of interval` (its
-simulation window is sized for 1.8 V cells); no CharLib delays to compare yet.
+The peer characteriser (CharLib 1.0.0 from PyPI) next to ours on drvhv_inv_1: `make peer-bench` -> reports/char_peer.md.
 
 ## Notes on these figures
 
