@@ -270,7 +270,16 @@ rise (internal + C·V²) never falls as the load rises. Internal energy alone ma
 at slow inputs, and does in correct data (inv_1 at 3.2 ns: 0.222 → 0.119 pJ from 2 to 160 fF):
 a heavier output moves later, so less short-circuit current flows while the input ramps.
 `python bench/char_bench.py` (`make char-bench`) times the whole library per corner, cold, on
-2 and 8 CPUs, into `reports/char_bench.md`.
+2 and 8 CPUs, into `reports/char_bench.md`. Peer characteriser: `make peer-bench`
+runs CharLib 1.0.0 (PyPI; lctime is refused by PyPI) from its own venv (`make peer-venv` ->
+build/peer-venv, pins in `bench/peer-requirements.txt`) on drvhv_inv_1 at tt_025C_3v30 with the
+same extracted netlist, models, axes and thresholds, next to a fresh run of ours, and writes
+`reports/char_peer.md`: delays within 0.35 % and transitions within 0.7 % at every one of the
+49 points (mean under 0.03 %); CharLib took ~50-70x our wall time (one model load per transient).
+`bench/peer_charlib.py` runs CharLib's own `charlib run` with two shims around PyPI PySpice 1.5
+(`.meas` results read from ngspice's output, as CharLib's git-only PySpice fork does; one forked
+libngspice state per simulation, since repeated loads in one instance grow slower each time); a
+run-time wrapper ties VPB/VNB to the rails, which CharLib would otherwise float.
 
 ## Margin checker
 
