@@ -26,7 +26,8 @@ def row():
 
 @pytest.fixture(scope="session")
 def drc_results():
-    """Every deck on every test layout, once per session, in parallel."""
+    """Every deck on every test layout, once per session: the between-taps layouts as one
+    batch GDS, the abutment array alone, the runs in parallel."""
     from checks import drc
     layouts = drc.default_layouts()
     assert layouts, "no test layouts: `make` builds them"
@@ -45,6 +46,7 @@ def lvs_results():
     t0 = time.monotonic()
     results = lvs.run_all(registry.cell_names(), family())
     record_stage("lvs (cells + primitives)", time.monotonic() - t0, all(r["ok"] for r in results))
+    lvs.write_report(results, ROOT / "reports" / "lvs.md")
     return results
 
 
