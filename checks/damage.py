@@ -177,6 +177,15 @@ def move_lef_pin(lef, out, net, dx):
     return write_atomic(out, text[:m.start(2)] + body + text[m.end(2):])
 
 
+def delete_lef_obs(lef, out):
+    """Copy of a cell LEF with its OBS section (every LAYER and RECT in it) deleted."""
+    text = Path(lef).read_text()
+    new, n = re.subn(r"^\s*OBS\s*\n.*?^\s*END\s*\n", "", text, flags=re.M | re.S)
+    if n != 1:
+        raise ValueError(f"{lef}: expected one OBS section, found {n}")
+    return write_atomic(out, new)
+
+
 def halve_liberty_delay(lib, out, cell, table="cell_rise"):
     """Copy of a Liberty file with every value of `table` in `cell`'s first timing group halved."""
     text = Path(lib).read_text()

@@ -63,6 +63,16 @@ def lef_pin_moved(tmp):
     return [src], ("LEF-versus-layout", any("pin A" in b for b in bad))
 
 
+def lef_obs_deleted(tmp):
+    """aoi21_1's LEF without its OBS: its internal li1/met1 would look free to a router."""
+    from checks import lef_layout
+    src = DESIGN_DIR / "drvhv_aoi21_1.lef"
+    out = damage.delete_lef_obs(src, tmp / src.name)
+    assert "OBS" not in out.read_text()
+    bad = lef_layout.check("drvhv_aoi21_1", out.read_text(), cell_gds("drvhv_aoi21_1"))
+    return [src], ("LEF-versus-layout", {b.split(":")[0] for b in bad} == {"li1", "met1"})
+
+
 def liberty_delay_halved(tmp):
     """inv_1's cell_rise table halved in a copy of the tt Liberty."""
     from checks import libcheck
@@ -73,7 +83,7 @@ def liberty_delay_halved(tmp):
 
 
 DAMAGES = [spacing_below_rule, hvi_removed, node_contacts_removed, inputs_swapped, inner_node_cut,
-           lef_pin_moved, liberty_delay_halved]
+           lef_pin_moved, lef_obs_deleted, liberty_delay_halved]
 
 
 def _sha(path):
@@ -84,6 +94,7 @@ def _sha(path):
 def test_damage_is_caught_on_a_copy(make_damage, tmp_path):
     sources = {p: _sha(p) for p in [TAP_ROW, cell_gds("drvhv_dfrtp_1"), cell_gds("drvhv_mux2_1"),
                                     cell_gds("drvhv_aoi21_1"), DESIGN_DIR / "drvhv_nand2_1.lef",
+                                    DESIGN_DIR / "drvhv_aoi21_1.lef",
                                     lib_path("tt_025C_3v30")]}
     touched, (check, caught) = make_damage(tmp_path)
     assert all(_sha(p) == sources[p] for p in sources), "damage must work on a copy"
@@ -94,6 +105,6 @@ def test_damage_is_caught_on_a_copy(make_damage, tmp_path):
 def test_the_checks_pass_the_undamaged_sources():
     """The same checks on the sources pass, so each catch above is the damage's doing."""
     from checks import lef_layout, lvs
-    assert not lef_layout.check("drvhv_nand2_1", (DESIGN_DIR / "drvhv_nand2_1.lef").read_text(),
-                                cell_gds("drvhv_nand2_1"))
+    for cell in ("drvhv_nand2_1", "drvhv_aoi21_1"):
+        assert not lef_layout.check(cell, (DESIGN_DIR / f"{cell}.lef").read_text(), cell_gds(cell))
     assert lvs.lvs_cell("drvhv_aoi21_1")["ok"]
