@@ -7,24 +7,34 @@ abutment array). A count of 0 in every deck is the pass mark; nothing is waived.
           outside the repository (the kit file hard-codes FEOL = false; it is the deck that
           codes the hvdifftap/hvpoly rules)
 
+The between-taps layouts are placed, GAP apart, in one batch GDS and each deck runs once on
+it; every marker is counted for the layout it falls on (see build_batch / attribute). Other
+layouts (the abutment array, a routed block) run alone. Counts are markers: Magic's error
+boxes merged per rule, KLayout's report items.
+
 Usage: python -m checks.drc [--jobs N] [--report reports/drc.md] [layout.gds ...]
 """
 import argparse
+import hashlib
 import html
 import os
 import re
 import subprocess
 import sys
 import tempfile
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from driverows import ROOT, DriverowsError
 from driverows.tech import pdk_root
 
+from . import gds_input
+
 CHECKS = ("magic", "mr", "lydrc")
-WORK = Path(tempfile.gettempdir()) / f"driverows-{os.getuid()}"
+# one scratch folder per checkout: worktrees of one user running checks side by side must not
+# share run folders (two LVS runs of one cell in one folder overwrite each other's netlists)
+WORK = Path(tempfile.gettempdir()) / f"driverows-{os.getuid()}" / \
+    hashlib.sha1(str(ROOT.resolve()).encode()).hexdigest()[:8]
 
 
 def _run(cmd, cwd, timeout=900):
@@ -33,26 +43,92 @@ def _run(cmd, cwd, timeout=900):
     return proc.returncode, proc.stdout
 
 
-def _workdir(gds, check):
-    import hashlib  # one folder per layout path: damaged copies share names with the originals
-    tag = hashlib.sha1(str(Path(gds).resolve()).encode()).hexdigest()[:8]
-    d = WORK / "drc" / f"{Path(gds).stem}.{tag}.{check}"
+def _workdir(tag, check):
+    d = WORK / "drc" / f"{tag}.{check}"
     d.mkdir(parents=True, exist_ok=True)
     return d
 
 
+def _tag(paths):
+    """One folder per layout set: damaged copies share names with the originals."""
+    key = "\n".join(str(Path(p).resolve()) for p in paths)
+    stem = Path(paths[0]).stem if len(paths) == 1 else f"batch{len(paths)}"
+    return f"{stem}.{hashlib.sha1(key.encode()).hexdigest()[:8]}"
+
+
 def top_cell(gds):
-    """The one top cell of a GDS: our test layouts have exactly one."""
+    """The one top cell of a GDS (guarded: missing, empty, corrupt or shapeless is an error)."""
+    return gds_input.top_cell(gds)
+
+
+# --- the batch -------------------------------------------------------------------------------
+# Every between-taps layout is placed in one GDS, GAP apart, under one top cell, and each deck
+# runs once on it. GAP is wider than the farthest-reaching rule (Magic's latch-up LU.2/LU.3:
+# diffusion within 15 um of a tap), so no rule sees a neighbour: a layout that lost its tap
+# cannot borrow one from the next layout. A marker belongs to the layout whose placed bounding
+# box, grown by GAP/2, holds the whole marker; one that falls in no box is an error of the batch.
+GAP = 20.0
+ROW_LIMIT = 400.0     # um: start a new row of placements past this width
+BATCH_TOP = "drvhv__drc_batch"
+
+
+def batchable(gds):
+    return Path(gds).stem.endswith("__between_taps")
+
+
+def build_batch(layouts, out):
+    """Write the batch GDS: every layout's cells renamed `b<i>_<name>` (copies of one cell in
+    two layouts, e.g. a damaged tap beside the real one, stay distinct) and its top cell placed
+    as one instance. Returns [(layout name, (x0, y0, x1, y1) grown by GAP/2)] in um."""
     import gdstk
-    lib = gdstk.read_gds(str(gds))
-    tops = [c.name for c in lib.top_level()]
-    if len(tops) != 1:
-        raise DriverowsError(f"{gds}: expected one top cell, found {tops}")
-    return tops[0]
+    lib = gdstk.Library("drvhv_drc_batch", unit=1e-6, precision=1e-9)
+    top = gdstk.Cell(BATCH_TOP)
+    places, x, y, row_h = [], 0.0, 0.0, 0.0
+    for i, gds in enumerate(layouts):
+        name = top_cell(gds)            # the guard first: gdstk itself prints on bad input
+        src = gdstk.read_gds(str(gds))
+        if abs(src.unit - 1e-6) > 1e-12 or abs(src.precision - 1e-9) > 1e-15:
+            raise gds_input.GdsInputError(f"{gds}: expected 1 um user units and 1 nm precision")
+        cells = {c.name: c for c in src.cells}
+        for c in src.cells:
+            c.name = f"b{i:03d}_{c.name}"
+            lib.add(c)
+        (x0, y0), (x1, y1) = cells[name].bounding_box()
+        w, h = x1 - x0, y1 - y0
+        if x > 0 and x + w > ROW_LIMIT:
+            x, y, row_h = 0.0, y + row_h + GAP, 0.0
+        ox, oy = round(x - x0, 3), round(y - y0, 3)
+        top.add(gdstk.Reference(cells[name], (ox, oy)))
+        g = GAP / 2
+        places.append((Path(gds).stem, (x0 + ox - g, y0 + oy - g, x1 + ox + g, y1 + oy + g)))
+        x += round(w, 3) + GAP
+        row_h = max(row_h, h)
+    lib.add(top)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(f".{os.getpid()}.tmp")
+    lib.write_gds(str(tmp))
+    os.replace(tmp, out)
+    return places
 
 
-def magic_drc(gds, top):
-    d = _workdir(gds, "magic")
+def attribute(markers, places):
+    """{layout: {rule: n}} from [(rule, (x0, y0, x1, y1) um)]; a marker inside no grown box is
+    counted under 'batch'."""
+    out = {}
+    for rule, (x0, y0, x1, y1) in markers:
+        owner = "batch"
+        for name, (bx0, by0, bx1, by1) in places:
+            if bx0 <= x0 and by0 <= y0 and x1 <= bx1 and y1 <= by1:
+                owner = name
+                break
+        per = out.setdefault(owner, {})
+        per[rule] = per.get(rule, 0) + 1
+    return out
+
+
+# --- the decks: each returns [(rule, marker bbox in um of the top cell)] ----------------------
+def magic_drc(gds, top, d):
     script = d / "drc.tcl"
     script.write_text(f"""gds read {Path(gds).resolve()}
 load {top}
@@ -61,29 +137,116 @@ drc style drc(full)
 drc check
 drc catchup
 puts "DRVHV_COUNT [drc list count total]"
-foreach {{why boxes}} [drc listall why] {{ puts "DRVHV_WHY $why ([llength $boxes])" }}
+puts "DRVHV_SCALE [cif scale out]"
+foreach {{why boxes}} [drc listall why] {{ foreach b $boxes {{ puts "DRVHV_BOX $b\t$why" }} }}
+puts "DRVHV_END"
 quit -noprompt
 """)
     rc = str(pdk_root() / "libs.tech" / "magic" / "sky130A.magicrc")
     code, out = _run(["magic", "-dnull", "-noconsole", "-rcfile", rc, str(script)], d)
-    m = re.search(r"DRVHV_COUNT (\d+)", out)
-    if not m:
-        raise DriverowsError(f"magic DRC of {gds} gave no count (exit {code}):\n{out[-2000:]}")
-    why = re.findall(r"DRVHV_WHY (.*)", out)
-    return int(m.group(1)), why
+    (d / "magic.out").write_text(out)
+    count, scale = re.search(r"DRVHV_COUNT (\d+)", out), re.search(r"DRVHV_SCALE ([0-9.eE+-]+)", out)
+    if not (count and scale and "DRVHV_END" in out):
+        raise DriverowsError(f"magic DRC of {gds} gave no result (exit {code}): {out[-2000:]}")
+    # `drc listall why` boxes are in Magic internal units (0.005 um after the kit's magicrc
+    # with scaleFactor 2); `cif scale out` gives um per internal unit.
+    # Magic lists one error as many tiles, and the tiling (and the repeats from subcells and
+    # their interaction areas) depends on the surroundings: the boxes of one rule are merged,
+    # touching ones joined, and each merged region is one marker.
+    import klayout.db as db
+    um = float(scale.group(1))
+    per_rule = {}
+    for m in re.finditer(r"^DRVHV_BOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)\t(.*)$", out, re.M):
+        per_rule.setdefault(m.group(5).strip(), db.Region()).insert(db.Box(*(int(v) for v in m.groups()[:4])))
+    markers = []
+    for rule, region in sorted(per_rule.items()):
+        for poly in region.merged(0).each():
+            b = poly.bbox()
+            markers.append((rule, tuple(round(v * um, 4) for v in (b.left, b.bottom, b.right, b.top))))
+    if int(count.group(1)) and not markers:
+        markers.append((f"Magic counted {count.group(1)} errors but listed no box", None))
+    return markers
 
 
-def _lyrdb_items(report):
-    text = Path(report).read_text()
-    items = re.findall(r"<item>.*?<category>'?([^<']*)'?</category>", text, re.S)
-    counts = {}
-    for cat in items:
-        counts[cat] = counts.get(cat, 0) + 1
-    return sum(counts.values()), [f"{k} ({v})" for k, v in sorted(counts.items())]
+_NUM = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
 
-def mr_drc(gds, top):
-    d = _workdir(gds, "mr")
+def _cell_transforms(gds):
+    """{cell name: [absolute klayout DCplxTrans into the top cell, one per instance path]}."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    out = {}
+
+    def walk(cell, t):
+        out.setdefault(cell.name, []).append(t)
+        for inst in cell.each_inst():
+            child = ly.cell(inst.cell_index)
+            for tr in inst.dcell_inst.each_cplx_trans():
+                walk(child, t * tr)
+    walk(top, db.DCplxTrans())
+    return out
+
+
+def _lyrdb_refs(root):
+    """{cell: [(parent, DCplxTrans)]} from a report's <cells> section: the fallback for a cell
+    the deck made itself (a variant, 'name$1'), which the layout does not hold."""
+    import klayout.db as db
+    out = {}
+    cells = root.find("cells")
+    for c in (cells.findall("cell") if cells is not None else []):
+        name = (c.findtext("name") or "").strip()
+        variant = (c.findtext("variant") or "").strip()
+        key = f"{name}${variant}" if variant else name
+        for ref in c.iter("ref"):
+            out.setdefault(key, []).append(((ref.findtext("parent") or "").strip(),
+                                            db.DCplxTrans.from_s((ref.findtext("trans") or "").strip())))
+    return out
+
+
+def lyrdb_markers(report, gds):
+    """[(category, bbox in um of the top cell)] of a KLayout report database, one per placement
+    of each item: items sit in the cell that holds them (the decks run in deep mode) and are
+    mapped into the top cell through every instance of that cell. An item without geometry, or
+    in a cell that cannot be placed, is (category, None): the caller counts it as unplaced."""
+    import xml.etree.ElementTree as ET
+    import klayout.db as db
+    root = ET.parse(report).getroot()
+    items = root.find("items")
+    trans, refs = None, None
+    markers = []
+    for item in (items.iter("item") if items is not None else []):
+        cat = (item.findtext("category") or "").strip().strip("'")
+        cell = (item.findtext("cell") or "").strip()
+        pts = []
+        for v in item.iter("value"):
+            text = v.text or ""
+            kind = text.split(":", 1)[0].strip()
+            if kind in ("box", "polygon", "edge", "edge-pair", "path", "text"):
+                pts += [(float(a), float(b)) for a, b in re.findall(rf"({_NUM}),({_NUM})", text)]
+        if not pts:
+            markers.append((f"{cat} (no geometry)", None))
+            continue
+        box = db.DBox(min(p[0] for p in pts), min(p[1] for p in pts), max(p[0] for p in pts), max(p[1] for p in pts))
+        if trans is None:
+            trans, refs = _cell_transforms(gds), _lyrdb_refs(root)
+
+        def places(name, depth=0):
+            if name in trans:
+                return trans[name]
+            if depth > 20:
+                return []
+            return [pt * t for parent, t in refs.get(name, []) for pt in places(parent, depth + 1)]
+        images = [t * box for t in places(cell)]
+        if not images:
+            markers.append((f"{cat} (in cell {cell}, not placed)", None))
+        for b in images:
+            markers.append((cat, (round(b.left, 4), round(b.bottom, 4), round(b.right, 4), round(b.top, 4))))
+    return markers
+
+
+def mr_drc(gds, top, d):
     report = d / "mr.lyrdb"
     report.unlink(missing_ok=True)
     deck = pdk_root() / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
@@ -92,8 +255,8 @@ def mr_drc(gds, top):
                       "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "floating_met=1",
                       "-rd", "thr=1"], d)
     if code or not report.exists():
-        raise DriverowsError(f"sky130A_mr.drc on {gds} failed (exit {code}):\n{out[-2000:]}")
-    return _lyrdb_items(report)
+        raise DriverowsError(f"sky130A_mr.drc on {gds} failed (exit {code}): {out[-2000:]}")
+    return lyrdb_markers(report, gds)
 
 
 _FEOL_DECK = []
@@ -119,36 +282,82 @@ def lydrc_feol_copy():
     return dest
 
 
-def lydrc_drc(gds, top):
-    d = _workdir(gds, "lydrc")
+def lydrc_drc(gds, top, d):
     report = d / "lydrc.lyrdb"
     report.unlink(missing_ok=True)
     deck = lydrc_feol_copy()
     code, out = _run(["klayout", "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}",
                       "-rd", f"report={report}"], d)
     if code or not report.exists():
-        raise DriverowsError(f"sky130A.lydrc (FEOL on) on {gds} failed (exit {code}):\n{out[-2000:]}")
-    return _lyrdb_items(report)
+        raise DriverowsError(f"sky130A.lydrc (FEOL on) on {gds} failed (exit {code}): {out[-2000:]}")
+    return lyrdb_markers(report, gds)
 
 
 RUNNERS = {"magic": magic_drc, "mr": mr_drc, "lydrc": lydrc_drc}
 
 
+def _results(check, counts, names):
+    """Result rows for `names` (every one, 0 included) and for 'batch' when it holds markers."""
+    rows = []
+    for name in names + (["batch"] if "batch" in counts else []):
+        per = counts.get(name, {})
+        rows.append({"layout": name, "check": check, "count": sum(per.values()),
+                     "detail": [f"{k} ({v})" for k, v in sorted(per.items())]})
+    return rows
+
+
+def _split_unplaced(markers):
+    placed = [(r, b) for r, b in markers if b is not None]
+    unplaced = {}
+    for r, b in markers:
+        if b is None:
+            unplaced[r] = unplaced.get(r, 0) + 1
+    return placed, unplaced
+
+
 def run_check(gds, check):
-    t0 = time.monotonic()
-    count, detail = RUNNERS[check](gds, top_cell(gds))
-    return {"layout": Path(gds).stem, "check": check, "count": count, "detail": detail,
-            "seconds": time.monotonic() - t0}
+    """One deck on one layout, alone: every marker is the layout's."""
+    top = top_cell(gds)
+    markers = RUNNERS[check](gds, top, _workdir(_tag([gds]), check))
+    per = {}
+    for rule, _ in markers:
+        per[rule] = per.get(rule, 0) + 1
+    return _results(check, {Path(gds).stem: per}, [Path(gds).stem])[0]
+
+
+def run_batch(layouts, check, batch_gds, places):
+    """One deck on the batch GDS; rows per placed layout and, for stray markers, 'batch'."""
+    markers = RUNNERS[check](batch_gds, BATCH_TOP, _workdir(Path(batch_gds).parent.name, check))
+    placed, unplaced = _split_unplaced(markers)
+    counts = attribute(placed, places)
+    for rule, n in unplaced.items():
+        counts.setdefault("batch", {})[rule] = counts.get("batch", {}).get(rule, 0) + n
+    return _results(check, counts, [name for name, _ in places])
 
 
 def run_all(layouts, jobs=None):
-    """Every deck on every layout, in parallel (each job is its own tool process)."""
+    """Every deck on every layout: the between-taps layouts in one batch GDS (each deck once),
+    any other layout (the abutment array) on its own; all runs in parallel threads."""
     from driverows import jobs as default_jobs
     jobs = jobs or default_jobs()
-    tasks = [(g, c) for g in layouts for c in CHECKS]
+    for g in layouts:
+        top_cell(g)                     # guard every input before any tool starts
+    batch = [g for g in layouts if batchable(g)]
+    alone = [g for g in layouts if not batchable(g)]
     lydrc_feol_copy()
+    tasks = [(run_check, (g, c)) for g in alone for c in CHECKS]
+    if batch:
+        d = WORK / "drc" / _tag(batch)
+        batch_gds = d / f"{BATCH_TOP}.gds"
+        places = build_batch(batch, batch_gds)
+        tasks += [(run_batch, (batch, c, batch_gds, places)) for c in CHECKS]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(lambda t: run_check(*t), tasks))
+        done = list(pool.map(lambda t: t[0](*t[1]), tasks))
+    rows = []
+    for r in done:
+        rows += r if isinstance(r, list) else [r]
+    order = {c: i for i, c in enumerate(CHECKS)}
+    return sorted(rows, key=lambda r: (r["layout"] == "batch", r["layout"], order[r["check"]]))
 
 
 def write_report(results, path):
@@ -156,16 +365,18 @@ def write_report(results, path):
     for r in results:
         rows.setdefault(r["layout"], {})[r["check"]] = r
     lines = ["# DRC report", "",
-             "Counts of violations per deck (0 passes). magic = Magic drc(full); "
-             "mr = sky130A_mr.drc with feol/beol/offgrid/floating_met; "
-             "lydrc = sky130A.lydrc with FEOL on. Generated by `make drc`.", "",
-             "| layout | magic | mr | lydrc | seconds (magic / mr / lydrc) |",
-             "|---|---|---|---|---|"]
-    for layout in sorted(rows):
+             "Markers per deck (0 passes). magic = Magic drc(full) (the boxes of `drc listall why`, "
+             "merged per rule); mr = sky130A_mr.drc with feol/beol/offgrid/floating_met; "
+             "lydrc = sky130A.lydrc with FEOL on (mr, lydrc: report items, one per placement of the "
+             "cell that holds them). The between-taps layouts run as one "
+             f"batch GDS, {GAP:g} um apart, each marker counted for the layout it falls on; the abutment "
+             "array runs alone. Generated by `make drc`.", "",
+             "| layout | magic | mr | lydrc |",
+             "|---|---|---|---|"]
+    for layout in sorted(rows, key=lambda n: (n == "batch", n)):
         r = rows[layout]
         counts = " | ".join(str(r[c]["count"]) if c in r else "-" for c in CHECKS)
-        secs = " / ".join(f"{r[c]['seconds']:.1f}" if c in r else "-" for c in CHECKS)
-        lines.append(f"| {layout} | {counts} | {secs} |")
+        lines.append(f"| {layout} | {counts} |")
     bad = [r for r in results if r["count"]]
     if bad:
         lines += ["", "## Violations", ""]
@@ -198,7 +409,7 @@ def main(argv=None):
     if args.report:
         write_report(results, args.report)
     for r in results:
-        print(f"{r['layout']:40s} {r['check']:6s} {r['count']:4d}  {r['seconds']:6.1f}s  {' '.join(r['detail'])}")
+        print(f"{r['layout']:40s} {r['check']:6s} {r['count']:4d}  {' '.join(r['detail'])}")
     return 1 if any(r["count"] for r in results) else 0
 
 

@@ -12,9 +12,31 @@ def test_every_cell_has_a_between_taps_layout_and_the_array_exists(drc_results):
 
 def test_drc_clean_in_all_three_decks(drc_results):
     bad = [f"{r['layout']}/{r['check']}: {r['count']} {r['detail']}" for r in drc_results
-           if r["count"] and r["layout"].startswith("drvhv")]
+           if r["count"] and (r["layout"].startswith("drvhv") or r["layout"] == "batch")]
     assert not bad, "\n".join(bad)
     assert {r["check"] for r in drc_results} == {"magic", "mr", "lydrc"}
+
+
+def test_drc_reports_every_layout_once_per_deck(drc_results):
+    from checks import drc
+    from driverows import ROOT
+    from pathlib import Path
+    names = sorted(Path(g).stem for g in drc.default_layouts())
+    for check in drc.CHECKS:
+        assert sorted(r["layout"] for r in drc_results if r["check"] == check and r["layout"] != "batch") == names
+    report = (ROOT / "reports" / "drc.md").read_text()
+    assert all(f"| {n} |" in report for n in names)
+    assert "second" not in report
+
+
+def test_lvs_report_lists_every_cell_and_primitive(lvs_results):
+    from driverows import ROOT
+    from driverows.primitives import family
+    assert [r["cell"] for r in lvs_results] == registry.cell_names() + list(family())
+    report = (ROOT / "reports" / "lvs.md").read_text()
+    rows = [line.split("|")[1].strip() for line in report.splitlines() if line.startswith("| ")][1:]
+    assert rows == [r["cell"] for r in lvs_results]
+    assert "second" not in report
 
 
 def test_lvs_clean(lvs_results):
