@@ -142,8 +142,17 @@ every test layout runs three decks, each must report 0:
 - Magic `drc(full)` (fresh process);
 - the kit's `sky130A_mr.drc` with `feol`, `beol`, `offgrid`, `floating_met` on;
 - the kit's `sky130A.lydrc`, whose hvdifftap/hvpoly rules are behind a hard-coded
-  `FEOL = false`: the harness makes a run-time copy with FEOL on under `$TMPDIR/driverows-$UID/`,
+  `FEOL = false`: the harness makes a run-time copy with FEOL on under `$TMPDIR/driverows-$UID/<checkout hash>/`,
   outside the repository.
+
+The between-taps layouts (cells and primitives) run as one batch: `checks/drc.py` places each
+in one GDS under one top cell, 20 µm apart (wider than the farthest-reaching rule, Magic's
+15 µm latch-up distance), runs each deck once on it, and gives every marker (Magic's merged
+`drc listall why` boxes, converted with `cif scale out`; the lyrdb items, mapped through their
+cell's instances) to the layout whose box, grown by 10 µm, holds it. A marker on no layout is
+an error of "batch". The abutment array runs alone, beside the batch. Every check refuses a
+missing, unreadable, empty, corrupt or shapeless GDS with one line and exit 2
+(`checks/gds_input.py`).
 
 LVS is netgen on a fresh-process Magic extraction against xschem's batch netlist
 (`set lvs_netlist 1`). Tap and fill cells hold no devices, where netgen reports
@@ -169,7 +178,8 @@ half-written netlist, a new content hash and wrong tables.
 
 **LEF versus layout** (`checks/lef_layout.py`): parses the LEF text (not the writer's data) and
 requires every PIN RECT to lie on a drawn shape of its layer that carries the pin's label in the
-GDS, every labelled net to be a LEF pin, and SIZE to be the prBoundary.
+GDS, every labelled net to be a LEF pin, SIZE to be the prBoundary, and every drawn li1 and met1
+shape not under a PIN RECT of its layer to lie under an OBS RECT of that layer.
 
 **XOR against the kit** (`checks/xor_kit.py`, KLayout's `klayout.db`): every GDS under
 `$PDK_ROOT` whose path names `sky130_fd_sc_*` is read (here sky130_fd_sc_hd, sky130_fd_sc_hdll
@@ -190,6 +200,7 @@ temporary folder; the test hashes the sources before and after):
 | S and A0 labels swapped | drvhv_mux2_1 | extracted function check |
 | inner node p1's met1 lane cut | drvhv_aoi21_1 | LVS |
 | pin A moved one li1 track off its shape | drvhv_nand2_1.lef | LEF versus layout |
+| OBS section deleted | drvhv_aoi21_1.lef | LEF versus layout |
 | cell_rise of inv_1 halved | tt Liberty | Liberty versus simulation (10 %) |
 
 Check-specific damage sits beside its check: buf_16 with one drain cut deleted (margin lists
