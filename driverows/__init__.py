@@ -21,7 +21,22 @@ class DriverowsError(Exception):
 
 
 def jobs():
-    """Parallel tool processes to run: the CI machine's two cores by default (ngspice's
-    OpenMP busy-waiting, which once made parallel runs 30x slower, is switched off above);
-    DRIVEROWS_JOBS overrides it."""
-    return max(1, int(os.environ.get("DRIVEROWS_JOBS", "2")))
+    """Parallel tool processes to run: by default the CPUs this process may use
+    (len(os.sched_getaffinity(0)), so `taskset -c 0,1` gives 2 and an 8-core machine 8;
+    ngspice's OpenMP busy-waiting, which once made parallel runs 30x slower, is switched
+    off above). DRIVEROWS_JOBS overrides it; a value that is not an integer >= 1 is a
+    DriverowsError naming it."""
+    raw = os.environ.get("DRIVEROWS_JOBS")
+    if raw is None or raw.strip() == "":
+        try:
+            return max(1, len(os.sched_getaffinity(0)))
+        except AttributeError:   # no sched_getaffinity on this platform
+            return max(1, os.cpu_count() or 1)
+    try:
+        n = int(raw.strip())
+    except ValueError:
+        raise DriverowsError(f"DRIVEROWS_JOBS={raw!r} is not an integer (want a count of parallel jobs >= 1)") \
+            from None
+    if n < 1:
+        raise DriverowsError(f"DRIVEROWS_JOBS={raw!r} is below 1 (want a count of parallel jobs >= 1)")
+    return n

@@ -23,6 +23,33 @@ FAMILIES = ("difftap", "hvdifftap", "poly", "hvpoly", "licon", "li", "ct", "m1",
 NAME_RE = re.compile(r"^(%s)\.[0-9a-z_+]+$" % "|".join(FAMILIES))
 
 
+class UniqueKeyLoader(yaml.SafeLoader):
+    """yaml.SafeLoader that refuses a key given twice in one mapping (safe_load keeps the
+    last value silently, so a duplicated rule row would override the first unseen)."""
+
+
+def _unique_mapping(loader, node, deep=False):
+    seen = {}
+    for key_node, _ in node.value:
+        key = loader.construct_object(key_node, deep=deep)
+        if key in seen:
+            raise DuplicateKeyError(f"key '{key}' given twice (lines {seen[key]} and {key_node.start_mark.line + 1})")
+        seen[key] = key_node.start_mark.line + 1
+    return loader.construct_mapping(node, deep=deep)
+
+
+class DuplicateKeyError(yaml.YAMLError):
+    pass
+
+
+UniqueKeyLoader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _unique_mapping)
+
+
+def load_yaml_unique(text):
+    """yaml.safe_load, except that a duplicate key in any mapping raises DuplicateKeyError."""
+    return yaml.load(text, Loader=UniqueKeyLoader)
+
+
 def um_to_nm(value):
     return int(round(value * 1000))
 
@@ -84,21 +111,29 @@ def check_rows(rows, path):
 def load_rules(path=RULES_FILE):
     """Parse and validate the rule table; return a RuleTable of relaxed values only."""
     path = Path(path)
-    try:
-        data = yaml.safe_load(path.read_text())
-    except FileNotFoundError:
-        raise DriverowsError(f"rule table {path} not found") from None
-    except yaml.YAMLError as exc:
-        raise DriverowsError(f"{path}: not valid YAML ({exc.__class__.__name__})") from None
+    data = _read(path)
     rows = (data or {}).get("rules") if isinstance(data, dict) else None
     check_rows(rows, path.name)
     return RuleTable({name: (round(row["relaxed"] * 1e6) if row.get("kind") == "area" else um_to_nm(row["relaxed"]))
                       for name, row in rows.items()})
 
 
+def _read(path):
+    """The parsed table; a missing file, bad YAML or a duplicate key is one DriverowsError."""
+    try:
+        return load_yaml_unique(path.read_text())
+    except FileNotFoundError:
+        raise DriverowsError(f"rule table {path} not found") from None
+    except DuplicateKeyError as exc:
+        raise DriverowsError(f"{path.name}: rule table has a duplicate row: {exc}") from None
+    except yaml.YAMLError as exc:
+        raise DriverowsError(f"{path}: not valid YAML ({exc.__class__.__name__})") from None
+
+
 def load_deck_rows(path=RULES_FILE):
     """Full rows (deck_min included) for checkers only, never for generators."""
     path = Path(path)
-    rows = yaml.safe_load(path.read_text())["rules"]
+    data = _read(path)
+    rows = (data or {}).get("rules") if isinstance(data, dict) else None
     check_rows(rows, path.name)
     return rows

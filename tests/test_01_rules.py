@@ -31,6 +31,7 @@ def test_relaxed_has_margin_except_exact_rules():
     ("rules_missing_column.yaml", ["li.3", "missing column 'source'"]),
     ("rules_unknown_name.yaml", ["metal1.2", "unknown rule name"]),
     ("rules_not_yaml.yaml", ["not valid YAML"]),
+    ("rules_duplicate_key.yaml", ["rules_duplicate_key.yaml", "duplicate row", "'m1.2' given twice", "lines"]),
 ])
 def test_bad_table_gives_one_message_naming_the_row(case, words):
     with pytest.raises(DriverowsError) as exc:
@@ -39,6 +40,12 @@ def test_bad_table_gives_one_message_naming_the_row(case, words):
     assert "\n" not in msg
     for w in words:
         assert w in msg
+
+
+def test_duplicate_key_is_rejected_by_the_deck_rows_too():
+    """Checkers read the full rows through the same loader: a duplicate is no more silent there."""
+    with pytest.raises(DriverowsError, match="'m1.2' given twice"):
+        load_deck_rows(CASES / "rules_duplicate_key.yaml")
 
 
 def test_unknown_rule_lookup_is_one_error():
