@@ -1,19 +1,41 @@
 # driverows: `make` builds every cell (GDS + Magic views in build/, LEF in design/),
 # `make test` runs the tests. Both create the pinned venv first.
+#
+# Safety: tracked files (design/*.lef, reports/, lib/) are only ever written by Python through
+# driverows.files.write_atomic, never as a make target that .DELETE_ON_ERROR or an interrupt
+# could delete; the LEF rule's target is a stamp under build/. One make at a time per checkout:
+# the top-level make takes build/.lock (flock) and refuses a second one with exit 2.
 SHELL   := /bin/bash
 PYTHON  ?= python3
-VENV    := .venv
+VENV    ?= .venv
 PY      := $(VENV)/bin/python
 NPROC   := $(shell nproc)
 LIB     := DRVHV_SKY130A
 DESIGN  := design/$(LIB)
-CELLS   := $(sort $(basename $(notdir $(wildcard $(DESIGN)/drvhv_*.py))))
+CELLS   ?= $(sort $(basename $(notdir $(wildcard $(DESIGN)/drvhv_*.py))))
 SOURCES := $(wildcard driverows/*.py tech/*.yaml)
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+VERSION ?=
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv gds lef mag test-layouts prims drc lvs margin xor lef-check function static views platform block block-flow liberty corners reltol char-bench test clean check-pdk
+ifeq ($(DRIVEROWS_LOCKED),)
+# ---- top level: hold build/.lock for the whole run, then run the real make under it --------
+GOALS := $(or $(MAKECMDGOALS),all)
+.PHONY: $(GOALS) _locked
+$(GOALS): _locked ; @:
+_locked:
+	@mkdir -p build
+	@flock -n -E 75 build/.lock env DRIVEROWS_LOCKED=1 $(MAKE) --no-print-directory $(MAKECMDGOALS); rc=$$?; \
+	  if [ $$rc = 75 ]; then echo "error: another make is running in this checkout (build/.lock is held)" >&2; exit 2; fi; \
+	  exit $$rc
+else
+# ---- under the lock ---------------------------------------------------------------------------
+.PHONY: all venv gds lef mag test-layouts prims drc lvs margin xor lef-check function static views platform block block-flow liberty corners reltol char-bench test ci-times unmet release clean check-pdk FORCE
+# .DELETE_ON_ERROR covers build/ only: every target below is under build/ (or .venv); tracked
+# files are never make targets, and .PRECIOUS keeps them out of any deletion regardless.
 .DELETE_ON_ERROR:
+.PRECIOUS: $(DESIGN)/% lib/% reports/% tech/% platform/%
+.SECONDEXPANSION:
 
 all: gds lef mag test-layouts prims
 
@@ -29,31 +51,48 @@ check-pdk:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set (folder holding sky130A)" >&2; exit 2; }
 	@test -d "$(PDK_ROOT)/sky130A/libs.tech" || { echo "error: $(PDK_ROOT)/sky130A/libs.tech not found" >&2; exit 2; }
 
-# one entry per step and cell: generator -> GDS + LEF -> Magic view
-build/gds/%.gds $(DESIGN)/%.lef: $(DESIGN)/%.py $(SOURCES) | venv
-	$(PY) -m driverows.build $*
+# one entry per step and cell: generator -> GDS -> LEF (tracked: its rule's target is a stamp,
+# the LEF is written atomically and only when its text changes) and GDS -> Magic view
+# the rule table checked once, before any generator reads it: a bad table is one error line
+build/rules.ok: tech/rules.yaml driverows/rules.py | venv
+	@$(PY) -m driverows.rules tech/rules.yaml >/dev/null
+	@touch $@
+
+build/gds/%.gds: $(DESIGN)/%.py $(SOURCES) build/rules.ok | venv
+	$(PY) -m driverows.build --gds $*
+
+# a missing LEF (deleted by hand) makes its stamp out of date
+build/lef/%.stamp: build/gds/%.gds $$(if $$(wildcard $(DESIGN)/$$*.lef),,FORCE) | venv
+	$(PY) -m driverows.build --lef $*
+	@mkdir -p $(dir $@) && touch $@
+FORCE:
 
 gds: $(CELLS:%=build/gds/%.gds)
-lef: $(CELLS:%=$(DESIGN)/%.lef)
+lef: $(CELLS:%=build/lef/%.stamp)
 
+# Magic runs in a folder of its own (two makes, or -j, never share a script or a half-saved .mag);
+# the view lands by rename
 build/mag/%.mag: build/gds/%.gds | check-pdk
 	@mkdir -p build/mag
-	cd build/mag && printf 'gds read ../gds/%s.gds\nload %s\nsave %s\nquit -noprompt\n' $* $* $* > $*.tcl \
-	  && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl </dev/null >$*.log 2>&1 && rm $*.tcl
-	@test -s $@
+	@d=$$(mktemp -d $(CURDIR)/build/mag/.$*.XXXXXX) && cd $$d \
+	  && printf 'gds read %s\nload %s\nsave %s\nquit -noprompt\n' $(CURDIR)/$< $* $* > $*.tcl \
+	  && echo "magic: $* -> $@" \
+	  && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl </dev/null >$*.log 2>&1 \
+	  && test -s $*.mag && mv -f $*.log $(CURDIR)/build/mag/$*.log && mv -f $*.mag $(CURDIR)/$@; \
+	  rc=$$?; rm -rf $$d; [ $$rc = 0 ] || echo "error: magic failed on $< (exit $$rc)" >&2; exit $$rc
 
 mag: $(CELLS:%=build/mag/%.mag)
 
 # test layouts for the checks: each cell between taps, and the abutment array
-build/test/.stamp: $(CELLS:%=$(DESIGN)/%.py) $(SOURCES) | venv
-	$(PY) -m driverows.build --tests
-	touch $@
+build/test/.stamp: $(CELLS:%=$(DESIGN)/%.py) $(SOURCES) build/rules.ok | venv
+	$(PY) -m driverows.build --tests $(CELLS)
+	@touch $@
 test-layouts: build/test/.stamp
 
 # FET primitive family (tech/primitives.yaml) and their test structures
-build/prim/.stamp: tech/primitives.yaml $(SOURCES) | venv
+build/prim/.stamp: tech/primitives.yaml $(SOURCES) build/rules.ok | venv
 	$(PY) -m driverows.primitives
-	touch $@
+	@touch $@
 prims: build/prim/.stamp
 
 drc: test-layouts prims | check-pdk
@@ -97,10 +136,11 @@ BLOCK      ?= counter8
 BLOCK_WORK := $(CURDIR)/build/block
 ORFS_ARGS   = DESIGN_CONFIG=$(CURDIR)/block/$(BLOCK)/config.mk PLATFORM_DIR=$(CURDIR)/platform/drvhv \
               DRIVEROWS=$(CURDIR) WORK_HOME=$(BLOCK_WORK)
-build/platform/drvhv_cells.lef: $(CELLS:%=$(DESIGN)/%.lef)
+build/platform/drvhv_cells.lef: $(CELLS:%=build/lef/%.stamp)
 	@mkdir -p $(dir $@)
 	{ printf 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'; \
-	  for f in $^; do sed -n '/^MACRO/,/^END drvhv/p' $$f; done; echo "END LIBRARY"; } > $@
+	  for f in $(CELLS:%=$(DESIGN)/%.lef); do sed -n '/^MACRO/,/^END drvhv/p' $$f; done; echo "END LIBRARY"; } > $@.tmp \
+	  && mv -f $@.tmp $@
 block-flow: gds build/platform/drvhv_cells.lef | check-pdk
 	@test -n "$(FLOW_HOME)" || { echo "error: FLOW_HOME is not set (OpenROAD-flow-scripts flow/)" >&2; exit 2; }
 	rm -rf $(BLOCK_WORK)
@@ -130,5 +170,8 @@ test: | check-pdk
 	@scripts/stage build $(MAKE) --no-print-directory -j$(NPROC) all
 	@scripts/stage pytest $(PY) -m pytest -q tests; rc=$$?; scripts/stage-table; exit $$rc
 
+# build/.lock stays: the make running this recipe holds it
 clean:
-	rm -rf build .pytest_cache
+	rm -rf build/* .pytest_cache
+
+endif

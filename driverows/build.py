@@ -1,10 +1,19 @@
 """Build views from the generators: build/gds/<cell>.gds, design/.../<cell>.lef, and the
-test layouts under build/test/. Usage: python -m driverows.build [cell ...] [--tests]"""
+test layouts under build/test/.
+
+Usage: python -m driverows.build [--gds | --lef | --tests] [cell ...]
+  (no flag)  GDS and LEF of each cell (default: every registered cell)
+  --gds      the cells' GDS only
+  --lef      the cells' LEF only, from the GDS already in build/gds (make's LEF rule)
+  --tests    the test layouts only (each cell between taps, the abutment array); the cells'
+             own GDS and LEF are not written, so their dependents (Magic views) do not rerun
+Every file is written atomically; a LEF whose text is unchanged is not rewritten."""
 import argparse
 import sys
 
 from . import BUILD_DIR, DESIGN_DIR, DriverowsError
 from . import arrays, registry
+from .files import write_atomic
 from .gds import write_gds
 from .lef import write_lef
 from .row import RowTemplate
@@ -18,10 +27,22 @@ def cell_gds(name):
     return GDS_DIR / f"{name}.gds"
 
 
-def build_cell(name, row):
+def build_gds(name, row):
     dsn = registry.generate(name, row)
-    gds = write_gds([dsn], cell_gds(name))
+    write_gds([dsn], cell_gds(name))
+    return dsn
+
+
+def build_lef(name, row):
+    gds = cell_gds(name)
+    if not gds.is_file():
+        raise DriverowsError(f"{gds} not found: build the GDS first (`make gds`)")
     write_lef(registry.load(name).CELL, gds, DESIGN_DIR / f"{name}.lef", row.site_name)
+
+
+def build_cell(name, row):
+    dsn = build_gds(name, row)
+    build_lef(name, row)
     return dsn
 
 
@@ -33,30 +54,44 @@ def build_tests(row, names, designs):
         top = arrays.between_taps(row, name, designs)
         leafs = [designs[n] for n in sorted({arrays.TAP, name})]
         out[top.cellname] = write_gds(leafs + [top], TEST_DIR / f"{top.cellname}.gds")
+    names = sorted(designs)   # the array holds the tap too (the full library always does)
     top = arrays.abutment_array(row, names, widths)
     skipped = top.params["skipped"]
-    (TEST_DIR / "abutment_skipped.txt").write_text(
-        "# pairs wider than the tap interval (2 x latchup.2): they never abut in a placed row\n"
-        + "".join(f"{a[0]}{' (MY)' if a[1] else ''} | {b[0]}{' (MY)' if b[1] else ''}\n" for a, b in skipped))
+    write_atomic(TEST_DIR / "abutment_skipped.txt",
+                 "# pairs wider than the tap interval (2 x latchup.2): they never abut in a placed row\n"
+                 + "".join(f"{a[0]}{' (MY)' if a[1] else ''} | {b[0]}{' (MY)' if b[1] else ''}\n"
+                           for a, b in skipped))
     out[top.cellname] = write_gds([designs[n] for n in names] + [top], TEST_DIR / f"{ARRAY_NAME}.gds")
     return out
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__)
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="*", help="cell names (default: every registered cell)")
-    ap.add_argument("--tests", action="store_true", help="also build the test layouts")
+    mode = ap.add_mutually_exclusive_group()
+    mode.add_argument("--gds", action="store_true", help="the cells' GDS only")
+    mode.add_argument("--lef", action="store_true", help="the cells' LEF only, from build/gds")
+    mode.add_argument("--tests", action="store_true", help="the test layouts only")
     args = ap.parse_args(argv)
     try:
         row = RowTemplate()
         names = args.cells or registry.cell_names()
         for n in names:
             registry.load(n)  # unknown names fail before anything is written
-        # the test layouts place every cell between taps, so --tests needs the tap too
-        wanted = sorted(set(names) | ({arrays.TAP} if args.tests else set()))
-        designs = {n: build_cell(n, row) for n in wanted}
         if args.tests:
-            build_tests(row, names, designs)
+            # the test layouts place every cell between taps, so they need the tap too
+            wanted = sorted(set(names) | {arrays.TAP})
+            build_tests(row, names, {n: registry.generate(n, row) for n in wanted})
+        elif args.gds:
+            designs = [registry.generate(n, row) for n in names]   # every generator runs before a write
+            for dsn in designs:
+                write_gds([dsn], cell_gds(dsn.cellname))
+        elif args.lef:
+            for n in names:
+                build_lef(n, row)
+        else:
+            for n in names:
+                build_cell(n, row)
     except DriverowsError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2

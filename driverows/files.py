@@ -23,3 +23,16 @@ def write_atomic(path, data, writer=None):
         if os.path.exists(tmp):
             os.unlink(tmp)
     return path
+
+
+def write_if_changed(path, text):
+    """write_atomic, unless `path` already holds exactly `text`: then the file (and its mtime,
+    which make's dependents look at) is left alone. Returns True when it wrote."""
+    path = Path(path)
+    try:
+        if path.read_text() == text:
+            return False
+    except (FileNotFoundError, UnicodeDecodeError, IsADirectoryError):
+        pass
+    write_atomic(path, text)
+    return True

@@ -1,10 +1,11 @@
 """Cell LEF written from the cell's GDS (the layout, not the generator's intent):
 pins are the met1/li1 pin-purpose shapes under a label, OBS is every other li1 and met1
-shape. Written atomically."""
+shape. Written atomically, and only when its text changed (the LEF is tracked: make must never
+leave it half-written, and an unchanged LEF keeps its mtime so nothing built from it reruns)."""
 
 import gdstk
 
-from .files import write_atomic
+from .files import write_if_changed
 from .tech import load_layers
 
 ROUTING_LAYERS = ("li1", "met1")
@@ -89,4 +90,5 @@ def lef_text(meta, shapes, site_name):
 
 def write_lef(meta, gds_path, lef_path, site_name):
     text = lef_text(meta, read_cell_shapes(gds_path, meta["name"]), site_name)
-    return write_atomic(lef_path, text)
+    write_if_changed(lef_path, text)
+    return lef_path

@@ -6,6 +6,7 @@ No other column leaves this module: that is what makes "generators read only the
 relaxed column" true by construction (tests/test_01_rules.py poisons deck_min to prove it).
 """
 import re
+import sys
 from pathlib import Path
 
 import yaml
@@ -137,3 +138,19 @@ def load_deck_rows(path=RULES_FILE):
     rows = (data or {}).get("rules") if isinstance(data, dict) else None
     check_rows(rows, path.name)
     return rows
+
+
+def main(argv=None):
+    """python -m driverows.rules [rules.yaml]: validate the table; one error line, exit 2."""
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        table = load_rules(Path(argv[0]) if argv else RULES_FILE)
+    except DriverowsError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+    print(f"{len(table.names())} rules")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
