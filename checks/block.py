@@ -182,8 +182,10 @@ def write_report(res, path):
                      f"fmax {s['fmax_mhz']:.1f} MHz |")
     lines += ["", "## Cell usage (every library cell at least once)", "", "| cell | instances |", "|---|---|"]
     lines += [f"| {c} | {n} |" for c, n in res["usage"].items()]
-    lines += ["", "Check times: " + ", ".join(f"{k} {v:.1f} s" for k, v in res["times"].items()) + "."]
-    Path(path).write_text("\n".join(lines) + "\n")
+    # no check times here: the report is committed and `make test` must leave the tree clean
+    # (times are in the stage table, build/stages.tsv)
+    from driverows.files import write_atomic
+    write_atomic(path, "\n".join(lines) + "\n")
 
 
 def main(argv=None):

@@ -6,6 +6,7 @@ import sys
 import time
 
 from driverows import ROOT, char
+from driverows.files import write_atomic
 
 CELL, CORNER, TIGHT = "drvhv_inv_1", "tt_025C_3v30", 1e-6
 
@@ -37,9 +38,10 @@ def main():
              "| quantity | worst relative difference | at (slew index, load index) |", "|---|---|---|"]
     for k, (d, p) in worst.items():
         lines.append(f"| {names[k]} | {d * 100:.3f} % | {p} |")
-    lines += ["", f"Wall time (cache permitting): reltol 1e-3 {tb:.1f} s, reltol {TIGHT:g} {tt:.1f} s."]
-    (ROOT / "reports" / "reltol.md").write_text("\n".join(lines) + "\n")
+    # values only: the report is committed and `make test` must leave the tree clean
+    write_atomic(ROOT / "reports" / "reltol.md", "\n".join(lines) + "\n")
     print("\n".join(lines))
+    print(f"wall time (cache permitting): reltol 1e-3 {tb:.1f} s, reltol {TIGHT:g} {tt:.1f} s")
     return 0
 
 

@@ -133,18 +133,21 @@ def default_targets():
     return [(c, cell_gds(c)) for c in registry.cell_names()]
 
 
-def write_report(results, path, kit, seconds):
+def write_report(results, path, kit):
+    """The report holds results only (no run time: it is committed, and `make test` must leave
+    the tree clean); written atomically."""
+    from driverows.files import write_atomic
     files = sorted({Path(f).name for f, _ in kit.values()})
     lines = ["# XOR against the kit", "",
              f"Each cell's diff, poly and met1 XORed against {len(kit)} kit standard cells "
              f"({', '.join(files)}) in R0/MX/MY/R180 after aligning "
-             f"origins; a copy = an empty XOR on a layer that holds shapes. {seconds:.0f} s. "
+             f"origins; a copy = an empty XOR on a layer that holds shapes. "
              "Written by `make xor` and `make test`.", "",
              "| cell | kit cells | copies | closest kit cell | its XOR area (um2, 3 layers) |", "|---|---|---|---|---|"]
     for r in results:
         lines.append(f"| {r['cell']} | {r['compared']} | {len(r['copies'])} | {r['closest'][0]} | "
                      f"{r['closest'][1]:.3f} |")
-    Path(path).write_text("\n".join(lines) + "\n")
+    write_atomic(path, "\n".join(lines) + "\n")
 
 
 def main(argv=None):
@@ -170,7 +173,7 @@ def main(argv=None):
         print(f"{r['cell']}: {len(r['copies'])} copies among {r['compared']} kit cells "
               f"(closest {r['closest'][0]}, {r['closest'][1]:.3f} um2)")
     if args.report:
-        write_report(results, args.report, kit, secs)
+        write_report(results, args.report, kit)
     print(f"{len(targets)} cells x {len(kit)} kit cells in {secs:.1f} s")
     return 1 if any(r["copies"] for r in results) else 0
 

@@ -98,4 +98,5 @@ def test_write_cells_report(drc_results, lvs_results, margin_results, function_r
                      f"{lvs_by.get(cell)} | {a} / {b} | {ft} | {fs} |")
     arr = by_layout.get("drvhv__abutment_array", {})
     lines += ["", f"Abutment array: magic {arr.get('magic')} / mr {arr.get('mr')} / lydrc {arr.get('lydrc')}."]
-    (ROOT / "reports" / "cells.md").write_text("\n".join(lines) + "\n")
+    from driverows.files import write_atomic
+    write_atomic(ROOT / "reports" / "cells.md", "\n".join(lines) + "\n")

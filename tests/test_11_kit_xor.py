@@ -27,7 +27,7 @@ def test_no_cell_of_ours_is_a_kit_cell(kit):
     results = xor_kit.check_all(xor_kit.default_targets(), kit)
     secs = time.monotonic() - t0
     record_stage("XOR against the kit", secs, not any(r["copies"] for r in results))
-    xor_kit.write_report(results, ROOT / "reports" / "xor_kit.md", kit, secs)
+    xor_kit.write_report(results, ROOT / "reports" / "xor_kit.md", kit)
     assert all(r["compared"] == len(kit) for r in results)
     copies = [f"{r['cell']} = {c}" for r in results for c in r["copies"]]
     assert not copies, "\n".join(copies)

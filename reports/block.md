@@ -47,5 +47,3 @@ Area: cell area 6306 µm², 28 % utilisation of the core.
 | drvhv_tap | 131 |
 | drvhv_tiehi | 1 |
 | drvhv_tielo | 1 |
-
-Check times: drc 33.2 s, lvs 39.1 s, margin 0.1 s, gls 0.0 s.

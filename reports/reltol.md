@@ -8,5 +8,3 @@ drvhv_inv_1 A->Y at tt_025C_3v30, all 49 points of the table: ngspice default re
 | delay after input fall | 0.615 % | (0, 0) |
 | transition after input rise | 5.745 % | (0, 0) |
 | transition after input fall | 5.870 % | (0, 0) |
-
-Wall time (cache permitting): reltol 1e-3 0.1 s, reltol 1e-06 9.2 s.

@@ -1,6 +1,6 @@
 # XOR against the kit
 
-Each cell's diff, poly and met1 XORed against 771 kit standard cells (sky130_fd_sc_hd.gds, sky130_fd_sc_hdll.gds) in R0/MX/MY/R180 after aligning origins; a copy = an empty XOR on a layer that holds shapes. 30 s. Written by `make xor` and `make test`.
+Each cell's diff, poly and met1 XORed against 771 kit standard cells (sky130_fd_sc_hd.gds, sky130_fd_sc_hdll.gds) in R0/MX/MY/R180 after aligning origins; a copy = an empty XOR on a layer that holds shapes. Written by `make xor` and `make test`.
 
 | cell | kit cells | copies | closest kit cell | its XOR area (um2, 3 layers) |
 |---|---|---|---|---|
