@@ -1,6 +1,7 @@
 # CI times
 
-Written by `make test` (scripts/stage-table): one section per core count (`nproc`).
+Written by `make ci-times` (scripts/stage-table --write) from the last `make test` (build/stages.tsv):
+one section per core count (`nproc`). `make test` itself only prints the table.
 Indented stages are inside pytest.
 
 Both runs below: a clean clone of main, `./.ci/run`. The 2-core run (`taskset -c 0,1`) had a
