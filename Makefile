@@ -164,11 +164,30 @@ reltol: gds | check-pdk
 char-bench: gds | check-pdk
 	$(PY) bench/char_bench.py
 
+# make stages -> build/stages.tsv; after pytest, whatever its result: the stage table (printed,
+# not written: `make ci-times` keeps it), reports/unmet.md, and a check that the run changed no
+# tracked file (tree-check); the exit code is pytest's, else the tree check's
 test: | check-pdk
 	@mkdir -p build && rm -f build/stages.tsv build/pytest-stages.tsv
+	@scripts/tree-check save build/tree-before
 	@scripts/stage venv $(MAKE) --no-print-directory venv
 	@scripts/stage build $(MAKE) --no-print-directory -j$(NPROC) all
-	@scripts/stage pytest $(PY) -m pytest -q tests; rc=$$?; scripts/stage-table; exit $$rc
+	@scripts/stage pytest $(PY) -m pytest -q tests; rc=$$?; \
+	  scripts/stage-table; echo; cat reports/unmet.md; \
+	  scripts/tree-check compare build/tree-before; tc=$$?; \
+	  [ $$rc != 0 ] && exit $$rc; exit $$tc
+
+# the last `make test`'s stage table into reports/ci-times.md (this machine's core-count section)
+ci-times:
+	@scripts/stage-table --write
+
+# reports/unmet.md from reports/unmet.yaml
+unmet: | venv
+	@$(PY) -m driverows.unmet
+
+# git tag VERSION; refused (exit 2, naming the rows) while reports/unmet.yaml lists a figure
+release: | venv
+	@$(PY) -m driverows.unmet --release "$(VERSION)"
 
 # build/.lock stays: the make running this recipe holds it
 clean:

@@ -1,0 +1,2 @@
+# an empty list of unmet figures: make release would tag
+rows: []

@@ -15,8 +15,24 @@ Both need the tools on PATH (magic, netgen, klayout, xschem, iverilog, ngspice, 
 openroad, sta), `$PDK_ROOT` holding `sky130A` and, for the routed block, `$FLOW_HOME` (the
 OpenROAD-flow-scripts `flow/` folder). `make drc`, `make lvs` and `make margin` rerun the checks alone and rewrite
 `reports/drc.md`, `reports/lvs.md` and `reports/margin.md`; `make xor` and `make lef-check` run the
-kit XOR and the LEF-versus-layout check. `.ci/run` calls `make test`, which ends with a
-per-stage time table, also kept in `reports/ci-times.md` (one section per core count).
+kit XOR and the LEF-versus-layout check. `.ci/run` calls `make test`, which ends, whatever
+pytest's result, with the per-stage time table, the list of unmet figures and a check that the
+run changed no tracked file (`make test` on a clean clone leaves `git status` clean: committed
+reports hold values, never run times); its exit code is pytest's.
+
+- `make ci-times` writes the last run's table (`build/stages.tsv`) into `reports/ci-times.md`
+  (one section per core count); only this target writes it.
+- `reports/unmet.md`: every target figure the issues set and not met yet (figure, target,
+  measured, where measured, issue). Edit `reports/unmet.yaml`, then `make unmet` writes the
+  `.md` (a test holds the two equal). A target not met goes there; no test is skipped or xfailed
+  (a test enforces it).
+- `make release VERSION=x.y.z` tags the version, and refuses (exit 2, naming the rows) while
+  `reports/unmet.yaml` lists a figure.
+- `make` is safe to interrupt and to repeat: tracked files (`design/*.lef`) are written
+  atomically and only when their text changes, never deleted by make; a second `make` does
+  nothing; a second `make` started in the same checkout while one runs exits 2 ("another make
+  is running in this checkout"). `DRIVEROWS_JOBS` sets the parallel tool processes (default:
+  the CPUs this process may use); `make CELLS="drvhv_inv_1 drvhv_tap"` builds only those cells.
 
 ## Layout
 
@@ -159,7 +175,8 @@ abutment array; LVS; the margin checker; extracted function checks at tt and ss;
 suite; Liberty tt/ss regenerated and equal to the committed files, one arc per cell
 re-simulated within 10 % (the clock/gate → Q edge for the flop and latch), OpenSTA and Yosys on the Liberty; the routed block with its DRC,
 LVS, margin, GLS and STA; the XOR against the kit. Heavy corners (ff, 5 V) stay behind
-`make corners`. Times: `reports/ci-times.md`.
+`make corners`. Times: `reports/ci-times.md` (`make ci-times`); figures not met yet:
+`reports/unmet.md`.
 
 Characterisation runs one pool over every (corner, cell), the flop and latch first: their
 setup/hold searches go round after round and, left to the end of a corner, were its tail.

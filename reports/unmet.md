@@ -1,0 +1,31 @@
+# Unmet figures
+
+Every target figure the project has set and not yet met, with its measured value. Written by
+`python -m driverows.unmet` from `reports/unmet.yaml` (edit the YAML, never this file); printed
+at the end of every `make test`. `make release` refuses to tag while a row is listed. A target
+not met goes here, not into a skipped or loosened test.
+
+20 unmet figures.
+
+| figure | target | measured | where measured | issue |
+|---|---|---|---|---|
+| cold tt Liberty of the whole library, 8 cores | <= 2 min | not measured yet at 8 jobs (cold tt + ss together on 2 cores, 2 jobs: 32 m 16 s, 302 benches) | bench/char_bench.py -> reports/char_bench.md (today's figure: reports/ci-times.md, 2-core section) | #14 |
+| cold tt Liberty of the whole library, 2 cores | <= 6 min | not measured yet for tt alone (cold tt + ss together: 32 m 16 s, 302 benches) | bench/char_bench.py -> reports/char_bench.md (today's figure: reports/ci-times.md, 2-core section) | #14 |
+| cold make test, 8 cores | <= 12 min | 29.5 min | issue 14 (clean clone, empty DRIVEROWS_CACHE); make ci-times -> reports/ci-times.md | #14 |
+| cold make test, 2 cores | <= 25 min | 55 m 17 s | reports/ci-times.md, 2-core section (clean clone, taskset -c 0,1, cold cache) | #14 |
+| warm make test, 8 cores | <= 8 min | 22 m 37 s | reports/ci-times.md, 8-core section (clean clone, warm cache) | #14 |
+| leakage of any state of any cell at tt | <= 1 nA | drvhv_dlxtp_1, state D & !GATE: 161 uA (5.3e5 nW in the Liberty; bare op settles at the metastable midpoint) | lib/drvhv__tt_025C_3v30.lib leakage_power (driverows/char.py leakage bench) | #14 |
+| area, geomean ours / hvl | <= 1.85x | 2.27x | issue 15 table (reports/kit_compare.md, make compare, once it exists) | #15 |
+| area of any one cell, ours / hvl | <= 2.4x | nor2_1 3.49x, nand3_1 / aoi21_1 / oai21_1 3.32x, dlxtp_1 2.48x, inv_1 2.42x | issue 15 table (reports/kit_compare.md, make compare, once it exists) | #15 |
+| internal energy per cycle, geomean ours / hvl | <= 1.25x | 1.72x (nand3 4.0, dlxtp 4.0, dfrtp 3.1, aoi21 3.0, nor2 2.5, nand2 1.9) | issue 15 table (reports/kit_compare.md, make compare, once it exists) | #15 |
+| drvhv_dfrtp_1 CLK->Q delay, ours / hvl | <= 1.0x | 1.35x in the Liberty (1.9x in an identical bench) | issue 15 table (reports/kit_compare.md, make compare, once it exists) | #15 |
+| drvhv_dfrtp_1 setup + hold, ours / hvl | <= 1.2x | not measured yet | reports/kit_compare.md (make compare, once it exists) | #15 |
+| flop and latch clock-pin capacitance, ours / hvl | <= 1.5x | dfrtp_1 CLK 4.2x, dlxtp_1 GATE 4.2x | issue 15 table (reports/kit_compare.md, make compare, once it exists) | #15 |
+| distance from any diffusion of a placed cell to its nearest tap, routed block | <= 12 um (latchup.2 relaxed); runs between taps <= 24 um | runs up to 46 um in interior rows (taps every 47.52 um, tapcell -distance 24 checkerboard) | counter8 routed DEF (issue 16); the tap check of make block, once it exists | #16 |
+| antenna violations on a routed block (OpenROAD and an independent check) | 0, with antenna rules and pin areas in place | not measured yet (no antenna rules in the tech LEF, no ANTENNA* on any pin: the router's 0 checks nothing) | make block -> reports/block.md (check_antennas and the KLayout antenna check, once they exist) | #16 |
+| DRC count of a routed block with IO pins on met3 (gcd) | 0 (Magic full DRC and KLayout feol/beol) | Magic met3.2: 2, KLayout m3.2: 2 (IO pin 0.02 um from a power-grid via pad) | make block DESIGN=gcd -> reports/block.md, once gcd is a block of the project | #16 |
+| level shifters drvhv_lsup_1/_4 and drvhv_lsdn_1/_4, slower edge / faster edge | <= 1.5x | not measured yet (the cells do not exist) | their datasheets from the tt Liberty (design/DRVHV_SKY130A/drvhv_ls*.md) | #17 |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| of each device in every simulation of the shifters | 1.8 V devices <= 1.98 V; g5v0d10v5 <= 5.5 V | not measured yet (the cells and the oxide check do not exist) | the oxide safety check over characterisation, function and corner runs | #17 |
+| make mc, 30 runs x every logic cell x 3.3 and 5 V, 8 cores | <= 15 min | not measured yet (make mc does not exist) | make mc -> reports/mc.md | #19 |
+| cells in the library | >= 60 | 28 | driverows.registry.cell_names() (reports/cells.md) | #20 |
+| clkbuf / clkinv 1-16, rise vs fall delay at tt | within 5 % of each other | not measured yet (the cells do not exist) | tt Liberty (lib/drvhv__tt_025C_3v30.lib), their datasheets | #20 |
