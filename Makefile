@@ -51,13 +51,13 @@ check-pdk:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set (folder holding sky130A)" >&2; exit 2; }
 	@test -d "$(PDK_ROOT)/sky130A/libs.tech" || { echo "error: $(PDK_ROOT)/sky130A/libs.tech not found" >&2; exit 2; }
 
-# one entry per step and cell: generator -> GDS -> LEF (tracked: its rule's target is a stamp,
-# the LEF is written atomically and only when its text changes) and GDS -> Magic view
 # the rule table checked once, before any generator reads it: a bad table is one error line
 build/rules.ok: tech/rules.yaml driverows/rules.py | venv
 	@$(PY) -m driverows.rules tech/rules.yaml >/dev/null
 	@touch $@
 
+# one entry per step and cell: generator -> GDS -> LEF (tracked: its rule's target is a stamp,
+# the LEF is written atomically and only when its text changes) and GDS -> Magic view
 build/gds/%.gds: $(DESIGN)/%.py $(SOURCES) build/rules.ok | venv
 	$(PY) -m driverows.build --gds $*
 
@@ -83,8 +83,11 @@ build/mag/%.mag: build/gds/%.gds | check-pdk
 
 mag: $(CELLS:%=build/mag/%.mag)
 
-# test layouts for the checks: each cell between taps, and the abutment array
-build/test/.stamp: $(CELLS:%=$(DESIGN)/%.py) $(SOURCES) build/rules.ok | venv
+# test layouts for the checks: each cell between taps, and the abutment array. build/test/.cells
+# holds the CELLS they were built for and changes only when that list does (make CELLS=...)
+build/test/.cells: FORCE
+	@mkdir -p $(dir $@) && echo '$(CELLS)' | cmp -s - $@ || echo '$(CELLS)' > $@
+build/test/.stamp: $(CELLS:%=$(DESIGN)/%.py) $(SOURCES) build/rules.ok build/test/.cells | venv
 	$(PY) -m driverows.build --tests $(CELLS)
 	@touch $@
 test-layouts: build/test/.stamp
