@@ -8,6 +8,7 @@ import time
 from driverows import ROOT, registry
 from driverows.characterise.combinational import arcs, run_arc
 from driverows.characterise.runner import netlist
+from driverows.files import write_atomic
 
 CELL, CORNER, TIGHT = "drvhv_inv_1", "tt_025C_3v30", 1e-6
 
@@ -39,9 +40,10 @@ def main():
              "| quantity | worst relative difference | at (slew index, load index) |", "|---|---|---|"]
     for k, (d, p) in worst.items():
         lines.append(f"| {names[k]} | {d * 100:.3f} % | {p} |")
-    lines += ["", f"Wall time (cache permitting): reltol 1e-3 {tb:.1f} s, reltol {TIGHT:g} {tt:.1f} s."]
-    (ROOT / "reports" / "reltol.md").write_text("\n".join(lines) + "\n")
+    # values only: the report is committed and `make test` must leave the tree clean
+    write_atomic(ROOT / "reports" / "reltol.md", "\n".join(lines) + "\n")
     print("\n".join(lines))
+    print(f"wall time (cache permitting): reltol 1e-3 {tb:.1f} s, reltol {TIGHT:g} {tt:.1f} s")
     return 0
 
 

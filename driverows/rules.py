@@ -6,6 +6,7 @@ No other column leaves this module: that is what makes "generators read only the
 relaxed column" true by construction (tests/test_01_rules.py poisons deck_min to prove it).
 """
 import re
+import sys
 from pathlib import Path
 
 import yaml
@@ -21,6 +22,33 @@ FAMILIES = ("difftap", "hvdifftap", "poly", "hvpoly", "licon", "li", "ct", "m1",
             "m2", "via2", "m3", "via3", "m4", "via4", "m5", "nwell", "hvi", "hvntm", "nsd", "psd", "npc",
             "latchup")
 NAME_RE = re.compile(r"^(%s)\.[0-9a-z_+]+$" % "|".join(FAMILIES))
+
+
+class UniqueKeyLoader(yaml.SafeLoader):
+    """yaml.SafeLoader that refuses a key given twice in one mapping (safe_load keeps the
+    last value silently, so a duplicated rule row would override the first unseen)."""
+
+
+def _unique_mapping(loader, node, deep=False):
+    seen = {}
+    for key_node, _ in node.value:
+        key = loader.construct_object(key_node, deep=deep)
+        if key in seen:
+            raise DuplicateKeyError(f"key '{key}' given twice (lines {seen[key]} and {key_node.start_mark.line + 1})")
+        seen[key] = key_node.start_mark.line + 1
+    return loader.construct_mapping(node, deep=deep)
+
+
+class DuplicateKeyError(yaml.YAMLError):
+    pass
+
+
+UniqueKeyLoader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _unique_mapping)
+
+
+def load_yaml_unique(text):
+    """yaml.safe_load, except that a duplicate key in any mapping raises DuplicateKeyError."""
+    return yaml.load(text, Loader=UniqueKeyLoader)
 
 
 def um_to_nm(value):
@@ -84,21 +112,45 @@ def check_rows(rows, path):
 def load_rules(path=RULES_FILE):
     """Parse and validate the rule table; return a RuleTable of relaxed values only."""
     path = Path(path)
-    try:
-        data = yaml.safe_load(path.read_text())
-    except FileNotFoundError:
-        raise DriverowsError(f"rule table {path} not found") from None
-    except yaml.YAMLError as exc:
-        raise DriverowsError(f"{path}: not valid YAML ({exc.__class__.__name__})") from None
+    data = _read(path)
     rows = (data or {}).get("rules") if isinstance(data, dict) else None
     check_rows(rows, path.name)
     return RuleTable({name: (round(row["relaxed"] * 1e6) if row.get("kind") == "area" else um_to_nm(row["relaxed"]))
                       for name, row in rows.items()})
 
 
+def _read(path):
+    """The parsed table; a missing file, bad YAML or a duplicate key is one DriverowsError."""
+    try:
+        return load_yaml_unique(path.read_text())
+    except FileNotFoundError:
+        raise DriverowsError(f"rule table {path} not found") from None
+    except DuplicateKeyError as exc:
+        raise DriverowsError(f"{path.name}: rule table has a duplicate row: {exc}") from None
+    except yaml.YAMLError as exc:
+        raise DriverowsError(f"{path}: not valid YAML ({exc.__class__.__name__})") from None
+
+
 def load_deck_rows(path=RULES_FILE):
     """Full rows (deck_min included) for checkers only, never for generators."""
     path = Path(path)
-    rows = yaml.safe_load(path.read_text())["rules"]
+    data = _read(path)
+    rows = (data or {}).get("rules") if isinstance(data, dict) else None
     check_rows(rows, path.name)
     return rows
+
+
+def main(argv=None):
+    """python -m driverows.rules [rules.yaml]: validate the table; one error line, exit 2."""
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        table = load_rules(Path(argv[0]) if argv else RULES_FILE)
+    except DriverowsError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+    print(f"{len(table.names())} rules")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
