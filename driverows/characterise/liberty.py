@@ -46,7 +46,7 @@ def _grid(v, key, n_i, n_j, scale=1e9):
 
 
 def _edge_timing(related, ttype, e, tpl, fall_only=False, sense=None):
-    """A timing group of an edge arc (rising_edge / clear) from seqchar.edge_arc tables."""
+    """A timing group of an edge arc (rising_edge / clear) from sequential.edge_arc tables."""
     v, slews, loads = e["values"], e["slews"], e["loads"]
     n_i, n_j = len(slews), len(loads)
     t = [f"      timing () {{\n        related_pin : \"{related}\";\n        timing_type : {ttype};"]
