@@ -71,7 +71,10 @@ def main(argv=None):
         "`python bench/char_bench.py` (`make char-bench`): `python -m driverows.characterise` for one corner "
         "with an empty cache (Magic extraction of every cell and every simulation), pinned with taskset to "
         "the first N CPUs; the runner's pool then holds N simulators. Each Liberty written must equal the "
-        f"committed one at 3 significant digits. Measured on {time.strftime('%Y-%m-%d')}.", "",
+        f"committed one at 3 significant digits. Measured on {time.strftime('%Y-%m-%d')}. Targets (issue 14): "
+        "tt cold <= 2 min on 8 CPUs and <= 6 min on 2. Before the run-time model subset, the one pool and the "
+        "bisection, tt + ss cold took 32 m 16 s on 2 cores (302 benches, each loading the whole model library).",
+        "",
         "| corner | CPUs | wall | benches simulated | equal to lib/ |", "|---|---|---|---|---|", *rows])
     text = REPORT.read_text() if REPORT.exists() else "# Characterisation benchmark\n"
     if not text.startswith("# Characterisation benchmark"):
