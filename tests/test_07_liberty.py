@@ -132,10 +132,9 @@ def test_at_most_jobs_simulators_ran_at_once(char_results):
     assert pool.workers == jobs() and 1 <= pool.most_active <= jobs()
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_no_state_of_any_cell_leaks_more_than_1_nA(corner, char_results):
-    if not corner.startswith("tt"):
-        return   # the 1 nA bound is stated at tt; ss at 100 C leaks more by nature
+def test_no_state_of_any_cell_leaks_more_than_1_nA(char_results):
+    """The bound is stated at tt (ss at 100 C leaks more by nature)."""
+    corner = "tt_025C_3v30"
     vdd = runner.corner(corner)["vdd"]
     bad = [(r["cell"], st, f"{nw / vdd:.3g} nA") for r in char_results[corner] if r.get("leakage")
            for st, nw in r["leakage"] if nw / vdd > 1.0]
