@@ -10,11 +10,11 @@ import shutil
 import signal
 import subprocess
 import time
-from pathlib import Path
 
 import pytest
 
 from conftest import ROOT
+from driverows import jobs
 
 FEW_CELLS = "drvhv_inv_1 drvhv_nand2_1"
 
@@ -60,12 +60,12 @@ def repo(tmp_path_factory):
 
 
 def _make(repo, *args, timeout=900):
-    return subprocess.run(["make", "-j2", *args], cwd=repo, capture_output=True, text=True,
+    return subprocess.run(["make", f"-j{jobs()}", *args], cwd=repo, capture_output=True, text=True,
                           env=_env(), timeout=timeout)
 
 
 def _start_make(repo, *args):
-    return subprocess.Popen(["make", "-j2", *args], cwd=repo, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+    return subprocess.Popen(["make", f"-j{jobs()}", *args], cwd=repo, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                             text=True, env=_env(), start_new_session=True)
 
 
