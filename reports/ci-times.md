@@ -1,47 +1,29 @@
 # CI times
 
 Written by `make ci-times` (scripts/stage-table --write) from the last `make test` (build/stages.tsv):
-one section per core count (`nproc`). `make test` itself only prints the table.
-Indented stages are inside pytest.
+one section per core count and cache state (`nproc`; warm = the characterisation stage simulated
+nothing). `make test` itself only prints the table. Indented stages are inside pytest.
 
-Both runs below: a clean clone of main, `./.ci/run`. The 2-core run (`taskset -c 0,1`) had a
-cold characterisation cache (DRIVEROWS_CACHE in an empty folder: all 302 benches simulated);
-the 8-core run a warm one (0 simulated). Tool processes run DRIVEROWS_JOBS = 2 side by side
-on either, so 8 cores speed up only `make -j` and the cache. A warm 2-core run is the cold
-one less about 31 minutes of characterisation (about 24 min).
+Every run below: a clean clone of main, `./.ci/run`; cold = DRIVEROWS_CACHE in an empty folder;
+2 cores = `taskset -c 0,1` (nproc and the pool both follow it). Targets (issue 14): cold
+`make test` <= 12 min on 8 cores and <= 25 min on 2; warm <= 8 min on 8 cores. Before issue 14
+(tool processes 2 at a time on any machine): cold 55 m 17 s on 2 cores, 29.5 min on 8; warm
+22 m 37 s on 8.
 
-## 2 cores (2026-12-16, b48efb6)
-
-| stage | seconds | exit |
-|---|---|---|
-| venv | 20.0 | 0 |
-| build | 24.5 | 0 |
-| pytest | 3272.5 | 0 |
-|   drc (3 decks, all layouts) | 718.1 | 0 |
-|   lvs (cells + primitives) | 25.6 | 0 |
-|   margin (cells + primitives) | 3.6 | 0 |
-|   function tt+ss (logic cells) | 160.3 | 0 |
-|   tie/decap DC+AC tt+ss | 31.6 | 0 |
-|   characterise tt_025C_3v30+ss_100C_3v30 (302 benches simulated, 0 from cache) | 1936.2 | 0 |
-|   block flow (ORFS synth..GDS) | 59.7 | 0 |
-|   block sign-off (DRC, LVS, margin, GLS, STA) | 72.9 | 0 |
-|   XOR against the kit | 30.0 | 0 |
-| **total (venv + build + pytest)** | 3317.0 (55 m 17 s) | |
-
-## 8 cores (2026-12-16, b48efb6)
+## 8 cores, cold cache (2026-12-16, 23d6c32)
 
 | stage | seconds | exit |
 |---|---|---|
-| venv | 24.7 | 0 |
-| build | 9.5 | 0 |
-| pytest | 1322.8 | 0 |
-|   drc (3 decks, all layouts) | 658.9 | 0 |
-|   lvs (cells + primitives) | 23.7 | 0 |
-|   margin (cells + primitives) | 4.1 | 0 |
-|   function tt+ss (logic cells) | 195.1 | 0 |
-|   tie/decap DC+AC tt+ss | 33.6 | 0 |
-|   characterise tt_025C_3v30+ss_100C_3v30 (0 benches simulated, 302 from cache) | 21.5 | 0 |
-|   block flow (ORFS synth..GDS) | 59.7 | 0 |
-|   block sign-off (DRC, LVS, margin, GLS, STA) | 57.1 | 0 |
-|   XOR against the kit | 25.1 | 0 |
-| **total (venv + build + pytest)** | 1357.0 (22 m 37 s) | |
+| venv | 22.7 | 0 |
+| build | 10.8 | 0 |
+| pytest | 585.7 | 0 |
+|   drc (3 decks, all layouts) | 87.2 | 0 |
+|   lvs (cells + primitives) | 7.0 | 0 |
+|   margin (cells + primitives) | 1.0 | 0 |
+|   function tt+ss (logic cells) | 7.4 | 0 |
+|   tie/decap DC+AC tt+ss | 0.7 | 0 |
+|   characterise tt_025C_3v30+ss_100C_3v30 (2398 benches simulated, 20 from cache) | 164.2 | 0 |
+|   block flow (ORFS synth..GDS) | 47.9 | 0 |
+|   block sign-off (DRC, LVS, margin, GLS, STA) | 45.6 | 0 |
+|   XOR against the kit | 3.9 | 0 |
+| **total (venv + build + pytest)** | 619.2 (10 m 19 s) | |
