@@ -10,6 +10,24 @@ Every run below: a clean clone of main, `./.ci/run`; cold = DRIVEROWS_CACHE in a
 (tool processes 2 at a time on any machine): cold 55 m 17 s on 2 cores, 29.5 min on 8; warm
 22 m 37 s on 8.
 
+## 2 cores, cold cache (2026-12-16, 7fac85d)
+
+| stage | seconds | exit |
+|---|---|---|
+| venv | 20.8 | 0 |
+| build | 33.5 | 0 |
+| pytest | 1043.7 | 0 |
+|   drc (3 decks, all layouts) | 99.0 | 0 |
+|   lvs (cells + primitives) | 19.9 | 0 |
+|   margin (cells + primitives) | 2.7 | 0 |
+|   function tt+ss (logic cells) | 15.2 | 0 |
+|   tie/decap DC+AC tt+ss | 1.3 | 0 |
+|   characterise tt_025C_3v30+ss_100C_3v30 (2398 benches simulated, 20 from cache) | 551.5 | 0 |
+|   block flow (ORFS synth..GDS) | 53.8 | 0 |
+|   block sign-off (DRC, LVS, margin, GLS, STA) | 58.4 | 0 |
+|   XOR against the kit | 16.8 | 0 |
+| **total (venv + build + pytest)** | 1098.0 (18 m 18 s) | |
+
 ## 8 cores, cold cache (2026-12-16, 23d6c32)
 
 | stage | seconds | exit |
