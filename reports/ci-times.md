@@ -45,3 +45,21 @@ Every run below: a clean clone of main, `./.ci/run`; cold = DRIVEROWS_CACHE in a
 |   block sign-off (DRC, LVS, margin, GLS, STA) | 45.6 | 0 |
 |   XOR against the kit | 3.9 | 0 |
 | **total (venv + build + pytest)** | 619.2 (10 m 19 s) | |
+
+## 8 cores, warm cache (2026-12-16, 40bf55e)
+
+| stage | seconds | exit |
+|---|---|---|
+| venv | 19.6 | 0 |
+| build | 9.6 | 0 |
+| pytest | 269.4 | 0 |
+|   drc (3 decks, all layouts) | 77.9 | 0 |
+|   lvs (cells + primitives) | 5.7 | 0 |
+|   margin (cells + primitives) | 0.8 | 0 |
+|   function tt+ss (logic cells) | 5.2 | 0 |
+|   tie/decap DC+AC tt+ss | 0.4 | 0 |
+|   characterise tt_025C_3v30+ss_100C_3v30 (0 benches simulated, 2418 from cache) | 6.8 | 0 |
+|   block flow (ORFS synth..GDS) | 29.3 | 0 |
+|   block sign-off (DRC, LVS, margin, GLS, STA) | 32.1 | 0 |
+|   XOR against the kit | 2.9 | 0 |
+| **total (venv + build + pytest)** | 298.6 (4 m 58 s) | |

@@ -5,13 +5,10 @@ Every target figure the project has set and not yet met, with its measured value
 at the end of every `make test`. `make release` refuses to tag while a row is listed. A target
 not met goes here, not into a skipped or loosened test.
 
-17 unmet figures.
+14 unmet figures.
 
 | figure | target | measured | where measured | issue |
 |---|---|---|---|---|
-| cold make test, 8 cores | <= 12 min | 29.5 min | issue 14 (clean clone, empty DRIVEROWS_CACHE); make ci-times -> reports/ci-times.md | #14 |
-| cold make test, 2 cores | <= 25 min | 55 m 17 s | reports/ci-times.md, 2-core section (clean clone, taskset -c 0,1, cold cache) | #14 |
-| warm make test, 8 cores | <= 8 min | 22 m 37 s | reports/ci-times.md, 8-core section (clean clone, warm cache) | #14 |
 | area, geomean ours / hvl | <= 1.85x | 2.27x | issue 15 table (reports/kit_compare.md, make compare, once it exists) | #15 |
 | area of any one cell, ours / hvl | <= 2.4x | nor2_1 3.49x, nand3_1 / aoi21_1 / oai21_1 3.32x, dlxtp_1 2.48x, inv_1 2.42x | issue 15 table (reports/kit_compare.md, make compare, once it exists) | #15 |
 | internal energy per cycle, geomean ours / hvl | <= 1.25x | 1.72x (nand3 4.0, dlxtp 4.0, dfrtp 3.1, aoi21 3.0, nor2 2.5, nand2 1.9) | issue 15 table (reports/kit_compare.md, make compare, once it exists) | #15 |
