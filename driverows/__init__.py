@@ -1,5 +1,7 @@
 """driverows: thick-oxide (g5v0d10v5) standard cells for SkyWater sky130."""
+import functools
 import os
+import sys
 from pathlib import Path
 
 # We run tool processes side by side (jobs()). ngspice is built with OpenMP, whose idle
@@ -40,3 +42,15 @@ def jobs():
     if n < 1:
         raise DriverowsError(f"DRIVEROWS_JOBS={raw!r} is below 1 (want a count of parallel jobs >= 1)")
     return n
+
+
+def command(main):
+    """A module's main(argv): bad input (a DriverowsError) is one line on stderr and exit 2."""
+    @functools.wraps(main)
+    def run(argv=None):
+        try:
+            return main(argv)
+        except DriverowsError as exc:
+            print(f"error: {exc}", file=sys.stderr)
+            return 2
+    return run

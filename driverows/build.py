@@ -11,7 +11,7 @@ Every file is written atomically; a LEF whose text is unchanged is not rewritten
 import argparse
 import sys
 
-from . import BUILD_DIR, DESIGN_DIR, DriverowsError
+from . import BUILD_DIR, DESIGN_DIR, DriverowsError, command
 from . import arrays, registry
 from .files import write_atomic
 from .gds import write_gds
@@ -65,6 +65,7 @@ def build_tests(row, names, designs):
     return out
 
 
+@command
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="*", help="cell names (default: every registered cell)")
@@ -73,28 +74,24 @@ def main(argv=None):
     mode.add_argument("--lef", action="store_true", help="the cells' LEF only, from build/gds")
     mode.add_argument("--tests", action="store_true", help="the test layouts only")
     args = ap.parse_args(argv)
-    try:
-        row = RowTemplate()
-        names = args.cells or registry.cell_names()
+    row = RowTemplate()
+    names = args.cells or registry.cell_names()
+    for n in names:
+        registry.load(n)  # unknown names fail before anything is written
+    if args.tests:
+        # the test layouts place every cell between taps, so they need the tap too
+        wanted = sorted(set(names) | {arrays.TAP})
+        build_tests(row, names, {n: registry.generate(n, row) for n in wanted})
+    elif args.gds:
+        designs = [registry.generate(n, row) for n in names]   # every generator runs before a write
+        for dsn in designs:
+            write_gds([dsn], cell_gds(dsn.cellname))
+    elif args.lef:
         for n in names:
-            registry.load(n)  # unknown names fail before anything is written
-        if args.tests:
-            # the test layouts place every cell between taps, so they need the tap too
-            wanted = sorted(set(names) | {arrays.TAP})
-            build_tests(row, names, {n: registry.generate(n, row) for n in wanted})
-        elif args.gds:
-            designs = [registry.generate(n, row) for n in names]   # every generator runs before a write
-            for dsn in designs:
-                write_gds([dsn], cell_gds(dsn.cellname))
-        elif args.lef:
-            for n in names:
-                build_lef(n, row)
-        else:
-            for n in names:
-                build_cell(n, row)
-    except DriverowsError as exc:
-        print(f"error: {exc}", file=sys.stderr)
-        return 2
+            build_lef(n, row)
+    else:
+        for n in names:
+            build_cell(n, row)
     return 0
 
 

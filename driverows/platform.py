@@ -10,7 +10,7 @@ Usage: python -m driverows.platform   (writes them; the rest of platform/drvhv i
 """
 import sys
 
-from . import ROOT, DriverowsError
+from . import ROOT, DriverowsError, command
 from .files import write_atomic
 from .row import RowTemplate
 
@@ -97,14 +97,11 @@ def tapcell_text(row=None):
             "-endcap_master \"$::env(TAP_CELL_NAME)\"\n")
 
 
+@command
 def main(argv=None):
-    try:
-        write_atomic(PLATFORM_DIR / "drvhv.tlef", tlef_text())
-        write_atomic(PLATFORM_DIR / "make_tracks.tcl", tracks_text())
-        write_atomic(PLATFORM_DIR / "tapcell.tcl", tapcell_text())
-    except DriverowsError as exc:
-        print(f"error: {exc}", file=sys.stderr)
-        return 2
+    write_atomic(PLATFORM_DIR / "drvhv.tlef", tlef_text())
+    write_atomic(PLATFORM_DIR / "make_tracks.tcl", tracks_text())
+    write_atomic(PLATFORM_DIR / "tapcell.tcl", tapcell_text())
     return 0
 
 

@@ -8,7 +8,7 @@ import sys
 
 import yaml
 
-from . import BUILD_DIR, ROOT, DriverowsError, arrays, registry
+from . import BUILD_DIR, ROOT, arrays, command, registry
 from .fet import parse_name, primitive_cell
 from .gds import write_gds
 from .row import RowTemplate
@@ -43,14 +43,11 @@ def build(names, row=None):
         write_gds([tap, dsn, top], structure_gds(dsn.cellname))
 
 
+@command
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    try:
-        names = [parse_name(n).cell for n in argv] or family()
-        build(names)
-    except DriverowsError as exc:
-        print(f"error: {exc}", file=sys.stderr)
-        return 2
+    names = [parse_name(n).cell for n in argv] or family()
+    build(names)
     return 0
 
 

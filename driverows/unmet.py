@@ -18,7 +18,7 @@ from pathlib import Path
 
 import yaml
 
-from . import ROOT, DriverowsError
+from . import ROOT, DriverowsError, command
 from .files import write_if_changed
 from .rules import DuplicateKeyError, load_yaml_unique
 
@@ -101,6 +101,7 @@ def release(version, rows, repo=ROOT):
     return version
 
 
+@command
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--yaml", default=str(UNMET_YAML), help="the list (default reports/unmet.yaml)")
@@ -109,20 +110,16 @@ def main(argv=None):
     mode.add_argument("--release", metavar="VERSION", help="tag VERSION if no row is listed")
     ap.add_argument("--repo", default=str(ROOT), help="git checkout to tag (default: this one)")
     args = ap.parse_args(argv)
-    try:
-        rows = load(args.yaml)
-        if args.release is not None:
-            release(args.release, rows, args.repo)
-            print(f"tagged {args.release}")
-        elif args.check:
-            if not UNMET_MD.is_file() or UNMET_MD.read_text() != render(rows):
-                print("reports/unmet.md is not what reports/unmet.yaml gives: run `make unmet`", file=sys.stderr)
-                return 1
-        else:
-            write_if_changed(UNMET_MD, render(rows))
-    except DriverowsError as exc:
-        print(f"error: {exc}", file=sys.stderr)
-        return 2
+    rows = load(args.yaml)
+    if args.release is not None:
+        release(args.release, rows, args.repo)
+        print(f"tagged {args.release}")
+    elif args.check:
+        if not UNMET_MD.is_file() or UNMET_MD.read_text() != render(rows):
+            print("reports/unmet.md is not what reports/unmet.yaml gives: run `make unmet`", file=sys.stderr)
+            return 1
+    else:
+        write_if_changed(UNMET_MD, render(rows))
     return 0
 
 

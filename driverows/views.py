@@ -13,7 +13,7 @@ import sys
 
 import yaml
 
-from . import DESIGN_DIR, DriverowsError, registry
+from . import DESIGN_DIR, DriverowsError, command, registry
 from .fet import FetGeometry, parse_name
 from .files import write_atomic
 from .row import RowTemplate
@@ -317,14 +317,11 @@ def write_views(cell, row=None):
     write_atomic(DESIGN_DIR / f"{cell}.md", datasheet_text(mod, dsn, row, lib))
 
 
+@command
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    try:
-        for c in argv:
-            write_views(c)
-    except DriverowsError as exc:
-        print(f"error: {exc}", file=sys.stderr)
-        return 2
+    for c in argv:
+        write_views(c)
     return 0
 
 

@@ -10,12 +10,13 @@ import argparse
 import sys
 import time
 
-from .. import DriverowsError, registry
+from .. import command, registry
 from .batch import characterise_all
 from .liberty import write_liberty
 from .runner import CI_CORNERS, corner, spec
 
 
+@command
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="*")
@@ -25,25 +26,21 @@ def main(argv=None):
     ap.add_argument("--lib-dir", default=None, help="write the Liberty files here (default lib/)")
     args = ap.parse_args(argv)
     opts = {"no_run": args.no_run, "no_sha": args.no_sha}
-    try:
-        cnames = [c for c in args.corners.split(",") if c]
-        for c in cnames:
-            corner(c)
-        cells = args.cells or registry.cell_names()
-        for c in cells:
-            registry.load(c)
-            spec(c)
-        t0 = time.monotonic()
-        out, ran = characterise_all(cells, cnames, opts)
-        for cname, results in out.items():
-            if args.cells and not args.lib_dir:   # a partial library never replaces lib/
-                print(f"{cname}: {len(results)} cells characterised (no Liberty written: not the whole library)")
-            else:
-                print(f"{cname}: {len(results)} cells -> {write_liberty(cname, results, args.lib_dir)}")
-        print(f"{ran['simulated']} benches simulated, {ran['cached']} from cache, {time.monotonic() - t0:.1f} s")
-    except DriverowsError as exc:
-        print(f"error: {exc}", file=sys.stderr)
-        return 2
+    cnames = [c for c in args.corners.split(",") if c]
+    for c in cnames:
+        corner(c)
+    cells = args.cells or registry.cell_names()
+    for c in cells:
+        registry.load(c)
+        spec(c)
+    t0 = time.monotonic()
+    out, ran = characterise_all(cells, cnames, opts)
+    for cname, results in out.items():
+        if args.cells and not args.lib_dir:   # a partial library never replaces lib/
+            print(f"{cname}: {len(results)} cells characterised (no Liberty written: not the whole library)")
+        else:
+            print(f"{cname}: {len(results)} cells -> {write_liberty(cname, results, args.lib_dir)}")
+    print(f"{ran['simulated']} benches simulated, {ran['cached']} from cache, {time.monotonic() - t0:.1f} s")
     return 0
 
 
