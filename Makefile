@@ -30,7 +30,7 @@ _locked:
 	  exit $$rc
 else
 # ---- under the lock ---------------------------------------------------------------------------
-.PHONY: all venv gds lef mag test-layouts prims drc lvs margin xor lef-check function static views platform block block-flow liberty corners reltol char-bench peer-venv peer-bench test ci-times unmet release clean check-pdk FORCE
+.PHONY: all venv gds lef mag test-layouts prims drc lvs margin xor lef-check function static views platform block block-flow liberty corners reltol char-bench peer-venv peer-bench compare test ci-times unmet release clean check-pdk FORCE
 # .DELETE_ON_ERROR covers build/ only: every target below is under build/ (or .venv); tracked
 # files are never make targets, and .PRECIOUS keeps them out of any deletion regardless.
 .DELETE_ON_ERROR:
@@ -179,6 +179,11 @@ peer-venv: $(PEER_VENV)/.stamp
 
 peer-bench: gds peer-venv | check-pdk
 	$(PY) bench/peer_char.py --peer-python $(PEER_VENV)/bin/python
+
+# our tt Liberty next to the kit's sky130_fd_sc_hvl figures (tests/fixtures/hvl_figures.yaml)
+# -> reports/kit_compare.md
+compare: | venv
+	$(PY) -m checks.kit_compare
 
 # make stages -> build/stages.tsv; after pytest, whatever its result: the stage table (printed,
 # not written: `make ci-times` keeps it), reports/unmet.md, and a check that the run changed no

@@ -275,7 +275,10 @@ def write_liberty(cname, results, lib_dir=None):
 
 def parse(path):
     """{cell: {'area', 'pins': {out: {related: {table: rows}}}, 'constraints': {(pin, related,
-    timing_type): {table: rows}}, 'min_pulse_width': {(pin, high|low): ns}}} of a Liberty file."""
+    timing_type): {table: rows}}, 'min_pulse_width': {(pin, high|low): ns}, 'pincap': {pin: pF},
+    'axes': {(out, related) or (pin, related, timing_type): {table: (index_1, index_2)}},
+    'power': {(out, related, rise|fall_power): {'slews', 'loads', 'values'}}, 'leakage',
+    'cell_leakage'}} of a Liberty file."""
     text = Path(path).read_text()
     cells = {}
     for m in re.finditer(r"\n  cell \((\w+)\) \{(.*?)\n  \}", text, re.S):
@@ -283,23 +286,33 @@ def parse(path):
         cell = {"area": float(re.search(r"area : ([0-9.]+);", body).group(1)), "pins": {}}
         for pm in re.finditer(r"\n    pin \((\w+)\) \{(.*?)\n    \}", body, re.S):
             pin, pbody = pm.group(1), pm.group(2)
+            cap = re.search(r"\n      capacitance : ([-0-9.eE+]+);", pbody)
+            if cap:
+                cell.setdefault("pincap", {})[pin] = float(cap.group(1))
             for tm in re.finditer(r"timing \(\) \{\s*related_pin : \"(\w+)\";(.*?)\n      \}", pbody, re.S):
-                tables = {}
+                tables, table_axes = {}, {}
                 for t in re.finditer(r"(cell_rise|cell_fall|rise_transition|fall_transition|rise_constraint|"
-                                     r"fall_constraint) \(\w+\) \{.*?values \((.*?)\);", tm.group(2), re.S):
-                    rows = re.findall(r'"([^"]*)"', t.group(2))
+                                     r"fall_constraint) \(\w+\) \{\s*index_1 \(\"([^\"]*)\"\);\s*"
+                                     r"index_2 \(\"([^\"]*)\"\);\s*values \((.*?)\);", tm.group(2), re.S):
+                    rows = re.findall(r'"([^"]*)"', t.group(4))
                     tables[t.group(1)] = [[float(x) for x in r.split(",")] for r in rows]
+                    table_axes[t.group(1)] = ([float(x) for x in t.group(2).split(",")],
+                                              [float(x) for x in t.group(3).split(",")])
                 ttype = re.search(r"timing_type : (\w+);", tm.group(2))
                 if ttype and ttype.group(1) not in ("rising_edge", "falling_edge", "clear", "preset"):
-                    cell.setdefault("constraints", {})[(pin, tm.group(1), ttype.group(1))] = tables
+                    key = (pin, tm.group(1), ttype.group(1))
+                    cell.setdefault("constraints", {})[key] = tables
                 else:
+                    key = (pin, tm.group(1))
                     cell["pins"].setdefault(pin, {})[tm.group(1)] = tables
+                cell.setdefault("axes", {})[key] = table_axes
             for ip in re.finditer(r"internal_power \(\) \{\s*related_pin : \"(\w+)\";(.*?)\n      \}", pbody, re.S):
-                for t in re.finditer(r'(rise_power|fall_power) \(\w+\) \{.*?index_2 \("([^"]*)"\);.*?values \((.*?)\);',
-                                     ip.group(2), re.S):
-                    rows = re.findall(r'"([^"]*)"', t.group(3))
+                for t in re.finditer(r'(rise_power|fall_power) \(\w+\) \{\s*index_1 \("([^"]*)"\);\s*'
+                                     r'index_2 \("([^"]*)"\);\s*values \((.*?)\);', ip.group(2), re.S):
+                    rows = re.findall(r'"([^"]*)"', t.group(4))
                     cell.setdefault("power", {})[(pin, ip.group(1), t.group(1))] = {
-                        "loads": [float(x) for x in t.group(2).split(",")],
+                        "slews": [float(x) for x in t.group(2).split(",")],
+                        "loads": [float(x) for x in t.group(3).split(",")],
                         "values": [[float(x) for x in r.split(",")] for r in rows]}
             for mw in re.finditer(r"min_pulse_width_(high|low) : ([0-9.eE+-]+);", pbody):
                 cell.setdefault("min_pulse_width", {})[(pin, mw.group(1))] = float(mw.group(2))

@@ -1,0 +1,246 @@
+"""Our cells next to the kit's thick-oxide library (sky130_fd_sc_hvl), tt 3.3 V 25 C.
+
+Reads our tt Liberty (lib/drvhv__tt_025C_3v30.lib, through driverows.characterise.liberty.parse)
+and the hvl figures kept in tests/fixtures/hvl_figures.yaml (each with its repository, commit and
+file), applies the same definitions to both, and writes reports/kit_compare.md:
+
+- area: the Liberty `area` (ours: equal to the LEF SIZE; hvl: lib.json `area`, equal to its LEF).
+- worst delay at (0.2 ns, 10 fF) and (0.2 ns, 50 fF): bilinear interpolation in each table
+  (input transition x load), the largest of cell_rise and cell_fall over every timing arc to an
+  output (flop and latch: CLK/GATE -> Q, D -> Q, RESET_B -> Q; no constraint arcs).
+- internal energy per cycle: rise_power + fall_power at (0.2 ns, 10 fF) of one arc, the mean over
+  the cell's internal_power arcs (flop and latch: the clock -> Q arc only, the one our Liberty
+  carries). The sum of one output rise and one output fall is one full cycle; it does not depend on
+  how a library splits the load's C*V^2 between the two (hvl books +C*V^2/2 on the rise and
+  -C*V^2/2 on the fall, ours books it outside the internal energy).
+- input capacitance: the largest `capacitance` over the cell's input pins (pF).
+- leakage: cell_leakage_power (ours nW; hvl uW, converted to nW).
+- flop: CLK -> Q worst delay at both points; setup + hold of D = max(setup rise, setup fall) +
+  max(hold rise, hold fall) at (0.4 ns CLK transition, 0.4 ns D transition), the middle point of
+  our 3 x 3 constraint table (bilinear in hvl's 11 x 11); clock-pin capacitance (dfrtp CLK,
+  dlxtp GATE).
+
+Geomeans are over the cells that have hvl figures in the fixture; the report lists any cell whose
+figures are not in the fixture. Usage: python -m checks.kit_compare [--check]
+"""
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import yaml
+
+from driverows import ROOT
+from driverows.characterise.liberty import lib_path, parse
+from driverows.files import write_atomic
+
+CORNER = "tt_025C_3v30"
+FIXTURE = ROOT / "tests" / "fixtures" / "hvl_figures.yaml"
+REPORT = ROOT / "reports" / "kit_compare.md"
+SLEW = 0.2
+LOADS = (0.010, 0.050)
+E_LOAD = 0.010
+CONSTRAINT_POINT = (0.4, 0.4)
+# the 17 cells of the same function and drive in both libraries (hvl name: ours)
+PAIRS = {
+    "inv_1": "drvhv_inv_1", "inv_2": "drvhv_inv_2", "inv_4": "drvhv_inv_4", "inv_8": "drvhv_inv_8",
+    "inv_16": "drvhv_inv_16", "buf_2": "drvhv_buf_2", "buf_4": "drvhv_buf_4", "buf_8": "drvhv_buf_8",
+    "buf_16": "drvhv_buf_16", "nand2_1": "drvhv_nand2_1", "nor2_1": "drvhv_nor2_1",
+    "nand3_1": "drvhv_nand3_1", "a21oi_1": "drvhv_aoi21_1", "o21ai_1": "drvhv_oai21_1",
+    "mux2_1": "drvhv_mux2_1", "dfrtp_1": "drvhv_dfrtp_1", "dlxtp_1": "drvhv_dlxtp_1"}
+CLOCK = {"drvhv_dfrtp_1": "CLK", "drvhv_dlxtp_1": "GATE"}
+TARGETS = [("area", 1.85), ("energy", 1.25), ("delay10", 1.0), ("delay50", 1.0)]
+
+
+def _bracket(axis, x):
+    """Index i with axis[i] <= x <= axis[i+1] (the end pair when x lies outside: extrapolation)."""
+    for i in range(len(axis) - 1):
+        if axis[i] <= x <= axis[i + 1]:
+            return i
+    return 0 if x < axis[0] else len(axis) - 2
+
+
+def bilinear(index_1, index_2, values, x, y):
+    """Bilinear interpolation of a Liberty table (index_1 rows, index_2 columns) at (x, y)."""
+    i, j = _bracket(index_1, x), _bracket(index_2, y)
+    x0, x1, y0, y1 = index_1[i], index_1[i + 1], index_2[j], index_2[j + 1]
+    tx, ty = (x - x0) / (x1 - x0), (y - y0) / (y1 - y0)
+    v = values
+    return ((1 - tx) * (1 - ty) * v[i][j] + tx * (1 - ty) * v[i + 1][j]
+            + (1 - tx) * ty * v[i][j + 1] + tx * ty * v[i + 1][j + 1])
+
+
+def _at(table, x, y):
+    return bilinear(table["index_1"], table["index_2"], table["values"], x, y)
+
+
+def _figures(area, leak_nw, pincap, delay_arcs, energy_arcs, clock=None, constraints=None):
+    """Figures of one cell from generic tables: delay_arcs [(related, {cell_rise, cell_fall})],
+    energy_arcs [{rise_power, fall_power}], constraints {timing_type: {rise/fall_constraint}}; every
+    table is {index_1, index_2, values}."""
+    f = {"area": area, "leakage": leak_nw, "cap": max(pincap.values())}
+    for name, load in zip(("delay10", "delay50"), LOADS):
+        f[name] = max(_at(t, SLEW, load) for _, tabs in delay_arcs for t in
+                      (tabs["cell_rise"], tabs["cell_fall"]) if t)
+    f["energy"] = (sum(_at(e["rise_power"], SLEW, E_LOAD) + _at(e["fall_power"], SLEW, E_LOAD) for e in energy_arcs)
+                   / len(energy_arcs))
+    if clock:
+        f["clock_cap"] = pincap[clock]
+        for name, load in zip(("clkq10", "clkq50"), LOADS):
+            f[name] = max(_at(t, SLEW, load) for rel, tabs in delay_arcs if rel == clock
+                          for t in (tabs["cell_rise"], tabs["cell_fall"]) if t)
+    if constraints:
+        x, y = CONSTRAINT_POINT
+        worst = lambda tt: max(_at(t, x, y) for t in constraints[tt].values())
+        f["setup"], f["hold"] = worst("setup_rising"), worst("hold_rising")
+        f["setup_hold"] = f["setup"] + f["hold"]
+    return f
+
+
+def ours_figures(lib, cell):
+    c = lib[cell]
+    tab = lambda key, name, rows: ({"index_1": c["axes"][key][name][0], "index_2": c["axes"][key][name][1],
+                                    "values": rows} if name in c["axes"][key] else None)
+    delay_arcs = []
+    for out, groups in c["pins"].items():
+        for rel, tables in groups.items():
+            delay_arcs.append((rel, {n: tab((out, rel), n, tables.get(n)) for n in ("cell_rise", "cell_fall")}))
+    energy = {}
+    for (out, rel, kind), p in c.get("power", {}).items():
+        energy.setdefault((out, rel), {})[kind] = {"index_1": p["slews"], "index_2": p["loads"], "values": p["values"]}
+    clock = CLOCK.get(cell)
+    cons = None
+    if clock == "CLK":
+        cons = {tt: {n: {"index_1": c["axes"][key][n][0], "index_2": c["axes"][key][n][1], "values": rows}
+                     for n, rows in tabs.items()}
+                for key, tabs in c["constraints"].items() if key[0] == "D" for tt in [key[2]]}
+    return _figures(c["area"], c["cell_leakage"], c["pincap"], delay_arcs, list(energy.values()), clock, cons)
+
+
+def hvl_figures(entry, cell):
+    delay_arcs = [(a["related_pin"], {n: a["tables"].get(n) for n in ("cell_rise", "cell_fall")})
+                  for a in entry["arcs"]]
+    energy = [a["tables"] for a in entry["arcs"] if "rise_power" in a["tables"]]
+    clock = CLOCK.get(cell)
+    if clock and entry.get("clock_pin") != clock:
+        raise ValueError(f"hvl {cell}: clock pin {entry.get('clock_pin')!r}, expected {clock!r}")
+    cons = {c["timing_type"]: c["tables"] for c in entry.get("constraints", [])} if clock == "CLK" else None
+    return _figures(entry["area"], entry["cell_leakage_power_uW"] * 1000.0, entry["pin_capacitance"], delay_arcs,
+                    energy, clock, cons)
+
+
+def geomean(xs):
+    return math.exp(sum(math.log(x) for x in xs) / len(xs)) if xs else float("nan")
+
+
+def compare(lib, fixture):
+    """{'rows': [(hvl name, ours, ours figures, hvl figures)], 'missing': [hvl names], 'geo': {figure: x}}"""
+    rows, missing = [], []
+    for hname, ours in PAIRS.items():
+        entry = fixture["cells"].get(hname)
+        if entry is None:
+            missing.append(hname)
+            continue
+        if entry["ours"] != ours:
+            raise ValueError(f"fixture maps hvl {hname} to {entry['ours']}, expected {ours}")
+        rows.append((hname, ours, ours_figures(lib, ours), hvl_figures(entry, ours)))
+    geo = {k: geomean([o[k] / h[k] for _, _, o, h in rows]) for k in
+           ("area", "delay10", "delay50", "energy", "cap", "leakage")}
+    return {"rows": rows, "missing": missing, "geo": geo}
+
+
+def _f(x, nd=3):
+    return f"{x:.{nd}g}" if abs(x) >= 1e-3 or x == 0 else f"{x:.2e}"
+
+
+def render(result, fixture):
+    rows, geo = result["rows"], result["geo"]
+    out = ["# Our cells next to sky130_fd_sc_hvl (tt, 3.3 V, 25 C)", "",
+           "Generated by `make compare` (`python -m checks.kit_compare`) from `lib/drvhv__tt_025C_3v30.lib` and",
+           "`tests/fixtures/hvl_figures.yaml` (hvl figures read from google/skywater-pdk-libs-sky130_fd_sc_hvl,",
+           "per-cell `*__tt_025C_3v30.lib.json`, repository, commit and file of each cell in the fixture).", "",
+           "Definitions (the same for both libraries): **area** in um2; **delay** = the worst of cell_rise and",
+           "cell_fall over every timing arc to an output, bilinear in the table at 0.2 ns input transition and",
+           "10 fF / 50 fF; **energy** = rise_power + fall_power (one output cycle, pJ) at (0.2 ns, 10 fF), the",
+           "mean over the internal_power arcs (flop/latch: the clock -> Q arc); **cap** = the largest input-pin",
+           "capacitance (fF); **leak** = cell_leakage_power (nW). Ratios are ours / hvl. Both libraries measure",
+           "transitions 20-80 % and delays at 50 % (hvl additionally declares slew_derate_from_library 0.75,",
+           "which does not change its table values).", ""]
+    out += ["| cell (hvl / ours) | area | ratio | delay@10fF ns | ratio | delay@50fF ns | ratio | "
+            "energy pJ | ratio | cap fF | ratio | leak nW | ratio |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for hname, ours, o, h in rows:
+        cells = [f"{hname} / {ours.removeprefix('drvhv_')}"]
+        for k, scale in (("area", 1), ("delay10", 1), ("delay50", 1), ("energy", 1), ("cap", 1000), ("leakage", 1)):
+            cells += [f"{_f(o[k] * scale)} / {_f(h[k] * scale)}", f"{o[k] / h[k]:.2f}"]
+        out.append("| " + " | ".join(cells) + " |")
+    n = len(rows)
+    out += ["", f"## Geomeans (ours / hvl) over {n} of the {len(PAIRS)} cells", "",
+            "| figure | geomean | target | met |", "|---|---|---|---|"]
+    tgt = dict(TARGETS)
+    for k, label in (("area", "area"), ("energy", "internal energy per cycle"), ("delay10", "worst delay @ 10 fF"),
+                     ("delay50", "worst delay @ 50 fF"), ("cap", "input capacitance"), ("leakage", "leakage")):
+        t = tgt.get(k)
+        out.append(f"| {label} | {geo[k]:.3f} | {'<= ' + str(t) if t else '-'} | "
+                   f"{('yes' if geo[k] <= t else 'no') if t else '-'} |")
+    worst_area = max(rows, key=lambda r: r[2]["area"] / r[3]["area"]) if rows else None
+    if worst_area:
+        r = worst_area[2]["area"] / worst_area[3]["area"]
+        above = [f"{hn} {o['area'] / h['area']:.2f}" for hn, _, o, h in rows if o["area"] / h["area"] > 2.4]
+        out.append(f"| largest cell area ratio | {r:.2f} ({worst_area[0]}) | no cell above 2.4 | "
+                   f"{'yes' if not above else 'no: ' + ', '.join(above)} |")
+    seq = {hn: (o, h) for hn, _, o, h in rows if "clock_cap" in o}
+    out += ["", "## Flop and latch", "",
+            "| figure | ours | hvl | ratio | target | met |", "|---|---|---|---|---|---|"]
+    if "dfrtp_1" in seq:
+        o, h = seq["dfrtp_1"]
+        for k, label in (("clkq10", "dfrtp CLK -> Q @ (0.2 ns, 10 fF), ns"), ("clkq50", "dfrtp CLK -> Q @ (0.2 ns, 50 fF), ns")):
+            out.append(f"| {label} | {_f(o[k])} | {_f(h[k])} | {o[k] / h[k]:.2f} | <= 1.0 | "
+                       f"{'yes' if o[k] / h[k] <= 1.0 else 'no'} |")
+        out.append(f"| dfrtp setup (D, worst edge) @ (0.4 ns, 0.4 ns), ns | {_f(o['setup'])} | {_f(h['setup'])} | - | - | - |")
+        out.append(f"| dfrtp hold (D, worst edge) @ (0.4 ns, 0.4 ns), ns | {_f(o['hold'])} | {_f(h['hold'])} | - | - | - |")
+        r = o["setup_hold"] / h["setup_hold"]
+        out.append(f"| dfrtp setup + hold, ns | {_f(o['setup_hold'])} | {_f(h['setup_hold'])} | {r:.2f} | <= 1.2 | "
+                   f"{'yes' if r <= 1.2 else 'no'} |")
+    for hn, pin in (("dfrtp_1", "CLK"), ("dlxtp_1", "GATE")):
+        if hn in seq:
+            o, h = seq[hn]
+            r = o["clock_cap"] / h["clock_cap"]
+            out.append(f"| {hn.split('_')[0]} {pin} capacitance, fF | {_f(o['clock_cap'] * 1000)} | "
+                       f"{_f(h['clock_cap'] * 1000)} | {r:.2f} | <= 1.5 | {'yes' if r <= 1.5 else 'no'} |")
+    if result["missing"]:
+        out += ["", "## Cells without hvl figures", "",
+                "Their figures were not extracted into the fixture (each needs several read_file pages of its",
+                "lib.json through the search tool); they are left out of the geomeans above: "
+                + ", ".join(result["missing"]) + "."]
+    out += ["", "## Sources", "", "| hvl cell | repository | commit | file |", "|---|---|---|---|"]
+    for hname, _, _, _ in rows:
+        s = fixture["cells"][hname]["source"]
+        out.append(f"| {hname} | {s['repo']} | {s['commit'][:12]} | {s['file']} |")
+    return "\n".join(out) + "\n"
+
+
+def build(lib_file=None, fixture_file=None):
+    lib = parse(lib_file or lib_path(CORNER))
+    fixture = yaml.safe_load(Path(fixture_file or FIXTURE).read_text())
+    result = compare(lib, fixture)
+    return result, render(result, fixture)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--report", default=str(REPORT))
+    ap.add_argument("--check", action="store_true", help="only compare with the committed report (exit 1 if stale)")
+    a = ap.parse_args(argv)
+    _, text = build()
+    if a.check:
+        same = Path(a.report).exists() and Path(a.report).read_text() == text
+        print("kit_compare: report up to date" if same else "kit_compare: report is stale (run make compare)")
+        return 0 if same else 1
+    write_atomic(Path(a.report), text)
+    print(f"kit_compare: wrote {a.report}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

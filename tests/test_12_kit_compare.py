@@ -1,0 +1,96 @@
+"""Comparison with the kit's sky130_fd_sc_hvl: the committed report is what checks.kit_compare
+renders from the committed tt Liberty and the hvl fixture; damaged inputs change it; every hvl
+figure in the fixture carries its source."""
+import copy
+import re
+
+import pytest
+import yaml
+
+from checks import kit_compare as kc
+from driverows.characterise.liberty import lib_path, parse
+
+FIXTURE = yaml.safe_load(kc.FIXTURE.read_text())
+
+
+@pytest.fixture(scope="module")
+def lib():
+    return parse(lib_path(kc.CORNER))
+
+
+def test_committed_report_equals_rendered():
+    _, text = kc.build()
+    assert kc.REPORT.read_text() == text, "reports/kit_compare.md is stale: run make compare"
+
+
+def test_bilinear_exact_on_a_plane_and_at_grid_points():
+    i1, i2 = [0.1, 0.4], [0.01, 0.05]
+    plane = [[2 * x + 3 * y + 1 for y in i2] for x in i1]
+    assert kc.bilinear(i1, i2, plane, 0.2, 0.03) == pytest.approx(2 * 0.2 + 3 * 0.03 + 1)
+    assert kc.bilinear(i1, i2, [[1, 2], [3, 4]], 0.4, 0.01) == pytest.approx(3)
+
+
+def test_ours_figures_read_the_liberty(lib):
+    f = kc.ours_figures(lib, "drvhv_inv_1")
+    assert f["area"] == lib["drvhv_inv_1"]["area"] and f["cap"] == lib["drvhv_inv_1"]["pincap"]["A"]
+    # the 7 x 7 table at (0.2 ns, 0.01 pF) is a grid point of our axes: no interpolation there
+    rows = lib["drvhv_inv_1"]["pins"]["Y"]["A"]
+    assert f["delay10"] == pytest.approx(max(rows["cell_rise"][2][2], rows["cell_fall"][2][2]))
+
+
+def test_doubled_area_in_our_liberty_changes_report_and_geomean(tmp_path):
+    text = lib_path(kc.CORNER).read_text()
+    bad, n = re.subn(r"(cell \(drvhv_inv_4\) \{\n    area : )([0-9.]+)",
+                     lambda m: m.group(1) + f"{2 * float(m.group(2)):.4f}", text)
+    assert n == 1
+    damaged = tmp_path / "tt.lib"
+    damaged.write_text(bad)
+    good, good_text = kc.build()
+    worse, worse_text = kc.build(lib_file=damaged)
+    assert worse_text != good_text
+    assert worse["geo"]["area"] > good["geo"]["area"] * 1.0001
+
+
+def test_changed_fixture_figure_changes_report(tmp_path):
+    fx = copy.deepcopy(FIXTURE)
+    fx["cells"]["inv_1"]["arcs"][0]["tables"]["cell_rise"]["values"][0][0] *= 0.5
+    fx["cells"]["inv_1"]["area"] *= 0.5
+    path = tmp_path / "hvl.yaml"
+    path.write_text(yaml.safe_dump(fx))
+    good, good_text = kc.build()
+    worse, worse_text = kc.build(fixture_file=path)
+    assert worse_text != good_text
+    assert worse["geo"]["area"] > good["geo"]["area"]
+
+
+def sourceless(fx):
+    """Cells of the fixture whose figures have no complete source (repo, 40-hex commit, file of that
+    cell at tt_025C_3v30)."""
+    bad = []
+    for name, c in fx["cells"].items():
+        s = c.get("source") or {}
+        ok = (s.get("repo") == "google/skywater-pdk-libs-sky130_fd_sc_hvl"
+              and re.fullmatch(r"[0-9a-f]{40}", str(s.get("commit", "")))
+              and str(s.get("file", "")).endswith(f"sky130_fd_sc_hvl__{name}__tt_025C_3v30.lib.json"))
+        if not ok:
+            bad.append(name)
+    return bad
+
+
+def test_every_fixture_figure_has_a_source():
+    assert FIXTURE["cells"] and not sourceless(FIXTURE)
+
+
+def test_source_check_can_fail():
+    fx = copy.deepcopy(FIXTURE)
+    del fx["cells"]["inv_2"]["source"]["commit"]
+    fx["cells"]["inv_4"]["source"]["file"] = "cells/inv/sky130_fd_sc_hvl__inv_8__tt_025C_3v30.lib.json"
+    assert sourceless(fx) == ["inv_2", "inv_4"]
+
+
+def test_fixture_maps_to_our_cells_and_holds_only_small_figures():
+    for name, c in FIXTURE["cells"].items():
+        assert kc.PAIRS[name] == c["ours"]
+        for a in c["arcs"] + c.get("constraints", []):
+            for t in a["tables"].values():        # corner points only, no whole hvl table
+                assert len(t["values"]) == 2 and len(t["values"][0]) <= 4

@@ -309,6 +309,19 @@ same extracted netlist, models, axes and thresholds, next to a fresh run of ours
 libngspice state per simulation, since repeated loads in one instance grow slower each time); a
 run-time wrapper ties VPB/VNB to the rails, which CharLib would otherwise float.
 
+**Comparison with the kit.** `make compare` (`python -m checks.kit_compare`) writes
+`reports/kit_compare.md`: per cell, area, worst delay (largest cell_rise/cell_fall over every arc,
+bilinear at 0.2 ns input transition and 10 / 50 fF), internal energy per cycle (rise_power +
+fall_power at 0.2 ns / 10 fF, mean over the internal_power arcs; the sum is independent of how a
+library books the load's C·V²), largest input-pin capacitance and cell_leakage_power, from our tt
+Liberty next to the same figures of sky130_fd_sc_hvl at tt_025C_3v30, with the geomeans against
+the issue-15 targets and the flop figures (CLK→Q, setup + hold at the constraint table's middle
+point 0.4 / 0.4 ns, CLK and GATE capacitance). hvl is not installed: its figures were read through
+the search tool's stored copy of google/skywater-pdk-libs-sky130_fd_sc_hvl and kept, corner points
+only, in `tests/fixtures/hvl_figures.yaml` with the repository, commit and file of each cell.
+`tests/test_12_kit_compare.py` holds the committed report to a fresh render, and shows a doubled
+area in our Liberty or a changed hvl figure changes the report and the geomean.
+
 ## Margin checker
 
 `checks/margin.py` (KLayout's Python module) reads `tech/rules.yaml` and a GDS and lists
