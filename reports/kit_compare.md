@@ -21,18 +21,21 @@ which does not change its table values).
 | inv_16 / inv_16 | 88.1 / 54.7 | 1.61 | 0.0698 / 0.0749 | 0.93 | 0.0955 / 0.108 | 0.88 | 0.546 / 0.515 | 1.06 | 76 / 70.8 | 1.07 | 0.267 / 1.38 | 0.19 |
 | buf_2 / buf_2 | 31.3 / 13.7 | 2.29 | 0.249 / 0.308 | 0.81 | 0.398 / 0.463 | 0.86 | 0.208 / 0.166 | 1.25 | 4.96 / 2.44 | 2.03 | 0.0501 / 0.285 | 0.18 |
 | buf_4 / buf_4 | 39.8 / 19.5 | 2.04 | 0.293 / 0.288 | 1.02 | 0.385 / 0.379 | 1.01 | 0.388 / 0.34 | 1.14 | 4.96 / 4.53 | 1.09 | 0.0834 / 0.432 | 0.19 |
+| buf_8 / buf_8 | 65.4 / 39.1 | 1.67 | 0.275 / 0.236 | 1.16 | 0.326 / 0.287 | 1.14 | 0.761 / 0.664 | 1.15 | 9.67 / 13.7 | 0.70 | 0.167 / 0.952 | 0.18 |
+| buf_16 / buf_16 | 114 / 72.3 | 1.57 | 0.266 / 0.229 | 1.16 | 0.293 / 0.258 | 1.14 | 1.51 / 1.37 | 1.11 | 19.1 / 26.8 | 0.71 | 0.334 / 1.9 | 0.18 |
+| nand2_1 / nand2_1 | 22.7 / 9.77 | 2.33 | 0.183 / 0.205 | 0.89 | 0.461 / 0.629 | 0.73 | 0.0635 / 0.0436 | 1.46 | 5.5 / 4.75 | 1.16 | 0.0241 / 0.104 | 0.23 |
 | dfrtp_1 / dfrtp_1 | 134 / 62.5 | 2.14 | 0.922 / 0.78 | 1.18 | 1.2 / 1.06 | 1.14 | 0.641 / 0.246 | 2.60 | 16.2 / 7.72 | 2.09 | 0.157 / 0.922 | 0.17 |
 
-## Geomeans (ours / hvl) over 8 of the 17 cells
+## Geomeans (ours / hvl) over 11 of the 17 cells
 
 | figure | geomean | target | met |
 |---|---|---|---|
-| area | 1.981 | <= 1.85 | no |
-| internal energy per cycle | 1.254 | <= 1.25 | no |
-| worst delay @ 10 fF | 0.978 | <= 1.0 | yes |
-| worst delay @ 50 fF | 0.960 | <= 1.0 | yes |
-| input capacitance | 1.276 | - | - |
-| leakage | 0.180 | - | - |
+| area | 1.938 | <= 1.85 | no |
+| internal energy per cycle | 1.247 | <= 1.25 | yes |
+| worst delay @ 10 fF | 1.001 | <= 1.0 | no |
+| worst delay @ 50 fF | 0.966 | <= 1.0 | yes |
+| input capacitance | 1.136 | - | - |
+| leakage | 0.183 | - | - |
 | largest cell area ratio | 2.42 (inv_1) | no cell above 2.4 | no: inv_1 2.42 |
 
 ## Flop and latch
@@ -49,7 +52,7 @@ which does not change its table values).
 ## Cells without hvl figures
 
 Their figures were not extracted into the fixture (each needs several read_file pages of its
-lib.json through the search tool); they are left out of the geomeans above: buf_8, buf_16, nand2_1, nor2_1, nand3_1, a21oi_1, o21ai_1, mux2_1, dlxtp_1.
+lib.json through the search tool); they are left out of the geomeans above: nor2_1, nand3_1, a21oi_1, o21ai_1, mux2_1, dlxtp_1.
 
 ## Sources
 
@@ -62,4 +65,7 @@ lib.json through the search tool); they are left out of the geomeans above: buf_
 | inv_16 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 0947ddd1a244 | cells/inv/sky130_fd_sc_hvl__inv_16__tt_025C_3v30.lib.json |
 | buf_2 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 52dd9bade765 | cells/buf/sky130_fd_sc_hvl__buf_2__tt_025C_3v30.lib.json |
 | buf_4 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 14e816c7ccdd | cells/buf/sky130_fd_sc_hvl__buf_4__tt_025C_3v30.lib.json |
+| buf_8 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 52dd9bade765 | cells/buf/sky130_fd_sc_hvl__buf_8__tt_025C_3v30.lib.json |
+| buf_16 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 14e816c7ccdd | cells/buf/sky130_fd_sc_hvl__buf_16__tt_025C_3v30.lib.json |
+| nand2_1 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 52dd9bade765 | cells/nand2/sky130_fd_sc_hvl__nand2_1__tt_025C_3v30.lib.json |
 | dfrtp_1 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 14e816c7ccdd | cells/dfrtp/sky130_fd_sc_hvl__dfrtp_1__tt_025C_3v30.lib.json |
