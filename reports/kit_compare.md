@@ -24,19 +24,21 @@ which does not change its table values).
 | buf_8 / buf_8 | 65.4 / 39.1 | 1.67 | 0.275 / 0.236 | 1.16 | 0.326 / 0.287 | 1.14 | 0.761 / 0.664 | 1.15 | 9.67 / 13.7 | 0.70 | 0.167 / 0.952 | 0.18 |
 | buf_16 / buf_16 | 114 / 72.3 | 1.57 | 0.266 / 0.229 | 1.16 | 0.293 / 0.258 | 1.14 | 1.51 / 1.37 | 1.11 | 19.1 / 26.8 | 0.71 | 0.334 / 1.9 | 0.18 |
 | nand2_1 / nand2_1 | 22.7 / 9.77 | 2.33 | 0.183 / 0.205 | 0.89 | 0.461 / 0.629 | 0.73 | 0.0635 / 0.0436 | 1.46 | 5.5 / 4.75 | 1.16 | 0.0241 / 0.104 | 0.23 |
+| nor2_1 / nor2_1 | 34.1 / 9.77 | 3.49 | 0.187 / 0.241 | 0.78 | 0.436 / 0.759 | 0.57 | 0.114 / 0.0461 | 2.48 | 10.5 / 4.69 | 2.24 | 0.0467 / 0.105 | 0.44 |
+| nand3_1 / nand3_1 | 45.5 / 13.7 | 3.32 | 0.175 / 0.273 | 0.64 | 0.379 / 0.846 | 0.45 | 0.171 / 0.0605 | 2.83 | 12.5 / 4.64 | 2.70 | 0.0545 / 0.0898 | 0.61 |
 | dfrtp_1 / dfrtp_1 | 134 / 62.5 | 2.14 | 0.922 / 0.78 | 1.18 | 1.2 / 1.06 | 1.14 | 0.641 / 0.246 | 2.60 | 16.2 / 7.72 | 2.09 | 0.157 / 0.922 | 0.17 |
 
-## Geomeans (ours / hvl) over 11 of the 17 cells
+## Geomeans (ours / hvl) over 13 of the 17 cells
 
 | figure | geomean | target | met |
 |---|---|---|---|
-| area | 1.938 | <= 1.85 | no |
-| internal energy per cycle | 1.247 | <= 1.25 | yes |
-| worst delay @ 10 fF | 1.001 | <= 1.0 | no |
-| worst delay @ 50 fF | 0.966 | <= 1.0 | yes |
-| input capacitance | 1.136 | - | - |
-| leakage | 0.183 | - | - |
-| largest cell area ratio | 2.42 (inv_1) | no cell above 2.4 | no: inv_1 2.42 |
+| area | 2.114 | <= 1.85 | no |
+| internal energy per cycle | 1.400 | <= 1.25 | no |
+| worst delay @ 10 fF | 0.948 | <= 1.0 | yes |
+| worst delay @ 50 fF | 0.875 | <= 1.0 | yes |
+| input capacitance | 1.280 | - | - |
+| leakage | 0.215 | - | - |
+| largest cell area ratio | 3.49 (nor2_1) | no cell above 2.4 | no: inv_1 2.42, nor2_1 3.49, nand3_1 3.32 |
 
 ## Flop and latch
 
@@ -52,7 +54,7 @@ which does not change its table values).
 ## Cells without hvl figures
 
 Their figures were not extracted into the fixture (each needs several read_file pages of its
-lib.json through the search tool); they are left out of the geomeans above: nor2_1, nand3_1, a21oi_1, o21ai_1, mux2_1, dlxtp_1.
+lib.json through the search tool); they are left out of the geomeans above: a21oi_1, o21ai_1, mux2_1, dlxtp_1.
 
 ## Sources
 
@@ -68,4 +70,6 @@ lib.json through the search tool); they are left out of the geomeans above: nor2
 | buf_8 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 52dd9bade765 | cells/buf/sky130_fd_sc_hvl__buf_8__tt_025C_3v30.lib.json |
 | buf_16 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 14e816c7ccdd | cells/buf/sky130_fd_sc_hvl__buf_16__tt_025C_3v30.lib.json |
 | nand2_1 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 52dd9bade765 | cells/nand2/sky130_fd_sc_hvl__nand2_1__tt_025C_3v30.lib.json |
+| nor2_1 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 14e816c7ccdd | cells/nor2/sky130_fd_sc_hvl__nor2_1__tt_025C_3v30.lib.json |
+| nand3_1 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 52dd9bade765 | cells/nand3/sky130_fd_sc_hvl__nand3_1__tt_025C_3v30.lib.json |
 | dfrtp_1 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 14e816c7ccdd | cells/dfrtp/sky130_fd_sc_hvl__dfrtp_1__tt_025C_3v30.lib.json |
