@@ -202,6 +202,10 @@ def render(result, fixture):
         r = o["setup_hold"] / h["setup_hold"]
         out.append(f"| dfrtp setup + hold, ns | {_f(o['setup_hold'])} | {_f(h['setup_hold'])} | {r:.2f} | <= 1.2 | "
                    f"{'yes' if r <= 1.2 else 'no'} |")
+    if "dlxtp_1" in seq:
+        o, h = seq["dlxtp_1"]
+        for k, load in (("clkq10", "10"), ("clkq50", "50")):
+            out.append(f"| dlxtp GATE -> Q @ (0.2 ns, {load} fF), ns | {_f(o[k])} | {_f(h[k])} | {o[k] / h[k]:.2f} | - | - |")
     for hn, pin in (("dfrtp_1", "CLK"), ("dlxtp_1", "GATE")):
         if hn in seq:
             o, h = seq[hn]

@@ -94,3 +94,26 @@ def test_fixture_maps_to_our_cells_and_holds_only_small_figures():
         for a in c["arcs"] + c.get("constraints", []):
             for t in a["tables"].values():        # corner points only, no whole hvl table
                 assert len(t["values"]) == 2 and len(t["values"][0]) <= 4
+
+
+def test_latch_gate_to_q_rows_follow_the_fixture(tmp_path):
+    """The dlxtp GATE -> Q rows are the clock arc's worst delay in each library; a slower hvl GATE
+    arc changes the hvl figure and the ratio, and D -> Q does not count as the clock arc."""
+    good, good_text = kc.build()
+    row = {hn: (o, h) for hn, _, o, h in good["rows"]}["dlxtp_1"]
+    entry = FIXTURE["cells"]["dlxtp_1"]
+    gate = [a for a in entry["arcs"] if a["related_pin"] == "GATE"]
+    assert entry["clock_pin"] == "GATE" and len(gate) == 1
+    t = gate[0]["tables"]
+    assert row[1]["clkq10"] == pytest.approx(max(kc._at(t[n], kc.SLEW, 0.010) for n in ("cell_rise", "cell_fall")))
+    assert "| dlxtp GATE -> Q @ (0.2 ns, 10 fF), ns |" in good_text
+    fx = copy.deepcopy(FIXTURE)
+    for a in fx["cells"]["dlxtp_1"]["arcs"]:
+        if a["related_pin"] == "GATE":
+            for n in ("cell_rise", "cell_fall"):
+                a["tables"][n]["values"] = [[2 * v for v in r] for r in a["tables"][n]["values"]]
+    path = tmp_path / "hvl.yaml"
+    path.write_text(yaml.safe_dump(fx))
+    worse, worse_text = kc.build(fixture_file=path)
+    h2 = {hn: h for hn, _, _, h in worse["rows"]}["dlxtp_1"]
+    assert h2["clkq10"] == pytest.approx(2 * row[1]["clkq10"]) and worse_text != good_text

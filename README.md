@@ -315,7 +315,7 @@ bilinear at 0.2 ns input transition and 10 / 50 fF), internal energy per cycle (
 fall_power at 0.2 ns / 10 fF, mean over the internal_power arcs; the sum is independent of how a
 library books the load's C·V²), largest input-pin capacitance and cell_leakage_power, from our tt
 Liberty next to the same figures of sky130_fd_sc_hvl at tt_025C_3v30, with the geomeans against
-the issue-15 targets and the flop figures (CLK→Q, setup + hold at the constraint table's middle
+the issue-15 targets and the flop and latch figures (CLK→Q, GATE→Q, setup + hold at the constraint table's middle
 point 0.4 / 0.4 ns, CLK and GATE capacitance). hvl is not installed: its figures were read through
 the search tool's stored copy of google/skywater-pdk-libs-sky130_fd_sc_hvl and kept, corner points
 only, in `tests/fixtures/hvl_figures.yaml` with the repository, commit and file of each cell.

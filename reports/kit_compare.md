@@ -50,6 +50,8 @@ which does not change its table values).
 | dfrtp setup (D, worst edge) @ (0.4 ns, 0.4 ns), ns | 0.398 | 0.279 | - | - | - |
 | dfrtp hold (D, worst edge) @ (0.4 ns, 0.4 ns), ns | 0.0859 | -0.13 | - | - | - |
 | dfrtp setup + hold, ns | 0.484 | 0.149 | 3.26 | <= 1.2 | no |
+| dlxtp GATE -> Q @ (0.2 ns, 10 fF), ns | 0.661 | 0.566 | 1.17 | - | - |
+| dlxtp GATE -> Q @ (0.2 ns, 50 fF), ns | 0.927 | 0.889 | 1.04 | - | - |
 | dfrtp CLK capacitance, fF | 10.6 | 2.52 | 4.22 | <= 1.5 | no |
 | dlxtp GATE capacitance, fF | 10.3 | 2.44 | 4.22 | <= 1.5 | no |
 
