@@ -27,20 +27,21 @@ which does not change its table values).
 | nor2_1 / nor2_1 | 34.1 / 9.77 | 3.49 | 0.187 / 0.241 | 0.78 | 0.436 / 0.759 | 0.57 | 0.114 / 0.0461 | 2.48 | 10.5 / 4.69 | 2.24 | 0.0467 / 0.105 | 0.44 |
 | nand3_1 / nand3_1 | 45.5 / 13.7 | 3.32 | 0.175 / 0.273 | 0.64 | 0.379 / 0.846 | 0.45 | 0.171 / 0.0605 | 2.83 | 12.5 / 4.64 | 2.70 | 0.0545 / 0.0898 | 0.61 |
 | a21oi_1 / aoi21_1 | 45.5 / 13.7 | 3.32 | 0.237 / 0.296 | 0.80 | 0.485 / 0.85 | 0.57 | 0.162 / 0.0636 | 2.55 | 11.5 / 4.81 | 2.39 | 0.0559 / 0.686 | 0.08 |
+| o21ai_1 / oai21_1 | 45.5 / 13.7 | 3.32 | 0.242 / 0.288 | 0.84 | 0.491 / 0.833 | 0.59 | 0.162 / 0.0558 | 2.90 | 11.9 / 4.83 | 2.47 | 0.0557 / 0.244 | 0.23 |
 | dfrtp_1 / dfrtp_1 | 134 / 62.5 | 2.14 | 0.922 / 0.78 | 1.18 | 1.2 / 1.06 | 1.14 | 0.641 / 0.246 | 2.60 | 16.2 / 7.72 | 2.09 | 0.157 / 0.922 | 0.17 |
 | dlxtp_1 / dlxtp_1 | 82.4 / 33.2 | 2.48 | 0.672 / 0.566 | 1.19 | 0.938 / 0.889 | 1.06 | 0.546 / 0.173 | 3.15 | 10.3 / 2.54 | 4.06 | 0.108 / 0.618 | 0.18 |
 
-## Geomeans (ours / hvl) over 15 of the 17 cells
+## Geomeans (ours / hvl) over 16 of the 17 cells
 
 | figure | geomean | target | met |
 |---|---|---|---|
-| area | 2.202 | <= 1.85 | no |
-| internal energy per cycle | 1.538 | <= 1.25 | no |
-| worst delay @ 10 fF | 0.952 | <= 1.0 | yes |
-| worst delay @ 50 fF | 0.861 | <= 1.0 | yes |
-| input capacitance | 1.441 | - | - |
-| leakage | 0.199 | - | - |
-| largest cell area ratio | 3.49 (nor2_1) | no cell above 2.4 | no: inv_1 2.42, nor2_1 3.49, nand3_1 3.32, a21oi_1 3.32, dlxtp_1 2.48 |
+| area | 2.260 | <= 1.85 | no |
+| internal energy per cycle | 1.600 | <= 1.25 | no |
+| worst delay @ 10 fF | 0.944 | <= 1.0 | yes |
+| worst delay @ 50 fF | 0.841 | <= 1.0 | yes |
+| input capacitance | 1.490 | - | - |
+| leakage | 0.200 | - | - |
+| largest cell area ratio | 3.49 (nor2_1) | no cell above 2.4 | no: inv_1 2.42, nor2_1 3.49, nand3_1 3.32, a21oi_1 3.32, o21ai_1 3.32, dlxtp_1 2.48 |
 
 ## Flop and latch
 
@@ -59,7 +60,7 @@ which does not change its table values).
 ## Cells without hvl figures
 
 Their figures were not extracted into the fixture (each needs several read_file pages of its
-lib.json through the search tool); they are left out of the geomeans above: o21ai_1, mux2_1.
+lib.json through the search tool); they are left out of the geomeans above: mux2_1.
 
 ## Sources
 
@@ -78,5 +79,6 @@ lib.json through the search tool); they are left out of the geomeans above: o21a
 | nor2_1 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 14e816c7ccdd | cells/nor2/sky130_fd_sc_hvl__nor2_1__tt_025C_3v30.lib.json |
 | nand3_1 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 52dd9bade765 | cells/nand3/sky130_fd_sc_hvl__nand3_1__tt_025C_3v30.lib.json |
 | a21oi_1 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 14e816c7ccdd | cells/a21oi/sky130_fd_sc_hvl__a21oi_1__tt_025C_3v30.lib.json |
+| o21ai_1 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 65c9bb9d6881 | cells/o21ai/sky130_fd_sc_hvl__o21ai_1__tt_025C_3v30.lib.json |
 | dfrtp_1 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 14e816c7ccdd | cells/dfrtp/sky130_fd_sc_hvl__dfrtp_1__tt_025C_3v30.lib.json |
 | dlxtp_1 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 0947ddd1a244 | cells/dlxtp/sky130_fd_sc_hvl__dlxtp_1__tt_025C_3v30.lib.json |
