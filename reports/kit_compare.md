@@ -28,19 +28,20 @@ which does not change its table values).
 | nand3_1 / nand3_1 | 45.5 / 13.7 | 3.32 | 0.175 / 0.273 | 0.64 | 0.379 / 0.846 | 0.45 | 0.171 / 0.0605 | 2.83 | 12.5 / 4.64 | 2.70 | 0.0545 / 0.0898 | 0.61 |
 | a21oi_1 / aoi21_1 | 45.5 / 13.7 | 3.32 | 0.237 / 0.296 | 0.80 | 0.485 / 0.85 | 0.57 | 0.162 / 0.0636 | 2.55 | 11.5 / 4.81 | 2.39 | 0.0559 / 0.686 | 0.08 |
 | o21ai_1 / oai21_1 | 45.5 / 13.7 | 3.32 | 0.242 / 0.288 | 0.84 | 0.491 / 0.833 | 0.59 | 0.162 / 0.0558 | 2.90 | 11.9 / 4.83 | 2.47 | 0.0557 / 0.244 | 0.23 |
+| mux2_1 / mux2_1 | 51.1 / 21.5 | 2.38 | 0.363 / 0.661 | 0.55 | 0.609 / 0.986 | 0.62 | 0.245 / 0.118 | 2.08 | 13 / 5.26 | 2.48 | 0.0814 / 0.382 | 0.21 |
 | dfrtp_1 / dfrtp_1 | 134 / 62.5 | 2.14 | 0.922 / 0.78 | 1.18 | 1.2 / 1.06 | 1.14 | 0.641 / 0.246 | 2.60 | 16.2 / 7.72 | 2.09 | 0.157 / 0.922 | 0.17 |
 | dlxtp_1 / dlxtp_1 | 82.4 / 33.2 | 2.48 | 0.672 / 0.566 | 1.19 | 0.938 / 0.889 | 1.06 | 0.546 / 0.173 | 3.15 | 10.3 / 2.54 | 4.06 | 0.108 / 0.618 | 0.18 |
 
-## Geomeans (ours / hvl) over 16 of the 17 cells
+## Geomeans (ours / hvl) over 17 of the 17 cells
 
 | figure | geomean | target | met |
 |---|---|---|---|
-| area | 2.260 | <= 1.85 | no |
-| internal energy per cycle | 1.600 | <= 1.25 | no |
-| worst delay @ 10 fF | 0.944 | <= 1.0 | yes |
-| worst delay @ 50 fF | 0.841 | <= 1.0 | yes |
-| input capacitance | 1.490 | - | - |
-| leakage | 0.200 | - | - |
+| area | 2.266 | <= 1.85 | no |
+| internal energy per cycle | 1.625 | <= 1.25 | no |
+| worst delay @ 10 fF | 0.915 | <= 1.0 | yes |
+| worst delay @ 50 fF | 0.826 | <= 1.0 | yes |
+| input capacitance | 1.535 | - | - |
+| leakage | 0.201 | - | - |
 | largest cell area ratio | 3.49 (nor2_1) | no cell above 2.4 | no: inv_1 2.42, nor2_1 3.49, nand3_1 3.32, a21oi_1 3.32, o21ai_1 3.32, dlxtp_1 2.48 |
 
 ## Flop and latch
@@ -56,11 +57,6 @@ which does not change its table values).
 | dlxtp GATE -> Q @ (0.2 ns, 50 fF), ns | 0.927 | 0.889 | 1.04 | - | - |
 | dfrtp CLK capacitance, fF | 10.6 | 2.52 | 4.22 | <= 1.5 | no |
 | dlxtp GATE capacitance, fF | 10.3 | 2.44 | 4.22 | <= 1.5 | no |
-
-## Cells without hvl figures
-
-Their figures were not extracted into the fixture (each needs several read_file pages of its
-lib.json through the search tool); they are left out of the geomeans above: mux2_1.
 
 ## Sources
 
@@ -80,5 +76,6 @@ lib.json through the search tool); they are left out of the geomeans above: mux2
 | nand3_1 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 52dd9bade765 | cells/nand3/sky130_fd_sc_hvl__nand3_1__tt_025C_3v30.lib.json |
 | a21oi_1 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 14e816c7ccdd | cells/a21oi/sky130_fd_sc_hvl__a21oi_1__tt_025C_3v30.lib.json |
 | o21ai_1 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 65c9bb9d6881 | cells/o21ai/sky130_fd_sc_hvl__o21ai_1__tt_025C_3v30.lib.json |
+| mux2_1 | google/skywater-pdk-libs-sky130_fd_sc_hvl | e73de65851c8 | cells/mux2/sky130_fd_sc_hvl__mux2_1__tt_025C_3v30.lib.json |
 | dfrtp_1 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 14e816c7ccdd | cells/dfrtp/sky130_fd_sc_hvl__dfrtp_1__tt_025C_3v30.lib.json |
 | dlxtp_1 | google/skywater-pdk-libs-sky130_fd_sc_hvl | 0947ddd1a244 | cells/dlxtp/sky130_fd_sc_hvl__dlxtp_1__tt_025C_3v30.lib.json |
