@@ -166,11 +166,14 @@ def render(result, fixture):
            "capacitance (fF); **leak** = cell_leakage_power (nW). Ratios are ours / hvl. Both libraries measure",
            "transitions 20-80 % and delays at 50 % (hvl additionally declares slew_derate_from_library 0.75,",
            "which does not change its table values).", ""]
-    out += ["| cell (hvl / ours) | area | ratio | delay@10fF ns | ratio | delay@50fF ns | ratio | "
-            "energy pJ | ratio | cap fF | ratio | leak nW | ratio |",
+    out += ["Each value column reads ours / hvl; each ratio is ours / hvl; the cell column names our cell, then",
+            "the hvl cell it is compared with.", "",
+            "| cell (ours / hvl) | area um2 (ours / hvl) | ratio | delay@10fF ns (ours / hvl) | ratio | "
+            "delay@50fF ns (ours / hvl) | ratio | energy pJ (ours / hvl) | ratio | cap fF (ours / hvl) | ratio | "
+            "leak nW (ours / hvl) | ratio |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for hname, ours, o, h in rows:
-        cells = [f"{hname} / {ours.removeprefix('drvhv_')}"]
+        cells = [f"{ours.removeprefix('drvhv_')} / {hname}"]
         for k, scale in (("area", 1), ("delay10", 1), ("delay50", 1), ("energy", 1), ("cap", 1000), ("leakage", 1)):
             cells += [f"{_f(o[k] * scale)} / {_f(h[k] * scale)}", f"{o[k] / h[k]:.2f}"]
         out.append("| " + " | ".join(cells) + " |")

@@ -117,3 +117,13 @@ def test_latch_gate_to_q_rows_follow_the_fixture(tmp_path):
     worse, worse_text = kc.build(fixture_file=path)
     h2 = {hn: h for hn, _, _, h in worse["rows"]}["dlxtp_1"]
     assert h2["clkq10"] == pytest.approx(2 * row[1]["clkq10"]) and worse_text != good_text
+
+
+def test_main_table_names_each_side():
+    """Every value column and the cell column read ours / hvl, in that order (aoi21_1 is ours, a21oi_1 hvl)."""
+    text = kc.REPORT.read_text()
+    header = next(l for l in text.splitlines() if l.startswith("| cell"))
+    cols = [c.strip() for c in header.strip("|").split("|")]
+    assert cols[0] == "cell (ours / hvl)"
+    assert all(c.endswith("(ours / hvl)") for c in cols[1::2]) and all(c == "ratio" for c in cols[2::2])
+    assert "| aoi21_1 / a21oi_1 |" in text
