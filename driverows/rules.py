@@ -119,16 +119,22 @@ def load_rules(path=RULES_FILE):
                       for name, row in rows.items()})
 
 
-def _read(path):
-    """The parsed table; a missing file, bad YAML or a duplicate key is one DriverowsError."""
+def read_yaml(path, what, duplicate="duplicate key"):
+    """A YAML file parsed with duplicate keys refused: a missing file, bad YAML or a repeated
+    key is one DriverowsError naming the file (`what` names it when missing)."""
+    path = Path(path)
     try:
         return load_yaml_unique(path.read_text())
     except FileNotFoundError:
-        raise DriverowsError(f"rule table {path} not found") from None
+        raise DriverowsError(f"{what} {path} not found") from None
     except DuplicateKeyError as exc:
-        raise DriverowsError(f"{path.name}: rule table has a duplicate row: {exc}") from None
+        raise DriverowsError(f"{path.name}: {duplicate}: {exc}") from None
     except yaml.YAMLError as exc:
-        raise DriverowsError(f"{path}: not valid YAML ({exc.__class__.__name__})") from None
+        raise DriverowsError(f"{path.name}: not valid YAML ({exc.__class__.__name__})") from None
+
+
+def _read(path):
+    return read_yaml(path, "rule table", duplicate="rule table has a duplicate row")
 
 
 def load_deck_rows(path=RULES_FILE):

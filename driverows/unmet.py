@@ -16,11 +16,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-import yaml
-
 from . import ROOT, DriverowsError, command
 from .files import write_if_changed
-from .rules import DuplicateKeyError, load_yaml_unique
+from .rules import read_yaml
 
 UNMET_YAML = ROOT / "reports" / "unmet.yaml"
 UNMET_MD = ROOT / "reports" / "unmet.md"
@@ -33,14 +31,7 @@ def load(path=UNMET_YAML):
     """The rows, validated: a mapping with `rows:` (a list, possibly empty), each row exactly the
     five columns, text non-empty, issue a number. Bad input is one DriverowsError naming the row."""
     path = Path(path)
-    try:
-        data = load_yaml_unique(path.read_text())
-    except FileNotFoundError:
-        raise DriverowsError(f"list of unmet figures {path} not found") from None
-    except DuplicateKeyError as exc:
-        raise DriverowsError(f"{path.name}: {exc}") from None
-    except yaml.YAMLError as exc:
-        raise DriverowsError(f"{path.name}: not valid YAML ({exc.__class__.__name__})") from None
+    data = read_yaml(path, "list of unmet figures")
     if not isinstance(data, dict) or "rows" not in data:
         raise DriverowsError(f"{path.name}: no 'rows:' list found")
     rows = data["rows"] if data["rows"] is not None else []
