@@ -123,12 +123,19 @@ def deck_line(section, cache_dir, full=False):
     return f".include {subset(section, cache_dir)}"
 
 
-_NGSPICE = []
+_IDENTITY = {}
 
 
 def identity(section, cache_dir, full=False):
-    """What a simulation's results depend on besides its deck: model text and ngspice version."""
-    if not _NGSPICE:
-        _NGSPICE.append(subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout.strip())
-    src = kit_library() if full else subset(section, cache_dir)
-    return f"{src}\n{hashlib.sha256(Path(src).read_bytes()).hexdigest()}\n{_NGSPICE[0]}"
+    """What a simulation's results depend on besides its deck: model text and ngspice version
+    (hashed once per process and model file, not once per deck)."""
+    key = (section, str(cache_dir), full)
+    with _LOCK:
+        known = _IDENTITY.get(key)
+    if known is None:
+        ver = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout.strip()
+        src = kit_library() if full else subset(section, cache_dir)
+        known = f"{src}\n{hashlib.sha256(Path(src).read_bytes()).hexdigest()}\n{ver}"
+        with _LOCK:
+            _IDENTITY[key] = known
+    return known
