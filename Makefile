@@ -30,7 +30,7 @@ _locked:
 	  exit $$rc
 else
 # ---- under the lock ---------------------------------------------------------------------------
-.PHONY: all venv gds lef mag test-layouts prims drc lvs margin xor lef-check function oxide mc library-page static views platform block block-flow liberty corners reltol char-bench peer-venv peer-bench compare test ci-times unmet release clean check-pdk FORCE
+.PHONY: all venv gds lef mag test-layouts prims drc lvs margin xor lef-check function oxide mc library-page static views platform block block-flow liberty corners reltol char-bench peer-venv peer-bench compare test ci-times unmet release clean check-pdk check-tools FORCE
 # .DELETE_ON_ERROR covers build/ only: every target below is under build/ (or .venv); tracked
 # files are never make targets, and .PRECIOUS keeps them out of any deletion regardless.
 .DELETE_ON_ERROR:
@@ -46,6 +46,10 @@ $(VENV)/.stamp: requirements.txt
 	touch $@
 
 venv: $(VENV)/.stamp
+
+# every EDA tool the project calls, on PATH (exit 2 naming the missing ones)
+check-tools:
+	@$(PYTHON) -m driverows.tools
 
 check-pdk:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set (folder holding sky130A)" >&2; exit 2; }
@@ -219,7 +223,7 @@ compare: | venv
 # make stages -> build/stages.tsv; after pytest, whatever its result: the stage table (printed,
 # not written: `make ci-times` keeps it), reports/unmet.md, and a check that the run changed no
 # tracked file (tree-check); the exit code is pytest's, else the tree check's
-test: | check-pdk
+test: | check-pdk check-tools
 	@mkdir -p build && rm -f build/stages.tsv build/pytest-stages.tsv
 	@scripts/tree-check save build/tree-before
 	@scripts/stage venv $(MAKE) --no-print-directory venv

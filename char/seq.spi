@@ -16,6 +16,7 @@ XDUT @ports@ @cell@
 .options @options@
 .control
 set noaskquit
+set num_threads=1
 @points@
 .endc
 .end

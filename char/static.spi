@@ -15,6 +15,7 @@ VGND VGND 0 0
 .options @options@
 .control
 set noaskquit
+set num_threads=1
 tran @tstep@n 10n
 @cap_meas@
 @leak_control@

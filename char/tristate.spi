@@ -19,6 +19,7 @@ XDUT @ports@ @cell@
 .options @options@
 .control
 set noaskquit
+set num_threads=1
 @points@
 .endc
 .end

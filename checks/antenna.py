@@ -14,13 +14,12 @@ Usage: python -m checks.antenna GDS [TOPCELL]
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-from driverows import DESIGN_DIR, ROOT, DriverowsError, command
+from driverows import DESIGN_DIR, ROOT, DriverowsError, command, tools
 from driverows.platform import THICKNESS_UM
 from driverows.rules import load_rules
 from driverows.tech import load_layers
@@ -125,9 +124,9 @@ def repair_with_diode(workdir, lefs=None):
                VERILOG=str(ROOT / "tests" / "cases" / "antenna_long_net.v"), TOP="antenna_long_net",
                PLATFORM_DIR=str(ROOT / "platform" / "drvhv"), X2="1400")
     Path(workdir).mkdir(parents=True, exist_ok=True)
-    res = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(Path(__file__).with_name("antenna_repair.tcl"))],
-                         cwd=workdir, env=env, capture_output=True, text=True, timeout=600)
-    m = re.search(r"antenna: before (\d+) diodes (\d+) after (\d+)", res.stdout)
+    code, out = tools.run(["openroad", "-no_init", "-no_splash", "-exit", str(Path(__file__).with_name("antenna_repair.tcl"))],
+                          cwd=workdir, env=env, timeout=600)
+    m = re.search(r"antenna: before (\d+) diodes (\d+) after (\d+)", out)
     if not m:
-        raise DriverowsError(f"openroad antenna repair failed (exit {res.returncode}):\n{(res.stdout + res.stderr)[-1500:]}")
+        raise DriverowsError(f"openroad antenna repair failed (exit {code}):\n{out[-1500:]}")
     return dict(zip(("before", "diodes", "after"), map(int, m.groups())))

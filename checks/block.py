@@ -22,12 +22,11 @@ Usage: python -m checks.block [--design counter8] [--report reports/block.md]
 """
 import argparse
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
-from driverows import BUILD_DIR, DESIGN_DIR, ROOT, DriverowsError, registry
+from driverows import BUILD_DIR, DESIGN_DIR, ROOT, DriverowsError, registry, tools
 from driverows.characterise.liberty import lib_path
 from driverows.tech import pdk_root
 
@@ -45,8 +44,7 @@ def results(design):
 
 
 def _run(cmd, cwd, timeout=1800):
-    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL)
-    return p.returncode, p.stdout + p.stderr
+    return tools.run(cmd, cwd=cwd, timeout=timeout)
 
 
 def openroad_antennas(design):
@@ -167,12 +165,9 @@ def with_supply_ports(netlist, top, out):
     return out, sorted(fixed)
 
 
-def block_lvs(design, work, netlist, supply_ports=True):
-    """netgen LVS of the block; supply_ports=False skips with_supply_ports (the damaged run that
-    shows a hierarchical netlist needs it)."""
-    hier = []
-    if supply_ports:
-        netlist, hier = with_supply_ports(netlist, design, work / f"{design}_supplies.v")
+def block_lvs(design, work, netlist):
+    """netgen LVS of the block, a hierarchical netlist's submodules given supply ports first."""
+    netlist, hier = with_supply_ports(netlist, design, work / f"{design}_supplies.v")
     netlist = without_empty_cells(netlist, work / f"{design}_lvs.v")
     cells = work / "cells.spice"
     parts = []
@@ -325,18 +320,31 @@ PHYSICAL = re.compile(r"^drvhv_(tap|fill_\d+|decap_\d+)$")
 
 
 def report_figures(path):
-    """(cell area µm², logic cell count) of a written block report (tap, fill and decap excluded)."""
-    text = Path(path).read_text()
-    area = float(re.search(r"cell area ([0-9.]+) µm²", text).group(1))
-    usage = re.findall(r"^\| (drvhv_\w+) \| (\d+) \|$", text, re.M)
-    return area, sum(int(n) for c, n in usage if not PHYSICAL.match(c))
+    """(cell area µm², logic cell count) of a written block report (tap, fill and decap excluded).
+    A missing report, one without its area line, or a cell-usage table that is missing, empty or
+    holds a row other than `| drvhv_<cell> | <count> |` is a DriverowsError naming the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise DriverowsError(f"block report {path} missing: `make block DESIGN=<design>` writes it")
+    text = path.read_text()
+    area = re.search(r"cell area ([0-9]+(?:\.[0-9]+)?) µm²", text)
+    # the table runs to the next blank line: a garbled row is an error, not the end of the table
+    table = re.search(r"^## Cell usage[^\n]*\n\n\| cell \| instances \|\n\|---\|---\|\n(.*?)(?:\n\n|\n?\Z)", text,
+                      re.M | re.S)
+    rows = table.group(1).splitlines() if table else []
+    usage = [re.fullmatch(r"\| (drvhv_\w+) \| (\d+) \|", r) for r in rows]
+    bad = [r for r, m in zip(rows, usage) if not m]
+    if not area or not rows or bad:
+        what = "no 'cell area N µm²' line" if not area else \
+            f"a cell-usage row that is not '| cell | count |': {bad[0]!r}" if bad else "no cell-usage table"
+        raise DriverowsError(f"{path}: unreadable block report ({what})")
+    return float(area.group(1)), sum(int(m.group(2)) for m in usage if not PHYSICAL.match(m.group(1)))
 
 
 def gcd_comparison():
-    """Lines of reports/block.md: gcd's cell count and area before the issue-20 cells and now."""
+    """Lines of reports/block.md: gcd's cell count and area before the issue-20 cells and now.
+    reports/block_gcd.md missing or unreadable is a DriverowsError (never a dropped section)."""
     path = report_path("gcd")
-    if not path.exists():
-        return []
     area, cells = report_figures(path)
     b = GCD_BEFORE
     return ["", "## gcd before and after the third-release cells", "",
@@ -361,10 +369,10 @@ def main(argv=None):
     args.report = args.report or str(report_path(args.design))
     try:
         res = run(args.design)
+        write_report(res, args.report)      # reads reports/block_gcd.md: missing or garbled is an error
     except DriverowsError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2
-    write_report(res, args.report)
     bad = [r for r in res["drc"] if r["count"]] or res["taps"]["far"] or res["antenna"]["violations"] or \
         res["antenna"]["openroad"] != 0 or not res["lvs"]["ok"] or res["margin"]["a"] or \
         res["margin"]["b"] or not res["gls"]["ok"] or res["scan"]["problems"] or \

@@ -19,13 +19,12 @@ import hashlib
 import html
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from driverows import ROOT, DriverowsError
+from driverows import ROOT, DriverowsError, tools
 from driverows.tech import pdk_root
 
 from . import gds_input
@@ -38,9 +37,7 @@ WORK = Path(tempfile.gettempdir()) / f"driverows-{os.getuid()}" / \
 
 
 def _run(cmd, cwd, timeout=900):
-    proc = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True, stdin=subprocess.DEVNULL, timeout=timeout)
-    return proc.returncode, proc.stdout
+    return tools.run(cmd, cwd=cwd, merge=True, timeout=timeout)
 
 
 def _workdir(tag, check):

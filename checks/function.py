@@ -11,7 +11,6 @@ import argparse
 import itertools
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -19,7 +18,7 @@ from pathlib import Path
 
 import yaml
 
-from driverows import DESIGN_DIR, ROOT, DriverowsError, jobs, registry
+from driverows import DESIGN_DIR, NGSPICE_ONE_THREAD, ROOT, DriverowsError, jobs, registry, tools
 from driverows.tech import pdk_root
 
 from driverows.netlist import subckt_ports
@@ -79,11 +78,12 @@ def verilog_expect(cell, inputs, outputs, vecs, workdir):
     tb.write_text(f"`timescale 1ns/1ps\nmodule tb;\n{regs}{wires}  {cell} dut ({conns});\n"
                   f"  initial begin\n    " + "\n    ".join(steps) + "\n    $finish;\n  end\nendmodule\n")
     exe = workdir / "tb.vvp"
-    res = subprocess.run(["iverilog", "-o", str(exe), str(tb), str(DESIGN_DIR / f"{cell}.v")],
-                         capture_output=True, text=True)
-    if res.returncode:
-        raise DriverowsError(f"iverilog on {cell}.v failed: {res.stderr.strip()}")
-    out = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True).stdout
+    code, log = tools.run(["iverilog", "-o", str(exe), str(tb), str(DESIGN_DIR / f"{cell}.v")], timeout=600)
+    if code:
+        raise DriverowsError(f"iverilog on {cell}.v failed: {log.strip()}")
+    code, out = tools.run(["vvp", "-n", str(exe)], timeout=600)
+    if code:
+        raise DriverowsError(f"vvp on {cell}'s bench failed (exit {code}): {out.strip()[-800:]}")
     rows = [line.split()[1:] for line in out.splitlines() if line.startswith("V ")]
     if len(rows) != len(vecs):
         raise DriverowsError(f"{cell}: iverilog gave {len(rows)} of {len(vecs)} vectors")
@@ -133,7 +133,7 @@ def spice_bench(cell, netlist, ports, inputs, outputs, vecs, corner, v_in=None, 
         t = HOLD_NS * (k + 1) - 0.5
         for o in outputs:
             meas.append(f"meas tran v_{o}_{k} FIND v({o}) AT={t:.3f}n")
-    lines += [".control", f"tran 0.02n {total:.1f}n", *meas,
+    lines += [".control", NGSPICE_ONE_THREAD, f"tran 0.02n {total:.1f}n", *meas,
               *stress.control_lines(netlist, cell, "xdut", conns), ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -145,21 +145,21 @@ def run_corner(cell, netlist, ports, inputs, outputs, vecs, corner, workdir, v_i
     spinit = pdk_root() / "libs.tech" / "ngspice" / "spinit"
     if spinit.exists():
         shutil.copy(spinit, workdir / ".spiceinit")
-    res = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True, timeout=900)
-    vals = dict(re.findall(r"^(v_\w+)\s*=\s*([-+0-9.eE]+)", res.stdout, re.M))
+    _, stdout = tools.ngspice(deck.name, workdir, timeout=900)
+    vals = dict(re.findall(r"^(v_\w+)\s*=\s*([-+0-9.eE]+)", stdout, re.M))
     got = []
     for k in range(len(vecs)):
         row = {}
         for o in outputs:
             key = f"v_{o.lower()}_{k}"
             if key not in vals:
-                raise DriverowsError(f"{cell} {corner}: ngspice gave no {key}:\n{res.stdout[-1500:]}{res.stderr[-500:]}")
+                raise DriverowsError(f"{cell} {corner}: ngspice gave no {key}:\n{stdout[-2000:]}")
             row[o] = float(vals[key])
         got.append(row)
     try:
-        return got, stress.parse(res.stdout, netlist, cell)
+        return got, stress.parse(stdout, netlist, cell)
     except KeyError as exc:
-        raise DriverowsError(f"{cell} {corner}: {exc.args[0]}:\n{res.stdout[-1500:]}") from None
+        raise DriverowsError(f"{cell} {corner}: {exc.args[0]}:\n{stdout[-1500:]}") from None
 
 
 HIZ_R_OHM = 1000.0        # the external driver's resistance on a disabled tri-state output
@@ -179,17 +179,17 @@ def hiz_check(cell, meta, netlist, ports, corner, workdir):
              f".temp {CORNERS[corner]}", f"VPWR VPWR 0 {VDD}", "VGND VGND 0 0",
              f"VEN {ts['enable']} 0 {VDD * (1 - ts['active'])}", "VEXT ext 0 0",
              f"REXT ext {ts['output']} {HIZ_R_OHM}", *[f"VD_{p} {p} 0 0" for p in data],
-             f"XDUT {' '.join(node.get(p, p) for p in ports)} {cell}", ".control"]
+             f"XDUT {' '.join(node.get(p, p) for p in ports)} {cell}", ".control", NGSPICE_ONE_THREAD]
     for k, (d, ext) in enumerate(phases):
         lines += [*[f"alter VD_{p} dc={VDD * d}" for p in data], f"alter VEXT dc={VDD * ext}", "op",
                   f"let z_{k} = v({ts['output']})", f"let i_{k} = i(VPWR)", f"print z_{k} i_{k}"]
     lines += [".endc", ".end", ""]
     deck = workdir / f"hiz_{corner}.spi"
     deck.write_text("\n".join(lines))
-    res = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True, timeout=900)
-    vals = {k.lower(): float(v) for k, v in re.findall(r"^([zi]_\d+)\s*=\s*([-+0-9.eE]+)", res.stdout, re.M)}
+    _, stdout = tools.ngspice(deck.name, workdir, timeout=900)
+    vals = {k.lower(): float(v) for k, v in re.findall(r"^([zi]_\d+)\s*=\s*([-+0-9.eE]+)", stdout, re.M)}
     if len(vals) != 2 * len(phases):
-        raise DriverowsError(f"{cell} {corner}: the disabled-output check gave no values:\n{res.stdout[-1500:]}")
+        raise DriverowsError(f"{cell} {corner}: the disabled-output check gave no values:\n{stdout[-1500:]}")
     problems, worst = [], 0.0
     for k, (d, ext) in enumerate(phases):
         z, i = vals[f"z_{k}"], abs(vals[f"i_{k}"])

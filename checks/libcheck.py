@@ -6,12 +6,12 @@
 - sta_check(): OpenSTA reads the Liberty without a warning and reports a path through
   every logic cell; yosys_check(): read_liberty, abc -liberty and dfflibmap -liberty accept it.
 """
+import os
 import re
-import subprocess
 import tempfile
 from pathlib import Path
 
-from driverows import registry
+from driverows import registry, tools
 from driverows.characterise import sequential
 from driverows.characterise.combinational import arcs, run_arc
 from driverows.characterise.runner import axes, drive, netlist
@@ -70,9 +70,13 @@ def _recheck_constraints(cname, cell, meta, lib_cells):
     return out
 
 
-def _run(cmd, **kw):
-    p = subprocess.run(cmd, capture_output=True, text=True, **kw)
-    return p.returncode, p.stdout + p.stderr
+def _run(cmd, env=None):
+    return tools.run(cmd, env=env)
+
+
+def _yosys_env():
+    """Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long: both set, PATH as given."""
+    return dict(os.environ, TMPDIR="/tmp", TERM="xterm")
 
 
 def test_netlist(cells):
@@ -152,13 +156,13 @@ def yosys_check(lib):
                        "  assign v = s ? b : a; assign u = ~((a | b) & c);\n"
                        "  always @(posedge clk or negedge rst_n) if (!rst_n) r <= 1'b0; else r <= a ^ r;\n"
                        "endmodule\n")
-        env = {"TMPDIR": "/tmp", "TERM": "xterm", "PATH": "/usr/local/bin:/usr/bin:/bin"}
+        env = _yosys_env()
         code_ff, out_ff = _run(["yosys", "-q", "-p", f"read_liberty -lib {lib}; read_verilog {rtl}; "
                                 f"synth -top t; dfflibmap -liberty {lib}"], env=env)
         script = (f"read_liberty -lib {lib}; read_verilog {rtl}; synth -top t; "
                   f"dfflibmap -liberty {lib}; abc -liberty {lib}; opt_clean; stat -liberty {lib}")
         code, out = _run(["yosys", "-p", script], env=env)
-        code2, out2 = _run(["yosys", "-p", f"read_liberty -lib {lib}"], env={"TMPDIR": "/tmp", "PATH": "/usr/local/bin:/usr/bin:/bin"})
+        code2, out2 = _run(["yosys", "-p", f"read_liberty -lib {lib}"], env=_yosys_env())
     return {"code": code, "log": out, "read_code": code2, "read_log": out2, "cells": cells,
             "dfflibmap_code": code_ff, "dfflibmap_log": out_ff, "gate_classes": len({
                 registry.load(c).CELL["function"] for c in cells})}

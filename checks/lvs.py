@@ -13,12 +13,11 @@ Usage: python -m checks.lvs [--report reports/lvs.md] [cell ...]
 """
 import argparse
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from driverows import DESIGN_DIR, DriverowsError, jobs, registry
+from driverows import DESIGN_DIR, DriverowsError, jobs, registry, tools
 from driverows.tech import pdk_root
 
 from driverows.netlist import subckt_ports
@@ -30,21 +29,31 @@ from .drc import WORK
 
 
 def _run(cmd, cwd):
-    proc = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True, stdin=subprocess.DEVNULL, timeout=900)
-    return proc.returncode, proc.stdout
+    return tools.run(cmd, cwd=cwd, merge=True, timeout=900)
+
+
+def xschem_settings():
+    """xschem keeps its settings in ~/.xschem and creates it on its first start: several
+    netlists started at once under a HOME without it race to create it, and some exit with no
+    netlist (51 LVS errors on a clean clone with an empty HOME). Made here, before any pool."""
+    (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
 
 
 def xschem_netlist(cell, outdir):
+    """xschem's batch LVS netlist of the cell's schematic. `undo_type memory`: with the default
+    disk undo, runs started together exit 1 (some with the netlist cut off); any non-zero exit
+    (10: an "Instance pin shorted" error in the schematic) is a failure, netlist or not."""
     sch = DESIGN_DIR / f"{cell}.sch"
     if not sch.is_file():
         raise DriverowsError(f"{cell}: schematic {sch.name} missing")
+    xschem_settings()
     rc = pdk_root() / "libs.tech" / "xschem" / "xschemrc"
-    code, out = _run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "-o", str(outdir),
-                      "--tcl", f"set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :{DESIGN_DIR}",
-                      str(sch)], outdir)
     net = outdir / f"{cell}.spice"
-    if not net.exists():
+    net.unlink(missing_ok=True)
+    code, out = _run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "-o", str(outdir),
+                      "--tcl", f"set lvs_netlist 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :{DESIGN_DIR}",
+                      str(sch)], outdir)
+    if code != 0 or not net.exists():
         raise DriverowsError(f"xschem netlist of {cell} failed (exit {code}):\n{out[-1500:]}")
     return net
 
@@ -110,6 +119,7 @@ def lvs_primitive(name):
 
 
 def run_all(cells, primitives):
+    xschem_settings()
     with ThreadPoolExecutor(max_workers=jobs()) as pool:
         return list(pool.map(lvs_cell, cells)) + list(pool.map(lvs_primitive, primitives))
 

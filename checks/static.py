@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import yaml
 
-from driverows import DESIGN_DIR, DriverowsError, jobs, registry
+from driverows import DESIGN_DIR, NGSPICE_ONE_THREAD, DriverowsError, jobs, registry
 from driverows.netlist import subckt_ports
 
 from .drc import WORK
@@ -65,7 +65,7 @@ def check_cell(cell, corners=("tt", "ss"), gds=None, tag=None):
             frac = spec["dc_level"]["level_frac"]
             # HI sources the load current into VGND; LO sinks it from VPWR
             load = f"ILOAD {o} 0 {amps}" if fn == "1" else f"ILOAD 0 {o} {amps}"
-            vals, log = _ngspice(_deck(cell, net, corner, [f"VPWR VPWR 0 {VDD}", load, ".control", "op",
+            vals, log = _ngspice(_deck(cell, net, corner, [f"VPWR VPWR 0 {VDD}", load, ".control", NGSPICE_ONE_THREAD, "op",
                                                            f"print v({o})", ".endc"]), workdir, f"dc_{corner}.spi")
             v = vals.get(f"v({o.lower()})")
             if v is None:
@@ -73,7 +73,7 @@ def check_cell(cell, corners=("tt", "ss"), gds=None, tag=None):
             ok = v >= frac * VDD if fn == "1" else v <= (1 - frac) * VDD
             out["corners"][corner] = {"ok": ok, "level_v": v, "load_ua": amps * 1e6}
         else:
-            body = [f"VPWR VPWR 0 DC {VDD} AC 1", ".control", f"ac lin 1 {FREQ_HZ} {FREQ_HZ}",
+            body = [f"VPWR VPWR 0 DC {VDD} AC 1", ".control", NGSPICE_ONE_THREAD, f"ac lin 1 {FREQ_HZ} {FREQ_HZ}",
                     "let ci = -imag(i(VPWR))", "print ci", "op", "let ileak = -i(VPWR)", "print ileak", ".endc"]
             vals, log = _ngspice(_deck(cell, net, corner, body), workdir, f"ac_{corner}.spi")
             if "ci" not in vals or "ileak" not in vals:

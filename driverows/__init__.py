@@ -6,10 +6,12 @@ from pathlib import Path
 
 # We run tool processes side by side (jobs()). ngspice is built with OpenMP, whose idle
 # threads busy-wait by default: two ngspice processes pinned to two cores ran 27x slower
-# (1 m 27 s instead of 3.2 s for a function check) until OMP_WAIT_POLICY=PASSIVE. One
-# OpenMP thread per simulator process too, unless the caller says otherwise.
+# (1 m 27 s instead of 3.2 s for a function check) until OMP_WAIT_POLICY=PASSIVE.
 os.environ.setdefault("OMP_WAIT_POLICY", "PASSIVE")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
+# ngspice ignores OMP_NUM_THREADS and runs 2 threads (the kit's spinit sets none): every deck
+# we write sets one itself in its .control block, so a pool of N workers runs N threads.
+NGSPICE_ONE_THREAD = "set num_threads=1"
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = "DRVHV_SKY130A"

@@ -1,18 +1,15 @@
 """Magic extraction in a fresh process (a GDS write or a full DRC in the same process drops
 the nfet_g5v0d10v5 from the .ext): the LVS netlist, and the simulation netlist with parasitic
 caps and merged fingers that characterisation, the views and the function checks all run on."""
-import subprocess
 from pathlib import Path
 
-from . import DriverowsError
+from . import DriverowsError, tools
 from .netlist import diode_units, merge_parallel
 from .tech import pdk_root
 
 
 def _run(cmd, cwd):
-    proc = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True, stdin=subprocess.DEVNULL, timeout=900)
-    return proc.returncode, proc.stdout
+    return tools.run(cmd, cwd=cwd, merge=True, timeout=900)
 
 
 def magic_extract(gds, cell, outdir, caps=False):

@@ -46,7 +46,10 @@ def sch_text(mod, row):
     for i, p in enumerate(outs):
         k += 1
         lines.append(f"C {{opin.sym}} {200 + 260 * len(mod.DEVICES)} {i * 40} 0 0 {{name=p{k} lab={p}}}")
-    for p, y in (("VPWR", -200), ("VGND", 200), ("VPB", -160), ("VNB", 160)) + \
+    # the body/ground pins sit below the last input pin: two pins at one point are shorted
+    # (xschem: "Instance pin shorted", exit 10), as S0/VNB and S1/VGND were in mux4_1
+    low = max(160, 40 * len(ins))
+    for p, y in (("VPWR", -200), ("VGND", low + 40), ("VPB", -160), ("VNB", low)) + \
             tuple((p, -240 - 40 * i) for i, p in enumerate(extra_supplies(meta))):
         k += 1
         lines.append(f"C {{iopin.sym}} -200 {y} 0 0 {{name=p{k} lab={p}}}")

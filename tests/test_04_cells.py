@@ -13,10 +13,15 @@ CELLS = registry.cell_names()
 
 
 def _committed(path):
-    """The file as committed (git HEAD); the work tree's copy outside a git checkout."""
-    res = subprocess.run(["git", "show", f"HEAD:{path.relative_to(ROOT)}"], cwd=ROOT,
-                         capture_output=True, text=True)
-    return res.stdout if res.returncode == 0 else path.read_text()
+    """The file as committed (git HEAD). A file not in HEAD, or no git checkout, fails naming the
+    file: the work tree's copy is what `make` just wrote, so comparing it would prove nothing."""
+    rel = path.relative_to(ROOT)
+    res = subprocess.run(["git", "show", f"HEAD:{rel}"], cwd=ROOT, capture_output=True, text=True)
+    if res.returncode != 0:
+        pytest.fail(f"{rel}: not in git HEAD ({res.stderr.strip() or f'git exit {res.returncode}'})")
+    return res.stdout
+
+
 VIEWS = (".py", ".sch", ".sym", ".v", ".md", ".yaml", ".lef")
 
 
@@ -30,6 +35,20 @@ def test_cell_has_every_view(cell):
     assert not missing, f"{cell} lacks {missing}"
     spec = yaml.safe_load((DESIGN_DIR / f"{cell}.yaml").read_text())
     assert spec["name"] == cell
+
+
+@pytest.mark.parametrize("rel", ["design/DRVHV_SKY130A/drvhv_not_a_cell.lef", ".venv/.stamp"])
+def test_committed_fails_on_a_file_not_in_head(rel):
+    """A file missing from HEAD is a failure naming it, never the work tree's copy: .venv/.stamp
+    exists in the work tree (ignored, never committed), where the old fallback read it and passed."""
+    assert (ROOT / rel).exists() == (rel == ".venv/.stamp")
+    with pytest.raises(pytest.fail.Exception, match=rel):
+        _committed(ROOT / rel)
+
+
+def test_committed_reads_head():
+    committed = _committed(DESIGN_DIR / "drvhv_inv_1.lef")
+    assert committed.startswith("VERSION") and "MACRO drvhv_inv_1" in committed
 
 
 @pytest.mark.parametrize("cell", CELLS)

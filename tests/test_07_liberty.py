@@ -202,16 +202,35 @@ def test_supply_energy_of_an_output_rise_never_falls_as_load_rises(corner, char_
     assert not bad, bad[:3]
 
 
-def test_energy_window_check_catches_a_short_window():
-    """Damage: inputs held 6 ns instead of 12 ns; the output has not settled at the slowest
-    point when the window closes, and the run refuses to make a table."""
-    from driverows.characterise.combinational import run_arc
+ENERGY_WINDOW_RUN = """
+import sys
+from driverows import DriverowsError, registry
+from driverows.characterise import runner
+from driverows.characterise.combinational import arcs, run_arc
+arc = arcs(registry.load("drvhv_inv_1").CELL)[0]
+sl, ld = runner.axes(1)
+try:
+    run_arc("drvhv_inv_1", "tt_025C_3v30", arc, sys.argv[1], {}, points=[(6, 6, sl[6], ld[6])])
+except DriverowsError as exc:
+    print(f"error: {exc}")
+    sys.exit(3)
+print("table made")
+"""
+
+
+def test_energy_window_check_catches_a_short_window(tmp_path):
+    """Damage (tests/faults/energy_window_6ns.patch, on a copy of the tree): inputs held 6 ns
+    instead of 20 ns; the output has not settled at the slowest point when the window closes,
+    and the run refuses to make a table. The unpatched copy makes it."""
     from driverows.characterise.runner import netlist
-    arc = arcs(registry.load("drvhv_inv_1").CELL)[0]
-    sl, ld = runner.axes(1)
-    with pytest.raises(DriverowsError, match="not settled inside its energy window"):
-        run_arc("drvhv_inv_1", "tt_025C_3v30", arc, netlist("drvhv_inv_1"), {"hold_ns": 6.0},
-                points=[(6, 6, sl[6], ld[6])])
+    from test_06b_faults import run_in_copy, tree_copy
+    net = netlist("drvhv_inv_1")
+    parts = ("driverows", "char", "design", "tech")
+    good = run_in_copy(tree_copy(tmp_path / "good", parts), ENERGY_WINDOW_RUN, net)
+    assert good.returncode == 0 and "table made" in good.stdout, good.stdout + good.stderr[-2000:]
+    bad = run_in_copy(tree_copy(tmp_path / "bad", parts, "energy_window_6ns.patch"), ENERGY_WINDOW_RUN, net)
+    assert bad.returncode == 3 and "not settled inside its energy window" in bad.stdout, \
+        bad.stdout + bad.stderr[-2000:]
 
 
 @pytest.mark.parametrize("corner", runner.CI_LOGIC_CORNERS)

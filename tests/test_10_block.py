@@ -131,3 +131,48 @@ def test_scan_chain_tracer_sees_a_broken_chain(block_results, tmp_path):
     (tmp_path / "d.v").write_text(damaged)
     sc = block.scan_chains(tmp_path / "d.v")
     assert sc["problems"] and len(sc["chains"]) != 1, sc
+
+
+def _first_usage_row(text, new):
+    """`text` with its first cell-usage row replaced by new(row)."""
+    import re
+    m = re.search(r"^\| drvhv_\w+ \| \d+ \|$", text, re.M)
+    return text[:m.start()] + new(m.group(0)) + text[m.end():]
+
+
+GCD_REPORT_DAMAGE = {
+    "missing": None,
+    "empty": lambda t: "",
+    "area line deleted": lambda t: t.replace("cell area ", "cell size "),
+    "area not a number": lambda t: t.replace(" µm², ", ".5.1 µm², ", 1),
+    "one usage count garbled": lambda t: _first_usage_row(t, lambda r: r[:-2] + "x |"),
+    "one usage row without its bar": lambda t: _first_usage_row(t, lambda r: r[2:]),
+    "usage table header deleted": lambda t: t.replace("| cell | instances |\n", ""),
+    "cut after the usage heading": lambda t: t[:t.index("## Cell usage") + len("## Cell usage\n")],
+}
+
+
+@pytest.mark.parametrize("damage", sorted(GCD_REPORT_DAMAGE))
+def test_block_report_refuses_a_missing_or_unreadable_gcd_report(damage, tmp_path, monkeypatch):
+    """reports/block.md's gcd section is read from reports/block_gcd.md. Damage: a copy of it
+    missing, empty, without its area figure, with one cell-usage row garbled among the good
+    ones, or with its usage table cut: one DriverowsError naming the file, never a dropped
+    section. The undamaged copy gives the committed report's figures."""
+    from checks import block
+    from driverows import DriverowsError
+    real = block.report_path("gcd")
+    text = real.read_text()
+    copy = tmp_path / "block_gcd.md"
+    monkeypatch.setattr(block, "report_path", lambda design: copy if design == "gcd" else real)
+    copy.write_text(text)
+    area, cells = block.report_figures(real)
+    assert block.gcd_comparison()[-1].startswith(f"| now | {cells} | {area:.0f} ("), block.gcd_comparison()
+    change = GCD_REPORT_DAMAGE[damage]
+    if change is None:
+        copy.unlink()
+    else:
+        assert change(text) != text, damage
+        copy.write_text(change(text))
+    with pytest.raises(DriverowsError) as err:
+        block.gcd_comparison()
+    assert str(copy) in str(err.value) and "\n" not in str(err.value), str(err.value)

@@ -1,6 +1,7 @@
 """Yosys onto our Liberty: the platform's adder map (platform/drvhv/cells_adders.v, ORFS's
 ADDER_MAP_FILE) puts an 8-bit adder on drvhv_fa_1 / drvhv_ha_1 in fewer cells and less area than
 the gates ABC picks without it (the comparison is its own damaged copy: no map, more area)."""
+import os
 import re
 import subprocess
 
@@ -17,7 +18,7 @@ def _synth(tmp_path, with_map):
         if with_map else ""
     res = subprocess.run(["yosys", "-p", f"read_liberty -lib {lib}; read_verilog {tmp_path / 'add.v'}; synth -top add8; "
                           f"{amap}abc -liberty {lib}; opt_clean; stat -liberty {lib}"],
-                         capture_output=True, text=True, env={"TMPDIR": "/tmp", "PATH": "/usr/local/bin:/usr/bin:/bin"})
+                         capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp", TERM="xterm"))
     assert res.returncode == 0, res.stdout[-2000:]
     stat = res.stdout.split("Printing statistics")[-1]
     cells = {c: int(n) for n, c in re.findall(r"^\s+(\d+)\s+[0-9.]+\s+(drvhv_\w+)$", stat, re.M)}

@@ -12,9 +12,9 @@ C {ipin.sym} -200 120 0 0 {name=p4 lab=SCD}
 C {ipin.sym} -200 160 0 0 {name=p5 lab=SCE}
 C {opin.sym} 9560 0 0 0 {name=p6 lab=Q}
 C {iopin.sym} -200 -200 0 0 {name=p7 lab=VPWR}
-C {iopin.sym} -200 200 0 0 {name=p8 lab=VGND}
+C {iopin.sym} -200 240 0 0 {name=p8 lab=VGND}
 C {iopin.sym} -200 -160 0 0 {name=p9 lab=VPB}
-C {iopin.sym} -200 160 0 0 {name=p10 lab=VNB}
+C {iopin.sym} -200 200 0 0 {name=p10 lab=VNB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 60 0 0 {name=MN1 L=0.5 W=0.69 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -20 60 0 0 {name=l1 lab=SCE}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=sceb}

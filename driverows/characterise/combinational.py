@@ -58,9 +58,7 @@ def _static(vdd, levels, prefix="VS", suffix=""):
 
 
 def run_arc(cell, cname, arc, net, opts, points=None, priority=1):
-    """Simulate (or reuse) and measure one arc on its table grid; returns the tables.
-    opts['hold_ns'] shortens the time between the input edges (a damaged window, for the
-    test that proves the settling check can fail)."""
+    """Simulate (or reuse) and measure one arc on its table grid; returns the tables."""
     pin, out, sense, st = arc
     base = common(cell, cname, net, opts)
     vdd = base["vdd"]
@@ -72,7 +70,7 @@ def run_arc(cell, cname, arc, net, opts, points=None, priority=1):
         if lv else "i(VPWR)"
     slews, loads = axes(drive(cell))
     grid = points or [(i, j, s, c) for i, s in enumerate(slews) for j, c in enumerate(loads)]
-    hold = opts.get("hold_ns", HOLD_NS)
+    hold = HOLD_NS
     t_fall = T_RISE_NS + hold
     tstop = T_RISE_NS + 2 * hold
     point_tpl = template("comb_arc_point.spi")

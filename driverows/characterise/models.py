@@ -9,11 +9,10 @@ outside the repository, rebuilt from $PDK_ROOT whenever the kit's files change, 
 content is part of every simulation's cache key (`identity`). A test holds its tables equal
 to those of the full library."""
 import hashlib
-import subprocess
 import threading
 from pathlib import Path
 
-from .. import DriverowsError
+from .. import DriverowsError, tools
 from ..files import write_atomic
 from ..tech import pdk_root
 
@@ -134,7 +133,7 @@ def identity(section, cache_dir, full=False):
     with _LOCK:
         known = _IDENTITY.get(key)
     if known is None:
-        ver = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout.strip()
+        ver = tools.run(["ngspice", "-v"], timeout=60, merge=True)[1].strip()
         src = kit_library() if full else subset(section, cache_dir)
         known = f"{src}\n{hashlib.sha256(Path(src).read_bytes()).hexdigest()}\n{ver}"
         with _LOCK:

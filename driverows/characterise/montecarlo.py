@@ -46,6 +46,7 @@ CL @out@ 0 @load@f
 XDUT @ports@ @cell@
 .control
 set noaskquit
+set num_threads=1
 setseed @seed@
 let run = 0
 while run < @runs@
@@ -81,6 +82,7 @@ CL Q 0 @load@f
 XDUT @ports@ @cell@
 .control
 set noaskquit
+set num_threads=1
 setseed @seed@
 let run = 0
 while run < @runs@

@@ -17,7 +17,6 @@ import os
 import queue
 import re
 import shutil
-import subprocess
 import threading
 import time
 from concurrent.futures import Future
@@ -25,7 +24,7 @@ from pathlib import Path
 
 import yaml
 
-from .. import DESIGN_DIR, ROOT, DriverowsError, jobs
+from .. import DESIGN_DIR, NGSPICE_ONE_THREAD, ROOT, DriverowsError, jobs, tools
 from ..extract import sim_netlist
 from ..netlist import subckt_ports
 from . import models
@@ -175,8 +174,7 @@ def ngspice(deck_text, workdir, name):
     spinit = models.kit_library().parent.parent / "ngspice" / "spinit"
     if spinit.exists() and not (workdir / ".spiceinit").exists():
         shutil.copy(spinit, workdir / ".spiceinit")
-    res = subprocess.run(["ngspice", "-b", name], cwd=workdir, capture_output=True, text=True, timeout=3600)
-    return res.stdout + res.stderr
+    return tools.ngspice(name, workdir)[1]
 
 
 def _hash(*parts):
@@ -248,7 +246,7 @@ def simulate_table(grid, deck_for, net_text, root, opts, priority=1):
 def measure(d, blocks, names):
     """Apply measure blocks [(raw file, text)] in one ngspice process in run folder `d`:
     {index: {name: value}} (a measure ngspice could not take is absent)."""
-    lines = ["* measures", ".control"]
+    lines = ["* measures", ".control", NGSPICE_ONE_THREAD]
     for k, (raw, text) in enumerate(blocks):
         lines += [f"load {raw}", f"echo POINT {k}", text]
     lines += [".endc", ".end", ""]

@@ -20,6 +20,7 @@ VA @inp@ 0 PWL(0 0 @ramp@u @vdd@ '2*@ramp@'u 0)
 XDUT @ports@ @cell@
 .control
 set noaskquit
+set num_threads=1
 tran 1n '2*@ramp@'u
 meas tran vt_plus find v(@inp@) when v(@out@)=@half@ rise=1
 meas tran vt_minus find v(@inp@) when v(@out@)=@half@ fall=1

@@ -26,6 +26,7 @@ CL X 0 @load@f
 XDUT @ports@ @cell@
 .control
 set noaskquit
+set num_threads=1
 foreach v @steps@
   alterparam lv=$v
   reset

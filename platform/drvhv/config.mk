@@ -43,6 +43,11 @@ export TAP_CELL_NAME = drvhv_tap
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 export MAKE_TRACKS = $(PLATFORM_DIR)/make_tracks.tcl
 
+# the detailed router's seed: ORFS passes OR_SEED (its only seed) as `detailed_route -or_seed`
+# and omits it when unset, leaving the run to the tool's default; fixed here so a rerun routes
+# the same (at 42, gcd's detailed route gave the same DEF as the default, -1)
+export OR_SEED ?= 42
+
 export PLACE_DENSITY ?= 0.50
 export MIN_ROUTING_LAYER ?= met1
 export MIN_CLK_ROUTING_LAYER ?= met3

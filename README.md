@@ -11,9 +11,21 @@ make        # venv with pinned packages, then every cell: GDS + Magic view (buil
 make test   # the same build, then pytest: rules -> row -> primitives -> cells -> checks -> damage -> Liberty
 ```
 
-Both need the tools on PATH (magic, netgen, klayout, xschem, iverilog, ngspice, yosys,
-openroad, sta), `$PDK_ROOT` holding `sky130A` and, for the routed block, `$FLOW_HOME` (the
-OpenROAD-flow-scripts `flow/` folder). `make drc`, `make lvs` and `make margin` rerun the checks alone and rewrite
+Both need the tools on PATH (magic, netgen, klayout, xschem, iverilog/vvp, ngspice, yosys,
+openroad, sta; found through PATH, never at a fixed path), `$PDK_ROOT` holding `sky130A` and, for
+the routed block, `$FLOW_HOME` (the OpenROAD-flow-scripts `flow/` folder). `make test` first checks
+every tool (`python3 -m driverows.tools`: exit 2 naming the missing ones); any tool missing later,
+or hanging past its guard, is one `error:` line naming it and exit 2 (`driverows/tools.py`, the one
+way the project starts a tool). `.ci/run` also installs, with `apt-get`, the Debian packages the
+Makefile, scripts and tests call when one is missing (make, bc, util-linux, git, diffutils, patch,
+gawk, sed, grep, coreutils, findutils), checks the tools, then runs `make test`; it needs no
+HOME of its own (an empty one works: xschem's settings folder is made before the LVS pool
+starts, and each xschem run keeps its undo in memory, since runs started together with disk undo
+exited 1, some with the netlist cut off). Every ngspice deck we write sets `set num_threads=1`
+at the top of its `.control` block (`driverows.tools.ngspice` refuses a deck without it):
+ngspice ignores `OMP_NUM_THREADS` and otherwise runs 2 threads, so a pool of N workers ran 2N.
+OpenROAD routes with `OR_SEED` fixed in the platform; the Monte Carlo and the gcd testbench draw
+from fixed seeds. `make drc`, `make lvs` and `make margin` rerun the checks alone and rewrite
 `reports/drc.md`, `reports/lvs.md` and `reports/margin.md`; `make xor` and `make lef-check` run the
 kit XOR and the LEF-versus-layout check. `.ci/run` calls `make test`, which ends, whatever
 pytest's result, with the per-stage time table, the list of unmet figures and a check that the

@@ -5,7 +5,7 @@ Every target figure the project has set and not yet met, with its measured value
 at the end of every `make test`. `make release` refuses to tag while a row is listed. A target
 not met goes here, not into a skipped or loosened test.
 
-6 unmet figures.
+100 unmet figures.
 
 | figure | target | measured | where measured | issue |
 |---|---|---|---|---|
@@ -15,3 +15,97 @@ not met goes here, not into a skipped or loosened test.
 | drvhv_dfrtp_1 setup + hold, ours / hvl | <= 1.2x | 1.68x (0.250 vs 0.149 ns at 0.4 ns / 0.4 ns: setup 0.328, hold -0.078) | reports/kit_compare.md (make compare; tt Liberty vs sky130_fd_sc_hvl figures in tests/fixtures/hvl_figures.yaml) | #15 |
 | latch clock-pin (GATE) capacitance, ours / hvl | <= 1.5x | dlxtp_1 GATE 1.55x (3.79 vs 2.44 fF; dfrtp_1 CLK 1.45x is met) | reports/kit_compare.md (make compare; tt Liberty vs sky130_fd_sc_hvl figures in tests/fixtures/hvl_figures.yaml) | #15 |
 | drvhv_lsup_1 / drvhv_lsup_4 switching threshold of A at VPWR 5 V (Monte Carlo, mean +- 3 sigma) | inside 35-65 % of LVPWR (0.63-1.17 V at 1.8 V), the window every logic cell's threshold row holds | 1.148-1.264 V (64-70 %; mean 1.206 V, 67 %); at VPWR 3.3 V 1.081 V (60 %) is inside. At 5 V the cross-coupled pfets are stronger, so A must reach higher before the latch flips. Tried: MN1 (gate A) at five fingers instead of three gives 1.092 V (61 %, mean + 3 sigma 63 %), but the faster n1 fall breaks the 1.5x edge-ratio spec (1.76x, lsup_4 1.96x; rebalanced with a weaker output pfet and, for _4, two small buffer stages: 1.28-1.42x) and the sharper n1 edges push device terminals to 5.55-5.58 V at VPWR 5 V, over the 5.5 V rating (checks.oxide); reverted. Needs a design whose pull-down does not overdrive n1 (a two-step pull-down or a clamp) | make mc -> reports/mc.md (spec rows mc_vth_5v0 in design/DRVHV_SKY130A/drvhv_lsup_*.yaml) | #19 |
+| make test on a clean clone, cold cache, empty HOME, 2 cores | <= 45 min (issue 26; CI stops at 120 min) | 137 m 47 s at 3211bb3 (1042 passed, 51 errors; issue 25) | reports/ci-times.md (HOME=$(mktemp -d) taskset -c 6,7 .ci/run with DRIVEROWS_CACHE empty, then make ci-times) | #26 |
+| make test on a clean clone, cold cache, empty HOME, 8 cores | <= 12 min | 54 m 03 s at 3211bb3 (issue 26's clean-clone run, idle 8 cores, empty HOME, 51 errors); the project's own cold 8-core figure 35 m 32 s at 7af35fd | reports/ci-times.md (.ci/run with HOME and DRIVEROWS_CACHE empty, then make ci-times) | #26 |
+| make test on a clean clone, warm cache, 8 cores (issue 26 target) | <= 6 min | 17 m 37 s at 7b68abf (reports/ci-times.md) | reports/ci-times.md (make ci-times after .ci/run) | #26 |
+| each constraint search in one ngspice process | 1 process per search (today 10 per constraint entry); tables equal to the committed ones within 1 search step, tested on sampled tt and ss entries | not built at 3211bb3: 4690 of the 5705 benches per logic corner are bisection points, one process each (0.15-0.28 s start-up each); dfrtp_1's setup table 46.4 s as 90 processes, 27.6 s in one (issue 26) | driverows/characterise (constraint search), a tt/ss sample test; characterise stage in reports/ci-times.md | #26 |
+| transient step cap per bench kind, measured and recorded | search benches at the largest cap that moves no entry by more than 1 search step; arc tables keep 20 ps; the comparison in README | not built at 3211bb3: every deck tran 0.02n (20 ps cap); a 50 ps cap on search benches moved 13 of dfrtp_1's 54 constraint entries by at most 7.8 ps and made the one-process setup table 1.8x faster; on arc tables it moves transitions 17-30 % (issue 26 probe) | char/ decks, README | #26 |
+| static decks simulate only the copies that need a transient | transient over the 6 pin-capacitance copies only (mux4_1: not all 70) | not built at 3211bb3: mux4_1's static deck runs a 10 ns transient over all 70 copies, 92 s (13 s without; issue 26) | char/static.spi, driverows/characterise; characterise stage in reports/ci-times.md | #26 |
+| independent stages of make test side by side on the machine's cores, every pytest second in a named stage | DRC, block flows, characterisation, function checks concurrent under 1 shared pool; 0 s of pytest in no stage | not built at 3211bb3: pytest runs the stages one after another; 557 s of pytest time in no recorded stage (issue 26) | Makefile test, scripts/stage-table -> reports/ci-times.md | #26 |
+| make-safety tests build two cells, not the library | 2 cells per clone build; the library built once per make test | not built at 3211bb3: two make-safety tests rebuild all 77 cells in a clone (408 + 383 s of one core), the library built 3 times per make test (issue 26) | tests/test_00_make_safety.py | #26 |
+| abutment-array DRC at the same coverage in less time | every ordered pair still checked, in less than 8 slices x (Magic 178 s + mr 54 s + lydrc 130 s) | not built at 3211bb3: 8 slices, each Magic 178 s, mr 54 s, lydrc 130 s (issue 26) | checks/drc.py abutment array; drc stage in reports/ci-times.md | #26 |
+| char_bench and the peer comparison re-run with thread count and model file stated | every figure reproduces and names its commit; 1 ngspice thread claimed only where set | not done at 3211bb3: a re-run gives ours 6.6 s, CharLib 1154 s where the report says 13.2 vs 673.1 s; it claims one ngspice thread and the same model file for both, which is not so (issue 26) | bench/char_bench.py, bench/peer_char.py -> reports/char_bench.md, reports/char_peer.md | #26 |
+| non-unate arcs per sensitising state (mux2, mux2i, mux4, xor2/xnor2 _1 and _2, ha, fa) | 1 timing group per state with when and sdf_cond, a default group with the slowest state per entry, energy per state | not built at 3211bb3 (first sensitising state only, no when): mux2_1 S->X cell_rise 0.382 vs 0.574 ns (1.50x); xor2_1 A->Y cell_fall 0.273 vs 0.095 ns; mux4_1 S0->X -36 %; fa_1 A->SUM -19 % (issue 27's bench) | driverows/characterise/combinational.py arcs(); lib/*.lib; re-measured figures in reports/ | #27 |
+| every sequential constraint from its worst data pattern | setup/hold of D, SCD, SCE and recovery/removal, both data edges, worst of the patterns written; 1 named pattern per entry in the datasheet | not built at 3211bb3: sdfrtp_1 SCE setup_rising 0.375 ns (D=0, SCD=1, = Liberty) vs 0.742 ns (D=1, SCD=0), 1.98x optimistic (issue 27) | driverows/characterise (sequential constraints); lib/*.lib; datasheets | #27 |
+| input-pin internal_power (CLK, GATE, GATE_N with Q unchanged) and RESET_B/SET_B->Q and latch D->Q energy | present for every flop, latch and scan flop (0 of 122 input-pin groups today) | 0 of 122 at 3211bb3; dfrtp_1 clock edge with Q unchanged 0.180 / 0.202 pJ rise / fall at tt 3.3 V (0.476 / 0.545 pJ at 5 V), clear 0.51-0.96 pJ; dfstp_1 preset 0.30-0.40 pJ; dlxtp_1 D->Q 0.14-0.29 pJ, none in the Liberty (issue 27) | lib/*.lib internal_power; driverows/characterise | #27 |
+| rise_capacitance and fall_capacitance measured per edge for every pin | per-edge values; one capacitance only where they agree within 2 % | not built at 3211bb3 (both written as the mean): lsup_1 A 0.0358 pF written vs rise 0.0154 / fall 0.0562 pF, 1.57x the written load on a fall (issue 27) | lib/*.lib pin groups; driverows/characterise static bench | #27 |
+| max_capacitance that the tables obey, every output pin, all 13 corner files | 0 entries at or below max_capacitance above the file's max_transition (3.2 ns) in 13 of 13 files; tie cells' limit from a transient | at 3211bb3 over max_transition: tt 3.3 V 6 of 260 tables (nor3_1 4.32 ns), ss 3.3 V 61 of 260 (nor3_1 5.34 ns), ss 5 V 4, ff 3.3 V 3; tiehi 0.566 pF (R_out 4075 ohm) gives a 5.60 ns rise, 1.75x max_transition (issue 27) | lib/*.lib (13 files), a test over all of them | #27 |
+| Liberty, corners, datasheets and kit comparison regenerated with issue 27's entries, clock-pin energy counted on both sides | tt/ss in CI, ff/5 V and split-supply by make corners (13 files); make compare books clock-pin energy for ours and hvl | not built at 3211bb3 (waits on the five rows above); make compare counts the CLK->Q arc energy only (reports/kit_compare.md at 7b68abf) | make corners, make compare -> reports/kit_compare.md, datasheets | #27 |
+| independent Liberty check (checks/libaudit.py) sharing no code or deck with the characterisation | every entry type, >= 3 points per table kind, a cell list covering every cell kind; in CI on tt, ss and 1 lv file; 0 imports from driverows.characterise | not built at 3211bb3: checks/libcheck.py imports driverows.characterise (run_arc, the runner's netlist, sequential) and rechecks only cell_rise/cell_fall of each cell's first arc at (3,3), CLK->Q and D setup/hold at (1,1), tt file only (issue 28) | checks/libaudit.py (name open) -> reports/liberty_audit.md | #28 |
+| Liberty-audit tolerances in one spec file, each backed by a measured spread | 1 spec file the report cites (issue's example: delay 5 %, transition 10 %, energy 10 %, capacitance 5 %, leakage x2 or 1 nA, constraints 2 search steps) | not built at 3211bb3 (one 10 % recheck tolerance; leakage only bounded at 1 nA on the file's own values) | the audit's spec file, cited by reports/liberty_audit.md | #28 |
+| damaged Liberty copies the audit must fail, every entry type | x2, x0.5, rise/fall swapped, unate swapped, setup/hold swapped, best-state default, ss-only entry, one pin: each fails; 2 cases (just past, just inside) per tolerance side | at 3211bb3 the recheck passes inv_1 with cell_rise and cell_fall exchanged (0.2829 vs 0.2920 ns, allowed 0.0292), nand2_1 B cell_rise x2, inv_1 cell_rise[0][0] x2; 25 of 68 rechecked arcs cannot see a swap; 39 of 42 tt sequential spec figures pass doubled (issue 28) | tests/ (damaged copies of lib/*.lib) | #28 |
+| reports/liberty_audit.md, per file and entry type the count compared and the largest deviation | 1 section per audited file with the commit; each deviation past tolerance a row here, an unlisted one fails CI | not built at 3211bb3 (no audit exists) | reports/liberty_audit.md | #28 |
+| cost of the independent Liberty check at 8 and 2 cores | recorded as a benchmark (cells x points, seconds at 8 and at 2 cores) | not measured yet: the check does not exist at 3211bb3 | reports/ci-times.md | #28 |
+| table of the project's gates (limit, stating spec, kinds, holding tests) with a completeness test | every gate in the code listed; a test fails when 1 gate is missing from the table | not built at 3211bb3 (no docs/gates.md or gate YAML) | docs/gates.md or a YAML the tests read | #29 |
+| every gate held just past (fails) and just inside (passes) its limit, each side and kind | 2 cases per gate, side and kind (by hand: recheck x1.095 / x1.105, swing 2.972 / 2.968 V, leakage 0.99 / 1.003 nA, taps 11.92 / 12.02 um, antenna 561 / 562 um, oxide 5.5 / 5.501 V) | 0 gates held at their limit at 3211bb3: test damages sit 1.4x-10x past, so the tests pass with the recheck tolerance anywhere in [0, 0.5), the leakage bound up to 3.3 nA, the clock-cell limit up to 6.8 %; the tie/decap spec has no failing case (issue 29) | tests/ (cases listed in the gate table) | #29 |
+| one bad item among good ones, for every check over corners, pins, clocks, layers, decks, cells or supply pairs | 1 planted single-item failure per check, per side of the limit and per term of the verdict | not measured yet: no inventory of multi-item checks at 3211bb3 (the gate table above lists them) | tests/ (cases listed in the gate table) | #29 |
+| every worst/least/greatest computation tested on unequal inputs in both orders, with a min/max patch | about 15 computations, each test catching its min-for-max patch (Deliberate test bug) applied to a copy | none at 3211bb3: with min for max, libcheck.supply_rows passes both leakage tests, taps.longest_run passes test_10; in the spec rows 1 of 68 cells flagged, in the delay-ratio rows 3 of 46 (issue 29) | tests/ and patches under tests/ | #29 |
+| one pin order per cell (the Verilog module's) in symbol, .subckt, Liberty and CDL, compared by LVS | 2 ports swapped in a .subckt line fail LVS alone (4 of 4 swaps caught) | 0 of 4 at 3211bb3: A/Y, VPWR/VGND, D/CLK swaps on inv_1, nand2_1, dfrtp_1 all match (pins paired by name); inv_1's pins in 4 orders over Verilog, schematic, extracted layout, LEF (issue 30) | checks/lvs.py; tests/test_06_damage.py | #30 |
+| LVS W and L damages just past and just inside the 1 % tolerance, schematic and layout | schematic W x1.011 fails, x1.009 passes, same for L; layout W 0.69 -> 0.70 um and L 0.50 -> 0.51 um fail LVS alone | no test holds it at 3211bb3 (by hand in the schematic: W +1.00 % passes, +1.01 % fails; L +-0.98 % passes, +-1.02 % fails; issue 30) | checks/lvs.py; tests/test_06_damage.py | #30 |
+| LVS fails a change of one finger's W past the tolerance | 1 finger past 1 % fails, just inside passes | at 3211bb3 one of inv_16's 16 fingers +0.10 um (+14.5 %) matches; schematic 15 x 0.69 + 0.79 and 14 x 0.69 + 0.99 + 0.39 match (summed W; issue 30) | checks/lvs.py; tests/test_06_damage.py | #30 |
+| a check that cannot run exits 2 with one line naming the file or tool | exit 2 (never 0 or 1) on a missing tool, empty or truncated report, missing section, unparsed line, non-zero tool exit, time-out; 1 test per check | not built at 3211bb3: a KLayout report without <items> counts clean (lydrc 1 -> 0, exit 0); netgen exiting 1 with no output is a MISMATCH; a missing magic/netgen/ngspice is a traceback with exit 1; checks.drc --report crashes on a read-only checkout; checks.function on a corrupt GDS prints Magic's log (issue 30) | checks/ (DRC per deck, LVS, margin, LEF, function, oxide, taps, antenna, block sign-off); tests/test_05b_check_inputs.py | #30 |
+| licon or mcon not covered by li1 (and its lower layer) caught by a check of ours | the li1-strap deletion fails (0 escapes); every below-deck margin item fails it or is named in README with the deck shown to catch it | escapes at 3211bb3: 156 li1 straps over inner stack nodes in 45 cells, 10 of 10 deleted at random pass Magic, sky130A_mr.drc, lydrc, LVS, the function check and the margin checker (exit 0; issue 30) | checks/margin.py or a KLayout rule file of ours | #30 |
+| batched DRC attributes each marker to the layout whose box holds it | a damaged cell away from the batch origin reported against itself and 0 others | not built at 3211bb3: the batched report blames the layout at the batch origin for a marker in another cell's box (issue 30) | checks/drc.py -> reports/drc.md | #30 |
+| README's two stacked poly contacts per gate | a count per gate checked, or the claim stated as it is (460 gates with 2 cuts, 101 with 1) | checked by nothing at 3211bb3: 460 gates have two cuts, 101 have one (issue 30) | README.md; checks/margin.py | #30 |
+| a timing spec per block (clock, IO delays, input transition, load, derates, limits, corner-RC pairs) and a test against the SDC, platform and flow | 1 spec file each for counter8 and gcd; 1 planted mismatch per field fails the test | not built at 3211bb3: the SDCs' 10 ns clock, 1 ns IO delays and 0.05 pF loads are stated nowhere as a spec; no test compares them (issue 31) | block/<design>/spec.yaml; tests/test_10_block.py, tests/test_10b_block_gcd.py | #31 |
+| setup slack at ss with max RC and hold slack at ff with min RC, counter8 and gcd | both reported in CI with SPEF; hold slack >= 0 (negative fails); hold repaired with the library's delay cell | not built at 3211bb3: checks/block.py reports worst_slack -max only; one nominal SPEF serves tt and ss (issue 31) | checks/block.py -> reports/block.md, reports/block_gcd.md | #31 |
+| counter8 counts on the first enabled edge after reset; RTL compiles in iverilog; testbench on RTL and routed netlist in CI | 0 of 3435 independent checks fail, RTL and routed; the testbench checks the first edge after reset with en=1 | 519 of 3435 fail on the routed netlist and the same 519 on the RTL at 3211bb3; counter8.v does not compile in iverilog (ok0 used at line 79, declared at 83; strong a keyword with -g2012) (issue 31) | block/counter8/counter8.v, counter8_tb.v; tests/test_10_block.py | #31 |
+| decap cells in routed rows | decaps where they fit, fill cells elsewhere, counted in the block report; DRC 0, LVS match, taps clean | 0 decaps in either outside design at 3211bb3 (post-route filling uses fill cells only; issue 31) | platform/drvhv filler list -> reports/block.md | #31 |
+| reports/block.md names the commit and corner of each figure | every figure with its commit and corner (0 without) | not done at 3211bb3: the report names no commit for its figures (the STA rows name their corner) | checks/block.py -> reports/block.md, reports/block_gcd.md | #31 |
+| narrow two-cut channel primitives (channel under 0.69 um, every contacted S/D stripe with 2 cuts) | built, DRC-clean with margin in 3 decks, measured | not built at 3211bb3: our narrowest device 0.69 um; hvl uses 0.42 um for 23 of dfrtp_1's 32 devices (issue 32) | driverows primitives, docs/primitives.md, reports/margin.md | #32 |
+| flops, latches and scan flops re-sized (narrow transmission gates and keepers, no wide clocked device, shared master-output drains) | dfrtp_1 no larger than dfrtp_4 (43 vs 40 sites today) | not built at 3211bb3: dfrtp_1 43 sites vs dfrtp_4 40; total W 31.4 vs hvl 17.7 um; a 1.77 um clocked pfet; 5.22 um2 of diffusion on the master output (issue 32) | design/DRVHV_SKY130A/, driverows/gates.py, reports/cells.md | #32 |
+| re-sized sequential cells regenerated and clean in every check, make compare re-run | DRC 0 in 3 decks between taps and in the abutment array, LVS match, margin lists 0, function tt/ss, characterised, routed blocks clean | not built at 3211bb3 (the re-sized cells do not exist yet) | reports/drc.md, reports/lvs.md, reports/margin.md, reports/block.md, reports/kit_compare.md | #32 |
+| drvhv_dfrtp_1 area, ours / hvl (issue 32 target) | <= 1.5x | 1.95x (122 vs 62.5 um2; reports/kit_compare.md at 7b68abf, issue 32 at 3211bb3) | reports/kit_compare.md (make compare) | #32 |
+| drvhv_dfrtp_1 internal energy with the clock-pin energy on both sides, ours / hvl | <= 1.1x | 1.54x (issue 32's bench at 3211bb3, both layouts Magic-extracted); make compare does not count clock-pin energy yet (CLK->Q arc only: 2.81x) | reports/kit_compare.md (make compare, once it books clock-pin energy) | #32 |
+| drvhv_dfrtp_1 setup + hold, ours / hvl (issue 32 target) | <= 1.2x | 1.41x (issue 32's bench at 3211bb3; 1.68x from the tt Liberty, reports/kit_compare.md at 7b68abf) | reports/kit_compare.md (make compare) | #32 |
+| drvhv_dfxtp_1 area, energy, setup + hold, CLK->Q, ours / hvl | area <= 1.5x, energy <= 1.1x, setup + hold <= 1.2x, CLK->Q <= 1.0x | area 1.80x (88.1 / 48.8 um2); setup + hold 1.48x (0.203 / 0.137 ns); CLK->Q 1.12x at 10 fF (0.79 / 0.705 ns); energy with clock-pin energy not measured (CLK->Q arc only: 2.80x) (reports/kit_compare.md at 7b68abf) | reports/kit_compare.md (make compare) | #32 |
+| drvhv_dfstp_1 area, energy, setup + hold, CLK->Q, ours / hvl | area <= 1.5x, energy <= 1.1x, setup + hold <= 1.2x, CLK->Q <= 1.0x | area 1.78x (108 / 60.6 um2); setup + hold 1.56x (0.219 / 0.14 ns); CLK->Q 1.21x at 10 fF (0.927 / 0.763 ns), 1.06x at 50 fF; energy with clock-pin energy not measured (CLK->Q arc only: 2.91x) (reports/kit_compare.md at 7b68abf) | reports/kit_compare.md (make compare) | #32 |
+| drvhv_sdfrtp_1 area, energy, setup + hold, CLK->Q, ours / hvl | area <= 1.5x, energy <= 1.1x, setup + hold <= 1.2x, CLK->Q <= 1.0x | area 1.56x (122 / 78.1 um2); setup + hold 1.55x (0.562 / 0.362 ns); CLK->Q 1.11x at 10 fF (0.805 / 0.728 ns); energy with clock-pin energy not measured (CLK->Q arc only: 2.55x) (reports/kit_compare.md at 7b68abf) | reports/kit_compare.md (make compare) | #32 |
+| drvhv_dlxtp_1 GATE capacitance, ours / hvl (issue 32 target) | <= 1.2x | 1.31x (issue 32's bench at 3211bb3; 1.55x from the tt Liberty, 3.79 vs 2.44 fF, reports/kit_compare.md at 7b68abf) | reports/kit_compare.md (make compare) | #32 |
+| static gates with the output on shared diffusion, latest input at the output side, series devices sized to need | every static gate (the energy geomean target, <= 1.05x, is its own row below) | not built at 3211bb3: nand2_1 energy 1.56x, Y on 1.29 um2 of unshared diffusion vs hvl's 0.63 um2; series nfets of nand3, aoi21, oai21, a22oi, o22ai 1.05 vs 0.75 um; xor2/xnor2 0.16 pJ in every state (hvl 0.08 / 0.15) (issue 33) | design/DRVHV_SKY130A/, driverows/gates.py, reports/kit_compare.md | #33 |
+| drvhv_clkbuf_1 / _2 / _4 area, ours / hvl's buf of the same drive | <= 2.0x each, with the 5 % rise/fall balance kept | 2.33x / 2.08x / 2.04x at 3211bb3 (issue 33) | reports/kit_compare.md (make compare) | #33 |
+| drvhv_diode_2 junction area and size | junction area >= hvl's in fewer than 5 sites (hvl: 2 sites) | area 3.64x hvl's (5 sites vs 2) with a smaller junction, 4.41 vs 6.07 in Magic units, at 3211bb3 (issue 33) | design/DRVHV_SKY130A/drvhv_diode_2.yaml, reports/kit_compare.md | #33 |
+| drvhv_decap_4 / _8 gate capacitance per um2 | >= hvl's gate capacitance per um2 (AC test we run), tied safely; area <= 2.0x | area 3.27x / 2.91x; 0.11 / 0.19 um2 of gate per um2 of cell vs hvl's 0.22, so 0.5x / 0.83x its capacitance per area, at 3211bb3 (issue 33) | checks/static.py AC test (tests/test_08_logic_cells.py), reports/kit_compare.md | #33 |
+| issue 33's re-designed cells regenerated and clean in every check, make compare and datasheets re-run | DRC 0 in 3 decks, LVS match, margin lists 0, function tt/ss, characterised, routed blocks clean | not built at 3211bb3 (the re-designed cells do not exist yet) | reports/drc.md, reports/lvs.md, reports/margin.md, reports/kit_compare.md, datasheets | #33 |
+| area, geomean ours / hvl over every cell with a counterpart | <= 1.40x | 1.60x over 47 cells at 3211bb3 (issue 33); make compare at 7b68abf: 1.560 over 17 cells, 1.719 over 15 | reports/kit_compare.md (make compare) | #33 |
+| largest cell area ratio, ours / hvl (issue 33 target) | no cell above 2.0x | 6 cells above at 3211bb3: clkbuf_1 2.33x, clkbuf_2 2.08x, clkbuf_4 2.04x, diode_2 3.64x, decap_4 3.27x, decap_8 2.91x (issue 33) | reports/kit_compare.md (make compare) | #33 |
+| internal energy, geomean ours / hvl over every cell with a counterpart | <= 1.05x | 1.31x over 47 cells at 3211bb3 (issue 33); make compare at 7b68abf: 1.321 over 17 cells, 1.642 over 15 | reports/kit_compare.md (make compare) | #33 |
+| drvhv_dlclkp_1 (integrated clock gate) with every view | built; DRC 0 in 3 decks and the abutment array, LVS match, margin lists 0, Liberty tt/ss in CI and ff/5 V by make, Monte Carlo rows, hvl figures in the fixture | not built (0 of 2 clock-gate cells) at 3211bb3 | design/DRVHV_SKY130A/, reports/cells.md | #34 |
+| drvhv_sdlclkp_1 (integrated clock gate with scan enable, GATE or SCE) with every view | built; DRC 0 in 3 decks and the abutment array, LVS match, margin lists 0, Liberty tt/ss in CI and ff/5 V by make, Monte Carlo rows, hvl figures in the fixture | not built (0 of 2 clock-gate cells) at 3211bb3 | design/DRVHV_SKY130A/, reports/cells.md | #34 |
+| clock-gating Liberty (clock_gating_integrated_cell, clock_gate_*_pin, clock-gating setup/hold, CLK->GCLK, clock energy) | OpenSTA, Yosys and OpenROAD read both cells with 0 warnings | not built at 3211bb3 (no clock-gate cell) | lib/*.lib; tests/test_07_liberty.py | #34 |
+| clock gates glitch-free after extraction (GATE toggled while CLK is high) | 0 pulses on GCLK at tt and ss, cycle-by-cycle gating; 1 damaged copy (latch on the wrong phase) fails | not built at 3211bb3 (no clock-gate cell) | checks/function.py; tests/ | #34 |
+| a routed block gating a clock through our clock gate, checked by OpenSTA | 1 gated clock in a routed block; OpenSTA reports its clock-gating check; DRC 0, LVS match, taps and antennas clean, GLS passes | not built at 3211bb3 (no clock-gate cell; no clock-gating map or step in platform/drvhv) | platform/drvhv, block/counter8 or a small design -> reports/block.md | #34 |
+| isolating up-shifter (drvhv_lsupiso_1) holding X with LVPWR at 0 V | X at its stated level and leakage-only current with LVPWR 0 V and the enable set (DC sweep 0 -> 1.8 V, transient power-down); Liberty level-shifter and isolation attributes; 1 damaged copy (enable ignored) fails | not built (0 of 4 power-domain cells) at 3211bb3; drvhv_lsup's output floats when LVPWR powers down (issue 35) | design/DRVHV_SKY130A/, reports/cells.md | #35 |
+| shifters between two high-voltage supplies, 5 V to 3.3 V and 3.3 V to 5 V | oxide check clean at 5.5 V at every corner, both edges within 1.5x, split-supply Liberty per supply pair, a second HV rail in our row | not built (0 of 4 power-domain cells) at 3211bb3; no cell for a 5 V block talking to 3.3 V logic (issue 35) | design/DRVHV_SKY130A/, reports/oxide.md, README | #35 |
+| drvhv_sync2_1 metastability time constant tau and window T0 | 2-flop cell; tau, T0 and MTBF at stated clock and data rates from simulation at tt and ss; Liberty as a flop | not measured yet: the cell does not exist at 3211bb3 (0 of 4 power-domain cells) | design/DRVHV_SKY130A/, datasheet | #35 |
+| power-domain cells clean in every check and used in routed blocks | DRC 0 in 3 decks and the abutment array, LVS match, margin 0, function tt/ss and power-down, Liberty tt/ss in CI, ff/5 V by make, MC rows; counter8's crossing isolated; a 5 V / 3.3 V block signed off | not built (0 of 4 power-domain cells) at 3211bb3 | reports/drc.md, reports/lvs.md, reports/block.md | #35 |
+| dfsbp_1 counterpart (asynchronous set, Q and Q_N) with every view | built and clean in every check (1 of the 9 cells of issue 36) | not built (0 of 9 sequential cells) at 3211bb3 | design/DRVHV_SKY130A/, reports/cells.md | #36 |
+| dfxbp_1 counterpart (no reset, Q and Q_N) with every view | built and clean in every check (1 of the 9 cells of issue 36) | not built (0 of 9 sequential cells) at 3211bb3 | design/DRVHV_SKY130A/, reports/cells.md | #36 |
+| dlrtp_1 counterpart (latch with reset) with every view | built and clean in every check (1 of the 9 cells of issue 36) | not built (0 of 9 sequential cells) at 3211bb3 | design/DRVHV_SKY130A/, reports/cells.md | #36 |
+| sdfxtp_1 counterpart (scan flop, no reset) with every view | built and clean in every check, test_cell group (1 of the 9 cells of issue 36) | not built (0 of 9 sequential cells) at 3211bb3 | design/DRVHV_SKY130A/, reports/cells.md | #36 |
+| sdfstp_1 counterpart (scan flop with set) with every view | built and clean in every check, test_cell group (1 of the 9 cells of issue 36) | not built (0 of 9 sequential cells) at 3211bb3 | design/DRVHV_SKY130A/, reports/cells.md | #36 |
+| sdfrbp_1 counterpart (scan flop with reset, Q and Q_N) with every view | built and clean in every check, test_cell group (1 of the 9 cells of issue 36) | not built (0 of 9 sequential cells) at 3211bb3 | design/DRVHV_SKY130A/, reports/cells.md | #36 |
+| sdfsbp_1 counterpart (scan flop with set, Q and Q_N) with every view | built and clean in every check, test_cell group (1 of the 9 cells of issue 36) | not built (0 of 9 sequential cells) at 3211bb3 | design/DRVHV_SKY130A/, reports/cells.md | #36 |
+| sdfxbp_1 counterpart (scan flop, no reset, Q and Q_N) with every view | built and clean in every check, test_cell group (1 of the 9 cells of issue 36) | not built (0 of 9 sequential cells) at 3211bb3 | design/DRVHV_SKY130A/, reports/cells.md | #36 |
+| sdlxtp_1 counterpart (scan latch) with every view | built and clean in every check, test_cell group (1 of the 9 cells of issue 36) | not built (0 of 9 sequential cells) at 3211bb3 | design/DRVHV_SKY130A/, reports/cells.md | #36 |
+| Yosys dfflibmap picks the right cell for every flop kind | a test design with every flop kind (with and without reset and set, Q_N used) maps each to its cell, 0 fall-backs | not built at 3211bb3 (no Q_N set or no-reset scan cells to map to; a set flop with Q_N takes 2-3 of our cells) | tests/test_10c_synthesis_maps.py | #36 |
+| hvl figures for issue 36's nine cells in the kit-comparison fixture | 9 of 9 in tests/fixtures/hvl_figures.yaml with repository, commit and file; comparison regenerated | 0 of 9 at 3211bb3 | tests/fixtures/hvl_figures.yaml -> reports/kit_compare.md | #36 |
+| einvn_1 counterpart (tri-state inverter enabled low) with every view | built and clean in every check (1 of the 7 cells of issue 37) | not built (0 of 7 cells) at 3211bb3 | design/DRVHV_SKY130A/, reports/cells.md | #37 |
+| a22o_1 counterpart with every view | built and clean in every check (1 of the 7 cells of issue 37) | not built (0 of 7 cells) at 3211bb3 | design/DRVHV_SKY130A/, reports/cells.md | #37 |
+| o22a_1 counterpart with every view | built and clean in every check (1 of the 7 cells of issue 37) | not built (0 of 7 cells) at 3211bb3 | design/DRVHV_SKY130A/, reports/cells.md | #37 |
+| simple down-shifter (hvl lsbufhv2lv_simple counterpart) with every view | built and clean in every check (1 of the 7 cells of issue 37) | not built (0 of 7 cells) at 3211bb3 | design/DRVHV_SKY130A/, reports/cells.md | #37 |
+| buf_1 drive with every view | built and clean in every check (1 of the 7 cells of issue 37) | not built (0 of 7 cells) at 3211bb3; buffers start at buf_2 | design/DRVHV_SKY130A/, reports/cells.md | #37 |
+| buf_32 drive with every view, driving a real high-fanout net in a routed block | built and clean in every check (1 of the 7 cells of issue 37) | not built (0 of 7 cells) at 3211bb3; the strongest buffer is buf_16 | design/DRVHV_SKY130A/, reports/cells.md, reports/block.md | #37 |
+| fill_8 with every view | built and clean in every check (1 of the 7 cells of issue 37) | not built (0 of 7 cells) at 3211bb3; fills are fill_1, fill_2, fill_4 | design/DRVHV_SKY130A/, reports/cells.md | #37 |
+| test comparing our families with a committed list of hvl's family names | each of hvl's 56 families has a counterpart or a row here | not built at 3211bb3 (no committed list of hvl family names) | tests/, tests/fixtures/ | #37 |
+| hvl figures for issue 37's new cells in the kit-comparison fixture | 7 of 7 in tests/fixtures/hvl_figures.yaml; comparison regenerated | 0 of 7 at 3211bb3 | tests/fixtures/hvl_figures.yaml -> reports/kit_compare.md | #37 |
+| corner Liberty files ss_100C_3v00, ss_n40C_3v00, ff_n40C_3v60, ff_100C_3v60, ss_100C_4v50, ss_n40C_4v50, ff_n40C_5v50 | 7 of 7 by make corners, each libcheck 0 problems, extracted function check, oxide check at 3.6 V and 5.5 V, a sampled independent Liberty check | 0 of 7 at 3211bb3 (corners tt_025C, ss_100C, ff_n40C at 3.30 / 5.00 V only) | make corners -> lib/ | #38 |
+| level shifters' split-supply files with LVPWR at 1.62 and 1.98 V for the new corners | 1 file per new corner and LVPWR edge, libcheck 0 problems | not built at 3211bb3 (lv1v62 only for ss_100C_3v30 and ss_100C_5v00; no lv1v98 file) | make corners -> lib/ | #38 |
+| slowest corner per cell kind measured (temperature inversion at 3.0 V); block sign-off at the slowest for setup, fastest for hold | 1 measured answer per cell kind in README with its run; counter8 setup signed off at the slowest corner, hold at the fastest | not measured yet at 3211bb3: our ss is not slower than tt everywhere (inv_1 cell_rise ss/tt 0.86 at 3.2 ns slew and 2 fF, up to 1.20 elsewhere; an outside design's fmax ss/tt 0.90) (issue 38) | README; checks/block.py -> reports/block.md | #38 |
+| datasheets and docs/library.md with the new corners; supply-named Monte Carlo and spec rows at the range edges | 7 new corners shown; every supply-named row holds at its range edges or is a row here | not built at 3211bb3 (the corners do not exist) | docs/library.md, datasheets, reports/mc.md | #38 |
+| run time of the seven new corners | recorded as a benchmark figure (CI keeps tt and ss at 3.3 V; the 7 corners behind make) | not measured yet: the corners do not exist at 3211bb3 | reports/ci-times.md | #38 |
+| CDL per cell and lib/drvhv.cdl, a block's LVS from them without xschem | 1 committed .cdl per cell in the one pin order, equal to a fresh export; block LVS from the CDL matches | not built at 3211bb3: no CDL or SPICE netlist per cell shipped; block LVS re-exports from xschem inside the flow (issue 39) | design/DRVHV_SKY130A/*.cdl, lib/drvhv.cdl; tests/ | #39 |
+| Verilog per cell with power pins behind USE_POWER_PINS and a synthesis blackbox, in iverilog and Verilator | all cells compile in 2 simulators; the routed counter8 netlist runs in both, with and without the define | not built at 3211bb3: the routed netlist needs -DUSE_POWER_PINS for the level shifters' LVPWR (19 'LVPWR is not a port' errors in an outside simulator without it; issue 39) | design/DRVHV_SKY130A/*.v; tests/ | #39 |
+| make bundle (build/release/DRVHV_SKY130A-<commit>/ with gds, lef, cdl, lib, verilog, doc, platform, checksum manifest) | 1 command builds it; a test bundles 2 cells and checks the manifest; make release tags and bundles | not built at 3211bb3 (no bundle target; GDS only in build/ after make; issue 39) | Makefile, build/release/; tests/ | #39 |
+| KLayout layer properties file and Magic tech pointer in the release | 1 of each in the bundle; the cells open with the kit's colours | not built at 3211bb3 (issue 39) | build/release/ bundle | #39 |
+| README.md as a user's page, design notes in docs/ by topic | <= ~150 lines; design notes in docs/ by topic, citing no issue numbers | 733 lines of design history with sections titled by issue number at 3211bb3 (issue 39) | README.md, docs/ | #39 |
