@@ -105,8 +105,9 @@ def unseeded(path, text):
             code = ln.split("#", 1)[0]
             if TCL_DRAW.search(code) and "-random_seed" not in code:
                 bad.append(f"{path}:{i}: -random without -random_seed")
-    if suffix in (".py", ".spi", ".sp", ".spice", ".cir"):
-        # an ngspice deck (a file, or a deck held in a Python string) that draws sets its seed
+    if suffix in (".py", ".spi", ".sp", ".spice", ".cir") and not path.startswith("tests/test_"):
+        # an ngspice deck (a file, or a deck held in a Python string) that draws sets its seed;
+        # a test module names the draw commands only to recognise decks, never runs them
         draws = [i for i, ln in enumerate(lines, 1) if not ln.lstrip().startswith("*") and SPICE_DRAW.search(ln)]
         if draws and not SPICE_SEED.search(text):
             bad += [f"{path}:{i}: an ngspice draw in a file without `setseed`" for i in draws]
