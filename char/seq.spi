@@ -1,7 +1,7 @@
 * Sequential bench: @cell@, @what@, corner @corner@.
 * Inputs are PWL sources whose edge times are parameters (@params@), so one process runs
-* every point of a table or of a bisection round by alterparam; each point writes its own
-* raw file and the measure files (seq_edge.meas, seq_check.meas) are applied afterwards.
+* every point of a table row by alterparam; each point writes its own raw file and
+* seq_edge.meas is applied afterwards (a constraint search is seq_search.spi, one process).
 * The edge under test ramps over 'slew/0.6' (slew is 20-80 %), the constrained input over
 * 'dslew/0.6', every other edge over 0.1 ns.
 @models@

@@ -1,11 +1,10 @@
-* Input capacitance and leakage of @cell@, corner @corner@, in one process (models load once).
-* One copy of the cell per measurement, each between its own sources:
-*  - XC_<pin>: input capacitance, the charge drawn from VC_<pin> over a slow full-swing ramp
-*    (output unloaded, the other inputs at their sensitising levels), C = Q / VPWR;
+* Input capacitance and leakage of @cell@, corner @corner@: this deck the leakage (static_cap.spi
+* the input capacitance), in one process, with only the copies an analysis needs.
 *  - XL_<k>: leakage in input state k, VPWR times the current of its own supply VPWR_L<k>.
-*    Combinational cells: at the DC operating point. Sequential cells: their inputs first
-*    write the state (a transient), then hold it; the current is averaged at the end of a
-*    long hold (a bare operating point leaves a closed latch at its metastable midpoint).
+*    Combinational cells: at the DC operating point, no transient. Sequential cells: their
+*    inputs first write the state (a transient), then hold it; the current is averaged at the
+*    end of a long hold (a bare operating point leaves a closed latch at its metastable midpoint).
+*  - XD (ties): the output carrying a DC load at the operating point.
 @models@
 .include @netlist@
 .temp @temp@
@@ -16,8 +15,6 @@ VGND VGND 0 0
 .control
 set noaskquit
 set num_threads=1
-tran @tstep@n 10n
-@cap_meas@
 @leak_control@
 .endc
 .end

@@ -21,6 +21,7 @@ import os
 import re
 import sys
 import tempfile
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -256,12 +257,17 @@ def mr_drc(gds, top, d):
     return lyrdb_markers(report, gds)
 
 
-_FEOL_DECK = []
+_FEOL_DECK, _FEOL_LOCK = [], threading.Lock()
 
 
 def lydrc_feol_copy():
     """Run-time copy of sky130A.lydrc with FEOL on, outside the repository (made once per
     process; callers running in threads get the same file)."""
+    with _FEOL_LOCK:        # stages side by side (cells, blocks) ask at once: write it once
+        return _feol_copy()
+
+
+def _feol_copy():
     if _FEOL_DECK:
         return _FEOL_DECK[0]
     src = pdk_root() / "libs.tech" / "klayout" / "drc" / "sky130A.lydrc"

@@ -70,7 +70,7 @@ library (drvhv__tt_025C_3v30_lv1v80) {
     dont_use : true;
     is_level_shifter : true;
     level_shifter_type : HL;
-    cell_leakage_power : 0.0436;
+    cell_leakage_power : 0.04361;
     leakage_power () { when : "!A"; value : 0.02247; related_pg_pin : VPWR; }
     leakage_power () { when : "!A"; value : 0.02064; related_pg_pin : LVPWR; }
     leakage_power () { when : "A"; value : 0.01091; related_pg_pin : VPWR; }

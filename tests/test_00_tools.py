@@ -96,3 +96,69 @@ def test_no_tool_path_is_written_into_the_code():
                 if "/usr/local/bin" in line or '"/usr/bin' in line:
                     hits.append(f"{p.relative_to(ROOT)}:{n}")
     assert not hits, hits
+
+
+# ---- the one budget of cores every tool process draws from ----
+def test_budget_never_runs_more_tools_than_it_holds():
+    """Twelve tool runs from twelve threads under a budget of 3: three at a time, never four.
+    (A budget of the test's own: the session's, tools.cores(), is in use by the stages.)"""
+    import subprocess
+    import threading
+    budget, running, most, lock = tools.Cores(3), [0], [0], threading.Lock()
+
+    def one():
+        held = budget.take(1)
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        subprocess.run(["sleep", "0.2"])
+        with lock:
+            running[0] -= 1
+        budget.give(held)
+    ths = [threading.Thread(target=one) for _ in range(12)]
+    [t.start() for t in ths]
+    [t.join() for t in ths]
+    assert most[0] == 3 == budget.most and budget.free == 3
+
+
+def _queued(budget, n):
+    """Wait (by count, a hang guard only) until n requests are queued."""
+    import time
+    for _ in range(20000):
+        with budget.cond:
+            if len(budget.queue) == n:
+                return
+        time.sleep(0.001)
+    pytest.fail(f"never {n} requests queued (hang guard)")
+
+
+def test_budget_serves_requests_in_order():
+    """A request for the whole budget is not overtaken by a later single one: with 2 tokens
+    held, B asks for 2, then C for 1; when the 2 come back B runs first, C only after B."""
+    import threading
+    budget, order = tools.Cores(2), []
+    budget.take(2)
+
+    def ask(name, n):
+        budget.take(n)
+        order.append(name)
+        budget.give(n)
+    b = threading.Thread(target=ask, args=("B", 2))
+    b.start()
+    _queued(budget, 1)
+    c = threading.Thread(target=ask, args=("C", 1))
+    c.start()
+    _queued(budget, 2)
+    assert order == []
+    budget.give(2)
+    b.join()
+    c.join()
+    assert order == ["B", "C"] and budget.free == 2
+
+
+def test_budget_caps_a_request_at_its_size():
+    """Asking for more than the whole budget takes the whole budget (never waits forever)."""
+    budget = tools.Cores(2)
+    assert budget.take(5) == 2 and budget.free == 0
+    budget.give(2)
+    assert budget.take(0) == 1

@@ -2,12 +2,9 @@
 platform's generated files match the rule table, and counter8 through OpenROAD-flow-scripts
 is clean in the three DRC decks, LVS, the margin checker and gate-level simulation, uses
 every cell, and meets its clock at tt and ss (reports/block.md)."""
-import subprocess
-import time
 
 import pytest
 
-from conftest import ROOT, record_stage
 from driverows import registry
 
 
@@ -16,20 +13,6 @@ def test_platform_files_are_what_the_rule_table_gives(row):
     for name, text in (("drvhv.tlef", platform.tlef_text(row)), ("make_tracks.tcl", platform.tracks_text(row)),
                        ("tapcell.tcl", platform.tapcell_text(row)), ("setRC.tcl", platform.setrc_text(row))):
         assert (platform.PLATFORM_DIR / name).read_text() == text, f"{name}: run `make platform`"
-
-
-@pytest.fixture(scope="module")
-def block_results():
-    from checks import block
-    t0 = time.monotonic()
-    res = subprocess.run(["make", "--no-print-directory", "block-flow"], cwd=ROOT, capture_output=True, text=True)
-    record_stage("block flow (ORFS synth..GDS)", time.monotonic() - t0, res.returncode == 0)
-    assert res.returncode == 0, res.stdout[-3000:] + res.stderr[-2000:]
-    t0 = time.monotonic()
-    out = block.run("counter8")
-    block.write_report(out, ROOT / "reports" / "block.md")
-    record_stage("block sign-off (DRC, LVS, margin, GLS, STA)", time.monotonic() - t0)
-    return out
 
 
 def test_block_drc_clean_in_all_three_decks(block_results):

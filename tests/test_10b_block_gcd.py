@@ -5,27 +5,9 @@ three DRC decks, latch-up taps, antennas, LVS of the hierarchical netlist, margi
 simulation against Euclid's algorithm, STA with parasitics at tt and ss (reports/block_gcd.md)."""
 import re
 import shutil
-import subprocess
-import time
-
-import pytest
-
-from conftest import ROOT, record_stage
 
 
-@pytest.fixture(scope="module")
-def gcd():
-    from checks import block
-    t0 = time.monotonic()
-    res = subprocess.run(["make", "--no-print-directory", "block-flow", "BLOCK=gcd"], cwd=ROOT,
-                         capture_output=True, text=True)
-    record_stage("gcd flow (ORFS synth..GDS)", time.monotonic() - t0, res.returncode == 0)
-    assert res.returncode == 0, res.stdout[-3000:] + res.stderr[-2000:]
-    t0 = time.monotonic()
-    out = block.run("gcd")
-    block.write_report(out, block.report_path("gcd"))
-    record_stage("gcd sign-off (DRC, taps, LVS, margin, GLS, STA)", time.monotonic() - t0)
-    return out
+from conftest import ROOT
 
 
 def test_gcd_drc_clean_in_all_three_decks(gcd):

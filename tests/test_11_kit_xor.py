@@ -1,13 +1,12 @@
 """XOR against the kit: no cell of ours is a kit standard cell (diff, poly, met1 after
 aligning origins, four orientations); the check proves it can fail on a kit cell against
 itself, also when moved and mirrored."""
-import time
 
 import klayout.db as db
 import pytest
 
 from checks import xor_kit
-from conftest import ROOT, record_stage
+
 
 KIT_CELL = "sky130_fd_sc_hd__nand2_1"
 
@@ -22,12 +21,8 @@ def test_kit_libraries_are_found(kit):
     assert len(kit) > 400
 
 
-def test_no_cell_of_ours_is_a_kit_cell(kit):
-    t0 = time.monotonic()
-    results = xor_kit.check_all(xor_kit.default_targets(), kit)
-    secs = time.monotonic() - t0
-    record_stage("XOR against the kit", secs, not any(r["copies"] for r in results))
-    xor_kit.write_report(results, ROOT / "reports" / "xor_kit.md", kit)
+def test_no_cell_of_ours_is_a_kit_cell(xor_results):
+    results, kit = xor_results
     assert all(r["compared"] == len(kit) for r in results)
     copies = [f"{r['cell']} = {c}" for r in results for c in r["copies"]]
     assert not copies, "\n".join(copies)

@@ -36,7 +36,7 @@ module drvhv_dfrbp_1 (
         $removal(posedge RESET_B, posedge CLK, 0.461);
         $width(posedge CLK, 0.244);
         $width(negedge CLK, 0.429);
-        $width(negedge RESET_B, 0.458);
+        $width(negedge RESET_B, 0.452);
     endspecify
 endmodule
 `endcelldefine

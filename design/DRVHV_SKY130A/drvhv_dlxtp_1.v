@@ -25,8 +25,8 @@ module drvhv_dlxtp_1 (
         (D => Q) = (0.463, 0.603);
         (posedge GATE => (Q +: D)) = (0.744, 0.635);
         $setup(D, negedge GATE, 0.289);
-        $hold(negedge GATE, D, 0.062);
-        $width(posedge GATE, 0.294);
+        $hold(negedge GATE, D, 0.055);
+        $width(posedge GATE, 0.300);
     endspecify
 endmodule
 `endcelldefine

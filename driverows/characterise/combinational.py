@@ -1,12 +1,12 @@
 """Combinational cells: logic functions and their sensitised arcs, the 7 x 7 arc tables
 (char/comb_arc.spi + comb_arc.meas, one ngspice process per input-transition row) and the
-static deck of every cell (char/static.spi: input capacitance and leakage in one process)."""
+static decks of every cell (char/static_cap.spi: input capacitance, char/static.spi: leakage)."""
 import itertools
 from pathlib import Path
 
 from .. import DriverowsError, stress
 from .runner import (CACHE, SETTLE, SLEW_HI, SLEW_LO, TSTEP_NS, axes, common, domains, drive, fill, measure,
-                     simulate, simulate_table, template)
+                     simulate_many, simulate_table, template)
 
 T_RISE_NS, HOLD_NS = 1.0, 20.0       # input rises at T_RISE_NS, falls HOLD_NS later (a series pull-up at ss
 #                                    with 3.2 ns edges and 160 fF needs ~15 ns to come within 1 % of its rail)
@@ -131,18 +131,22 @@ TIE_LOAD_A = 10e-6    # the DC load a tie's drive is measured at (its spec holds
 
 
 def run_static(cell, cname, net, opts, pin_states, inputs, leak_stimuli=None, priority=1, tie=None, per_supply=None):
-    """Input capacitance per pin and leakage per input state in one ngspice process:
-    ({pin: pF}, [(state, nW)]). `pin_states` {pin: {other input: level}} holds the other inputs
-    while one pin's capacitance is measured. `leak_stimuli` (sequential cells) gives for each
-    state {pin: PWL text} that writes it ('states'), the output's name and expected level per
-    state ('output', 'q') and 'settle' (t_set, t_stop ns); without it the states are DC levels
-    at the operating point. `tie` (output, level) adds a copy of a tie cell whose output carries
-    TIE_LOAD_A at the operating point; its output resistance (ohm) is returned third."""
+    """Input capacitance per pin and leakage per input state: ({pin: pF}, [(state, nW)]).
+    `pin_states` {pin: {other input: level}} holds the other inputs while one pin's capacitance
+    is measured. `leak_stimuli` (sequential cells) gives for each state {pin: PWL text} that
+    writes it ('states'), the output's name and expected level per state ('output', 'q') and
+    'settle' (t_set, t_stop ns); without it the states are DC levels at the operating point.
+    `tie` (output, level) adds a copy of a tie cell whose output carries TIE_LOAD_A at the
+    operating point; its output resistance (ohm) is returned third.
+    Two decks, so that no copy runs an analysis it does not need: the capacitance copies alone
+    in the 10 ns transient (char/static_cap.spi), the leakage (and tie) copies alone at the
+    operating point or, for a sequential cell, in the transient that writes each state
+    (char/static.spi)."""
     base = common(cell, cname, net, opts)
     vdd, ports = base["vdd"], base["ports"].split()
     v_in, _, lv = domains(cell, cname)   # a level shifter: inputs at their domain, LVPWR per copy
     states = list(itertools.product((0, 1), repeat=len(inputs)))
-    inst, cap_meas = [], []
+    cap_inst, cap_meas, inst = [], [], []
 
     def dut(name, suffix, supply="VPWR"):
         nets = [supply if p == "VPWR" else p if p == "VGND" else f"{p}{suffix}" for p in ports]
@@ -151,8 +155,8 @@ def run_static(cell, cname, net, opts, pin_states, inputs, leak_stimuli=None, pr
 
     for pin, st in pin_states.items():
         sfx = f"_c{pin}"
-        inst += [f"VC_{pin} {pin}{sfx} 0 PWL(0 0 1n 0 3n {v_in} 6n {v_in} 8n 0)", _static(v_in, st, suffix=sfx),
-                 dut(f"XC_{pin}", sfx)]
+        cap_inst += [f"VC_{pin} {pin}{sfx} 0 PWL(0 0 1n 0 3n {v_in} 6n {v_in} 8n 0)", _static(v_in, st, suffix=sfx),
+                     dut(f"XC_{pin}", sfx)]
         cap_meas += [f"meas tran qr_{pin} integ i(VC_{pin}) from=0.9n to=5n",
                      f"meas tran qf_{pin} integ i(VC_{pin}) from=5n to=10n"]
     for k, st in enumerate(states):
@@ -178,10 +182,15 @@ def run_static(cell, cname, net, opts, pin_states, inputs, leak_stimuli=None, pr
             [f"let leak_{k} = i(VPWR_L{k})\nprint leak_{k}" for k in range(len(states))]
             + [f"let lvleak_{k} = i(VLV_l{k})\nprint lvleak_{k}" for k in range(len(states)) if lv]
             + ([f"let tie_v = v({tie[0]}_d)\nprint tie_v"] if tie else [])))
-    deck = fill(template("static.spi"), **base, instances="\n".join(i for i in inst if i),
-                cap_meas="\n".join(cap_meas), leak_control=leak_control, tstep=TSTEP_NS)
-    d, _ = simulate(deck, Path(net).read_text(), CACHE / "runs" / f"{cell}.{cname}.static", opts, priority)
-    text = (d / "bench.log").read_text()
+    net_text, root = Path(net).read_text(), CACHE / "runs" / f"{cell}.{cname}"
+    items = [(fill(template("static.spi"), **base, instances="\n".join(i for i in inst if i),
+                   leak_control=leak_control), net_text, f"{root}.static_leak")]
+    if pin_states:
+        items.append((fill(template("static_cap.spi"), **base, instances="\n".join(i for i in cap_inst if i),
+                           cap_meas="\n".join(cap_meas), tstep=TSTEP_NS), net_text, f"{root}.static_cap"))
+    runs = simulate_many(items, opts, priority)
+    d = " and ".join(str(r) for r, _ in runs)      # where a missing value was looked for
+    text = "\n".join((r / "bench.log").read_text() for r, _ in runs)
     val = lambda name: _value(text, name, cell, cname, d)  # noqa: E731
     caps = {pin: (abs(val(f"qr_{pin}")) + abs(val(f"qf_{pin}"))) / 2 / v_in * 1e12 for pin in pin_states}
     # the supply source's current is negative when it delivers power; a level shifter's static
@@ -207,5 +216,5 @@ def _value(text, name, cell, cname, d):
     import re
     m = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.M | re.I)   # ngspice lowercases names
     if not m:
-        raise DriverowsError(f"{cell} {cname}: {name} not measured (see {d}/bench.log)")
+        raise DriverowsError(f"{cell} {cname}: {name} not measured (see bench.log in {d})")
     return float(m.group(1))

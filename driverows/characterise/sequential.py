@@ -8,15 +8,15 @@ state.
   combinational arc (combinational.run_arc with GATE held high);
 - constraints (setup/hold of D, recovery/removal of RESET_B, 3 x 3 tables over the clock's
   and the constrained pin's transition) and minimum pulse widths: bisection on the offset
-  (or width), ROUNDS halvings of the search range (4 ns / 2^9 = 7.8 ps), every task's point of
-  a round in its own process (models load in ~0.05 s), each cached; pass = the output ends
-  at the right level and, where it must move, moves within 10 % of its delay at the safe end
-  of the range (the usual push-out criterion); char/seq_check.meas;
+  (or width), ROUNDS halvings of the search range (4 ns / 2^9 = 7.8 ps), each task's whole
+  search (the safe end and every round) one ngspice process in the deck's control language
+  (char/seq_search.spi, each cached), its time step capped at SEARCH_TMAX_NS; pass = the
+  output ends at the right level and, where it must move, moves within 10 % of its delay at
+  the safe end of the range (the usual push-out criterion); char/seq_check.meas;
 - input capacitance and leakage in the static deck, the leakage after a transient that
   writes each state (a bare operating point leaves the closed latch at its metastable
   midpoint, 161 uA).
 """
-import tempfile
 from pathlib import Path
 
 from .. import DriverowsError
@@ -32,7 +32,10 @@ FAST = "0.1n"                        # every edge not under test
 PERIOD_NS = 20.0                     # edge benches: time from one measured edge to the next
 E1, E2 = 10.0, 50.0                  # ... the two measured edges (Q rises after E1, falls after E2)
 WIN_LEAD = 3.0                       # a window opens this long before its edge (> 3.2 ns / 0.6 / 2)
-PRIORITY = 0                         # the pool runs these first: each search round waits for the last
+PRIORITY = 0                         # the pool runs these first (the longest benches)
+SEARCH_TMAX_NS = 0.04                # largest time step of a search run: the largest of 20/30/40/50 ps that
+#                                    moved no entry of the 8 flops/latches at tt and ss more than one step
+#                                    (50 ps moved one 2 steps); arc decks keep ngspice's 20 ps (REPORT_26.md)
 
 
 def _pwl(v0, events, vdd):
@@ -332,6 +335,8 @@ def edge_arc(cell, cname, bench, net, opts, drive=1, points=None):
 
 # ---- constraints and pulse widths by bisection ----
 def _passes(kind, expect, m, vdd, ref):
+    """The pass criteria of a search point on its measures `m` (a missing one absent); the
+    search deck runs them as pass_expr, test_09b holds the two equal."""
     lo, hi = 0.1 * vdd, 0.9 * vdd
     end_ok = m.get("q_end", vdd / 2) >= hi if expect else m.get("q_end", vdd / 2) <= lo
     if kind == "end":
@@ -367,57 +372,98 @@ def step_ns(task_range=4.0):
 
 def bisect(cell, cname, net, opts, meta, only=None):
     """{'constraints': {name: 3x3 table ns}, 'pulses': {name: ns}}: each value is the
-    smallest offset (width) found to pass, to step_ns() of its range."""
+    smallest offset (width) found to pass, to step_ns() of its range. Each task's search (the
+    safe end, then ROUNDS rounds) is one ngspice process, char/seq_search.spi; all tasks go to
+    the pool at once and each is cached as one bench."""
     tasks = search_tasks(meta, only)
     vdd = common(cell, cname, net, opts)["vdd"]
     edge_pin = clock_of(meta)
-    # reference clock-to-output delay of each capture task, at its safe end (hi)
-    refs = _round(cell, cname, net, opts, tasks, [t["hi"] for t in tasks], "ref", edge_pin, vdd)
-    for t, m in zip(tasks, refs):
-        t["ref"] = m.get("d_q")
-        if not _passes(t["kind"], t["expect"], m, vdd, t["ref"] or 0):
-            raise DriverowsError(f"{cell} {cname} {t['name']} {t['ij']}: fails even at the safe end ({m})")
-    for r in range(ROUNDS):
-        mids = [(t["lo"] + t["hi"]) / 2 for t in tasks]
-        got = _round(cell, cname, net, opts, tasks, mids, f"r{r}", edge_pin, vdd)
-        for t, v, m in zip(tasks, mids, got):
-            if _passes(t["kind"], t["expect"], m, vdd, t["ref"] or 0):
-                t["hi"] = v
-            else:
-                t["lo"] = v
-    res = {"constraints": {}, "pulses": {}}
+    net_text = Path(net).read_text()
+    items = []
     for t in tasks:
+        ij = "" if t["ij"] is None else f".{t['ij'][0]}{t['ij'][1]}"
+        items.append((search_deck(cell, cname, net, opts, t, edge_pin, vdd), net_text,
+                      CACHE / "runs" / f"{cell}.{cname}.{t['name']}{ij}.search"))
+    runs = simulate_many(items, opts, PRIORITY)
+    res = {"constraints": {}, "pulses": {}}
+    for t, (d, _) in zip(tasks, runs):
+        value = search_result(t, (d / "bench.log").read_text(), f"{cell} {cname} {t['name']} {t['ij']}", d)
         if t["ij"] is None:
-            res["pulses"][t["name"]] = t["hi"]
+            res["pulses"][t["name"]] = value
         else:
             tab = res["constraints"].setdefault(t["name"], [[None] * 3 for _ in range(3)])
-            tab[t["ij"][0]][t["ij"][1]] = t["hi"]
+            tab[t["ij"][0]][t["ij"][1]] = value
     return res
 
 
-def _round(cell, cname, net, opts, tasks, values, tag, edge_pin, vdd):
-    """One point per task, each its own process, all submitted at once; measures per task."""
-    items = []
-    for t, v in zip(tasks, values):
-        pins = list(t["src"])
-        pts = _point({**t["alter"], t["param"]: f"{v:.4f}n"}, "c.raw", pins)
-        deck, _ = _deck(cell, cname, net, opts, t["src"], f"{t['name']} {t['ij']} round {tag}", pts)
-        ij = "" if t["ij"] is None else f".{t['ij'][0]}{t['ij'][1]}"
-        items.append((deck, Path(net).read_text(), CACHE / "runs" / f"{cell}.{cname}.{t['name']}{ij}.{tag}"))
-    runs = simulate_many(items, opts, PRIORITY)
-    blocks = []
-    for t, (d, _) in zip(tasks, runs):
-        # the edge under test: the clock for constraints and pulse starts; its polarity
-        # follows the cell (flop: CLK rise, latch: GATE fall); RESET_B low pulse: its fall
-        e_pin, e_kind = _edge_of(t["name"], edge_pin)
-        blocks.append((d / "c.raw", fill(
-            template("seq_check.meas"), **{"in": e_pin.lower(), "out": "q"}, v50=vdd / 2, edge_in=e_kind,
-            out_edge="rise" if t["expect"] else "fall", td=T_EDGE - 0.5 if e_pin != "D" else 0, tstop=TSTOP - 0.05)))
-    # one measuring process for the whole round, in a folder of its own
-    CACHE.mkdir(parents=True, exist_ok=True)
-    with tempfile.TemporaryDirectory(dir=CACHE, prefix="measure.") as tmp:
-        got = measure(Path(tmp), blocks, ["q_end", "q_max", "q_min", "d_q"])
-    return [got.get(k, {}) for k in range(len(tasks))]
+NO_DQ = 1.0      # s: d_q before its measure; a failed measure leaves it, and no run is that long
+
+
+def pass_expr(kind, expect, vdd):
+    """_passes as a control-language expression over the measures (each first set to the value
+    _passes assumes when it is missing: q_end vdd/2, q_max vdd, q_min 0, d_q NO_DQ) and s_ref."""
+    lo, hi = 0.1 * vdd, 0.9 * vdd
+    end_ok = f"(q_end ge {hi!r})" if expect else f"(q_end le {lo!r})"
+    if kind == "end":
+        return end_ok
+    if kind == "stay":
+        return f"(q_max lt {lo!r})" if expect == 0 else f"(q_min gt {hi!r})"
+    return f"{end_ok} and (d_q lt {NO_DQ / 2!r}) and (d_q le {PUSH_OUT!r} * s_ref)"
+
+
+def search_deck(cell, cname, net, opts, t, edge_pin, vdd):
+    """The one-process search of task `t` (search_tasks)."""
+    base = common(cell, cname, net, opts)
+    # the edge under test: the clock for constraints and pulse starts; its polarity follows
+    # the cell (flop: CLK rise, latch: GATE fall); RESET_B low pulse: its fall
+    e_pin, e_kind = _edge_of(t["name"], edge_pin)
+    meas = fill(template("seq_check.meas"), **{"in": e_pin.lower(), "out": "q"}, v50=vdd / 2, edge_in=e_kind,
+                out_edge="rise" if t["expect"] else "fall", td=T_EDGE - 0.5, tstop=TSTOP - 0.05)
+    return fill(template("seq_search.spi"), **base, what=f"{t['name']} {t['ij']} search",
+                sources=_sources(t["src"], base["vdd"]), out="Q",
+                alter="\n".join(f"alterparam {k}={v}" for k, v in t["alter"].items()),
+                param=t["param"], lo=t["lo"], hi=t["hi"], rounds=ROUNDS,
+                tstep=TSTEP_NS, tstop=TSTOP, tmax=SEARCH_TMAX_NS, v_half=vdd / 2, no_dq=NO_DQ,
+                meas="\n".join("  " + l for l in meas.splitlines()), verdict=pass_expr(t["kind"], t["expect"], vdd))
+
+
+def search_result(t, log, what, d):
+    """The value a search found, from its log: the smallest passing offset (width) in ns. The
+    bisection is replayed from the printed verdicts (exact in ns) and must agree with the
+    points the deck ran and the lo/hi it printed; a search that printed no result, or fails at
+    its safe end, is a DriverowsError."""
+    rows = {"ROUND": [], "RESULT": []}
+    for line in log.splitlines():
+        tok = line.split()
+        if tok and tok[0] in rows:
+            try:
+                rows[tok[0]].append([float(x) for x in tok[1:]])
+            except ValueError:
+                raise DriverowsError(f"{what}: unparsed line {line!r} (see {d}/bench.log)") from None
+    rounds = rows["ROUND"]
+    if not rounds or len(rounds[0]) != 7 or rounds[0][0] != -1:
+        raise DriverowsError(f"{what}: ngspice printed no result for the safe end (see {d}/bench.log)")
+    _, _, ok, q_end, q_max, q_min, d_q = rounds[0]
+    if ok != 1:
+        raise DriverowsError(f"{what}: fails even at the safe end ({t['param']} = {t['hi']} ns: q_end {q_end}, "
+                             f"q_max {q_max}, q_min {q_min}, d_q {d_q}; see {d}/bench.log)")
+    if [r[0] for r in rounds] != list(range(-1, ROUNDS)) or any(len(r) != 7 for r in rounds) \
+            or len(rows["RESULT"]) != 1 or len(rows["RESULT"][0]) != 3:
+        raise DriverowsError(f"{what}: ngspice printed no result ({len(rounds) - 1} of {ROUNDS} rounds, "
+                             f"{len(rows['RESULT'])} RESULT lines; see {d}/bench.log)")
+    near = lambda printed, ns: abs(printed - ns) <= 1e-5 * abs(ns) + 1e-9   # noqa: E731  printed to 6 digits
+    lo, hi = t["lo"], t["hi"]
+    for r, point, ok, *_ in rounds[1:]:
+        mid = (lo + hi) / 2
+        if not near(point, mid) or ok not in (0, 1):
+            raise DriverowsError(f"{what}: round {int(r)} ran {point} ns with verdict {ok}, the replay "
+                                 f"expects {mid} ns (see {d}/bench.log)")
+        lo, hi = (lo, mid) if ok else (mid, hi)
+    p_lo, p_hi, _ = rows["RESULT"][0]
+    if not (near(p_lo, lo) and near(p_hi, hi)):
+        raise DriverowsError(f"{what}: the deck ended at [{p_lo}, {p_hi}] ns, its verdicts at [{lo}, {hi}] ns "
+                             f"(see {d}/bench.log)")
+    return hi
 
 
 def _edge_of(name, clock):
@@ -465,8 +511,8 @@ def pincap_states(meta):
 
 def characterise(cell, cname, opts, meta, net):
     """Every table of a flop or latch. The edge tables, the searches, the latch's D -> Q arc
-    and the static deck do not depend on one another: they are waited for side by side, so
-    the pool always holds this cell's work while the search rounds follow one another."""
+    and the static decks do not depend on one another: they are waited for side by side, so
+    the pool always holds this cell's work."""
     from concurrent.futures import ThreadPoolExecutor
     kind = meta["sequential"]["kind"]
     edges, _, _ = benches(meta)

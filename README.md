@@ -517,6 +517,18 @@ LVS, margin, GLS and STA; the XOR against the kit. Heavy corners (ff, 5 V) stay 
 `make corners`. Times: `reports/ci-times.md` (`make ci-times`); figures not met yet:
 `reports/unmet.md`.
 
+The heavy stages (DRC, LVS, margin, function and static checks, characterisation, the
+counter8 and gcd flows with their sign-off, the XOR against the kit) start together as soon as
+pytest has collected the tests that use them, each in a thread of its own
+(`tests/conftest.py`, `STAGES`); a test waits for its stage's results. Every tool process
+any of them starts draws on one budget of cores (`driverows.tools.cores()`: `DRIVEROWS_JOBS`,
+else the CPUs the process may use; a tool holds its tokens while it runs, requests are served
+in order, an ORFS flow holds 2 and runs with `NUM_CORES=2`, the stages with a process pool of
+their own, margin and XOR, hold the whole budget while they run). A test reads the budget's
+high-water mark after all stages: never more than the budget. The stage table gives each
+stage's own wall time (they overlap), then `collection` and each test module's time, so every
+second of pytest is in a named row.
+
 Characterisation runs every simulator process of a run through one pool (`runner.SimPool`:
 as many workers as the CPUs this process may use, `DRIVEROWS_JOBS` overrides); one waiting
 thread per (corner, cell) submits to it, so nothing nests and at most that many simulators
@@ -577,10 +589,36 @@ in the tutorial's cicsim flow:
 |---|---|
 | `char/comb_arc.spi`, `comb_arc_point.spi` | testbench of one combinational arc: the loads of one input transition (a table row) in one ngspice process, each point writing its own raw file |
 | `char/comb_arc.meas` | the measures, applied to the kept raw files afterwards, with the output's settling time (it must fall inside the energy window: the input falls 20 ns after it rises, long enough for a single series pull-up at ss, 3.2 ns edges and 160 fF to come within 1 % of its rail) |
-| `char/static.spi`, `static_leak_op.spi`, `static_leak_tran.spi` | one deck per cell: input capacitance (charge over a slow ramp) of every pin and leakage of every input state, one copy of the cell per measurement, each on its own supply |
+| `char/static_cap.spi` | input capacitance (charge over a slow ramp) of every pin: one copy of the cell per pin, each on its own supply, the only copies in a 10 ns transient |
+| `char/static.spi`, `static_leak_op.spi`, `static_leak_tran.spi` | leakage of every input state, one copy per state on its own supply: at the operating point (combinational), or in the state-writing transient (sequential); run beside the capacitance deck (mux4_1 at tt: 61 s as one deck before, 8.3 s as two) |
+| `char/seq.spi`, `seq_point.spi`, `seq_edge.meas` | flop and latch edge arcs (CLK/GATE → Q tables), one process per table row |
+| `char/seq_search.spi`, `seq_check.meas` | one constraint entry or pulse width, its whole bisection in one ngspice process: the run at the safe end, then every round (`alterparam`, `reset`, `tran`, the measures on the in-memory vectors, the pass test of `sequential._passes` as a control-language expression), one `ROUND` line per run and `RESULT lo hi ref`; Python replays the bisection from the printed verdicts and refuses a log that disagrees, lacks a result or fails at the safe end |
 | `char/axes.yaml` | 7 × 7 axes: input transition 0.05–3.2 ns (20–80 %), load 2–160 fF × drive |
 | `char/corners.yaml` | corners: tt_025C_3v30 and ss_100C_3v30 (CI), ff_n40C_3v30 and tt/ss/ff 5 V (`make corners`) |
 | `design/DRVHV_SKY130A/<cell>.yaml` | the cell's spec (min/typ/max), checked before any run |
+
+**Constraint searches and the step cap** (issue 26, measured in a clone of main at 94d1ae0,
+`DRIVEROWS_JOBS=3`, an 8-core machine shared with other runs): one process per search instead
+of ten (the safe end and 9 rounds each its own process, plus a measure process per round) made
+dfrtp_1 + dlxtp_1 at tt, cold, 970 → 126 benches and 167–178 s → 109 s wall at the same 20 ps
+step; with ngspice's 20 ps step cap the 938 constraint and pulse-width entries of the eight flops
+and latches at tt and ss came out 935 identical to the tables of 94d1ae0 and 3 one step (7.8 ps)
+away (the old decks rounded each point to 4 decimals in ns). The search decks alone then take a
+step cap (`sequential.SEARCH_TMAX_NS`), chosen as the largest that moves no entry by more than
+one search step (all 938 searches, cold at each cap):
+
+| cap | identical | one step | two steps | wall (938 searches, 3 workers) | CPU |
+|---|---|---|---|---|---|
+| 20 ps (ngspice's default for `tran 0.02n`) | 935 | 3 | 0 | 787 s | 2334 s |
+| 30 ps | 900 | 38 | 0 | 684 s | 2037 s |
+| **40 ps (used)** | 840 | 98 | 0 | 557 s | 1663 s |
+| 50 ps | 793 | 144 | 1 | 554 s | 1625 s |
+
+Arc and edge tables keep 20 ps: there a 50 ps cap moved transitions 17–30 %. The Liberty files
+were regenerated with the 40 ps searches (the 98 entries moved by one step, 80 of them one step
+smaller); `tests/test_09b_search_one_process.py` holds a fresh one-process search of dfrtp_1's
+setup, hold, recovery, removal and pulse widths at tt and ss to the committed tables within one
+step, counts one ngspice process per search, and refuses damaged logs.
 
 **Models.** Loading the kit's whole `combined/sky130.lib.spice` cost 3.2–3.9 s per ngspice
 process, more than most simulations. `characterise/models.py` cuts it at run time: one `.lib`

@@ -77,7 +77,7 @@ Constraints and pulse widths (tt, sharpest edges; 3 × 3 tables in the Liberty; 
 | hold | -0.070 | 1.0 |
 | recovery | -0.336 | 1.5 |
 | removal | 0.461 | 1.0 |
-| min_pulse_width | 0.458 | 1.5 |
+| min_pulse_width | 0.452 | 1.5 |
 
 ## 3.3 V and 5 V
 

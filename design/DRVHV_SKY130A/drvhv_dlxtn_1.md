@@ -54,7 +54,7 @@ Constraints and pulse widths (tt, sharpest edges; 3 × 3 tables in the Liberty; 
 |---|---|---|
 | clk_to_q | 0.855 | 2.5 |
 | setup | 0.211 | 1.5 |
-| hold | -0.117 | 1.0 |
+| hold | -0.125 | 1.0 |
 | min_pulse_width | 0.435 | 1.5 |
 
 ## 3.3 V and 5 V

@@ -54,8 +54,8 @@ Constraints and pulse widths (tt, sharpest edges; 3 × 3 tables in the Liberty; 
 |---|---|---|
 | clk_to_q | 0.744 | 2.5 |
 | setup | 0.289 | 1.5 |
-| hold | 0.062 | 1.0 |
-| min_pulse_width | 0.294 | 1.5 |
+| hold | 0.055 | 1.0 |
+| min_pulse_width | 0.300 | 1.5 |
 
 ## 3.3 V and 5 V
 
