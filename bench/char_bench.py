@@ -43,6 +43,15 @@ def cold_run(cname, cpus):
     return wall, sims, same
 
 
+def _commit():
+    """HEAD's short hash, marked when the work tree differs from it (the run measured that)."""
+    git = ["git", "-C", str(ROOT)]
+    head = subprocess.run([*git, "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run([*git, "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                           text=True).stdout.strip()
+    return (head or "no git") + (" with local changes" if dirty else "")
+
+
 def replace_section(text, title, body):
     """The report with section `title` (up to the next '## ') replaced by body, or appended."""
     parts = re.split(r"(?m)^(?=## )", text)
@@ -71,7 +80,10 @@ def main(argv=None):
         "`python bench/char_bench.py` (`make char-bench`): `python -m driverows.characterise` for one corner "
         "with an empty cache (Magic extraction of every cell and every simulation), pinned with taskset to "
         "the first N CPUs; the runner's pool then holds N simulators. Each Liberty written must equal the "
-        f"committed one at 3 significant digits. Measured on {time.strftime('%Y-%m-%d')}. Targets (issue 14): "
+        f"committed one at 3 significant digits. Measured on {time.strftime('%Y-%m-%d')} at {_commit()}. "
+        "Each ngspice process runs one thread (`set num_threads=1` in every deck) and reads the run-time cut "
+        "of the kit's model library to the g5v0d10v5 subcircuits (driverows.characterise.models). "
+        "Targets (issue 14): "
         "tt cold <= 2 min on 8 CPUs and <= 6 min on 2. Before the run-time model subset, the one pool and the "
         "bisection, tt + ss cold took 32 m 16 s on 2 cores (302 benches, each loading the whole model library).",
         "",

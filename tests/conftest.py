@@ -57,6 +57,23 @@ def stage_result(name):
     return _future(name).result()
 
 
+def wait_for_stages():
+    """Block until every started stage has finished (its error, if any, is its own fixture's to
+    report). A test that changes process-wide state — the environment, a module's attribute —
+    must not do it while a stage runs in another thread: PATH or PDK_ROOT taken away, or a
+    module's function replaced, under a running characterisation would fail it or falsify it."""
+    for fut in list(_FUTURES.values()):
+        fut.exception()
+
+
+@pytest.fixture(autouse=True)
+def _no_stage_runs_under_monkeypatch(request):
+    """Every test that uses `monkeypatch` waits for the stages first (autouse: set up before the
+    fixtures the test asks for); a module fixture that patches calls wait_for_stages() itself."""
+    if "monkeypatch" in request.fixturenames:
+        wait_for_stages()
+
+
 def pytest_collection_finish(session):
     record_stage("collection", time.monotonic() - _t_start[0])
     used = {f for item in session.items for f in getattr(item, "fixturenames", ())}

@@ -108,6 +108,9 @@ def decks(tmp_path_factory):
     """({kind: [(deck path, text)]}, {kind: what the builder raised}). The patches are undone
     before the tests run, so they see the real tools.ngspice."""
     from checks import static
+
+    from conftest import wait_for_stages
+    wait_for_stages()      # the patches below are process-wide: no stage may run under them
     tmp = tmp_path_factory.mktemp("one_thread")
     cache = tmp / "cache" / "char"
     lock, current, record, errors = threading.Lock(), [None], {}, {}

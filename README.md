@@ -375,7 +375,10 @@ pairs (ss with LVPWR 1.62 V, ff, 5 V) and checks them as CI checks the 3.3 V fil
 `python -m checks.libcheck --corners …` (OpenSTA reads each without a warning and times every
 logic cell, Yosys reads it, the library policy holds, no state leaks more than 1 nA at tt), the
 extracted function check at ff and at 5 V, the oxide check at 5 V and at LVPWR 1.62 V, and the
-Schmitt windows at ff and 5 V. `make library-page` writes `docs/library.md`, every cell on one
+Schmitt windows at ff and 5 V. The committed files of these corners were written before the
+one-process constraint search and its 40 ps step cap (issue 26): their constraint and pulse-width
+entries are the ten-process search's at a 20 ps step (at tt and ss 3.3 V the two agree within one
+search step); `make corners` rewrites them with the current search. `make library-page` writes `docs/library.md`, every cell on one
 page (function, area, drive, worst delay at tt/ss/ff × 3.3/5 V, Monte Carlo spread, leakage)
 from the Liberty files, the spec YAML and `reports/mc.yaml`; a test holds it equal to a fresh
 page.
