@@ -15,7 +15,7 @@ Area: cell area 9647 µm², 30 % utilisation of the core.
 | margin checker (a) / (b) | 0 / 0 |
 | gate-level simulation (iverilog, routed netlist) | pass (12 checks) |
 | OpenSTA tt_025C_3v30: period 10 ns, worst setup slack 5.266 ns with OpenRCX parasitics (SPEF), 5.560 ns with ideal wires | fmax 211.2 MHz with parasitics, 225.2 MHz without |
-| OpenSTA ss_100C_3v30: period 10 ns, worst setup slack 3.983 ns with OpenRCX parasitics (SPEF), 4.353 ns with ideal wires | fmax 166.2 MHz with parasitics, 177.1 MHz without |
+| OpenSTA ss_100C_3v30: period 10 ns, worst setup slack 3.984 ns with OpenRCX parasitics (SPEF), 4.353 ns with ideal wires | fmax 166.2 MHz with parasitics, 177.1 MHz without |
 | second supply LVPWR (1.8 V domain): a block port, wired by the router to the level shifters' LVPWR pins; in the LVS above | 19 pins |
 | scan chains (OpenROAD DFT after global placement; order from scan-in to scan-out, as the placement left them: cnt[0] -> cnt[1] -> cnt[3] -> cnt[4] -> cnt[5] -> cnt[6] -> cnt[7] -> cnt[2]) | 1 chain(s), 8 flops, 0 problems |
 

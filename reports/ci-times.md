@@ -53,25 +53,58 @@ min cold and <= 8 min warm). Before issue 14 (tool processes 2 at a time on any 
 |   XOR against the kit | 42.7 | 0 |
 | **total (venv + build + pytest)** | 2747.9 (45 m 47 s) | |
 
-## 8 cores, cold cache (2026-12-17, 7af35fd)
+## 8 cores, cold cache (2026-12-17, 65cad39)
+
+1218 passed; the tree check then failed the run: reports/block.md held the ss setup slack of the
+Liberty before its regeneration (3.983 ns; 3.984 ns now, committed after this run).
 
 | stage | seconds | exit |
 |---|---|---|
-| venv | 14.8 | 0 |
-| build | 36.0 | 0 |
-| pytest | 2081.5 | 0 |
-|   drc (3 decks, all layouts) | 174.7 | 0 |
-|   lvs (cells + primitives) | 8.6 | 0 |
-|   margin (cells + primitives) | 1.4 | 0 |
-|   function tt+ss (logic cells) | 37.8 | 0 |
-|   tie/decap DC+AC tt+ss | 0.6 | 0 |
-|   characterise tt_025C_3v30+ss_100C_3v30+tt_025C_3v30_lv1v80+ss_100C_3v30_lv1v80 (11454 benches simulated, 20 from cache) | 969.9 | 0 |
-|   block flow (ORFS synth..GDS) | 52.8 | 0 |
-|   block sign-off (DRC, LVS, margin, GLS, STA) | 67.5 | 0 |
-|   gcd flow (ORFS synth..GDS) | 80.2 | 0 |
-|   gcd sign-off (DRC, taps, LVS, margin, GLS, STA) | 123.7 | 0 |
-|   XOR against the kit | 7.5 | 0 |
-| **total (venv + build + pytest)** | 2132.3 (35 m 32 s) | |
+| venv | 31.0 | 0 |
+| build | 53.3 | 0 |
+| pytest | 1633.7 | 0 |
+|   collection | 2.2 | 0 |
+|   margin (cells + primitives) | 3.2 | 0 |
+|   XOR against the kit | 23.7 | 0 |
+|   block flow (ORFS synth..GDS) | 110.8 | 0 |
+|   tie/decap DC+AC tt+ss | 143.3 | 0 |
+|   gcd flow (ORFS synth..GDS) | 176.4 | 0 |
+|   drc (3 decks, all layouts) | 349.3 | 0 |
+|   lvs (cells + primitives) | 399.6 | 0 |
+|   function tt+ss (logic cells) | 413.3 | 0 |
+|   block sign-off (DRC, taps, LVS, margin, GLS, STA) | 345.5 | 0 |
+|   gcd sign-off (DRC, taps, LVS, margin, GLS, STA) | 279.7 | 0 |
+|   characterise tt_025C_3v30+ss_100C_3v30+tt_025C_3v30_lv1v80+ss_100C_3v30_lv1v80 (3170 benches simulated, 0 from cache) | 1009.3 | 0 |
+|   tests in test_00_determinism.py | 7.2 | 0 |
+|   tests in test_00_imports.py | 0.9 | 0 |
+|   tests in test_00_jobs.py | 1001.3 | 0 |
+|   tests in test_00_make_safety.py | 23.4 | 0 |
+|   tests in test_00_tools.py | 7.7 | 0 |
+|   tests in test_00_unmet.py | 0.9 | 0 |
+|   tests in test_01_rules.py | 9.8 | 0 |
+|   tests in test_02_row.py | 6.0 | 0 |
+|   tests in test_03_primitives.py | 1.1 | 0 |
+|   tests in test_04_cells.py | 42.3 | 0 |
+|   tests in test_05_cell_checks.py | 12.9 | 0 |
+|   tests in test_05b_check_inputs.py | 48.2 | 0 |
+|   tests in test_05c_xschem_netlists.py | 2.3 | 0 |
+|   tests in test_06_damage.py | 31.3 | 0 |
+|   tests in test_06b_faults.py | 0.1 | 0 |
+|   tests in test_07_liberty.py | 141.2 | 0 |
+|   tests in test_07b_one_thread.py | 1.2 | 0 |
+|   tests in test_08_logic_cells.py | 51.7 | 0 |
+|   tests in test_08b_level_shifters.py | 1.0 | 0 |
+|   tests in test_08c_schmitt_and_tristate.py | 1.6 | 0 |
+|   tests in test_09_sequential.py | 9.4 | 0 |
+|   tests in test_09b_search_one_process.py | 6.4 | 0 |
+|   tests in test_10_block.py | 1.7 | 0 |
+|   tests in test_10b_block_gcd.py | 169.1 | 0 |
+|   tests in test_10c_synthesis_maps.py | 0.7 | 0 |
+|   tests in test_11_kit_xor.py | 33.8 | 0 |
+|   tests in test_12_kit_compare.py | 6.7 | 0 |
+|   tests in test_13_montecarlo.py | 9.6 | 0 |
+|   tests in test_14_core_budget.py | 0.0 | 0 |
+| **total (venv + build + pytest)** | 1718.0 (28 m 38 s) | |
 
 ## 8 cores, warm cache (2026-12-17, 7b68abf)
 
