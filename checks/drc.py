@@ -134,9 +134,12 @@ select top cell
 drc style drc(full)
 drc check
 drc catchup
-puts "DRVHV_COUNT [drc list count total]"
+set n [drc list count total]
+puts "DRVHV_COUNT $n"
 puts "DRVHV_SCALE [cif scale out]"
-foreach {{why boxes}} [drc listall why] {{ foreach b $boxes {{ puts "DRVHV_BOX $b\t$why" }} }}
+# `drc listall why` checks the hierarchy again (55 s of 140 s on a slice of the abutment array):
+# asked only when there is something to list (a count it lists no box for is an error below)
+if {{$n != 0}} {{ foreach {{why boxes}} [drc listall why] {{ foreach b $boxes {{ puts "DRVHV_BOX $b\t$why" }} }} }}
 puts "DRVHV_END"
 quit -noprompt
 """)

@@ -499,7 +499,12 @@ cell's instances) to the layout whose box, grown by 10 µm, holds it. A marker o
 an error of "batch". The abutment array is cut at taps into eight slices (`arrays.abutment_slices`:
 every neighbouring pair of the sequence stands in one slice, each slice starts and ends with a
 tap; tested), each checked alone beside the batch: Magic's full DRC on the one long strip of 75
-cells ran past 13 minutes, the eight slices together take a few. Every check refuses a
+cells ran past 13 minutes, the eight slices together take a few. Magic asks `drc listall why`
+only when `drc list count total` is not 0: listing checks the whole hierarchy again, 55 s of a
+slice's 140 s when there is nothing to list (drvhv__abutment_array_1 alone on one core,
+2026-12-17: 141 s before, 78 s after; a count with no box listed is a marker of its own, so a nonzero count still fails).
+Re-slicing does not help further: in 16 slices each took Magic 88 s, mr 16.4 s, lydrc 43.7 s
+(mr is linear in area; Magic and lydrc pay a fixed cost per run). Every check refuses a
 missing, unreadable, empty, corrupt or shapeless GDS with one line and exit 2
 (`checks/gds_input.py`).
 
@@ -662,8 +667,12 @@ a heavier output moves later, so less short-circuit current flows while the inpu
 runs CharLib 1.0.0 (PyPI; lctime is refused by PyPI) from its own venv (`make peer-venv` ->
 build/peer-venv, pins in `bench/peer-requirements.txt`) on drvhv_inv_1 at tt_025C_3v30 with the
 same extracted netlist, models, axes and thresholds, next to a fresh run of ours, and writes
-`reports/char_peer.md`: delays within 0.35 % and transitions within 0.7 % at every one of the
-49 points (mean under 0.03 %); CharLib took ~50-70x our wall time (one model load per transient).
+`reports/char_peer.md` (run at bbfaddb, 2026-12-17): delays within 0.36 % and transitions within
+0.84 % at every one of the 49 points (mean under 0.03 %); CharLib took 704.7 s, ours 4.3 s (164x:
+one model load per transient there, our cut model file and one process per table row here).
+Both run one ngspice thread: ours by the line in every deck, CharLib's libngspice by the same line
+appended to its run-time `.spiceinit` (ngspice ignores OMP_NUM_THREADS, which the report before
+this run named as the setting).
 `bench/peer_charlib.py` runs CharLib's own `charlib run` with two shims around PyPI PySpice 1.5
 (`.meas` results read from ngspice's output, as CharLib's git-only PySpice fork does; one forked
 libngspice state per simulation, since repeated loads in one instance grow slower each time); a

@@ -106,22 +106,52 @@ Liberty before its regeneration (3.983 ns; 3.984 ns now, committed after this ru
 |   tests in test_14_core_budget.py | 0.0 | 0 |
 | **total (venv + build + pytest)** | 1718.0 (28 m 38 s) | |
 
-## 8 cores, warm cache (2026-12-17, 7b68abf)
+## 8 cores, warm cache (2026-12-17, bbfaddb)
 
 | stage | seconds | exit |
 |---|---|---|
-| venv | 14.3 | 0 |
-| build | 30.7 | 0 |
-| pytest | 1012.5 | 0 |
-|   drc (3 decks, all layouts) | 161.7 | 0 |
-|   lvs (cells + primitives) | 7.3 | 0 |
-|   margin (cells + primitives) | 1.1 | 0 |
-|   function tt+ss (logic cells) | 31.0 | 0 |
-|   tie/decap DC+AC tt+ss | 0.5 | 0 |
-|   characterise tt_025C_3v30+ss_100C_3v30+tt_025C_3v30_lv1v80+ss_100C_3v30_lv1v80 (0 benches simulated, 11474 from cache) | 68.5 | 0 |
-|   block flow (ORFS synth..GDS) | 53.2 | 0 |
-|   block sign-off (DRC, LVS, margin, GLS, STA) | 60.8 | 0 |
-|   gcd flow (ORFS synth..GDS) | 75.8 | 0 |
-|   gcd sign-off (DRC, taps, LVS, margin, GLS, STA) | 119.2 | 0 |
-|   XOR against the kit | 6.7 | 0 |
-| **total (venv + build + pytest)** | 1057.5 (17 m 37 s) | |
+| venv | 27.5 | 0 |
+| build | 49.9 | 0 |
+| pytest | 989.4 | 0 |
+|   collection | 1.9 | 0 |
+|   margin (cells + primitives) | 2.8 | 0 |
+|   XOR against the kit | 17.8 | 0 |
+|   block flow (ORFS synth..GDS) | 112.6 | 0 |
+|   tie/decap DC+AC tt+ss | 135.5 | 0 |
+|   gcd flow (ORFS synth..GDS) | 184.0 | 0 |
+|   lvs (cells + primitives) | 361.1 | 0 |
+|   drc (3 decks, all layouts) | 363.8 | 0 |
+|   function tt+ss (logic cells) | 376.3 | 0 |
+|   characterise tt_025C_3v30+ss_100C_3v30+tt_025C_3v30_lv1v80+ss_100C_3v30_lv1v80 (0 benches simulated, 3170 from cache) | 378.2 | 0 |
+|   block sign-off (DRC, taps, LVS, margin, GLS, STA) | 277.2 | 0 |
+|   gcd sign-off (DRC, taps, LVS, margin, GLS, STA) | 203.0 | 0 |
+|   tests in test_00_determinism.py | 7.7 | 0 |
+|   tests in test_00_imports.py | 0.8 | 0 |
+|   tests in test_00_jobs.py | 436.8 | 0 |
+|   tests in test_00_make_safety.py | 24.6 | 0 |
+|   tests in test_00_tools.py | 7.7 | 0 |
+|   tests in test_00_unmet.py | 0.9 | 0 |
+|   tests in test_01_rules.py | 10.3 | 0 |
+|   tests in test_02_row.py | 4.6 | 0 |
+|   tests in test_03_primitives.py | 0.8 | 0 |
+|   tests in test_04_cells.py | 44.4 | 0 |
+|   tests in test_05_cell_checks.py | 9.3 | 0 |
+|   tests in test_05b_check_inputs.py | 50.2 | 0 |
+|   tests in test_05c_xschem_netlists.py | 2.5 | 0 |
+|   tests in test_06_damage.py | 36.3 | 0 |
+|   tests in test_06b_faults.py | 0.1 | 0 |
+|   tests in test_07_liberty.py | 71.2 | 0 |
+|   tests in test_07b_one_thread.py | 1.3 | 0 |
+|   tests in test_08_logic_cells.py | 54.3 | 0 |
+|   tests in test_08b_level_shifters.py | 1.0 | 0 |
+|   tests in test_08c_schmitt_and_tristate.py | 1.5 | 0 |
+|   tests in test_09_sequential.py | 10.6 | 0 |
+|   tests in test_09b_search_one_process.py | 6.9 | 0 |
+|   tests in test_10_block.py | 1.6 | 0 |
+|   tests in test_10b_block_gcd.py | 163.1 | 0 |
+|   tests in test_10c_synthesis_maps.py | 0.7 | 0 |
+|   tests in test_11_kit_xor.py | 25.5 | 0 |
+|   tests in test_12_kit_compare.py | 6.9 | 0 |
+|   tests in test_13_montecarlo.py | 2.7 | 0 |
+|   tests in test_14_core_budget.py | 0.0 | 0 |
+| **total (venv + build + pytest)** | 1066.8 (17 m 46 s) | |

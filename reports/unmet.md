@@ -5,7 +5,7 @@ Every target figure the project has set and not yet met, with its measured value
 at the end of every `make test`. `make release` refuses to tag while a row is listed. A target
 not met goes here, not into a skipped or loosened test.
 
-95 unmet figures.
+94 unmet figures.
 
 | figure | target | measured | where measured | issue |
 |---|---|---|---|---|
@@ -18,7 +18,6 @@ not met goes here, not into a skipped or loosened test.
 | make test on a clean clone, cold cache, empty HOME, 2 cores | <= 45 min (issue 26; CI stops at 120 min) | 137 m 47 s at 3211bb3 (1042 passed, 51 errors; issue 25) | reports/ci-times.md (HOME=$(mktemp -d) taskset -c 6,7 .ci/run with DRIVEROWS_CACHE empty, then make ci-times) | #26 |
 | make test on a clean clone, cold cache, empty HOME, 8 cores | <= 12 min | 54 m 03 s at 3211bb3 (issue 26's clean-clone run, idle 8 cores, empty HOME, 51 errors); the project's own cold 8-core figure 35 m 32 s at 7af35fd | reports/ci-times.md (.ci/run with HOME and DRIVEROWS_CACHE empty, then make ci-times) | #26 |
 | make test on a clean clone, warm cache, 8 cores (issue 26 target) | <= 6 min | 17 m 37 s at 7b68abf (reports/ci-times.md) | reports/ci-times.md (make ci-times after .ci/run) | #26 |
-| abutment-array DRC at the same coverage in less time | every ordered pair still checked, in less than 8 slices x (Magic 178 s + mr 54 s + lydrc 130 s) | not met: one 1/8 slice on one core at 1761b0c+ (i26 work tree, shared machine): Magic 141 s, mr 35 s, lydrc 80 s; the same array in 16 slices: Magic 88 s, mr 16.4 s, lydrc 43.7 s per slice. mr is linear in area, lydrc has ~7 s and Magic ~35 s fixed per run (every leaf cell read and checked again in each slice), so re-slicing alone cannot cut the core time much: 1 slice would save ~245 s of Magic core time but make one 15-minute run the critical path on 8 cores. Needs the leaf cells checked once (between taps) and only the abutments in the array runs | checks/drc.py abutment array; drc stage in reports/ci-times.md | #26 |
 | char_bench and the peer comparison re-run with thread count and model file stated | every figure reproduces and names its commit; 1 ngspice thread claimed only where set | not done at 3211bb3: a re-run gives ours 6.6 s, CharLib 1154 s where the report says 13.2 vs 673.1 s; it claims one ngspice thread and the same model file for both, which is not so (issue 26) | bench/char_bench.py, bench/peer_char.py -> reports/char_bench.md, reports/char_peer.md | #26 |
 | non-unate arcs per sensitising state (mux2, mux2i, mux4, xor2/xnor2 _1 and _2, ha, fa) | 1 timing group per state with when and sdf_cond, a default group with the slowest state per entry, energy per state | not built at 3211bb3 (first sensitising state only, no when): mux2_1 S->X cell_rise 0.382 vs 0.574 ns (1.50x); xor2_1 A->Y cell_fall 0.273 vs 0.095 ns; mux4_1 S0->X -36 %; fa_1 A->SUM -19 % (issue 27's bench) | driverows/characterise/combinational.py arcs(); lib/*.lib; re-measured figures in reports/ | #27 |
 | every sequential constraint from its worst data pattern | setup/hold of D, SCD, SCE and recovery/removal, both data edges, worst of the patterns written; 1 named pattern per entry in the datasheet | not built at 3211bb3: sdfrtp_1 SCE setup_rising 0.375 ns (D=0, SCD=1, = Liberty) vs 0.742 ns (D=1, SCD=0), 1.98x optimistic (issue 27) | driverows/characterise (sequential constraints); lib/*.lib; datasheets | #27 |
