@@ -15,23 +15,58 @@ test module, so every pytest second is in a named row. Targets (issue 26): cold 
 min cold and <= 8 min warm). Before issue 14 (tool processes 2 at a time on any machine): cold
 55 m 17 s on 2 cores, 29.5 min on 8; warm 22 m 37 s on 8.
 
-## 2 cores, cold cache (2026-12-16, 7fac85d)
+## 2 cores, cold cache (2026-12-17, bbfaddb)
+
+`taskset -c 6,7`, empty HOME and cache; for its first 47 minutes a characterisation benchmark and
+another CI run used other cores of the machine.
 
 | stage | seconds | exit |
 |---|---|---|
-| venv | 20.8 | 0 |
-| build | 33.5 | 0 |
-| pytest | 1043.7 | 0 |
-|   drc (3 decks, all layouts) | 99.0 | 0 |
-|   lvs (cells + primitives) | 19.9 | 0 |
-|   margin (cells + primitives) | 2.7 | 0 |
-|   function tt+ss (logic cells) | 15.2 | 0 |
-|   tie/decap DC+AC tt+ss | 1.3 | 0 |
-|   characterise tt_025C_3v30+ss_100C_3v30 (2398 benches simulated, 20 from cache) | 551.5 | 0 |
-|   block flow (ORFS synth..GDS) | 53.8 | 0 |
-|   block sign-off (DRC, LVS, margin, GLS, STA) | 58.4 | 0 |
-|   XOR against the kit | 16.8 | 0 |
-| **total (venv + build + pytest)** | 1098.0 (18 m 18 s) | |
+| venv | 33.7 | 0 |
+| build | 154.8 | 0 |
+| pytest | 5062.6 | 0 |
+|   collection | 2.5 | 0 |
+|   margin (cells + primitives) | 11.5 | 0 |
+|   XOR against the kit | 54.4 | 0 |
+|   block flow (ORFS synth..GDS) | 204.6 | 0 |
+|   gcd flow (ORFS synth..GDS) | 249.3 | 0 |
+|   tie/decap DC+AC tt+ss | 748.2 | 0 |
+|   drc (3 decks, all layouts) | 1467.2 | 0 |
+|   block sign-off (DRC, taps, LVS, margin, GLS, STA) | 1472.1 | 0 |
+|   gcd sign-off (DRC, taps, LVS, margin, GLS, STA) | 1267.1 | 0 |
+|   lvs (cells + primitives) | 1943.4 | 0 |
+|   function tt+ss (logic cells) | 1964.7 | 0 |
+|   characterise tt_025C_3v30+ss_100C_3v30+tt_025C_3v30_lv1v80+ss_100C_3v30_lv1v80 (3170 benches simulated, 0 from cache) | 4363.8 | 0 |
+|   tests in test_00_determinism.py | 7.7 | 0 |
+|   tests in test_00_imports.py | 0.8 | 0 |
+|   tests in test_00_jobs.py | 4355.3 | 0 |
+|   tests in test_00_make_safety.py | 32.8 | 0 |
+|   tests in test_00_tools.py | 8.0 | 0 |
+|   tests in test_00_unmet.py | 1.1 | 0 |
+|   tests in test_01_rules.py | 11.4 | 0 |
+|   tests in test_02_row.py | 4.7 | 0 |
+|   tests in test_03_primitives.py | 0.9 | 0 |
+|   tests in test_04_cells.py | 45.0 | 0 |
+|   tests in test_05_cell_checks.py | 10.7 | 0 |
+|   tests in test_05b_check_inputs.py | 52.4 | 0 |
+|   tests in test_05c_xschem_netlists.py | 4.9 | 0 |
+|   tests in test_06_damage.py | 38.2 | 0 |
+|   tests in test_06b_faults.py | 0.1 | 0 |
+|   tests in test_07_liberty.py | 175.8 | 0 |
+|   tests in test_07b_one_thread.py | 3.0 | 0 |
+|   tests in test_08_logic_cells.py | 46.0 | 0 |
+|   tests in test_08b_level_shifters.py | 1.0 | 0 |
+|   tests in test_08c_schmitt_and_tristate.py | 1.5 | 0 |
+|   tests in test_09_sequential.py | 7.9 | 0 |
+|   tests in test_09b_search_one_process.py | 15.9 | 0 |
+|   tests in test_10_block.py | 1.7 | 0 |
+|   tests in test_10b_block_gcd.py | 180.0 | 0 |
+|   tests in test_10c_synthesis_maps.py | 0.7 | 0 |
+|   tests in test_11_kit_xor.py | 33.2 | 0 |
+|   tests in test_12_kit_compare.py | 7.6 | 0 |
+|   tests in test_13_montecarlo.py | 9.8 | 0 |
+|   tests in test_14_core_budget.py | 0.0 | 0 |
+| **total (venv + build + pytest)** | 5251.1 (87 m 31 s) | |
 
 ## 2 cores, warm cache (2026-12-17, 94d1ae0)
 
