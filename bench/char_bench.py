@@ -83,7 +83,7 @@ def main(argv=None):
         f"committed one at 3 significant digits. Measured on {time.strftime('%Y-%m-%d')} at {_commit()}. "
         "Each ngspice process runs one thread (`set num_threads=1` in every deck) and reads the run-time cut "
         "of the kit's model library to the g5v0d10v5 subcircuits (driverows.characterise.models). "
-        "Targets (issue 14): "
+        "Targets (our CI-time specification): "
         "tt cold <= 2 min on 8 CPUs and <= 6 min on 2. Before the run-time model subset, the one pool and the "
         "bisection, tt + ss cold took 32 m 16 s on 2 cores (302 benches, each loading the whole model library).",
         "",

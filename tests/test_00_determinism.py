@@ -1,4 +1,4 @@
-"""Deterministic runs (issue 25): the OpenROAD flow's one seed is fixed by our platform, and every
+"""Deterministic runs: the OpenROAD flow's one seed is fixed by our platform, and every
 random draw the project makes is seeded with a fixed value.
 
 - OR_SEED: read the way ORFS reads it, from the environment of a recipe of ORFS's own Makefile

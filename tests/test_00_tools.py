@@ -1,4 +1,4 @@
-"""The tools a run needs (issue 25): every EDA tool is found through PATH and checked before any
+"""The tools a run needs: every EDA tool is found through PATH and checked before any
 work; a missing tool, or one that hangs, is one error naming it and exit 2 (the code for bad
 input), never a traceback with exit 1 (the code for "violations found") or a pass."""
 import os

@@ -1,4 +1,4 @@
-"""xschem's batch netlists, the schematic side of every LVS (issue 25): a user's first `make test`
+"""xschem's batch netlists, the schematic side of every LVS: a user's first `make test`
 runs under a HOME that has never seen xschem, with the LVS pool starting many netlists in the same
 second. Each test here runs in a subprocess with HOME set to a new empty folder."""
 import os

@@ -15,7 +15,7 @@ from conftest import ROOT
 
 FAULTS = ROOT / "tests" / "faults"
 PRODUCT = ("driverows", "checks", "platform", "Makefile")
-# the switches that planted faults before they became patches (issue 25): run_arc's
+# the switches that planted faults before they became patches: run_arc's
 # opts['hold_ns'] (energy_window_6ns.patch) and block_lvs(supply_ports=False)
 # (block_lvs_no_supply_ports.patch)
 REMOVED_SWITCHES = ("hold_ns", "supply_ports=")

@@ -1,4 +1,4 @@
-"""One ngspice thread per run (issue 25, item 3): one real deck of each kind the project writes,
+"""One ngspice thread per run: one real deck of each kind the project writes,
 made by the project's own deck builders, sets `set num_threads=1` at the top of every .control
 block, and `tools.ngspice` refuses the same deck without that line before ngspice starts.
 

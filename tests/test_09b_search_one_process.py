@@ -1,4 +1,4 @@
-"""Constraint and pulse-width searches, one ngspice process each (issue 26, item 1): the safe
+"""Constraint and pulse-width searches, one ngspice process each: the safe
 end and every bisection round of a task run in char/seq_search.spi's control-language loop.
 
 - a sample of drvhv_dfrtp_1's entries (setup, hold, recovery, removal, two pulse widths), searched
