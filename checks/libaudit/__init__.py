@@ -1,0 +1,1 @@
+"""Independent Liberty audit: a Liberty file's entries re-simulated by benches of its own."""
