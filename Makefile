@@ -30,7 +30,7 @@ _locked:
 	  exit $$rc
 else
 # ---- under the lock ---------------------------------------------------------------------------
-.PHONY: all venv gds lef mag test-layouts prims drc lvs margin xor lef-check function oxide mc library-page static views platform block block-flow liberty corners reltol char-bench peer-venv peer-bench compare test ci-times unmet release clean check-pdk check-tools FORCE
+.PHONY: all venv gds lef mag test-layouts prims drc lvs margin xor lef-check function oxide mc library-page static views platform block block-flow liberty liberty-audit corners reltol char-bench peer-venv peer-bench compare test ci-times unmet release clean check-pdk check-tools FORCE
 # .DELETE_ON_ERROR covers build/ only: every target below is under build/ (or .venv); tracked
 # files are never make targets, and .PRECIOUS keeps them out of any deletion regardless.
 .DELETE_ON_ERROR:
@@ -166,6 +166,14 @@ CHAR_FLAGS := $(if $(NO_RUN),--no-run) $(if $(NO_SHA),--no-sha)
 liberty: gds | check-pdk
 	$(PY) -m driverows.characterise --corners tt_025C_3v30,ss_100C_3v30,tt_025C_3v30_lv1v80,ss_100C_3v30_lv1v80 $(CHAR_FLAGS)
 
+# the independent Liberty audit (checks/libaudit: its own benches on the kit's models, tolerances
+# in checks/libaudit/tolerances.yaml) of CI's three files -> their sections of reports/liberty_audit.md
+# (`make corners` audits the other files); CI runs the same audit in the tests
+AUDIT_LIBS = $(addprefix lib/drvhv__,$(addsuffix .lib,tt_025C_3v30 ss_100C_3v30 tt_025C_3v30_lv1v80))
+AUDIT_MAKE_ONLY = $(filter-out $(AUDIT_LIBS),$(sort $(wildcard lib/drvhv__*.lib)))
+liberty-audit: gds | check-pdk
+	$(PY) -m checks.libaudit $(AUDIT_LIBS) --report reports/liberty_audit.md
+
 # heavy corners, outside CI: ff 3.3 V and the three 5 V corners, Liberty and the extracted
 # function check (cycle by cycle for the flop and latch)
 corners: gds | check-pdk
@@ -179,6 +187,7 @@ corners: gds | check-pdk
 	$(PY) -m checks.hysteresis --corners ff_n40C_3v30,tt_025C_5v00,ss_100C_5v00,ff_n40C_5v00
 	$(PY) -m checks.libcheck --corners ff_n40C_3v30,tt_025C_5v00,ss_100C_5v00,ff_n40C_5v00,ss_100C_3v30_lv1v62,ff_n40C_3v30_lv1v80,tt_025C_5v00_lv1v80,ss_100C_5v00_lv1v62,ff_n40C_5v00_lv1v80
 	$(PY) -m checks.liberty_rules lib/drvhv__*.lib
+	$(PY) -m checks.libaudit $(AUDIT_MAKE_ONLY) --report reports/liberty_audit.md
 
 # Monte Carlo (process and mismatch, the kit's .lib mc) of every combinational logic cell at
 # 3.3 and 5 V: MC_RUNS runs each, one ngspice process per cell and supply, seed in the deck

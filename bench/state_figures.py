@@ -3,8 +3,9 @@
 
 Writes reports/liberty_states.md. Imports nothing from driverows: it extracts each cell
 with Magic itself (fresh process per cell), writes its own ngspice decks, makes its own
-measurements from the raw waveforms (numpy), and reads the Liberty with its own small
-parser and bilinear interpolation.
+measurements from the raw waveforms (numpy), and reads the Liberty with the independent
+audit's reader (checks/libaudit/libread.py and waves.py, which import nothing from driverows
+either) and bilinear interpolation.
 
     .venv/bin/python bench/state_figures.py [--corner tt_025C_3v30] [--ss-corner ss_100C_3v30]
 
@@ -38,6 +39,18 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from checks.libaudit.libread import (Fail, Group, Lib, Table, parse_corner, parse_liberty,  # noqa: E402,F401
+                                     pick_when, ramp_of, thresholds, when_eval)
+from checks.libaudit.waves import at as value_at, crossings, integral, pwl, read_raw  # noqa: E402,F401
+from checks.libaudit.waves import edge as _edge  # noqa: E402
+
+
+def edge(t, vin, vout, vdd, t0, t1, th):
+    """The output edge the input edge in [t0, t1] causes (both at vdd): checks.libaudit.waves.edge."""
+    return _edge(t, vin, vout, vdd, vdd, t0, t1, th)
+
+
 WORK = ROOT / "build" / "statefig"
 NGSPICE_SLOTS = threading.Semaphore(2)
 LOG_LOCK = threading.Lock()
@@ -46,267 +59,6 @@ LOG_LOCK = threading.Lock()
 def log(msg: str) -> None:
     with LOG_LOCK:
         print(f"[{time.strftime('%H:%M:%S')}] {msg}", flush=True)
-
-
-class Fail(RuntimeError):
-    pass
-
-
-# --------------------------------------------------------------------------------------
-# corners
-# --------------------------------------------------------------------------------------
-
-def parse_corner(name: str) -> dict:
-    m = re.fullmatch(r"(tt|ss|ff)_(n?)(\d+)C_(\d)v(\d\d)(?:_lv(\d)v(\d\d))?", name)
-    if not m:
-        raise Fail(f"cannot read corner name {name!r}")
-    temp = int(m.group(3)) * (-1 if m.group(2) else 1)
-    vdd = int(m.group(4)) + int(m.group(5)) / 100.0
-    lv = None
-    if m.group(6):
-        lv = int(m.group(6)) + int(m.group(7)) / 100.0
-    return {"name": name, "models": m.group(1), "temp": temp, "vdd": vdd, "lv": lv}
-
-
-# --------------------------------------------------------------------------------------
-# Liberty reader (own): generic group parser, tables, bilinear interpolation, `when`
-# --------------------------------------------------------------------------------------
-
-class Group:
-    def __init__(self, kind: str, args: list[str]):
-        self.kind = kind
-        self.args = args
-        self.attrs: dict[str, list] = {}
-        self.children: list[Group] = []
-
-    def attr(self, name, default=None):
-        v = self.attrs.get(name)
-        return v[-1] if v else default
-
-    def groups(self, kind, arg=None):
-        return [g for g in self.children if g.kind == kind and (arg is None or (g.args and g.args[0] == arg))]
-
-    def group(self, kind, arg=None):
-        gs = self.groups(kind, arg)
-        return gs[0] if gs else None
-
-
-_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+')
-
-
-def _unq(t: str) -> str:
-    return t[1:-1] if len(t) >= 2 and t[0] == '"' and t[-1] == '"' else t
-
-
-def parse_liberty(path: Path) -> Group:
-    text = path.read_text()
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = re.sub(r"\\[ \t]*\r?\n", " ", text)
-    toks = _TOKEN.findall(text)
-    root = Group("<root>", [])
-    stack = [root]
-    i, n = 0, len(toks)
-    while i < n:
-        t = toks[i]
-        if t == "}":
-            stack.pop()
-            if not stack:
-                raise Fail(f"{path}: unbalanced '}}' at token {i}")
-            i += 1
-            continue
-        if t == ";":
-            i += 1
-            continue
-        if i + 1 >= n:
-            break
-        nxt = toks[i + 1]
-        if nxt == ":":
-            j = i + 2
-            vals = []
-            while j < n and toks[j] not in (";", "}"):
-                vals.append(_unq(toks[j]))
-                j += 1
-            stack[-1].attrs.setdefault(t, []).append(" ".join(vals))
-            i = j + 1 if j < n and toks[j] == ";" else j
-        elif nxt == "(":
-            j = i + 2
-            args = []
-            while j < n and toks[j] != ")":
-                if toks[j] != ",":
-                    args.append(_unq(toks[j]))
-                j += 1
-            j += 1  # past ')'
-            if j < n and toks[j] == "{":
-                g = Group(t, args)
-                stack[-1].children.append(g)
-                stack.append(g)
-                j += 1
-            else:
-                stack[-1].attrs.setdefault(t, []).append(args)
-                if j < n and toks[j] == ";":
-                    j += 1
-            i = j
-        else:
-            raise Fail(f"{path}: cannot parse near token {i}: {' '.join(toks[i:i + 8])}")
-    if len(stack) != 1:
-        raise Fail(f"{path}: {len(stack) - 1} group(s) not closed (truncated file?)")
-    libs = root.groups("library")
-    if len(libs) != 1:
-        raise Fail(f"{path}: expected one library group, found {len(libs)}")
-    return libs[0]
-
-
-def _floats(s: str) -> list[float]:
-    return [float(x) for x in s.replace(",", " ").split()]
-
-
-class Table:
-    def __init__(self, g: Group):
-        self.group = g
-        i1 = g.attr("index_1")
-        i2 = g.attr("index_2")
-        vals = g.attr("values")
-        if i1 is None or vals is None:
-            raise Fail(f"table {g.kind} without index_1 or values")
-        self.x = _floats(i1[0])
-        self.y = _floats(i2[0]) if i2 is not None else None
-        rows = [_floats(r) for r in vals]
-        if self.y is None:
-            flat = [v for r in rows for v in r]
-            if len(flat) != len(self.x):
-                raise Fail(f"1-D table {g.kind}: {len(flat)} values for {len(self.x)} indices")
-            self.v = np.array(flat)
-        else:
-            self.v = np.array(rows)
-            if self.v.shape != (len(self.x), len(self.y)):
-                raise Fail(f"table {g.kind}: shape {self.v.shape} vs indices {len(self.x)}x{len(self.y)}")
-
-    @staticmethod
-    def _seg(ax, q):
-        # segment for linear interpolation / extrapolation
-        k = int(np.searchsorted(ax, q)) - 1
-        k = max(0, min(k, len(ax) - 2))
-        f = (q - ax[k]) / (ax[k + 1] - ax[k])
-        return k, f
-
-    def at(self, a: float, b: float | None = None) -> float:
-        if self.y is None:
-            if len(self.x) == 1:
-                return float(self.v[0])
-            k, f = self._seg(self.x, a)
-            return float(self.v[k] * (1 - f) + self.v[k + 1] * f)
-        i, fi = self._seg(self.x, a)
-        j, fj = self._seg(self.y, b)
-        v = self.v
-        return float(v[i, j] * (1 - fi) * (1 - fj) + v[i + 1, j] * fi * (1 - fj)
-                     + v[i, j + 1] * (1 - fi) * fj + v[i + 1, j + 1] * fi * fj)
-
-
-class Lib:
-    def __init__(self, path: Path):
-        self.path = path
-        self.root = parse_liberty(path)
-        self.sha = hashlib.sha256(path.read_bytes()).hexdigest()[:12]
-        self.mtime = datetime.datetime.fromtimestamp(path.stat().st_mtime).strftime("%Y-%m-%d %H:%M:%S")
-        self.cells = {g.args[0]: g for g in self.root.groups("cell")}
-
-    def hdr(self, name: str) -> float:
-        v = self.root.attr(name)
-        if v is None:
-            raise Fail(f"{self.path.name}: no {name} in the library header")
-        return float(v)
-
-    def cell(self, name: str) -> Group:
-        if name not in self.cells:
-            raise Fail(f"{self.path.name}: no cell {name}")
-        return self.cells[name]
-
-    def pin(self, cell: str, pin: str) -> Group:
-        c = self.cell(cell)
-        p = c.group("pin", pin)
-        if p is None:
-            raise Fail(f"{self.path.name}: cell {cell} has no pin {pin}")
-        return p
-
-
-# `when` expressions: ! & | ^ ( ) * + ' 0 1, identifiers
-def when_eval(expr: str, values: dict[str, int]) -> bool | None:
-    toks = re.findall(r"[A-Za-z_][A-Za-z0-9_\[\]]*|[!&|^()*+'01~]", expr)
-    pos = [0]
-
-    def peek():
-        return toks[pos[0]] if pos[0] < len(toks) else None
-
-    def take():
-        t = toks[pos[0]]
-        pos[0] += 1
-        return t
-
-    def p_or():
-        v = p_xor()
-        while peek() in ("|", "+"):
-            take()
-            w = p_xor()
-            v = None if v is None or w is None else (v or w)
-        return v
-
-    def p_xor():
-        v = p_and()
-        while peek() == "^":
-            take()
-            w = p_and()
-            v = None if v is None or w is None else (v != w)
-        return v
-
-    def p_and():
-        v = p_un()
-        while peek() in ("&", "*") or (peek() not in (None, "|", "+", "^", ")", "'")):
-            if peek() in ("&", "*"):
-                take()
-            w = p_un()
-            v = None if v is None or w is None else (v and w)
-        return v
-
-    def p_un():
-        t = peek()
-        if t in ("!", "~"):
-            take()
-            v = p_un()
-            return None if v is None else (not v)
-        if t == "(":
-            take()
-            v = p_or()
-            if take() != ")":
-                raise Fail(f"when {expr!r}: missing ')'")
-        elif t in ("0", "1"):
-            take()
-            v = t == "1"
-        elif t is None:
-            raise Fail(f"when {expr!r}: ends early")
-        else:
-            take()
-            v = bool(values[t]) if t in values else None
-        while peek() == "'":
-            take()
-            v = None if v is None else (not v)
-        return v
-
-    v = p_or()
-    if pos[0] != len(toks):
-        raise Fail(f"when {expr!r}: cannot read past token {pos[0]}")
-    return v
-
-
-def pick_when(groups: list[Group], state: dict[str, int]):
-    """Split groups into (matching `when` groups for this state, default groups without `when`)."""
-    match, default = [], []
-    for g in groups:
-        w = g.attr("when")
-        if w is None:
-            default.append(g)
-        elif when_eval(w, state) is True:
-            match.append(g)
-    return match, default
 
 
 # --------------------------------------------------------------------------------------
@@ -356,46 +108,6 @@ def extract(cell: str, pdk: Path) -> Netlist:
 # --------------------------------------------------------------------------------------
 # ngspice (own decks) and raw reader
 # --------------------------------------------------------------------------------------
-
-def read_raw(path: Path) -> dict[str, np.ndarray]:
-    data = path.read_bytes()
-    k = data.find(b"Binary:\n")
-    if k < 0:
-        raise Fail(f"{path}: not a binary raw file")
-    head = data[:k].decode(errors="replace").splitlines()
-    nvar = npts = None
-    names = []
-    invars = False
-    for ln in head:
-        if ln.startswith("No. Variables:"):
-            nvar = int(ln.split(":")[1])
-        elif ln.startswith("No. Points:"):
-            npts = int(ln.split(":")[1])
-        elif ln.startswith("Flags:") and "complex" in ln:
-            raise Fail(f"{path}: complex data")
-        elif ln.startswith("Variables:"):
-            invars = True
-        elif invars and ln.strip():
-            parts = ln.split()
-            names.append(parts[1].lower())
-    if nvar is None or npts is None or len(names) != nvar:
-        raise Fail(f"{path}: bad header")
-    arr = np.frombuffer(data[k + 8:k + 8 + 8 * nvar * npts], dtype="<f8")
-    if arr.size != nvar * npts:
-        raise Fail(f"{path}: truncated ({arr.size} of {nvar * npts} values)")
-    arr = arr.reshape(npts, nvar)
-    out = {}
-    for j, nm in enumerate(names):
-        m = re.fullmatch(r"(.+)#branch", nm)
-        if m:
-            nm = f"i({m.group(1)})"
-        elif not (nm.startswith("v(") or nm.startswith("i(") or nm == "time"):
-            nm = f"v({nm})"
-        out[nm] = arr[:, j].copy()
-    if "time" not in out:
-        raise Fail(f"{path}: no time vector")
-    return out
-
 
 class Sim:
     """One deck, one ngspice process, one transient."""
@@ -477,76 +189,6 @@ class Sim:
         return w
 
 
-def pwl(v0: float, edges: list[tuple[float, float, float]]) -> str:
-    """edges: (t50, v_new, full_ramp). Linear ramps centred at t50."""
-    pts = [(0.0, v0)]
-    v = v0
-    for t50, vn, ramp in edges:
-        a, b = t50 - ramp / 2, t50 + ramp / 2
-        if a <= pts[-1][0]:
-            raise Fail(f"pwl edges overlap at {t50:g}")
-        pts.append((a, v))
-        pts.append((b, vn))
-        v = vn
-    return "PWL(" + " ".join(f"{t:.6g} {x:.6g}" for t, x in pts) + ")"
-
-
-# --------------------------------------------------------------------------------------
-# measures (own)
-# --------------------------------------------------------------------------------------
-
-def crossings(t, v, level, direction, t0, t1):
-    m = (t >= t0) & (t <= t1)
-    idx = np.nonzero(m)[0]
-    if idx.size < 2:
-        return []
-    lo, hi = idx[0], idx[-1]
-    tt, vv = t[lo:hi + 1], v[lo:hi + 1] - level
-    if direction > 0:
-        k = np.nonzero((vv[:-1] < 0) & (vv[1:] >= 0))[0]
-    else:
-        k = np.nonzero((vv[:-1] > 0) & (vv[1:] <= 0))[0]
-    return [float(tt[j] + (tt[j + 1] - tt[j]) * (-vv[j]) / (vv[j + 1] - vv[j])) for j in k]
-
-
-def value_at(t, v, tq):
-    return float(np.interp(tq, t, v))
-
-
-def integral(t, y, t0, t1):
-    m = (t > t0) & (t < t1)
-    tt = np.concatenate(([t0], t[m], [t1]))
-    yy = np.concatenate(([np.interp(t0, t, y)], y[m], [np.interp(t1, t, y)]))
-    return float(np.trapezoid(yy, tt))
-
-
-def edge(t, vin, vout, vdd, t0, t1, th):
-    """Output edge in window [t0, t1] caused by the input edge in it. Returns dict with
-    direction (+1 rise / -1 fall), delay (input 50 % to the output's last 50 % crossing),
-    transition (20-80 %, the last such crossings), or None when the output did not switch."""
-    o0 = value_at(t, vout, t0)
-    o1 = value_at(t, vout, t1)
-    if abs(o1 - o0) < 0.8 * vdd:
-        return None
-    d = 1 if o1 > o0 else -1
-    i0 = value_at(t, vin, t0)
-    i1 = value_at(t, vin, t1)
-    din = 1 if i1 > i0 else -1
-    ti = crossings(t, vin, th["in"] * vdd, din, t0, t1)
-    to = crossings(t, vout, th["out"] * vdd, d, t0, t1)
-    lo_l, hi_l = th["slew_lo"] * vdd, th["slew_hi"] * vdd
-    if d > 0:
-        t_hi = crossings(t, vout, hi_l, +1, t0, t1)
-        t_lo = [x for x in crossings(t, vout, lo_l, +1, t0, t1) if t_hi and x <= t_hi[-1]]
-    else:
-        t_lo = crossings(t, vout, lo_l, -1, t0, t1)
-        t_hi = [x for x in crossings(t, vout, hi_l, -1, t0, t1) if t_lo and x <= t_lo[-1]]
-    if not (ti and to and t_hi and t_lo):
-        raise Fail("edge: a threshold crossing is missing")
-    tr = (t_hi[-1] - t_lo[-1]) if d > 0 else (t_lo[-1] - t_hi[-1])
-    return {"dir": d, "delay": to[-1] - ti[0], "trans": tr, "t_out": to[-1], "t_in": ti[0]}
-
-
 # --------------------------------------------------------------------------------------
 # report rows
 # --------------------------------------------------------------------------------------
@@ -583,24 +225,6 @@ def table(rows: list[Row]) -> str:
 # --------------------------------------------------------------------------------------
 # shared helpers for the benches
 # --------------------------------------------------------------------------------------
-
-def thresholds(lib: Lib) -> dict:
-    th = {"in": lib.hdr("input_threshold_pct_rise") / 100, "out": lib.hdr("output_threshold_pct_rise") / 100,
-          "slew_lo": lib.hdr("slew_lower_threshold_pct_rise") / 100,
-          "slew_hi": lib.hdr("slew_upper_threshold_pct_rise") / 100}
-    for a, b in (("input_threshold_pct_fall", "in"), ("output_threshold_pct_fall", "out"),
-                 ("slew_lower_threshold_pct_fall", "slew_lo"), ("slew_upper_threshold_pct_fall", "slew_hi")):
-        if abs(lib.hdr(a) / 100 - th[b]) > 1e-9:
-            raise Fail(f"{lib.path.name}: {a} differs from its rise counterpart; this bench assumes equal")
-    derate = lib.root.attr("slew_derate_from_library")
-    th["derate"] = float(derate) if derate is not None else 1.0
-    return th
-
-
-def ramp_of(trans: float, th: dict) -> float:
-    """full 0-100 % ramp for a Liberty transition (with the library's slew derate)"""
-    return trans * th["derate"] / (th["slew_hi"] - th["slew_lo"])
-
 
 def fmt_state(state: dict[str, int]) -> str:
     return " ".join(f"{k}={v}" for k, v in state.items())

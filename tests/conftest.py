@@ -190,6 +190,25 @@ def _char():
     return out
 
 
+# the independent Liberty audit's files in CI (`make corners` audits the others)
+AUDIT_FILES = ("tt_025C_3v30", "ss_100C_3v30", "tt_025C_3v30_lv1v80")
+
+
+@stage("libaudit_results")
+def _libaudit():
+    """checks/libaudit on CI's three committed Liberty files, one after another (each audits its
+    cells side by side): ({corner: result}, the memo of decks the tests' damaged copies share)."""
+    from checks.libaudit.audit import audit
+    memo, out = {}, {}
+    t0 = time.monotonic()
+    for c in AUDIT_FILES:
+        out[c] = audit(ROOT / "lib" / f"drvhv__{c}.lib", workdir=BUILD_DIR / "libaudit" / c, memo=memo,
+                       threads=jobs())
+    record_stage(f"Liberty audit ({', '.join(AUDIT_FILES)}: {sum(r['decks'] for r in out.values())} decks)",
+                 time.monotonic() - t0, all(all(r["pass"]) for r in out.values()))
+    return out, memo
+
+
 # A routed block's ORFS flow holds this many cores of the budget (NUM_CORES of the flow): its
 # steps are mostly single-threaded, and the other stages keep the rest.
 FLOW_CORES = 2

@@ -329,6 +329,11 @@ def arc_plan(ctx, cell, cg, points, released=None):
     return arcs, plan
 
 
+def slowest(results, name):
+    """The slowest of a pin's states for one entry: the greatest value, whatever their order."""
+    return max(r[name] for r in results)
+
+
 def arc_items(ctx, cell, arcs, plan, points):
     vs = ctx.corner["supplies"]
     items = []
@@ -341,7 +346,7 @@ def arc_items(ctx, cell, arcs, plan, points):
                        for st in sts]
                 # the default group of a non-unate pin holds the slowest state at every entry
                 # (the greatest delay, transition and energy)
-                sim = max(r[name] for r in got)
+                sim = slowest(got, name)
                 kind_ = DELAY.get(name, "energy")
                 items.append(Item(cell, name, f"{label} [{i}][{j}]", float(t.v[i, j]), sim, kind_,
                                   "pJ" if kind_ == "energy" else "ns", scale=t.y[j] * v_out * v_out))

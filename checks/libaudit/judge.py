@@ -3,8 +3,8 @@ checks/libaudit/tolerances.yaml (stated once, read here), and the verdict of eac
 
 An item's `kind` names its tolerance:
   delay, transition, capacitance  relative: |lib - sim| <= rel * |sim|
-  energy      |lib - sim| <= rel * |sim| + floor_rel_cv2 * C V^2 of the item's load (an internal
-              energy can be small next to the load's own C V^2: the floor is a share of that)
+  energy      |lib - sim| <= rel * |sim| + abs (pJ): an internal energy of a few fJ (the smallest
+              loads and transitions) needs the floor
   leakage     |lib - sim| <= rel * |sim| + abs (nW)
   constraint  |lib - sim| <= abs (ns): the search's resolution (its step) sets it
   voltage     |lib - sim| <= abs (V): a Schmitt input's vil / vih
@@ -34,7 +34,7 @@ class Item:
     sim: object           # the audit's own simulation (float or text)
     kind: str             # the tolerance it is judged by (KINDS)
     unit: str = ""
-    scale: float = 0.0    # energy: C V^2 of the item's load (pJ), for the floor
+    scale: float = 0.0    # energy: C V^2 of the item's load (pJ), for the report
     extra: dict = field(default_factory=dict)
 
     @property
@@ -64,12 +64,7 @@ def allowed(item: Item, tol: dict) -> float:
         return 0.0
     if item.kind in ("constraint", "voltage"):
         return float(t["abs"])
-    a = float(t.get("rel", 0)) * abs(item.sim)
-    if item.kind == "energy":
-        a += float(t["floor_rel_cv2"]) * item.scale
-    if item.kind == "leakage":
-        a += float(t["abs"])
-    return a
+    return float(t.get("rel", 0)) * abs(item.sim) + float(t.get("abs", 0))
 
 
 def deviation(item: Item) -> float:
