@@ -8,14 +8,15 @@ data_in, clear, preset), its pins, timing types and `when`s, never from the cell
     C V^2 of the load on a rise), at the audit's points of each table;
   - setup / hold of every constrained pin, recovery / removal of the asynchronous pin, at the
     constraint points: each the worst (greatest) over every data pattern that can reach the
-    check (the other data pins in every state where next_state follows the pin); a flop's check
-    passes when Q ends at the captured level and clock-to-Q stays within 10 % of its value at the
-    safe end of the range, a removal when Q never leaves its level by 10 % of the supply, a
-    latch's setup when Q ends at the new level and its hold when Q never moves; minimum pulse
-    widths: the shortest pulse after which Q ends at its new level. A bisection in ngspice's
-    control language, every search of a cell side by side in one process;
+    check (the other data pins in every state where next_state follows the pin; for recovery
+    and removal every pattern whose next state the asynchronous pin does not force); a flop's
+    check passes when Q ends at the captured level and clock-to-Q stays within 10 % of its value
+    at the safe end of the range, a removal when Q never leaves its level by 10 % of the supply,
+    a latch's setup when Q ends at the new level and its hold when Q never moves; minimum pulse
+    widths: the shortest pulse after which Q ends at its new level. A search in ngspice's
+    control language, one process per table entry with its patterns side by side;
   - the clock pin's own energy (opening edge while Q keeps its level, closing edge, the larger
-    of Q = 0 and Q = 1 over every data pattern) and its `when`;
+    of Q = 0 and Q = 1) and its `when`;
   - input capacitance (comb's benches, the other inputs at the levels `cap_levels` gives);
   - leakage per `when` after a transient that writes the state, and the cell's mean;
   - the ff / latch strings by a truth-table simulation of Q;
@@ -23,10 +24,7 @@ data_in, clear, preset), its pins, timing types and `when`s, never from the cell
 """
 from __future__ import annotations
 
-import itertools
 import re
-
-import numpy as np
 
 from . import comb, spice
 from .judge import Item
@@ -34,25 +32,37 @@ from .libread import Fail, Table, ramp_of, when_eval
 
 FAST = 0.1e-9           # s: the full ramp of every edge not under test
 CAP1_AT, CAP1_END = 0.4e-9, 0.9e-9   # s: the first capture pulse (a flop) or the latch closing
-T_DATA = 1.7e-9         # s: the data moves to the pattern of the edge under test
+T_DATA = 1.2e-9         # s: the data moves to the pattern of the edge under test (the capture is
+#                         over: the slave closed at CAP1_END)
 SETUP_ROOM = 2.5e-9     # s: from there to the start of the first measured edge's ramp
-GAP = 3.0e-9            # s: between two windows (the clock goes back, the data moves, all settles)
+GAP = 4.0e-9            # s: between two windows (the clock goes back, the data moves, all settles:
+#                         a scan flop's mux and master draw current for ~2.5 ns after the data moves)
 SEQ_WINDOW = 2.0e-9     # s: added to comb's window: a flop's inner nodes (both latches) settle ~1.5 ns
 #                         after its output
 LIMIT_STEP = 20e-12     # s: the print step of a deck holding only max_capacitance copies (a slow edge)
-SEARCH_T0 = T_DATA + FAST / 2 + SETUP_ROOM   # s: the earliest edge under test of a search (its
-#                         50 % point; the data has settled SETUP_ROOM before); later where the
-#                         stimulus needs room before it, on a SEARCH_DT grid
+#                         or only the clock's own energy copies (an integral, no edge timed)
+SEARCH_ROOM = 5.0e-9    # s: a search's data still from this long before its edge under test (a scan
+#                         flop's hold at ss moves by 5 ps with 3.5 ns, by 40 ps with 2.5 ns)
+SEARCH_T0 = T_DATA + FAST / 2 + SEARCH_ROOM  # s: the earliest edge under test of a search (its 50 %
+#                         point); later where the stimulus needs room before it, on a SEARCH_DT grid
 SEARCH_DT = 0.25e-9
-SEARCH_SETTLE = 3.0e-9  # s: Q's time to settle after the search's last edge
+SEARCH_SETTLE = 3.0e-9  # s: Q's time to settle after the search's last edge ...
+CAPTURE_SETTLE = 2.5e-9  # s: ... or, for a capture, after the clock's 50 % point (1.1 times its delay
+#                         and Q's own edge fit well inside)
 SEARCH_LOAD = 0.01      # pF on Q during a search (clock-to-Q's push-out is the flop's, not the load's)
-ROUNDS = 10             # bisection rounds: 4 ns / 2^10 = 3.9 ps
-SEARCH_TSTEP, SEARCH_TMAX = 5e-12, 20e-12
+RES = 5e-12             # s: a search stops when its bracket is this narrow
+HINT = 20e-12           # s: the file's value +- this is tried first (a bracket of 8 RES: three halvings)
+MAX_ROUNDS = 16         # the safe end, the hint's two sides, a 4 ns range halved to RES, and spare
+SEARCH_TSTEP, SEARCH_TMAX = 5e-12, 20e-12    # s: at 20 ps every entry of a flop within 2.5 ps of a
+#                         5 ps step's; 40 ps moved some by 5 ps
 PUSH_OUT = 1.10
 RANGES = {"setup": (-1.0e-9, 3.0e-9), "recovery": (-1.0e-9, 3.0e-9), "hold": (-2.0e-9, 2.0e-9),
           "removal": (-2.0e-9, 2.0e-9), "pulse": (0.12e-9, 3.12e-9)}
 LEAK_T = 10e-3          # s: a leakage copy's run; the current averaged over its last tenth
-FUNC_READ = 6.0e-9      # s: Q read for the truth table
+LEAK_GROUP = 8          # copies per leakage deck (a deck of 42 costs twice as much per copy: all
+#                         must converge together)
+FUNC_EDGE = 4.0e-9      # s: the truth table's edge (the data settled since T_DATA)
+FUNC_READ = 7.0e-9      # s: Q read for the truth table
 
 
 # ---- the cell as its ff / latch group says ----
@@ -61,6 +71,10 @@ def _names(expr):
 
 
 class Cell:
+    """The clock (or enable) pin and the level it is active (transparent) at, the data pins
+    (those next_state / data_in names), the asynchronous pins (pin: kind, active level, state it
+    forces), the outputs with a function, all from the ff / latch group and the pins."""
+
     def __init__(self, ctx, cell, cg):
         self.ctx, self.cell, self.cg = ctx, cell, cg
         self.ins, self.outs = comb.pins(cg)
@@ -218,14 +232,13 @@ def prologue(c, state, clock_after=None, pat=None):
     pat = pat or c.pair()[state]
     if c.nxt(pat) != state:
         raise Fail(f"{c.cell}: pattern {comb.state_text(pat)} does not give next state {state}")
-    pat = [pat]
     if c.kind == "ff":
-        s = Stim({**pat[0], **c.idle(), c.clock: c.off})
+        s = Stim({**pat, **c.idle(), c.clock: c.off})
         s.set(CAP1_AT, {c.clock: c.on})
         if (c.off if clock_after is None else clock_after) == c.off:
             s.set(CAP1_END, {c.clock: c.off})
     else:
-        s = Stim({**pat[0], **c.idle(), c.clock: c.on})
+        s = Stim({**pat, **c.idle(), c.clock: c.on})
         s.set(CAP1_END, {c.clock: c.off})
     return s
 
@@ -262,7 +275,7 @@ def out_edge(w, c, tag, pin, o, w0, w1, load, what):
     return e, v_out
 
 
-# ---- arc copies: one per (kind, output, pin, slew, load); a deck per slew ----
+# ---- arc copies: one per (kind, output, pin, slew, load); a deck per (slew, load) ----
 class ArcCopy:
     """kind: 'clock' (the active / opening edge: the output one way, then the other), 'async'
     (a clear or preset asserted, the clock at its level after a capture), 'data' (a latch open,
@@ -271,7 +284,8 @@ class ArcCopy:
 
     def __init__(self, c, kind, o, pin, slew, load, load_max, pat=None, state=None):
         self.c, self.kind, self.o, self.pin = c, kind, o, pin
-        self.slew, self.load, self.load_max, self.pat, self.state = float(slew), float(load), float(load_max), pat, state
+        self.slew, self.load, self.load_max = float(slew), float(load), float(load_max)
+        self.pat, self.state = pat, state
         self.key = (kind, o, pin, self.slew, self.load, tuple(sorted((pat or {}).items())), state)
         self.ramp = ramp_of(self.slew, c.ctx.th) * 1e-9
 
@@ -294,7 +308,7 @@ class ArcCopy:
             w1 = e1 - lead + h
             s.set(w1 + 0.2e-9, {c.clock: c.off})
             s.set(w1 + 0.5e-9, p0)
-            e2 = w1 + GAP + lead
+            e2 = w1 + GAP * scale + lead
             s.set(e2, {c.clock: c.on}, r)
             return s, [(c.clock, e1 - lead, w1), (c.clock, e2 - lead, e2 - lead + h)]
         if self.kind == "async":
@@ -382,28 +396,38 @@ def run_copies(c, net, name, groups, step_of):
     return out
 
 
-# ---- searches: bisection of every check of a cell side by side, in one ngspice process ----
+# ---- searches: one table entry's every data pattern side by side in one ngspice process ----
 class Search:
-    """A constraint or pulse width, searched on the parameter (s) of its copy: kind 'capture'
-    (Q ends at `expect` and its delay from the edge under test stays within PUSH_OUT of the
-    safe end's), 'end' (Q ends at `expect`), 'stay' (Q never leaves `expect` by 10 % of the
-    supply). The smallest passing parameter is the value. `build(T)` gives (Stim, kind,
-    expected IQ) with the edge under test at T: the earliest T that leaves the stimulus in
-    order over the whole range is taken (a short run: its quiet stretches cost as much as its
-    edges)."""
+    """One constraint entry (or pulse width) searched on one parameter (s) shared by a copy per
+    data pattern: the entry passes at a parameter when every copy passes there (each by its
+    kind: 'capture': Q ends at its expected level and its delay from the edge under test stays
+    within PUSH_OUT of its own delay at the safe end; 'end': Q ends at its expected level;
+    'stay': Q never leaves its level by 10 % of the supply). The smallest passing parameter,
+    for checks each monotonic in it, is the greatest of the patterns' own: the worst pattern's.
+    `builds` [T -> (Stim, kind, expected IQ)], the edge under test at T: the earliest T that
+    leaves every stimulus in order over the whole range is taken (a short run: its quiet
+    stretches cost as much as its edges)."""
 
-    def __init__(self, key, label, build, edge, rng):
-        self.key, self.label, self.edge, self.rng = key, label, edge, rng
+    def __init__(self, key, label, builds, edge, rng, guess, patterns=None):
+        self.key, self.label, self.edge, self.rng, self.guess = key, label, edge, rng, guess
+        self.patterns = patterns or [{}] * len(builds)
         T = SEARCH_T0
         while True:
-            stim, kind, expect = build(T)
-            if all(ordered(ev, rng) for _, ev in stim.w.values()):
+            got = [b(T) for b in builds]
+            if all(ordered(ev, rng) for stim, _, _ in got for _, ev in stim.w.values()):
                 break
             T += SEARCH_DT
             if T > 20e-9:
                 raise Fail(f"{label}: no room for the stimulus")
-        self.T, self.stim, self.kind, self.expect = T, stim, kind, expect
-        self.tstop = max(stim.last(x) for x in rng) + SEARCH_SETTLE
+        self.T, self.copies = T, got
+        kinds = {k for _, k, _ in got}
+        if len(kinds) != 1:
+            raise Fail(f"{label}: patterns of different kinds")
+        self.kind = kinds.pop()
+        if self.kind == "capture":     # Q settles after the edge under test: later data edges do not move it
+            self.tstop = T + CAPTURE_SETTLE
+        else:
+            self.tstop = max(stim.last(x) for stim, _, _ in got for x in rng) + SEARCH_SETTLE
 
 
 def flop_check(c, T, check, pin, direction, pat, ck_ramp, d_ramp):
@@ -468,95 +492,101 @@ def pulse_check(c, T, pin, level):
     return s, "end", 1
 
 
-def run_searches(c, net, searches, name):
+def run_searches(c, net, s, name):
     """run_search, again with smaller steps where ngspice stops on a timestep too small."""
     for n, tmax in enumerate((SEARCH_TMAX, SEARCH_TMAX * 0.7, SEARCH_TMAX * 0.45)):
         try:
-            return run_search(c, net, searches, name + (f".t{n}" if n else ""), tmax)
+            return run_search(c, net, s, name + (f".t{n}" if n else ""), tmax)
         except Fail as e:
             if "timestep too small" not in str(e).lower() or n == 2:
                 raise
 
 
-def run_search(c, net, searches, name, tmax):
-    """Searches side by side in one process (one each is cheapest: copies in one deck share
-    every copy's time points): {key: value in ns}; a search that fails at its safe end or ends
-    at either end of its range is a Fail."""
-    if not searches:
-        return {}
+def run_search(c, net, s, name, tmax):
+    """The search of one entry in one process, rounds of alterparam, reset and transient: the
+    safe end (the range's top, which must pass: each capture copy's reference delay), then the
+    file's value + and - HINT (only where to look first: every bound is a verdict of the
+    audit's own), then halving until the bracket is at most RES wide, the hint's side or the
+    rest of the range. Returns the smallest passing parameter (ns); a search that fails at its
+    safe end, or whose failing bound is still the range's bottom, is a Fail."""
     deck = spice.Deck(f"{c.cell}.{name}")
-    vdd = c.vs[dict((a, s) for a, _, s in c.q)[c.main]]
+    vdd = c.vs[dict((a, sup) for a, _, sup in c.q)[c.main]]
     th_in, th_out = c.ctx.th["in"], c.ctx.th["out"]
-    tstop = max(s.tstop for s in searches)
-    td = min(s.T for s in searches) - 0.5e-9
-    ctl = []
-    for k, s in enumerate(searches):
+    lo_r, hi_r = s.rng
+    x1 = min(max(s.guess + HINT, lo_r + RES), hi_r - RES)
+    x2 = min(max(s.guess - HINT, lo_r + RES), x1 - RES)
+    td, tstop = s.T - 0.5e-9, s.tstop
+    deck.add(f".param px={hi_r:.9e}")
+    n = len(s.copies)
+    for k, (stim, kind, want) in enumerate(s.copies):
         tag = f"s{k}"
-        deck.add(f".param px{k}={s.rng[1]:.9e}")
-        add_copy(c, deck, net, tag, s.stim, {c.main: SEARCH_LOAD}, f"px{k}", s.rng)
+        add_copy(c, deck, net, tag, stim, {c.main: SEARCH_LOAD}, "px", s.rng)
         deck.save(f"v({c.main.lower()}_{tag})", f"v({s.edge[0].lower()}_{tag})")
-        ctl += [f"let lo{k} = {s.rng[0]:.9e}", f"let hi{k} = {s.rng[1]:.9e}", f"let x{k} = {s.rng[1]:.9e}",
-                f"let rf{k} = 1"]
-    ctl += ["let sr = -1", f"while sr lt {ROUNDS}"]
-    ctl += [f"alterparam px{k}=$&x{k}" for k in range(len(searches))]
-    ctl += ["reset", f"tran {SEARCH_TSTEP:g} {tstop:.9e} 0 {tmax:g}"]
+    ctl = [f"let lo = {lo_r:.9e}", f"let hi = {hi_r:.9e}", f"let x = {hi_r:.9e}", "let sr = 0", "let go = 1"]
+    ctl += [f"let rf{k} = 1" for k in range(n)]
+    ctl += ["while go gt 0", "alterparam px=$&x", "reset", f"tran {SEARCH_TSTEP:g} {tstop:.9e} 0 {tmax:g}"]
     lo, hi = 0.1 * vdd, 0.9 * vdd
-    for k, s in enumerate(searches):
+    oks = []
+    for k, (stim, kind, want) in enumerate(s.copies):
         q, e_pin = f"v({c.main.lower()}_s{k})", f"v({s.edge[0].lower()}_s{k})"
-        lvl = c.out_level(c.main, s.expect)
+        lvl = c.out_level(c.main, want)
         ctl += [f"let qe{k} = {vdd / 2!r}", f"let qx{k} = {vdd!r}", f"let qn{k} = 0", f"let dq{k} = 1",
                 f"meas tran qe{k} find {q} at={tstop - 0.05e-9:.9e}",
                 f"meas tran qx{k} max {q} from={td:.9e} to={tstop:.9e}",
                 f"meas tran qn{k} min {q} from={td:.9e} to={tstop:.9e}"]
         end_ok = f"(qe{k} ge {hi!r})" if lvl else f"(qe{k} le {lo!r})"
-        if s.kind == "capture":
+        if kind == "capture":
             v_in = c.vs[c.supply[s.edge[0]]]
             ctl += [f"meas tran dq{k} trig {e_pin} val={th_in * v_in!r} td={td:.9e} {s.edge[1]}=1 "
                     f"targ {q} val={th_out * vdd!r} td={td:.9e} {'rise' if lvl else 'fall'}=1",
-                    "if sr lt 0", f"let rf{k} = dq{k}", "end"]
+                    "if sr eq 0", f"let rf{k} = dq{k}", "end"]
             ok = f"{end_ok} and (dq{k} lt 0.5) and (dq{k} le {PUSH_OUT!r} * rf{k})"
-        elif s.kind == "end":
+        elif kind == "end":
             ok = end_ok
         else:
             ok = f"(qx{k} lt {lo!r})" if lvl == 0 else f"(qn{k} gt {hi!r})"
-        ctl += [f"let ok{k} = {ok}", f"echo SQ {k} $&sr $&x{k} $&ok{k} $&qe{k} $&qx{k} $&qn{k} $&dq{k}"]
-    ctl.append("setplot const")
-    for k in range(len(searches)):
-        ctl += ["if sr lt 0", f"let rf{k} = tran1.dq{k}", "else", f"if tran1.ok{k} eq 0", f"let lo{k} = x{k}", "else",
-                f"let hi{k} = x{k}", "end", "end", f"let x{k} = (lo{k} + hi{k}) / 2"]
-    ctl += ["destroy all", "let sr = sr + 1", "end", "echo SEARCH END"]
+        ctl += [f"let ok{k} = {ok}", f"echo SC {k} $&sr $&x $&ok{k} $&qe{k} $&qx{k} $&qn{k} $&dq{k}"]
+        oks.append(f"ok{k}")
+    ctl += [f"let okall = {' and '.join(f'({o} gt 0)' for o in oks)}", "echo SR $&sr $&x $&okall", "setplot const"]
+    ctl += ["if sr eq 0"] + [f"let rf{k} = tran1.rf{k}" for k, (_, kind, _) in enumerate(s.copies)
+                             if kind == "capture"] + ["end"]
+    ctl += ["if tran1.okall gt 0", "let hi = x", "else", "let lo = x", "end",
+            "if sr eq 0", "if tran1.okall eq 0", "let go = 0", "end", "end",
+            "let sr = sr + 1",
+            # the next point: the hint's upper side, then its lower side while the upper passed
+            "let x = (lo + hi) / 2", "if sr eq 1", f"let x = {x1:.9e}", "end",
+            f"if (sr eq 2) and (hi eq {x1:.9e})", f"let x = {x2:.9e}", "end",
+            f"if ((hi - lo) le {RES * 1.001:.9e}) or (sr ge {MAX_ROUNDS})", "let go = 0", "end",
+            "destroy all", "end", "echo SEARCH END"]
     log = spice.run(c.ctx, deck, {}, control=ctl)["log"]
-    rows = {}
+    what = f"{s.label} (see {c.ctx.workdir / 'sim' / deck.name})"
+    if "SEARCH END" not in log:
+        raise Fail(f"{what}: the search did not finish")
+    rounds, safe = [], []
     for line in log.splitlines():
         tok = line.split()
-        if tok[:1] == ["SQ"] and len(tok) == 9:
-            rows.setdefault(int(tok[1]), []).append([float(x) for x in tok[2:]])
-    if "SEARCH END" not in log:
-        raise Fail(f"{c.cell} {name}: the search did not finish (see {c.ctx.workdir / 'sim' / deck.name})")
-    out = {}
-    near = lambda a, b: abs(a - b) <= 1e-5 * abs(b) + 1e-16    # noqa: E731  printed to 6 digits
-    for k, s in enumerate(searches):
-        r = rows.get(k, [])
-        what = f"{s.label} (see {c.ctx.workdir / 'sim' / deck.name})"
-        if len(r) != ROUNDS + 1 or [x[0] for x in r] != list(range(-1, ROUNDS)):
-            raise Fail(f"{what}: {len(r)} of {ROUNDS + 1} rounds printed")
-        if r[0][2] != 1:
-            raise Fail(f"{what}: fails at the safe end {s.rng[1] * 1e9:g} ns (q_end {r[0][3]:.3g} V, "
-                       f"max {r[0][4]:.3g}, min {r[0][5]:.3g}, delay {r[0][6]:.3g} s)")
-        lo_, hi_ = s.rng
-        for _, x, ok, *_ in r[1:]:
-            mid = (lo_ + hi_) / 2
-            if not near(x, mid):
-                raise Fail(f"{what}: ran {x} s, the replay expects {mid} s")
-            lo_, hi_ = (lo_, mid) if ok else (mid, hi_)
-        if lo_ == s.rng[0] or hi_ == s.rng[1]:
-            raise Fail(f"{what}: the search ends at an end of its range [{s.rng[0] * 1e9:g}, {s.rng[1] * 1e9:g}] ns "
-                       f"(at {hi_ * 1e9:.4g} ns): it cannot decide")
-        out[s.key] = hi_ * 1e9
-    return out
+        if tok[:1] == ["SR"] and len(tok) == 4:
+            rounds.append((int(float(tok[1])), float(tok[2]), float(tok[3])))
+        elif tok[:1] == ["SC"] and len(tok) == 9 and float(tok[2]) == 0:
+            safe.append([float(x) for x in tok[1:]])     # copy, round, point, ok, q_end, max, min, delay
+    if not rounds or [r for r, _, _ in rounds] != list(range(len(rounds))):
+        raise Fail(f"{what}: rounds printed out of order")
+    if rounds[0][2] != 1:
+        bad = [f"{comb.state_text(s.patterns[int(r[0])])}: q_end {r[4]:.3g} V, max {r[5]:.3g} V, min {r[6]:.3g} V, "
+               f"delay {r[7]:.3g} s" for r in safe if r[3] != 1]
+        raise Fail(f"{what}: fails at the safe end {hi_r * 1e9:g} ns ({'; '.join(bad)})")
+    passing = [x for _, x, ok in rounds if ok == 1]
+    failing = [x for _, x, ok in rounds if ok != 1]
+    hi_x, lo_x = min(passing), max(failing, default=lo_r)
+    if failing and max(failing) >= hi_x:
+        raise Fail(f"{what}: not monotonic (fails at {max(failing) * 1e9:.4g} ns, passes at {hi_x * 1e9:.4g} ns)")
+    if not failing:
+        raise Fail(f"{what}: passes down to {hi_x * 1e9:.4g} ns, the bottom of its range: it cannot decide")
+    if hi_x - lo_x > RES * 1.001:
+        raise Fail(f"{what}: stopped with the bracket [{lo_x * 1e9:.4g}, {hi_x * 1e9:.4g}] ns")
+    return hi_x * 1e9
 
 
-# ---- the file's groups ----
 def edge_word(level_after):
     return "rising" if level_after else "falling"
 
@@ -588,14 +618,16 @@ ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 def arc_plan(c, points):
     """Arc copies of every timing and internal_power group to an output at `points`, the
-    max_capacitance copies, and the clock's own energy copies: ({slew: [copy]}, plan)."""
+    max_capacitance copies, and the clock's own energy copies: ({(slew, load, energy copies):
+    [copy]}, plan, the decks compared at a table point)."""
     copies, plan = {}, {"arcs": [], "limits": [], "clock": []}
     fine = set()        # decks holding a copy compared at a table point: comb's step for their ramp
 
     def want(cp, limit=False):
-        lst = copies.setdefault((cp.slew, cp.load), [])
-        if not limit:
-            fine.add((cp.slew, cp.load))
+        key = (cp.slew, cp.load, cp.kind == "energy")
+        lst = copies.setdefault(key, [])
+        if not limit and cp.kind != "energy":
+            fine.add(key)
         for x in lst:
             if x.key == cp.key:
                 return x
@@ -616,7 +648,7 @@ def arc_plan(c, points):
         tabs = comb.tables(g, ARC_TABLES)
         pows = [pg for pg in c.cg.group("pin", o).groups("internal_power") if pg.attr("related_pin") == pin]
         for pg in pows:
-            tabs.update({f"{n}": Table(pg.group(n)) for n in comb.POWER if pg.group(n) is not None})
+            tabs.update({n: Table(pg.group(n)) for n in comb.POWER if pg.group(n) is not None})
         if not tabs:
             raise Fail(f"{c.cell} {o}: timing group related to {pin} without tables")
         entries = []
@@ -639,9 +671,11 @@ def arc_plan(c, points):
             cps += [arc_copy(kind, o, pin, x, float(mc), t.y[-1], limit=True) for x in (t.x[0], t.x[-1])]
         if cps:
             plan["limits"].append((o, float(mc), float(mt), x0, cps))
-    # the clock pin's own energy, IQ = 0 and 1, every data pattern with next state = IQ
+    # the clock pin's own energy, IQ = 0 and 1, the data at the pair's pattern with next state =
+    # IQ (the other patterns of a scan flop move it by less than 0.5 %)
     clk = c.cg.group("pin", c.clock)
-    load0 = min(t.y[0] for _, _, _, _, es in plan["arcs"] for _, t, *_ in es) if plan["arcs"] else 0.002
+    loads = [y for _, _, _, _, es in plan["arcs"] for _, t, *_ in es for y in t.y]
+    load0, load1 = (min(loads), max(loads)) if loads else (0.002, 0.16)
     for g in clk.groups("internal_power"):
         for name in comb.POWER:
             if g.group(name) is None:
@@ -651,8 +685,8 @@ def arc_plan(c, points):
             idx = sorted({0, (len(t.x) - 1) // 2, len(t.x) - 1})
             entries = []
             for i in idx:
-                cps = [want(ArcCopy(c, "energy", c.main, c.clock, t.x[i], load0, load0, pat=p, state=q))
-                       for q in (0, 1) for p in c.patterns(q)]
+                cps = [want(ArcCopy(c, "energy", c.main, c.clock, t.x[i], load0, load1, pat=c.pair()[q], state=q))
+                       for q in (0, 1)]
                 entries.append((i, cps))
             plan["clock"].append((g, name, t, edge, entries))
     return copies, plan, fine
@@ -688,11 +722,14 @@ def arc_items(c, plan, res, points):
             items.append(Item(c.cell, "max_transition", f"{at} = the table's largest load: at most the largest "
                               f"input transition {t.x[-1]:g} ns", mt, max(meas, t.x[-1]), "limit", "ns",
                               extra={"measured": meas}))
+            if mc > t.y[-1] * (1 + 1e-9):
+                items.append(Item(c.cell, "max_capacitance", f"{o}: above its tables' largest load {t.y[-1]:g} pF",
+                                  mc, t.y[-1], "limit", "pF"))
     for g, name, t, edge, entries in plan["clock"]:
         for i, cps in entries:
             sim = max(res[cp.key][edge] for cp in cps)
             items.append(Item(c.cell, name, f"{c.clock} {'opening' if edge == 'open' else 'closing'} edge, "
-                              f"Q unchanged (worst of IQ = 0, 1 and their data patterns) [{i}]",
+                              f"Q unchanged (the larger of IQ = 0 and 1) [{i}]",
                               float(t.v[i]), sim, "energy", "pJ"))
         if g.attr("when"):
             items.append(when_item(c, g.attr("when")))
@@ -752,16 +789,14 @@ def check_plan(c, cpoints):
                 entries = []
                 for i, j in cpoints:
                     ck, dr = ramp_of(t.x[i], c.ctx.th) * 1e-9, ramp_of(t.y[j], c.ctx.th) * 1e-9
-                    ss = []
-                    for pat in pats:
-                        fn = latch_check if c.kind == "latch" else flop_check
-                        build = (lambda T, fn=fn, check=check, p=p, d=direction, pat=pat, ck=ck, dr=dr:
-                                 fn(c, T, check, p, d, pat, ck, dr))
-                        label = f"{c.cell} {p} {tt} {direction} {comb.state_text(pat)} [{i}][{j}]"
-                        ss.append(Search((p, tt, name, i, j, tuple(sorted(pat.items()))), label, build,
-                                         (c.clock, "rise" if close else "fall"), RANGES[check]))
-                    searches += ss
-                    entries.append((i, j, ss))
+                    fn = latch_check if c.kind == "latch" else flop_check
+                    builds = [lambda T, fn=fn, check=check, p=p, d=direction, pat=pat, ck=ck, dr=dr:
+                              fn(c, T, check, p, d, pat, ck, dr) for pat in pats]
+                    label = f"{c.cell} {p} {tt} {name} [{i}][{j}]"
+                    srch = Search((p, tt, name, i, j), label, builds, (c.clock, "rise" if close else "fall"),
+                                  RANGES[check], float(t.v[i, j]) * 1e-9, pats)
+                    searches.append(srch)
+                    entries.append((i, j, pats, srch))
                 groups.append((p, g, check, name, t, edge_word(close), entries))
         for level, attr in ((1, "min_pulse_width_high"), (0, "min_pulse_width_low")):
             v = pg.attr(attr)
@@ -769,8 +804,8 @@ def check_plan(c, cpoints):
                 continue
             if p != c.clock and p not in c.asyncs:
                 raise Fail(f"{c.cell} {p}: {attr} on a pin that is neither the clock nor asynchronous")
-            s = Search((p, attr), f"{c.cell} {p} {attr}", lambda T, p=p, level=level: pulse_check(c, T, p, level),
-                       (p, "rise" if level else "fall"), RANGES["pulse"])
+            s = Search((p, attr), f"{c.cell} {p} {attr}", [lambda T, p=p, level=level: pulse_check(c, T, p, level)],
+                       (p, "rise" if level else "fall"), RANGES["pulse"], float(v) * 1e-9)
             searches.append(s)
             pulses.append((p, attr, float(v), s))
     return groups, pulses, searches
@@ -782,11 +817,10 @@ def check_items(c, groups, pulses, res):
         tt = g.attr("timing_type")
         want = f"{check}_{word}"
         items.append(Item(c.cell, "timing_type", f"{p} {check} vs {c.clock}", tt, want, "equal"))
-        for i, j, ss in entries:
-            got = [res[s.key] for s in ss]
-            pats = ", ".join(comb.state_text(dict(s.key[-1])) for s in ss)
-            items.append(Item(c.cell, name, f"{p} {tt} [{i}][{j}] (worst of {pats})", float(t.v[i, j]), max(got),
-                              "constraint", "ns", extra={"patterns": dict(zip(pats.split(", "), got))}))
+        for i, j, pats, srch in entries:
+            text = f" (worst of {', '.join(comb.state_text(pat) for pat in pats)})" if any(pats) else ""
+            items.append(Item(c.cell, name, f"{p} {tt} [{i}][{j}]{text}", float(t.v[i, j]),
+                              res[srch.key], "constraint", "ns"))
     for p, attr, v, s in pulses:
         items.append(Item(c.cell, attr, p, v, res[s.key], "constraint", "ns"))
     return items
@@ -804,8 +838,8 @@ def func_copies(c):
             want = c.nxt(pat)
             s = prologue(c, 1 - want)
             s.set(T_DATA, pat)
-            s.set(3.0e-9, {c.clock: c.on})
-            s.set(3.8e-9, {c.clock: c.off})
+            s.set(FUNC_EDGE, {c.clock: c.on})
+            s.set(FUNC_EDGE + 0.8e-9, {c.clock: c.off})
             out.append(("next_state", s, want, pat))
     else:
         for en in (c.off, c.on):
@@ -813,19 +847,18 @@ def func_copies(c):
                 want = c.nxt(pat) if en == c.on else 1 - c.nxt(pat)
                 s = prologue(c, 1 - c.nxt(pat))
                 s.set(T_DATA, pat)
-                s.set(3.0e-9, {c.clock: en})
+                s.set(FUNC_EDGE, {c.clock: en})
                 out.append(("data_in", s, want, {c.clock: en, **pat}))
     for a, (k, act, forced) in c.asyncs.items():
         for lv in (0, 1):
             s = prologue(c, 1 - forced)
-            s.set(3.0e-9, {a: lv})
+            s.set(FUNC_EDGE, {a: lv})
             out.append((k, s, forced if lv == act else 1 - forced, {a: lv}))
     return out
 
 
-def func_items(c, w, rows):
+def func_items(c, waves, rows):
     items = []
-    t = w["time"]
     for o, fn, sup in c.q:
         v_out = c.vs[sup]
         for entry in sorted({r[0] for r in rows}):
@@ -833,7 +866,8 @@ def func_items(c, w, rows):
             lib = "".join(str(c.out_level(o, r[2])) for _, r in mine)
             sim = ""
             for k, _ in mine:
-                v = spice.at(t, w[f"v({o.lower()}_f{k})"], FUNC_READ) / v_out
+                w = waves[("f", k)]
+                v = spice.at(w["time"], w[f"v({o.lower()}_f{k})"], FUNC_READ) / v_out
                 sim += "1" if v >= comb.FUNC_HI else "0" if v <= comb.FUNC_LO else "X"
             if entry == "next_state":
                 expr, over = c.next, "/".join(c.data)
@@ -851,19 +885,22 @@ def func_items(c, w, rows):
 
 
 def cap_levels(c, pin):
-    """The other inputs' levels while `pin`'s capacitance is measured: the clock at the level
-    before its active edge (a flop's master open, a latch closed), asynchronous pins inactive,
-    the data pins low, except that a data pin's own measure puts the others in the first state
-    in which next_state follows it (a scan flop's mux selecting that pin). The clock's own
-    measure: data low, so the stored 0 and D agree and Q never moves (the op's state of the
-    closed stage is written by the clock's own rise: D = 0 there too)."""
+    """The other inputs' levels while `pin`'s capacitance is measured (the library's states):
+    the clock at its level before the active edge (a flop's master open, a latch closed),
+    asynchronous pins inactive, the data pins low, except the selects (data pins next_state is
+    non-unate in: a scan flop's enable) where a data pin is measured: they route that pin to the
+    next state (the scan input with its enable high). A select's own measure keeps the others
+    low, so the mux output stays still (with it switching, a scan enable draws 20 % more).
+    The clock's: data low, so the stored 0 and D agree and Q never moves."""
     st = {p: 0 for p in c.data}
     st.update(c.idle())
     st[c.clock] = c.off
-    if pin in c.data:
-        sens = c.sens(pin)
-        if sens:
-            st.update(sens[0][0])
+    selects = [p for p in c.data if len({d for _, d in c.sens(p)}) == 2]
+    if pin in c.data and pin not in selects:
+        for sel in comb.states_of(selects):
+            if c.nxt({**st, **sel, pin: 0}) != c.nxt({**st, **sel, pin: 1}):
+                st.update(sel)
+                break
     return {p: v for p, v in st.items() if p != pin}
 
 
@@ -890,10 +927,11 @@ def leak_states(c):
     return out
 
 
-def leak_items(c, w, states, srcs):
-    t = w["time"]
+def leak_items(c, waves, states, srcs):
     leak = []
     for k, (st, _, q) in enumerate(states):
+        w = waves[("l", k)]
+        t = w["time"]
         o = c.main
         v = spice.at(t, w[f"v({o.lower()}_l{k})"], LEAK_T) / c.vs[dict((a, s) for a, _, s in c.q)[o]]
         want = c.out_level(o, q)
@@ -901,7 +939,7 @@ def leak_items(c, w, states, srcs):
             raise Fail(f"{c.cell} leakage {comb.state_text(st)}: {o} at {v:.2f} of its supply, the state written "
                        f"was IQ = {q}")
         per = {}
-        for x in srcs[k]:
+        for x in srcs[("l", k)]:
             sup = x[1:].rsplit("_", 1)[0].upper()
             i = spice.integral(t, w[f"i({x})"], 0.9 * LEAK_T, LEAK_T) / (0.1 * LEAK_T)
             per[sup] = -i * c.vs[sup] * 1e9
@@ -925,26 +963,26 @@ def leak_items(c, w, states, srcs):
 
 
 def static_items(c, net):
-    """Truth table and input capacitance in one transient, leakage in a long one."""
+    """Input capacitance (comb's copies and transient); leakage and the truth table in one long
+    transient (its steps are short only where something moves)."""
     deck = spice.Deck(f"{c.cell}.static")
-    rows = func_copies(c)
-    for k, (_, s, _, _) in enumerate(rows):
-        add_copy(c, deck, net, f"f{k}", s)
-        deck.save(*(f"v({o.lower()}_f{k})" for o, *_ in c.q))
     caps = comb.add_caps(c.ctx, deck, net, c.cg, state_of=lambda p: cap_levels(c, p))
     w = spice.run(c.ctx, deck, {"tran": f"tran {comb.CAP_STEP:g} {comb.CAP_T[2]:g}"})["tran"]
-    items = func_items(c, w, rows) + comb.cap_items(c.cell, c.cg, w, *caps)
-    deck = spice.Deck(f"{c.cell}.leak")
-    # trapezoidal integration rings (the supply current alternating in sign, microamps) once the
-    # steps grow to milliseconds; Gear's damps it
-    deck.add(".options method=gear")
-    states = leak_states(c)
-    srcs = []
-    for k, (_, s, _) in enumerate(states):
-        srcs.append(add_copy(c, deck, net, f"l{k}", s))
-        deck.save(f"v({c.main.lower()}_l{k})", *(f"i({x})" for x in srcs[-1]))
-    w = spice.run(c.ctx, deck, {"tran": f"tran 1e-10 {LEAK_T:g} 0 {LEAK_T / 10:g}"})["tran"]
-    return items + leak_items(c, w, states, srcs)
+    items = comb.cap_items(c.cell, c.cg, w, *caps)
+    states, rows = leak_states(c), func_copies(c)
+    jobs = [("l", k, x) for k, x in enumerate(states)] + [("f", k, x) for k, x in enumerate(rows)]
+    waves, srcs = {}, {}
+    for n in range(0, len(jobs), LEAK_GROUP):
+        deck = spice.Deck(f"{c.cell}.leak_{n // LEAK_GROUP}")
+        # trapezoidal integration rings (the supply current alternating in sign, microamps) once
+        # the steps grow to milliseconds; Gear's damps it
+        deck.add(".options method=gear")
+        for kind, k, x in jobs[n:n + LEAK_GROUP]:
+            srcs[(kind, k)] = add_copy(c, deck, net, f"{kind}{k}", x[1])
+            deck.save(*(f"v({o.lower()}_{kind}{k})" for o, *_ in c.q), *(f"i({v})" for v in srcs[(kind, k)]))
+        w = spice.run(c.ctx, deck, {"tran": f"tran 1e-10 {LEAK_T:g} 0 {LEAK_T / 10:g}"})["tran"]
+        waves.update({(kind, k): w for kind, k, _ in jobs[n:n + LEAK_GROUP]})
+    return func_items(c, waves, rows) + items + leak_items(c, waves, states, srcs)
 
 
 def items(ctx, cell, cg, points, cpoints):
@@ -955,7 +993,5 @@ def items(ctx, cell, cg, points, cpoints):
     res = run_copies(c, net, "arcs", copies,
                      lambda key: comb.step(ramp_of(key[0], ctx.th) * 1e-9) if key in fine else LIMIT_STEP)
     groups, pulses, searches = check_plan(c, cpoints)
-    found = {}
-    for k, s in enumerate(searches):
-        found.update(run_searches(c, net, [s], f"search_{k}"))
+    found = {s.key: run_searches(c, net, s, f"search_{k}") for k, s in enumerate(searches)}
     return arc_items(c, plan, res, points) + check_items(c, groups, pulses, found) + static_items(c, net)

@@ -75,7 +75,8 @@ class Arc(Copy):
         self.slew = float(slew)
         self.key = ("arc", out, pin, tuple(sorted(st.items())), self.slew, self.load)
         self.ramp = ramp_of(slew, b.ctx.th) * 1e-9
-        self.step = comb.step(self.ramp)
+        # it measures an output transition near max_transition (ns): the coarse step resolves it
+        self.step = comb.ENERGY_STEP
 
     def half(self, scale):
         return comb.window(self.ramp, self.load, self.load_max) * scale
@@ -499,9 +500,7 @@ def limit_plan(b, cell, cg, plans, driven=None):
                     if not sts:
                         raise Fail(f"{cell} {o}: `when` {when!r}: no state both satisfies it and lets {pin} "
                                    f"move the output")
-                elif len({d for _, d in sens}) == 2:
-                    sts = [s for s, _ in sens]
-                else:
+                else:       # one state: at max_capacitance the load, not the state, sets the transition
                     sts = [sens[0][0]]
                 copies += [b.want(Arc(b, o, pin, st, slew, mc, t.y[-1])) for st in sts]
         got[o] = (mc, float(mt), t0.x[0], t0.x[-1], t0.y[-1], copies)
