@@ -83,11 +83,10 @@ def section(r, spec, command, listed=frozenset()):
         out.append(f"| {entry} | {kind} | {len(got)} | {dev_txt} | {sh_txt} | {worst.cell} {worst.where} | {fails} |"
                    .replace("\\", "\\\\"))
     past = [(it, ok) for it, ok in zip(r["items"], r["pass"]) if not ok]
-    out += ["", "Past tolerance: " + ("none." if not past else f"{len(past)}, each a row of reports/unmet.yaml "
-                                      "where listed:"), ""]
+    out += ["", "Past tolerance: " + ("none." if not past else f"{len(past)} (each must be a row of "
+                                      "reports/unmet.yaml, or the run fails):"), ""]
     for it, _ in past:
-        tag = "listed" if _name(r, it) in listed else "NOT LISTED"
-        out.append(f"- {_line(r, it)} (allowed {allowed(it, tol):.4g}; {tag})")
+        out.append(f"- {_line(r, it)} (allowed {allowed(it, tol):.4g})")
     return "\n".join(out).rstrip() + "\n"
 
 
@@ -100,8 +99,9 @@ def header(spec):
         "driverows.characterise and no deck from char/: its own Liberty reader, its own stimulus (ideal "
         "linear ramps, full ramp = transition x derate / (upper - lower slew threshold)), its own measures "
         "on the raw waveforms (delay and slew thresholds read from each file's header), the same Magic "
-        "extraction (parasitic caps) done afresh by the run, and the kit's full model library "
-        "(combined/sky130.lib.spice, the section the file's operating_conditions names).",
+        "extraction (parasitic caps) done afresh by the run, and the kit's model library "
+        "(combined/sky130.lib.spice, the section the file's operating_conditions names, cut by the audit's "
+        "own code to the g5v0d10v5 FETs; a test holds the cut equal to the whole library).",
         f"Tolerances (stated once, in `{SPEC.relative_to(ROOT)}`): {t}. 'of its tolerance' is the largest "
         "deviation over the allowed one (1.00 = at the limit). Cells: the list in the same file.", ""])
 

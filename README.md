@@ -743,6 +743,41 @@ run-time wrapper ties VPB/VNB to the rails, which CharLib would otherwise float.
   ties' 20–80 % charge of their max_capacitance 3.199 ns, and nor2_1 / nor3_1 at ss at most
   3.19 ns at theirs.
 
+**Independent audit** (`checks/libaudit/`, `make liberty-audit`, `tests/test_07d_liberty_audit.py`).
+A second, separate reading of the committed files: `python -m checks.libaudit LIB ... [--report
+reports/liberty_audit.md]` re-simulates the entries of a fixed list of cells that covers every
+cell kind (inverter, buffer, NAND, NOR, AOI, OAI, mux, xor, full adder, flops with reset, with
+set and with scan, latches of both polarities, two tri-state drivers, Schmitt, both level
+shifters, both ties, clock buffer) and compares each with the file. It imports nothing from
+`driverows.characterise` and reads no deck of `char/` (a test holds both): its own Liberty reader
+(`libread.py`), its own decks (`comb.py`, `seq.py`, `special.py`: ideal linear ramps, copies of the
+cell each on its own supply source), its own measures on the raw waveforms (`waves.py`; the
+delay and slew thresholds read from each file's header), its own cut of the kit's model library
+(`spice.py`; a test holds it equal to the whole library), and the corner as the file states it
+(operating_conditions, voltage_map, nom_temperature). The states come from the file: a `when`
+where a group has one, else the first state (pins in the file's order, 0 before 1) that lets the
+related pin move the output, and for a default group of a non-unate pin the slowest of all its
+states; a three-state output's driven states come from its own operating points, never from the
+string being checked. At a corner, the middle and the far corner of every table kind it compares
+cell_rise / cell_fall, transitions, timing_sense, rise/fall internal energy of every arc, every
+clock pin's energy, rise/fall capacitance, leakage per `when` and per supply and the mean,
+setup/hold of every constrained pin on both edges (worst over its data patterns), recovery and
+removal, min_pulse_width, three-state enable/disable, max_capacitance / max_transition, vil/vih,
+and every function, next_state, clear, preset and three_state string by a truth-table
+simulation. The tolerances are stated once, in `checks/libaudit/tolerances.yaml`, and
+`reports/liberty_audit.md` gives, per file and entry type, the count compared and the largest
+deviation as a share of its tolerance. CI audits the tt, ss and tt split-supply files;
+`make corners` the other ten. An entry past its tolerance is a listed miss on
+`reports/unmet.yaml` (figure `liberty audit: <file> <cell> <entry> <where>`): it does not fail CI
+while listed, a new one does, and a listed one back within tolerance fails until its row goes.
+The tests damage copies and require the audit to fail each: every entry type x2 and x0.5,
+cell_rise / cell_fall and the two transitions exchanged, a sense turned over, setup and hold
+exchanged, a non-unate default group given its best state, one entry wrong in the ss file only,
+one wrong pin among right ones, a function or three_state string turned over, vil and vih
+exchanged; each tolerance just past (fails) and just inside (passes) on each side; an empty,
+truncated or garbled file, an unknown cell, ngspice missing, crashing or writing nothing (exit 2).
+@AUDIT_FIGURES@
+
 **Comparison with the kit.** `make compare` (`python -m checks.kit_compare`) writes
 `reports/kit_compare.md`: per cell, area, worst delay (largest cell_rise/cell_fall over every arc,
 bilinear at 0.2 ns input transition and 10 / 50 fF), internal energy per cycle (rise_power +

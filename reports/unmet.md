@@ -5,7 +5,7 @@ Every target figure the project has set and not yet met, with its measured value
 at the end of every `make test`. `make release` refuses to tag while a row is listed. A target
 not met goes here, not into a skipped or loosened test.
 
-90 unmet figures.
+94 unmet figures.
 
 | figure | target | measured | where measured | issue |
 |---|---|---|---|---|
@@ -95,6 +95,10 @@ not met goes here, not into a skipped or loosened test.
 | datasheets and docs/library.md with the new corners; supply-named Monte Carlo and spec rows at the range edges | 7 new corners shown; every supply-named row holds at its range edges or is a row here | not built at 3211bb3 (the corners do not exist) | docs/library.md, datasheets, reports/mc.md | #38 |
 | run time of the seven new corners | recorded as a benchmark figure (CI keeps tt and ss at 3.3 V; the 7 corners behind make) | not measured yet: the corners do not exist at 3211bb3 | reports/ci-times.md | #38 |
 | CDL per cell and lib/drvhv.cdl, a block's LVS from them without xschem | 1 committed .cdl per cell in the one pin order, equal to a fresh export; block LVS from the CDL matches | not built at 3211bb3: no CDL or SPICE netlist per cell shipped; block LVS re-exports from xschem inside the flow (issue 39) | design/DRVHV_SKY130A/*.cdl, lib/drvhv.cdl; tests/ | #39 |
+| liberty audit: drvhv__tt_025C_3v30.lib drvhv_dfrtp_1 fall_power RESET_B->Q clear [6][6] | within 10 % + 1 fJ of the audit's own simulation (checks/libaudit/tolerances.yaml) | file 0.955 pJ, audit 0.794 pJ. The characterisation's clear bench captures Q = 1 at 4 ns and opens the RESET_B energy window at 7 ns; at 0.16 pF Q is still ~0.3 V below VPWR at 7 ns, so the window holds ~0.16 pJ of the capture's own charging (every slew row jumps by ~0.16 pJ between the last two loads). The audit's bench with that timeline gives the file's value; capturing earlier gives its own. Needs the clear bench (sequential.flop_benches, and its Q_N and preset variants) to capture earlier or to check that Q and the supply have settled when the window opens, then the files regenerated | python -m checks.libaudit lib/drvhv__tt_025C_3v30.lib (tests/test_07d_liberty_audit.py, make liberty-audit -> reports/liberty_audit.md) | #28 |
+| liberty audit: drvhv__ss_100C_3v30.lib drvhv_dfrtp_1 fall_power RESET_B->Q clear [6][6] | within 10 % + 1 fJ of the audit's own simulation (checks/libaudit/tolerances.yaml) | file 1.09 pJ, audit 0.751 pJ. The characterisation's clear bench captures Q = 1 at 4 ns and opens the RESET_B energy window at 7 ns; at 0.16 pF Q is still ~0.3 V below VPWR at 7 ns, so the window holds ~0.16 pJ of the capture's own charging (every slew row jumps by ~0.16 pJ between the last two loads). The audit's bench with that timeline gives the file's value; capturing earlier gives its own. Needs the clear bench (sequential.flop_benches, and its Q_N and preset variants) to capture earlier or to check that Q and the supply have settled when the window opens, then the files regenerated | python -m checks.libaudit lib/drvhv__ss_100C_3v30.lib (tests/test_07d_liberty_audit.py, make liberty-audit -> reports/liberty_audit.md) | #28 |
+| liberty audit: drvhv__tt_025C_3v30.lib drvhv_sdfrtp_1 fall_power RESET_B->Q clear [6][6] | within 10 % + 1 fJ of the audit's own simulation (checks/libaudit/tolerances.yaml) | file 0.821 pJ, audit 0.658 pJ. The characterisation's clear bench captures Q = 1 at 4 ns and opens the RESET_B energy window at 7 ns; at 0.16 pF Q is still ~0.3 V below VPWR at 7 ns, so the window holds ~0.16 pJ of the capture's own charging (every slew row jumps by ~0.16 pJ between the last two loads). The audit's bench with that timeline gives the file's value; capturing earlier gives its own. Needs the clear bench (sequential.flop_benches, and its Q_N and preset variants) to capture earlier or to check that Q and the supply have settled when the window opens, then the files regenerated | python -m checks.libaudit lib/drvhv__tt_025C_3v30.lib (tests/test_07d_liberty_audit.py, make liberty-audit -> reports/liberty_audit.md) | #28 |
+| liberty audit: drvhv__ss_100C_3v30.lib drvhv_sdfrtp_1 fall_power RESET_B->Q clear [6][6] | within 10 % + 1 fJ of the audit's own simulation (checks/libaudit/tolerances.yaml) | file 0.9546 pJ, audit 0.614 pJ. The characterisation's clear bench captures Q = 1 at 4 ns and opens the RESET_B energy window at 7 ns; at 0.16 pF Q is still ~0.3 V below VPWR at 7 ns, so the window holds ~0.16 pJ of the capture's own charging (every slew row jumps by ~0.16 pJ between the last two loads). The audit's bench with that timeline gives the file's value; capturing earlier gives its own. Needs the clear bench (sequential.flop_benches, and its Q_N and preset variants) to capture earlier or to check that Q and the supply have settled when the window opens, then the files regenerated | python -m checks.libaudit lib/drvhv__ss_100C_3v30.lib (tests/test_07d_liberty_audit.py, make liberty-audit -> reports/liberty_audit.md) | #28 |
 | Verilog per cell with power pins behind USE_POWER_PINS and a synthesis blackbox, in iverilog and Verilator | all cells compile in 2 simulators; the routed counter8 netlist runs in both, with and without the define | not built at 3211bb3: the routed netlist needs -DUSE_POWER_PINS for the level shifters' LVPWR (19 'LVPWR is not a port' errors in an outside simulator without it; issue 39) | design/DRVHV_SKY130A/*.v; tests/ | #39 |
 | make bundle (build/release/DRVHV_SKY130A-<commit>/ with gds, lef, cdl, lib, verilog, doc, platform, checksum manifest) | 1 command builds it; a test bundles 2 cells and checks the manifest; make release tags and bundles | not built at 3211bb3 (no bundle target; GDS only in build/ after make; issue 39) | Makefile, build/release/; tests/ | #39 |
 | KLayout layer properties file and Magic tech pointer in the release | 1 of each in the bundle; the cells open with the kit's colours | not built at 3211bb3 (issue 39) | build/release/ bundle | #39 |
