@@ -143,27 +143,31 @@ def test_cut_models_equal_the_full_library(tmp_path):
 
 # ---- damaged copies: each entry type x2 and x0.5 ----
 def _table_edit(cell, pin, table, i, j, group="timing", **attrs):
-    def edit(text, factor):
+    """edit(text, factor) scales one table entry; edit(text, value=v) sets it."""
+    def edit(text, factor=None, value=None):
         span = E.arc(text, cell, pin, group, **attrs)
-        return E.scale_entry(text, E.table(text, span, table), i, j, factor=factor)
+        return E.scale_entry(text, E.table(text, span, table), i, j, factor=factor, value=value)
     return edit
 
 
 def _pin_attr_edit(cell, pin, attr):
-    def edit(text, factor):
+    """edit(text, factor) scales a pin attribute; edit(text, value=v) sets it."""
+    def edit(text, factor=None, value=None):
         span = E.pin(text, cell, pin)
-        return E.set_attr(text, span, attr, f"{float(E.get_attr(text, span, attr)) * factor:.6g}")
+        v = value if value is not None else float(E.get_attr(text, span, attr)) * factor
+        return E.set_attr(text, span, attr, f"{v:.7g}")
     return edit
 
 
 def _leak_edit(cell, when):
-    def edit(text, factor):
+    """edit(text, factor) scales one leakage_power value; edit(text, value=v) sets it."""
+    def edit(text, factor=None, value=None):
         s, e = E.cell(text, cell)
         body = text[s:e]
         old = next(ln for ln in body.splitlines() if f'when : "{when}"' in ln and "leakage_power" in ln)
-        v = float(old.split("value :")[1].split(";")[0])
-        return text[:s] + body.replace(old, old.replace(f"value : {old.split('value :')[1].split(';')[0].strip()}",
-                                                        f"value : {v * factor:.6g}")) + text[e:]
+        v = value if value is not None else float(old.split("value :")[1].split(";")[0]) * factor
+        new = old.split("value :")[0] + f"value : {v:.7g};" + old.split(";", 2)[-1]
+        return text[:s] + body.replace(old, new) + text[e:]
     return edit
 
 
@@ -401,29 +405,6 @@ def test_schmitt_thresholds_exchanged(libaudit_results, tmp_path):
 
 
 # ---- each tolerance just past (fails) and just inside (passes), on each side ----
-def _table_setter(cell, pin, table, i, j, group="timing", **attrs):
-    def edit(text, value):
-        span = E.arc(text, cell, pin, group, **attrs)
-        return E.scale_entry(text, E.table(text, span, table), i, j, value=value)
-    return edit
-
-
-def _attr_setter(cell, pin, attr):
-    def edit(text, value):
-        return E.set_attr(text, E.pin(text, cell, pin), attr, f"{value:.7g}")
-    return edit
-
-
-def _leak_setter(cell, when):
-    def edit(text, value):
-        s, e = E.cell(text, cell)
-        body = text[s:e]
-        old = next(ln for ln in body.splitlines() if f'when : "{when}"' in ln and "leakage_power" in ln)
-        new = old.split("value :")[0] + f"value : {value:.7g};" + old.split(";", 2)[-1]
-        return text[:s] + body.replace(old, new) + text[e:]
-    return edit
-
-
 def _vih_setter(text, value):
     s = text.index("input_voltage (drvhv_schmitt_1_A)")
     e = text.index("}", s)
@@ -432,18 +413,18 @@ def _vih_setter(text, value):
 
 # (kind, corner, cell, entry, where in the item, setter(text, value))
 EDGES = [
-    ("delay", TT, "drvhv_inv_1", "cell_rise", "A->Y [3][3]", _table_setter("drvhv_inv_1", "Y", "cell_rise", 3, 3,
-                                                                           related_pin="A")),
+    ("delay", TT, "drvhv_inv_1", "cell_rise", "A->Y [3][3]", _table_edit("drvhv_inv_1", "Y", "cell_rise", 3, 3,
+                                                                         related_pin="A")),
     ("transition", TT, "drvhv_nand2_1", "fall_transition", "A->Y [6][6]",
-     _table_setter("drvhv_nand2_1", "Y", "fall_transition", 6, 6, related_pin="A")),
+     _table_edit("drvhv_nand2_1", "Y", "fall_transition", 6, 6, related_pin="A")),
     ("energy", TT, "drvhv_inv_1", "rise_power", "A->Y [6][6]",
-     _table_setter("drvhv_inv_1", "Y", "rise_power", 6, 6, group="internal_power", related_pin="A")),
-    ("capacitance", TT, "drvhv_nand2_1", "capacitance", "B rising", _attr_setter("drvhv_nand2_1", "B", "capacitance")),
-    ("leakage", TT, "drvhv_nor2_1", "leakage_power", 'when "!A & !B"', _leak_setter("drvhv_nor2_1", "!A & !B")),
+     _table_edit("drvhv_inv_1", "Y", "rise_power", 6, 6, group="internal_power", related_pin="A")),
+    ("capacitance", TT, "drvhv_nand2_1", "capacitance", "B rising", _pin_attr_edit("drvhv_nand2_1", "B", "capacitance")),
+    ("leakage", TT, "drvhv_nor2_1", "leakage_power", 'when "!A & !B"', _leak_edit("drvhv_nor2_1", "!A & !B")),
     ("voltage", TT, "drvhv_schmitt_1", "vih", "", _vih_setter),
-    ("limit", TT, "drvhv_einvp_1", "max_transition", "", _attr_setter("drvhv_einvp_1", "Z", "max_transition")),
+    ("limit", TT, "drvhv_einvp_1", "max_transition", "", _pin_attr_edit("drvhv_einvp_1", "Z", "max_transition")),
     ("constraint", TT, "drvhv_dfrtp_1", "rise_constraint", "D setup_rising [1][1]",
-     _table_setter("drvhv_dfrtp_1", "D", "rise_constraint", 1, 1, related_pin="CLK", timing_type="setup_rising")),
+     _table_edit("drvhv_dfrtp_1", "D", "rise_constraint", 1, 1, related_pin="CLK", timing_type="setup_rising")),
 ]
 
 
@@ -464,7 +445,7 @@ def test_tolerance_edges(case, side, libaudit_results, tmp_path):
              "voltage": t.get("abs", 0), "constraint": t.get("abs", 0)}[kind]
     assert limit > 0
     for factor, ok in ((1.02, False), (0.98, True)):
-        text = setter(lib_text(corner), it.sim + side * factor * limit)
+        text = setter(lib_text(corner), value=it.sim + side * factor * limit)
         r = run_copy(text, corner, [cell], memo, tmp_path, f"f{factor}")
         got = item(r, cell, entry, where)
         assert judge.verdict(got, TOL) is ok, (factor, got.lib, got.sim, limit)

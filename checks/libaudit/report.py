@@ -18,9 +18,15 @@ TITLE = "# Independent Liberty audit"
 
 
 def listed_misses(path=None) -> set[str]:
-    """'<file name> <item key>' of every audit row on the unmet list."""
-    rows = unmet.load(path or unmet.UNMET_YAML)
-    return {" ".join(str(r["figure"])[len(PREFIX):].split()) for r in rows if str(r["figure"]).startswith(PREFIX)}
+    """'<file name> <item key>' of every audit row on the unmet list; a row whose entries share
+    one file and one cause names them all: `liberty audit: <file> <key>; <key>; ...`."""
+    out = set()
+    for r in unmet.load(path or unmet.UNMET_YAML):
+        fig = " ".join(str(r["figure"]).split())
+        if fig.startswith(PREFIX):
+            name, keys = fig[len(PREFIX):].split(" ", 1)
+            out |= {f"{name} {k.strip()}" for k in keys.split("; ")}
+    return out
 
 
 def _name(r, item):

@@ -89,13 +89,7 @@ class Arc(Copy):
         t_r = comb.T1 + self.ramp / 2
         deck.add(f"VIN_{tag} a_{tag} 0 " + spice.pwl(0.0, [(t_r, vs[b.supply[self.pin]], self.ramp),
                                                         (t_r + self.half(scale), 0.0, self.ramp)]))
-        conn, _ = comb.power(deck, tag, b.cg, vs)
-        for p, lvl in self.st.items():
-            deck.add(f"VS_{tag}_{p} s_{tag}_{p} 0 {vs[b.supply[p]] * lvl:g}")
-            conn[p] = f"s_{tag}_{p}"
-        conn[self.pin] = f"a_{tag}"
-        b.outputs(conn, tag, self.out)
-        deck.inst(b.net, tag, {p: n for p, n in conn.items() if p in b.net.ports})
+        b.place(deck, tag, self.st, {self.pin: f"a_{tag}"}, self.out)
         deck.add(f"CL_{tag} y_{tag} 0 {self.load * 1e-12:.6g}")
         deck.save(f"v(a_{tag})", f"v(y_{tag})")
 
@@ -147,13 +141,7 @@ class Tri(Copy):
         t_on = comb.T1 + self.ramp / 2
         deck.add(f"VEN_{tag} e_{tag} 0 " + spice.pwl(v_off, [(t_on, v_on, self.ramp),
                                                            (t_on + self.half(scale), v_off, self.ramp)]))
-        conn, _ = comb.power(deck, tag, b.cg, vs)
-        for p, lvl in self.st.items():
-            deck.add(f"VS_{tag}_{p} s_{tag}_{p} 0 {vs[b.supply[p]] * lvl:g}")
-            conn[p] = f"s_{tag}_{p}"
-        conn[self.en] = f"e_{tag}"
-        b.outputs(conn, tag, self.out)
-        deck.inst(b.net, tag, {p: n for p, n in conn.items() if p in b.net.ports})
+        b.place(deck, tag, self.st, {self.en: f"e_{tag}"}, self.out)
         deck.add(f"RPULL_{tag} y_{tag} p_{tag} {R_PULL:g}")
         deck.add(f"VPULL_{tag} p_{tag} 0 {v_out * (1 - self.level):g}")
         deck.add(f"CL_{tag} y_{tag} 0 {self.load * 1e-12:.6g}")
@@ -288,6 +276,17 @@ class Bench:
         self.out_sup = {o: s for o, _, _, s in self.outs}
         self.vs = ctx.corner["supplies"]
         self.copies = {}
+
+    def place(self, deck, tag, st, driven, out):
+        """One copy: its own supply sources, the inputs of `st` held at their levels, the
+        `driven` {pin: node} inputs on their sources' nodes, output `out` on y_<tag>."""
+        conn, _ = comb.power(deck, tag, self.cg, self.vs)
+        for p, lvl in st.items():
+            deck.add(f"VS_{tag}_{p} s_{tag}_{p} 0 {self.vs[self.supply[p]] * lvl:g}")
+            conn[p] = f"s_{tag}_{p}"
+        conn.update(driven)
+        self.outputs(conn, tag, out)
+        deck.inst(self.net, tag, {p: n for p, n in conn.items() if p in self.net.ports})
 
     def outputs(self, conn, tag, out):
         for o, *_ in self.outs:         # the copy's output y_<tag>, any other left open

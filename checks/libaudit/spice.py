@@ -45,7 +45,7 @@ class Ctx:
     waves; a copy whose damage changes a deck simulates it afresh)."""
 
     def __init__(self, lib, corner, th, workdir: Path, memo: dict | None = None):
-        self.lib, self.corner, self.th, self.workdir = lib, corner, th, Path(workdir)
+        self.lib, self.corner, self.th, self.workdir = lib, corner, th, Path(workdir).resolve()
         self.memo = memo if memo is not None else {}
         self._nets, self._lock = {}, threading.Lock()
         self._cell_locks = {}

@@ -776,7 +776,17 @@ exchanged, a non-unate default group given its best state, one entry wrong in th
 one wrong pin among right ones, a function or three_state string turned over, vil and vih
 exchanged; each tolerance just past (fails) and just inside (passes) on each side; an empty,
 truncated or garbled file, an unknown cell, ngspice missing, crashing or writing nothing (exit 2).
-@AUDIT_FIGURES@
+Run at c267ace (`python -m checks.libaudit` on all 13 files, 8 cells side by side, on an 8-core
+machine): tt_025C_3v30 and ss_100C_3v30 1472 entries each (20 cells, 236 decks, 214 s and 232 s),
+tt_025C_3v30_lv1v80 57 (3 s); the largest deviations at the CI files, as a share of their
+tolerance: delay 0.39, transition 0.70, energy 0.20, capacitance 0.17, leakage 0.03, constraints
+0.50 (5 ps of 20), vil/vih 0.15, limits 0.70. Past tolerance, all listed on the unmet list:
+dfrtp_1 and sdfrtp_1 RESET_B -> Q fall_power at [6][6] in tt and ss (the characterisation's clear
+bench opens its energy window while the capture before it is still charging Q at 0.16 pF: 0.955
+vs 0.794 pJ at tt); at the make-only corners 18 transitions at [0][0] at ff and 5 V (the
+characterisation's 20 ps step on 30-45 ps edges: 11-17 % high) and dfstp_1's CLK
+min_pulse_width_low at ss 5 V (0.1256 ns in the file, 0.369 ns by the audit; the other corners'
+trend says the file is wrong). Its cost in CI: reports/ci-times.md.
 
 **Comparison with the kit.** `make compare` (`python -m checks.kit_compare`) writes
 `reports/kit_compare.md`: per cell, area, worst delay (largest cell_rise/cell_fall over every arc,
