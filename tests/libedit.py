@@ -39,8 +39,11 @@ def cell(text, name):
 
 
 def pin(text, cname, pname):
+    """The cell's own pin group (not the one of a scan flop's test_cell)."""
     s, e = cell(text, cname)
-    (ps, pe), = groups(text, s, e, rf"\bpin \({re.escape(pname)}\)")
+    inner = groups(text, s, e, r"\btest_cell \(\)")
+    (ps, pe), = [g for g in groups(text, s, e, rf"\bpin \({re.escape(pname)}\)")
+                 if not any(a <= g[0] < b for a, b in inner)]
     return ps, pe
 
 

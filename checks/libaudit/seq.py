@@ -507,14 +507,17 @@ def run_search(c, net, s, name, tmax):
     safe end (the range's top, which must pass: each capture copy's reference delay), then the
     file's value + and - HINT (only where to look first: every bound is a verdict of the
     audit's own), then halving until the bracket is at most RES wide, the hint's side or the
-    rest of the range. Returns the smallest passing parameter (ns); a search that fails at its
+    rest of the range; every point on one grid of RES, so the result does not depend on the hint. Returns the smallest passing parameter (ns); a search that fails at its
     safe end, or whose failing bound is still the range's bottom, is a Fail."""
     deck = spice.Deck(f"{c.cell}.{name}")
     vdd = c.vs[dict((a, sup) for a, _, sup in c.q)[c.main]]
     th_in, th_out = c.ctx.th["in"], c.ctx.th["out"]
     lo_r, hi_r = s.rng
-    x1 = min(max(s.guess + HINT, lo_r + RES), hi_r - RES)
-    x2 = min(max(s.guess - HINT, lo_r + RES), x1 - RES)
+    # every point tried lies on one grid of RES from the range's bottom, so the result (the
+    # smallest passing grid point) does not depend on the hint
+    grid = lambda x: lo_r + round((x - lo_r) / RES) * RES   # noqa: E731
+    x1 = grid(min(max(s.guess + HINT, lo_r + RES), hi_r - RES))
+    x2 = grid(min(max(s.guess - HINT, lo_r + RES), x1 - RES))
     td, tstop = s.T - 0.5e-9, s.tstop
     deck.add(f".param px={hi_r:.9e}")
     n = len(s.copies)
@@ -554,7 +557,7 @@ def run_search(c, net, s, name, tmax):
             "if sr eq 0", "if tran1.okall eq 0", "let go = 0", "end", "end",
             "let sr = sr + 1",
             # the next point: the hint's upper side, then its lower side while the upper passed
-            "let x = (lo + hi) / 2", "if sr eq 1", f"let x = {x1:.9e}", "end",
+            f"let x = lo + floor((hi - lo) / {2 * RES:.9e} + 1e-6) * {RES:.9e}", "if sr eq 1", f"let x = {x1:.9e}", "end",
             f"if (sr eq 2) and (hi eq {x1:.9e})", f"let x = {x2:.9e}", "end",
             f"if ((hi - lo) le {RES * 1.001:.9e}) or (sr ge {MAX_ROUNDS})", "let go = 0", "end",
             "destroy all", "end", "echo SEARCH END"]
