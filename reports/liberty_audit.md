@@ -148,9 +148,9 @@ Past tolerance: none.
 
 ## drvhv__ss_100C_3v30.lib
 
-- run: commit c267ace with uncommitted changes; command `python -m checks.libaudit lib/drvhv__tt_025C_3v30.lib lib/drvhv__ss_100C_3v30.lib lib/drvhv__tt_025C_3v30_lv1v80.lib lib/drvhv__ff_n40C_3v30.lib lib/drvhv__ff_n40C_3v30_lv1v80.lib lib/drvhv__ff_n40C_5v00.lib lib/drvhv__ff_n40C_5v00_lv1v80.lib lib/drvhv__ss_100C_3v30_lv1v62.lib lib/drvhv__ss_100C_3v30_lv1v80.lib lib/drvhv__ss_100C_5v00.lib lib/drvhv__ss_100C_5v00_lv1v62.lib lib/drvhv__tt_025C_5v00.lib lib/drvhv__tt_025C_5v00_lv1v80.lib --report reports/liberty_audit.md`; 2026-12-18
+- run: commit 366901f; command `python -m checks.libaudit lib/drvhv__tt_025C_3v30.lib lib/drvhv__ss_100C_3v30.lib lib/drvhv__tt_025C_3v30_lv1v80.lib --report reports/liberty_audit.md`; 2026-12-18
 - corner read from the file: models `ss`, 100 C, VPWR 3.3 V, VGND 0 V, VPB 3.3 V, VNB 0 V
-- 20 cells (drvhv_inv_1, drvhv_buf_2, drvhv_nand2_1, drvhv_nor2_1, drvhv_aoi21_1, drvhv_oai21_1, drvhv_mux2_1, drvhv_xor2_1, drvhv_fa_1, drvhv_dfrtp_1, drvhv_dfstp_1, drvhv_sdfrtp_1, drvhv_dlxtp_1, drvhv_dlxtn_1, drvhv_einvp_1, drvhv_ebufn_2, drvhv_schmitt_1, drvhv_tiehi, drvhv_tielo, drvhv_clkbuf_4), 1472 entries, 236 ngspice decks, 232 s; listed cells not in this file: 2
+- 20 cells (drvhv_inv_1, drvhv_buf_2, drvhv_nand2_1, drvhv_nor2_1, drvhv_aoi21_1, drvhv_oai21_1, drvhv_mux2_1, drvhv_xor2_1, drvhv_fa_1, drvhv_dfrtp_1, drvhv_dfstp_1, drvhv_sdfrtp_1, drvhv_dlxtp_1, drvhv_dlxtn_1, drvhv_einvp_1, drvhv_ebufn_2, drvhv_schmitt_1, drvhv_tiehi, drvhv_tielo, drvhv_clkbuf_4), 1472 entries, 236 ngspice decks, 200 s; listed cells not in this file: 2
 
 | entry type | judged as | compared | largest deviation | of its tolerance | at | past tolerance |
 |---|---|---|---|---|---|---|
@@ -161,14 +161,14 @@ Past tolerance: none.
 | clear | equal | 2 | equal | - | drvhv_sdfrtp_1 Q ("IQ") over RESET_B: IQ written to the opposite of what it forces first, CLK idle | 0 |
 | data_in | equal | 2 | equal | - | drvhv_dlxtp_1 Q ("IQ") over GATE/D: the enable at each level, IQ written the other way first (a closed latch holds it) | 0 |
 | fall_capacitance | capacitance | 1 | 2.733e-06 pF | 0.01 | drvhv_einvp_1 TE | 0 |
-| fall_constraint | constraint | 42 | 0.01 ns | 0.50 | drvhv_dfstp_1 D setup_rising [1][1] | 0 |
+| fall_constraint | constraint | 42 | 0.0091 ns | 0.46 | drvhv_dfstp_1 D setup_rising [1][1] | 0 |
 | fall_power | energy | 159 | 0.3403 pJ | 5.45 | drvhv_sdfrtp_1 RESET_B->Q clear [6][6] | 2 |
 | fall_transition | transition | 168 | 0.002799 ns | 0.45 | drvhv_dfrtp_1 RESET_B->Q clear [0][0] | 0 |
 | function | equal | 16 | equal | - | drvhv_xor2_1 Y over A/B | 0 |
 | leakage_power | leakage | 116 | 0.002542 nW | 0.02 | drvhv_dfstp_1 when "!CLK & !D & !SET_B" VPWR | 0 |
 | max_transition | limit | 21 | 0.2101 ns | 0.70 | drvhv_xor2_1 Y: largest output transition at max_capacitance 0.133 pF (A->Y; input 0.05 and 3.2 ns) | 0 |
-| min_pulse_width_high | constraint | 4 | 0.005 ns | 0.25 | drvhv_dfstp_1 CLK | 0 |
-| min_pulse_width_low | constraint | 7 | 0.005 ns | 0.25 | drvhv_dfrtp_1 RESET_B | 0 |
+| min_pulse_width_high | constraint | 4 | 0.0044 ns | 0.22 | drvhv_dfstp_1 CLK | 0 |
+| min_pulse_width_low | constraint | 7 | 0.0031 ns | 0.16 | drvhv_sdfrtp_1 CLK | 0 |
 | next_state | equal | 3 | equal | - | drvhv_sdfrtp_1 Q ("IQ") over D/SCD/SCE: one rising edge of CLK, IQ written the other way first | 0 |
 | preset | equal | 1 | equal | - | drvhv_dfstp_1 Q ("IQ") over SET_B: IQ written to the opposite of what it forces first, CLK idle | 0 |
 | rise_capacitance | capacitance | 1 | 3.64e-06 pF | 0.02 | drvhv_einvp_1 TE | 0 |
@@ -304,9 +304,9 @@ Past tolerance: none.
 
 ## drvhv__tt_025C_3v30.lib
 
-- run: commit c267ace with uncommitted changes; command `python -m checks.libaudit lib/drvhv__tt_025C_3v30.lib lib/drvhv__ss_100C_3v30.lib lib/drvhv__tt_025C_3v30_lv1v80.lib lib/drvhv__ff_n40C_3v30.lib lib/drvhv__ff_n40C_3v30_lv1v80.lib lib/drvhv__ff_n40C_5v00.lib lib/drvhv__ff_n40C_5v00_lv1v80.lib lib/drvhv__ss_100C_3v30_lv1v62.lib lib/drvhv__ss_100C_3v30_lv1v80.lib lib/drvhv__ss_100C_5v00.lib lib/drvhv__ss_100C_5v00_lv1v62.lib lib/drvhv__tt_025C_5v00.lib lib/drvhv__tt_025C_5v00_lv1v80.lib --report reports/liberty_audit.md`; 2026-12-18
+- run: commit 366901f; command `python -m checks.libaudit lib/drvhv__tt_025C_3v30.lib lib/drvhv__ss_100C_3v30.lib lib/drvhv__tt_025C_3v30_lv1v80.lib --report reports/liberty_audit.md`; 2026-12-18
 - corner read from the file: models `tt`, 25 C, VPWR 3.3 V, VGND 0 V, VPB 3.3 V, VNB 0 V
-- 20 cells (drvhv_inv_1, drvhv_buf_2, drvhv_nand2_1, drvhv_nor2_1, drvhv_aoi21_1, drvhv_oai21_1, drvhv_mux2_1, drvhv_xor2_1, drvhv_fa_1, drvhv_dfrtp_1, drvhv_dfstp_1, drvhv_sdfrtp_1, drvhv_dlxtp_1, drvhv_dlxtn_1, drvhv_einvp_1, drvhv_ebufn_2, drvhv_schmitt_1, drvhv_tiehi, drvhv_tielo, drvhv_clkbuf_4), 1472 entries, 236 ngspice decks, 214 s; listed cells not in this file: 2
+- 20 cells (drvhv_inv_1, drvhv_buf_2, drvhv_nand2_1, drvhv_nor2_1, drvhv_aoi21_1, drvhv_oai21_1, drvhv_mux2_1, drvhv_xor2_1, drvhv_fa_1, drvhv_dfrtp_1, drvhv_dfstp_1, drvhv_sdfrtp_1, drvhv_dlxtp_1, drvhv_dlxtn_1, drvhv_einvp_1, drvhv_ebufn_2, drvhv_schmitt_1, drvhv_tiehi, drvhv_tielo, drvhv_clkbuf_4), 1472 entries, 236 ngspice decks, 190 s; listed cells not in this file: 2
 
 | entry type | judged as | compared | largest deviation | of its tolerance | at | past tolerance |
 |---|---|---|---|---|---|---|
@@ -317,18 +317,18 @@ Past tolerance: none.
 | clear | equal | 2 | equal | - | drvhv_sdfrtp_1 Q ("IQ") over RESET_B: IQ written to the opposite of what it forces first, CLK idle | 0 |
 | data_in | equal | 2 | equal | - | drvhv_dlxtp_1 Q ("IQ") over GATE/D: the enable at each level, IQ written the other way first (a closed latch holds it) | 0 |
 | fall_capacitance | capacitance | 1 | 2.948e-06 pF | 0.01 | drvhv_einvp_1 TE | 0 |
-| fall_constraint | constraint | 42 | 0.005 ns | 0.25 | drvhv_dlxtp_1 D setup_falling [0][0] | 0 |
+| fall_constraint | constraint | 42 | 0.0078 ns | 0.39 | drvhv_sdfrtp_1 SCE setup_rising [1][1] (worst of D=0 SCD=1, D=1 SCD=0) | 0 |
 | fall_power | energy | 159 | 0.163 pJ | 2.44 | drvhv_sdfrtp_1 RESET_B->Q clear [6][6] | 2 |
 | fall_transition | transition | 168 | 0.003396 ns | 0.62 | drvhv_sdfrtp_1 CLK->Q rising_edge [0][0] | 0 |
 | function | equal | 16 | equal | - | drvhv_xor2_1 Y over A/B | 0 |
 | leakage_power | leakage | 116 | 0.000726 nW | 0.03 | drvhv_dfstp_1 when "!CLK & !D & !SET_B" VPWR | 0 |
 | max_transition | limit | 21 | 0.007282 ns | 0.02 | drvhv_ebufn_2 Z: largest output transition at max_capacitance 0.3009 pF (A->Z, TE_B->Z enable; input 0.05 and 3.2 ns) | 0 |
 | min_pulse_width_high | constraint | 4 | 0.005 ns | 0.25 | drvhv_dlxtp_1 GATE | 0 |
-| min_pulse_width_low | constraint | 7 | 0.005 ns | 0.25 | drvhv_sdfrtp_1 CLK | 0 |
+| min_pulse_width_low | constraint | 7 | 0.0037 ns | 0.19 | drvhv_dfrtp_1 RESET_B | 0 |
 | next_state | equal | 3 | equal | - | drvhv_sdfrtp_1 Q ("IQ") over D/SCD/SCE: one rising edge of CLK, IQ written the other way first | 0 |
 | preset | equal | 1 | equal | - | drvhv_dfstp_1 Q ("IQ") over SET_B: IQ written to the opposite of what it forces first, CLK idle | 0 |
 | rise_capacitance | capacitance | 1 | 2.151e-06 pF | 0.01 | drvhv_einvp_1 TE | 0 |
-| rise_constraint | constraint | 60 | 0.005 ns | 0.25 | drvhv_sdfrtp_1 SCD hold_rising [2][2] (worst of D=0 SCE=1, D=1 SCE=1) | 0 |
+| rise_constraint | constraint | 60 | 0.00688 ns | 0.34 | drvhv_dlxtp_1 D setup_falling [1][1] | 0 |
 | rise_power | energy | 156 | 0.0002493 pJ | 0.20 | drvhv_fa_1 CIN->COUT [0][0] | 0 |
 | rise_transition | transition | 165 | 0.003741 ns | 0.70 | drvhv_buf_2 A->X [0][0] | 0 |
 | three_state | equal | 2 | equal | - | drvhv_einvp_1 Z over A/TE (Z released, D driven) | 0 |
@@ -345,7 +345,7 @@ Past tolerance: 2 (each must be a row of reports/unmet.yaml, or the run fails):
 
 ## drvhv__tt_025C_3v30_lv1v80.lib
 
-- run: commit c267ace with uncommitted changes; command `python -m checks.libaudit lib/drvhv__tt_025C_3v30.lib lib/drvhv__ss_100C_3v30.lib lib/drvhv__tt_025C_3v30_lv1v80.lib lib/drvhv__ff_n40C_3v30.lib lib/drvhv__ff_n40C_3v30_lv1v80.lib lib/drvhv__ff_n40C_5v00.lib lib/drvhv__ff_n40C_5v00_lv1v80.lib lib/drvhv__ss_100C_3v30_lv1v62.lib lib/drvhv__ss_100C_3v30_lv1v80.lib lib/drvhv__ss_100C_5v00.lib lib/drvhv__ss_100C_5v00_lv1v62.lib lib/drvhv__tt_025C_5v00.lib lib/drvhv__tt_025C_5v00_lv1v80.lib --report reports/liberty_audit.md`; 2026-12-18
+- run: commit 366901f; command `python -m checks.libaudit lib/drvhv__tt_025C_3v30.lib lib/drvhv__ss_100C_3v30.lib lib/drvhv__tt_025C_3v30_lv1v80.lib --report reports/liberty_audit.md`; 2026-12-18
 - corner read from the file: models `tt`, 25 C, VPWR 3.3 V, LVPWR 1.8 V, VGND 0 V, VPB 3.3 V, VNB 0 V
 - 2 cells (drvhv_lsup_1, drvhv_lsdn_1), 57 entries, 10 ngspice decks, 3 s; listed cells not in this file: 20
 
