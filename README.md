@@ -776,9 +776,9 @@ exchanged, a non-unate default group given its best state, one entry wrong in th
 one wrong pin among right ones, a function or three_state string turned over, vil and vih
 exchanged; each tolerance just past (fails) and just inside (passes) on each side; an empty,
 truncated or garbled file, an unknown cell, ngspice missing, crashing or writing nothing (exit 2).
-Run at c267ace (`python -m checks.libaudit` on all 13 files, 8 cells side by side, on an 8-core
-machine): tt_025C_3v30 and ss_100C_3v30 1472 entries each (20 cells, 236 decks, 214 s and 232 s),
-tt_025C_3v30_lv1v80 57 (3 s); the largest deviations at the CI files, as a share of their
+Run on an 8-core machine, 8 cells side by side (`python -m checks.libaudit`): the ten make-only
+files at c267ace, CI's three again at 366901f (the searches on one 5 ps grid): tt_025C_3v30 and
+ss_100C_3v30 1472 entries each (20 cells, 236 decks, 190 s and 200 s), tt_025C_3v30_lv1v80 57 (3 s); the largest deviations at the CI files, as a share of their
 tolerance: delay 0.39, transition 0.70, energy 0.20, capacitance 0.17, leakage 0.03, constraints
 0.50 (5 ps of 20), vil/vih 0.15, limits 0.70. Past tolerance, all listed on the unmet list:
 dfrtp_1 and sdfrtp_1 RESET_B -> Q fall_power at [6][6] in tt and ss (the characterisation's clear

@@ -15,6 +15,15 @@ test module, so every pytest second is in a named row. Targets (issue 26): cold 
 min cold and <= 8 min warm). Before issue 14 (tool processes 2 at a time on any machine): cold
 55 m 17 s on 2 cores, 29.5 min on 8; warm 22 m 37 s on 8.
 
+
+**The independent Liberty audit's cost** (checks/libaudit on CI's three files: tt_025C_3v30 and
+ss_100C_3v30, 20 cells and 1472 entries each, and tt_025C_3v30_lv1v80, 2 cells and 57 entries; every
+table kind at 3 points, every constraint over its data patterns; 482 ngspice decks, cold: the audit
+simulates afresh each run). 8 cores: 393 s wall, 18.0 min CPU (`python -m checks.libaudit` on the
+three files with 8 cells side by side, at 366901f). 2 cores: 625 s, the `Liberty audit`
+stage of `pytest tests/test_07d_liberty_audit.py` under `taskset -c 6,7` at 336572c (a warm CI run on
+the other six cores). In `make test` it is one more stage beside the others.
+
 ## 2 cores, cold cache (2026-12-17, 5357e89)
 
 A clean clone of 5357e89, `taskset -c 6,7 ./.ci/run`, HOME a new empty folder (so the cache under it empty), the
