@@ -99,10 +99,10 @@ not met goes here, not into a skipped or loosened test.
 | liberty audit: drvhv__ss_100C_3v30.lib drvhv_dfrtp_1 fall_power RESET_B->Q clear [6][6] | within 10 % + 1 fJ of the audit's own simulation (checks/libaudit/tolerances.yaml) | file 1.09 pJ, audit 0.751 pJ. The characterisation's clear bench captures Q = 1 at 4 ns and opens the RESET_B energy window at 7 ns; at 0.16 pF Q is still ~0.3 V below VPWR at 7 ns, so the window holds ~0.16 pJ of the capture's own charging (every slew row jumps by ~0.16 pJ between the last two loads). The audit's bench with that timeline gives the file's value; capturing earlier gives its own. Needs the clear bench (sequential.flop_benches, and its Q_N and preset variants) to capture earlier or to check that Q and the supply have settled when the window opens, then the files regenerated | python -m checks.libaudit lib/drvhv__ss_100C_3v30.lib (tests/test_07d_liberty_audit.py, make liberty-audit -> reports/liberty_audit.md) | #28 |
 | liberty audit: drvhv__tt_025C_3v30.lib drvhv_sdfrtp_1 fall_power RESET_B->Q clear [6][6] | within 10 % + 1 fJ of the audit's own simulation (checks/libaudit/tolerances.yaml) | file 0.821 pJ, audit 0.658 pJ. The characterisation's clear bench captures Q = 1 at 4 ns and opens the RESET_B energy window at 7 ns; at 0.16 pF Q is still ~0.3 V below VPWR at 7 ns, so the window holds ~0.16 pJ of the capture's own charging (every slew row jumps by ~0.16 pJ between the last two loads). The audit's bench with that timeline gives the file's value; capturing earlier gives its own. Needs the clear bench (sequential.flop_benches, and its Q_N and preset variants) to capture earlier or to check that Q and the supply have settled when the window opens, then the files regenerated | python -m checks.libaudit lib/drvhv__tt_025C_3v30.lib (tests/test_07d_liberty_audit.py, make liberty-audit -> reports/liberty_audit.md) | #28 |
 | liberty audit: drvhv__ss_100C_3v30.lib drvhv_sdfrtp_1 fall_power RESET_B->Q clear [6][6] | within 10 % + 1 fJ of the audit's own simulation (checks/libaudit/tolerances.yaml) | file 0.9546 pJ, audit 0.614 pJ. The characterisation's clear bench captures Q = 1 at 4 ns and opens the RESET_B energy window at 7 ns; at 0.16 pF Q is still ~0.3 V below VPWR at 7 ns, so the window holds ~0.16 pJ of the capture's own charging (every slew row jumps by ~0.16 pJ between the last two loads). The audit's bench with that timeline gives the file's value; capturing earlier gives its own. Needs the clear bench (sequential.flop_benches, and its Q_N and preset variants) to capture earlier or to check that Q and the supply have settled when the window opens, then the files regenerated | python -m checks.libaudit lib/drvhv__ss_100C_3v30.lib (tests/test_07d_liberty_audit.py, make liberty-audit -> reports/liberty_audit.md) | #28 |
-| liberty audit: drvhv__ff_n40C_3v30.lib drvhv_dfrtp_1 fall_transition RESET_B->Q clear [0][0] | within the audit's tolerance (checks/libaudit/tolerances.yaml) | file 0.04272 ns, audit 0.03859 ns (10.7 % high): the characterisation's 20 ps time step on output edges of 30-45 ps: its [0][0] transitions come out 10-16 % above the audit's (2-4 ps steps; at tt/ss 3.3 V the same gap is 3-7 %, inside the 10 % tolerance). Needs a finer step (or ngspice's step tied to the input ramp) in the characterisation's arc benches at the smallest input transition | make corners (python -m checks.libaudit lib/drvhv__ff_n40C_3v30.lib) -> reports/liberty_audit.md | #28 |
-| liberty audit: drvhv__ff_n40C_5v00.lib drvhv_inv_1 rise_transition A->Y [0][0]; drvhv_buf_2 rise_transition A->X [0][0]; drvhv_buf_2 fall_transition A->X [0][0]; drvhv_mux2_1 rise_transition S->X [0][0]; drvhv_mux2_1 rise_transition S->X when "!A0 & A1" [0][0]; drvhv_mux2_1 rise_transition S->X when "A0 & !A1" [0][0]; drvhv_dfrtp_1 rise_transition CLK->Q rising_edge [0][0]; drvhv_dfrtp_1 fall_transition CLK->Q rising_edge [0][0]; drvhv_dfrtp_1 fall_transition RESET_B->Q clear [0][0]; drvhv_dfstp_1 rise_transition CLK->Q rising_edge [0][0]; drvhv_dfstp_1 rise_transition SET_B->Q preset [0][0]; drvhv_sdfrtp_1 rise_transition CLK->Q rising_edge [0][0]; drvhv_sdfrtp_1 fall_transition CLK->Q rising_edge [0][0]; drvhv_schmitt_1 rise_transition A->X [0][0] | within the audit's tolerance (checks/libaudit/tolerances.yaml) | 14 transitions at [0][0] 11.9-17.0 % above the audit's (e.g. buf_2 fall 0.03757 vs 0.03247 ns, dfstp_1 CLK->Q rise 0.04112 vs 0.03515 ns): the characterisation's 20 ps time step on output edges of 30-45 ps: its [0][0] transitions come out 10-16 % above the audit's (2-4 ps steps; at tt/ss 3.3 V the same gap is 3-7 %, inside the 10 % tolerance). Needs a finer step (or ngspice's step tied to the input ramp) in the characterisation's arc benches at the smallest input transition | make corners (python -m checks.libaudit lib/drvhv__ff_n40C_5v00.lib) -> reports/liberty_audit.md | #28 |
-| liberty audit: drvhv__tt_025C_5v00.lib drvhv_buf_2 fall_transition A->X [0][0]; drvhv_dfrtp_1 fall_transition CLK->Q rising_edge [0][0]; drvhv_dfrtp_1 fall_transition RESET_B->Q clear [0][0] | within the audit's tolerance (checks/libaudit/tolerances.yaml) | 3 transitions at [0][0] 10.8-13.1 % above the audit's (buf_2 fall 0.04414 vs 0.03984 ns): the characterisation's 20 ps time step on output edges of 30-45 ps: its [0][0] transitions come out 10-16 % above the audit's (2-4 ps steps; at tt/ss 3.3 V the same gap is 3-7 %, inside the 10 % tolerance). Needs a finer step (or ngspice's step tied to the input ramp) in the characterisation's arc benches at the smallest input transition | make corners (python -m checks.libaudit lib/drvhv__tt_025C_5v00.lib) -> reports/liberty_audit.md | #28 |
-| liberty audit: drvhv__ss_100C_5v00.lib drvhv_dfstp_1 min_pulse_width_low CLK | within the audit's tolerance (checks/libaudit/tolerances.yaml) | file 0.1256 ns, audit 0.3693 ns. The file's value breaks the corners' trend (tt 5 V 0.3056, ff 5 V 0.255, ss 3.3 V 0.5531 ns) and lies one search step above the bottom of the characterisation's pulse search (0.12 ns), where the pulse is narrower than its own 0.167 ns edge ramps; not diagnosed further | make corners (python -m checks.libaudit lib/drvhv__ss_100C_5v00.lib) -> reports/liberty_audit.md | #28 |
+| liberty audit: drvhv__ff_n40C_3v30.lib drvhv_dfrtp_1 fall_transition RESET_B->Q clear [0][0] | within 10 % of the audit's own simulation (transition tolerance, checks/libaudit/tolerances.yaml) | file 0.04272 ns, audit 0.03859 ns (10.7 % high): the characterisation's 20 ps time step on output edges of 30-45 ps: its [0][0] transitions come out 10-16 % above the audit's (2-4 ps steps; at tt/ss 3.3 V the same gap is 3-7 %, inside the 10 % tolerance). Needs a finer step (or ngspice's step tied to the input ramp) in the characterisation's arc benches at the smallest input transition | make corners (python -m checks.libaudit lib/drvhv__ff_n40C_3v30.lib) -> reports/liberty_audit.md | #28 |
+| liberty audit: drvhv__ff_n40C_5v00.lib drvhv_inv_1 rise_transition A->Y [0][0]; drvhv_buf_2 rise_transition A->X [0][0]; drvhv_buf_2 fall_transition A->X [0][0]; drvhv_mux2_1 rise_transition S->X [0][0]; drvhv_mux2_1 rise_transition S->X when "!A0 & A1" [0][0]; drvhv_mux2_1 rise_transition S->X when "A0 & !A1" [0][0]; drvhv_dfrtp_1 rise_transition CLK->Q rising_edge [0][0]; drvhv_dfrtp_1 fall_transition CLK->Q rising_edge [0][0]; drvhv_dfrtp_1 fall_transition RESET_B->Q clear [0][0]; drvhv_dfstp_1 rise_transition CLK->Q rising_edge [0][0]; drvhv_dfstp_1 rise_transition SET_B->Q preset [0][0]; drvhv_sdfrtp_1 rise_transition CLK->Q rising_edge [0][0]; drvhv_sdfrtp_1 fall_transition CLK->Q rising_edge [0][0]; drvhv_schmitt_1 rise_transition A->X [0][0] | within 10 % of the audit's own simulation (transition tolerance, checks/libaudit/tolerances.yaml) | 14 transitions at [0][0] 11.9-17.0 % above the audit's (e.g. buf_2 fall 0.03757 vs 0.03247 ns, dfstp_1 CLK->Q rise 0.04112 vs 0.03515 ns): the characterisation's 20 ps time step on output edges of 30-45 ps: its [0][0] transitions come out 10-16 % above the audit's (2-4 ps steps; at tt/ss 3.3 V the same gap is 3-7 %, inside the 10 % tolerance). Needs a finer step (or ngspice's step tied to the input ramp) in the characterisation's arc benches at the smallest input transition | make corners (python -m checks.libaudit lib/drvhv__ff_n40C_5v00.lib) -> reports/liberty_audit.md | #28 |
+| liberty audit: drvhv__tt_025C_5v00.lib drvhv_buf_2 fall_transition A->X [0][0]; drvhv_dfrtp_1 fall_transition CLK->Q rising_edge [0][0]; drvhv_dfrtp_1 fall_transition RESET_B->Q clear [0][0] | within 10 % of the audit's own simulation (transition tolerance, checks/libaudit/tolerances.yaml) | 3 transitions at [0][0] 10.8-13.1 % above the audit's (buf_2 fall 0.04414 vs 0.03984 ns): the characterisation's 20 ps time step on output edges of 30-45 ps: its [0][0] transitions come out 10-16 % above the audit's (2-4 ps steps; at tt/ss 3.3 V the same gap is 3-7 %, inside the 10 % tolerance). Needs a finer step (or ngspice's step tied to the input ramp) in the characterisation's arc benches at the smallest input transition | make corners (python -m checks.libaudit lib/drvhv__tt_025C_5v00.lib) -> reports/liberty_audit.md | #28 |
+| liberty audit: drvhv__ss_100C_5v00.lib drvhv_dfstp_1 min_pulse_width_low CLK | within 0.020 ns of the audit's own simulation (constraint tolerance, checks/libaudit/tolerances.yaml) | file 0.1256 ns, audit 0.3693 ns. The file's value breaks the corners' trend (tt 5 V 0.3056, ff 5 V 0.255, ss 3.3 V 0.5531 ns) and lies one search step above the bottom of the characterisation's pulse search (0.12 ns), where the pulse is narrower than its own 0.167 ns edge ramps; not diagnosed further | make corners (python -m checks.libaudit lib/drvhv__ss_100C_5v00.lib) -> reports/liberty_audit.md | #28 |
 | Verilog per cell with power pins behind USE_POWER_PINS and a synthesis blackbox, in iverilog and Verilator | all cells compile in 2 simulators; the routed counter8 netlist runs in both, with and without the define | not built at 3211bb3: the routed netlist needs -DUSE_POWER_PINS for the level shifters' LVPWR (19 'LVPWR is not a port' errors in an outside simulator without it; issue 39) | design/DRVHV_SKY130A/*.v; tests/ | #39 |
 | make bundle (build/release/DRVHV_SKY130A-<commit>/ with gds, lef, cdl, lib, verilog, doc, platform, checksum manifest) | 1 command builds it; a test bundles 2 cells and checks the manifest; make release tags and bundles | not built at 3211bb3 (no bundle target; GDS only in build/ after make; issue 39) | Makefile, build/release/; tests/ | #39 |
 | KLayout layer properties file and Magic tech pointer in the release | 1 of each in the bundle; the cells open with the kit's colours | not built at 3211bb3 (issue 39) | build/release/ bundle | #39 |
