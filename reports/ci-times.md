@@ -268,52 +268,57 @@ Liberty before its regeneration (3.983 ns; 3.984 ns now, committed after this ru
 |   tests in test_14_core_budget.py | 0.0 | 0 |
 | **total (venv + build + pytest)** | 1718.0 (28 m 38 s) | |
 
-## 8 cores, warm cache (2026-12-17, bbfaddb)
+## 8 cores, warm cache (2026-12-18, ad6dc16)
+
+A clean clone of ad6dc16, `./.ci/run` on all 8 cores, HOME a new empty folder, the environment cut as above, DRIVEROWS_CACHE holding the characterisation cache (warm): 1401 passed (the 6 listed misses failed as reports/unmet.yaml says), tree clean, 37 m 31 s. The new `Liberty audit` stage (cold every run: it simulates afresh) took 954 s beside the others; its exit 1 marks the 4 entries past tolerance that reports/unmet.yaml lists, not a failed stage (its tests passed). The same run at bbfaddb, before the audit and the per-state benches: 17 m 46 s.
 
 | stage | seconds | exit |
 |---|---|---|
-| venv | 27.5 | 0 |
-| build | 49.9 | 0 |
-| pytest | 989.4 | 0 |
-|   collection | 1.9 | 0 |
-|   margin (cells + primitives) | 2.8 | 0 |
-|   XOR against the kit | 17.8 | 0 |
-|   block flow (ORFS synth..GDS) | 112.6 | 0 |
-|   tie/decap DC+AC tt+ss | 135.5 | 0 |
-|   gcd flow (ORFS synth..GDS) | 184.0 | 0 |
-|   lvs (cells + primitives) | 361.1 | 0 |
-|   drc (3 decks, all layouts) | 363.8 | 0 |
-|   function tt+ss (logic cells) | 376.3 | 0 |
-|   characterise tt_025C_3v30+ss_100C_3v30+tt_025C_3v30_lv1v80+ss_100C_3v30_lv1v80 (0 benches simulated, 3170 from cache) | 378.2 | 0 |
-|   block sign-off (DRC, taps, LVS, margin, GLS, STA) | 277.2 | 0 |
-|   gcd sign-off (DRC, taps, LVS, margin, GLS, STA) | 203.0 | 0 |
-|   tests in test_00_determinism.py | 7.7 | 0 |
-|   tests in test_00_imports.py | 0.8 | 0 |
-|   tests in test_00_jobs.py | 436.8 | 0 |
-|   tests in test_00_make_safety.py | 24.6 | 0 |
-|   tests in test_00_tools.py | 7.7 | 0 |
-|   tests in test_00_unmet.py | 0.9 | 0 |
-|   tests in test_01_rules.py | 10.3 | 0 |
-|   tests in test_02_row.py | 4.6 | 0 |
-|   tests in test_03_primitives.py | 0.8 | 0 |
-|   tests in test_04_cells.py | 44.4 | 0 |
-|   tests in test_05_cell_checks.py | 9.3 | 0 |
-|   tests in test_05b_check_inputs.py | 50.2 | 0 |
-|   tests in test_05c_xschem_netlists.py | 2.5 | 0 |
-|   tests in test_06_damage.py | 36.3 | 0 |
+| venv | 50.6 | 0 |
+| build | 83.2 | 0 |
+| pytest | 2117.4 | 0 |
+|   collection | 3.6 | 0 |
+|   margin (cells + primitives) | 5.1 | 0 |
+|   XOR against the kit | 36.4 | 0 |
+|   tie/decap DC+AC tt+ss | 173.7 | 0 |
+|   block flow (ORFS synth..GDS) | 160.9 | 0 |
+|   gcd flow (ORFS synth..GDS) | 273.0 | 0 |
+|   drc (3 decks, all layouts) | 498.0 | 0 |
+|   lvs (cells + primitives) | 529.9 | 0 |
+|   function tt+ss (logic cells) | 551.5 | 0 |
+|   characterise tt_025C_3v30+ss_100C_3v30+tt_025C_3v30_lv1v80+ss_100C_3v30_lv1v80 (0 benches simulated, 4258 from cache) | 573.4 | 0 |
+|   block sign-off (DRC, taps, LVS, margin, GLS, STA) | 407.1 | 0 |
+|   gcd sign-off (DRC, taps, LVS, margin, GLS, STA) | 337.8 | 0 |
+|   Liberty audit (tt_025C_3v30, ss_100C_3v30, tt_025C_3v30_lv1v80: 482 decks) | 953.7 | 1 |
+|   tests in test_00_determinism.py | 9.5 | 0 |
+|   tests in test_00_imports.py | 1.3 | 0 |
+|   tests in test_00_jobs.py | 942.8 | 0 |
+|   tests in test_00_make_safety.py | 39.6 | 0 |
+|   tests in test_00_tools.py | 11.2 | 0 |
+|   tests in test_00_unmet.py | 8.7 | 0 |
+|   tests in test_01_rules.py | 23.4 | 0 |
+|   tests in test_02_row.py | 11.3 | 0 |
+|   tests in test_03_primitives.py | 1.9 | 0 |
+|   tests in test_04_cells.py | 71.4 | 0 |
+|   tests in test_05_cell_checks.py | 18.4 | 0 |
+|   tests in test_05b_check_inputs.py | 80.0 | 0 |
+|   tests in test_05c_xschem_netlists.py | 3.9 | 0 |
+|   tests in test_06_damage.py | 53.9 | 0 |
 |   tests in test_06b_faults.py | 0.1 | 0 |
-|   tests in test_07_liberty.py | 71.2 | 0 |
-|   tests in test_07b_one_thread.py | 1.3 | 0 |
-|   tests in test_08_logic_cells.py | 54.3 | 0 |
-|   tests in test_08b_level_shifters.py | 1.0 | 0 |
-|   tests in test_08c_schmitt_and_tristate.py | 1.5 | 0 |
-|   tests in test_09_sequential.py | 10.6 | 0 |
-|   tests in test_09b_search_one_process.py | 6.9 | 0 |
-|   tests in test_10_block.py | 1.6 | 0 |
-|   tests in test_10b_block_gcd.py | 163.1 | 0 |
-|   tests in test_10c_synthesis_maps.py | 0.7 | 0 |
-|   tests in test_11_kit_xor.py | 25.5 | 0 |
-|   tests in test_12_kit_compare.py | 6.9 | 0 |
-|   tests in test_13_montecarlo.py | 2.7 | 0 |
+|   tests in test_07_liberty.py | 112.1 | 0 |
+|   tests in test_07b_one_thread.py | 1.9 | 0 |
+|   tests in test_07c_liberty_states.py | 17.7 | 0 |
+|   tests in test_07d_liberty_audit.py | 313.0 | 0 |
+|   tests in test_08_logic_cells.py | 63.9 | 0 |
+|   tests in test_08b_level_shifters.py | 1.4 | 0 |
+|   tests in test_08c_schmitt_and_tristate.py | 2.0 | 0 |
+|   tests in test_09_sequential.py | 11.4 | 0 |
+|   tests in test_09b_search_one_process.py | 8.9 | 0 |
+|   tests in test_10_block.py | 2.1 | 0 |
+|   tests in test_10b_block_gcd.py | 235.0 | 0 |
+|   tests in test_10c_synthesis_maps.py | 0.8 | 0 |
+|   tests in test_11_kit_xor.py | 43.4 | 0 |
+|   tests in test_12_kit_compare.py | 15.8 | 0 |
+|   tests in test_13_montecarlo.py | 5.0 | 0 |
 |   tests in test_14_core_budget.py | 0.0 | 0 |
-| **total (venv + build + pytest)** | 1066.8 (17 m 46 s) | |
+| **total (venv + build + pytest)** | 2251.2 (37 m 31 s) | |
