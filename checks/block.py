@@ -313,7 +313,7 @@ def write_report(res, path):
     write_atomic(path, "\n".join(lines) + "\n")
 
 
-# gcd before the third-release cells (issue 20: dfxtp_1, fa_1/ha_1 with the platform's adder
+# gcd before the third-release cells (dfxtp_1, fa_1/ha_1 with the platform's adder
 # map, clkbuf for CTS, mux4_1 ...), at ab5dc88 (reports/block_gcd.md then), at the same 20 ns clock
 GCD_BEFORE = {"commit": "ab5dc88", "area_um2": 15177.0, "logic_cells": 392}
 PHYSICAL = re.compile(r"^drvhv_(tap|fill_\d+|decap_\d+)$")
@@ -342,7 +342,7 @@ def report_figures(path):
 
 
 def gcd_comparison():
-    """Lines of reports/block.md: gcd's cell count and area before the issue-20 cells and now.
+    """Lines of reports/block.md: gcd's cell count and area before the third-release cells and now.
     reports/block_gcd.md missing or unreadable is a DriverowsError (never a dropped section)."""
     path = report_path("gcd")
     area, cells = report_figures(path)

@@ -70,7 +70,7 @@ PAIRS = {
     "nand3_1": "drvhv_nand3_1", "a21oi_1": "drvhv_aoi21_1", "o21ai_1": "drvhv_oai21_1",
     "mux2_1": "drvhv_mux2_1", "dfrtp_1": "drvhv_dfrtp_1", "dlxtp_1": "drvhv_dlxtp_1"}
 # the second and third releases' cells with an hvl counterpart of the same function and drive,
-# compared in a table and geomean of their own (the 17 above keep issue 15's targets)
+# compared in a table and geomean of their own (the 17 above keep the comparison's targets)
 LATER = {
     "and2_1": "drvhv_and2_1", "and3_1": "drvhv_and3_1", "or2_1": "drvhv_or2_1", "or3_1": "drvhv_or3_1",
     "nor3_1": "drvhv_nor3_1", "a21o_1": "drvhv_a21o_1", "o21a_1": "drvhv_o21a_1", "a22oi_1": "drvhv_a22oi_1",
@@ -336,8 +336,8 @@ def render(result, fixture):
     later = result.get("later") or []
     if later:
         out += ["", f"## Second and third release ({len(later)} of the {len(LATER)} cells with an hvl counterpart)", "",
-                "The same figures for the cells added after issue 15; their geomeans stand apart from the 17 above,",
-                "which carry issue 15's targets.", "",
+                "The same figures for the cells of the second and third releases; their geomeans stand apart from the 17 above,",
+                "which carry the comparison's targets.", "",
                 "| cell (ours / hvl) | area um2 | ratio | delay@10fF ns | ratio | delay@50fF ns | ratio | energy pJ | ratio "
                 "| cap fF | ratio | leak nW | ratio |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for hname, ours, o, h in later:

@@ -257,7 +257,7 @@ def schmitt_svg(mod):
 
 
 SHIFTER_POINTS = ((2, 2), (2, 4))   # (0.2 ns, 10 fF x drive) and (0.2 ns, 40 fF x drive) in the 7 x 7 tables
-SHIFTER_EDGE_RATIO = 1.5            # slower edge over faster edge (issue 17)
+SHIFTER_EDGE_RATIO = 1.5            # slower edge over faster edge (the level shifters' spec)
 
 
 def shifter_edges(cell, lib, point):

@@ -1,4 +1,4 @@
-"""`make` is safe in a checkout (issue 14, safety): a malformed rule table or a Ctrl-C during a
+"""`make` is safe in a checkout: a malformed rule table or a Ctrl-C during a
 rebuild leaves every tracked file as it was, a second `make` does nothing, and a second `make`
 started while one runs is refused with one clear message (exit 2) while the first completes.
 

@@ -12,7 +12,7 @@ GATE_CELLS = ["drvhv_nand2_1", "drvhv_nand2_2", "drvhv_nand2_4", "drvhv_nor2_1",
               "drvhv_and2_1", "drvhv_and2_2", "drvhv_and2_4", "drvhv_or2_1", "drvhv_or2_2", "drvhv_or2_4",
               "drvhv_and3_1", "drvhv_or3_1", "drvhv_nor3_1", "drvhv_nor2_4", "drvhv_a21o_1", "drvhv_o21a_1",
               "drvhv_a22oi_1", "drvhv_o22ai_1", "drvhv_xor2_1", "drvhv_xnor2_1", "drvhv_mux2i_1",
-              # the third release (issue 20)
+              # the third release
               "drvhv_nand2_8", "drvhv_mux2_4", "drvhv_mux4_1", "drvhv_xor2_2", "drvhv_xnor2_2", "drvhv_ha_1",
               "drvhv_fa_1", "drvhv_dlygate4", *[f"drvhv_clk{k}_{d}" for k in ("inv", "buf") for d in (1, 2, 4, 8, 16)]]
 CLOCK_CELLS = [f"drvhv_clk{k}_{d}" for k in ("inv", "buf") for d in (1, 2, 4, 8, 16)]
@@ -94,7 +94,7 @@ def test_antenna_diode_meets_its_spec(corner):
 
 @pytest.mark.parametrize("cell", CLOCK_CELLS)
 def test_clock_cells_rise_and_fall_within_5_percent(cell, tt_lib):
-    """Issue 20: a clock cell's rise and fall delays (and transitions) within 5 % of each other at
+    """A clock cell's rise and fall delays (and transitions) within 5 % of each other at
     tt at the clock point the spec states (0.2 ns input transition, 20 fF x drive), read off the
     tt Liberty; the plain buffer of the same drive (drvhv_buf_2, whose 1.58 V input threshold skews
     its edges) misses it, which shows the check can fail."""
@@ -127,7 +127,7 @@ def test_delay_cell_meets_its_stated_delay_at_tt_and_ss():
 
 
 def test_every_logic_datasheet_shows_both_supplies():
-    """Issue 19: each logic cell's datasheet holds the 3.3 V and 5 V columns side by side, as
+    """Each logic cell's datasheet holds the 3.3 V and 5 V columns side by side, as
     `make views` writes them from the corner Liberty files and reports/mc.yaml (the inverters' and
     buffers' hand-written datasheets included)."""
     from driverows import views

@@ -1,4 +1,4 @@
-"""Level shifters (issue 17): the four cells, their split-supply Liberty, both edges within
+"""Level shifters: the four cells, their split-supply Liberty, both edges within
 1.5x of each other, the lowest LVPWR the up-shifters switch at, and the oxide check over every
 simulation of them (its damage is in test_06_damage). DRC, LVS, margin and the extracted
 function check at tt and ss (VPWR 3.3 V, LVPWR 1.8 V) run on them as on every cell (test_05)."""

@@ -1,4 +1,4 @@
-"""Schmitt input and tri-state cells (issue 18): the Schmitt's thresholds at tt and ss inside its
+"""Schmitt input and tri-state cells: the Schmitt's thresholds at tt and ss inside its
 spec windows (a damaged window must fail), its Liberty input_voltage group and transfer-curve
 SVG; the tri-state cells' three_state Liberty (three_state_enable / _disable arcs) and their
 disabled output, which the extracted function check drives from outside (a damaged copy with the

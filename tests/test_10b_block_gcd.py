@@ -80,7 +80,7 @@ def test_gcd_meets_its_clock_with_parasitics_at_tt_and_ss(gcd):
 
 
 def test_gcd_is_smaller_than_before_the_third_release(gcd):
-    """Issue 20: at the same clock, gcd uses fewer logic cells and less cell area than before
+    """At the same clock, gcd uses fewer logic cells and less cell area than before
     the third-release cells (checks.block.GCD_BEFORE); it uses the plain flop and the adders."""
     from checks import block
     area, cells = block.report_figures(block.report_path("gcd"))

@@ -1,4 +1,4 @@
-"""Monte Carlo (issue 19): `make mc`'s machinery on a few runs of one cell: the samples vary,
+"""Monte Carlo: `make mc`'s machinery on a few runs of one cell: the samples vary,
 the flop, latch and level-shifter decks agree with the Liberty,
 the same seed gives the same samples, a repeated run simulates nothing (content-hash cache),
 every sampled cell's spec YAML holds its Monte Carlo rows, and a damaged row (max below the

@@ -55,7 +55,7 @@ module counter8 (input clk, input rst_n, input load, input en, input [7:0] d, ou
   (* keep *) drvhv_ebufn_2 keep_tz2 (.A(z1), .TE_B(lo), .Z(z2));             // 0
   (* keep *) drvhv_inv_1 keep_c16 (.A(z2), .Y(q15));                         // 1
   (* keep *) drvhv_buf_2 keep_c15 (.A(q15), .X(ok1));                        // 1
-  // the second-release gates (issue 20) on a chain of their own from the tie cells, each stage's
+  // the second-release gates on a chain of their own from the tie cells, each stage's
   // side inputs tied so that the chain's output r18 is 1; it joins ok through drvhv_and2_1
   wire r1, r2, r3, r4, r5, r6, r7, r8, r9, r10, r11, r12, r13, r14, r15, r16, r17, r18;
   (* keep *) drvhv_and2_2 keep_d2  (.A(hi), .B(hi), .X(r1));                          // 1
@@ -82,7 +82,7 @@ module counter8 (input clk, input rst_n, input load, input en, input [7:0] d, ou
   // the counter is first enabled
   wire ok0, okf;
   (* keep *) drvhv_dfrtp_1 keep_ff (.CLK(clk), .D(hi), .RESET_B(rst_n_hv), .Q(okf));
-  // the third-release cells (issue 20) on a chain of their own from the ties, each stage's side
+  // the third-release cells on a chain of their own from the ties, each stage's side
   // inputs tied so that the chain's output u24 is 1. The clock-tree cells (dont_use for logic:
   // CTS places them in the clock tree) and the delay cell (for hold repair) are instantiated here
   // by name so that the block holds every cell; the flops and the latch are kept as themselves

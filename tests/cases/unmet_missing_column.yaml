@@ -2,5 +2,5 @@
 rows:
   - figure: area, geomean ours / hvl
     target: "<= 1.85x"
-    where: "issue 15"
+    where: "reports/kit_compare.md"
     issue: 15

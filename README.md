@@ -129,7 +129,7 @@ contacts the yield rules ask for and nothing else. A diffusion break between seg
 contacted with two cuts or more, inner nodes of series stacks included; the margin checker
 lists any single-cut diffusion or li–met1 connection, and none remains.
 
-Why this architecture (issue 15; measured in `reports/kit_compare.md`, area 2.27× → 1.56× the
+Why this architecture (measured in `reports/kit_compare.md`, area 2.27× → 1.56× the
 kit's hvl cells, no cell above 1.98×):
 - **Contacted pitch, gates off-track.** The old 0.96 µm column pitch put every gate and every
   stripe on an li1 track and gave every gate two sites. Now gates and stripes sit at 0.41 µm
@@ -221,7 +221,7 @@ settled (10 ms, with the time step growing): a bare operating point had left the
 latch at its metastable midpoint (0.53 mW), and a 1 µs hold still read several times the
 settled leakage. Every state of every cell now leaks under 1 nA at tt (test).
 
-### Level shifters (issue 17)
+### Level shifters
 
 Four cells move signals between the 1.8 V core (LVPWR) and this library's VPWR (3.3 or 5 V). All
 of their devices are thick oxide (g5v0d10v5): no terminal of a 1.8 V device could be kept within
@@ -272,7 +272,7 @@ body effect at 3.3 V and 83 % at 5 V (measured, tt), and an nwell of its own mus
   gate-level simulation checks q and q_lv at every step (the models with `USE_POWER_PINS`,
   which gives the shifters their LVPWR port).
 
-### Schmitt input and tri-state drivers (issue 18)
+### Schmitt input and tri-state drivers
 
 - `drvhv_schmitt_1`: the classic six-device trigger (two series nfets and two series pfets on A,
   their inner nodes pulled by feedback devices gated by the output y) and an output inverter.
@@ -331,7 +331,7 @@ body effect at 3.3 V and 83 % at 5 V (measured, tt), and an nwell of its own mus
   come out in order) besides the functional checks. Sign-off unchanged: DRC 0/0/0, LVS, margin,
   taps, antennas.
 
-### Monte Carlo (issue 19)
+### Monte Carlo
 
 `make mc` (`MC_RUNS=N`, default 30; `checks/mc.py`, `driverows/characterise/montecarlo.py`)
 samples every logic cell (45: the combinational cells, the flop, the scan flop, the latch and the
@@ -379,14 +379,14 @@ pairs (ss with LVPWR 1.62 V, ff, 5 V) and checks them as CI checks the 3.3 V fil
 logic cell, Yosys reads it, the library policy holds, no state leaks more than 1 nA at tt), the
 extracted function check at ff and at 5 V, the oxide check at 5 V and at LVPWR 1.62 V, and the
 Schmitt windows at ff and 5 V. The committed files of these corners were written before the
-one-process constraint search and its 40 ps step cap (issue 26): their constraint and pulse-width
+one-process constraint search and its 40 ps step cap: their constraint and pulse-width
 entries are the ten-process search's at a 20 ps step (at tt and ss 3.3 V the two agree within one
 search step); `make corners` rewrites them with the current search. `make library-page` writes `docs/library.md`, every cell on one
 page (function, area, drive, worst delay at tt/ss/ff × 3.3/5 V, Monte Carlo spread, leakage)
 from the Liberty files, the spec YAML and `reports/mc.yaml`; a test holds it equal to a fresh
 page.
 
-### Breadth (issue 20)
+### Breadth
 
 Seventeen more gates on the same gate columns, each written as a generator file with its
 transistor list (`DEVICES`, from the function) and its gate order (`SEGMENTS`), so LVS holds one
@@ -455,7 +455,7 @@ In the kit comparison (`reports/kit_compare.md`), 15 second- and third-release c
 hvl counterpart (and2, and3, or2, or3, nor3, a21o, o21a, a22oi, o22ai, xor2, xnor2, mux4, dfxtp,
 sdfrtp, dfstp) stand in a table of their own: geomean area 1.72×, worst delay 0.91× / 0.89× at
 10 / 50 fF, internal energy 1.64×, input capacitance 1.41×, leakage 0.18× (the 17 first-release
-cells keep issue 15's targets and figures). dfrbp_1 is left out: hvl books its clock energy on Q
+cells keep the kit comparison's targets and figures). dfrbp_1 is left out: hvl books its clock energy on Q
 and Q_N apart (Q's share negative), so its per-arc energy has nothing to stand beside ours.
 
 IO pins of a routed block are metal: the platform's KLayout layer map writes each DEF pin on its
@@ -608,7 +608,7 @@ in the tutorial's cicsim flow:
 | `char/corners.yaml` | corners: tt_025C_3v30 and ss_100C_3v30 (CI), ff_n40C_3v30 and tt/ss/ff 5 V (`make corners`) |
 | `design/DRVHV_SKY130A/<cell>.yaml` | the cell's spec (min/typ/max), checked before any run |
 
-**Constraint searches and the step cap** (issue 26, measured in a clone of main at 94d1ae0,
+**Constraint searches and the step cap** (measured in a clone of main at 94d1ae0,
 `DRIVEROWS_JOBS=3`, an 8-core machine shared with other runs): one process per search instead
 of ten (the safe end and 9 rounds each its own process, plus a measure process per round) made
 dfrtp_1 + dlxtp_1 at tt, cold, 970 → 126 benches and 167–178 s → 109 s wall at the same 20 ps
@@ -794,7 +794,7 @@ bilinear at 0.2 ns input transition and 10 / 50 fF), internal energy per cycle (
 fall_power at 0.2 ns / 10 fF, mean over the internal_power arcs; the sum is independent of how a
 library books the load's C·V²), largest input-pin capacitance and cell_leakage_power, from our tt
 Liberty next to the same figures of sky130_fd_sc_hvl at tt_025C_3v30, with the geomeans against
-the issue-15 targets and the flop and latch figures (CLK→Q, GATE→Q, setup + hold at the constraint table's middle
+the kit comparison's targets (reports/unmet.yaml) and the flop and latch figures (CLK→Q, GATE→Q, setup + hold at the constraint table's middle
 point 0.4 / 0.4 ns, CLK and GATE capacitance). hvl is not installed: its figures were read through
 the search tool's stored copy of google/skywater-pdk-libs-sky130_fd_sc_hvl and kept, corner points
 only, in `tests/fixtures/hvl_figures.yaml` with the repository, commit and file of each cell.
@@ -837,7 +837,7 @@ one free met1 track over every pin, and the landings of a cell's pins m1.2 apart
 other (the lane router checks both): detailed routing found no access pattern for neighbouring
 pins whose landings crowded one met1 track.
 
-- **Latch-up taps** (`checks/taps.py`, issue 16): on the merged GDS, the Euclidean distance
+- **Latch-up taps** (`checks/taps.py`): on the merged GDS, the Euclidean distance
   from every point of every n+ diffusion to the nearest p+ tap, and of every p+ diffusion to
   the nearest n+ tap, counting only taps in the diffusion's own row (neighbouring rows' taps
   are sometimes closer, but would let an interior checkerboard row run twice the rule between

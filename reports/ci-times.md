@@ -8,11 +8,11 @@ Every run below: a clean clone of main, `./.ci/run`; cold = DRIVEROWS_CACHE in a
 2 cores = `taskset -c` on two cores (nproc and the pool both follow it). From 94d1ae0 on, each run
 had HOME set to a new empty folder and the environment cut to PATH, PDK_ROOT, PDK, FLOW_HOME,
 PYTHON_EXE, LANG, TERM and CI=true (`env -i`); warm = DRIVEROWS_CACHE given, holding the cold
-run's cache. From the side-by-side stages on (issue 26), the indented stages overlap in time:
+run's cache. From the side-by-side stages on, the indented stages overlap in time:
 each row is that stage's own wall time; the `tests in ...` rows split the rest of pytest by
-test module, so every pytest second is in a named row. Targets (issue 26): cold `make test`
-<= 12 min on 8 cores and <= 45 min on 2; warm <= 6 min on 8 cores (issue 14's were <= 12 / <= 25
-min cold and <= 8 min warm). Before issue 14 (tool processes 2 at a time on any machine): cold
+test module, so every pytest second is in a named row. Targets (our CI spec; rows of reports/unmet.yaml): cold `make test`
+<= 12 min on 8 cores and <= 45 min on 2; warm <= 6 min on 8 cores (the first CI spec's were <= 12 / <= 25
+min cold and <= 8 min warm). Before the shared core budget (tool processes 2 at a time on any machine): cold
 55 m 17 s on 2 cores, 29.5 min on 8; warm 22 m 37 s on 8.
 
 

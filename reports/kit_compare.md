@@ -80,8 +80,8 @@ the hvl cell it is compared with.
 
 ## Second and third release (15 of the 15 cells with an hvl counterpart)
 
-The same figures for the cells added after issue 15; their geomeans stand apart from the 17 above,
-which carry issue 15's targets.
+The same figures for the cells of the second and third releases; their geomeans stand apart from the 17 above,
+which carry the comparison's targets.
 
 | cell (ours / hvl) | area um2 | ratio | delay@10fF ns | ratio | delay@50fF ns | ratio | energy pJ | ratio | cap fF | ratio | leak nW | ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
