@@ -335,10 +335,8 @@ def slowest(results, name):
 
 
 def arc_items(ctx, cell, arcs, plan, points):
-    vs = ctx.corner["supplies"]
     items = []
     for o, kind, g, pin, sts, when, tabs, sens in plan:
-        v_out = vs[arcs.out_sup[o]]
         label = f"{pin}->{o}" + (f' when "{when}"' if when else "")
         for name, t in tabs.items():
             for i, j in points:
@@ -349,7 +347,7 @@ def arc_items(ctx, cell, arcs, plan, points):
                 sim = slowest(got, name)
                 kind_ = DELAY.get(name, "energy")
                 items.append(Item(cell, name, f"{label} [{i}][{j}]", float(t.v[i, j]), sim, kind_,
-                                  "pJ" if kind_ == "energy" else "ns", scale=t.y[j] * v_out * v_out))
+                                  "pJ" if kind_ == "energy" else "ns"))
         if kind == "timing":
             if when:
                 t = next(iter(tabs.values()))

@@ -34,7 +34,6 @@ class Item:
     sim: object           # the audit's own simulation (float or text)
     kind: str             # the tolerance it is judged by (KINDS)
     unit: str = ""
-    scale: float = 0.0    # energy: C V^2 of the item's load (pJ), for the report
     extra: dict = field(default_factory=dict)
 
     @property

@@ -698,7 +698,6 @@ def arc_plan(c, points):
 def arc_items(c, plan, res, points):
     items = []
     for o, g, kind, pin, entries in plan["arcs"]:
-        v_out = c.vs[dict((a, s) for a, _, s in c.q)[o]]
         tt = g.attr("timing_type")
         label = f"{pin}->{o}" + (f" {tt}" if tt else "")
         for name, t, i, j, cp in entries:
@@ -707,7 +706,7 @@ def arc_items(c, plan, res, points):
                 raise Fail(f"{c.cell} {label}: {name} given, but the output never moves that way on this arc")
             kind_ = comb.DELAY.get(name, "energy")
             items.append(Item(c.cell, name, f"{label} [{i}][{j}]", float(t.v[i, j]), r[name], kind_,
-                              "pJ" if kind_ == "energy" else "ns", scale=t.y[j] * v_out * v_out))
+                              "pJ" if kind_ == "energy" else "ns"))
         if kind == "clock":
             want = f"{edge_word(c.on)}_edge"
             items.append(Item(c.cell, "timing_type", f"{pin}->{o}", tt, want, "equal"))
