@@ -55,6 +55,17 @@ def openroad_antennas(design):
     return int(found[-1]) if found else None
 
 
+def antenna_problems(result):
+    """The block's antenna verdict: [text], empty when OpenROAD's check_antennas found 0 net
+    violations and our step-by-step check (checks.antenna) listed none. OpenROAD's count missing
+    (its log held no such line: the check did not run) or not a whole number is an error."""
+    n = result["openroad"]
+    if isinstance(n, bool) or not isinstance(n, int) or n < 0:
+        raise DriverowsError(f"block antennas: OpenROAD's net violation count is {n!r} (check_antennas not run?)")
+    out = [f"OpenROAD check_antennas: {n} net violations"] if n != 0 else []
+    return out + [f"{layer} at ({x:.3f}, {y:.3f})" for layer, x, y in result["violations"]]
+
+
 def power_netlist(design, work):
     out = work / f"{design}_pwr.v"
     (work / "wv.tcl").write_text(f"read_db {results(design) / '6_final.odb'}\n"
@@ -184,8 +195,7 @@ def block_lvs(design, work, netlist):
                                   f'lvs "$c1 {design}" "$c2 {design}" {setup} {report}\nquit\n')
     code, log = _run(["netgen", "-batch", "source", str(work / "lvs.tcl")], work)
     text = report.read_text() if report.exists() else log
-    ok = "Circuits match uniquely." in text and "Property errors were found." not in text \
-        and "Netlists do not match" not in text
+    ok = bool(text.strip()) and lvs.netgen_match(text, whole_netlist=True)
     return {"ok": ok, "report": str(report), "tail": text[-1500:], "submodules": hier}
 
 
@@ -200,9 +210,21 @@ def gls(design, work):
     if code:
         raise DriverowsError(f"iverilog on the routed {design} failed:\n{log[-1500:]}")
     code, out = _run(["vvp", "-n", str(exe)], work)
+    return {**gls_verdict(code, out, GLS_CHECKS.get(design, 1)), "log": out[-1500:]}
+
+
+# CHECK lines a design's testbench prints when it runs to its end (gcd: one per pair of its 24)
+GLS_CHECKS = {"gcd": 24}
+
+
+def gls_verdict(code, out, least=1):
+    """The gate-level simulation's verdict from vvp's exit code and output: {'ok', 'checks',
+    'failed': ['<name> <n>' of each CHECK that failed]}. It passes when vvp exits 0, the testbench
+    printed at least `least` `CHECK <name> <n> PASS|FAIL` lines, every one PASS, and it printed GLS PASS."""
     checks = re.findall(r"^CHECK (\w+) (\d+) (PASS|FAIL)", out, re.M)
-    return {"ok": code == 0 and bool(checks) and all(s == "PASS" for *_, s in checks) and "GLS PASS" in out,
-            "checks": len(checks), "log": out[-1500:]}
+    failed = [f"{name} {n}" for name, n, s in checks if s != "PASS"]
+    return {"ok": code == 0 and bool(checks) and len(checks) >= least and not failed and "GLS PASS" in out,
+            "checks": len(checks), "failed": failed}
 
 
 def sta(design, corner, work, spef=None):
@@ -222,6 +244,50 @@ def sta(design, corner, work, spef=None):
         raise DriverowsError(f"OpenSTA on {design} at {corner} gave no slack:\n{out[-1500:]}")
     period, slack = float(m.group(1)), float(m.group(2))
     return {"period": period, "slack": slack, "fmax_mhz": 1000.0 / (period - slack)}
+
+
+def _figure(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value \
+            or value in (float("inf"), float("-inf")):
+        raise DriverowsError(f"block STA: {what} is {value!r}, not a number")
+    return float(value)
+
+
+def sta_problems(sta, sta_spef):
+    """The timing verdict of a routed block over its corners: [(corner, term, text)], empty when
+    it passes. Terms: 'slack', the worst setup slack with the routed block's parasitics must be
+    above 0 ns (exactly 0 fails: the block meets its clock with some margin, and OpenSTA's slack
+    is a rounded figure, so a 0 may hide a small negative); 'fmax', fmax with parasitics must be
+    below fmax with ideal wires (equal fails: parasitics that slow nothing were not read). Both
+    dicts are {corner: {'slack': ns, 'fmax_mhz': MHz}} over the same corners; a missing corner or
+    figure, or one that is not a finite number, is an error."""
+    if not sta_spef or set(sta) != set(sta_spef):
+        raise DriverowsError(f"block STA: corners {sorted(sta)} without parasitics, {sorted(sta_spef)} with")
+    out = []
+    for corner in sorted(sta_spef):
+        slack = _figure(sta_spef[corner]["slack"], f"{corner} slack with parasitics")
+        fmax = _figure(sta_spef[corner]["fmax_mhz"], f"{corner} fmax with parasitics")
+        ideal = _figure(sta[corner]["fmax_mhz"], f"{corner} fmax with ideal wires")
+        if not slack > 0:
+            out.append((corner, "slack", f"{corner}: worst setup slack {slack:.3f} ns with parasitics"))
+        if not fmax < ideal:
+            out.append((corner, "fmax", f"{corner}: fmax {fmax:.3f} MHz with parasitics, not below "
+                                        f"{ideal:.3f} MHz with ideal wires"))
+    return out
+
+
+def unused_cells(usage, cells=None):
+    """The library cells a netlist's usage {cell: instances} holds no instance of (every cell of
+    the registry, or `cells`). A cell missing from the usage, or a count that is not a whole number
+    >= 0, is an error."""
+    out = []
+    for c in (registry.cell_names() if cells is None else cells):
+        n = usage[c]
+        if isinstance(n, bool) or not isinstance(n, int) or n < 0:
+            raise DriverowsError(f"block usage: {c} count {n!r}")
+        if n < 1:
+            out.append(c)
+    return out
 
 
 def run(design):
@@ -341,6 +407,20 @@ def report_figures(path):
     return float(area.group(1)), sum(int(m.group(2)) for m in usage if not PHYSICAL.match(m.group(1)))
 
 
+def smaller_than_before(area, cells, before=None):
+    """gcd against GCD_BEFORE at the same clock: [text], empty when both its logic cell count and
+    its cell area are below the figures before the third-release cells (equal fails: no smaller).
+    A figure that is not a number is an error."""
+    b = before or GCD_BEFORE
+    area, cells = _figure(area, "cell area"), _figure(cells, "logic cell count")
+    out = []
+    if not cells < b["logic_cells"]:
+        out.append(f"{cells:g} logic cells, not fewer than {b['logic_cells']} at {b['commit']}")
+    if not area < b["area_um2"]:
+        out.append(f"cell area {area:g} um2, not below {b['area_um2']:g} um2 at {b['commit']}")
+    return out
+
+
 def gcd_comparison():
     """Lines of reports/block.md: gcd's cell count and area before the third-release cells and now.
     reports/block_gcd.md missing or unreadable is a DriverowsError (never a dropped section)."""
@@ -370,13 +450,13 @@ def main(argv=None):
     try:
         res = run(args.design)
         write_report(res, args.report)      # reads reports/block_gcd.md: missing or garbled is an error
+        bad = drc.failures(res["drc"]) or taps.problems(res["taps"]) or antenna_problems(res["antenna"]) or \
+            not res["lvs"]["ok"] or res["margin"]["a"] or \
+            res["margin"]["b"] or not res["gls"]["ok"] or res["scan"]["problems"] or \
+            sta_problems(res["sta"], res["sta_spef"]) or (args.design == "counter8" and unused_cells(res["usage"]))
     except DriverowsError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2
-    bad = [r for r in res["drc"] if r["count"]] or res["taps"]["far"] or res["antenna"]["violations"] or \
-        res["antenna"]["openroad"] != 0 or not res["lvs"]["ok"] or res["margin"]["a"] or \
-        res["margin"]["b"] or not res["gls"]["ok"] or res["scan"]["problems"] or \
-        (args.design == "counter8" and [c for c, n in res["usage"].items() if not n])
     print(Path(args.report).read_text())
     return 1 if bad else 0
 

@@ -366,6 +366,28 @@ def run_all(layouts, jobs=None):
     return sorted(rows, key=lambda r: (r["layout"] == "batch", r["layout"], order[r["check"]]))
 
 
+def failures(results, checks=CHECKS):
+    """The DRC verdict over result rows: ['layout/deck: n markers (detail)'] for every row with a
+    marker; empty passes (our pass mark: 0 markers in every deck, nothing waived). A layout
+    without a row of each deck, or a count that is not a whole number >= 0, is an error: a deck
+    that did not run never passes."""
+    seen, out = {}, []
+    for r in results:
+        n = r["count"]
+        if isinstance(n, bool) or not isinstance(n, int) or n < 0:
+            raise DriverowsError(f"DRC {r['layout']}/{r['check']}: count {n!r} is not a marker count")
+        seen.setdefault(r["layout"], set()).add(r["check"])
+        if n != 0:
+            out.append(f"{r['layout']}/{r['check']}: {n} markers ({', '.join(r['detail'])})")
+    if not seen:
+        raise DriverowsError("DRC: no result rows")
+    missing = [f"{lay}/{c}" for lay, decks in sorted(seen.items()) if lay != "batch" for c in checks
+               if c not in decks]
+    if missing:
+        raise DriverowsError(f"DRC: no result of {', '.join(missing)}")
+    return out
+
+
 def write_report(results, path):
     rows = {}
     for r in results:
@@ -409,6 +431,7 @@ def main(argv=None):
         if not layouts:
             raise DriverowsError("no test layouts: run `make` first")
         results = run_all(layouts, args.jobs)
+        bad = failures(results)
     except DriverowsError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2
@@ -416,7 +439,7 @@ def main(argv=None):
         write_report(results, args.report)
     for r in results:
         print(f"{r['layout']:40s} {r['check']:6s} {r['count']:4d}  {' '.join(r['detail'])}")
-    return 1 if any(r["count"] for r in results) else 0
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

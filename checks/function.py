@@ -9,6 +9,7 @@ Usage: python -m checks.function [--corners tt,ss] [--vdd 3.3] [--lvpwr 1.8] [ce
 """
 import argparse
 import itertools
+import math
 import re
 import shutil
 import sys
@@ -32,13 +33,61 @@ from driverows.characterise.runner import CACHE
 VDD = 3.3
 LVPWR = 1.8         # a level shifter's second supply (the 1.8 V domain)
 CORNERS = {"tt": 25, "ss": 100, "ff": -40}   # corner -> temperature (C), as the Liberty names them
-SWING_HI, SWING_LO = 0.9, 0.1
+SWING_HI, SWING_LO = 0.9, 0.1      # of the output's supply: our cell specs' `swing` rows state the same
 HOLD_NS = 20.0      # each vector is held this long; outputs are sampled at its end
 EDGE_NS = 0.1
 LOAD_FF = 10.0
 
 
 SEQUENCES = ROOT / "tests" / "cases"
+
+
+def _volts(*values):
+    """Each value as a finite float; anything else (None, NaN, text) cannot be judged: an error."""
+    out = []
+    for v in values:
+        try:
+            f = float(v)
+        except (TypeError, ValueError):
+            raise DriverowsError(f"{v!r} is not a number of volts / amperes") from None
+        if not math.isfinite(f):
+            raise DriverowsError(f"{v!r} is not a finite number")
+        out.append(f)
+    return out
+
+
+def level(v, v_out):
+    """The logic level an output at `v` volts stands for on a supply of `v_out` volts: 1 at
+    SWING_HI of the supply or above, 0 at SWING_LO of it or below, None between (neither, so
+    it matches no model value)."""
+    v, v_out = _volts(v, v_out)
+    if v_out <= 0:
+        raise DriverowsError(f"output supply {v_out} V is not positive")
+    return 1 if v >= SWING_HI * v_out else 0 if v <= SWING_LO * v_out else None
+
+
+def swing_row_problems(specs, cells):
+    """[problem] for every cell of `cells` whose spec `swing` row ({cell: the spec mapping of its
+    YAML}) is not the swing this check holds (SWING_HI, SWING_LO): the rows state the check's
+    limit, so a row that differs states a limit nothing checks."""
+    want = {"high_min_frac": SWING_HI, "low_max_frac": SWING_LO}
+    out = []
+    for cell in cells:
+        row = (specs[cell] or {}).get("swing")
+        if row != want:
+            out.append(f"{cell}: swing row {row} is not the function check's {want}")
+    return out
+
+
+def check_supplies(vdd, lvpwr):
+    """Refuse (DriverowsError) a VPWR or LVPWR that is not above 0 V and within its devices'
+    rating (checks/oxide.py RATING: g5v0d10v5 for VPWR, 01v8 for the 1.8 V domain)."""
+    from .oxide import RATING
+    vdd, lvpwr = _volts(vdd, lvpwr)
+    if not 0 < vdd <= RATING["g5v0d10v5"]:
+        raise DriverowsError(f"--vdd {vdd} V outside (0, {RATING['g5v0d10v5']}] V, the g5v0d10v5 rating")
+    if not 0 < lvpwr <= RATING["01v8"]:
+        raise DriverowsError(f"--lvpwr {lvpwr} V outside (0, {RATING['01v8']}] V, the 1.8 V domain's rating")
 
 
 def vectors(inputs, cell=None):
@@ -163,7 +212,7 @@ def run_corner(cell, netlist, ports, inputs, outputs, vecs, corner, workdir, v_i
 
 
 HIZ_R_OHM = 1000.0        # the external driver's resistance on a disabled tri-state output
-HIZ_LEAK_A = 1e-9         # the supply current the disabled cell may draw (the library's leakage bound)
+HIZ_LEAK_A = 1e-9         # the supply current the disabled cell may draw (its spec row leakage_3v3_na: max 1 nA)
 
 
 def hiz_check(cell, meta, netlist, ports, corner, workdir):
@@ -190,15 +239,44 @@ def hiz_check(cell, meta, netlist, ports, corner, workdir):
     vals = {k.lower(): float(v) for k, v in re.findall(r"^([zi]_\d+)\s*=\s*([-+0-9.eE]+)", stdout, re.M)}
     if len(vals) != 2 * len(phases):
         raise DriverowsError(f"{cell} {corner}: the disabled-output check gave no values:\n{stdout[-1500:]}")
-    problems, worst = [], 0.0
+    problems = hiz_problems(vals, phases, ts["output"], VDD)
+    return not problems, problems, largest_current(vals, len(phases))
+
+
+def largest_current(vals, n):
+    """The largest |VPWR current| (A) over a disabled-output check's n states (reported per corner)."""
+    return max(abs(vals[f"i_{k}"]) for k in range(n))
+
+
+def rail_extremes(levels, v_out):
+    """(lowest output that should read 1, highest that should read 0) over [(expected bit, volts)]:
+    the cells report's 'min high' and 'max low' (v_out and 0 V where no such output was seen)."""
+    return (min([v for e, v in levels if e == 1], default=v_out),
+            max([v for e, v in levels if e == 0], default=0.0))
+
+
+def hiz_verdict(z, i, ext, vdd):
+    """(follows, within) of one disabled state: the output `z` (V) within SWING_LO x vdd of the
+    level the external driver holds (ext 0: 0 V, 1: vdd), above or below it, and the cell's VPWR
+    current |i| (A, either sign) within HIZ_LEAK_A."""
+    z, i, vdd = _volts(z, i, vdd)
+    if ext not in (0, 1):
+        raise DriverowsError(f"driven level {ext!r} is neither 0 nor 1")
+    return abs(z - vdd * ext) <= SWING_LO * vdd, abs(i) <= HIZ_LEAK_A
+
+
+def hiz_problems(vals, phases, output, vdd):
+    """[problem] over the disabled states `phases` [(data, driven)], their values
+    vals {'z_<k>': V, 'i_<k>': A} (a missing one is an error)."""
+    problems = []
     for k, (d, ext) in enumerate(phases):
-        z, i = vals[f"z_{k}"], abs(vals[f"i_{k}"])
-        worst = max(worst, i)
-        if abs(z - VDD * ext) > SWING_LO * VDD:
-            problems.append(f"disabled, data {d}, driven to {ext}: {ts['output']} = {z:.3f} V")
-        if i > HIZ_LEAK_A:
-            problems.append(f"disabled, data {d}, driven to {ext}: VPWR current {i * 1e9:.3f} nA")
-    return not problems, problems, worst
+        z, i = vals[f"z_{k}"], vals[f"i_{k}"]
+        follows, within = hiz_verdict(z, i, ext, vdd)
+        if not follows:
+            problems.append(f"disabled, data {d}, driven to {ext}: {output} = {z:.3f} V")
+        if not within:
+            problems.append(f"disabled, data {d}, driven to {ext}: VPWR current {abs(i) * 1e9:.3f} nA")
+    return problems
 
 
 def check_cell(cell, corners=("tt", "ss"), netlist=None, tag=None):
@@ -223,7 +301,7 @@ def _check(cell, meta, corners, netlist, tag, t0, gds, full_models=False):
     result = {"cell": tag or cell, "corners": {}, "vectors": len(vecs)}
     for corner in corners:
         got, stressed = run_corner(cell, netlist, ports, inputs, outputs, vecs, corner, workdir, v_in, full_models)
-        mism, hi, lo = [], v_out, 0.0
+        mism, seen = [], []
         for k, (e, g) in enumerate(zip(expect, got)):
             for o in outputs:
                 v = g[o]
@@ -233,16 +311,13 @@ def _check(cell, meta, corners, netlist, tag, t0, gds, full_models=False):
                     if e[o] is not None:
                         mism.append(f"step {k} is declared unknown but the model defines {o} = {e[o]}")
                     continue
-                if e[o] == 1:
-                    hi = min(hi, v)
-                elif e[o] == 0:
-                    lo = max(lo, v)
-                level = 1 if v >= SWING_HI * v_out else 0 if v <= SWING_LO * v_out else None
-                if level != e[o]:
+                seen.append((e[o], v))
+                if level(v, v_out) != e[o]:
                     mism.append(f"vector {dict(zip(inputs, vecs[k]))}: {o} = {v:.3f} V, model says {e[o]}")
         if meta.get("three_state"):
             ok, problems, worst_i = hiz_check(cell, meta, netlist, ports, corner, workdir)
             mism += problems
+        hi, lo = rail_extremes(seen, v_out)
         result["corners"][corner] = {"ok": not mism, "mismatches": mism, "worst_hi": hi, "worst_lo": lo,
                                      "stress": stressed, "supplies": (VDD, LVPWR),
                                      **({"hiz_current_a": worst_i} if meta.get("three_state") else {})}
@@ -266,13 +341,11 @@ def main(argv=None):
     global VDD, LVPWR
     try:
         try:
-            VDD, LVPWR = float(args.vdd), float(args.lvpwr)
+            vdd, lvpwr = float(args.vdd), float(args.lvpwr)
         except ValueError:
             raise DriverowsError(f"--vdd '{args.vdd}' / --lvpwr '{args.lvpwr}' is not a number of volts") from None
-        if not 0 < VDD <= 5.5:
-            raise DriverowsError(f"--vdd {VDD} V outside (0, 5.5] V, the g5v0d10v5 rating")
-        if not 0 < LVPWR <= 1.98:
-            raise DriverowsError(f"--lvpwr {LVPWR} V outside (0, 1.98] V, the 1.8 V domain's rating")
+        check_supplies(vdd, lvpwr)
+        VDD, LVPWR = vdd, lvpwr
         corners = args.corners.split(",")
         bad = [c for c in corners if c not in CORNERS]
         if bad:

@@ -81,6 +81,10 @@ LATER = {
 CLOCK = {"drvhv_dfrtp_1": "CLK", "drvhv_dlxtp_1": "GATE", "drvhv_dfxtp_1": "CLK", "drvhv_sdfrtp_1": "CLK",
          "drvhv_dfstp_1": "CLK"}
 TARGETS = [("area", 1.85), ("energy", 1.25), ("delay10", 1.0), ("delay50", 1.0)]
+# targets of one flop's or latch's ratio ours / hvl: dfrtp CLK -> Q at 10 / 50 fF, dfrtp setup + hold,
+# the clock-pin capacitance of dfrtp (CLK) and dlxtp (GATE)
+FLOP_TARGETS = [("clkq10", 1.0), ("clkq50", 1.0), ("setup_hold", 1.2), ("clock_cap", 1.5)]
+AREA_RATIO_MAX = 2.4      # no one cell's area ratio ours / hvl above this
 
 
 def _bracket(axis, x):
@@ -218,6 +222,31 @@ def hvl_figures(entry, cell):
                     entry["pin_capacitance"], delay_arcs, list(energy.values()), clock, cons, idle)
 
 
+def _ratio(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"kit_compare: {what} is {value!r}, not a ratio")
+    return float(value)
+
+
+def target_met(figure, ratio):
+    """Whether a ratio ours / hvl meets our comparison's target for `figure` (a geomean of TARGETS
+    or a flop's or latch's figure of FLOP_TARGETS): at most the target. A figure without a target,
+    or a ratio that is not a finite number, is an error."""
+    targets = {**dict(TARGETS), **dict(FLOP_TARGETS)}
+    if figure not in targets:
+        raise ValueError(f"kit_compare: no target for {figure!r}")
+    return _ratio(ratio, figure) <= targets[figure]
+
+
+def cells_above(ratios, limit=None):
+    """The cells of {cell: area ratio ours / hvl} above AREA_RATIO_MAX (or `limit`), in order; an
+    empty mapping or a ratio that is not a finite number is an error."""
+    limit = AREA_RATIO_MAX if limit is None else limit
+    if not ratios:
+        raise ValueError("kit_compare: no cell area ratio to judge")
+    return [c for c, r in ratios.items() if _ratio(r, f"{c} area ratio") > limit]
+
+
 def geomean(xs):
     return math.exp(sum(math.log(x) for x in xs) / len(xs)) if xs else float("nan")
 
@@ -251,6 +280,12 @@ def compare(lib, fixture):
 
 def _f(x, nd=3):
     return f"{x:.{nd}g}" if abs(x) >= 1e-3 or x == 0 else f"{x:.2e}"
+
+
+def largest_area_ratio(rows):
+    """The row [(hvl name, our cell, ours, hvl)] whose area ratio ours / hvl is the largest (the
+    first of equal ones), which the report quotes; None for no row."""
+    return max(rows, key=lambda r: r[2]["area"] / r[3]["area"]) if rows else None
 
 
 def render(result, fixture):
@@ -299,12 +334,13 @@ def render(result, fixture):
                      ("delay50", "worst delay @ 50 fF"), ("cap", "input capacitance"), ("leakage", "leakage")):
         t = tgt.get(k)
         out.append(f"| {label} | {geo[k]:.3f} | {'<= ' + str(t) if t else '-'} | "
-                   f"{('yes' if geo[k] <= t else 'no') if t else '-'} |")
-    worst_area = max(rows, key=lambda r: r[2]["area"] / r[3]["area"]) if rows else None
+                   f"{('yes' if target_met(k, geo[k]) else 'no') if t else '-'} |")
+    worst_area = largest_area_ratio(rows)
     if worst_area:
         r = worst_area[2]["area"] / worst_area[3]["area"]
-        above = [f"{hn} {o['area'] / h['area']:.2f}" for hn, _, o, h in rows if o["area"] / h["area"] > 2.4]
-        out.append(f"| largest cell area ratio | {r:.2f} ({worst_area[0]}) | no cell above 2.4 | "
+        ratios = {hn: o["area"] / h["area"] for hn, _, o, h in rows}
+        above = [f"{hn} {ratios[hn]:.2f}" for hn in cells_above(ratios)]
+        out.append(f"| largest cell area ratio | {r:.2f} ({worst_area[0]}) | no cell above {AREA_RATIO_MAX} | "
                    f"{'yes' if not above else 'no: ' + ', '.join(above)} |")
     seq = {hn: (o, h) for hn, _, o, h in rows if "clock_cap" in o}
     out += ["", "## Flop and latch", "",
@@ -312,13 +348,13 @@ def render(result, fixture):
     if "dfrtp_1" in seq:
         o, h = seq["dfrtp_1"]
         for k, label in (("clkq10", "dfrtp CLK -> Q @ (0.2 ns, 10 fF), ns"), ("clkq50", "dfrtp CLK -> Q @ (0.2 ns, 50 fF), ns")):
-            out.append(f"| {label} | {_f(o[k])} | {_f(h[k])} | {o[k] / h[k]:.2f} | <= 1.0 | "
-                       f"{'yes' if o[k] / h[k] <= 1.0 else 'no'} |")
+            out.append(f"| {label} | {_f(o[k])} | {_f(h[k])} | {o[k] / h[k]:.2f} | <= {dict(FLOP_TARGETS)[k]} | "
+                       f"{'yes' if target_met(k, o[k] / h[k]) else 'no'} |")
         out.append(f"| dfrtp setup (D, worst edge) @ (0.4 ns, 0.4 ns), ns | {_f(o['setup'])} | {_f(h['setup'])} | - | - | - |")
         out.append(f"| dfrtp hold (D, worst edge) @ (0.4 ns, 0.4 ns), ns | {_f(o['hold'])} | {_f(h['hold'])} | - | - | - |")
         r = o["setup_hold"] / h["setup_hold"]
-        out.append(f"| dfrtp setup + hold, ns | {_f(o['setup_hold'])} | {_f(h['setup_hold'])} | {r:.2f} | <= 1.2 | "
-                   f"{'yes' if r <= 1.2 else 'no'} |")
+        out.append(f"| dfrtp setup + hold, ns | {_f(o['setup_hold'])} | {_f(h['setup_hold'])} | {r:.2f} | "
+                   f"<= {dict(FLOP_TARGETS)['setup_hold']} | {'yes' if target_met('setup_hold', r) else 'no'} |")
         out.append(f"| dfrtp CLK energy per idle cycle (rise + fall @ 0.2 ns), pJ | {_f(o['clock_idle'])} | "
                    f"{_f(h['clock_idle'])} | {o['clock_idle'] / h['clock_idle']:.2f} | - | - |")
     if "dlxtp_1" in seq:
@@ -332,7 +368,8 @@ def render(result, fixture):
             o, h = seq[hn]
             r = o["clock_cap"] / h["clock_cap"]
             out.append(f"| {hn.split('_')[0]} {pin} capacitance, fF | {_f(o['clock_cap'] * 1000)} | "
-                       f"{_f(h['clock_cap'] * 1000)} | {r:.2f} | <= 1.5 | {'yes' if r <= 1.5 else 'no'} |")
+                       f"{_f(h['clock_cap'] * 1000)} | {r:.2f} | <= {dict(FLOP_TARGETS)['clock_cap']} | "
+                       f"{'yes' if target_met('clock_cap', r) else 'no'} |")
     later = result.get("later") or []
     if later:
         out += ["", f"## Second and third release ({len(later)} of the {len(LATER)} cells with an hvl counterpart)", "",

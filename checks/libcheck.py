@@ -6,12 +6,14 @@
 - sta_check(): OpenSTA reads the Liberty without a warning and reports a path through
   every logic cell; yosys_check(): read_liberty, abc -liberty and dfflibmap -liberty accept it.
 """
+import math
 import os
 import re
 import tempfile
+from numbers import Real
 from pathlib import Path
 
-from driverows import registry, tools
+from driverows import DriverowsError, registry, tools
 from driverows.characterise import sequential
 from driverows.characterise.combinational import arcs, run_arc
 from driverows.characterise.runner import axes, drive, netlist
@@ -42,7 +44,51 @@ def recheck(cname, cell, lib_cells):
     # a non-unate pin's first arc is one of its states: its `when` group, not the default (the slowest)
     when = " & ".join(p if v else f"!{p}" for p, v in st.items())
     tables = lib_cells[cell].get("when", {}).get((out, pin, when)) or lib_cells[cell]["pins"][out][pin]
-    return {k: (tables[k][i][j], s, TOLERANCE * abs(s)) for k, s in sim.items()}
+    return {k: (tables[k][i][j], s, allowance(k, s)) for k, s in sim.items()}
+
+
+def _number(x, what):
+    """x as a finite float; None, a non-number, NaN or infinity is a DriverowsError (a verdict
+    on a value that is not there never passes)."""
+    if isinstance(x, bool) or not isinstance(x, Real) or not math.isfinite(x):
+        raise DriverowsError(f"{what}: {x!r} is not a finite number")
+    return float(x)
+
+
+DELAY_ENTRIES = ("cell_rise", "cell_fall")
+
+
+def allowance(what, sim):
+    """The difference (ns) a rechecked entry may have from its fresh simulation `sim` (ns): a
+    delay (cell_rise, cell_fall) TOLERANCE of the simulated value; a constraint (an entry
+    `<timing_type> rise_constraint` / `fall_constraint`) TOLERANCE of it or one step of the
+    bisection that found it, whichever is larger (the search cannot place a constraint closer
+    than its step). Any other entry is a DriverowsError."""
+    sim = _number(sim, f"recheck {what}: simulated value")
+    if what in DELAY_ENTRIES:
+        return TOLERANCE * abs(sim)
+    if str(what).endswith(("rise_constraint", "fall_constraint")):
+        return max(TOLERANCE * abs(sim), sequential.step_ns())
+    raise DriverowsError(f"recheck: no allowance for the entry '{what}'")
+
+
+def recheck_ok(table, sim, allowed):
+    """The recheck's verdict: the Liberty's value within `allowed` of the fresh simulation (all
+    ns). A missing or non-finite value, or a negative allowance, is a DriverowsError."""
+    table, sim, allowed = (_number(x, f"recheck: {n}") for x, n in
+                           ((table, "table value"), (sim, "simulated value"), (allowed, "allowance")))
+    if allowed < 0:
+        raise DriverowsError(f"recheck: negative allowance {allowed}")
+    return abs(table - sim) <= allowed
+
+
+def recheck_problems(got):
+    """recheck()'s {entry: (table, simulated, allowed)} -> one line per entry outside its
+    allowance (empty: every entry within it). No entry at all is a DriverowsError."""
+    if not got:
+        raise DriverowsError("recheck: no entry to judge")
+    return [f"{what}: table {table} ns vs simulated {sim:.4g} ns (allowed {allowed:.3g} ns)"
+            for what, (table, sim, allowed) in got.items() if not recheck_ok(table, sim, allowed)]
 
 
 def _recheck_edge(cname, cell, meta, lib_cells):
@@ -54,7 +100,7 @@ def _recheck_edge(cname, cell, meta, lib_cells):
     v = res["values"][MID]
     tables = lib_cells[cell]["pins"]["Q"][pin]
     sim = {"cell_rise": v["d_rise"] * 1e9, "cell_fall": v["d_fall"] * 1e9}
-    return {k: (tables[k][MID[0]][MID[1]], s, TOLERANCE * abs(s)) for k, s in sim.items()}
+    return {k: (tables[k][MID[0]][MID[1]], s, allowance(k, s)) for k, s in sim.items()}
 
 
 def _recheck_constraints(cname, cell, meta, lib_cells):
@@ -67,10 +113,21 @@ def _recheck_constraints(cname, cell, meta, lib_cells):
                               only={v: [MID_CONSTRAINT] for k in ("setup_rise", "hold_rise") for v, _ in patterns[k]})
     out = {}
     for kind in ("setup", "hold"):
-        sim = max(found["constraints"][v][i][j] for v, _ in patterns[f"{kind}_rise"])
+        sim = worst_pattern(found, patterns[f"{kind}_rise"], i, j, f"{cname} {cell} {kind}")
         table = lib_cells[cell]["constraints"][("D", clock, f"{kind}_{edge}")]["rise_constraint"][i][j]
-        out[f"{kind}_{edge} rise_constraint"] = (table, sim, max(TOLERANCE * abs(sim), sequential.step_ns()))
+        what = f"{kind}_{edge} rise_constraint"
+        out[what] = (table, sim, allowance(what, sim))
     return out
+
+
+def worst_pattern(found, variants, i, j, what):
+    """The value (ns) a constraint entry must hold at table index (i, j): the largest over its
+    data patterns (`variants` [(variant, label)] of sequential.check_patterns; `found`
+    sequential.bisect()'s result). No pattern, or a value that is not a finite number, is a
+    DriverowsError."""
+    if not variants:
+        raise DriverowsError(f"{what}: no data pattern to take the worst of")
+    return max(_number(found["constraints"][v][i][j], f"{what} pattern {v}") for v, _ in variants)
 
 
 def _run(cmd, env=None):
@@ -205,6 +262,26 @@ def policy(text, corner_model):
 LEAK_LIMIT_A = 1e-9     # per input state at tt, as CI holds the 3.3 V files (test_07)
 
 
+def leak_problems(cells_got, vdd):
+    """{cell: [(state, nW)]} at supply `vdd` (V) -> one line per state that draws more than
+    LEAK_LIMIT_A (nW / V = nA; a state of a level shifter is the sum of its supplies' shares).
+    A cell with no state, a value that is not a finite number, or vdd <= 0 is a DriverowsError."""
+    vdd = _number(vdd, "leakage: supply")
+    if vdd <= 0:
+        raise DriverowsError(f"leakage: supply {vdd} V")
+    problems = []
+    for cell, states in sorted(cells_got.items()):
+        states = list(states)
+        if not states:
+            raise DriverowsError(f"{cell}: no leakage state to judge")
+        for state, nw in states:
+            amps = _number(nw, f"{cell} leakage in state {state}") * 1e-9 / vdd
+            if amps > LEAK_LIMIT_A:
+                problems.append(f"{cell}: leaks {amps * 1e9:.4g} nA in state {state or '(the only one)'} "
+                                f"(> {LEAK_LIMIT_A * 1e9:g} nA)")
+    return problems
+
+
 def main_arc_delay(lib_cells, cell, cin_pf):
     """The main arc's worse output edge (ns) in a Liberty at the Monte Carlo point (MC_SLEW_NS
     input transition, MC_LOAD_X x the main input's tt capacitance cin_pf): the figure the spec's
@@ -237,10 +314,13 @@ def supply_rows(lib_cells, supply, vdd, cin, spec=None):
         if leak is None or dly is None:
             problems.append(f"{cell}: spec YAML lacks leakage_{supply}_na or mc_delay_{supply}_ns")
             continue
-        worst = max(got["leakage"]) / vdd      # nW / V = nA
+        worst = max(got["leakage_states"].values()) / vdd      # nW / V = nA, every input state
+        d = main_arc_delay(lib_cells, cell, cin[cell])
+        if not (math.isfinite(worst) and math.isfinite(d)):
+            problems.append(f"{cell}: leakage {worst} nA or main arc {d} ns is not a number")
+            continue
         if worst > leak["max"]:
             problems.append(f"{cell}: leaks {worst:.3g} nA in a state at {vdd} V (spec max {leak['max']:g})")
-        d = main_arc_delay(lib_cells, cell, cin[cell])
         if not dly["min"] <= d <= dly["max"]:
             problems.append(f"{cell}: main arc {d:.3f} ns at ({montecarlo.MC_SLEW_NS} ns, {montecarlo.MC_LOAD_X:g} x cin) "
                             f"at {vdd} V outside [{dly['min']:g}, {dly['max']:g}]")
@@ -283,10 +363,9 @@ def check_files(cnames, lib_dir=None):
         problems += [f"{path.name}: {p}" for p in policy(text, c["model"])]
         if c["model"] == "tt":
             got = parse(path)
-            for cell, cell_got in got.items():
-                for w in cell_got["leakage"]:
-                    if w * 1e-9 / c["vdd"] > LEAK_LIMIT_A:
-                        problems.append(f"{path.name}: {cell} leaks {w:.3g} nW in a state (> 1 nA)")
+            leaks = {cell: list(g["leakage_states"].items()) for cell, g in got.items()
+                     if g.get("leakage_states")}      # physical-only cells have none
+            problems += [f"{path.name}: {p}" for p in leak_problems(leaks, c["vdd"])]
             if c["vdd"] == 5.0:      # the 5 V spec rows of every logic cell in the file
                 problems += [f"{path.name}: {p}" for p in supply_rows(got, "5v0", c["vdd"], tt_input_caps())]
     return problems

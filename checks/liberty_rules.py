@@ -18,6 +18,7 @@ a DriverowsError (a check that cannot run never passes).
   run searched.
 """
 import itertools
+import math
 import sys
 from pathlib import Path
 
@@ -49,6 +50,10 @@ def load(path):
 
 
 def _same(a, b):
+    """a and b equal at DIGITS significant digits (the Liberty's rounding). A value that is not
+    a finite number is a DriverowsError ('nan' would equal 'nan')."""
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in (a, b)):
+        raise DriverowsError(f"Liberty rule: cannot compare {a!r} with {b!r}")
     return f"{a:.{DIGITS}g}" == f"{b:.{DIGITS}g}"
 
 

@@ -66,13 +66,28 @@ def netgen_compare(layout, schem, cell, outdir):
     return out + (report.read_text() if report.exists() else "")
 
 
+MATCH = "Circuits match uniquely."
+PROPERTY_ERRORS = "Property errors were found."
+NO_MATCH = "Netlists do not match"
+
+
+def netgen_match(text, whole_netlist=False):
+    """netgen's verdict from its report: a match needs MATCH and no PROPERTY_ERRORS; with
+    whole_netlist (a block: subcircuits may match while the top does not), no NO_MATCH either.
+    No report text is an error, never a verdict."""
+    if not isinstance(text, str) or not text.strip():
+        raise DriverowsError("netgen left no report to read")
+    ok = MATCH in text and PROPERTY_ERRORS not in text
+    return ok and not (whole_netlist and NO_MATCH in text)
+
+
 def compare(layout, schem, cell, schem_cell, outdir):
     """netgen verdict: (ok, text). Match needs 'Circuits match uniquely.' and no property errors."""
     report = outdir / "netgen.out"
     setup = pdk_root() / "libs.tech" / "netgen" / "sky130A_setup.tcl"
     _run(["netgen", "-batch", "lvs", f"{layout} {cell}", f"{schem} {schem_cell}", str(setup), str(report)], outdir)
     text = report.read_text() if report.exists() else ""
-    return "Circuits match uniquely." in text and "Property errors were found." not in text, text
+    return bool(text.strip()) and netgen_match(text), text
 
 
 def lvs_structure(gds, top, reference_spice, ref_cell, tag):
@@ -88,6 +103,15 @@ def lvs_structure(gds, top, reference_spice, ref_cell, tag):
             "report": str(outdir / "netgen.out")}
 
 
+def port_sets(layout_ports, schem_ports):
+    """(ok, result) of a cell without devices (a tap, a fill): its layout's ports are exactly its
+    schematic's, no more and no fewer."""
+    lp, sp = set(layout_ports), set(schem_ports)
+    if lp == sp:
+        return True, "ports match (no devices)"
+    return False, f"MISMATCH ports layout {sorted(lp)} vs schematic {sorted(sp)}"
+
+
 def lvs_cell(cell, gds=None, tag=None):
     """{'cell', 'result': 'match'|'ports match (no devices)'|'MISMATCH ...', 'ok', 'report'}"""
     from driverows.build import cell_gds
@@ -99,11 +123,9 @@ def lvs_cell(cell, gds=None, tag=None):
     layout = magic_extract(gds, cell, outdir)
     text = netgen_compare(layout, schem, cell, outdir)
     if "has no elements" in text:
-        lp, sp = set(subckt_ports(layout, cell)), set(subckt_ports(schem, cell))
-        ok = lp == sp
-        result = "ports match (no devices)" if ok else f"MISMATCH ports layout {sorted(lp)} vs schematic {sorted(sp)}"
+        ok, result = port_sets(subckt_ports(layout, cell), subckt_ports(schem, cell))
     else:
-        ok = "Circuits match uniquely." in text and "Property errors were found." not in text
+        ok = bool(text.strip()) and netgen_match(text)
         result = "match" if ok else "MISMATCH (see netgen.out)"
     return {"cell": cell, "result": result, "ok": ok, "report": str(outdir / "netgen.out")}
 

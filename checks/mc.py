@@ -20,6 +20,8 @@ from driverows.characterise import montecarlo
 from driverows.characterise.liberty import lib_path, parse
 from driverows.files import write_atomic
 
+from . import spec_rows as rows
+
 FIGURES = {"vth": ("switching threshold", "V"), "delay": ("main-arc delay", "ns")}
 
 
@@ -29,14 +31,18 @@ def spec_rows(cell):
 
 
 def judge(cell, supply, samples, spec):
-    """[(figure, mean, sigma, lo3, hi3, min, max, ok)] of one cell at one supply."""
+    """[(figure, mean, sigma, lo3, hi3, min, max, ok)] of one cell at one supply: ok when the
+    row's min <= mean - 3 sigma and mean + 3 sigma <= its max. A missing row or bound, fewer
+    than two samples, or a sample that is not a finite number raises."""
+    if len(samples) < 2:
+        raise DriverowsError(f"{cell} {supply}: {len(samples)} sample(s); a sigma needs two")
     out = []
     for fig in FIGURES:
         key = f"mc_{fig}_{supply}" + ("_ns" if fig == "delay" else "")
-        if key not in spec:
-            raise DriverowsError(f"{cell}: spec YAML has no row {key}")
-        m, s, lo3, hi3 = montecarlo.stats([x[fig] for x in samples])
-        lo, hi = spec[key].get("min", float("-inf")), spec[key].get("max", float("inf"))
+        row = rows.row(spec, key, cell)
+        values = [rows.number(x.get(fig), f"{cell} {supply} {fig} sample") for x in samples]
+        m, s, lo3, hi3 = montecarlo.stats(values)
+        lo, hi = rows.bound(row, "min", f"{cell} {key}"), rows.bound(row, "max", f"{cell} {key}")
         out.append((fig, m, s, lo3, hi3, lo, hi, lo <= lo3 and hi3 <= hi))
     return out
 

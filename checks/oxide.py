@@ -8,6 +8,7 @@ Usage: python -m checks.oxide [--corners tt,ss] [--vdd 3.3] [--lvpwr 1.8] [--rep
        (default: the level shifters; their function check at each corner, then the check)
 """
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -24,13 +25,26 @@ def rating(model):
     raise DriverowsError(f"no voltage rating known for device model {model}")
 
 
+def _volts(dev, row, pair):
+    """A device's terminal-pair voltage as a finite float; None, NaN or text cannot be judged
+    (it would compare as within its rating): an error."""
+    try:
+        v = float(row[pair])
+    except (TypeError, ValueError):
+        raise DriverowsError(f"{dev}: |V{pair}| {row[pair]!r} is not a number") from None
+    if not math.isfinite(v):
+        raise DriverowsError(f"{dev}: |V{pair}| {row[pair]!r} is not a finite number")
+    return v
+
+
 def violations(stressed, where=""):
-    """['<where> <device> (<model>) |V<pair>| = x V > rating'] for every value over its rating."""
+    """['<where> <device> (<model>) |V<pair>| = x V > rating'] for every value over its rating
+    (a value equal to its rating is within it)."""
     out = []
     for dev, row in sorted(stressed.items()):
         limit = rating(row["model"])
         for pair in ("gs", "gd", "ds"):
-            if row[pair] > limit:
+            if _volts(dev, row, pair) > limit:
                 out.append(f"{where}{dev} ({row['model']}) |V{pair}| = {row[pair]:.3f} V > {limit} V")
     return out
 

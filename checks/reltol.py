@@ -22,12 +22,17 @@ def compare():
     t1 = time.monotonic()
     tight = run_arc(CELL, CORNER, arc, net, {"reltol": TIGHT})
     t2 = time.monotonic()
+    return worst_differences(base["values"], tight["values"]), (t1 - t0, t2 - t1)
+
+
+def worst_differences(base, tight):
+    """{quantity: (largest relative difference over the table's points, at that point)} of two runs'
+    {point: {quantity: value}}, the tight run as reference."""
     worst = {}
     for key in ("d_in_rise", "d_in_fall", "s_in_rise", "s_in_fall"):
-        diffs = [(abs(base["values"][p][key] - tight["values"][p][key]) / abs(tight["values"][p][key]), p)
-                 for p in base["values"]]
+        diffs = [(abs(base[p][key] - tight[p][key]) / abs(tight[p][key]), p) for p in base]
         worst[key] = max(diffs)
-    return worst, (t1 - t0, t2 - t1)
+    return worst
 
 
 def main():

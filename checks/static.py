@@ -28,6 +28,41 @@ from driverows.characterise.runner import CACHE
 FREQ_HZ = 1e6
 
 
+def _number(v, what):
+    """v as a finite float; None, NaN or text cannot be judged: an error."""
+    try:
+        f = float(v)
+    except (TypeError, ValueError):
+        raise DriverowsError(f"{what} {v!r} is not a number") from None
+    if not math.isfinite(f):
+        raise DriverowsError(f"{what} {v!r} is not a finite number")
+    return f
+
+
+def tie_ok(fn, v, frac, vdd=None):
+    """A tie output at `v` volts while it carries its load: HI (fn '1') at frac x vdd or above,
+    LO (fn '0') at (1 - frac) x vdd or below; frac is the spec's dc_level level_frac."""
+    vdd = VDD if vdd is None else vdd
+    v, frac, vdd = _number(v, "level"), _number(frac, "level_frac"), _number(vdd, "VPWR")
+    if fn not in ("1", "0"):
+        raise DriverowsError(f"tie function {fn!r} is neither '1' nor '0'")
+    return v >= frac * vdd if fn == "1" else v <= (1 - frac) * vdd
+
+
+def decap_problems(c_ff, leak_na, spec):
+    """[problem] of a decap's capacitance (fF) against the spec's capacitance_ff min and its DC
+    leakage (nA, either sign) against leakage_na max; a missing row is an error."""
+    c_ff, leak_na = _number(c_ff, "capacitance"), _number(leak_na, "leakage")
+    c_min = _number(spec["capacitance_ff"]["min"], "capacitance_ff min")
+    leak_max = _number(spec["leakage_na"]["max"], "leakage_na max")
+    out = []
+    if not c_ff >= c_min:
+        out.append(f"capacitance {c_ff:.3f} fF below {c_min} fF")
+    if not abs(leak_na) <= leak_max:
+        out.append(f"leakage {leak_na:.4g} nA beyond {leak_max} nA")
+    return out
+
+
 def static_cells():
     return [c for c in registry.cell_names()
             if hasattr(registry.load(c), "DEVICES") and not registry.load(c).CELL["inputs"]]
@@ -70,7 +105,7 @@ def check_cell(cell, corners=("tt", "ss"), gds=None, tag=None):
             v = vals.get(f"v({o.lower()})")
             if v is None:
                 raise DriverowsError(f"{cell} {corner}: no DC level in ngspice output:\n{log[-800:]}")
-            ok = v >= frac * VDD if fn == "1" else v <= (1 - frac) * VDD
+            ok = tie_ok(fn, v, frac, VDD)
             out["corners"][corner] = {"ok": ok, "level_v": v, "load_ua": amps * 1e6}
         else:
             body = [f"VPWR VPWR 0 DC {VDD} AC 1", ".control", NGSPICE_ONE_THREAD, f"ac lin 1 {FREQ_HZ} {FREQ_HZ}",
@@ -80,7 +115,7 @@ def check_cell(cell, corners=("tt", "ss"), gds=None, tag=None):
                 raise DriverowsError(f"{cell} {corner}: no AC/DC result in ngspice output:\n{log[-800:]}")
             c_ff = vals["ci"] / (2 * math.pi * FREQ_HZ) * 1e15
             leak_na = vals["ileak"] * 1e9
-            ok = c_ff >= spec["capacitance_ff"]["min"] and abs(leak_na) <= spec["leakage_na"]["max"]
+            ok = not decap_problems(c_ff, leak_na, spec)
             out["corners"][corner] = {"ok": ok, "capacitance_ff": c_ff, "leakage_na": leak_na}
     out["ok"] = all(c["ok"] for c in out["corners"].values())
     out["seconds"] = time.monotonic() - t0

@@ -12,7 +12,8 @@ allows (2 x latchup.2). Distances are Euclidean from points sampled along each d
 outline (every 0.1 um and the corners) to the tap rectangles; a diffusion far from every tap
 has its worst point on its outline. None of the three DRC decks checks this in a placed block
 (Magic's LU rules only see a run inside one cell), so the block's tap placement answers to
-this list.
+this list. A row's run between two neighbouring taps is held too: at most RUN_FACTOR x latchup.2
+(a diffusion midway is half the run from either tap), as `problems` gives the verdict.
 
 Usage: python -m checks.taps GDS [TOPCELL]
 """
@@ -29,6 +30,9 @@ from . import gds_input
 
 STEP_UM = 0.1
 TAP_CELL = "drvhv_tap"
+# a row's run between neighbouring taps: at most this many times latchup.2 (its midpoint is then
+# within latchup.2 of a tap on either side)
+RUN_FACTOR = 2
 
 
 def _region(layout, top, name):
@@ -63,8 +67,9 @@ def _nearest(points, taps):
 
 def tap_distances(gds, top_name=None):
     """{'limit': um, 'worst': {'ndiff': um, 'pdiff': um}, 'far': [(kind, x, y, um)], 'taps': {kind: n},
-    'diffusions': {kind: n}, 'longest_run': um}: `far` lists every diffusion with a point beyond the
-    limit (at its worst point)."""
+    'diffusions': {kind: n}, 'runs': [(row y, x from, x to, um)], 'longest_run': um}: `far` lists
+    every diffusion with a point beyond the limit (at its worst point); `runs` every stretch of a
+    row between two neighbouring taps (runs_between_taps)."""
     layout, top = gds_input.read_gds(gds, top_name)
     dbu = layout.dbu
     diff, tap, nwell = (_region(layout, top, n) for n in ("diff", "tap", "nwell"))
@@ -91,19 +96,55 @@ def tap_distances(gds, top_name=None):
             out["worst"][kind] = max(out["worst"][kind], float(d[k]))
             if d[k] > limit:
                 out["far"].append((kind, round(float(pts[k, 0]), 3), round(float(pts[k, 1]), 3), float(d[k])))
-    out["longest_run"] = longest_run(top, dbu)
+    out["runs"] = runs_between_taps(top, dbu)
+    out["longest_run"] = max((r[3] for r in out["runs"]), default=0.0)
     return out
 
 
-def longest_run(top, dbu, tap_cell=None):
-    """The longest stretch of a row between two tap cells (um), from the tap instances."""
+def runs_between_taps(top, dbu, tap_cell=None):
+    """[(row bottom y, x from, x to, length)] in um: every stretch of a row between two
+    neighbouring tap cells, from the tap instances."""
     rows = {}
     for inst in top.each_inst():
         if inst.cell.name == (tap_cell or TAP_CELL):
             b = inst.bbox()
             rows.setdefault(b.bottom, []).append((b.left * dbu, b.right * dbu))
-    runs = [b[0] - a[1] for taps in rows.values() for a, b in zip(sorted(taps), sorted(taps)[1:])]
-    return max(runs, default=0.0)
+    return [(y * dbu, a[1], b[0], b[0] - a[1]) for y, taps in sorted(rows.items())
+            for a, b in zip(sorted(taps), sorted(taps)[1:])]
+
+
+def longest_run(top, dbu, tap_cell=None):
+    """The longest stretch of a row between two tap cells (um), from the tap instances."""
+    return max((r[3] for r in runs_between_taps(top, dbu, tap_cell)), default=0.0)
+
+
+def _number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
+        raise DriverowsError(f"tap check: {what} is {value!r}, not a number")
+    return float(value)
+
+
+def problems(res):
+    """The latch-up verdict of a tap_distances result: [text], empty when it passes. Each diffusion
+    of `far` (beyond latchup.2 from a tap of its kind in its row), a row's run between neighbouring
+    taps longer than RUN_FACTOR x latchup.2, a kind of tap the block does not hold. A result that
+    lacks a figure, or holds one that is not a number, is an error: a check that cannot run fails."""
+    limit = _number(res["limit"], "the limit")
+    if not limit > 0 or limit == float("inf"):
+        raise DriverowsError(f"tap check: the limit is {limit!r} um")
+    out = []
+    for kind, x, y, d in res["far"]:
+        out.append(f"{kind} at ({_number(x, 'x'):.3f}, {_number(y, 'y'):.3f}) is "
+                   f"{_number(d, kind + ' distance'):.2f} um from its nearest tap (latchup.2 {limit:g} um)")
+    for kind in ("ptap", "ntap"):
+        if int(_number(res["taps"][kind], f"the {kind} count")) < 1:
+            out.append(f"no {kind} in the block")
+    _number(res["longest_run"], "the longest run")
+    for y, x0, x1, length in res["runs"]:
+        if _number(length, "a run between taps") > RUN_FACTOR * limit:
+            out.append(f"row at y {_number(y, 'y'):.3f}: {length:.2f} um between the taps at x {x0:.3f} and "
+                       f"{x1:.3f}, over {RUN_FACTOR} x latchup.2 ({RUN_FACTOR * limit:g} um)")
+    return out
 
 
 def remove_tap(gds, out, tap_cell=TAP_CELL):
@@ -136,9 +177,10 @@ def main(argv=None):
     print(f"limit {res['limit']:g} um (latchup.2 relaxed); worst n-diff {res['worst']['ndiff']:.2f} um, "
           f"p-diff {res['worst']['pdiff']:.2f} um; longest run between taps {res['longest_run']:.2f} um; "
           f"taps {res['taps']}; diffusions {res['diffusions']}")
-    for kind, x, y, d in res["far"]:
-        print(f"  {kind} at ({x:.3f}, {y:.3f}) is {d:.2f} um from its nearest tap")
-    return 1 if res["far"] else 0
+    bad = problems(res)
+    for line in bad:
+        print(f"  {line}")
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

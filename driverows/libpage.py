@@ -14,7 +14,7 @@ from . import ROOT, command, registry
 from .characterise.liberty import lib_path, parse
 from .characterise.runner import corners, drive
 from .files import write_atomic
-from .views import delays
+from .views import worst_edge
 
 PAGE = ROOT / "docs" / "library.md"
 ORDER = ("tt", "ss", "ff")
@@ -59,9 +59,8 @@ def page():
         for v in supplies:
             for m in ORDER:
                 lib = libs.get(table.get((m, v, lv)), {})
-                d = delays(cell, {cell: lib[cell]} if cell in lib else {})
-                vals = [x for pair in d.values() for x in pair if x is not None]
-                cols.append(f"{max(vals):.3f}" if vals else "-")
+                w = worst_edge(cell, {cell: lib[cell]} if cell in lib else {})
+                cols.append(f"{w:.3f}" if w is not None else "-")
         stats = mc.get(cell, {})
         sd = " / ".join(f"{100 * stats[s]['delay'][1] / stats[s]['delay'][0]:.1f} %" if s in stats else "-"
                         for s in ("3v3", "5v0"))

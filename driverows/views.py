@@ -139,11 +139,11 @@ def supply_section(name, meta):
         col = []
         for c in names:
             got = _corner_cells(c + lv_of.get(c, lv))
-            w = worst(name, got) if name in got else None
-            col.append(f"{max(w):.3f}" if w else "-")
+            w = worst_edge(name, got) if name in got else None
+            col.append(f"{w:.3f}" if w is not None else "-")
         tt = _corner_cells(names[0] + lv).get(name)
         v = 3.3 if sup == "3v3" else 5.0
-        col.append(f"{max(tt['leakage']) / v:.3g}" if tt and tt.get("leakage") else "-")
+        col.append(f"{worst_leakage(tt) / v:.3g}" if tt and tt.get("leakage") else "-")
         cols[sup] = col
     mc_path = ROOT / "reports" / "mc.yaml"
     mc = (yaml.safe_load(mc_path.read_text()) or {}).get(name, {}) if mc_path.exists() else {}
@@ -347,14 +347,14 @@ def _sequential_body(meta, lib_cell):
                 "    assign Q = IQ;"]
     if not fig:
         return body, ""
-    f = lambda v: f"{max(v, 0.0):.3f}"   # noqa: E731  (a negative constraint is no check)
+    f = lambda v: f"{specify_value(v):.3f}"   # noqa: E731
     mpw = lib_cell.get("min_pulse_width", {})
     sp = ["", "    specify"]
     if kind == "ff":
         r, fl = d[("CLK", "Q")]
         sp += [f"        (posedge CLK => (Q +: D)) = ({r:.3f}, {fl:.3f});"]
         if reset:     # the asynchronous pin moves Q one way only: its delay for both edges of the path
-            a = max(v for v in d[(apin, "Q")] if v is not None)
+            a = slower_edge(d[(apin, "Q")])
             sp += [f"        ({apin} => Q) = ({a:.3f}, {a:.3f});"]
         if ("CLK", "Q_N") in d:
             rn, fn = d[("CLK", "Q_N")]
@@ -396,8 +396,36 @@ def reference_inverter(cell):
 
 
 def worst(cell, lib):
+    """(slowest rise, slowest fall) over the cell's arcs at POINT, ns; None when the Liberty has none."""
     d = delays(cell, lib)
     return (max(r for r, _ in d.values() if r is not None), max(f for _, f in d.values() if f is not None)) if d else None
+
+
+def slower_edge(edges):
+    """The slower of an arc's (rise, fall) delays (ns); an arc may lack one (a clear arc has only the fall)."""
+    return max(v for v in edges if v is not None)
+
+
+def specify_value(v):
+    """A constraint or pulse width (ns) as the Verilog specify block writes it: a negative
+    constraint is no check there, written as 0."""
+    return max(v, 0.0)
+
+
+def edge_ratio(rise, fall):
+    """An arc's slower edge over its faster one (the level shifters' edge_ratio row)."""
+    return max(rise, fall) / min(rise, fall)
+
+
+def worst_edge(cell, lib):
+    """The cell's slowest edge over all its arcs at POINT (ns); None when the Liberty has no arc of it."""
+    vals = [x for pair in delays(cell, lib).values() for x in pair if x is not None]
+    return max(vals) if vals else None
+
+
+def worst_leakage(lib_cell):
+    """The leakiest input state's leakage power of a parsed Liberty cell (nW)."""
+    return max(lib_cell["leakage"])
 
 
 # stated limits of the sequential cells at tt and ss, 0.1 ns edges (written to their spec)
@@ -508,9 +536,8 @@ def spec_text(mod, lib):
             from .characterise.liberty import lib_path, parse
             for corner in ("tt_025C_3v30", "ss_100C_3v30"):
                 path = lib_path(corner)
-                d = worst(name, parse(path)) if path.exists() else None
-                if d:
-                    v = max(d)
+                v = worst_edge(name, parse(path)) if path.exists() else None
+                if v is not None:
                     lines.append(f"  delay_{corner.split('_')[0]}_ns: {{min: {v * 0.8:.3f}, typ: {v:.3f}, max: {v * 1.2:.3f}}}"
                                  f"   # A -> X, worse edge, {corner}, 0.1 ns, 20 fF")
         lines.append("  swing:    {high_min_frac: 0.9, low_max_frac: 0.1}   # of VPWR, at tt and ss")
@@ -622,7 +649,7 @@ def shifter_section(mod, row):
             r, f = shifter_edges(name, lib, pt)
             load = runner.axes(drive)[1][pt[1]] * 1000
             out.append(f"| {cname} | {c['vdd']:g} / {c['lvpwr']:g} | {load:g} fF | {r:.3f} | {f:.3f} | "
-                       f"{max(r, f) / min(r, f):.2f} |")
+                       f"{edge_ratio(r, f):.2f} |")
     tt_lib = liberty_cells((runner.CI_SHIFTER_CORNERS[0],))
     if name in tt_lib:
         out += ["", f"A's capacitance at tt: {tt_lib[name]['pincap']['A'] * 1000:.1f} fF (the charge A's driver moves "

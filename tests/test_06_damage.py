@@ -18,9 +18,10 @@ def _drc_flags(gds):
 
 
 def spacing_below_rule(tmp):
-    """nwell pulled 0.01 um inside hvdifftap.20 of the p-tap (caught by lydrc only)."""
+    """nwell pulled 0.01 um inside hvdifftap.20 of the p-tap: caught by lydrc, the one deck that
+    codes the hv rule, while Magic and mr pass it."""
     out = damage.cut_nwell_to_ptap_spacing(TAP_ROW, "drvhv_tap", tmp / TAP_ROW.name)
-    return [TAP_ROW], ("DRC", bool(_drc_flags(out)))
+    return [TAP_ROW], ("DRC (lydrc alone)", set(_drc_flags(out)) == {"lydrc"})
 
 
 def hvi_removed(tmp):

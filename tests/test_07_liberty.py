@@ -86,8 +86,8 @@ def test_one_arc_per_cell_within_10_percent(cell):
     if registry.load(cell).CELL.get("sequential"):   # the setup and hold of D are rechecked too
         assert {"setup_rising rise_constraint", "setup_falling rise_constraint",
                 "hold_rising rise_constraint", "hold_falling rise_constraint"} & set(got)
-    for key, (table, sim, allowed) in got.items():
-        assert abs(table - sim) <= allowed, f"{cell} {key}: table {table} ns vs simulated {sim:.4g} ns"
+    bad = libcheck.recheck_problems(got)
+    assert not bad, f"{cell}: {bad}"
 
 
 def test_reltol_report():
@@ -144,8 +144,9 @@ def test_no_state_of_any_cell_leaks_more_than_1_nA(char_results):
     """The bound is stated at tt (ss at 100 C leaks more by nature)."""
     corner = "tt_025C_3v30"
     vdd = runner.corner(corner)["vdd"]
-    bad = [(r["cell"], st, f"{nw / vdd:.3g} nA") for r in char_results[corner] if r.get("leakage")
-           for st, nw in r["leakage"] if nw / vdd > 1.0]
+    when = lambda st: " & ".join(p if v else f"!{p}" for p, v in st.items())  # noqa: E731
+    bad = libcheck.leak_problems({r["cell"]: [(when(st), nw) for st, nw in r["leakage"]]
+                                  for r in char_results[corner] if r.get("leakage")}, vdd)
     assert not bad, bad
 
 

@@ -1,9 +1,10 @@
 """Logic, tie and decap cells (gate columns, driverows.gates): stack sizing against the
-inverter of the same drive, tie levels and decap capacitance at tt and ss (their damage is in
-test_06_damage)."""
+inverter of the same drive, tie levels and decap capacitance at tt and ss (their verdicts just
+past and just inside each spec row, on both sides where a row has two: test_05d_check_gate_limits)."""
 import pytest
 import yaml
 
+from checks import spec_rows
 from driverows import DESIGN_DIR, registry
 from driverows.views import reference_inverter, worst
 
@@ -35,8 +36,8 @@ def test_worst_edge_within_stated_ratio_of_inverter(cell, tt_lib):
     spec = yaml.safe_load((DESIGN_DIR / f"{cell}.yaml").read_text())
     ref = reference_inverter(cell)
     assert spec["reference_inverter"] == ref
-    ratio = max(worst(cell, tt_lib)) / max(worst(ref, tt_lib))
-    assert ratio <= spec["spec"]["worst_delay_ratio"]["max"], f"{cell}: {ratio:.2f} x {ref}"
+    problems = spec_rows.worst_delay_ratio(cell, worst(cell, tt_lib), worst(ref, tt_lib), spec["spec"])
+    assert not problems, problems
 
 
 def test_ties_and_decaps_meet_their_dc_ac_spec(static_results):
@@ -83,11 +84,11 @@ def test_antenna_diode_meets_its_spec(corner):
     body = re.search(rf"\n  cell \({cell}\) \{{(.*?)\n  \}}", lib_text, re.S).group(1)
     assert "dont_use : true;" in body and "timing ()" not in body
     cap_ff = parse(lib_path(corner))[cell]["pincap"]["DIODE"] * 1000
-    assert spec["capacitance_ff"]["min"] <= cap_ff <= spec["capacitance_ff"]["max"], cap_ff
     lef = (DESIGN_DIR / f"{cell}.lef").read_text()
     assert "CLASS CORE ANTENNACELL ;" in lef
     area = float(re.search(r"ANTENNADIFFAREA ([0-9.]+) ;", lef).group(1))
-    assert spec["diode_area_um2"]["min"] <= area <= spec["diode_area_um2"]["max"], area
+    problems = spec_rows.antenna_diode(cell, cap_ff, area, spec)
+    assert not problems, problems
     if corner.startswith("tt"):
         assert f"{cap_ff:.2f} fF at tt" in (DESIGN_DIR / f"{cell}.md").read_text()
 
@@ -98,18 +99,11 @@ def test_clock_cells_rise_and_fall_within_5_percent(cell, tt_lib):
     tt at the clock point the spec states (0.2 ns input transition, 20 fF x drive), read off the
     tt Liberty; the plain buffer of the same drive (drvhv_buf_2, whose 1.58 V input threshold skews
     its edges) misses it, which shows the check can fail."""
-    from checks.kit_compare import bilinear
     from driverows.characterise.liberty import lib_path, parse
-    from driverows.characterise.runner import drive
     lib = parse(lib_path("tt_025C_3v30"))
-
-    def skew(c):
-        out = "Y" if "inv" in c else "X"
-        t, ax = lib[c]["pins"][out]["A"], lib[c]["axes"][(out, "A")]
-        at = lambda k: bilinear(*ax[k], t[k], 0.2, 0.02 * drive(c))   # noqa: E731
-        return (abs(at("cell_rise") / at("cell_fall") - 1), abs(at("rise_transition") / at("fall_transition") - 1))
-    assert max(skew(cell)) <= 0.05, (cell, skew(cell))
-    assert max(skew("drvhv_buf_2")) > 0.05
+    problems = spec_rows.clock_skew(cell, *spec_rows.clock_point_edges(lib, cell))
+    assert not problems, problems
+    assert spec_rows.clock_skew("drvhv_buf_2", *spec_rows.clock_point_edges(lib, "drvhv_buf_2"))
 
 
 def test_delay_cell_meets_its_stated_delay_at_tt_and_ss():
@@ -118,12 +112,14 @@ def test_delay_cell_meets_its_stated_delay_at_tt_and_ss():
     from driverows.characterise.liberty import lib_path, parse
     from driverows.views import worst
     spec = yaml.safe_load((DESIGN_DIR / "drvhv_dlygate4.yaml").read_text())["spec"]
-    for corner in ("tt_025C_3v30", "ss_100C_3v30"):
-        d = max(worst("drvhv_dlygate4", parse(lib_path(corner))))
-        row = spec[f"delay_{corner.split('_')[0]}_ns"]
-        within = lambda r: r["min"] <= d <= r["max"]    # noqa: E731
-        assert within(row) and row["min"] >= 0.5, (corner, d, row)
-        assert not within(dict(row, max=round(0.8 * d, 3))), (corner, d)   # the damaged row
+    delays = {c: max(worst("drvhv_dlygate4", parse(lib_path(c)))) for c in ("tt_025C_3v30", "ss_100C_3v30")}
+    problems = spec_rows.delay_cell("drvhv_dlygate4", delays, spec)
+    assert not problems, problems
+    for corner, d in delays.items():
+        key = f"delay_{corner.split('_')[0]}_ns"
+        assert spec[key]["min"] >= 0.5, (corner, spec[key])
+        damaged = dict(spec, **{key: dict(spec[key], max=round(0.8 * d, 3))})
+        assert spec_rows.delay_cell("drvhv_dlygate4", {corner: d}, damaged), (corner, d)   # the damaged row
 
 
 def test_every_logic_datasheet_shows_both_supplies():

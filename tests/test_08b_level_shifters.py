@@ -7,7 +7,7 @@ import re
 import pytest
 import yaml
 
-from checks import libcheck, oxide
+from checks import libcheck, oxide, spec_rows
 from driverows import DESIGN_DIR, ROOT, registry
 from driverows.characterise import runner
 from driverows.characterise.liberty import lib_path, parse
@@ -68,9 +68,9 @@ def test_yosys_reads_the_split_supply_liberty(corner):
 def test_edges_within_the_stated_ratio(cell, corner):
     spec = yaml.safe_load((DESIGN_DIR / f"{cell}.yaml").read_text())["spec"]
     lib = parse(lib_path(corner))
-    for pt in SHIFTER_POINTS:
-        r, f = shifter_edges(cell, lib, pt)
-        assert max(r, f) / min(r, f) <= spec["edge_ratio"]["max"], (cell, corner, pt, r, f)
+    edges = {pt: shifter_edges(cell, lib, pt) for pt in SHIFTER_POINTS}
+    problems = spec_rows.shifter_edge_ratio(cell, corner, edges, spec)
+    assert not problems, problems
 
 
 @pytest.mark.parametrize("cell", ["drvhv_lsup_1", "drvhv_lsup_4"])
@@ -81,7 +81,9 @@ def test_up_shifter_switches_at_the_core_ss_supply(cell):
     ss = runner.CI_SHIFTER_CORNERS[1]
     lowest, _ = min_lvpwr(cell, ss, runner.netlist(cell))
     spec = yaml.safe_load((DESIGN_DIR / f"{cell}.yaml").read_text())["spec"]
-    assert lowest <= spec["min_lvpwr_ss_v"]["max"] < 1.62
+    problems = spec_rows.shifter_min_lvpwr(cell, lowest, spec)
+    assert not problems, problems
+    assert spec["min_lvpwr_ss_v"]["max"] < 1.62
     assert f"**{lowest:.2f} V**" in (DESIGN_DIR / f"{cell}.md").read_text()
 
 

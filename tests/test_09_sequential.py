@@ -5,7 +5,7 @@ function check run for them with every other cell (test_05)."""
 import pytest
 import yaml
 
-from checks import libcheck
+from checks import libcheck, spec_rows
 from driverows import DESIGN_DIR, registry
 from driverows.characterise.liberty import lib_path, parse
 from driverows.characterise.runner import CI_LOGIC_CORNERS
@@ -42,8 +42,9 @@ def test_liberty_has_the_sequential_model_within_spec(cell, corner):
     assert not [n for n in need if n not in body]
     fig = seq_figures(cell, parse(lib_path(corner)))
     spec = yaml.safe_load((DESIGN_DIR / f"{cell}.yaml").read_text())["spec"]
-    for key, v in fig.items():
-        assert v <= spec[f"{key}_ns"]["max"] == SEQ_LIMITS_NS[key], f"{cell} {corner} {key} {v:.3f} ns"
+    assert all(spec[f"{key}_ns"]["max"] == SEQ_LIMITS_NS[key] for key in fig), cell
+    problems = spec_rows.sequential_limits(cell, corner, fig, spec)
+    assert not problems, problems
     assert fig["clk_to_q"] > 0 and fig["min_pulse_width"] > 0
 
 

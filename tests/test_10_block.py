@@ -5,8 +5,6 @@ every cell, and meets its clock at tt and ss (reports/block.md)."""
 
 import pytest
 
-from driverows import registry
-
 
 def test_platform_files_are_what_the_rule_table_gives(row):
     from driverows import platform
@@ -16,13 +14,17 @@ def test_platform_files_are_what_the_rule_table_gives(row):
 
 
 def test_block_drc_clean_in_all_three_decks(block_results):
+    from checks import drc
+    assert not drc.failures(block_results["drc"])
     assert {r["check"]: r["count"] for r in block_results["drc"]} == {"magic": 0, "mr": 0, "lydrc": 0}
 
 
 def test_block_every_diffusion_within_latchup_of_a_tap(block_results):
-    t = block_results["taps"]
-    assert not t["far"], t["far"][:5]
-    assert t["taps"]["ptap"] and t["taps"]["ntap"] and t["longest_run"] <= 2 * t["limit"]
+    """checks.taps.problems: no diffusion beyond latchup.2 from a tap of its kind in its row,
+    taps of both kinds, no run between taps over twice latchup.2."""
+    from checks import taps
+    problems = taps.problems(block_results["taps"])
+    assert not problems, problems[:5]
 
 
 def test_tap_check_catches_a_tap_removed_from_the_routed_block(block_results, tmp_path):
@@ -34,8 +36,9 @@ def test_tap_check_catches_a_tap_removed_from_the_routed_block(block_results, tm
 
 
 def test_block_antennas_clean_by_openroad_and_by_our_check(block_results):
-    a = block_results["antenna"]
-    assert a["openroad"] == 0 and not a["violations"], (a["openroad"], a["violations"][:5])
+    from checks import block
+    bad = block.antenna_problems(block_results["antenna"])
+    assert not bad, bad[:5]
 
 
 def test_antenna_check_catches_a_long_route_onto_a_gate(tmp_path):
@@ -77,19 +80,27 @@ def test_block_gate_level_simulation_passes(block_results):
 
 
 def test_block_uses_every_cell(block_results):
-    missing = [c for c in registry.cell_names() if not block_results["usage"][c]]
-    assert not missing
+    from checks import block
+    missing = block.unused_cells(block_results["usage"])
+    assert not missing, missing
 
 
 def test_block_meets_its_clock_at_tt_and_ss(block_results):
-    for corner, s in block_results["sta_spef"].items():
-        assert s["slack"] > 0, f"{corner}: worst setup slack {s['slack']:.3f} ns with parasitics"
+    """checks.block.sta_problems, term slack: above 0 ns with parasitics at tt and ss."""
+    from checks import block
+    assert set(block_results["sta_spef"]) == {"tt_025C_3v30", "ss_100C_3v30"}
+    bad = [text for _, term, text in block.sta_problems(block_results["sta"], block_results["sta_spef"])
+           if term == "slack"]
+    assert not bad, bad
 
 
 def test_block_parasitics_slow_the_block(block_results):
-    """The SPEF carries real wire load: fmax with OpenRCX parasitics is below the ideal-wire one."""
-    for corner, s in block_results["sta"].items():
-        assert block_results["sta_spef"][corner]["fmax_mhz"] < s["fmax_mhz"], corner
+    """The SPEF carries real wire load: fmax with OpenRCX parasitics is below the ideal-wire one
+    (checks.block.sta_problems, term fmax)."""
+    from checks import block
+    bad = [text for _, term, text in block.sta_problems(block_results["sta"], block_results["sta_spef"])
+           if term == "fmax"]
+    assert not bad, bad
 
 
 def test_block_flops_form_one_scan_chain(block_results):

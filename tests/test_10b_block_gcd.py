@@ -11,16 +11,23 @@ from conftest import ROOT
 
 
 def test_gcd_drc_clean_in_all_three_decks(gcd):
+    from checks import drc
+    assert not drc.failures(gcd["drc"])
     assert {r["check"]: r["count"] for r in gcd["drc"]} == {"magic": 0, "mr": 0, "lydrc": 0}
 
 
 def test_gcd_every_diffusion_within_latchup_of_a_tap(gcd):
-    assert not gcd["taps"]["far"], gcd["taps"]["far"][:5]
+    """checks.taps.problems, as for counter8: no far diffusion, taps of both kinds, no run between
+    taps over twice latchup.2."""
+    from checks import taps
+    problems = taps.problems(gcd["taps"])
+    assert not problems, problems[:5]
 
 
 def test_gcd_antennas_clean_by_openroad_and_by_our_check(gcd):
-    a = gcd["antenna"]
-    assert a["openroad"] == 0 and not a["violations"], (a["openroad"], a["violations"][:5])
+    from checks import block
+    bad = block.antenna_problems(gcd["antenna"])
+    assert not bad, bad[:5]
 
 
 def test_gcd_hierarchical_lvs_matches(gcd):
@@ -70,13 +77,17 @@ def test_gcd_margin_checker_empty(gcd):
 
 
 def test_gcd_gate_level_simulation_passes(gcd):
-    assert gcd["gls"]["ok"] and gcd["gls"]["checks"] >= 20, gcd["gls"]["log"]
+    from checks import block
+    assert gcd["gls"]["ok"] and gcd["gls"]["checks"] == block.GLS_CHECKS["gcd"], gcd["gls"]["log"]
 
 
 def test_gcd_meets_its_clock_with_parasitics_at_tt_and_ss(gcd):
-    for corner, s in gcd["sta_spef"].items():
-        assert s["slack"] > 0, f"{corner}: worst setup slack {s['slack']:.3f} ns with parasitics"
-        assert s["fmax_mhz"] < gcd["sta"][corner]["fmax_mhz"], corner
+    """checks.block.sta_problems: slack above 0 ns with parasitics, fmax with parasitics below
+    the ideal-wire one, at tt and ss."""
+    from checks import block
+    assert set(gcd["sta_spef"]) == {"tt_025C_3v30", "ss_100C_3v30"}
+    bad = block.sta_problems(gcd["sta"], gcd["sta_spef"])
+    assert not bad, bad
 
 
 def test_gcd_is_smaller_than_before_the_third_release(gcd):
@@ -84,5 +95,6 @@ def test_gcd_is_smaller_than_before_the_third_release(gcd):
     the third-release cells (checks.block.GCD_BEFORE); it uses the plain flop and the adders."""
     from checks import block
     area, cells = block.report_figures(block.report_path("gcd"))
-    assert cells < block.GCD_BEFORE["logic_cells"] and area < block.GCD_BEFORE["area_um2"], (cells, area)
+    bad = block.smaller_than_before(area, cells)
+    assert not bad, bad
     assert gcd["usage"]["drvhv_dfxtp_1"] and gcd["usage"]["drvhv_fa_1"] and gcd["usage"]["drvhv_ha_1"]

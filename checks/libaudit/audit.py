@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from . import comb
-from .judge import Item, load_spec, verdict
+from .judge import Item, load_spec, verdicts
 from .libread import Fail, Lib, corner_of, thresholds
 from .spice import Ctx
 
@@ -65,5 +65,5 @@ def audit(lib_path, cells=None, workdir=None, memo=None, spec=None, threads=2, l
                 log(f"{path.name} {c}: {len(got)} entries")
     tol = spec["tolerances"]
     return {"file": path, "corner": corner, "cells": held, "absent": [c for c in listed if c not in held],
-            "items": items, "pass": [verdict(i, tol) for i in items], "decks": ctx.decks,
+            "items": items, "pass": verdicts(items, tol), "decks": ctx.decks,
             "seconds": time.monotonic() - t0}

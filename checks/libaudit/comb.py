@@ -61,6 +61,12 @@ def sensitising(fn, released, pin, inputs):
     return out
 
 
+def level(x):
+    """A truth-table point's logic level from the output's share of its supply: "1" at or above
+    FUNC_HI, "0" at or below FUNC_LO, "X" between (and for a share that is not a number)."""
+    return "1" if x >= FUNC_HI else "0" if x <= FUNC_LO else "X"
+
+
 def when_state(when, pin, inputs, fn, released):
     """The first sensitising state of `pin` that satisfies a group's `when`."""
     for st, _ in sensitising(fn, released, pin, inputs):
@@ -123,6 +129,24 @@ ENERGY_HALF = 20e-9     # s: an energy window runs from one input edge to the ne
 ENERGY_STEP = 20e-12    # s: the energy transient's step
 
 
+def settled(v_end, rail, v_out):
+    """True when an output ends within SETTLED of its supply `v_out` of the rail it went to (V);
+    a level that is not a number has not settled."""
+    return abs(v_end - rail) <= SETTLED * v_out
+
+
+def quiet(q, q_edge):
+    """True when the charge of a window's last (or first) TAIL, `q_edge`, is at most TAIL_SHARE
+    of the window's charge `q`, or TAIL_FLOOR (C); a charge that is not a number is not quiet."""
+    return abs(q_edge) <= TAIL_SHARE * abs(q) + TAIL_FLOOR
+
+
+def one_transient(ramp):
+    """True when the delays' print step for this input ramp (s) is already ENERGY_STEP, so one
+    transient serves the delays and the energies."""
+    return step(ramp) >= ENERGY_STEP
+
+
 def window(ramp, load, load_max):
     """The first try's time (s) from one input edge to the next for the delays: the ramp twice,
     2 ns, and 12 ns at the table's largest load (the series pull-ups' slowest settling, scaled)."""
@@ -167,7 +191,7 @@ class Arcs:
             half_t = window(ramp, load, self.load_max[(slew, load)])
             half_e = max(ENERGY_HALF, half_t)
             for attempt in range(RETRIES + 1):
-                one = step(ramp) >= ENERGY_STEP          # one transient serves both
+                one = one_transient(ramp)
                 if one:
                     half_t = half_e = max(half_t, half_e)
                 deck = spice.Deck(f"{self.cell}.arcs_{n}" + (f".r{attempt}" if attempt else ""))
@@ -237,7 +261,7 @@ class Arcs:
             e = spice.edge(t, a, y, v_in, v_out, w0, w1, th)
             if e is None:
                 raise Unsettled(f"{self._what(key)}: the output did not switch in ({w0 * 1e9:.2f}, {w1 * 1e9:.2f}) ns")
-            if abs(spice.at(t, y, w1) - (v_out if e["dir"] > 0 else 0.0)) > SETTLED * v_out:
+            if not settled(spice.at(t, y, w1), v_out if e["dir"] > 0 else 0.0, v_out):
                 raise Unsettled(f"{self._what(key)}: the output has not settled by {w1 * 1e9:.1f} ns")
             edges.append(e)
         if edges[0]["dir"] == edges[1]["dir"]:
@@ -257,13 +281,13 @@ class Arcs:
         v_out = vs[self.out_sup[out]]
         energy = []
         for (w0, w1), d in zip(self._windows(key, half), dirs):
-            if abs(spice.at(t, y, w1) - (v_out if d > 0 else 0.0)) > SETTLED * v_out:
+            if not settled(spice.at(t, y, w1), v_out if d > 0 else 0.0, v_out):
                 raise Unsettled(f"{self._what(key)}: the output has not settled by {w1 * 1e9:.1f} ns")
             e_sup = 0.0
             for src in self.srcs[k]:
                 i = w[f"i({src})"]
                 q, q_tail = spice.integral(t, i, w0, w1), spice.integral(t, i, w1 - TAIL, w1)
-                if abs(q_tail) > TAIL_SHARE * abs(q) + TAIL_FLOOR:
+                if not quiet(q, q_tail):
                     raise Unsettled(f"{self._what(key)}: {src} current still flowing at {w1 * 1e9:.1f} ns")
                 e_sup -= q * vs[src[1:].rsplit("_", 1)[0].upper()] * 1e12   # a source delivering: i < 0
             energy.append(e_sup - (load * v_out * v_out if d > 0 else 0.0))
@@ -412,7 +436,7 @@ def static_items(cell, cg, w, combos, srcs, vs, released=None):
                 continue
             v = float(w[f"v(y_l{k}_{o})"][0]) / vs[sup]
             want.append(str(logic(fn, st)))
-            got.append("1" if v >= FUNC_HI else "0" if v <= FUNC_LO else "X")
+            got.append(level(v))
         items.append(Item(cell, "function", f"{o} over {'/'.join(names) or 'no inputs'}",
                           f'"{fn}": {"".join(want)}', f'"{fn}": {"".join(got)}', "equal"))
     return items

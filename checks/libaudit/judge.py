@@ -79,6 +79,11 @@ def verdict(item: Item, tol: dict) -> bool:
     return deviation(item) <= allowed(item, tol)
 
 
+def verdicts(items: list[Item], tol: dict) -> list[bool]:
+    """The verdict of each item, in order (an audit's `pass` list)."""
+    return [verdict(i, tol) for i in items]
+
+
 def share(item: Item, tol: dict) -> float:
     """The deviation as a share of what is allowed (1 = at the limit); equal items 0 or inf."""
     if item.kind == "equal":

@@ -26,7 +26,9 @@ from __future__ import annotations
 
 import re
 
-from . import comb, spice
+import numpy as np
+
+from . import comb, special, spice
 from .judge import Item
 from .libread import Fail, Table, ramp_of, when_eval
 
@@ -46,6 +48,7 @@ SEARCH_ROOM = 5.0e-9    # s: a search's data still from this long before its edg
 SEARCH_T0 = T_DATA + FAST / 2 + SEARCH_ROOM  # s: the earliest edge under test of a search (its 50 %
 #                         point); later where the stimulus needs room before it, on a SEARCH_DT grid
 SEARCH_DT = 0.25e-9
+SEARCH_LAST = 20e-9     # s: the latest edge under test a search's stimulus may need
 SEARCH_SETTLE = 3.0e-9  # s: Q's time to settle after the search's last edge ...
 CAPTURE_SETTLE = 2.5e-9  # s: ... or, for a capture, after the clock's 50 % point (1.1 times its delay
 #                         and Q's own edge fit well inside)
@@ -56,6 +59,8 @@ MAX_ROUNDS = 16         # the safe end, the hint's two sides, a 4 ns range halve
 SEARCH_TSTEP, SEARCH_TMAX = 5e-12, 20e-12    # s: at 20 ps every entry of a flop within 2.5 ps of a
 #                         5 ps step's; 40 ps moved some by 5 ps
 PUSH_OUT = 1.10
+KEEP = 0.1              # an output that has not moved stays within this share of its supply of its rail
+#                         (a search's Q ending at its level or never leaving it; Q during the clock's energy)
 RANGES = {"setup": (-1.0e-9, 3.0e-9), "recovery": (-1.0e-9, 3.0e-9), "hold": (-2.0e-9, 2.0e-9),
           "removal": (-2.0e-9, 2.0e-9), "pulse": (0.12e-9, 3.12e-9)}
 LEAK_T = 10e-3          # s: a leakage copy's run; the current averaged over its last tenth
@@ -244,6 +249,14 @@ def prologue(c, state, clock_after=None, pat=None):
 
 
 # ---- windows measured on the waves ----
+def kept(y, v_out, lvl):
+    """True when an output at level `lvl` (0/1) stayed within KEEP of its supply `v_out` of that
+    rail at every point of `y` (V); a point that is not a number has not."""
+    if lvl:
+        return bool(np.min(y) >= (1 - KEEP) * v_out)
+    return bool(np.max(y) <= KEEP * v_out)
+
+
 def supply_energy(w, srcs, c, w0, w1, what):
     """Energy (pJ) the copy's supplies deliver in [w0, w1]; a supply still moving at the end of the
     window, or in the last ns before it opens, is Unsettled."""
@@ -253,9 +266,9 @@ def supply_energy(w, srcs, c, w0, w1, what):
         i = w[f"i({src})"]
         q, q_tail = spice.integral(t, i, w0, w1), spice.integral(t, i, w1 - comb.TAIL, w1)
         q_head = spice.integral(t, i, w0 - comb.TAIL, w0)
-        if abs(q_tail) > comb.TAIL_SHARE * abs(q) + comb.TAIL_FLOOR:
+        if not comb.quiet(q, q_tail):
             raise comb.Unsettled(f"{what}: {src} current still flowing at the end of its window")
-        if abs(q_head) > comb.TAIL_SHARE * abs(q) + comb.TAIL_FLOOR:
+        if not comb.quiet(q, q_head):
             raise comb.Unsettled(f"{what}: {src} current still flowing as its window opens")
         e -= q * c.vs[src[1:].rsplit("_", 1)[0].upper()] * 1e12
     return e
@@ -270,7 +283,7 @@ def out_edge(w, c, tag, pin, o, w0, w1, load, what):
     if e is None:
         raise comb.Unsettled(f"{what}: {o} did not switch in its window ({w0 * 1e9:.2f}-{w1 * 1e9:.2f} ns)")
     end = spice.at(t, w[f"v({o.lower()}_{tag})"], w1)
-    if abs(end - (v_out if e["dir"] > 0 else 0.0)) > comb.SETTLED * v_out:
+    if not comb.settled(end, v_out if e["dir"] > 0 else 0.0, v_out):
         raise comb.Unsettled(f"{what}: {o} has not settled by the end of its window ({w1 * 1e9:.1f} ns)")
     return e, v_out
 
@@ -351,7 +364,7 @@ class ArcCopy:
             v_out = c.vs[dict((a, s) for a, _, s in c.q)[self.o]]
             m = (t >= wins[0][1]) & (t <= wins[-1][2])
             lvl = c.out_level(self.o, self.state)
-            if (lvl and y[m].min() < 0.9 * v_out) or (not lvl and y[m].max() > 0.1 * v_out):
+            if not kept(y[m], v_out, lvl):
                 raise Fail(f"{what}: {self.o} moved while the clock's own energy was measured "
                            f"(IQ = {self.state}, {comb.state_text(self.pat)})")
             return {"open": supply_energy(w, self.srcs, c, *wins[0][1:], what),
@@ -417,7 +430,7 @@ class Search:
             if all(ordered(ev, rng) for stim, _, _ in got for _, ev in stim.w.values()):
                 break
             T += SEARCH_DT
-            if T > 20e-9:
+            if T > SEARCH_LAST:
                 raise Fail(f"{label}: no room for the stimulus")
         self.T, self.copies = T, got
         kinds = {k for _, k, _ in got}
@@ -528,29 +541,23 @@ def run_search(c, net, s, name, tmax):
     ctl = [f"let lo = {lo_r:.9e}", f"let hi = {hi_r:.9e}", f"let x = {hi_r:.9e}", "let sr = 0", "let go = 1"]
     ctl += [f"let rf{k} = 1" for k in range(n)]
     ctl += ["while go gt 0", "alterparam px=$&x", "reset", f"tran {SEARCH_TSTEP:g} {tstop:.9e} 0 {tmax:g}"]
-    lo, hi = 0.1 * vdd, 0.9 * vdd
     oks = []
     for k, (stim, kind, want) in enumerate(s.copies):
         q, e_pin = f"v({c.main.lower()}_s{k})", f"v({s.edge[0].lower()}_s{k})"
         lvl = c.out_level(c.main, want)
-        ctl += [f"let qe{k} = {vdd / 2!r}", f"let qx{k} = {vdd!r}", f"let qn{k} = 0", f"let dq{k} = 1",
+        ctl += search_unset(k, vdd) + [
                 f"meas tran qe{k} find {q} at={tstop - 0.05e-9:.9e}",
                 f"meas tran qx{k} max {q} from={td:.9e} to={tstop:.9e}",
                 f"meas tran qn{k} min {q} from={td:.9e} to={tstop:.9e}"]
-        end_ok = f"(qe{k} ge {hi!r})" if lvl else f"(qe{k} le {lo!r})"
         if kind == "capture":
             v_in = c.vs[c.supply[s.edge[0]]]
             ctl += [f"meas tran dq{k} trig {e_pin} val={th_in * v_in!r} td={td:.9e} {s.edge[1]}=1 "
                     f"targ {q} val={th_out * vdd!r} td={td:.9e} {'rise' if lvl else 'fall'}=1",
                     "if sr eq 0", f"let rf{k} = dq{k}", "end"]
-            ok = f"{end_ok} and (dq{k} lt 0.5) and (dq{k} le {PUSH_OUT!r} * rf{k})"
-        elif kind == "end":
-            ok = end_ok
-        else:
-            ok = f"(qx{k} lt {lo!r})" if lvl == 0 else f"(qn{k} gt {hi!r})"
-        ctl += [f"let ok{k} = {ok}", f"echo SC {k} $&sr $&x $&ok{k} $&qe{k} $&qx{k} $&qn{k} $&dq{k}"]
+        ctl += [f"let ok{k} = {search_ok(k, kind, lvl, vdd)}",
+                f"echo SC {k} $&sr $&x $&ok{k} $&qe{k} $&qx{k} $&qn{k} $&dq{k}"]
         oks.append(f"ok{k}")
-    ctl += [f"let okall = {' and '.join(f'({o} gt 0)' for o in oks)}", "echo SR $&sr $&x $&okall", "setplot const"]
+    ctl += [f"let okall = {search_all(oks)}", "echo SR $&sr $&x $&okall", "setplot const"]
     ctl += ["if sr eq 0"] + [f"let rf{k} = tran1.rf{k}" for k, (_, kind, _) in enumerate(s.copies)
                              if kind == "capture"] + ["end"]
     ctl += ["if tran1.okall gt 0", "let hi = x", "else", "let lo = x", "end",
@@ -572,12 +579,51 @@ def run_search(c, net, s, name, tmax):
             rounds.append((int(float(tok[1])), float(tok[2]), float(tok[3])))
         elif tok[:1] == ["SC"] and len(tok) == 9 and float(tok[2]) == 0:
             safe.append([float(x) for x in tok[1:]])     # copy, round, point, ok, q_end, max, min, delay
+    bad = [f"{comb.state_text(s.patterns[int(r[0])])}: q_end {r[4]:.3g} V, max {r[5]:.3g} V, min {r[6]:.3g} V, "
+           f"delay {r[7]:.3g} s" for r in safe if r[3] != 1]
+    return search_result(rounds, lo_r, what, hi_r, "; ".join(bad))
+
+
+def search_unset(k, vdd):
+    """ngspice lines giving copy k's measures the values they keep where a measure finds nothing:
+    Q's end at half the supply (neither level), its max at the supply and min at 0 (it moved),
+    the delay 1 s (no delay): each fails its verdict."""
+    return [f"let qe{k} = {vdd / 2!r}", f"let qx{k} = {vdd!r}", f"let qn{k} = 0", f"let dq{k} = 1"]
+
+
+def search_ok(k, kind, lvl, vdd):
+    """ngspice's expression of copy k's verdict at one point of a search (1 passes), Q expected
+    at level `lvl`: 'end' Q's end (qe) within KEEP of the supply of that rail; 'capture' that, a
+    delay measured (dq < 0.5 s) and at most PUSH_OUT times the safe end's (rf); 'stay' Q never
+    further than KEEP of the supply from its rail (its max qx, or min qn)."""
+    lo, hi = KEEP * vdd, (1 - KEEP) * vdd
+    end_ok = f"(qe{k} ge {hi!r})" if lvl else f"(qe{k} le {lo!r})"
+    if kind == "capture":
+        return f"{end_ok} and (dq{k} lt 0.5) and (dq{k} le {PUSH_OUT!r} * rf{k})"
+    if kind == "end":
+        return end_ok
+    if kind == "stay":
+        return f"(qx{k} lt {lo!r})" if lvl == 0 else f"(qn{k} gt {hi!r})"
+    raise Fail(f"search verdict of an unknown kind {kind!r}")
+
+
+def search_all(oks):
+    """ngspice's expression of a search point's verdict: every copy's (the names `oks`) passes."""
+    return " and ".join(f"({o} gt 0)" for o in oks)
+
+
+def search_result(rounds, lo_r, what, hi_r=None, safe_text=""):
+    """A search's result from its rounds [(round, point (s), 1 where every copy passed)], the
+    first at the safe end (the range's top `hi_r`): the smallest passing point (ns). A Fail when
+    the rounds are out of order, the safe end fails (`safe_text` says how), a failing point lies
+    at or above the smallest passing one (not monotonic), no point fails (it passes down to the
+    bottom of its range `lo_r`: it cannot decide), or the last bracket is wider than RES (its
+    0.1 % slack is the grid's arithmetic)."""
     if not rounds or [r for r, _, _ in rounds] != list(range(len(rounds))):
         raise Fail(f"{what}: rounds printed out of order")
     if rounds[0][2] != 1:
-        bad = [f"{comb.state_text(s.patterns[int(r[0])])}: q_end {r[4]:.3g} V, max {r[5]:.3g} V, min {r[6]:.3g} V, "
-               f"delay {r[7]:.3g} s" for r in safe if r[3] != 1]
-        raise Fail(f"{what}: fails at the safe end {hi_r * 1e9:g} ns ({'; '.join(bad)})")
+        top = rounds[0][1] if hi_r is None else hi_r
+        raise Fail(f"{what}: fails at the safe end {top * 1e9:g} ns ({safe_text})")
     passing = [x for _, x, ok in rounds if ok == 1]
     failing = [x for _, x, ok in rounds if ok != 1]
     hi_x, lo_x = min(passing), max(failing, default=lo_r)
@@ -718,13 +764,14 @@ def arc_items(c, plan, res, points):
         arcs = sorted({f"{cp.pin}->{o}" for cp in cps})
         at = (f"{o}: largest output transition at max_capacitance {mc:g} pF ({', '.join(arcs)}; input "
               f"{t.x[0]:g} and {t.x[-1]:g} ns)")
-        if mc < t.y[-1] * (1 - 1e-9):
+        place = special.beside_load(mc, t.y[-1])
+        if place == "below":
             items.append(Item(c.cell, "max_transition", at, mt, meas, "limit", "ns", extra={"measured": meas}))
         else:   # at the table's largest load: the output must stay within the largest input transition
             items.append(Item(c.cell, "max_transition", f"{at} = the table's largest load: at most the largest "
                               f"input transition {t.x[-1]:g} ns", mt, max(meas, t.x[-1]), "limit", "ns",
                               extra={"measured": meas}))
-            if mc > t.y[-1] * (1 + 1e-9):
+            if place == "past":
                 items.append(Item(c.cell, "max_capacitance", f"{o}: above its tables' largest load {t.y[-1]:g} pF",
                                   mc, t.y[-1], "limit", "pF"))
     for g, name, t, edge, entries in plan["clock"]:
@@ -870,7 +917,7 @@ def func_items(c, waves, rows):
             for k, _ in mine:
                 w = waves[("f", k)]
                 v = spice.at(w["time"], w[f"v({o.lower()}_f{k})"], FUNC_READ) / v_out
-                sim += "1" if v >= comb.FUNC_HI else "0" if v <= comb.FUNC_LO else "X"
+                sim += comb.level(v)
             if entry == "next_state":
                 expr, over = c.next, "/".join(c.data)
                 how = f"one {edge_word(c.on)} edge of {c.clock}, IQ written the other way first"
@@ -937,7 +984,7 @@ def leak_items(c, waves, states, srcs):
         o = c.main
         v = spice.at(t, w[f"v({o.lower()}_l{k})"], LEAK_T) / c.vs[dict((a, s) for a, _, s in c.q)[o]]
         want = c.out_level(o, q)
-        if (want and v < comb.FUNC_HI) or (not want and v > comb.FUNC_LO):
+        if comb.level(v) != str(int(want)):
             raise Fail(f"{c.cell} leakage {comb.state_text(st)}: {o} at {v:.2f} of its supply, the state written "
                        f"was IQ = {q}")
         per = {}

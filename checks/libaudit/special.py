@@ -38,6 +38,8 @@ SETTLE_SLOPE = 0.0025
 SWEEP_T0, SWEEP_RAMP = 10e-9, 1.0e-6    # s: the Schmitt ramp's start and each way's length (a DC-like sweep)
 SWEEP_STEP = 1.0e-9
 TIE_T = 100e-9          # s: a tie's transient, first try (twice as long on each retry)
+MOVED = 0.5             # a tie copy whose output moves by this share of its supply was let go from the
+#                         rail opposite its level
 
 
 def _released(ts):
@@ -50,8 +52,46 @@ def _tri_groups(pg):
 
 
 def _levels(v, v_out):
+    """An operating point's output level (V) through R_MID to half its supply `v_out`: comb's
+    logic levels, "Z" within Z_BAND of the midpoint, "X" elsewhere (and for a level that is not
+    a number)."""
     x = v / v_out
-    return "1" if x >= comb.FUNC_HI else "0" if x <= comb.FUNC_LO else "Z" if abs(x - 0.5) <= Z_BAND else "X"
+    lv = comb.level(x)
+    return lv if lv != "X" else "Z" if abs(x - 0.5) <= Z_BAND else "X"
+
+
+def pulled(v0, v_pull, v_out):
+    """True when a released output (V) sits within Z_BAND of its supply of its pull's rail."""
+    return abs(v0 - v_pull) <= Z_BAND * v_out
+
+
+def still(v_end, v_before, v_out):
+    """True when an enabled output (V) moved at most SETTLE_SLOPE of its supply over its window's
+    last TAIL."""
+    return abs(v_end - v_before) <= SETTLE_SLOPE * v_out
+
+
+def stayed(v_end, v0, v_out):
+    """True when a tie copy's output (V) ended less than MOVED of its supply from where it started
+    (a level that is not a number has moved: the copy is then measured, and fails there)."""
+    return abs(v_end - v0) < MOVED * v_out
+
+
+def one_moved(cell, o, copies, res):
+    """The one of a tie output's copies (one started at each rail) that left its rail; none or
+    both is a Fail."""
+    moved = [c for c in copies if res[c.key]["moved"]]
+    if len(moved) != 1:
+        raise Fail(f"{cell} {o}: {len(moved)} of its copies started at a rail left it (one must)")
+    return moved[0]
+
+
+def beside_load(mc, y1):
+    """Where a max_capacitance lies against its tables' largest load `y1` (pF): "below",
+    "at" (within a relative 1e-9: the same figure written twice) or "past"."""
+    if mc < y1 * (1 - 1e-9):
+        return "below"
+    return "at" if mc <= y1 * (1 + 1e-9) else "past"
 
 
 # ---- transient copies ----
@@ -104,7 +144,7 @@ class Arc(Copy):
             e = spice.edge(t, a, y, v_in, v_out, w0, w1, th)
             if e is None:
                 raise comb.Unsettled(f"{what}: the output did not switch in its window")
-            if abs(spice.at(t, y, w1) - (v_out if e["dir"] > 0 else 0.0)) > comb.SETTLED * v_out:
+            if not comb.settled(spice.at(t, y, w1), v_out if e["dir"] > 0 else 0.0, v_out):
                 raise comb.Unsettled(f"{what}: the output has not settled by {w1 * 1e9:.1f} ns")
             got["rise" if e["dir"] > 0 else "fall"] = e["trans"] * 1e9
         if len(got) != 2:
@@ -153,7 +193,7 @@ class Tri(Copy):
         v_en, v_out = b.vs[b.supply[self.en]], b.vs[b.out_sup[self.out]]
         what = (f"{b.cell} {self.en}->{self.out} driving {self.level} ({comb.state_text(self.st)}) "
                 f"@{self.slew:g} ns/{self.load:g} pF")
-        if abs(y[0] - v_out * (1 - self.level)) > Z_BAND * v_out:
+        if not pulled(y[0], v_out * (1 - self.level), v_out):
             raise Fail(f"{what}: the output is not released at the operating point ({y[0]:.3f} V)")
         half, t_on = self.half(scale), comb.T1 + self.ramp / 2
         lead = self.ramp / 2 + 0.1e-9
@@ -163,7 +203,7 @@ class Tri(Copy):
             raise comb.Unsettled(f"{what}: the output was not driven within its window")
         if ed["dir"] != (1 if self.level else -1):
             raise Fail(f"{what}: the enabled output went the wrong way")
-        if abs(spice.at(t, y, w1) - spice.at(t, y, w1 - TAIL)) > SETTLE_SLOPE * v_out:
+        if not still(spice.at(t, y, w1), spice.at(t, y, w1 - TAIL), v_out):
             raise comb.Unsettled(f"{what}: the enabled output still moving at {w1 * 1e9:.1f} ns")
         t_off = t_on + half - self.ramp / 2          # the disable ramp's start
         held = spice.at(t, y, t_off)
@@ -251,11 +291,11 @@ class TieRelease(Copy):
         v_out = b.vs[b.out_sup[self.out]]
         d = 1 if self.start == 0 else -1
         t_end = self.end(scale)
-        if abs(spice.at(t, y, t_end) - y[0]) < 0.5 * v_out:
+        if stayed(spice.at(t, y, t_end), y[0], v_out):
             return {"moved": False}
         lo = spice.crossings(t, y, th["slew_lo"] * v_out, d, 0.0, t_end)
         hi = spice.crossings(t, y, th["slew_hi"] * v_out, d, 0.0, t_end)
-        if not (lo and hi) or abs(spice.at(t, y, t_end) - v_out * (1 - self.start)) > comb.SETTLED * v_out:
+        if not (lo and hi) or not comb.settled(spice.at(t, y, t_end), v_out * (1 - self.start), v_out):
             raise comb.Unsettled(f"{b.cell} {self.out}: not settled from the opposite rail by {t_end * 1e9:.0f} ns")
         return {"moved": True, "trans": (hi[-1] - lo[-1]) * d / th["derate"] * 1e9}
 
@@ -446,6 +486,13 @@ def want_tri(b, cg, points, plans):
 
 
 # ---- max_capacitance / max_transition ----
+def slowest_group(cands, mc):
+    """Of the candidates [(group, timing type, [transition Table])], the one whose tables reach
+    the largest output transition at load `mc` (pF), each table read at its smallest and largest
+    input transition (the first of equal ones)."""
+    return max(cands, key=lambda c: max(t.at(t.x[i], mc) for t in c[2] for i in (0, -1)))
+
+
 def limit_plan(b, cell, cg, plans, driven=None):
     """Per output with both limits: (max_capacitance, max_transition, the table's smallest and
     largest input transition and largest load, [copies]). `driven` {three-state output:
@@ -471,7 +518,7 @@ def limit_plan(b, cell, cg, plans, driven=None):
         if not cands:
             continue
         # the first group, and the one whose tables reach the largest transition at max_capacitance
-        top = max(cands, key=lambda c: max(t.at(t.x[i], mc) for t in c[2] for i in (0, -1)))
+        top = slowest_group(cands, mc)
         chosen = [cands[0]] + ([top] if top is not cands[0] else [])
         t0 = cands[0][2][0]
         copies = []
@@ -517,16 +564,17 @@ def limit_items(cell, lims, res):
         arcs = sorted({f"{c.en}->{o} enable" if isinstance(c, Tri) else f"{c.pin}->{o}" for c in copies})
         at = (f"{o}: largest output transition at max_capacitance {mc:g} pF ({', '.join(arcs)}; "
               f"input {x0:g} and {x1:g} ns)")
-        if mc < y1 * (1 - 1e-9):
+        place = beside_load(mc, y1)
+        if place == "below":
             items.append(Item(cell, "max_transition", at, mt, meas, "limit", "ns", extra={"measured": meas}))
             continue
         # max_capacitance at the table's largest load: no table transition reaches max_transition,
         # which is then the table's largest input transition; the output stays at or below it
-        rel = "=" if mc <= y1 * (1 + 1e-9) else "past"
+        rel = "=" if place == "at" else "past"
         items.append(Item(cell, "max_transition", f"{at} {rel} the table's largest load: {meas:.4g} ns, at most "
                           f"the largest input transition {x1:g} ns", mt, max(meas, x1), "limit", "ns",
                           extra={"measured": meas}))
-        if mc > y1 * (1 + 1e-9):
+        if place == "past":
             items.append(Item(cell, "max_capacitance", f"{o}: above its tables' largest load {y1:g} pF "
                               f"(the library's limit is never past it; {meas:.4g} ns there)", mc, y1, "limit", "pF"))
     return items
@@ -618,10 +666,7 @@ def tie_items(ctx, cell, cg):
     res = b.run("tie", statics)
     items = res["static"]
     for o, (mc, mt, copies) in lims.items():
-        moved = [c for c in copies if res[c.key]["moved"]]
-        if len(moved) != 1:
-            raise Fail(f"{cell} {o}: {len(moved)} of its copies started at a rail left it (one must)")
-        c = moved[0]
+        c = one_moved(cell, o, copies, res)
         items.append(Item(cell, "max_transition", f"{o}: transition from {'0' if c.start == 0 else 'the supply'} "
                           f"at max_capacitance {mc:g} pF", mt, res[c.key]["trans"], "limit", "ns"))
     return items

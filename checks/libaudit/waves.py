@@ -10,6 +10,7 @@ import numpy as np
 
 from .libread import Fail
 
+SWING = 0.8     # an output edge moves at least this share of its supply across its window (rail to rail)
 
 class Waves(dict):
     """Vectors by name, any case (ngspice writes them in lower case)."""
@@ -96,9 +97,9 @@ def edge(t, vin, vout, v_in, v_out, t0, t1, th):
     """The output edge that the input edge in [t0, t1] causes: direction (+1 rise, -1 fall),
     delay (input crossing its threshold to the output's last crossing of its own) and
     transition (the last slew-threshold crossings), in seconds; None when the output did not
-    switch rail to rail (within 20 % of its swing)."""
+    switch rail to rail (by less than SWING of its supply)."""
     o0, o1 = at(t, vout, t0), at(t, vout, t1)
-    if abs(o1 - o0) < 0.8 * v_out:
+    if abs(o1 - o0) < SWING * v_out:
         return None
     d = 1 if o1 > o0 else -1
     din = 1 if at(t, vin, t1) > at(t, vin, t0) else -1

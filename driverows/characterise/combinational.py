@@ -144,8 +144,7 @@ def run_arc(cell, cname, arc, net, opts, points=None, priority=1, state=False):
                              f"{sorted(set(names) - set(vals[missing[0]]))}")
     # every energy window must close after the output has settled
     # (a settling time ngspice could not find: the output never came within 1 % of its rail)
-    late = [(ij, v.get("e_in_rise", INF) * 1e9, v.get("e_in_fall", INF) * 1e9) for ij, v in vals.items()
-            if v.get("e_in_rise", INF) * 1e9 >= win_f or v.get("e_in_fall", INF) * 1e9 >= tstop]
+    late = late_windows(vals, (win_f, tstop))
     if late:
         raise DriverowsError(f"{tag}: the output has not settled inside its energy window at {late[:3]} "
                              f"(windows end {win_f} / {tstop} ns)")
@@ -157,6 +156,20 @@ def run_arc(cell, cname, arc, net, opts, points=None, priority=1, state=False):
     return {"arc": arc, "sense": sense, "slews": slews, "loads": loads, "values": vals, "levels": (v_in, v_out, lv),
             "stress": stressed,
             "out_edge_after_rise": er, "ran": any(r for _, _, r in runs), "windows_ns": (win_f, tstop)}
+
+
+def late_windows(vals, ends):
+    """[(point, settling time after the input rise, after the input fall, ns)] of the points of
+    {point: measures} whose output settled (e_in_rise / e_in_fall, s) at or after the end of its
+    energy window (ends: the input-rise and the input-fall window's end, ns). A settling time
+    ngspice could not find (absent: the output never came within 1 % of its rail) or that is
+    not a number is late."""
+    out = []
+    for ij, v in vals.items():
+        r, f = v.get("e_in_rise", INF) * 1e9, v.get("e_in_fall", INF) * 1e9
+        if not (r < ends[0] and f < ends[1]):      # written so that a NaN is late too
+            out.append((ij, r, f))
+    return out
 
 
 TAIL_NS = 1.0           # an energy window's last stretch ...
@@ -261,13 +274,22 @@ def run_static(cell, cname, net, opts, pin_states, inputs, leak_stimuli=None, pr
                            for k in range(len(states))})
     if leak_stimuli:   # the leakage belongs to the state the stimulus meant to write
         wrong = [(k, leak_stimuli["q"][k], val(f"state_{k}")) for k in range(len(states))
-                 if abs(val(f"state_{k}") - vdd * leak_stimuli["q"][k]) > 0.1 * vdd]
+                 if not state_written(val(f"state_{k}"), vdd, leak_stimuli["q"][k])]
         if wrong:
             raise DriverowsError(f"{cell} {cname}: leakage states not written (state, Q wanted, Q got): {wrong}")
     if tie:
         v = val("tie_v")
         return caps, leakage, ((vdd - v) if tie[1] else v) / TIE_LOAD_A
     return caps, leakage
+
+
+STATE_MARGIN = 0.1    # a leakage state is written when Q sits within 10 % of VPWR of its rail
+
+
+def state_written(v_q, vdd, q):
+    """True when a sequential cell's output v_q (V) holds the bit q (0 / 1) a leakage stimulus
+    meant to write: within STATE_MARGIN x vdd of its rail (a NaN is not written)."""
+    return abs(v_q - vdd * q) <= STATE_MARGIN * vdd
 
 
 def round_down(x, sig=4):
@@ -303,12 +325,21 @@ def tie_limit(cell, cname, net, opts, out, level, r_out, priority=1):
                             priority)
     text = (d / "bench.log").read_text()
     tr = [_value(text, f"tie_s{k}", cell, cname, d) * 1e9 for k in range(len(loads))]
+    cap = tie_crossing(loads, tr, limit, f"{cell} {cname}: {out}'s", f" (see {d}/bench.log)")
+    return {"cap": cap, "loads": loads, "transitions": tr}
+
+
+def tie_crossing(loads, transitions, limit, what="tie", where=""):
+    """The load (pF) at which a tie output's transition reaches `limit` (ns), linear between the
+    first two runs that bracket it (the lower at or below the limit, the next above it),
+    rounded down to 4 significant digits. No such pair is a DriverowsError."""
+    tr = transitions
     for k in range(len(loads) - 1):
         if tr[k] <= limit < tr[k + 1]:
             c = loads[k] + (limit - tr[k]) * (loads[k + 1] - loads[k]) / (tr[k + 1] - tr[k])
-            return {"cap": round_down(c), "loads": loads, "transitions": tr}
-    raise DriverowsError(f"{cell} {cname}: {out}'s transition {tr} ns over loads {loads} pF does not cross "
-                         f"{limit} ns between two of them (see {d}/bench.log)")
+            return round_down(c)
+    raise DriverowsError(f"{what} transition {tr} ns over loads {loads} pF does not cross "
+                         f"{limit} ns between two of them{where}")
 
 
 def _value(text, name, cell, cname, d):

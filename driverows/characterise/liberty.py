@@ -385,6 +385,8 @@ def table_limit(loads, tables, limit, what):
     cap = loads[-1]
     for t in tables:
         for row in t:
+            if not all(math.isfinite(x) for x in row):      # a NaN is never "over": it would pass unseen
+                raise DriverowsError(f"{what}: a transition table row holds a value that is not a number: {row}")
             j = next((k for k, x in enumerate(row) if x > limit), None)
             if j is None:
                 continue
@@ -399,6 +401,8 @@ def cap_lines(rise, fall, indent="      "):
     """An input pin's capacitance lines (pF): `capacitance` (the mean) alone where the rising and
     the falling ramp's agree within CAP_AGREE of it, else `capacitance` (the larger) with
     rise_capacitance and fall_capacitance."""
+    if not (math.isfinite(rise) and math.isfinite(fall)):
+        raise DriverowsError(f"input capacitance rise {rise} / fall {fall} pF is not a number")
     mean = (rise + fall) / 2
     if abs(rise - fall) <= CAP_AGREE * mean:
         return [f"{indent}capacitance : {num(mean)};"]
@@ -522,7 +526,9 @@ def parse(path):
     timing_type) or (out, related, when): {table: (index_1, index_2)}}, 'power': {(out, related,
     rise|fall_power): {'slews', 'loads', 'values'}}, 'power_when': {(out, related, when,
     rise|fall_power): ...}, 'pin_power': {pin: {rise|fall_power: {'when', 'index_1', 'values'}}},
-    'leakage', 'cell_leakage'}} of a Liberty file."""
+    'leakage' (every leakage_power value, nW), 'leakage_states' ({when: nW}: each input state's
+    total over its supplies; {'': cell_leakage} for a one-state cell), 'cell_leakage'}} of a
+    Liberty file."""
     text = Path(path).read_text()
     cells = {}
     for m in re.finditer(r"\n  cell \((\w+)\) \{(.*?)\n  \}", text, re.S):
@@ -596,9 +602,18 @@ def parse(path):
                     cell.setdefault(lim, {})[pin] = float(mc.group(1))
             for mw in re.finditer(r"min_pulse_width_(high|low) : ([0-9.eE+-]+);", pbody):
                 cell.setdefault("min_pulse_width", {})[(pin, mw.group(1))] = float(mw.group(2))
-        cell["leakage"] = [float(v) for v in re.findall(r'leakage_power \(\) \{ when : "[^"]*"; value : ([-0-9.eE+]+);', body)]
+        shares = re.findall(r'leakage_power \(\) \{ when : "([^"]*)"; value : ([-0-9.eE+]+);', body)
+        cell["leakage"] = [float(v) for _, v in shares]
         lk = re.search(r"cell_leakage_power : ([-0-9.eE+]+);", body)
         if lk:
             cell["cell_leakage"] = float(lk.group(1))
+        # each input state's total (a level shifter writes one share per supply); a cell with one
+        # state (no inputs) has only its cell_leakage_power
+        states = {}
+        for when, v in shares:
+            states[when] = states.get(when, 0.0) + float(v)
+        if not states and lk:
+            states[""] = float(lk.group(1))
+        cell["leakage_states"] = states
         cells[name] = cell
     return cells

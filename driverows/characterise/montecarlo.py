@@ -180,10 +180,15 @@ def run_cell(cell, supply, runs, pincap_pf, seed=SEED, opts=None):
         vals = dict(re.findall(r"^(vth|d_rise|d_fall)\s*=\s*([-+0-9.eE]+)", block, re.M))
         if len(vals) != 3:
             raise DriverowsError(f"{cell} Monte Carlo at {vdd} V: a run lacks a measurement (see {d}/bench.log)")
-        samples.append({"vth": float(vals["vth"]), "delay": max(float(vals["d_rise"]), float(vals["d_fall"])) * 1e9})
+        samples.append({"vth": float(vals["vth"]), "delay": worse_edge(vals)})
     if len(samples) != runs:
         raise DriverowsError(f"{cell} Monte Carlo at {vdd} V: {len(samples)} of {runs} runs (see {d}/bench.log)")
     return samples
+
+
+def worse_edge(vals):
+    """A run's main-arc delay (ns): the slower of its two output edges (measured in s)."""
+    return max(float(vals["d_rise"]), float(vals["d_fall"])) * 1e9
 
 
 def stats(values):

@@ -17,6 +17,7 @@ state.
   writes each state (a bare operating point leaves the closed latch at its metastable
   midpoint, 161 uA).
 """
+import math
 from pathlib import Path
 
 from .. import DriverowsError
@@ -37,6 +38,15 @@ PRIORITY = 0                         # the pool runs these first (the longest be
 SEARCH_TMAX_NS = 0.04                # largest time step of a search run: the largest of 20/30/40/50 ps that
 #                                    moved no entry of the 8 flops/latches at tt and ss more than one step
 #                                    (50 ps moved one 2 steps); arc decks keep ngspice's 20 ps (REPORT_26.md)
+Q_LO_FRAC, Q_HI_FRAC = 0.1, 0.9     # of VPWR: the levels a 0 and a 1 of Q are judged against
+
+
+def q_levels(vdd):
+    """(lo, hi) volts: where Q counts as 0 and as 1 on a supply of vdd (a missing or non-finite
+    supply is an error)."""
+    if not isinstance(vdd, (int, float)) or not math.isfinite(vdd) or vdd <= 0:
+        raise DriverowsError(f"supply {vdd!r} is not a positive number of volts")
+    return Q_LO_FRAC * vdd, Q_HI_FRAC * vdd
 
 
 def _pwl(v0, events, vdd):
@@ -373,10 +383,7 @@ def edge_arc(cell, cname, bench, net, opts, drive=1, points=None):
     missing = [ij for ij, v in values.items() if any(n not in v for n in need)]
     if missing:
         raise DriverowsError(f"{cell} {cname} {bench['edge']} -> {out}: measurements missing at {missing[:3]} (see {d})")
-    inf = float("inf")   # a settling time ngspice could not find: the output never came within 1 % of its rail
-    late = [ij for ij, v in values.items()
-            if (not rise_only and v.get("e_fall", inf) * 1e9 >= win_f)
-            or (not fall_only and v.get("e_rise", inf) * 1e9 >= win_r)]
+    late = late_points(values, win_r, win_f, rise_only, fall_only)
     if late:
         raise DriverowsError(f"{cell} {cname} {bench['edge']} -> {out}: {out} has not settled inside its energy "
                              f"window at {late[:3]} (see {d})")
@@ -387,6 +394,16 @@ def edge_arc(cell, cname, bench, net, opts, drive=1, points=None):
         raise DriverowsError(f"{cell} {cname} {bench['edge']} -> {out}: supply current still flowing at the end of "
                              f"an energy window at {moving[:3]} (see {d})")
     return {"slews": slews, "loads": loads, "values": values, "ran": any(r for _, _, r in runs)}
+
+
+def late_points(values, win_r, win_f, rise_only=False, fall_only=False):
+    """[(i, j)] of the points whose output settled (e_rise / e_fall, s) at or after the end of its
+    energy window (win_r / win_f, ns), or never (no settling time): their energy is cut short.
+    A clear arc moves Q one way only (fall_only, rise_only): the other edge is not judged."""
+    inf = float("inf")   # a settling time ngspice could not find: the output never came within 1 % of its rail
+    return [ij for ij, v in values.items()
+            if (not rise_only and v.get("e_fall", inf) * 1e9 >= win_f)
+            or (not fall_only and v.get("e_rise", inf) * 1e9 >= win_r)]
 
 
 # ---- clock-pin energy with Q unchanged ----
@@ -441,8 +458,7 @@ def clock_energy(cell, cname, net, opts, meta):
             v = got.get(i, {})
             if any(k not in v for k in ("q_open", "q_close", "q_max", "q_min")):
                 raise DriverowsError(f"{cell} {cname} clock energy ({name}): measurements missing at slew {i} (see {d})")
-            lo, hi = 0.1 * vdd, 0.9 * vdd
-            if (bench["q"] and v["q_min"] < hi) or (not bench["q"] and v["q_max"] > lo):
+            if not clock_q_held(bench["q"], v["q_min"], v["q_max"], vdd):
                 raise DriverowsError(f"{cell} {cname} clock energy ({name}): Q moved (min {v['q_min']:.3g}, "
                                      f"max {v['q_max']:.3g} V) at slew {i} (see {d})")
             for k in ("q_open", "q_close"):
@@ -456,11 +472,20 @@ def clock_energy(cell, cname, net, opts, meta):
     return {"slews": slews, **worst, "states": states}
 
 
+def clock_q_held(q, q_min, q_max, vdd):
+    """True when Q, written to `q`, stayed there through the clock edges: a 1 never below
+    Q_HI_FRAC of vdd (q_min), a 0 never above Q_LO_FRAC (q_max)."""
+    if q not in (0, 1) or not all(isinstance(x, (int, float)) and math.isfinite(x) for x in (q_min, q_max)):
+        raise DriverowsError(f"clock energy: Q {q!r} with min {q_min!r} / max {q_max!r} cannot be judged")
+    lo, hi = q_levels(vdd)
+    return q_min >= hi if q else q_max <= lo
+
+
 # ---- constraints and pulse widths by bisection ----
 def _passes(kind, expect, m, vdd, ref):
     """The pass criteria of a search point on its measures `m` (a missing one absent); the
     search deck runs them as pass_expr, test_09b holds the two equal."""
-    lo, hi = 0.1 * vdd, 0.9 * vdd
+    lo, hi = q_levels(vdd)
     end_ok = m.get("q_end", vdd / 2) >= hi if expect else m.get("q_end", vdd / 2) <= lo
     if kind == "end":
         return end_ok
@@ -525,7 +550,7 @@ NO_DQ = 1.0      # s: d_q before its measure; a failed measure leaves it, and no
 def pass_expr(kind, expect, vdd):
     """_passes as a control-language expression over the measures (each first set to the value
     _passes assumes when it is missing: q_end vdd/2, q_max vdd, q_min 0, d_q NO_DQ) and s_ref."""
-    lo, hi = 0.1 * vdd, 0.9 * vdd
+    lo, hi = q_levels(vdd)
     end_ok = f"(q_end ge {hi!r})" if expect else f"(q_end le {lo!r})"
     if kind == "end":
         return end_ok
@@ -548,6 +573,15 @@ def search_deck(cell, cname, net, opts, t, edge_pin, vdd):
                 param=t["param"], lo=t["lo"], hi=t["hi"], rounds=ROUNDS,
                 tstep=TSTEP_NS, tstop=TSTOP, tmax=SEARCH_TMAX_NS, v_half=vdd / 2, no_dq=NO_DQ,
                 meas="\n".join("  " + l for l in meas.splitlines()), verdict=pass_expr(t["kind"], t["expect"], vdd))
+
+
+PRINTED_REL, PRINTED_ABS = 1e-5, 1e-9     # ngspice prints the search's points to 6 digits
+
+
+def printed_agrees(printed, ns):
+    """True when a value the deck printed (to 6 digits) is the replay's `ns`: within PRINTED_REL
+    of it plus PRINTED_ABS."""
+    return abs(printed - ns) <= PRINTED_REL * abs(ns) + PRINTED_ABS
 
 
 def search_result(t, log, what, d):
@@ -574,16 +608,15 @@ def search_result(t, log, what, d):
             or len(rows["RESULT"]) != 1 or len(rows["RESULT"][0]) != 3:
         raise DriverowsError(f"{what}: ngspice printed no result ({len(rounds) - 1} of {ROUNDS} rounds, "
                              f"{len(rows['RESULT'])} RESULT lines; see {d}/bench.log)")
-    near = lambda printed, ns: abs(printed - ns) <= 1e-5 * abs(ns) + 1e-9   # noqa: E731  printed to 6 digits
     lo, hi = t["lo"], t["hi"]
     for r, point, ok, *_ in rounds[1:]:
         mid = (lo + hi) / 2
-        if not near(point, mid) or ok not in (0, 1):
+        if not printed_agrees(point, mid) or ok not in (0, 1):
             raise DriverowsError(f"{what}: round {int(r)} ran {point} ns with verdict {ok}, the replay "
                                  f"expects {mid} ns (see {d}/bench.log)")
         lo, hi = (lo, mid) if ok else (mid, hi)
     p_lo, p_hi, _ = rows["RESULT"][0]
-    if not (near(p_lo, lo) and near(p_hi, hi)):
+    if not (printed_agrees(p_lo, lo) and printed_agrees(p_hi, hi)):
         raise DriverowsError(f"{what}: the deck ended at [{p_lo}, {p_hi}] ns, its verdicts at [{lo}, {hi}] ns "
                              f"(see {d}/bench.log)")
     return hi

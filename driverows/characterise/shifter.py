@@ -4,6 +4,7 @@ benches do) through a transient that moves A up and back (A at LVPWR for an up-s
 for a down-shifter); a step passes when X reaches 90 % of its supply after the rise and 10 %
 after the fall. The answer is the lowest LVPWR above which every step passes. Cached by content
 hash like every bench."""
+import math
 import re
 from pathlib import Path
 
@@ -11,6 +12,7 @@ from .. import DriverowsError, registry
 from .runner import CACHE, common, fill, simulate
 
 LVPWR_TOP_V, LVPWR_BOTTOM_V, LVPWR_STEP_V = 1.98, 0.6, 0.02
+X_HI_FRAC, X_LO_FRAC = 0.9, 0.1      # of X's supply: reached after A's rise / after its fall
 HOLD_NS, LOAD_FF = 20.0, 10.0
 
 DECK = """* lowest LVPWR at which @cell@ switches, corner @corner@ (VPWR @vdd@ V)
@@ -61,13 +63,29 @@ def min_lvpwr(cell, cname, net, opts=None):
         got[float(m.group(1))] = (float(m.group(2)), float(m.group(3)))
     if len(got) != len(steps):
         raise DriverowsError(f"{cell} {cname}: {len(got)} of {len(steps)} LVPWR steps simulated (see {d}/bench.log)")
-    lowest = None
-    for v in steps:      # from the top: the first failing step ends the passing range
-        hi, lo = got[v]
-        top = base["vdd"] if ls["output"] == "VPWR" else v
-        if hi < 0.9 * top or lo > 0.1 * top:
-            break
-        lowest = v
+    lowest = lowest_passing(steps, got, base["vdd"] if ls["output"] == "VPWR" else None)
     if lowest is None:
         raise DriverowsError(f"{cell} {cname}: does not switch even at LVPWR {LVPWR_TOP_V} V")
     return lowest, got
+
+
+def switches(x_hi, x_lo, top):
+    """True when X reached X_HI_FRAC of its supply `top` (V) after A's rise (x_hi) and X_LO_FRAC
+    after its fall (x_lo); a value that is not a finite number is an error."""
+    vals = (x_hi, x_lo, top)
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in vals) or top <= 0:
+        raise DriverowsError(f"X {x_hi!r} / {x_lo!r} on a supply of {top!r} V cannot be judged")
+    return x_hi >= X_HI_FRAC * top and x_lo <= X_LO_FRAC * top
+
+
+def lowest_passing(steps, got, vdd=None):
+    """The lowest LVPWR step (steps from the top down) above which every step switches, or None
+    when the top one does not; got {LVPWR: (x high, x low)}. X's supply is vdd (an up-shifter:
+    VPWR), or each step's LVPWR itself when vdd is None (a down-shifter)."""
+    lowest = None
+    for v in steps:      # from the top: the first failing step ends the passing range
+        hi, lo = got[v]
+        if not switches(hi, lo, v if vdd is None else vdd):
+            break
+        lowest = v
+    return lowest
