@@ -9,7 +9,6 @@ Usage: python -m checks.function [--corners tt,ss] [--vdd 3.3] [--lvpwr 1.8] [ce
 """
 import argparse
 import itertools
-import math
 import re
 import shutil
 import sys
@@ -19,7 +18,7 @@ from pathlib import Path
 
 import yaml
 
-from driverows import DESIGN_DIR, NGSPICE_ONE_THREAD, ROOT, DriverowsError, jobs, registry, tools
+from driverows import DESIGN_DIR, NGSPICE_ONE_THREAD, ROOT, DriverowsError, finite, jobs, registry, tools
 from driverows.tech import pdk_root
 
 from driverows.netlist import subckt_ports
@@ -42,25 +41,11 @@ LOAD_FF = 10.0
 SEQUENCES = ROOT / "tests" / "cases"
 
 
-def _volts(*values):
-    """Each value as a finite float; anything else (None, NaN, text) cannot be judged: an error."""
-    out = []
-    for v in values:
-        try:
-            f = float(v)
-        except (TypeError, ValueError):
-            raise DriverowsError(f"{v!r} is not a number of volts / amperes") from None
-        if not math.isfinite(f):
-            raise DriverowsError(f"{v!r} is not a finite number")
-        out.append(f)
-    return out
-
-
 def level(v, v_out):
     """The logic level an output at `v` volts stands for on a supply of `v_out` volts: 1 at
     SWING_HI of the supply or above, 0 at SWING_LO of it or below, None between (neither, so
     it matches no model value)."""
-    v, v_out = _volts(v, v_out)
+    v, v_out = finite(v, "output level"), finite(v_out, "output supply")
     if v_out <= 0:
         raise DriverowsError(f"output supply {v_out} V is not positive")
     return 1 if v >= SWING_HI * v_out else 0 if v <= SWING_LO * v_out else None
@@ -83,7 +68,7 @@ def check_supplies(vdd, lvpwr):
     """Refuse (DriverowsError) a VPWR or LVPWR that is not above 0 V and within its devices'
     rating (checks/oxide.py RATING: g5v0d10v5 for VPWR, 01v8 for the 1.8 V domain)."""
     from .oxide import RATING
-    vdd, lvpwr = _volts(vdd, lvpwr)
+    vdd, lvpwr = finite(vdd, "VPWR"), finite(lvpwr, "LVPWR")
     if not 0 < vdd <= RATING["g5v0d10v5"]:
         raise DriverowsError(f"--vdd {vdd} V outside (0, {RATING['g5v0d10v5']}] V, the g5v0d10v5 rating")
     if not 0 < lvpwr <= RATING["01v8"]:
@@ -259,7 +244,7 @@ def hiz_verdict(z, i, ext, vdd):
     """(follows, within) of one disabled state: the output `z` (V) within SWING_LO x vdd of the
     level the external driver holds (ext 0: 0 V, 1: vdd), above or below it, and the cell's VPWR
     current |i| (A, either sign) within HIZ_LEAK_A."""
-    z, i, vdd = _volts(z, i, vdd)
+    z, i, vdd = finite(z, "disabled output"), finite(i, "VPWR current"), finite(vdd, "VPWR")
     if ext not in (0, 1):
         raise DriverowsError(f"driven level {ext!r} is neither 0 nor 1")
     return abs(z - vdd * ext) <= SWING_LO * vdd, abs(i) <= HIZ_LEAK_A

@@ -11,7 +11,7 @@ import sys
 
 import yaml
 
-from driverows import DESIGN_DIR, DriverowsError, command, registry
+from driverows import DESIGN_DIR, DriverowsError, command, finite, registry
 from driverows.characterise import runner, schmitt
 
 from . import spec_rows
@@ -43,7 +43,7 @@ def judge(cell, cname, th, spec, supply):
     for key in ("vt_plus", "vt_minus"):
         r, what = spec_rows.row(spec, f"{key}_{supply}", cell), f"{cell} {key}_{supply}"
         lo, hi = spec_rows.bound(r, "min", what), spec_rows.bound(r, "max", what)
-        v = spec_rows.number(th.get(key), f"{cell} {cname} {key}")
+        v = finite(th.get(key), f"{cell} {cname} {key}")
         if not lo <= v <= hi:
             problems.append(f"{cell} {cname}: {key} {v:.3f} V outside [{lo:g}, {hi:g}]")
     hyst = th["vt_plus"] - th["vt_minus"]     # both finite: checked above

@@ -10,10 +10,9 @@ import math
 import os
 import re
 import tempfile
-from numbers import Real
 from pathlib import Path
 
-from driverows import DriverowsError, registry, tools
+from driverows import DriverowsError, finite, registry, tools
 from driverows.characterise import sequential
 from driverows.characterise.combinational import arcs, run_arc
 from driverows.characterise.runner import axes, drive, netlist
@@ -47,14 +46,6 @@ def recheck(cname, cell, lib_cells):
     return {k: (tables[k][i][j], s, allowance(k, s)) for k, s in sim.items()}
 
 
-def _number(x, what):
-    """x as a finite float; None, a non-number, NaN or infinity is a DriverowsError (a verdict
-    on a value that is not there never passes)."""
-    if isinstance(x, bool) or not isinstance(x, Real) or not math.isfinite(x):
-        raise DriverowsError(f"{what}: {x!r} is not a finite number")
-    return float(x)
-
-
 DELAY_ENTRIES = ("cell_rise", "cell_fall")
 
 
@@ -64,7 +55,7 @@ def allowance(what, sim):
     `<timing_type> rise_constraint` / `fall_constraint`) TOLERANCE of it or one step of the
     bisection that found it, whichever is larger (the search cannot place a constraint closer
     than its step). Any other entry is a DriverowsError."""
-    sim = _number(sim, f"recheck {what}: simulated value")
+    sim = finite(sim, f"recheck {what}: simulated value")
     if what in DELAY_ENTRIES:
         return TOLERANCE * abs(sim)
     if str(what).endswith(("rise_constraint", "fall_constraint")):
@@ -75,7 +66,7 @@ def allowance(what, sim):
 def recheck_ok(table, sim, allowed):
     """The recheck's verdict: the Liberty's value within `allowed` of the fresh simulation (all
     ns). A missing or non-finite value, or a negative allowance, is a DriverowsError."""
-    table, sim, allowed = (_number(x, f"recheck: {n}") for x, n in
+    table, sim, allowed = (finite(x, f"recheck: {n}") for x, n in
                            ((table, "table value"), (sim, "simulated value"), (allowed, "allowance")))
     if allowed < 0:
         raise DriverowsError(f"recheck: negative allowance {allowed}")
@@ -127,7 +118,7 @@ def worst_pattern(found, variants, i, j, what):
     DriverowsError."""
     if not variants:
         raise DriverowsError(f"{what}: no data pattern to take the worst of")
-    return max(_number(found["constraints"][v][i][j], f"{what} pattern {v}") for v, _ in variants)
+    return max(finite(found["constraints"][v][i][j], f"{what} pattern {v}") for v, _ in variants)
 
 
 def _run(cmd, env=None):
@@ -266,7 +257,7 @@ def leak_problems(cells_got, vdd):
     """{cell: [(state, nW)]} at supply `vdd` (V) -> one line per state that draws more than
     LEAK_LIMIT_A (nW / V = nA; a state of a level shifter is the sum of its supplies' shares).
     A cell with no state, a value that is not a finite number, or vdd <= 0 is a DriverowsError."""
-    vdd = _number(vdd, "leakage: supply")
+    vdd = finite(vdd, "leakage: supply")
     if vdd <= 0:
         raise DriverowsError(f"leakage: supply {vdd} V")
     problems = []
@@ -275,7 +266,7 @@ def leak_problems(cells_got, vdd):
         if not states:
             raise DriverowsError(f"{cell}: no leakage state to judge")
         for state, nw in states:
-            amps = _number(nw, f"{cell} leakage in state {state}") * 1e-9 / vdd
+            amps = finite(nw, f"{cell} leakage in state {state}") * 1e-9 / vdd
             if amps > LEAK_LIMIT_A:
                 problems.append(f"{cell}: leaks {amps * 1e9:.4g} nA in state {state or '(the only one)'} "
                                 f"(> {LEAK_LIMIT_A * 1e9:g} nA)")

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import yaml
 
-from driverows import DESIGN_DIR, ROOT, DriverowsError, command, jobs, registry
+from driverows import DESIGN_DIR, ROOT, DriverowsError, command, finite, jobs, registry
 from driverows.characterise import montecarlo
 from driverows.characterise.liberty import lib_path, parse
 from driverows.files import write_atomic
@@ -40,7 +40,7 @@ def judge(cell, supply, samples, spec):
     for fig in FIGURES:
         key = f"mc_{fig}_{supply}" + ("_ns" if fig == "delay" else "")
         row = rows.row(spec, key, cell)
-        values = [rows.number(x.get(fig), f"{cell} {supply} {fig} sample") for x in samples]
+        values = [finite(x.get(fig), f"{cell} {supply} {fig} sample") for x in samples]
         m, s, lo3, hi3 = montecarlo.stats(values)
         lo, hi = rows.bound(row, "min", f"{cell} {key}"), rows.bound(row, "max", f"{cell} {key}")
         out.append((fig, m, s, lo3, hi3, lo, hi, lo <= lo3 and hi3 <= hi))

@@ -8,11 +8,10 @@ Usage: python -m checks.oxide [--corners tt,ss] [--vdd 3.3] [--lvpwr 1.8] [--rep
        (default: the level shifters; their function check at each corner, then the check)
 """
 import argparse
-import math
 import sys
 from pathlib import Path
 
-from driverows import DriverowsError, command, registry
+from driverows import DriverowsError, command, finite, registry
 
 # the kit's operating maximum of each device family (V between any two of gate, drain, source)
 RATING = {"g5v0d10v5": 5.5, "01v8": 1.98}
@@ -25,18 +24,6 @@ def rating(model):
     raise DriverowsError(f"no voltage rating known for device model {model}")
 
 
-def _volts(dev, row, pair):
-    """A device's terminal-pair voltage as a finite float; None, NaN or text cannot be judged
-    (it would compare as within its rating): an error."""
-    try:
-        v = float(row[pair])
-    except (TypeError, ValueError):
-        raise DriverowsError(f"{dev}: |V{pair}| {row[pair]!r} is not a number") from None
-    if not math.isfinite(v):
-        raise DriverowsError(f"{dev}: |V{pair}| {row[pair]!r} is not a finite number")
-    return v
-
-
 def violations(stressed, where=""):
     """['<where> <device> (<model>) |V<pair>| = x V > rating'] for every value over its rating
     (a value equal to its rating is within it)."""
@@ -44,7 +31,7 @@ def violations(stressed, where=""):
     for dev, row in sorted(stressed.items()):
         limit = rating(row["model"])
         for pair in ("gs", "gd", "ds"):
-            if _volts(dev, row, pair) > limit:
+            if finite(row[pair], f"{dev}: |V{pair}|") > limit:
                 out.append(f"{where}{dev} ({row['model']}) |V{pair}| = {row[pair]:.3f} V > {limit} V")
     return out
 

@@ -5,9 +5,8 @@ test_08b, test_09), so each gate can be held at its limit without a simulation.
 
 A missing row, a row without the bound asked for, or a measured figure that is None or not a
 finite number raises: a figure that cannot be judged fails its check rather than passing it."""
-import math
 
-from driverows import DriverowsError
+from driverows import DriverowsError, finite
 from driverows.views import edge_ratio, slower_edge
 
 # A clock cell's rise and fall delays, and its rise and fall transitions, at the clock point lie
@@ -16,13 +15,6 @@ from driverows.views import edge_ratio, slower_edge
 CLOCK_SKEW_MAX = 0.05
 CLOCK_SLEW_NS = 0.2              # the clock point: input transition (ns)
 CLOCK_LOAD_PF_PER_DRIVE = 0.02   # and load, 20 fF x drive (Liberty capacitance in pF)
-
-
-def number(value, what):
-    """value as a float; raises when it is None, not a number, or not finite."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DriverowsError(f"{what}: {value!r} is not a measured number")
-    return float(value)
 
 
 def row(spec, key, cell=""):
@@ -36,27 +28,27 @@ def bound(r, side, what):
     """r[side] (side: 'min', 'max' or a supply key) as a finite number, raising when it is absent."""
     if not isinstance(r, dict) or side not in r:
         raise DriverowsError(f"{what}: the spec row has no {side}: {r!r}")
-    return number(r[side], f"{what} ({side} of the spec row)")
+    return finite(r[side], f"{what} ({side} of the spec row)")
 
 
 def window_problems(what, value, r, unit=""):
     """[] when the row's min <= value <= its max, else one problem naming what."""
     lo, hi = bound(r, "min", what), bound(r, "max", what)
-    v = number(value, what)
+    v = finite(value, what)
     return [] if lo <= v <= hi else [f"{what} {v:.6g}{unit} outside [{lo:g}, {hi:g}]"]
 
 
 def max_problems(what, value, r, unit=""):
     """[] when value <= the row's max, else one problem naming what."""
     hi = bound(r, "max", what)
-    v = number(value, what)
+    v = finite(value, what)
     return [] if v <= hi else [f"{what} {v:.6g}{unit} above {hi:g}"]
 
 
 def _edges(pair, what):
     if not isinstance(pair, (tuple, list)) or len(pair) != 2:
         raise DriverowsError(f"{what}: {pair!r} is not a (rise, fall) pair")
-    rise, fall = number(pair[0], f"{what} rise"), number(pair[1], f"{what} fall")
+    rise, fall = finite(pair[0], f"{what} rise"), finite(pair[1], f"{what} fall")
     if rise <= 0 or fall <= 0:
         raise DriverowsError(f"{what}: a delay of {rise} / {fall} ns cannot be judged")
     return rise, fall

@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import yaml
 
-from driverows import DESIGN_DIR, NGSPICE_ONE_THREAD, DriverowsError, jobs, registry
+from driverows import DESIGN_DIR, NGSPICE_ONE_THREAD, DriverowsError, finite, jobs, registry
 from driverows.netlist import subckt_ports
 
 from .drc import WORK
@@ -28,22 +28,11 @@ from driverows.characterise.runner import CACHE
 FREQ_HZ = 1e6
 
 
-def _number(v, what):
-    """v as a finite float; None, NaN or text cannot be judged: an error."""
-    try:
-        f = float(v)
-    except (TypeError, ValueError):
-        raise DriverowsError(f"{what} {v!r} is not a number") from None
-    if not math.isfinite(f):
-        raise DriverowsError(f"{what} {v!r} is not a finite number")
-    return f
-
-
 def tie_ok(fn, v, frac, vdd=None):
     """A tie output at `v` volts while it carries its load: HI (fn '1') at frac x vdd or above,
     LO (fn '0') at (1 - frac) x vdd or below; frac is the spec's dc_level level_frac."""
     vdd = VDD if vdd is None else vdd
-    v, frac, vdd = _number(v, "level"), _number(frac, "level_frac"), _number(vdd, "VPWR")
+    v, frac, vdd = finite(v, "level"), finite(frac, "level_frac"), finite(vdd, "VPWR")
     if fn not in ("1", "0"):
         raise DriverowsError(f"tie function {fn!r} is neither '1' nor '0'")
     return v >= frac * vdd if fn == "1" else v <= (1 - frac) * vdd
@@ -52,9 +41,9 @@ def tie_ok(fn, v, frac, vdd=None):
 def decap_problems(c_ff, leak_na, spec):
     """[problem] of a decap's capacitance (fF) against the spec's capacitance_ff min and its DC
     leakage (nA, either sign) against leakage_na max; a missing row is an error."""
-    c_ff, leak_na = _number(c_ff, "capacitance"), _number(leak_na, "leakage")
-    c_min = _number(spec["capacitance_ff"]["min"], "capacitance_ff min")
-    leak_max = _number(spec["leakage_na"]["max"], "leakage_na max")
+    c_ff, leak_na = finite(c_ff, "capacitance"), finite(leak_na, "leakage")
+    c_min = finite(spec["capacitance_ff"]["min"], "capacitance_ff min")
+    leak_max = finite(spec["leakage_na"]["max"], "leakage_na max")
     out = []
     if not c_ff >= c_min:
         out.append(f"capacitance {c_ff:.3f} fF below {c_min} fF")

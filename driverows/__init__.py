@@ -1,5 +1,7 @@
 """driverows: thick-oxide (g5v0d10v5) standard cells for SkyWater sky130."""
 import functools
+import math
+import numbers
 import os
 import sys
 from pathlib import Path
@@ -22,6 +24,14 @@ LIB_DIR_NAME = "lib"
 
 class DriverowsError(Exception):
     """One clear message for bad input (rule table, PDK, cell name)."""
+
+
+def finite(value, what):
+    """value as a float when it is a finite real number; None, text, a bool, NaN or infinity is a
+    DriverowsError naming `what` (a verdict on a value that is not there never passes)."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise DriverowsError(f"{what} is {value!r}, not a number")
+    return float(value)
 
 
 def jobs():
