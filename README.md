@@ -515,6 +515,32 @@ LVS is netgen on a fresh-process Magic extraction against xschem's batch netlist
 (`set lvs_netlist 1`). Tap and fill cells hold no devices, where netgen reports
 "no elements"; for them the verdict is equal port lists.
 
+### Gates and their limits (`docs/gates.yaml`)
+
+Every comparison that decides pass or fail is a row of `docs/gates.yaml`: the functions that hold
+it, its limit, where our specification states the limit (a spec YAML row, a rule of
+`tech/rules.yaml`, a named constant), its kinds (entry kind, term of the verdict, device class,
+layer, deck, corner) with the sides each has, and the tests that hold it. At 603c46d it lists 78
+gates, 220 kinds, 280 kind-sides. `tests/test_00_gates.py` scans `checks/` and
+`driverows/characterise/` and fails on a function that compares a value with a limit-like name
+and is in no row (or in `not_gates` with its reason), and collects the named tests: each kind and
+side must have a case just past the limit that fails (`<kind>-<side>-past`) and one just inside
+that passes (`-inside`), and a gate over several items (corners, cells, pins, layers, decks,
+devices) one where a single item fails among good ones (`-one_bad`). The cases move the measured
+value across the limit read from the product (×1.105 / ×1.095 for the 10 % recheck, 2.968 /
+2.972 V for the 90 % swing at 3.3 V, 5.501 / 5.499 V for the g5v0d10v5 rating, ±0.01 µm for a
+tap distance, ×1.002 / ×0.998 of each layer's antenna ratio) and assert the limit equals the
+value our specification states; they live in `test_05d_check_gate_limits`, `test_07e_liberty_gate_limits`,
+`test_07f_audit_gate_limits`, `test_08d_spec_gate_limits` and `test_10d_block_gate_limits`, on
+synthetic inputs and damaged copies, never on changed cells.
+
+The same file lists 56 worst, least or greatest values that a check judges, a report quotes or the
+Liberty holds (`extremes`): `tests/test_00_extremes.py` computes each on unequal inputs in both
+orders, and applies `tests/faults/minmax_<name>.patch` (min and max exchanged in that one place)
+to a copy of the tree, where the same case must fail on its assertion. The scan fails on a
+min / max in `checks/`, `driverows/characterise/`, `views.py`, `stress.py` or `libpage.py` that
+is neither an extreme nor in `not_extremes` (drawing sizes, simulation windows, damage builders).
+
 ## Landing check (`make test`, `.ci/run`)
 
 Every landing rebuilds every cell from source and runs, in `tests/` order: the rule table and
