@@ -695,7 +695,7 @@ def test_largest_load_at_its_limits(kind, side, inside):
     the tables' largest load (within a relative 1e-9) holds the output to the largest input
     transition (max_transition = that transition passes); just below, the output's own transition
     is compared with max_transition (half of it: fails); just above, the max_capacitance itself
-    is an entry, judged against that load."""
+    is an entry that fails (the library's max_capacitance is never past its tables)."""
     mc, x1, y1, meas = limit_case(side, inside)
     want = {"low": "at" if inside else "below", "high": "at" if inside else "past"}[side]
     assert special.beside_load(mc, y1) == want
@@ -712,7 +712,7 @@ def test_largest_load_at_its_limits(kind, side, inside):
         assert got["max_transition"][2] is (want != "below"), got
         assert ("max_capacitance" in got) is (want == "past"), got
         if want == "past":
-            assert got["max_capacitance"][:2] == (mc, y1)
+            assert got["max_capacitance"] == (mc, y1, False), got
 
 
 RETRY = [("arcs", "high"), ("copies", "high"), ("special", "high"), ("search_step", "high")]

@@ -772,8 +772,9 @@ def arc_items(c, plan, res, points):
                               f"input transition {t.x[-1]:g} ns", mt, max(meas, t.x[-1]), "limit", "ns",
                               extra={"measured": meas}))
             if place == "past":
+                # the library's max_capacitance is never past its tables: an entry that is fails
                 items.append(Item(c.cell, "max_capacitance", f"{o}: above its tables' largest load {t.y[-1]:g} pF",
-                                  mc, t.y[-1], "limit", "pF"))
+                                  mc, t.y[-1], "equal", "pF"))
     for g, name, t, edge, entries in plan["clock"]:
         for i, cps in entries:
             sim = max(res[cp.key][edge] for cp in cps)

@@ -576,7 +576,7 @@ def limit_items(cell, lims, res):
                           extra={"measured": meas}))
         if place == "past":
             items.append(Item(cell, "max_capacitance", f"{o}: above its tables' largest load {y1:g} pF "
-                              f"(the library's limit is never past it; {meas:.4g} ns there)", mc, y1, "limit", "pF"))
+                              f"(the library's limit is never past it; {meas:.4g} ns there)", mc, y1, "equal", "pF"))
     return items
 
 
