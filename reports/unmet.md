@@ -5,7 +5,7 @@ Every target figure the project has set and not yet met, with its measured value
 at the end of every `make test`. `make release` refuses to tag while a row is listed. A target
 not met goes here, not into a skipped or loosened test.
 
-98 unmet figures.
+89 unmet figures.
 
 | figure | target | measured | where measured | issue |
 |---|---|---|---|---|
@@ -21,15 +21,6 @@ not met goes here, not into a skipped or loosened test.
 | make test on a clean clone, warm cache, 8 cores (issue 26 target) | <= 6 min | 37 m 31 s at ad6dc16 (1401 passed; the Liberty audit stage 954 s); 17 m 46 s at bbfaddb (1218 passed): 436 s until the last of the side-by-side stages finished, then 550 s of tests one after another (reports/ci-times.md) | reports/ci-times.md (make ci-times after .ci/run) | #26 |
 | whole-library characterisation of one corner, cold (bench/char_bench.py), 2 CPUs / 8 CPUs | tt <= 6 min on 2 CPUs / <= 2 min on 8 CPUs (issue 14; the report states them) | 2 CPUs: tt 45.2 min (2712 s, 2093 benches, Liberty equal to lib/) at 5357e89 with the issue-27 benches (every non-unate state, every data pattern, clock-pin energy, tie limits: 1549 -> 2093 per corner); cores 0-1 while a cold 2-core CI and a warm 6/4-core CI used the others; ss 44.2 min (2649 s, 2093 benches, equal to lib/). Before issue 27: tt 21.2 min, ss 22.7 min at cc0fe21 (1549 benches). 8 CPUs not run this session (the 2-core cold CI held cores 6-7 until 23:03, too late for both corners); the four CI corners cold on 7 workers of this 8-core machine, shared with a helper's runs, took 24 m 14 s (3934 benches simulated, 324 cached) with the code committed as f3a58c3 | python bench/char_bench.py -> reports/char_bench.md | #26 |
 | worst edge over the inverter's, every input state, of the cells with non-unate arcs | the spec's worst_delay_ratio max: mux2_1 3.2, mux2_4 4.2, mux4_1 4.3, xor2_2 3.1, xnor2_2 3.2, fa_1 4.8 (tt, 0.1 ns, 20 fF x drive) | mux2_1 3.36, mux2_4 4.58, mux4_1 5.27, xor2_2 3.48, xnor2_2 3.59, fa_1 5.12 (the default group now holds the slowest sensitising state; the old tables held the first, where each met its row); xor2_1 2.31, xnor2_1 2.36, mux2i_1 2.21, ha_1 2.49 still meet theirs. Needs the select / input stages resized; the rows are not loosened | tests/test_08_logic_cells.py (tt Liberty from make test) | #15 |
-| independent Liberty check (checks/libaudit.py) sharing no code or deck with the characterisation | every entry type, >= 3 points per table kind, a cell list covering every cell kind; in CI on tt, ss and 1 lv file; 0 imports from driverows.characterise | not built at 3211bb3: checks/libcheck.py imports driverows.characterise (run_arc, the runner's netlist, sequential) and rechecks only cell_rise/cell_fall of each cell's first arc at (3,3), CLK->Q and D setup/hold at (1,1), tt file only (issue 28) | checks/libaudit.py (name open) -> reports/liberty_audit.md | #28 |
-| Liberty-audit tolerances in one spec file, each backed by a measured spread | 1 spec file the report cites (issue's example: delay 5 %, transition 10 %, energy 10 %, capacitance 5 %, leakage x2 or 1 nA, constraints 2 search steps) | not built at 3211bb3 (one 10 % recheck tolerance; leakage only bounded at 1 nA on the file's own values) | the audit's spec file, cited by reports/liberty_audit.md | #28 |
-| damaged Liberty copies the audit must fail, every entry type | x2, x0.5, rise/fall swapped, unate swapped, setup/hold swapped, best-state default, ss-only entry, one pin: each fails; 2 cases (just past, just inside) per tolerance side | at 3211bb3 the recheck passes inv_1 with cell_rise and cell_fall exchanged (0.2829 vs 0.2920 ns, allowed 0.0292), nand2_1 B cell_rise x2, inv_1 cell_rise[0][0] x2; 25 of 68 rechecked arcs cannot see a swap; 39 of 42 tt sequential spec figures pass doubled (issue 28) | tests/ (damaged copies of lib/*.lib) | #28 |
-| reports/liberty_audit.md, per file and entry type the count compared and the largest deviation | 1 section per audited file with the commit; each deviation past tolerance a row here, an unlisted one fails CI | not built at 3211bb3 (no audit exists) | reports/liberty_audit.md | #28 |
-| cost of the independent Liberty check at 8 and 2 cores | recorded as a benchmark (cells x points, seconds at 8 and at 2 cores) | not measured yet: the check does not exist at 3211bb3 | reports/ci-times.md | #28 |
-| table of the project's gates (limit, stating spec, kinds, holding tests) with a completeness test | every gate in the code listed; a test fails when 1 gate is missing from the table | not built at 3211bb3 (no docs/gates.md or gate YAML) | docs/gates.md or a YAML the tests read | #29 |
-| every gate held just past (fails) and just inside (passes) its limit, each side and kind | 2 cases per gate, side and kind (by hand: recheck x1.095 / x1.105, swing 2.972 / 2.968 V, leakage 0.99 / 1.003 nA, taps 11.92 / 12.02 um, antenna 561 / 562 um, oxide 5.5 / 5.501 V) | 0 gates held at their limit at 3211bb3: test damages sit 1.4x-10x past, so the tests pass with the recheck tolerance anywhere in [0, 0.5), the leakage bound up to 3.3 nA, the clock-cell limit up to 6.8 %; the tie/decap spec has no failing case (issue 29) | tests/ (cases listed in the gate table) | #29 |
-| one bad item among good ones, for every check over corners, pins, clocks, layers, decks, cells or supply pairs | 1 planted single-item failure per check, per side of the limit and per term of the verdict | not measured yet: no inventory of multi-item checks at 3211bb3 (the gate table above lists them) | tests/ (cases listed in the gate table) | #29 |
-| every worst/least/greatest computation tested on unequal inputs in both orders, with a min/max patch | about 15 computations, each test catching its min-for-max patch (Deliberate test bug) applied to a copy | none at 3211bb3: with min for max, libcheck.supply_rows passes both leakage tests, taps.longest_run passes test_10; in the spec rows 1 of 68 cells flagged, in the delay-ratio rows 3 of 46 (issue 29) | tests/ and patches under tests/ | #29 |
 | one pin order per cell (the Verilog module's) in symbol, .subckt, Liberty and CDL, compared by LVS | 2 ports swapped in a .subckt line fail LVS alone (4 of 4 swaps caught) | 0 of 4 at 3211bb3: A/Y, VPWR/VGND, D/CLK swaps on inv_1, nand2_1, dfrtp_1 all match (pins paired by name); inv_1's pins in 4 orders over Verilog, schematic, extracted layout, LEF (issue 30) | checks/lvs.py; tests/test_06_damage.py | #30 |
 | LVS W and L damages just past and just inside the 1 % tolerance, schematic and layout | schematic W x1.011 fails, x1.009 passes, same for L; layout W 0.69 -> 0.70 um and L 0.50 -> 0.51 um fail LVS alone | no test holds it at 3211bb3 (by hand in the schematic: W +1.00 % passes, +1.01 % fails; L +-0.98 % passes, +-1.02 % fails; issue 30) | checks/lvs.py; tests/test_06_damage.py | #30 |
 | LVS fails a change of one finger's W past the tolerance | 1 finger past 1 % fails, just inside passes | at 3211bb3 one of inv_16's 16 fingers +0.10 um (+14.5 %) matches; schematic 15 x 0.69 + 0.79 and 14 x 0.69 + 0.99 + 0.39 match (summed W; issue 30) | checks/lvs.py; tests/test_06_damage.py | #30 |
