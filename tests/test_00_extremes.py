@@ -217,6 +217,41 @@ from checks.function import largest_current
 for a, b in ((1e-12, -4e-10), (-4e-10, 1e-12)):
     assert largest_current({"i_0": a, "i_1": b}, 2) == 4e-10
 """),
+    # the block's worst setup slack (OpenSTA's worst_slack over every path, which checks.block
+    # reads): a block of a long and a short register-to-register path, in both orders, has the
+    # long path's slack; its min/max patch reads the worst hold slack instead
+    "block_sta_worst_slack": ("minmax_block_sta_worst_slack.patch", """
+import tempfile
+from pathlib import Path
+from checks import block
+root = Path(tempfile.mkdtemp())
+
+
+def slack(lengths, tag):
+    # worst setup slack of register-to-register paths, one per entry of `lengths` (inverters
+    # between the two flops), in that order
+    d = root / tag
+    d.mkdir()
+    wires, body = [], []
+    for p, n in enumerate(lengths):
+        wires += [f"a{p}_{i}" for i in range(n + 1)] + [f"q{p}"]
+        body.append(f"  drvhv_dfxtp_1 s{p} (.CLK(clk), .D(d{p}), .Q(a{p}_0));")
+        body += [f"  drvhv_inv_1 i{p}_{i} (.A(a{p}_{i}), .Y(a{p}_{i + 1}));" for i in range(n)]
+        body.append(f"  drvhv_dfxtp_1 e{p} (.CLK(clk), .D(a{p}_{n}), .Q(q{p}));")
+    ins = ["clk"] + [f"d{p}" for p in range(len(lengths))]
+    (d / "6_final.v").write_text(f"module t ({', '.join(ins)});\\n" + "".join(f"  input {i};\\n" for i in ins)
+                                 + "".join(f"  wire {w};\\n" for w in wires) + "\\n".join(body) + "\\nendmodule\\n")
+    (d / "6_final.sdc").write_text("create_clock -name clk -period 2 [get_ports clk]\\n")
+    block.results = lambda design: d
+    return block.sta("t", "tt_025C_3v30", d)["slack"]
+
+
+long, short = slack([12], "long"), slack([1], "short")
+assert long < short, (long, short)
+for order in ([1, 12], [12, 1]):
+    got = slack(order, "_".join(map(str, order)))
+    assert got == long, (order, got, long, short)
+""", ["lib"]),
     # the reltol report: the largest relative difference over the table and where it is
     "reltol_worst": ("minmax_reltol_worst.patch", """
 from checks.reltol import worst_differences
@@ -611,7 +646,8 @@ def test_min_max_exchange_is_caught(name, tmp_path):
     a copy of the tree; the same case, run on the copy, must fail on its assertion."""
     patch = CASES[name][0]
     assert patch == f"minmax_{name}.patch"
-    copy = tree_copy(tmp_path / "tree", ["driverows", "checks", "tech", "design", "char"], patch)
+    extra = CASES[name][2] if len(CASES[name]) > 2 else []      # a folder the case reads (a Liberty)
+    copy = tree_copy(tmp_path / "tree", ["driverows", "checks", "tech", "design", "char", *extra], patch)
     res = run_in_copy(copy, CASES[name][1])
     assert res.returncode != 0 and "AssertionError" in res.stderr, \
         f"{patch}: the case did not catch the exchange:\n{res.stdout}{res.stderr[-3000:]}"
