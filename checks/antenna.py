@@ -8,7 +8,9 @@ the same the platform's tech LEF gives the router):
 - a cut layer: its area over the gate area, at most ant.mcon_area (mcon) or ant.via_area.
 
 A net that reaches S/D diffusion or a tap (a diode) at that step is not at risk and is not
-checked. Lists every violating shape per step; the list must be empty.
+checked. Lists every violating shape per step; the list must be empty. A layout the check cannot
+use (missing, empty, corrupt, without shapes, or without a single gate to measure) is one error
+line naming the file, and exit 2.
 
 Usage: python -m checks.antenna GDS [TOPCELL]
 """
@@ -69,13 +71,16 @@ def check_antennas(gds, top_name=None):
         out["violations"] += [(layer, round(b.center().x * dbu, 3), round(b.center().y * dbu, 3))
                               for b in (p.bbox() for p in bad.each())]
         out["gates"] = gate.count()
+    if not out["gates"]:      # nothing measured is no pass (a layer map that lost poly or diff)
+        raise DriverowsError(f"{gds}: no gate (poly over diff) under {top.name}: nothing for the antenna check "
+                             "to measure")
     return out
 
 
 @command
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if not argv:
+    if not argv or len(argv) > 2:
         raise DriverowsError("usage: python -m checks.antenna GDS [TOPCELL]")
     res = check_antennas(argv[0], argv[1] if len(argv) > 1 else None)
     print(f"antenna violations per step: {res['steps']} ({res['gates']} gates)")
@@ -124,9 +129,13 @@ def repair_with_diode(workdir, lefs=None):
                VERILOG=str(ROOT / "tests" / "cases" / "antenna_long_net.v"), TOP="antenna_long_net",
                PLATFORM_DIR=str(ROOT / "platform" / "drvhv"), X2="1400")
     Path(workdir).mkdir(parents=True, exist_ok=True)
-    code, out = tools.run(["openroad", "-no_init", "-no_splash", "-exit", str(Path(__file__).with_name("antenna_repair.tcl"))],
-                          cwd=workdir, env=env, timeout=600)
-    m = re.search(r"antenna: before (\d+) diodes (\d+) after (\d+)", out)
-    if not m:
-        raise DriverowsError(f"openroad antenna repair failed (exit {code}):\n{out[-1500:]}")
-    return dict(zip(("before", "diodes", "after"), map(int, m.groups())))
+    log = Path(workdir) / "antenna_repair.log"
+    tools.clear(log)
+    tcl = Path(__file__).with_name("antenna_repair.tcl")
+    code, out = tools.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], cwd=workdir, env=env, timeout=600)
+    tools.expect("openroad", code, out, log, tcl.name)
+    m = re.findall(r"^antenna: before (\d+) diodes (\d+) after (\d+)$", out, re.M)
+    if len(m) != 1:
+        raise DriverowsError(f"openroad on {tcl.name} printed {len(m)} 'antenna: before N diodes D after M' "
+                             f"lines, not 1 (log {log})")
+    return dict(zip(("before", "diodes", "after"), map(int, m[0])))

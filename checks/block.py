@@ -15,12 +15,16 @@
   the routed block's OpenRCX parasitics (6_final.spef, the kit's rules file) and without;
 - cell usage: every cell of the library in the routed block;
 - scan chains: each chain traced through its scan flops' scan-in pins (scan_chains).
-Writes reports/block.md.
+Writes reports/block.md. A part that cannot run (the flow's results missing, a tool missing,
+exiting non-zero or printing nothing, an output it did not write, a figure that is not a number)
+is one error line naming the file or tool, and exit 2, with no report written.
 
-Usage: python -m checks.block [--design counter8] [--report reports/block.md]
-       (`make block DESIGN=gcd`: ORFS's gcd, hierarchical, -> reports/block_gcd.md)
+Usage: python -m checks.block [--design counter8] [--report reports/block.md] [--flow DIR]
+       (`make block DESIGN=gcd`: ORFS's gcd, hierarchical, -> reports/block_gcd.md;
+       --flow: the flow's folder, default build/block/<design>)
 """
 import argparse
+import math
 import re
 import sys
 import time
@@ -34,11 +38,16 @@ from . import antenna, drc, lvs, margin, taps
 from .drc import WORK
 
 BLOCK_DIR = ROOT / "block"
+FLOWS = {}      # design -> its flow folder where it is not build/block/<design> (--flow)
+
+
+def flow_dir(design):
+    return Path(FLOWS.get(design, BUILD_DIR / "block" / design))
 
 
 def results(design):
-    d = BUILD_DIR / "block" / design / "results" / "drvhv" / design / "base"
-    if not (d / "6_final.gds").exists():
+    d = flow_dir(design) / "results" / "drvhv" / design / "base"
+    if not (d / "6_final.gds").is_file():
         raise DriverowsError(f"{d}/6_final.gds missing: run `make block` first")
     return d
 
@@ -50,7 +59,7 @@ def _run(cmd, cwd, timeout=1800):
 def openroad_antennas(design):
     """Net violations OpenROAD's check_antennas reported after detailed routing (the flow's
     5_2 route log), or None when the log holds no such line."""
-    log = BUILD_DIR / "block" / design / "logs" / "drvhv" / design / "base" / "5_2_route.log"
+    log = flow_dir(design) / "logs" / "drvhv" / design / "base" / "5_2_route.log"
     found = re.findall(r"ANT-0002\] Found (\d+) net violations", log.read_text()) if log.exists() else []
     return int(found[-1]) if found else None
 
@@ -70,9 +79,9 @@ def power_netlist(design, work):
     out = work / f"{design}_pwr.v"
     (work / "wv.tcl").write_text(f"read_db {results(design) / '6_final.odb'}\n"
                                  f"write_verilog -include_pwr_gnd {out}\nexit\n")
+    tools.clear(out)      # an earlier run's netlist is never read as this one's
     code, log = _run(["openroad", "-no_init", "-exit", str(work / "wv.tcl")], work)
-    if not out.exists():
-        raise DriverowsError(f"openroad write_verilog failed (exit {code}):\n{log[-1500:]}")
+    tools.expect("openroad", code, log, work / "wv.log", "wv.tcl (write_verilog)", outputs=[out], prints=False)
     return out
 
 
@@ -187,15 +196,18 @@ def block_lvs(design, work, netlist):
         d.mkdir(parents=True, exist_ok=True)
         parts.append(lvs.xschem_netlist(c, d).read_text())
     cells.write_text("\n".join(parts))
+    tools.clear(work / f"{design}.lay.spice")     # Magic's netlist of an earlier run
     layout = lvs.magic_extract(results(design) / "6_final.gds", design, work)
     setup = pdk_root() / "libs.tech" / "netgen" / "sky130A_setup.tcl"
     report = work / "netgen.out"
     (work / "lvs.tcl").write_text(f"set c1 [readnet spice {layout}]\nset c2 [readnet spice {cells}]\n"
                                   f"readnet verilog {netlist} $c2\n"
                                   f'lvs "$c1 {design}" "$c2 {design}" {setup} {report}\nquit\n')
+    tools.clear(report)
     code, log = _run(["netgen", "-batch", "source", str(work / "lvs.tcl")], work)
-    text = report.read_text() if report.exists() else log
-    ok = bool(text.strip()) and lvs.netgen_match(text, whole_netlist=True)
+    tools.expect("netgen", code, log, work / "netgen.log", "lvs.tcl", outputs=[report], prints=False)
+    text = report.read_text()
+    ok = lvs.netgen_match(text, whole_netlist=True)
     return {"ok": ok, "report": str(report), "tail": text[-1500:], "submodules": hier}
 
 
@@ -203,13 +215,17 @@ def gls(design, work):
     tb = BLOCK_DIR / design / f"{design}_tb.v"
     models = [str(DESIGN_DIR / f"{c}.v") for c in registry.cell_names()]
     exe = work / "gls.vvp"
+    tools.clear(exe)      # an earlier run's simulation is never run as this one's
     # USE_POWER_PINS: the routed netlist wires a level shifter's LVPWR (a routed net, not a
     # rail); the other supply pins are left unconnected, which the functional models ignore
     code, log = _run(["iverilog", "-o", str(exe), "-DGLS", "-DUSE_POWER_PINS", str(tb),
                       str(results(design) / "6_final.v"), *models], work)
-    if code:
-        raise DriverowsError(f"iverilog on the routed {design} failed:\n{log[-1500:]}")
+    tools.expect("iverilog", code, log, work / "gls_iverilog.log", f"the routed {design}", outputs=[exe],
+                 prints=False)
     code, out = _run(["vvp", "-n", str(exe)], work)
+    # the testbenches end in $finish: vvp exits 0 whether the checks pass or fail, so a non-zero
+    # exit, or nothing printed, is the simulator failing, not the block
+    tools.expect("vvp", code, out, work / "gls.log", f"the routed {design}'s testbench")
     return {**gls_verdict(code, out, GLS_CHECKS.get(design, 1)), "log": out[-1500:]}
 
 
@@ -240,9 +256,17 @@ def sta(design, corner, work, spef=None):
                    'puts "PERIOD $p SLACK $s"\nreport_checks -path_delay max -format full\nexit\n')
     code, out = _run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], work)
     m = re.search(r"PERIOD ([0-9.eE+-]+) SLACK ([0-9.eE+-]+)", out)
+    log = tcl.with_suffix(".log")
+    tools.expect("sta", code, out, log, tcl.name)
     if not m:
-        raise DriverowsError(f"OpenSTA on {design} at {corner} gave no slack:\n{out[-1500:]}")
-    period, slack = float(m.group(1)), float(m.group(2))
+        raise DriverowsError(f"OpenSTA on {design} at {corner} printed no 'PERIOD p SLACK s' line (log {log})")
+    line = out[m.start():].split("\n", 1)[0].strip()
+    try:       # the whole line, every figure a finite number (a garbled one is never half read)
+        period, slack = (float(v) for v in re.fullmatch(r"PERIOD (\S+) SLACK (\S+)", line).groups())
+    except (AttributeError, ValueError):
+        period = slack = float("nan")
+    if not (math.isfinite(period) and math.isfinite(slack)) or period == slack:
+        raise DriverowsError(f"OpenSTA on {design} at {corner}: unparsed line {line[:100]!r} (log {log})")
     return {"period": period, "slack": slack, "fmax_mhz": 1000.0 / (period - slack)}
 
 
@@ -325,9 +349,9 @@ def run(design):
 
 def write_report(res, path):
     d = res["design"]
-    rep = BUILD_DIR / "block" / d / "reports" / "drvhv" / d / "base"
+    rep = flow_dir(d) / "reports" / "drvhv" / d / "base"
     util = ""
-    logs = BUILD_DIR / "block" / d / "logs" / "drvhv" / d / "base"
+    logs = flow_dir(d) / "logs" / "drvhv" / d / "base"
     for f in sorted(rep.glob("6_*.rpt")) + sorted(logs.glob("6_*.log")):
         m = re.search(r"[Dd]esign area ([0-9.]+) u?m\^?2 ([0-9.]+)% utilization", f.read_text())
         if m:
@@ -445,14 +469,19 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--design", default="counter8")
     ap.add_argument("--report", default=None, help="default: reports/block.md (counter8), reports/block_<design>.md")
+    ap.add_argument("--flow", default=None, help="the flow's folder (default: build/block/<design>)")
     args = ap.parse_args(argv)
     args.report = args.report or str(report_path(args.design))
     try:
+        if not (BLOCK_DIR / args.design).is_dir():
+            raise DriverowsError(f"{BLOCK_DIR / args.design}: no such design (known: "
+                                 f"{', '.join(sorted(p.name for p in BLOCK_DIR.iterdir() if p.is_dir()))})")
+        if args.flow:
+            FLOWS[args.design] = Path(args.flow)
         res = run(args.design)
         write_report(res, args.report)      # reads reports/block_gcd.md: missing or garbled is an error
         bad = drc.failures(res["drc"]) or taps.problems(res["taps"]) or antenna_problems(res["antenna"]) or \
-            not res["lvs"]["ok"] or res["margin"]["a"] or \
-            res["margin"]["b"] or not res["gls"]["ok"] or res["scan"]["problems"] or \
+            not res["lvs"]["ok"] or margin.failing(res["margin"]) or not res["gls"]["ok"] or res["scan"]["problems"] or \
             sta_problems(res["sta"], res["sta_spef"]) or (args.design == "counter8" and unused_cells(res["usage"]))
     except DriverowsError as exc:
         print(f"error: {exc}", file=sys.stderr)

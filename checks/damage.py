@@ -164,6 +164,56 @@ def delete_node_contacts(gds, cell, out, net):
     return _save(lib, out), len(victims)
 
 
+def inner_straps(gds, cell):
+    """The li1 straps of `cell` that only join diffusion cuts: merged li1 islands over licon
+    cuts on diffusion that hold no mcon (the inner nodes of series stacks, which connect to
+    nothing else). [(x0, y0, x1, y1) um], left to right."""
+    import klayout.db as kdb
+    lm = load_layers()
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    if c is None:
+        raise ValueError(f"{gds}: no cell {cell}")
+
+    def reg(name):
+        li = ly.find_layer(*lm[(name, "drawing")])
+        return kdb.Region() if li is None else kdb.Region(c.begin_shapes_rec(li))
+    sd_cuts = reg("licon1").inside(reg("diff"))
+    islands = reg("li1").merged().interacting(sd_cuts).not_interacting(reg("mcon"))
+    boxes = [p.bbox().to_dtype(ly.dbu) for p in islands.each()]
+    return sorted(((b.left, b.bottom, b.right, b.top) for b in boxes), key=lambda b: (b[0], b[1]))
+
+
+def delete_inner_strap(gds, cell, out, index=0):
+    """Delete the li1 strap over the inner node of a series stack (the `index`th strap of
+    inner_straps, left to right): its licon cuts stay, with no li1 over them. The diffusion
+    of the stack is continuous under them, so the circuit is unchanged. Returns (out, the
+    centres of the cuts left uncovered)."""
+    straps = inner_straps(gds, cell)
+    if len(straps) <= index:
+        raise ValueError(f"{cell}: {len(straps)} inner-node straps, no strap {index}")
+    x0, y0, x1, y1 = straps[index]
+    inside = lambda p: x0 - 1e-6 <= p.bounding_box()[0][0] and p.bounding_box()[1][0] <= x1 + 1e-6 and \
+        y0 - 1e-6 <= p.bounding_box()[0][1] and p.bounding_box()[1][1] <= y1 + 1e-6
+    lib, c = _load(gds, cell)
+    victims = [p for p in _pick(c, "li1") if inside(p)]
+    if not victims:
+        raise ValueError(f"{cell}: strap {straps[index]} not found in {gds}")
+    c.remove(*victims)
+    cuts = [tuple(round(float(v), 4) for v in (np.asarray(p.bounding_box()[0]) + np.asarray(p.bounding_box()[1])) / 2)
+            for p in _pick(c, "licon1") if inside(p)]
+    return _save(lib, out), cuts
+
+
+def add_box(gds, cell, out, layer, box):
+    """Add one `layer` rectangle (x0, y0, x1, y1 um, in `cell`'s own coordinates) to `cell`."""
+    lib, c = _load(gds, cell)
+    ld = load_layers()[(layer, "drawing")]
+    c.add(gdstk.rectangle(box[:2], box[2:], layer=ld[0], datatype=ld[1]))
+    return _save(lib, out)
+
+
 def move_lef_pin(lef, out, net, dx):
     """Copy of a cell LEF with every RECT of PIN `net` shifted `dx` um in x (off its shape)."""
     text = Path(lef).read_text()

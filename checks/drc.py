@@ -8,9 +8,17 @@ abutment array). A count of 0 in every deck is the pass mark; nothing is waived.
           codes the hvdifftap/hvpoly rules)
 
 The between-taps layouts are placed, GAP apart, in one batch GDS and each deck runs once on
-it; every marker is counted for the layout it falls on (see build_batch / attribute). Other
-layouts (the abutment array, a routed block) run alone. Counts are markers: Magic's error
-boxes merged per rule, KLayout's report items.
+it; every marker is counted for the layout it falls on (see build_batch / attribute). Magic
+checks the batch flattened: on a hierarchy, `drc listall why` also lists each subcell checked
+alone, in that subcell's own coordinates (a layout's error landed on the layout at the batch
+origin, and cells without their taps gave latch-up errors that are not there in context).
+Other layouts (the abutment array, a routed block) run alone. Counts are markers: Magic's
+error boxes merged per rule, KLayout's report items.
+
+A deck that cannot run is an error (exit 2, one line naming the tool or file): a tool missing
+from PATH or exiting non-zero, a Magic log without its result lines or with a line of ours it
+cannot read, a KLayout report that is missing, empty, truncated, without its <items> section or
+with a value it cannot parse, and a --report path it cannot write (checked before any deck).
 
 Usage: python -m checks.drc [--jobs N] [--report reports/drc.md] [layout.gds ...]
 """
@@ -37,8 +45,42 @@ WORK = Path(tempfile.gettempdir()) / f"driverows-{os.getuid()}" / \
     hashlib.sha1(str(ROOT.resolve()).encode()).hexdigest()[:8]
 
 
+TOOLS = ("magic", "klayout")
+
+
 def _run(cmd, cwd, timeout=900):
     return tools.run(cmd, cwd=cwd, merge=True, timeout=timeout)
+
+
+def _last_line(out):
+    """The last non-empty line of a tool's output, short: for a one-line error."""
+    lines = [l.strip() for l in (out or "").splitlines() if l.strip()]
+    return (lines[-1][:160] if lines else "no output")
+
+
+def writable_report(path):
+    """Refuse a report path that cannot be written, before any check runs (a check that ran
+    every deck and then could not write its report crashed): a directory, a path under a
+    file, or one the file system refuses (probed by opening the file, or a scratch file
+    beside it). One line naming the path."""
+    p = Path(path)
+    if p.is_dir():
+        raise DriverowsError(f"{p}: report path is a directory")
+    parent = p.parent
+    while not parent.exists() and parent != parent.parent:
+        parent = parent.parent
+    if not parent.is_dir():
+        raise DriverowsError(f"{p}: cannot write the report ({parent} is not a directory)")
+    try:
+        if p.exists():
+            with open(p, "a"):
+                pass
+        else:
+            fd, probe = tempfile.mkstemp(dir=parent, prefix=".drvhv-write-probe-")
+            os.close(fd)
+            os.unlink(probe)
+    except OSError as exc:
+        raise DriverowsError(f"{p}: cannot write the report ({exc.strerror or exc})") from None
 
 
 def _workdir(tag, check):
@@ -126,11 +168,40 @@ def attribute(markers, places):
 
 
 # --- the decks: each returns [(rule, marker bbox in um of the top cell)] ----------------------
-def magic_drc(gds, top, d):
+FLAT_TOP = "drvhv__drc_flat"
+_MAGIC_LINE = {"DRVHV_COUNT": re.compile(r"^DRVHV_COUNT (\d+)$"),
+               "DRVHV_SCALE": re.compile(r"^DRVHV_SCALE ([0-9.]+(?:[eE][-+]?\d+)?)$"),
+               "DRVHV_BOX": re.compile(r"^DRVHV_BOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)\t(.*\S.*)$"),
+               "DRVHV_END": re.compile(r"^DRVHV_END$")}
+
+
+def magic_lines(out, what):
+    """{tag: [match]} of the result lines our script prints. A line of ours that does not read,
+    a count or scale line missing or given twice, or no end line is an error naming `what`."""
+    found = {tag: [] for tag in _MAGIC_LINE}
+    for line in out.splitlines():
+        tag = line.split(" ", 1)[0].split("\t", 1)[0]
+        if tag.startswith("DRVHV_"):
+            m = _MAGIC_LINE.get(tag) and _MAGIC_LINE[tag].match(line.rstrip("\r"))
+            if not m:
+                raise DriverowsError(f"{what}: cannot read the line {line.strip()[:120]!r}")
+            found[tag].append(m)
+    for tag in ("DRVHV_COUNT", "DRVHV_SCALE", "DRVHV_END"):
+        if len(found[tag]) != 1:
+            raise DriverowsError(f"{what}: {len(found[tag])} {tag} lines, expected one (the run did not finish)")
+    return found
+
+
+def magic_drc(gds, top, d, flat=False):
+    """Magic's drc(full) on `top` of `gds`. flat: on a flattened copy of it (the batch), so every
+    error is found in context and listed in the top cell's coordinates."""
     script = d / "drc.tcl"
+    log = d / "magic.out"
+    log.unlink(missing_ok=True)
+    flatten = f"flatten {FLAT_TOP}\nload {FLAT_TOP}\n" if flat else ""
     script.write_text(f"""gds read {Path(gds).resolve()}
 load {top}
-select top cell
+{flatten}select top cell
 drc style drc(full)
 drc check
 drc catchup
@@ -145,10 +216,12 @@ quit -noprompt
 """)
     rc = str(pdk_root() / "libs.tech" / "magic" / "sky130A.magicrc")
     code, out = _run(["magic", "-dnull", "-noconsole", "-rcfile", rc, str(script)], d)
-    (d / "magic.out").write_text(out)
-    count, scale = re.search(r"DRVHV_COUNT (\d+)", out), re.search(r"DRVHV_SCALE ([0-9.eE+-]+)", out)
-    if not (count and scale and "DRVHV_END" in out):
-        raise DriverowsError(f"magic DRC of {gds} gave no result (exit {code}): {out[-2000:]}")
+    log.write_text(out)
+    what = f"magic DRC of {gds} (log {log})"
+    if code:
+        raise DriverowsError(f"{what}: magic exited {code} ({_last_line(out)})")
+    found = magic_lines(out, what)
+    count, scale = found["DRVHV_COUNT"][0], found["DRVHV_SCALE"][0]
     # `drc listall why` boxes are in Magic internal units (0.005 um after the kit's magicrc
     # with scaleFactor 2); `cif scale out` gives um per internal unit.
     # Magic lists one error as many tiles, and the tiling (and the repeats from subcells and
@@ -157,7 +230,7 @@ quit -noprompt
     import klayout.db as db
     um = float(scale.group(1))
     per_rule = {}
-    for m in re.finditer(r"^DRVHV_BOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)\t(.*)$", out, re.M):
+    for m in found["DRVHV_BOX"]:
         per_rule.setdefault(m.group(5).strip(), db.Region()).insert(db.Box(*(int(v) for v in m.groups()[:4])))
     markers = []
     for rule, region in sorted(per_rule.items()):
@@ -167,9 +240,6 @@ quit -noprompt
     if int(count.group(1)) and not markers:
         markers.append((f"Magic counted {count.group(1)} errors but listed no box", None))
     return markers
-
-
-_NUM = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
 
 def _cell_transforms(gds):
@@ -211,25 +281,23 @@ def lyrdb_markers(report, gds):
     of each item: items sit in the cell that holds them (the decks run in deep mode) and are
     mapped into the top cell through every instance of that cell. An item without geometry, or
     in a cell that cannot be placed, is (category, None): the caller counts it as unplaced."""
-    import xml.etree.ElementTree as ET
     import klayout.db as db
-    root = ET.parse(report).getroot()
-    items = root.find("items")
+    root = read_lyrdb(report)
     trans, refs = None, None
     markers = []
-    for item in (items.iter("item") if items is not None else []):
+    for item in root.find("items").iter("item"):
         cat = (item.findtext("category") or "").strip().strip("'")
         cell = (item.findtext("cell") or "").strip()
-        pts = []
+        if not cat or not cell:
+            raise DriverowsError(f"{report}: an item without its category or cell")
+        box = None
         for v in item.iter("value"):
-            text = v.text or ""
-            kind = text.split(":", 1)[0].strip()
-            if kind in ("box", "polygon", "edge", "edge-pair", "path", "text"):
-                pts += [(float(a), float(b)) for a, b in re.findall(rf"({_NUM}),({_NUM})", text)]
-        if not pts:
+            b = _value_box(v.text or "", report)
+            if b is not None:
+                box = b if box is None else box + b
+        if box is None:
             markers.append((f"{cat} (no geometry)", None))
             continue
-        box = db.DBox(min(p[0] for p in pts), min(p[1] for p in pts), max(p[0] for p in pts), max(p[1] for p in pts))
         if trans is None:
             trans, refs = _cell_transforms(gds), _lyrdb_refs(root)
 
@@ -247,17 +315,74 @@ def lyrdb_markers(report, gds):
     return markers
 
 
+def read_lyrdb(report):
+    """The root of a KLayout report database, checked: a missing, empty or truncated file, a
+    root that is not a report database or one without its <items> section is an error naming
+    the file (an <items> section removed must never read as 'no markers')."""
+    import xml.etree.ElementTree as ET
+    p = Path(report)
+    if not p.is_file():
+        raise DriverowsError(f"{p}: no report written")
+    if p.stat().st_size == 0:
+        raise DriverowsError(f"{p}: empty report (0 bytes)")
+    try:
+        root = ET.parse(p).getroot()
+    except ET.ParseError as exc:
+        raise DriverowsError(f"{p}: truncated or not XML ({exc})") from None
+    if root.tag != "report-database":
+        raise DriverowsError(f"{p}: not a KLayout report database (root <{root.tag}>)")
+    for section in ("categories", "cells", "items"):
+        if root.find(section) is None:
+            raise DriverowsError(f"{p}: no <{section}> section")
+    return root
+
+
+def _value_box(text, report):
+    """The bounding box (um) of one report value, or None for a value without geometry (a
+    number or a text); a value KLayout cannot read is an error naming the report."""
+    import klayout.db as db
+    import klayout.rdb as rdb
+    try:
+        v = rdb.RdbItemValue.from_s(text.strip())
+    except RuntimeError:
+        raise DriverowsError(f"{report}: cannot read the value {text.strip()[:100]!r}") from None
+    if v.is_box():
+        return v.box()
+    if v.is_polygon():
+        return v.polygon().bbox()
+    if v.is_edge():
+        return v.edge().bbox()
+    if v.is_edge_pair():
+        return v.edge_pair().bbox()
+    if v.is_path():
+        return v.path().bbox()
+    if v.is_text():
+        p = v.text().position()
+        return db.DBox(p, p)
+    return None
+
+
+def _klayout_deck(name, cmd, report, gds, d):
+    """Run a KLayout deck that writes `report`: a non-zero exit or no report is an error."""
+    log = d / f"{report.stem}.out"
+    report.unlink(missing_ok=True)
+    log.unlink(missing_ok=True)
+    code, out = _run(cmd, d)
+    log.write_text(out)
+    if code:
+        raise DriverowsError(f"{name} on {gds}: klayout exited {code} ({_last_line(out)}; log {log})")
+    if not report.exists():
+        raise DriverowsError(f"{name} on {gds}: klayout exited 0 but wrote no report {report} (log {log})")
+    return lyrdb_markers(report, gds)
+
+
 def mr_drc(gds, top, d):
     report = d / "mr.lyrdb"
-    report.unlink(missing_ok=True)
     deck = pdk_root() / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
-    code, out = _run(["klayout", "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}",
-                      "-rd", f"top_cell={top}", "-rd", f"report={report}", "-rd", "feol=1",
-                      "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "floating_met=1",
-                      "-rd", "thr=1"], d)
-    if code or not report.exists():
-        raise DriverowsError(f"sky130A_mr.drc on {gds} failed (exit {code}): {out[-2000:]}")
-    return lyrdb_markers(report, gds)
+    return _klayout_deck("sky130A_mr.drc", ["klayout", "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}",
+                                            "-rd", f"top_cell={top}", "-rd", f"report={report}", "-rd", "feol=1",
+                                            "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "floating_met=1",
+                                            "-rd", "thr=1"], report, gds, d)
 
 
 _FEOL_DECK, _FEOL_LOCK = [], threading.Lock()
@@ -290,13 +415,10 @@ def _feol_copy():
 
 def lydrc_drc(gds, top, d):
     report = d / "lydrc.lyrdb"
-    report.unlink(missing_ok=True)
     deck = lydrc_feol_copy()
-    code, out = _run(["klayout", "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}",
-                      "-rd", f"report={report}"], d)
-    if code or not report.exists():
-        raise DriverowsError(f"sky130A.lydrc (FEOL on) on {gds} failed (exit {code}): {out[-2000:]}")
-    return lyrdb_markers(report, gds)
+    return _klayout_deck("sky130A.lydrc (FEOL on)", ["klayout", "-b", "-r", str(deck), "-rd",
+                                                     f"input={Path(gds).resolve()}", "-rd", f"report={report}"],
+                         report, gds, d)
 
 
 RUNNERS = {"magic": magic_drc, "mr": mr_drc, "lydrc": lydrc_drc}
@@ -333,7 +455,9 @@ def run_check(gds, check):
 
 def run_batch(layouts, check, batch_gds, places):
     """One deck on the batch GDS; rows per placed layout and, for stray markers, 'batch'."""
-    markers = RUNNERS[check](batch_gds, BATCH_TOP, _workdir(Path(batch_gds).parent.name, check))
+    d = _workdir(Path(batch_gds).parent.name, check)
+    markers = magic_drc(batch_gds, BATCH_TOP, d, flat=True) if check == "magic" else \
+        RUNNERS[check](batch_gds, BATCH_TOP, d)
     placed, unplaced = _split_unplaced(markers)
     counts = attribute(placed, places)
     for rule, n in unplaced.items():
@@ -346,6 +470,9 @@ def run_all(layouts, jobs=None):
     any other layout (the abutment array) on its own; all runs in parallel threads."""
     from driverows import jobs as default_jobs
     jobs = jobs or default_jobs()
+    gone = tools.missing(TOOLS)
+    if gone:
+        raise DriverowsError(f"{', '.join(gone)}: not found on PATH (needed by checks/drc.py)")
     for g in layouts:
         top_cell(g)                     # guard every input before any tool starts
     batch = [g for g in layouts if batchable(g)]
@@ -410,8 +537,11 @@ def write_report(results, path):
         lines += ["", "## Violations", ""]
         lines += [f"- {r['layout']} / {r['check']}: {', '.join(r['detail'])}" for r in bad]
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(lines) + "\n")
+    except OSError as exc:
+        raise DriverowsError(f"{path}: cannot write the report ({exc.strerror or exc})") from None
 
 
 def default_layouts():
@@ -427,16 +557,18 @@ def main(argv=None):
     ap.add_argument("--report", default=None, help="write a Markdown report here")
     args = ap.parse_args(argv)
     try:
+        if args.report:
+            writable_report(args.report)        # before the decks run, not after
         layouts = args.layouts or default_layouts()
         if not layouts:
             raise DriverowsError("no test layouts: run `make` first")
         results = run_all(layouts, args.jobs)
         bad = failures(results)
+        if args.report:
+            write_report(results, args.report)
     except DriverowsError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2
-    if args.report:
-        write_report(results, args.report)
     for r in results:
         print(f"{r['layout']:40s} {r['check']:6s} {r['count']:4d}  {' '.join(r['detail'])}")
     return 1 if bad else 0

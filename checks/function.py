@@ -5,11 +5,16 @@ stated swing (>= 90 % of its supply for a 1, <= 10 % for a 0). A level shifter's
 output swing at their own domain's supply (VPWR, or LVPWR, --lvpwr). Each run also records
 the terminal stress of every device (driverows.stress) for the oxide check (checks/oxide.py).
 
+A check that cannot run (a tool missing, exiting non-zero or printing nothing, a value it
+printed that is not a number, a layout that is missing, empty or corrupt) is one error line
+naming the tool or file, and exit 2.
+
 Usage: python -m checks.function [--corners tt,ss] [--vdd 3.3] [--lvpwr 1.8] [cell ...]
+       python -m checks.function CELL --gds LAYOUT.gds   (the cell's layout from another file)
 """
 import argparse
+import hashlib
 import itertools
-import re
 import shutil
 import sys
 import time
@@ -23,6 +28,7 @@ from driverows.tech import pdk_root
 
 from driverows.netlist import subckt_ports
 
+from . import gds_input
 from .drc import WORK
 from driverows import stress
 from driverows.extract import sim_netlist
@@ -112,15 +118,19 @@ def verilog_expect(cell, inputs, outputs, vecs, workdir):
     tb.write_text(f"`timescale 1ns/1ps\nmodule tb;\n{regs}{wires}  {cell} dut ({conns});\n"
                   f"  initial begin\n    " + "\n    ".join(steps) + "\n    $finish;\n  end\nendmodule\n")
     exe = workdir / "tb.vvp"
+    tools.clear(exe)          # an earlier run's bench is never simulated as this one's
     code, log = tools.run(["iverilog", "-o", str(exe), str(tb), str(DESIGN_DIR / f"{cell}.v")], timeout=600)
-    if code:
-        raise DriverowsError(f"iverilog on {cell}.v failed: {log.strip()}")
+    tools.expect("iverilog", code, log, workdir / "iverilog.log", f"{cell}.v", outputs=[exe], prints=False)
     code, out = tools.run(["vvp", "-n", str(exe)], timeout=600)
-    if code:
-        raise DriverowsError(f"vvp on {cell}'s bench failed (exit {code}): {out.strip()[-800:]}")
+    tools.expect("vvp", code, out, workdir / "vvp.log", f"{cell}'s bench")
     rows = [line.split()[1:] for line in out.splitlines() if line.startswith("V ")]
     if len(rows) != len(vecs):
-        raise DriverowsError(f"{cell}: iverilog gave {len(rows)} of {len(vecs)} vectors")
+        raise DriverowsError(f"vvp on {cell}'s bench printed {len(rows)} of {len(vecs)} vectors "
+                             f"(log {workdir / 'vvp.log'})")
+    bad = [r for r in rows if len(r) != len(outputs) or any(b not in "01xz" for b in r)]
+    if bad:
+        raise DriverowsError(f"vvp on {cell}'s bench: unparsed vector 'V {' '.join(bad[0])}' "
+                             f"(log {workdir / 'vvp.log'})")
     return [{o: (None if b in "xz" else int(b)) for o, b in zip(outputs, r)} for r in rows]
 
 
@@ -172,6 +182,15 @@ def spice_bench(cell, netlist, ports, inputs, outputs, vecs, corner, v_in=None, 
     return "\n".join(lines)
 
 
+def _simulate(deck, workdir, what):
+    """ngspice on a deck of the check: (its output, its log). A non-zero exit or no output is an
+    error line naming the deck and the log (what ngspice said stays in the log)."""
+    log = deck.with_suffix(".log")
+    tools.clear(log)
+    code, out = tools.ngspice(deck.name, workdir, timeout=900)
+    return tools.expect("ngspice", code, out, log, f"{deck} ({what})"), log
+
+
 def run_corner(cell, netlist, ports, inputs, outputs, vecs, corner, workdir, v_in=None, full_models=False):
     """([{output: volts} per vector], {device: stress})"""
     deck = workdir / f"function_{corner}.spi"
@@ -179,21 +198,22 @@ def run_corner(cell, netlist, ports, inputs, outputs, vecs, corner, workdir, v_i
     spinit = pdk_root() / "libs.tech" / "ngspice" / "spinit"
     if spinit.exists():
         shutil.copy(spinit, workdir / ".spiceinit")
-    _, stdout = tools.ngspice(deck.name, workdir, timeout=900)
-    vals = dict(re.findall(r"^(v_\w+)\s*=\s*([-+0-9.eE]+)", stdout, re.M))
+    stdout, log = _simulate(deck, workdir, f"{cell} {corner}")
+    vals = tools.printed(stdout, r"v_\w+", log, f"{cell} {corner}")
+    tools.printed(stdout, r"st_\w+", log, f"{cell} {corner}")     # every stress line a number
     got = []
     for k in range(len(vecs)):
         row = {}
         for o in outputs:
             key = f"v_{o.lower()}_{k}"
             if key not in vals:
-                raise DriverowsError(f"{cell} {corner}: ngspice gave no {key}:\n{stdout[-2000:]}")
-            row[o] = float(vals[key])
+                raise DriverowsError(f"{cell} {corner}: ngspice printed no {key} (log {log})")
+            row[o] = vals[key]
         got.append(row)
     try:
         return got, stress.parse(stdout, netlist, cell)
     except KeyError as exc:
-        raise DriverowsError(f"{cell} {corner}: {exc.args[0]}:\n{stdout[-1500:]}") from None
+        raise DriverowsError(f"{exc.args[0]} at {corner} (log {log})") from None
 
 
 HIZ_R_OHM = 1000.0        # the external driver's resistance on a disabled tri-state output
@@ -220,10 +240,12 @@ def hiz_check(cell, meta, netlist, ports, corner, workdir):
     lines += [".endc", ".end", ""]
     deck = workdir / f"hiz_{corner}.spi"
     deck.write_text("\n".join(lines))
-    _, stdout = tools.ngspice(deck.name, workdir, timeout=900)
-    vals = {k.lower(): float(v) for k, v in re.findall(r"^([zi]_\d+)\s*=\s*([-+0-9.eE]+)", stdout, re.M)}
-    if len(vals) != 2 * len(phases):
-        raise DriverowsError(f"{cell} {corner}: the disabled-output check gave no values:\n{stdout[-1500:]}")
+    stdout, log = _simulate(deck, workdir, f"{cell} {corner} disabled")
+    vals = {k.lower(): v for k, v in tools.printed(stdout, r"[zi]_\d+", log, f"{cell} {corner} disabled").items()}
+    want = {f"{x}_{k}" for x in "zi" for k in range(len(phases))}
+    if not want <= set(vals):
+        raise DriverowsError(f"{cell} {corner}: the disabled-output check printed no "
+                             f"{', '.join(sorted(want - set(vals)))} (log {log})")
     problems = hiz_problems(vals, phases, ts["output"], VDD)
     return not problems, problems, largest_current(vals, len(phases))
 
@@ -264,12 +286,19 @@ def hiz_problems(vals, phases, output, vdd):
     return problems
 
 
-def check_cell(cell, corners=("tt", "ss"), netlist=None, tag=None):
-    """{'cell', 'corners': {corner: {'ok', 'mismatches', 'worst_hi', 'worst_lo'}}, 'ok', 'seconds'}"""
+def check_cell(cell, corners=("tt", "ss"), netlist=None, tag=None, gds=None):
+    """{'cell', 'corners': {corner: {'ok', 'mismatches', 'worst_hi', 'worst_lo'}}, 'ok', 'seconds'}
+    of the cell's built layout, or of `gds` (a layout of the cell from another file)."""
     from driverows.build import cell_gds
     t0 = time.monotonic()
     meta = registry.load(cell).CELL if netlist is None else None
-    return _check(cell, meta, corners, netlist, tag, t0, cell_gds(cell))
+    return _check(cell, meta, corners, netlist, tag, t0, gds or cell_gds(cell))
+
+
+def given_tag(cell, gds):
+    """The work folder's name for a layout given on the command line: one per file, so a copy
+    checked here never shares a folder with the built cell's run."""
+    return f"{cell}.given.{hashlib.sha1(str(Path(gds).resolve()).encode()).hexdigest()[:8]}"
 
 
 def _check(cell, meta, corners, netlist, tag, t0, gds, full_models=False):
@@ -278,6 +307,8 @@ def _check(cell, meta, corners, netlist, tag, t0, gds, full_models=False):
     inputs, outputs = list(meta["inputs"]), list(meta["outputs"])
     workdir = WORK / "function" / (tag or cell)
     workdir.mkdir(parents=True, exist_ok=True)
+    if not netlist:     # Magic's outputs of an earlier run are never read as this run's
+        tools.clear(*(workdir / f"{cell}{ext}" for ext in (".ext", ".lay.spice", ".sim.spice")))
     netlist = Path(netlist) if netlist else sim_netlist(gds, cell, workdir)
     ports = subckt_ports(netlist, cell)
     vecs = vectors(inputs, cell)
@@ -311,6 +342,19 @@ def _check(cell, meta, corners, netlist, tag, t0, gds, full_models=False):
     return result
 
 
+def layouts(cells, given=None):
+    """{cell: its layout}: the built one, or `given` for the one cell; each must pass the input
+    guard (missing, empty, corrupt or shapeless is one error line naming the file) before any tool
+    runs on it."""
+    from driverows.build import cell_gds
+    out = {}
+    for c in cells:
+        registry.load(c)
+        out[c] = Path(given) if given else cell_gds(c)
+        gds_input.read_gds(out[c], c)
+    return out
+
+
 def logic_cells():
     return [c for c in registry.cell_names() if registry.load(c).CELL.get("inputs")]
 
@@ -322,6 +366,7 @@ def main(argv=None):
     ap.add_argument("--vdd", default="3.3", help="supply in V (3.3, or 5.0 for the 5 V corners; at most 5.5, "
                                                  "the g5v0d10v5 rating)")
     ap.add_argument("--lvpwr", default="1.8", help="a level shifter's LVPWR in V (the 1.8 V domain: at most 1.98)")
+    ap.add_argument("--gds", default=None, help="layout of the one CELL given (default: build/gds/CELL.gds)")
     args = ap.parse_args(argv)
     global VDD, LVPWR
     try:
@@ -336,8 +381,12 @@ def main(argv=None):
         if bad:
             raise DriverowsError(f"unknown corner '{bad[0]}' (known: {', '.join(CORNERS)})")
         cells = args.cells or logic_cells()
+        if args.gds and len(args.cells) != 1:
+            raise DriverowsError("--gds needs exactly one CELL")
+        gds = layouts(cells, args.gds)
+        tag = given_tag(cells[0], args.gds) if args.gds else None
         with ThreadPoolExecutor(max_workers=jobs()) as pool:
-            results = list(pool.map(lambda c: check_cell(c, corners), cells))
+            results = list(pool.map(lambda c: check_cell(c, corners, tag=tag, gds=gds[c]), cells))
     except DriverowsError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2

@@ -3,13 +3,15 @@ same layer that carries the pin's label in the GDS (a router that lands on a LEF
 land on metal of that net), every labelled net must be a LEF pin, SIZE must be the
 cell's prBoundary, and every drawn li1 and met1 shape that is not under a PIN RECT of its
 layer must lie under an OBS RECT of its layer (a router must not see free room where the
-cell has metal). Independent of the LEF writer: it parses the LEF text.
+cell has metal). Independent of the LEF writer: it parses the LEF text, line by line: a LEF it
+cannot read whole (missing, empty, cut short, a line it does not know, a number that is not one,
+another cell's macro, a pin without a RECT) is one error line naming the file, and exit 2.
 
 Usage: python -m checks.lef_layout [CELL ...]   (default: every registered cell)
        python -m checks.lef_layout CELL --gds LAYOUT.gds   (the cell's layout from another file)
+       python -m checks.lef_layout CELL --lef CELL.lef     (the cell's LEF from another file)
 """
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -23,30 +25,100 @@ from . import gds_input
 DBU = 0.001
 
 
-def _layer_rects(body):
-    """[(layer, (x0, y0, x1, y1))] of the LAYER / RECT lines of a PIN or OBS body."""
-    layer, out = None, []
-    for line in body.splitlines():
-        t = line.split()
-        if t[:1] == ["LAYER"]:
-            layer = t[1]
-        elif t[:1] == ["RECT"]:
-            out.append((layer, tuple(float(v) for v in t[1:5])))
+# the statements (`KEYWORD ... ;`) of each part of the one-macro LEF our writer (driverows/lef.py)
+# gives; any other line is one the check cannot read
+STATEMENTS = {"top": ("VERSION", "BUSBITCHARS", "DIVIDERCHAR"),
+              "macro": ("CLASS", "FOREIGN", "ORIGIN", "SIZE", "SYMMETRY", "SITE"),
+              "pin": ("DIRECTION", "USE", "SHAPE", "ANTENNAGATEAREA", "ANTENNADIFFAREA")}
+PART = {"top": "before its MACRO", "macro": "inside its MACRO", "pin": "inside a PIN", "port": "inside a PORT",
+        "obs": "inside its OBS", "after": "after its MACRO"}
+
+
+def _numbers(tokens, what):
+    """floats of `tokens`; a token that is not a finite number is a ValueError naming `what`."""
+    out = []
+    for tok in tokens:
+        v = float(tok)       # ValueError on a word
+        if v != v or v in (float("inf"), float("-inf")):
+            raise ValueError(what)
+        out.append(v)
     return out
 
 
-def parse_lef(text):
-    """{'size': (w, h), 'pins': {net: [(layer, (x0, y0, x1, y1))]}, 'obs': [(layer, rect)]}
-    of a one-macro LEF."""
-    size = re.search(r"^\s*SIZE\s+([-0-9.]+)\s+BY\s+([-0-9.]+)\s*;", text, re.M)
-    if not size:
-        raise DriverowsError("LEF has no SIZE")
-    pins = {}
-    for m in re.finditer(r"^\s*PIN\s+(\S+)\s*\n(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
-        pins.setdefault(m.group(1), []).extend(_layer_rects(m.group(2)))
-    obs = [r for m in re.finditer(r"^\s*OBS\s*\n(.*?)^\s*END\s*$", text, re.M | re.S)
-           for r in _layer_rects(m.group(1))]
-    return {"size": (float(size.group(1)), float(size.group(2))), "pins": pins, "obs": obs}
+def parse_lef(text, where="LEF"):
+    """{'macro': name, 'size': (w, h), 'pins': {net: [(layer, (x0, y0, x1, y1))]}, 'obs': [(layer,
+    rect)]} of a one-macro LEF, read line by line. A line it does not know, a number that is not
+    one, a LEF cut short (no END LIBRARY), no SIZE or no PIN, a PIN without a RECT is a
+    DriverowsError naming `where` (the file) and the line."""
+    part, macro, pin, layer, size, ended = "top", None, None, None, None, False
+    pins, obs = {}, []
+
+    def bad(n, line, why="unparsed line"):
+        return DriverowsError(f"{where} line {n}: {why}: {line.strip()[:100]!r}")
+    for n, line in enumerate(text.splitlines(), 1):
+        t = line.split()
+        if not t:
+            continue
+        if ended:
+            raise bad(n, line, "text after END LIBRARY")
+        try:
+            if part in ("port", "obs"):
+                if t[0] == "LAYER" and len(t) == 3 and t[2] == ";":
+                    layer = t[1]
+                elif t[0] == "RECT" and len(t) == 6 and t[5] == ";" and layer:
+                    rect = (layer, tuple(_numbers(t[1:5], "RECT")))
+                    (pins[pin] if part == "port" else obs).append(rect)
+                elif t == ["END"]:
+                    part, layer = ("pin" if part == "port" else "macro"), None
+                else:
+                    raise bad(n, line)
+            elif part == "pin":
+                if t == ["PORT"]:
+                    part = "port"
+                elif t == ["END", pin]:
+                    part = "macro"
+                elif t[0] in STATEMENTS["pin"] and len(t) >= 3 and t[-1] == ";":
+                    if t[0].startswith("ANTENNA"):
+                        _numbers(t[1:2], t[0])
+                else:
+                    raise bad(n, line)
+            elif part == "macro":
+                if t[0] == "PIN" and len(t) == 2 and t[1] not in pins:
+                    part, pin = "pin", t[1]
+                    pins[pin] = []
+                elif t == ["OBS"] and not obs:
+                    part = "obs"
+                elif t == ["END", macro]:
+                    part = "after"
+                elif t[0] == "SIZE" and len(t) == 5 and t[2] == "BY" and t[4] == ";" and size is None:
+                    size = tuple(_numbers((t[1], t[3]), "SIZE"))
+                elif t[0] in STATEMENTS["macro"] and t[0] != "SIZE" and len(t) >= 3 and t[-1] == ";":
+                    if t[0] == "ORIGIN":
+                        _numbers(t[1:3], "ORIGIN")
+                else:
+                    raise bad(n, line)
+            elif part == "top":
+                if t[0] == "MACRO" and len(t) == 2:
+                    part, macro = "macro", t[1]
+                elif t[0] in STATEMENTS["top"] and len(t) >= 3 and t[-1] == ";":
+                    pass
+                else:
+                    raise bad(n, line)
+            elif t == ["END", "LIBRARY"]:
+                ended = True
+            else:
+                raise bad(n, line)
+        except ValueError:
+            raise bad(n, line, "not a number") from None
+    if not ended:
+        raise DriverowsError(f"{where}: cut short: it ends {PART[part]}{f' {pin}' if part in ('pin', 'port') else ''}, "
+                             f"with no END LIBRARY")
+    if size is None or not pins:
+        raise DriverowsError(f"{where}: MACRO {macro} has no {'SIZE' if size is None else 'PIN'}")
+    empty = [p for p, rects in pins.items() if not rects]
+    if empty:
+        raise DriverowsError(f"{where}: PIN {empty[0]} has no RECT")
+    return {"macro": macro, "size": size, "pins": pins, "obs": obs}
 
 
 def _um_box(rect):
@@ -83,9 +155,13 @@ def layout_nets(gds, cell_name, layer_names):
     return out, region(("prBoundary", "drawing")).bbox()
 
 
-def check(cell, lef_text, gds):
-    """[problem strings]; empty when the LEF pins sit on the layout's labelled shapes."""
-    lef = parse_lef(lef_text)
+def check(cell, lef_text, gds, lef_name=None):
+    """[problem strings]; empty when the LEF pins sit on the layout's labelled shapes. `lef_name`
+    names the LEF in an error (default: the cell's LEF)."""
+    lef_name = lef_name or f"{cell}'s LEF"
+    lef = parse_lef(lef_text, lef_name)
+    if lef["macro"] != cell:
+        raise DriverowsError(f"{lef_name}: MACRO {lef['macro']}, not {cell}")
     layer_names = sorted({l for rects in lef["pins"].values() for l, _ in rects} | {"li1", "met1"})
     unknown = [l for l in layer_names if (l, "label") not in load_layers()]
     if unknown:
@@ -120,21 +196,37 @@ def check(cell, lef_text, gds):
     return bad
 
 
+def read_lef(path):
+    """The text of a LEF file; missing, not a file, unreadable or empty is one error line naming it."""
+    p = Path(path)
+    if not p.is_file():
+        raise DriverowsError(f"{p}: {'no such file' if not p.exists() else 'not a regular file'}")
+    try:
+        text = p.read_text()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise DriverowsError(f"{p}: unreadable ({getattr(exc, 'strerror', None) or exc})") from None
+    if not text.strip():
+        raise DriverowsError(f"{p}: empty file")
+    return text
+
+
 def main(argv=None):
     from driverows import registry
     from driverows.build import cell_gds
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--gds", default=None, help="layout of the one CELL given (default: build/gds/CELL.gds)")
+    ap.add_argument("--lef", default=None, help=f"LEF of the one CELL given (default: {DESIGN_DIR.name}/CELL.lef)")
     args = ap.parse_args(argv)
     try:
         cells = args.cells or registry.cell_names()
-        if args.gds and len(args.cells) != 1:
-            raise DriverowsError("--gds needs exactly one CELL")
+        if (args.gds or args.lef) and len(args.cells) != 1:
+            raise DriverowsError(f"{'--gds' if args.gds else '--lef'} needs exactly one CELL")
         failed = 0
         for c in cells:
             registry.load(c)
-            bad = check(c, (DESIGN_DIR / f"{c}.lef").read_text(), args.gds or cell_gds(c))
+            lef = Path(args.lef) if args.lef else DESIGN_DIR / f"{c}.lef"
+            bad = check(c, read_lef(lef), args.gds or cell_gds(c), str(lef))
             failed += bool(bad)
             print(f"{c}: {'ok' if not bad else '; '.join(bad)}")
     except (DriverowsError, OSError) as exc:

@@ -2,9 +2,16 @@
 lists
   (a) every width, spacing, enclosure or extension drawn below the relaxed value while at or
       above the deck minimum ("drawn at deck minimum rather than relaxed");
-  (b) every diffusion/tap-li1 connection and every li1-met1 connection made by a single cut.
-Exit status is non-zero when either list is non-empty. Shapes below the deck minimum are
-DRC's business; they are counted as 'below deck' for information.
+  (b) every diffusion/tap-li1 connection and every li1-met1 connection made by a single cut;
+  (c) every cut not covered whole by the layers it joins: licon by li1 and by diff, tap or
+      poly; mcon by li1 and met1; via by met1 and met2 (the kit's licon.4 text asks for it,
+      its decks code only a licon on neither, and Magic drops such a contact);
+  (d) every gate whose poly holds fewer poly contacts than the cells are drawn with: two
+      stacked cuts on a poly that crosses both rows, one on a poly over one row;
+  (e) every shape of (a)'s rules drawn below the deck minimum ("below deck"): none of these
+      is left to the decks alone.
+Exit status is 1 when any list is non-empty, 2 when it cannot run (a GDS, the rule table or
+the report path it cannot use).
 
 Usage: python -m checks.margin [--report reports/margin.md] [GDS[:TOPCELL] ...]
        (default: every library cell and every FET primitive of the family, each
@@ -18,10 +25,11 @@ from pathlib import Path
 import klayout.db as db
 
 from driverows import DriverowsError, jobs
-from driverows.rules import load_deck_rows
+from driverows.rules import RULES_FILE, load_deck_rows
 from driverows.tech import load_layers
 
 from . import gds_input
+from .drc import writable_report
 
 DBU_PER_UM = 1000  # gdstk writes 1 nm database units
 
@@ -85,11 +93,12 @@ def layers(layout, cell):
         r = db.Region() if li is None else db.Region(cell.begin_shapes_rec(li))
         return r.merged() if merged else r
     L = {n: reg(k) for n, k in (("diff", "diff"), ("tap", "tap"), ("poly", "poly"),
-                                 ("li", "li1"), ("met1", "met1"), ("nwell", "nwell"),
+                                 ("li", "li1"), ("met1", "met1"), ("met2", "met2"), ("nwell", "nwell"),
                                  ("hvi", "hvi"), ("hvntm", "hvntm"), ("nsdm", "nsdm"), ("psdm", "psdm"),
                                  ("npc", "npc"))}
     # cuts stay unmerged: each cut is counted on its own
-    L["licon"], L["mcon"] = reg("licon1", merged=False), reg("mcon", merged=False)
+    L["licon"], L["mcon"], L["via"] = reg("licon1", merged=False), reg("mcon", merged=False), reg("via", merged=False)
+    L["lower"] = (L["diff"] + L["tap"] + L["poly"]).merged()     # what a licon may land on
     L["gate"] = L["diff"] & L["poly"]
     L["sd"] = L["diff"] - L["poly"]
     L["poly_field"] = L["poly"] - L["diff"]
@@ -137,12 +146,20 @@ def _cut_ok(kind, cut, outer, depth):
     return (l and r and b and t) if kind == "cut" else ((l and r) or (b and t))
 
 
+def needed_rows(rows, where=RULES_FILE):
+    """The rule table must hold every rule RULE_CHECKS checks: a missing row is a check that
+    cannot run, never one skipped."""
+    missing = [r for r in RULE_CHECKS if r not in rows]
+    if missing:
+        raise DriverowsError(f"{where}: no row for {', '.join(missing)} (checked by checks/margin.py)")
+
+
 def margin_list(L, rows):
-    """List (a): [(rule, value um or None, deck, relaxed, where)] and the below-deck count."""
-    found, below = [], 0
+    """List (a): [(rule, value um or None, deck, relaxed, where)], and the items drawn below
+    the deck minimum, in the same form."""
+    needed_rows(rows)
+    found, below = [], []
     for rule, spec in RULE_CHECKS.items():
-        if rule not in rows:
-            continue
         kind, a, b = spec[:3]
         metrics = spec[3] if len(spec) > 3 else "euclidian"
         deck = round(rows[rule]["deck_min"] * DBU_PER_UM)
@@ -153,29 +170,22 @@ def margin_list(L, rows):
             for poly in L[b].each():
                 cut = poly.bbox()
                 if not _cut_ok(kind, cut, L[a], relaxed):
-                    if _cut_ok(kind, cut, L[a], deck):
-                        found.append((rule, None, deck, relaxed, _where(cut)))
-                    else:
-                        below += 1
+                    (found if _cut_ok(kind, cut, L[a], deck) else below).append(
+                        (rule, None, deck, relaxed, _where(cut)))
         elif kind == "gatew":
             sd_edges = L[b].edges()
             for gate in L[a].each():
                 for e in db.Region(gate).edges().interacting(sd_edges).each():
                     if e.length() < relaxed:
-                        if e.length() >= deck:
-                            found.append((rule, _um(e.length()), deck, relaxed, _where(e.bbox())))
-                        else:
-                            below += 1
+                        (found if e.length() >= deck else below).append(
+                            (rule, _um(e.length()), deck, relaxed, _where(e.bbox())))
         else:
             for ep in _edge_pairs(kind, L[a], L[b] if b else None, relaxed, metrics).each():
                 dist = ep.distance()
                 if dist == 0:
                     continue  # touching/abutting shapes are not a spacing
-                if dist >= deck:
-                    found.append((rule, _um(dist), deck, relaxed, _where(ep.bbox())))
-                else:
-                    below += 1
-    return [(r, v, _um(d), _um(x), w) for r, v, d, x, w in found], below
+                (found if dist >= deck else below).append((rule, _um(dist), deck, relaxed, _where(ep.bbox())))
+    return [[(r, v, _um(d), _um(x), w) for r, v, d, x, w in items] for items in (found, below)]
 
 
 def single_cuts(L):
@@ -204,14 +214,50 @@ def single_cuts(L):
     return out
 
 
+# (kind, cut, layer): the layer must cover each cut whole. licon: the kit's licon.4 ("licon
+# must overlap li and (poly or tap or diff)"), which sky130A.lydrc codes as a cut on neither
+# and Magic and sky130A_mr.drc do not code (a cut without li1 passes all three); mcon: ct.4
+# and m1.4; via: via.4a and the kit's m2.via.
+COVER = (("licon_li1", "licon", "li"), ("licon_lower", "licon", "lower"),
+         ("mcon_li1", "mcon", "li"), ("mcon_met1", "mcon", "met1"),
+         ("via_met1", "via", "met1"), ("via_met2", "via", "met2"))
+
+
+def uncovered_cuts(L):
+    """List (c): [(kind, where)] of every cut that a layer of COVER does not cover whole (a
+    cut that layer just covers, its edge on the cut's edge, passes)."""
+    return [(kind, _where(p.bbox())) for kind, cut, layer in COVER
+            for p in L[cut].not_inside(L[layer]).each()]
+
+
+def gate_contacts(L):
+    """List (d): [(gate contacts, where, cuts, drawn)] of every poly over diffusion holding
+    fewer poly-licon cuts than the cells are drawn with: two stacked cuts on a poly crossing
+    both rows (a full gate column), one on a poly over one row (a split or half column)."""
+    out = []
+    diffs = L["diff"]
+    for p in L["poly"].interacting(diffs).each():
+        gate = db.Region(p)
+        drawn = 2 if diffs.interacting(gate).count() > 1 else 1
+        cuts = L["poly_licon"].interacting(gate).count()
+        if cuts < drawn:
+            out.append(("gate contacts", _where(p.bbox()), cuts, drawn))
+    return out
+
+
+def failing(result):
+    """Every listed item of one check_gds result: (a), (b), (c), (d) and below deck."""
+    return result["a"] + result["b"] + result["cover"] + result["gates"] + result["below"]
+
+
 def check_gds(gds, top=None):
     layout, cell = gds_input.read_gds(gds, top)   # missing, empty, corrupt or shapeless: error
     if layout.dbu * 1000 != 1:
         raise DriverowsError(f"{gds}: expected a 1 nm database unit")
     L = layers(layout, cell)
     a, below = margin_list(L, load_deck_rows())
-    b = single_cuts(L)
-    return {"cell": cell.name, "a": a, "b": b, "below_deck": below}
+    return {"cell": cell.name, "a": a, "b": single_cuts(L), "cover": uncovered_cuts(L),
+            "gates": gate_contacts(L), "below": below, "below_deck": len(below)}
 
 
 def _check(arg):
@@ -232,16 +278,23 @@ def default_targets():
 def write_report(results, path):
     lines = ["# Margin report", "",
              "(a) = shapes drawn below the relaxed value while at or above the deck minimum; "
-             "(b) = diff/tap-li1 or li1-met1 connections on a single cut. Both must be 0. "
-             "Generated by `make margin` (checks/margin.py).", "",
-             "| cell | (a) | (b) | below deck (DRC's business) |", "|---|---|---|---|"]
+             "(b) = diff/tap-li1 or li1-met1 connections on a single cut; (c) = cuts not covered "
+             "whole by the layers they join (licon: li1 and diff/tap/poly; mcon: li1 and met1; "
+             "via: met1 and met2); (d) = gates with fewer poly contacts than drawn (two on a poly "
+             "crossing both rows, one on a poly over one row); below deck = shapes of (a)'s rules "
+             "below the deck minimum. All must be 0. Generated by `make margin` (checks/margin.py).", "",
+             "| cell | (a) | (b) | (c) | (d) | below deck |", "|---|---|---|---|---|---|"]
     for r in results:
-        lines.append(f"| {r['cell']} | {len(r['a'])} | {len(r['b'])} | {r['below_deck']} |")
-    items = [(r["cell"], x) for r in results for x in r["a"] + r["b"]]
+        lines.append(f"| {r['cell']} | {len(r['a'])} | {len(r['b'])} | {len(r['cover'])} | {len(r['gates'])} "
+                     f"| {len(r['below'])} |")
+    items = [(r["cell"], x) for r in results for x in failing(r)]
     if items:
         lines += ["", "## Items", ""] + [f"- {c}: {x}" for c, x in items]
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
+    try:
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text("\n".join(lines) + "\n")
+    except OSError as exc:
+        raise DriverowsError(f"{path}: cannot write the report ({exc.strerror or exc})") from None
 
 
 def main(argv=None):
@@ -250,21 +303,25 @@ def main(argv=None):
     ap.add_argument("--report")
     args = ap.parse_args(argv)
     try:
+        if args.report:
+            writable_report(args.report)     # before any work: a report it cannot write is no pass
+        needed_rows(load_deck_rows())
         targets = [tuple(t.split(":", 1)) if ":" in t else (t, None) for t in args.targets] or default_targets()
         for g, top in targets:
             gds_input.read_gds(g, top)       # one line naming the first bad input, before the pool
         with ProcessPoolExecutor(max_workers=jobs()) as pool:
             results = list(pool.map(_check, targets))
+        if args.report:
+            write_report(results, args.report)
     except DriverowsError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2
-    if args.report:
-        write_report(results, args.report)
     for r in results:
-        print(f"{r['cell']:28s} (a) {len(r['a']):3d}  (b) {len(r['b']):3d}")
-        for x in r["a"] + r["b"]:
+        print(f"{r['cell']:28s} (a) {len(r['a']):3d}  (b) {len(r['b']):3d}  (c) {len(r['cover']):3d}  "
+              f"(d) {len(r['gates']):3d}  below deck {len(r['below']):3d}")
+        for x in failing(r):
             print(f"    {x}")
-    return 1 if any(r["a"] or r["b"] for r in results) else 0
+    return 1 if any(failing(r) for r in results) else 0
 
 
 if __name__ == "__main__":

@@ -2,10 +2,12 @@
 (driverows.stress records them in the function check and in the level shifters'
 characterisation) against the device's rating in the kit: 1.8 V devices (nfet_01v8 and its
 kin) 1.98 V, thick-oxide g5v0d10v5 devices 5.5 V. Lists every device over its rating; the list
-must be empty.
+must be empty. A simulation that cannot run, or whose stress values are missing or not numbers,
+is one error line naming the tool or file, and exit 2 (never a list with nothing in it).
 
 Usage: python -m checks.oxide [--corners tt,ss] [--vdd 3.3] [--lvpwr 1.8] [--report reports/oxide.md] [cell ...]
        (default: the level shifters; their function check at each corner, then the check)
+       python -m checks.oxide CELL --gds LAYOUT.gds   (the cell's layout from another file)
 """
 import argparse
 import sys
@@ -70,12 +72,24 @@ def main(argv=None):
     ap.add_argument("--vdd", type=float, default=3.3)
     ap.add_argument("--lvpwr", type=float, default=1.8)
     ap.add_argument("--report", default=None)
+    ap.add_argument("--gds", default=None, help="layout of the one CELL given (default: build/gds/CELL.gds)")
     args = ap.parse_args(argv)
     function.VDD, function.LVPWR = args.vdd, args.lvpwr
+    cells = args.cells or shifters()
+    if args.gds and len(args.cells) != 1:
+        raise DriverowsError("--gds needs exactly one CELL")
+    corners = tuple(args.corners.split(","))
+    unknown = [c for c in corners if c not in function.CORNERS]
+    if unknown:
+        raise DriverowsError(f"unknown corner '{unknown[0]}' (known: {', '.join(function.CORNERS)})")
+    gds = function.layouts(cells, args.gds)
+    tag = function.given_tag(cells[0], args.gds) if args.gds else None
     rows, bad = [], []
-    for cell in args.cells or shifters():
-        res = function.check_cell(cell, tuple(args.corners.split(",")))
+    for cell in cells:
+        res = function.check_cell(cell, corners, tag=tag, gds=gds[cell])
         for corner, c in res["corners"].items():
+            if not c["stress"]:      # a record without devices would pass with nothing checked
+                raise DriverowsError(f"{cell} {corner}: the simulation recorded no device's stress")
             rows.append((cell, f"function {corner}", c["supplies"], c["stress"]))
             bad += violations(c["stress"], f"{cell} {corner}: ")
     if args.report:

@@ -5,22 +5,27 @@
 - decaps: small-signal capacitance VPWR-VGND at 3.3 V (AC, C = Im(I) / (2 pi f)) and the DC
   leakage current, against the spec's capacitance_ff min and leakage_na max.
 
+A check that cannot run (a tool missing, exiting non-zero or printing nothing, a value it
+printed that is not a number, a layout that is missing, empty or corrupt) is one error line
+naming the tool or file, and exit 2.
+
 Usage: python -m checks.static [--corners tt,ss] [cell ...]
+       python -m checks.static CELL --gds LAYOUT.gds   (the cell's layout from another file)
 """
 import argparse
 import math
-import re
+import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
 import yaml
 
-from driverows import DESIGN_DIR, NGSPICE_ONE_THREAD, DriverowsError, finite, jobs, registry
+from driverows import DESIGN_DIR, NGSPICE_ONE_THREAD, DriverowsError, finite, jobs, registry, tools
 from driverows.netlist import subckt_ports
 
 from .drc import WORK
-from .function import CORNERS, VDD
+from .function import CORNERS, VDD, given_tag, layouts
 from driverows.extract import sim_netlist
 from driverows.characterise.models import deck_line
 from driverows.characterise.runner import CACHE
@@ -68,9 +73,20 @@ def _deck(cell, net, corner, body):
 
 
 def _ngspice(text, workdir, name):
-    from driverows.characterise.runner import ngspice as run
-    log = run(text, workdir, name)
-    return dict((k.lower(), float(v)) for k, v in re.findall(r"^([\w()]+)\s*=\s*([-+0-9.eE]+)", log, re.M)), log
+    """Write the deck `name` and run ngspice on it: ({printed name: value}, its log file). A
+    non-zero exit, no output, or a printed value that is not a number is one error line naming
+    the deck and the log."""
+    from driverows.characterise import models
+    deck, log = workdir / name, (workdir / name).with_suffix(".log")
+    tools.clear(log)
+    deck.write_text(text)
+    spinit = models.kit_library().parent.parent / "ngspice" / "spinit"
+    if spinit.exists() and not (workdir / ".spiceinit").exists():
+        shutil.copy(spinit, workdir / ".spiceinit")
+    code, out = tools.ngspice(name, workdir)
+    tools.expect("ngspice", code, out, log, str(deck))
+    # the values the decks print: a tie's v(<output>), a decap's ci and ileak
+    return tools.printed(out, r"v\(\w+\)|ci|ileak", log, str(deck)), log
 
 
 def check_cell(cell, corners=("tt", "ss"), gds=None, tag=None):
@@ -80,6 +96,8 @@ def check_cell(cell, corners=("tt", "ss"), gds=None, tag=None):
     spec = yaml.safe_load((DESIGN_DIR / f"{cell}.yaml").read_text())["spec"]
     workdir = WORK / "static" / (tag or cell)
     workdir.mkdir(parents=True, exist_ok=True)
+    # Magic's outputs of an earlier run are never read as this run's
+    tools.clear(*(workdir / f"{cell}{ext}" for ext in (".ext", ".lay.spice", ".sim.spice")))
     net = sim_netlist(gds or cell_gds(cell), cell, workdir)
     out = {"cell": tag or cell, "corners": {}}
     for corner in corners:
@@ -93,15 +111,16 @@ def check_cell(cell, corners=("tt", "ss"), gds=None, tag=None):
                                                            f"print v({o})", ".endc"]), workdir, f"dc_{corner}.spi")
             v = vals.get(f"v({o.lower()})")
             if v is None:
-                raise DriverowsError(f"{cell} {corner}: no DC level in ngspice output:\n{log[-800:]}")
+                raise DriverowsError(f"{cell} {corner}: ngspice printed no v({o.lower()}) (log {log})")
             ok = tie_ok(fn, v, frac, VDD)
             out["corners"][corner] = {"ok": ok, "level_v": v, "load_ua": amps * 1e6}
         else:
             body = [f"VPWR VPWR 0 DC {VDD} AC 1", ".control", NGSPICE_ONE_THREAD, f"ac lin 1 {FREQ_HZ} {FREQ_HZ}",
                     "let ci = -imag(i(VPWR))", "print ci", "op", "let ileak = -i(VPWR)", "print ileak", ".endc"]
             vals, log = _ngspice(_deck(cell, net, corner, body), workdir, f"ac_{corner}.spi")
-            if "ci" not in vals or "ileak" not in vals:
-                raise DriverowsError(f"{cell} {corner}: no AC/DC result in ngspice output:\n{log[-800:]}")
+            gone = [k for k in ("ci", "ileak") if k not in vals]
+            if gone:
+                raise DriverowsError(f"{cell} {corner}: ngspice printed no {' or '.join(gone)} (log {log})")
             c_ff = vals["ci"] / (2 * math.pi * FREQ_HZ) * 1e15
             leak_na = vals["ileak"] * 1e9
             ok = not decap_problems(c_ff, leak_na, spec)
@@ -122,13 +141,24 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--corners", default="tt,ss")
+    ap.add_argument("--gds", default=None, help="layout of the one CELL given (default: build/gds/CELL.gds)")
     args = ap.parse_args(argv)
     try:
         cells = args.cells or static_cells()
-        for c in cells:
-            registry.load(c)
+        if args.gds and len(args.cells) != 1:
+            raise DriverowsError("--gds needs exactly one CELL")
+        bad = [c for c in args.corners.split(",") if c not in CORNERS]
+        if bad:
+            raise DriverowsError(f"unknown corner '{bad[0]}' (known: {', '.join(CORNERS)})")
+        others = [c for c in cells if c not in static_cells()]
+        if others:
+            raise DriverowsError(f"{others[0]} is not a tie or decap cell (the static check's cells: "
+                                 f"{', '.join(static_cells())})")
+        gds = layouts(cells, args.gds)
+        tag = given_tag(cells[0], args.gds) if args.gds else None
         with ThreadPoolExecutor(max_workers=jobs()) as pool:
-            results = list(pool.map(lambda c: check_cell(c, tuple(args.corners.split(","))), cells))
+            results = list(pool.map(lambda c: check_cell(c, tuple(args.corners.split(",")), gds=gds[c], tag=tag),
+                                    cells))
     except DriverowsError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2

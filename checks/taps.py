@@ -14,6 +14,8 @@ has its worst point on its outline. None of the three DRC decks checks this in a
 (Magic's LU rules only see a run inside one cell), so the block's tap placement answers to
 this list. A row's run between two neighbouring taps is held too: at most RUN_FACTOR x latchup.2
 (a diffusion midway is half the run from either tap), as `problems` gives the verdict.
+A layout the check cannot use (missing, empty, corrupt, without shapes, without the named top
+cell) is one error line naming the file, and exit 2.
 
 Usage: python -m checks.taps GDS [TOPCELL]
 """
@@ -171,7 +173,7 @@ def remove_tap(gds, out, tap_cell=TAP_CELL):
 @command
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if not argv:
+    if not argv or len(argv) > 2:
         raise DriverowsError("usage: python -m checks.taps GDS [TOPCELL]")
     res = tap_distances(argv[0], argv[1] if len(argv) > 1 else None)
     print(f"limit {res['limit']:g} um (latchup.2 relaxed); worst n-diff {res['worst']['ndiff']:.2f} um, "

@@ -3,10 +3,17 @@ openroad, sta, iverilog, vvp). A tool missing from PATH, or one that hangs, is a
 naming it (exit 2 from a command line), never a traceback or a pass. Time-outs are hang guards
 only: no outcome depends on them.
 
+A tool that ran but did not do its job (exited non-zero, printed nothing, left an output missing
+or empty) is judged by `expect`: one line naming the tool, its exit and the log file its output is
+kept in (the output itself stays out of the message, so the error is one line). `clear` removes a
+tool's outputs before it starts: a file an earlier run left is never read as this run's.
+
 `python -m driverows.tools` checks that every EDA tool the project calls is on PATH (exit 2
 naming the missing ones): `make test` and .ci/run call it before any work."""
 import collections
 import itertools
+import math
+import os
 import re
 import shutil
 import subprocess
@@ -72,13 +79,85 @@ def run(cmd, *, cwd=None, env=None, timeout=HANG_GUARD_S, merge=False, stdin=sub
         p = subprocess.run(cmd, cwd=cwd, env=env, text=True, stdin=stdin, timeout=timeout,
                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT if merge else subprocess.PIPE)
     except FileNotFoundError:
+        if cwd is not None and not Path(cwd).is_dir():     # subprocess names the folder the same way
+            raise DriverowsError(f"{tool}: its work folder {cwd} does not exist") from None
+        if shutil.which(tool, path=(env or os.environ).get("PATH")):   # there, but its interpreter is not
+            raise DriverowsError(f"{tool}: cannot start (the interpreter its first line names is missing)") \
+                from None
         raise DriverowsError(f"{tool}: not found on PATH (needed by driverows; see README, set-up)") from None
+    except OSError as exc:     # found but cannot start: not executable, a bad interpreter line
+        raise DriverowsError(f"{tool}: cannot start ({exc.strerror or exc})") from None
     except subprocess.TimeoutExpired:
         raise DriverowsError(f"{tool} did not finish within {timeout} s (hang guard): {' '.join(map(str, cmd))[:300]}") \
             from None
     finally:
         budget.give(held)
     return p.returncode, p.stdout if merge else p.stdout + (p.stderr or "")
+
+
+def clear(*paths):
+    """Remove the files a tool is about to write (its outputs, its log), so what is read after it
+    ran is this run's or nothing."""
+    for p in paths:
+        Path(p).unlink(missing_ok=True)
+
+
+def exit_text(code):
+    """'exited N', or 'killed by signal N' (subprocess gives a signal as a negative code)."""
+    return f"killed by signal {-code}" if code < 0 else f"exited {code}"
+
+
+def last_line(out):
+    """The output's last non-blank line, shortened to one line of at most 160 characters."""
+    lines = [ln.strip() for ln in (out or "").splitlines() if ln.strip()]
+    return (lines[-1][:157] + "...") if lines and len(lines[-1]) > 160 else (lines[-1] if lines else "")
+
+
+def keep_log(out, log):
+    """Write a tool's output to `log` (a file the error line names) and return its path."""
+    log = Path(log)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(out or "")
+    return log
+
+
+def expect(tool, code, out, log, what, outputs=(), prints=True):
+    """The verdict on one tool run that must succeed: its output is kept in `log`; a non-zero
+    exit, no output where it must print its answer (`prints`), or a file of `outputs` missing or
+    empty is a DriverowsError of one line naming the tool, `what` it ran on, the exit and the log.
+    Returns the output."""
+    log = keep_log(out, log)
+    tail = last_line(out)
+    said = f"last line: {tail!r}" if tail else "no output"
+    if code != 0:
+        raise DriverowsError(f"{tool} on {what} {exit_text(code)} ({said}; log {log})")
+    if prints and not tail:
+        raise DriverowsError(f"{tool} on {what} exited 0 with no output (log {log})")
+    for f in map(Path, outputs):
+        if not f.is_file() or f.stat().st_size == 0:
+            raise DriverowsError(f"{tool} on {what} exited 0 but wrote {'no' if not f.is_file() else 'an empty'} "
+                                 f"{f} ({said}; log {log})")
+    return out
+
+
+def printed(out, names, log, what):
+    """{name: float} of the `name = value` lines a tool printed whose name matches the regex `names`
+    (the whole name; keys in lower case, as ngspice prints its vectors). A matching line whose value
+    is not a finite number is an unparsed line: a DriverowsError naming its line of `log` (a garbled
+    value is never read as a figure, nor passed over)."""
+    got = {}
+    for n, line in enumerate((out or "").splitlines(), 1):
+        m = re.match(rf"^\s*({names})\s*=\s*(\S*)", line, re.I)
+        if not m:
+            continue
+        try:
+            value = float(m.group(2))
+        except ValueError:
+            value = None
+        if value is None or not math.isfinite(value):
+            raise DriverowsError(f"{what}: unparsed line {n} of {log}: {line.strip()[:120]!r}")
+        got[m.group(1).lower()] = value
+    return got
 
 
 def one_thread(deck_text):

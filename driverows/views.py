@@ -28,6 +28,35 @@ def extra_supplies(meta):
     return [p for p, use in meta["pins"].items() if use in ("POWER", "GROUND") and p not in ("VPWR", "VGND", "VPB", "VNB")]
 
 
+def pin_order(meta):
+    """The cell's one pin order, the Verilog module's: outputs, inputs (and a diode's pin), then
+    VPWR, further supplies, VGND, VPB, VNB (those the cell has). The symbol (hence the .subckt
+    xschem writes), the Liberty and LVS's port-order comparison all follow it."""
+    pins = meta["pins"]
+    signals = list(meta.get("outputs") or []) + list(meta.get("inputs") or [])
+    signals += [p for p, use in pins.items() if use == "SIGNAL" and p not in signals]
+    supplies = ["VPWR", *extra_supplies(meta), "VGND", "VPB", "VNB"]
+    return signals + [p for p in supplies if p in pins]
+
+
+def verilog_ports(cell, design_dir=None):
+    """The port names of the committed Verilog module of `cell`, in its header's order (the
+    power pins behind USE_POWER_PINS included)."""
+    path = (design_dir or DESIGN_DIR) / f"{cell}.v"
+    if not path.is_file():
+        raise DriverowsError(f"{path}: missing (the cell's Verilog sets its pin order)")
+    m = re.search(rf"\bmodule\s+{re.escape(cell)}\s*\((.*?)\);", path.read_text(), re.S)
+    if not m:
+        raise DriverowsError(f"{path}: no `module {cell} (...);` header")
+    return re.findall(r"\b(?:input|output|inout)\s+(?:wire\s+)?(\w+)", m.group(1))
+
+
+def symbol_pins(text):
+    """The pin names of an xschem symbol in the order its pin boxes are listed: xschem writes a
+    .subckt's ports, and an instance's positional nets, in this order."""
+    return re.findall(r"^B 5 [^{]*\{name=(\w+)", text, re.M)
+
+
 def _um(nm):
     return f"{nm / 1000:g}"
 
@@ -94,7 +123,8 @@ def sym_text(meta):
         pins.append(f"B 5 {x - 2.5} {-h - 22.5} {x + 2.5} {-h - 17.5} {{name={p} dir=inout}}")
     for p, x, y in (("VPWR", -20, -h - 20), ("VPB", 20, -h - 20), ("VGND", -20, h + 20), ("VNB", 20, h + 20)):
         pins.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={p} dir=inout}}")
-    lines += pins
+    order = pin_order(meta)
+    lines += sorted(pins, key=lambda b: order.index(symbol_pins(b)[0]))    # the pin order, not the drawing's
     lines += [f"T {{@symname}} -38 {-h + 6} 0 0 0.15 0.15 {{}}", f"T {{@name}} 42 {-h - 10} 0 0 0.15 0.15 {{}}"]
     return "\n".join(lines) + "\n"
 

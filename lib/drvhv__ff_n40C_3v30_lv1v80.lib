@@ -84,14 +84,6 @@ library (drvhv__ff_n40C_3v30_lv1v80) {
     pg_pin (VGND) { pg_type : primary_ground; voltage_name : "VGND"; }
     pg_pin (VPB) { pg_type : nwell; physical_connection : device_layer; voltage_name : "VPB"; }
     pg_pin (VNB) { pg_type : pwell; physical_connection : device_layer; voltage_name : "VNB"; }
-    pin (A) {
-      direction : input;
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
-      level_shifter_data_pin : true;
-      input_voltage_range (3, 5.5);
-      capacitance : 0.009705;
-    }
     pin (X) {
       direction : output;
       function : "A";
@@ -186,6 +178,14 @@ library (drvhv__ff_n40C_3v30_lv1v80) {
 
       }
     }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      level_shifter_data_pin : true;
+      input_voltage_range (3, 5.5);
+      capacitance : 0.009705;
+    }
   }
   cell (drvhv_lsdn_4) {
     area : 90.9312;
@@ -202,14 +202,6 @@ library (drvhv__ff_n40C_3v30_lv1v80) {
     pg_pin (VGND) { pg_type : primary_ground; voltage_name : "VGND"; }
     pg_pin (VPB) { pg_type : nwell; physical_connection : device_layer; voltage_name : "VPB"; }
     pg_pin (VNB) { pg_type : pwell; physical_connection : device_layer; voltage_name : "VNB"; }
-    pin (A) {
-      direction : input;
-      related_power_pin : VPWR;
-      related_ground_pin : VGND;
-      level_shifter_data_pin : true;
-      input_voltage_range (3, 5.5);
-      capacitance : 0.011;
-    }
     pin (X) {
       direction : output;
       function : "A";
@@ -304,6 +296,14 @@ library (drvhv__ff_n40C_3v30_lv1v80) {
 
       }
     }
+    pin (A) {
+      direction : input;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      level_shifter_data_pin : true;
+      input_voltage_range (3, 5.5);
+      capacitance : 0.011;
+    }
   }
   cell (drvhv_lsup_1) {
     area : 56.8320;
@@ -320,16 +320,6 @@ library (drvhv__ff_n40C_3v30_lv1v80) {
     pg_pin (VGND) { pg_type : primary_ground; voltage_name : "VGND"; }
     pg_pin (VPB) { pg_type : nwell; physical_connection : device_layer; voltage_name : "VPB"; }
     pg_pin (VNB) { pg_type : pwell; physical_connection : device_layer; voltage_name : "VNB"; }
-    pin (A) {
-      direction : input;
-      related_power_pin : LVPWR;
-      related_ground_pin : VGND;
-      level_shifter_data_pin : true;
-      input_voltage_range (1.62, 1.98);
-      capacitance : 0.05916;
-      rise_capacitance : 0.01538;
-      fall_capacitance : 0.05916;
-    }
     pin (X) {
       direction : output;
       function : "A";
@@ -424,6 +414,16 @@ library (drvhv__ff_n40C_3v30_lv1v80) {
 
       }
     }
+    pin (A) {
+      direction : input;
+      related_power_pin : LVPWR;
+      related_ground_pin : VGND;
+      level_shifter_data_pin : true;
+      input_voltage_range (1.62, 1.98);
+      capacitance : 0.05916;
+      rise_capacitance : 0.01538;
+      fall_capacitance : 0.05916;
+    }
   }
   cell (drvhv_lsup_4) {
     area : 65.3568;
@@ -440,16 +440,6 @@ library (drvhv__ff_n40C_3v30_lv1v80) {
     pg_pin (VGND) { pg_type : primary_ground; voltage_name : "VGND"; }
     pg_pin (VPB) { pg_type : nwell; physical_connection : device_layer; voltage_name : "VPB"; }
     pg_pin (VNB) { pg_type : pwell; physical_connection : device_layer; voltage_name : "VNB"; }
-    pin (A) {
-      direction : input;
-      related_power_pin : LVPWR;
-      related_ground_pin : VGND;
-      level_shifter_data_pin : true;
-      input_voltage_range (1.62, 1.98);
-      capacitance : 0.06542;
-      rise_capacitance : 0.01539;
-      fall_capacitance : 0.06542;
-    }
     pin (X) {
       direction : output;
       function : "A";
@@ -543,6 +533,16 @@ library (drvhv__ff_n40C_3v30_lv1v80) {
         }
 
       }
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : LVPWR;
+      related_ground_pin : VGND;
+      level_shifter_data_pin : true;
+      input_voltage_range (1.62, 1.98);
+      capacitance : 0.06542;
+      rise_capacitance : 0.01539;
+      fall_capacitance : 0.06542;
     }
   }
 }

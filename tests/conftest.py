@@ -149,7 +149,7 @@ def _margin():
         with ProcessPoolExecutor(max_workers=jobs()) as pool:
             results = list(pool.map(margin._check, margin.default_targets()))
         record_stage("margin (cells + primitives)", time.monotonic() - t0,
-                     not any(r["a"] or r["b"] for r in results))
+                     not any(margin.failing(r) for r in results))
     finally:
         budget.give(held)
     margin.write_report(results, ROOT / "reports" / "margin.md")

@@ -1,6 +1,8 @@
 """The tools a run needs: every EDA tool is found through PATH and checked before any
 work; a missing tool, or one that hangs, is one error naming it and exit 2 (the code for bad
-input), never a traceback with exit 1 (the code for "violations found") or a pass."""
+input), never a traceback with exit 1 (the code for "violations found") or a pass. A tool that
+ran but did not do its job (non-zero exit, no output, an output file missing or empty, a value
+that is not a number) is one error line naming it and its log (tools.expect, tools.printed)."""
 import os
 import stat
 import subprocess
@@ -83,6 +85,86 @@ def test_a_check_without_its_tool_exits_2_naming_it(tmp_path):
     errors = [ln for ln in res.stderr.splitlines() if ln.startswith("error:")]
     assert len(errors) == 1 and "magic: not found on PATH" in errors[0], res.stderr
     assert "Traceback" not in res.stderr
+
+
+def test_run_names_a_tool_that_cannot_start(tmp_path):
+    """A stand-in that is found but cannot be started (a folder, which nobody may execute; a
+    script whose interpreter line names a missing program): an error naming it as such, neither
+    an OSError nor 'not found on PATH'."""
+    folder = tmp_path / "folder"
+    folder.mkdir()
+    with pytest.raises(DriverowsError, match=r"folder: cannot start \(Permission denied\)"):
+        tools.run([str(folder)])
+    script = tmp_path / "orphan"
+    script.write_text(f"#!{tmp_path / 'no-such-interpreter'}\n")
+    script.chmod(0o755)
+    with pytest.raises(DriverowsError, match=r"orphan: cannot start \(the interpreter its first line names"):
+        tools.run([str(script)])
+
+
+def test_run_names_a_missing_work_folder(tmp_path):
+    """A work folder that does not exist is named as such, not blamed on the tool."""
+    with pytest.raises(DriverowsError, match=r"^true: its work folder .*nowhere does not exist"):
+        tools.run(["true"], cwd=tmp_path / "nowhere")
+
+
+def _stand_in(tmp_path, name, script):
+    stub = tmp_path / name
+    stub.write_text(script)
+    stub.chmod(0o755)
+    return stub
+
+
+@pytest.mark.parametrize("script, words", [
+    pytest.param("#!/bin/sh\necho 'Segmentation fault'\nexit 139\n", ("exited 139", "Segmentation fault"),
+                 id="exit_nonzero"),
+    pytest.param("#!/bin/sh\nkill -SEGV $$\n", ("killed by signal 11", "no output"), id="killed"),
+    pytest.param("#!/bin/sh\nexit 0\n", ("exited 0 with no output",), id="no_output"),
+    pytest.param("#!/bin/sh\necho done\n", ("wrote no", "out.txt"), id="output_missing"),
+    pytest.param("#!/bin/sh\n: > out.txt\necho done\n", ("wrote an empty", "out.txt"), id="output_empty"),
+])
+def test_expect_refuses_a_run_that_did_not_do_its_job(script, words, tmp_path):
+    """tools.expect on a stand-in's run: a non-zero exit, a kill, no output, an output file
+    missing or empty is one error line naming the tool and the log its output is kept in; a
+    file an earlier run left is removed first by tools.clear, so it is never read as this run's."""
+    stub = _stand_in(tmp_path, "standin", script)
+    out_file, log = tmp_path / "out.txt", tmp_path / "standin.log"
+    out_file.write_text("an earlier run's output\n")
+    tools.clear(out_file, log)
+    assert not out_file.exists()
+    code, out = tools.run([str(stub)], cwd=tmp_path)
+    with pytest.raises(DriverowsError) as err:
+        tools.expect("standin", code, out, log, "a deck", outputs=[out_file])
+    msg = str(err.value)
+    assert "\n" not in msg and msg.startswith("standin on a deck ") and str(log) in msg, msg
+    assert all(w in msg for w in words), msg
+    assert log.read_text() == out
+
+
+def test_expect_passes_a_run_that_did_its_job(tmp_path):
+    stub = _stand_in(tmp_path, "standin", "#!/bin/sh\necho 1 > out.txt\necho done\n")
+    code, out = tools.run([str(stub)], cwd=tmp_path)
+    assert tools.expect("standin", code, out, tmp_path / "s.log", "a deck", outputs=[tmp_path / "out.txt"]) == out
+    # a tool whose product is a file may print nothing
+    stub = _stand_in(tmp_path, "quiet", "#!/bin/sh\necho 1 > out.txt\n")
+    code, out = tools.run([str(stub)], cwd=tmp_path)
+    tools.expect("quiet", code, out, tmp_path / "q.log", "a deck", outputs=[tmp_path / "out.txt"], prints=False)
+
+
+@pytest.mark.parametrize("line", ["v_y_0 = 3.3e+", "v_y_0 = abc", "v_y_0 = nan", "v_y_0 = inf", "v_y_0 ="],
+                         ids=["cut_exponent", "word", "nan", "inf", "empty"])
+def test_printed_refuses_a_garbled_value(line):
+    """A `name = value` line whose value is not a finite number is an unparsed line, naming the
+    line and the log: never half read (3.3e+ as 3.3), never passed over."""
+    out = f"Circuit: bench\nv_y_1 = 1.0e-08\n{line}\n"
+    with pytest.raises(DriverowsError, match=r"^bench tt: unparsed line 3 of deck\.log: "):
+        tools.printed(out, r"v_\w+", "deck.log", "bench tt")
+
+
+def test_printed_reads_the_values():
+    out = "Doing analysis at TEMP = 25.000000\nv_y_0               =  3.300000e+00\nST_X0_GS = 1.5\nother = x\n"
+    assert tools.printed(out, r"v_\w+", "l", "w") == {"v_y_0": 3.3}
+    assert tools.printed(out, r"st_\w+", "l", "w") == {"st_x0_gs": 1.5}
 
 
 def test_no_tool_path_is_written_into_the_code():

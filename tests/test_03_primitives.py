@@ -55,7 +55,7 @@ def test_primitive_lvs_clean(name, lvs_results):
 @pytest.mark.parametrize("name", FAMILY)
 def test_primitive_margin_clean(name, margin_results):
     (r,) = [r for r in margin_results if r["cell"] == f"{name}__between_taps"]
-    assert not r["a"] and not r["b"], r["a"] + r["b"]
+    assert not margin.failing(r), margin.failing(r)
 
 
 def test_deleted_drain_cut_is_listed_while_lvs_still_matches(tmp_path):

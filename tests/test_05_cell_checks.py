@@ -46,6 +46,17 @@ def test_lvs_clean(lvs_results):
     assert not bad, "\n".join(bad)
 
 
+def test_margin_checker_lists_nothing_for_any_cell(margin_results):
+    """Every cell between taps: nothing below the relaxed value, no single-cut connection, no cut
+    outside the layers it joins, no gate short of its poly contacts, nothing below the deck."""
+    from checks import margin
+    cells = {f"{c}__between_taps" for c in registry.cell_names()}
+    got = {r["cell"]: margin.failing(r) for r in margin_results if r["cell"] in cells}
+    assert set(got) == cells, sorted(cells - set(got))
+    bad = {c: items[:3] for c, items in got.items() if items}
+    assert not bad, bad
+
+
 def test_abutment_array_holds_every_pair_and_mirror(row):
     """Every pair that can meet in a placed row (fits the tap interval) abuts in the array."""
     from driverows import arrays

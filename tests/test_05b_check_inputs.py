@@ -1,6 +1,6 @@
 """The checks' own inputs: every check given a GDS it cannot use (missing, unreadable, empty,
-random bytes, a top cell without shapes) exits 2 with one line on stderr naming the file; and
-the DRC batch gives each marker to the layout it falls on."""
+random bytes, cut short, a top cell without shapes) exits 2 with one line on stderr naming the
+file; and the DRC batch gives each marker to the layout it falls on."""
 import os
 import subprocess
 import sys
@@ -46,6 +46,12 @@ ENTRIES = {
     "margin": lambda g: ["checks.margin", str(g)],
     "lef_layout": lambda g: ["checks.lef_layout", CELL, "--gds", str(g)],
     "lvs": lambda g: ["checks.lvs", CELL, "--gds", str(g)],
+    # the simulating checks: the guard runs before Magic extracts anything
+    "function": lambda g: ["checks.function", "--corners", "tt", CELL, "--gds", str(g)],
+    "oxide": lambda g: ["checks.oxide", "--corners", "tt", CELL, "--gds", str(g)],
+    # the routed block's layout checks, given a layout that is no block
+    "taps": lambda g: ["checks.taps", str(g)],
+    "antenna": lambda g: ["checks.antenna", str(g)],
 }
 
 

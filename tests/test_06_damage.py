@@ -10,6 +10,7 @@ from driverows.build import cell_gds
 from driverows.characterise.liberty import lib_path, parse
 
 TAP_ROW = BUILD_DIR / "test" / "drvhv_tap__between_taps.gds"
+INV_ROW = BUILD_DIR / "test" / "drvhv_inv_1__between_taps.gds"
 
 
 def _drc_flags(gds):
@@ -108,9 +109,41 @@ def thin_oxide_on_the_vpwr_side(tmp):
     return [src], ("oxide", res["ok"] and any("pfet_01v8" in b for b in bad))
 
 
+def subckt_ports_swapped(tmp):
+    """inv_1's schematic netlist (xschem's, made in tmp) with A and Y exchanged in its .subckt
+    line, the devices untouched: netgen pairs pins by name; LVS's pin-order comparison fails it."""
+    from checks import lvs
+    from test_05f_lvs_owns_devices_and_pins import _swap_ports
+    net = lvs.xschem_netlist("drvhv_inv_1", tmp)
+    out, _ = _swap_ports(net, tmp / "drvhv_inv_1.swapped.spice", "drvhv_inv_1", "A", "Y")
+    res = lvs.lvs_cell("drvhv_inv_1", schematic=out, tag="damaged_ports_inv_1")
+    return [DESIGN_DIR / "drvhv_inv_1.sym"], ("LVS (pin order)", not res["ok"] and "pin order" in res["result"])
+
+
+def one_finger_wider(tmp):
+    """inv_16's schematic netlist with one of its sixteen nfet fingers 1.1 % wider (the sum
+    0.07 % wider): LVS compares each finger."""
+    from checks import lvs
+    from test_05f_lvs_owns_devices_and_pins import _one_finger
+    net = lvs.xschem_netlist("drvhv_inv_16", tmp)
+    out = tmp / "drvhv_inv_16.finger.spice"
+    out.write_text(_one_finger(net.read_text(), "XMN1", [0.69 * 1.011]))
+    res = lvs.lvs_cell("drvhv_inv_16", schematic=out, tag="damaged_finger_inv_16")
+    return [DESIGN_DIR / "drvhv_inv_16.sch"], ("LVS (finger W)", not res["ok"])
+
+
+def nfet_w_plus_10nm(tmp):
+    """inv_1 between taps with its nfet diffusion raised 10 nm (W 0.69 -> 0.70 um, DRC-clean):
+    past the kit's 1 % W tolerance."""
+    from checks import lvs
+    from test_05f_lvs_owns_devices_and_pins import widen_nfet_w
+    out = widen_nfet_w(INV_ROW, "drvhv_inv_1", tmp / INV_ROW.name, 0.01)
+    return [INV_ROW], ("LVS (W)", not lvs.lvs_cell("drvhv_inv_1", gds=out, tag="damaged_w_inv_1")["ok"])
+
+
 DAMAGES = [spacing_below_rule, hvi_removed, node_contacts_removed, inputs_swapped, inner_node_cut,
            lef_pin_moved, lef_obs_deleted, liberty_delay_halved, liberty_setup_times_ten,
-           thin_oxide_on_the_vpwr_side]
+           thin_oxide_on_the_vpwr_side, subckt_ports_swapped, one_finger_wider, nfet_w_plus_10nm]
 
 
 def _sha(path):
@@ -122,7 +155,8 @@ def test_damage_is_caught_on_a_copy(make_damage, tmp_path):
     sources = {p: _sha(p) for p in [TAP_ROW, cell_gds("drvhv_dfrtp_1"), cell_gds("drvhv_mux2_1"),
                                     cell_gds("drvhv_aoi21_1"), DESIGN_DIR / "drvhv_nand2_1.lef",
                                     DESIGN_DIR / "drvhv_aoi21_1.lef", cell_gds("drvhv_lsup_1"),
-                                    lib_path("tt_025C_3v30")]}
+                                    lib_path("tt_025C_3v30"), DESIGN_DIR / "drvhv_inv_1.sym",
+                                    DESIGN_DIR / "drvhv_inv_16.sch", INV_ROW]}
     touched, (check, caught) = make_damage(tmp_path)
     assert all(_sha(p) == sources[p] for p in sources), "damage must work on a copy"
     assert set(touched) <= set(sources)

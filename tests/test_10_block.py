@@ -71,8 +71,8 @@ def test_block_lvs_matches(block_results):
 
 
 def test_block_margin_checker_empty(block_results):
-    assert not block_results["margin"]["a"] and not block_results["margin"]["b"], \
-        (block_results["margin"]["a"][:5], block_results["margin"]["b"][:5])
+    from checks import margin
+    assert not margin.failing(block_results["margin"]), margin.failing(block_results["margin"])[:5]
 
 
 def test_block_gate_level_simulation_passes(block_results):

@@ -73,7 +73,8 @@ def test_gcd_lvs_fails_without_supply_ports(gcd, tmp_path):
 
 
 def test_gcd_margin_checker_empty(gcd):
-    assert not gcd["margin"]["a"] and not gcd["margin"]["b"]
+    from checks import margin
+    assert not margin.failing(gcd["margin"]), margin.failing(gcd["margin"])[:5]
 
 
 def test_gcd_gate_level_simulation_passes(gcd):

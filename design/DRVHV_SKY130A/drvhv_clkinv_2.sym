@@ -19,11 +19,11 @@ L 4 -60 0 -40 0 {}
 T {A} -36 -6 0 0 0.15 0.15 {}
 L 4 60 0 40 0 {}
 T {Y} 26 -6 0 0 0.15 0.15 {}
-B 5 -62.5 -2.5 -57.5 2.5 {name=A dir=in}
 B 5 57.5 -2.5 62.5 2.5 {name=Y dir=out}
+B 5 -62.5 -2.5 -57.5 2.5 {name=A dir=in}
 B 5 -22.5 -52.5 -17.5 -47.5 {name=VPWR dir=inout}
-B 5 17.5 -52.5 22.5 -47.5 {name=VPB dir=inout}
 B 5 -22.5 47.5 -17.5 52.5 {name=VGND dir=inout}
+B 5 17.5 -52.5 22.5 -47.5 {name=VPB dir=inout}
 B 5 17.5 47.5 22.5 52.5 {name=VNB dir=inout}
 T {@symname} -38 -24 0 0 0.15 0.15 {}
 T {@name} 42 -40 0 0 0.15 0.15 {}

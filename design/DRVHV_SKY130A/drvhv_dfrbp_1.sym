@@ -25,14 +25,14 @@ L 4 60 -20 40 -20 {}
 T {Q} 26 -26 0 0 0.15 0.15 {}
 L 4 60 20 40 20 {}
 T {Q_N} 26 14 0 0 0.15 0.15 {}
+B 5 57.5 -22.5 62.5 -17.5 {name=Q dir=out}
+B 5 57.5 17.5 62.5 22.5 {name=Q_N dir=out}
 B 5 -62.5 -42.5 -57.5 -37.5 {name=CLK dir=in}
 B 5 -62.5 -2.5 -57.5 2.5 {name=D dir=in}
 B 5 -62.5 37.5 -57.5 42.5 {name=RESET_B dir=in}
-B 5 57.5 -22.5 62.5 -17.5 {name=Q dir=out}
-B 5 57.5 17.5 62.5 22.5 {name=Q_N dir=out}
 B 5 -22.5 -92.5 -17.5 -87.5 {name=VPWR dir=inout}
-B 5 17.5 -92.5 22.5 -87.5 {name=VPB dir=inout}
 B 5 -22.5 87.5 -17.5 92.5 {name=VGND dir=inout}
+B 5 17.5 -92.5 22.5 -87.5 {name=VPB dir=inout}
 B 5 17.5 87.5 22.5 92.5 {name=VNB dir=inout}
 T {@symname} -38 -64 0 0 0.15 0.15 {}
 T {@name} 42 -80 0 0 0.15 0.15 {}

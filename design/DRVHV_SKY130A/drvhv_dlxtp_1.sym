@@ -21,12 +21,12 @@ L 4 -60 20 -40 20 {}
 T {GATE} -36 14 0 0 0.15 0.15 {}
 L 4 60 0 40 0 {}
 T {Q} 26 -6 0 0 0.15 0.15 {}
+B 5 57.5 -2.5 62.5 2.5 {name=Q dir=out}
 B 5 -62.5 -22.5 -57.5 -17.5 {name=D dir=in}
 B 5 -62.5 17.5 -57.5 22.5 {name=GATE dir=in}
-B 5 57.5 -2.5 62.5 2.5 {name=Q dir=out}
 B 5 -22.5 -72.5 -17.5 -67.5 {name=VPWR dir=inout}
-B 5 17.5 -72.5 22.5 -67.5 {name=VPB dir=inout}
 B 5 -22.5 67.5 -17.5 72.5 {name=VGND dir=inout}
+B 5 17.5 -72.5 22.5 -67.5 {name=VPB dir=inout}
 B 5 17.5 67.5 22.5 72.5 {name=VNB dir=inout}
 T {@symname} -38 -44 0 0 0.15 0.15 {}
 T {@name} 42 -60 0 0 0.15 0.15 {}

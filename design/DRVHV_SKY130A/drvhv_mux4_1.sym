@@ -29,16 +29,16 @@ L 4 -60 100 -40 100 {}
 T {S1} -36 94 0 0 0.15 0.15 {}
 L 4 60 0 40 0 {}
 T {X} 26 -6 0 0 0.15 0.15 {}
+B 5 57.5 -2.5 62.5 2.5 {name=X dir=out}
 B 5 -62.5 -102.5 -57.5 -97.5 {name=A0 dir=in}
 B 5 -62.5 -62.5 -57.5 -57.5 {name=A1 dir=in}
 B 5 -62.5 -22.5 -57.5 -17.5 {name=A2 dir=in}
 B 5 -62.5 17.5 -57.5 22.5 {name=A3 dir=in}
 B 5 -62.5 57.5 -57.5 62.5 {name=S0 dir=in}
 B 5 -62.5 97.5 -57.5 102.5 {name=S1 dir=in}
-B 5 57.5 -2.5 62.5 2.5 {name=X dir=out}
 B 5 -22.5 -152.5 -17.5 -147.5 {name=VPWR dir=inout}
-B 5 17.5 -152.5 22.5 -147.5 {name=VPB dir=inout}
 B 5 -22.5 147.5 -17.5 152.5 {name=VGND dir=inout}
+B 5 17.5 -152.5 22.5 -147.5 {name=VPB dir=inout}
 B 5 17.5 147.5 22.5 152.5 {name=VNB dir=inout}
 T {@symname} -38 -124 0 0 0.15 0.15 {}
 T {@name} 42 -140 0 0 0.15 0.15 {}

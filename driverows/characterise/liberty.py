@@ -160,6 +160,7 @@ def seq_cell_text(res, corner, out):
         clock, inverted = clock_of(meta)
         edge = "rising" if inverted else "falling"      # the closing edge
     constrained = constrained_pins(meta)
+    ins = []      # the input pin groups: written after the outputs (the Verilog module's pin order)
     for pin in meta["inputs"]:
         b = [f"    pin ({pin}) {{", "      direction : input;", "      related_power_pin : VPWR;",
              "      related_ground_pin : VGND;", *cap_lines(*res["pincap_edges"][pin])]
@@ -179,7 +180,7 @@ def seq_cell_text(res, corner, out):
             b += _constraint_worst(clock, "recovery_rising", res, "recovery_rise", None)
             b += _constraint_worst(clock, "removal_rising", res, "removal_rise", None)
         b.append("    }")
-        out += b
+        ins += b
     q = ["    pin (Q) {", "      direction : output;", '      function : "IQ";', "      related_power_pin : VPWR;",
          "      related_ground_pin : VGND;"]
     first = next(iter(res["edges"].values()))
@@ -221,6 +222,7 @@ def seq_cell_text(res, corner, out):
                                sense="negative_unate")
             qn += _edge_power("RESET_B", res["edges"]["clear_qn"], vdd, ptpl, ("rise",))
         out += qn + ["    }"]
+    out += ins
     out.append("  }")
     return "\n".join(out) + "\n"
 
@@ -288,11 +290,12 @@ def cell_text(res, corner, row):
         out.append("  }")
         return "\n".join(out) + "\n"
     in_supply, out_supply = (ls["input"], ls["output"]) if ls else ("VPWR", "VPWR")
+    ins = []      # the input pin groups: written after the outputs (the Verilog module's pin order)
     for pin in meta["inputs"]:
         text = _input_pin(pin, res["pincap_edges"][pin], in_supply, bool(ls))
         if res.get("schmitt") and pin == meta["schmitt"]["input"]:     # its thresholds (header group)
             text = text.replace("      direction : input;\n", f"      direction : input;\n      input_voltage : {cell}_{pin};\n")
-        out.append(text)
+        ins.append(text)
     vdd = corner["vdd"]
     for o, fn in meta["outputs"].items():
         my = [a for a in res["arcs"] if a["arc"][1] == o]
@@ -331,6 +334,7 @@ def cell_text(res, corner, row):
             p += _tristate_timing(res["enable"], ts, f"drvhv_7x7_x{drive(cell)}")
         p.append("    }")
         out += p
+    out += ins
     out.append("  }")
     return "\n".join(out) + "\n"
 

@@ -16,7 +16,9 @@ openroad, sta; found through PATH, never at a fixed path), `$PDK_ROOT` holding `
 the routed block, `$FLOW_HOME` (the OpenROAD-flow-scripts `flow/` folder). `make test` first checks
 every tool (`python3 -m driverows.tools`: exit 2 naming the missing ones); any tool missing later,
 or hanging past its guard, is one `error:` line naming it and exit 2 (`driverows/tools.py`, the one
-way the project starts a tool). `.ci/run` also installs, with `apt-get`, the Debian packages the
+way the project starts a tool). A tool that ran but did not do its job (a non-zero exit, no output,
+an output file missing or empty, a value that is not a number) is one `error:` line naming the tool
+and the log its output is kept in, and exit 2: exit 1 only ever means violations found. `.ci/run` also installs, with `apt-get`, the Debian packages the
 Makefile, scripts and tests call when one is missing (make, bc, util-linux, git, diffutils, patch,
 gawk, sed, grep, coreutils, findutils), checks the tools, then runs `make test`; it needs no
 HOME of its own (an empty one works: xschem's settings folder is made before the LVS pool
@@ -150,7 +152,8 @@ kit's hvl cells, no cell above 1.98×):
   other row has a contacted stripe in the same column, so dropping the inner contact saves
   no width (the pitch is set by the other row); half columns (below) do use a shared
   uncontacted diffusion where a node runs on under a gate of the other row.
-- **Poly contacts in the gap.** Each gate's two stacked poly contacts sit in the nfet-pfet gap
+- **Poly contacts in the gap.** Each full gate column's two stacked poly contacts (one on each half of a
+  split column and on a half column; the margin checker's list (d) counts them) sit in the nfet-pfet gap
   within licon.14 / npc.4 of the nfet and licon.9 (now in the rule table) below the psdm band;
   the window holds them for nfets up to NCH_3C1F0 (W 1.05).
 
@@ -499,7 +502,13 @@ in one GDS under one top cell, 20 µm apart (wider than the farthest-reaching ru
 15 µm latch-up distance), runs each deck once on it, and gives every marker (Magic's merged
 `drc listall why` boxes, converted with `cif scale out`; the lyrdb items, mapped through their
 cell's instances) to the layout whose box, grown by 10 µm, holds it. A marker on no layout is
-an error of "batch". The abutment array is cut at taps into eight slices (`arrays.abutment_slices`:
+an error of "batch". Magic checks the batch flattened (`flatten`, 3.5 s for the 125 layouts against
+3.1 s on the hierarchy): on a hierarchy `drc listall why` also lists every subcell checked alone,
+in that subcell's own coordinates, so a met1 sliver inside drvhv_nand2_1 placed third was counted
+on the layout at the batch origin, together with latch-up errors of cells seen without their taps
+(`test_05h_drc_attribution`: that damage lands on its own layout in all three decks, with the
+markers of the layout checked alone). The abutment slices stay hierarchical (flat, one slice took
+Magic 611 s). The abutment array is cut at taps into eight slices (`arrays.abutment_slices`:
 every neighbouring pair of the sequence stands in one slice, each slice starts and ends with a
 tap; tested), each checked alone beside the batch: Magic's full DRC on the one long strip of 75
 cells ran past 13 minutes, the eight slices together take a few. Magic asks `drc listall why`
@@ -509,11 +518,45 @@ slice's 140 s when there is nothing to list (drvhv__abutment_array_1 alone on on
 Re-slicing does not help further: in 16 slices each took Magic 88 s, mr 16.4 s, lydrc 43.7 s
 (mr is linear in area; Magic and lydrc pay a fixed cost per run). Every check refuses a
 missing, unreadable, empty, corrupt or shapeless GDS with one line and exit 2
-(`checks/gds_input.py`).
+(`checks/gds_input.py`). A deck that cannot run is exit 2 with one line naming the tool or file,
+never a pass and never exit 1 (violations): magic or klayout missing from PATH (checked before any
+deck), a tool exiting non-zero, a Magic log without its count, scale or end line or with a result
+line it cannot read, a KLayout report that is missing, empty, truncated, without its `<items>`
+section (before, the real report of a hole in hvi with its items removed read as 0 markers) or
+with a value KLayout cannot parse; a `--report` path that cannot be written is refused before the
+decks run. `test_05h_drc_attribution` runs each case with stand-in tools first on PATH.
 
 LVS is netgen on a fresh-process Magic extraction against xschem's batch netlist
 (`set lvs_netlist 1`). Tap and fill cells hold no devices, where netgen reports
 "no elements"; for them the verdict is equal port lists.
+
+A cell has one pin order, its Verilog module's: outputs, inputs, then VPWR, further supplies
+(LVPWR), VGND, VPB, VNB. The symbol lists its pins so (hence the `.subckt` line xschem writes),
+Magic numbers the layout's port labels so before `ext2spice`, and the Liberty writes its pin groups
+so (outputs, then inputs; the `pg_pin` groups, ahead of them as in the kit's files, in the same
+supply order). netgen pairs pins by name, so LVS itself compares both `.subckt` lines with the
+Verilog order and fails naming the cell and both orders: a copy of a schematic or extracted
+netlist with two ports swapped (A/Y on inv_1, VPWR/VGND on nand2_1, D/CLK on dfrtp_1) matches in
+netgen, passes DRC, the margin checker and the function check (which connects by name), and fails
+LVS alone (`python -m checks.lvs CELL --schematic|--extracted NETLIST` checks a given netlist).
+
+W, L and fingers: the kit's netgen setup gives the g5v0d10v5 FETs `tolerance {w 0.01} {l 0.01}`
+but adds parallel fingers' W and compares the sums, so one of inv_16's sixteen fingers 0.10 µm
+wider (14 % on that finger) matched. LVS runs netgen with a run-time copy of the kit's setup
+(in the scratch folder, outside the repository) that disables parallel combination of those two
+FETs, on a copy of the schematic netlist with each `m=N` instance written as N fingers (Magic
+extracts every finger as its own device): netgen pairs the fingers itself and holds each to the
+kit's 1 % on W and L. We chose netgen's own property handling over a comparison of ours after
+netgen's match because netgen's report does not give the device pairing of matching circuits
+(a per-model list of widths would lose which device a finger belongs to) and because it keeps
+the kit's one tolerance for W and L. `tests/test_05f_lvs_owns_devices_and_pins.py` holds each
+side: in the schematic W or L ×1.011 / ×0.989 fail, ×1.009 / ×0.991 pass; one of inv_16's
+fingers ±1.1 % fails, ±0.9 % passes; in the layout (inv_1 between taps, DRC-clean in all three
+decks) W 0.69 → 0.70 µm and L 0.50 → 0.51 µm fail, 0.695 µm and 0.505 µm pass. No one-finger
+W change in a multi-finger strip is DRC-clean (its step sits 0.32 µm between two gates, where
+poly.7 wants 0.25 µm of overhang and poly.4 0.075 µm to the next gate); the test's 10 nm notch
+under one of inv_16's gates fails LVS and DRC both. A netgen that exits non-zero, or leaves no
+report or one without its final result, is an error (exit 2), never a mismatch.
 
 ### Gates and their limits (`docs/gates.yaml`)
 
@@ -602,6 +645,9 @@ temporary folder; the test hashes the sources before and after):
 | pin A moved one li1 track off its shape | drvhv_nand2_1.lef | LEF versus layout |
 | OBS section deleted | drvhv_aoi21_1.lef | LEF versus layout |
 | cell_rise of inv_1 halved | tt Liberty | Liberty versus simulation (10 %) |
+| A and Y swapped in the `.subckt` line | drvhv_inv_1's schematic netlist | LVS (pin order) |
+| one of sixteen nfet fingers 1.1 % wider | drvhv_inv_16's schematic netlist | LVS (each finger's W) |
+| nfet diffusion 10 nm wider (W 0.69 → 0.70 µm) | drvhv_inv_1 between taps | LVS (W past 1 %; DRC-clean) |
 
 Check-specific damage sits beside its check: buf_16 with one drain cut deleted (margin lists
 it while LVS matches), buf_2 with A and X swapped (function), a met1 edge at the deck minimum
@@ -831,11 +877,38 @@ area in our Liberty or a changed hvl figure changes the report and the geomean.
 
 `checks/margin.py` (KLayout's Python module) reads `tech/rules.yaml` and a GDS and lists
 (a) every width, spacing, enclosure or extension drawn below `relaxed` while at or above
-`deck_min`, and (b) every diff/tap–li1 and li1–met1 connection made by a single cut; it exits
-non-zero when either is non-empty. It runs on each cell and primitive between tap cells (a
-row starts and ends with `drvhv_tap`, so wells continue past a cell's side edges, as in a
-placed block — use `drvhv_tap` as the end cap). Damage tests: one drain cut deleted (listed
-in (b) while LVS still matches) and a met1 edge pulled to the m1.4 deck minimum (listed in (a)).
+`deck_min`; (b) every diff/tap–li1 and li1–met1 connection made by a single cut; (c) every cut
+not covered whole by the layers it joins: licon by li1 and by diff, tap or poly, mcon by li1 and
+met1, via by met1 and met2; (d) every gate with fewer poly contacts than the cells are drawn
+with; and every shape of (a)'s rules below `deck_min` ("below deck"). It exits 1 when any list
+is non-empty, 2 when it cannot run (a bad GDS, a rule row it checks missing from the table, a
+`--report` path it cannot write, refused before any layout is read). It runs on each cell and
+primitive between tap cells (a row starts and ends with `drvhv_tap`, so wells continue past a
+cell's side edges, as in a placed block — use `drvhv_tap` as the end cap). Damage tests: one
+drain cut deleted (listed in (b) while LVS still matches) and a met1 edge pulled to the m1.4
+deck minimum (listed in (a)).
+
+(c) is the rule no deck checks: the kit's licon.4 text says licon must overlap li1 and (poly,
+tap or diff), but sky130A.lydrc codes it as a cut on neither, sky130A_mr.drc does not code it and
+Magic drops a contact without li1. Deleting the li1 strap over the inner node of a series stack
+(159 such straps, in 48 cells: li1 islands over diffusion cuts holding no mcon) leaves its
+licon cuts bare (two in drvhv_nand2_1, five in drvhv_nor2_1); LVS still matches (the stack's
+diffusion runs on under them, so the extracted circuit is unchanged), and Magic `drc(full)`, mr
+and the FEOL lydrc all give 0 on the layout checked alone
+(`test_05g_cut_coverage`, on drvhv_nand2_1 and drvhv_nor2_1, damaged by
+`damage.delete_inner_strap`). (c) lists each bare cut. Its limit: the covering edge on the cut's
+edge passes, one 0.005 µm step short fails, on each side (gate `margin_cut_cover`).
+
+Below deck: no item is left to the decks alone. Each is listed with its rule and place and fails
+the checker, like (a) (before, it was only counted: drvhv_nand2_1's two bare cuts were "below deck" on
+li.5 and the checker exited 0). `test_05g_cut_coverage` holds one step under `deck_min` for each
+check kind.
+
+Gate contacts, (d): a poly over diffusion that crosses both rows (a full gate column) holds two
+stacked poly-licon cuts, a poly over one row (each half of a split column, a half column) one.
+Counted per merged poly shape over diffusion in each library cell's GDS (licon inside poly): 460
+gates with two cuts, all crossing both rows, and 101 with one, all over one row, in 72 cells; no
+gate holds fewer than that (gate `margin_gate_contacts`).
 
 ## Routed block (`make block`)
 
