@@ -20,7 +20,7 @@ not met goes here, not into a skipped or loosened test.
 | make test on a clean clone, cold cache, empty HOME, 8 cores | <= 12 min | 28 m 38 s at 65cad39 (1218 passed; the tree check then failed on a stale reports/block.md, fixed in bbfaddb): characterisation of the four CI corners 1009 s (3170 benches, one process per constraint search), function 413 s, LVS 400 s, DRC 349 s, counter8 sign-off 346 s and gcd sign-off 280 s side by side; 54 m 03 s at 3211bb3 | reports/ci-times.md (.ci/run with HOME and DRIVEROWS_CACHE empty, then make ci-times) | #26 |
 | make test on a clean clone, warm cache, 8 cores (issue 26 target) | <= 6 min | 37 m 31 s at ad6dc16 (1401 passed; the Liberty audit stage 954 s); 17 m 46 s at bbfaddb (1218 passed): 436 s until the last of the side-by-side stages finished, then 550 s of tests one after another (reports/ci-times.md) | reports/ci-times.md (make ci-times after .ci/run) | #26 |
 | whole-library characterisation of one corner, cold (bench/char_bench.py), 2 CPUs / 8 CPUs | tt <= 6 min on 2 CPUs / <= 2 min on 8 CPUs (issue 14; the report states them) | 2 CPUs: tt 45.2 min (2712 s, 2093 benches, Liberty equal to lib/) at 5357e89 with the issue-27 benches (every non-unate state, every data pattern, clock-pin energy, tie limits: 1549 -> 2093 per corner); cores 0-1 while a cold 2-core CI and a warm 6/4-core CI used the others; ss 44.2 min (2649 s, 2093 benches, equal to lib/). Before issue 27: tt 21.2 min, ss 22.7 min at cc0fe21 (1549 benches). 8 CPUs not run this session (the 2-core cold CI held cores 6-7 until 23:03, too late for both corners); the four CI corners cold on 7 workers of this 8-core machine, shared with a helper's runs, took 24 m 14 s (3934 benches simulated, 324 cached) with the code committed as f3a58c3 | python bench/char_bench.py -> reports/char_bench.md | #26 |
-| worst edge over the inverter's, every input state, of the cells with non-unate arcs | the spec's worst_delay_ratio max: mux2_1 3.2, mux2_4 4.2, mux4_1 4.3, xor2_2 3.1, xnor2_2 3.2, fa_1 4.8 (tt, 0.1 ns, 20 fF x drive) | mux2_1 3.36, mux2_4 4.58, mux4_1 5.27, xor2_2 3.48, xnor2_2 3.59, fa_1 5.12 (the default group now holds the slowest sensitising state; the old tables held the first, where each met its row); xor2_1 2.31, xnor2_1 2.36, mux2i_1 2.21, ha_1 2.49 still meet theirs. Needs the select / input stages resized; the rows are not loosened | tests/test_08_logic_cells.py (tt Liberty from make test) | #15 |
+| worst edge over the inverter's, every input state, of the cells with non-unate arcs | the spec's worst_delay_ratio max: mux2_1 3.2, mux2_4 4.2, mux4_1 4.3, xor2_2 3.1, xnor2_2 3.2, fa_1 4.8 (tt, 0.1 ns, 20 fF x drive) | mux2_1 3.36, mux2_4 4.66, mux4_1 5.27, xor2_2 3.56, xnor2_2 3.67, fa_1 5.12 at 3f7972c (make test on a clean clone, the committed tt Liberty; the row held 4.58, 3.48 and 3.59 for mux2_4, xor2_2 and xnor2_2 from an earlier file) (the default group now holds the slowest sensitising state; the old tables held the first, where each met its row); xor2_1 2.31, xnor2_1 2.36, mux2i_1 2.21, ha_1 2.49 still meet theirs. Needs the select / input stages resized; the rows are not loosened | tests/test_08_logic_cells.py (tt Liberty from make test) | #15 |
 | one pin order per cell (the Verilog module's) in symbol, .subckt, Liberty and CDL, compared by LVS | 2 ports swapped in a .subckt line fail LVS alone (4 of 4 swaps caught) | 0 of 4 at 3211bb3: A/Y, VPWR/VGND, D/CLK swaps on inv_1, nand2_1, dfrtp_1 all match (pins paired by name); inv_1's pins in 4 orders over Verilog, schematic, extracted layout, LEF (issue 30) | checks/lvs.py; tests/test_06_damage.py | #30 |
 | LVS W and L damages just past and just inside the 1 % tolerance, schematic and layout | schematic W x1.011 fails, x1.009 passes, same for L; layout W 0.69 -> 0.70 um and L 0.50 -> 0.51 um fail LVS alone | no test holds it at 3211bb3 (by hand in the schematic: W +1.00 % passes, +1.01 % fails; L +-0.98 % passes, +-1.02 % fails; issue 30) | checks/lvs.py; tests/test_06_damage.py | #30 |
 | LVS fails a change of one finger's W past the tolerance | 1 finger past 1 % fails, just inside passes | at 3211bb3 one of inv_16's 16 fingers +0.10 um (+14.5 %) matches; schematic 15 x 0.69 + 0.79 and 14 x 0.69 + 0.99 + 0.39 match (summed W; issue 30) | checks/lvs.py; tests/test_06_damage.py | #30 |
