@@ -268,57 +268,64 @@ Liberty before its regeneration (3.983 ns; 3.984 ns now, committed after this ru
 |   tests in test_14_core_budget.py | 0.0 | 0 |
 | **total (venv + build + pytest)** | 1718.0 (28 m 38 s) | |
 
-## 8 cores, warm cache (2026-12-18, ad6dc16)
+## 8 cores, warm cache (2026-12-18, 9695874)
 
-A clean clone of ad6dc16, `./.ci/run` on all 8 cores, HOME a new empty folder, the environment cut as above, DRIVEROWS_CACHE holding the characterisation cache (warm): 1401 passed (the 6 listed misses failed as reports/unmet.yaml says), tree clean, 37 m 31 s. The new `Liberty audit` stage (cold every run: it simulates afresh) took 954 s beside the others; its exit 1 marks the 4 entries past tolerance that reports/unmet.yaml lists, not a failed stage (its tests passed). The same run at bbfaddb, before the audit and the per-state benches: 17 m 46 s.
+A clean clone of 9695874, `./.ci/run` on all 8 cores, HOME a new empty folder, the environment cut as above, DRIVEROWS_CACHE holding the characterisation cache of a cold CI run of bd46296 earlier the same morning (warm): 2469 passed (the 6 listed misses failed as reports/unmet.yaml says), tree clean, 19 m 15 s. Three helper sessions ran tests on up to 6 of the cores beside it. The gate cases and extremes added 1011 tests (test_00_extremes 84 s, test_00_gates 19 s). The `Liberty audit` stage's exit 1 marks the entries past tolerance that reports/unmet.yaml lists, not a failed stage. Before: 37 m 31 s at ad6dc16 (1401 passed, the same cache state); the cold run of bd46296 took 31 m 45 s of pytest.
 
 | stage | seconds | exit |
 |---|---|---|
-| venv | 50.6 | 0 |
-| build | 83.2 | 0 |
-| pytest | 2117.4 | 0 |
+| venv | 25.2 | 0 |
+| build | 47.4 | 0 |
+| pytest | 1083.1 | 0 |
 |   collection | 3.6 | 0 |
-|   margin (cells + primitives) | 5.1 | 0 |
-|   XOR against the kit | 36.4 | 0 |
-|   tie/decap DC+AC tt+ss | 173.7 | 0 |
-|   block flow (ORFS synth..GDS) | 160.9 | 0 |
-|   gcd flow (ORFS synth..GDS) | 273.0 | 0 |
-|   drc (3 decks, all layouts) | 498.0 | 0 |
-|   lvs (cells + primitives) | 529.9 | 0 |
-|   function tt+ss (logic cells) | 551.5 | 0 |
-|   characterise tt_025C_3v30+ss_100C_3v30+tt_025C_3v30_lv1v80+ss_100C_3v30_lv1v80 (0 benches simulated, 4258 from cache) | 573.4 | 0 |
-|   block sign-off (DRC, taps, LVS, margin, GLS, STA) | 407.1 | 0 |
-|   gcd sign-off (DRC, taps, LVS, margin, GLS, STA) | 337.8 | 0 |
-|   Liberty audit (tt_025C_3v30, ss_100C_3v30, tt_025C_3v30_lv1v80: 482 decks) | 953.7 | 1 |
-|   tests in test_00_determinism.py | 9.5 | 0 |
-|   tests in test_00_imports.py | 1.3 | 0 |
-|   tests in test_00_jobs.py | 942.8 | 0 |
-|   tests in test_00_make_safety.py | 39.6 | 0 |
-|   tests in test_00_tools.py | 11.2 | 0 |
-|   tests in test_00_unmet.py | 8.7 | 0 |
-|   tests in test_01_rules.py | 23.4 | 0 |
-|   tests in test_02_row.py | 11.3 | 0 |
-|   tests in test_03_primitives.py | 1.9 | 0 |
-|   tests in test_04_cells.py | 71.4 | 0 |
-|   tests in test_05_cell_checks.py | 18.4 | 0 |
-|   tests in test_05b_check_inputs.py | 80.0 | 0 |
-|   tests in test_05c_xschem_netlists.py | 3.9 | 0 |
-|   tests in test_06_damage.py | 53.9 | 0 |
-|   tests in test_06b_faults.py | 0.1 | 0 |
-|   tests in test_07_liberty.py | 112.1 | 0 |
-|   tests in test_07b_one_thread.py | 1.9 | 0 |
-|   tests in test_07c_liberty_states.py | 17.7 | 0 |
-|   tests in test_07d_liberty_audit.py | 313.0 | 0 |
-|   tests in test_08_logic_cells.py | 63.9 | 0 |
-|   tests in test_08b_level_shifters.py | 1.4 | 0 |
-|   tests in test_08c_schmitt_and_tristate.py | 2.0 | 0 |
-|   tests in test_09_sequential.py | 11.4 | 0 |
-|   tests in test_09b_search_one_process.py | 8.9 | 0 |
-|   tests in test_10_block.py | 2.1 | 0 |
-|   tests in test_10b_block_gcd.py | 235.0 | 0 |
-|   tests in test_10c_synthesis_maps.py | 0.8 | 0 |
-|   tests in test_11_kit_xor.py | 43.4 | 0 |
-|   tests in test_12_kit_compare.py | 15.8 | 0 |
-|   tests in test_13_montecarlo.py | 5.0 | 0 |
+|   margin (cells + primitives) | 4.5 | 0 |
+|   XOR against the kit | 21.7 | 0 |
+|   tie/decap DC+AC tt+ss | 142.5 | 0 |
+|   block flow (ORFS synth..GDS) | 166.0 | 0 |
+|   gcd flow (ORFS synth..GDS) | 188.9 | 0 |
+|   drc (3 decks, all layouts) | 348.2 | 0 |
+|   lvs (cells + primitives) | 371.0 | 0 |
+|   function tt+ss (logic cells) | 380.4 | 0 |
+|   characterise tt_025C_3v30+ss_100C_3v30+tt_025C_3v30_lv1v80+ss_100C_3v30_lv1v80 (0 benches simulated, 4258 from cache) | 387.8 | 0 |
+|   block sign-off (DRC, taps, LVS, margin, GLS, STA) | 238.4 | 0 |
+|   gcd sign-off (DRC, taps, LVS, margin, GLS, STA) | 163.8 | 0 |
+|   Liberty audit (tt_025C_3v30, ss_100C_3v30, tt_025C_3v30_lv1v80: 482 decks) | 549.8 | 1 |
+|   tests in test_00_determinism.py | 7.4 | 0 |
+|   tests in test_00_extremes.py | 83.5 | 0 |
+|   tests in test_00_gates.py | 18.5 | 0 |
+|   tests in test_00_imports.py | 0.4 | 0 |
+|   tests in test_00_jobs.py | 439.8 | 0 |
+|   tests in test_00_make_safety.py | 20.0 | 0 |
+|   tests in test_00_tools.py | 6.5 | 0 |
+|   tests in test_00_unmet.py | 3.6 | 0 |
+|   tests in test_01_rules.py | 7.6 | 0 |
+|   tests in test_02_row.py | 4.2 | 0 |
+|   tests in test_03_primitives.py | 0.8 | 0 |
+|   tests in test_04_cells.py | 35.3 | 0 |
+|   tests in test_05_cell_checks.py | 7.8 | 0 |
+|   tests in test_05b_check_inputs.py | 34.1 | 0 |
+|   tests in test_05c_xschem_netlists.py | 1.8 | 0 |
+|   tests in test_05d_check_gate_limits.py | 2.9 | 0 |
+|   tests in test_06_damage.py | 18.6 | 0 |
+|   tests in test_06b_faults.py | 0.4 | 0 |
+|   tests in test_07_liberty.py | 44.2 | 0 |
+|   tests in test_07b_one_thread.py | 0.9 | 0 |
+|   tests in test_07c_liberty_states.py | 6.7 | 0 |
+|   tests in test_07d_liberty_audit.py | 127.7 | 0 |
+|   tests in test_07e_liberty_gate_limits.py | 2.5 | 0 |
+|   tests in test_07f_audit_gate_limits.py | 2.6 | 0 |
+|   tests in test_08_logic_cells.py | 11.0 | 0 |
+|   tests in test_08b_level_shifters.py | 0.6 | 0 |
+|   tests in test_08c_schmitt_and_tristate.py | 0.9 | 0 |
+|   tests in test_08d_spec_gate_limits.py | 3.4 | 0 |
+|   tests in test_09_sequential.py | 7.1 | 0 |
+|   tests in test_09b_search_one_process.py | 4.1 | 0 |
+|   tests in test_10_block.py | 1.0 | 0 |
+|   tests in test_10b_block_gcd.py | 117.8 | 0 |
+|   tests in test_10c_synthesis_maps.py | 0.5 | 0 |
+|   tests in test_10d_block_gate_limits.py | 26.4 | 0 |
+|   tests in test_11_kit_xor.py | 18.5 | 0 |
+|   tests in test_12_kit_compare.py | 6.9 | 0 |
+|   tests in test_13_montecarlo.py | 2.1 | 0 |
 |   tests in test_14_core_budget.py | 0.0 | 0 |
-| **total (venv + build + pytest)** | 2251.2 (37 m 31 s) | |
+| **total (venv + build + pytest)** | 1155.7 (19 m 15 s) | |
