@@ -5,7 +5,7 @@ Every target figure the project has set and not yet met, with its measured value
 at the end of every `make test`. `make release` refuses to tag while a row is listed. A target
 not met goes here, not into a skipped or loosened test.
 
-89 unmet figures.
+83 unmet figures.
 
 | figure | target | measured | where measured | issue |
 |---|---|---|---|---|
@@ -21,13 +21,7 @@ not met goes here, not into a skipped or loosened test.
 | make test on a clean clone, warm cache, 8 cores (issue 26 target) | <= 6 min | 19 m 15 s at 9695874 (2469 passed; the Liberty audit stage 550 s); 37 m 31 s at ad6dc16 (1401 passed; the Liberty audit stage 954 s); 17 m 46 s at bbfaddb (1218 passed): 436 s until the last of the side-by-side stages finished, then 550 s of tests one after another (reports/ci-times.md) | reports/ci-times.md (make ci-times after .ci/run) | #26 |
 | whole-library characterisation of one corner, cold (bench/char_bench.py), 2 CPUs / 8 CPUs | tt <= 6 min on 2 CPUs / <= 2 min on 8 CPUs (issue 14; the report states them) | 2 CPUs: tt 45.2 min (2712 s, 2093 benches, Liberty equal to lib/) at 5357e89 with the issue-27 benches (every non-unate state, every data pattern, clock-pin energy, tie limits: 1549 -> 2093 per corner); cores 0-1 while a cold 2-core CI and a warm 6/4-core CI used the others; ss 44.2 min (2649 s, 2093 benches, equal to lib/). Before issue 27: tt 21.2 min, ss 22.7 min at cc0fe21 (1549 benches). 8 CPUs not run this session (the 2-core cold CI held cores 6-7 until 23:03, too late for both corners); the four CI corners cold on 7 workers of this 8-core machine, shared with a helper's runs, took 24 m 14 s (3934 benches simulated, 324 cached) with the code committed as f3a58c3 | python bench/char_bench.py -> reports/char_bench.md | #26 |
 | worst edge over the inverter's, every input state, of the cells with non-unate arcs | the spec's worst_delay_ratio max: mux2_1 3.2, mux2_4 4.2, mux4_1 4.3, xor2_2 3.1, xnor2_2 3.2, fa_1 4.8 (tt, 0.1 ns, 20 fF x drive) | mux2_1 3.36, mux2_4 4.66, mux4_1 5.27, xor2_2 3.56, xnor2_2 3.67, fa_1 5.12 at 3f7972c (make test on a clean clone, the committed tt Liberty; the row held 4.58, 3.48 and 3.59 for mux2_4, xor2_2 and xnor2_2 from an earlier file) (the default group now holds the slowest sensitising state; the old tables held the first, where each met its row); xor2_1 2.31, xnor2_1 2.36, mux2i_1 2.21, ha_1 2.49 still meet theirs. Needs the select / input stages resized; the rows are not loosened | tests/test_08_logic_cells.py (tt Liberty from make test) | #15 |
-| one pin order per cell (the Verilog module's) in symbol, .subckt, Liberty and CDL, compared by LVS | 2 ports swapped in a .subckt line fail LVS alone (4 of 4 swaps caught) | 0 of 4 at 3211bb3: A/Y, VPWR/VGND, D/CLK swaps on inv_1, nand2_1, dfrtp_1 all match (pins paired by name); inv_1's pins in 4 orders over Verilog, schematic, extracted layout, LEF (issue 30) | checks/lvs.py; tests/test_06_damage.py | #30 |
-| LVS W and L damages just past and just inside the 1 % tolerance, schematic and layout | schematic W x1.011 fails, x1.009 passes, same for L; layout W 0.69 -> 0.70 um and L 0.50 -> 0.51 um fail LVS alone | no test holds it at 3211bb3 (by hand in the schematic: W +1.00 % passes, +1.01 % fails; L +-0.98 % passes, +-1.02 % fails; issue 30) | checks/lvs.py; tests/test_06_damage.py | #30 |
-| LVS fails a change of one finger's W past the tolerance | 1 finger past 1 % fails, just inside passes | at 3211bb3 one of inv_16's 16 fingers +0.10 um (+14.5 %) matches; schematic 15 x 0.69 + 0.79 and 14 x 0.69 + 0.99 + 0.39 match (summed W; issue 30) | checks/lvs.py; tests/test_06_damage.py | #30 |
-| a check that cannot run exits 2 with one line naming the file or tool | exit 2 (never 0 or 1) on a missing tool, empty or truncated report, missing section, unparsed line, non-zero tool exit, time-out; 1 test per check | not built at 3211bb3: a KLayout report without <items> counts clean (lydrc 1 -> 0, exit 0); netgen exiting 1 with no output is a MISMATCH; a missing magic/netgen/ngspice is a traceback with exit 1; checks.drc --report crashes on a read-only checkout; checks.function on a corrupt GDS prints Magic's log (issue 30) | checks/ (DRC per deck, LVS, margin, LEF, function, oxide, taps, antenna, block sign-off); tests/test_05b_check_inputs.py | #30 |
-| licon or mcon not covered by li1 (and its lower layer) caught by a check of ours | the li1-strap deletion fails (0 escapes); every below-deck margin item fails it or is named in README with the deck shown to catch it | escapes at 3211bb3: 156 li1 straps over inner stack nodes in 45 cells, 10 of 10 deleted at random pass Magic, sky130A_mr.drc, lydrc, LVS, the function check and the margin checker (exit 0; issue 30) | checks/margin.py or a KLayout rule file of ours | #30 |
-| batched DRC attributes each marker to the layout whose box holds it | a damaged cell away from the batch origin reported against itself and 0 others | not built at 3211bb3: the batched report blames the layout at the batch origin for a marker in another cell's box (issue 30) | checks/drc.py -> reports/drc.md | #30 |
-| README's two stacked poly contacts per gate | a count per gate checked, or the claim stated as it is (460 gates with 2 cuts, 101 with 1) | checked by nothing at 3211bb3: 460 gates have two cuts, 101 have one (issue 30) | README.md; checks/margin.py | #30 |
+| the routed block's LVS (netgen over the whole block) ending in exit 2 when netgen cannot run, tested | 1 test with a stand-in netgen (exits non-zero, writes nothing) on the block sign-off's LVS | not tested: checks.block reads netgen's exit code and its report (tools.expect), but reaching that step needs a routed block (the flow's 6_final.gds) and xschem netlists of all 77 cells, which no light test has; the cell LVS's stand-in cases cover the same reader | tests/test_05e_checks_that_cannot_run.py | #30 |
 | a timing spec per block (clock, IO delays, input transition, load, derates, limits, corner-RC pairs) and a test against the SDC, platform and flow | 1 spec file each for counter8 and gcd; 1 planted mismatch per field fails the test | not built at 3211bb3: the SDCs' 10 ns clock, 1 ns IO delays and 0.05 pF loads are stated nowhere as a spec; no test compares them (issue 31) | block/<design>/spec.yaml; tests/test_10_block.py, tests/test_10b_block_gcd.py | #31 |
 | setup slack at ss with max RC and hold slack at ff with min RC, counter8 and gcd | both reported in CI with SPEF; hold slack >= 0 (negative fails); hold repaired with the library's delay cell | not built at 3211bb3: checks/block.py reports worst_slack -max only; one nominal SPEF serves tt and ss (issue 31) | checks/block.py -> reports/block.md, reports/block_gcd.md | #31 |
 | counter8 counts on the first enabled edge after reset; RTL compiles in iverilog; testbench on RTL and routed netlist in CI | 0 of 3435 independent checks fail, RTL and routed; the testbench checks the first edge after reset with en=1 | 519 of 3435 fail on the routed netlist and the same 519 on the RTL at 3211bb3; counter8.v does not compile in iverilog (ok0 used at line 79, declared at 83; strong a keyword with -g2012) (issue 31) | block/counter8/counter8.v, counter8_tb.v; tests/test_10_block.py | #31 |
