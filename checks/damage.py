@@ -206,6 +206,44 @@ def delete_inner_strap(gds, cell, out, index=0):
     return _save(lib, out), cuts
 
 
+def lengthen_gate(gds, cell, out, dl, side="right"):
+    """A one-gate nfet (its diffusion the cell's lowest) drawn dl um longer on `side`, with the
+    source/drain column on that side moved dl away: the gate's poly widened by dl from its lower
+    end to as far past the diffusion's top as its end cap below (the pfet gate above as drawn),
+    the licon cuts between the gate and that end of the diffusion shifted dl outward, and that
+    end of the diffusion extended dl so the cuts keep their enclosure. The cuts keep their
+    distance to the gate (licon.11) and stay under the li1 that covered them (the caller's
+    margin check says whether it still does). L 0.50 -> 0.50 + dl, W as drawn. Returns out."""
+    if side not in ("left", "right"):
+        raise ValueError(f"side must be left or right, not {side!r}")
+    sgn = 1 if side == "right" else -1
+    lib, c = _load(gds, cell)
+    box = lambda p: p.bounding_box()
+    diff = min(_pick(c, "diff"), key=lambda p: box(p)[0][1])
+    (dx0, dy0), (dx1, dy1) = box(diff)
+    gates = [p for p in _pick(c, "poly") if box(p)[0][1] < dy0 and box(p)[1][1] > dy1
+             and dx0 < box(p)[0][0] and box(p)[1][0] < dx1]
+    if len(gates) != 1:
+        raise ValueError(f"{cell}: {len(gates)} gates over the nfet diffusion, expected one")
+    (gx0, py0), (gx1, _) = box(gates[0])
+    edge, end = (gx1, dx1) if sgn > 0 else (gx0, dx0)
+    lo, hi = sorted((edge, end))
+    cuts = [p for p in _pick(c, "licon1") if lo <= box(p)[0][0] and box(p)[1][0] <= hi
+            and dy0 <= box(p)[0][1] and box(p)[1][1] <= dy1]
+    if not cuts:
+        raise ValueError(f"{cell}: no licon cut between the gate and the diffusion's {side} end")
+    r3 = lambda v: round(v, 3)
+    top = r3(dy1 + (dy0 - py0))
+    poly, dif = load_layers()[("poly", "drawing")], load_layers()[("diff", "drawing")]
+    px0, px1 = sorted((edge, r3(edge + sgn * dl)))
+    ex0, ex1 = sorted((end, r3(end + sgn * dl)))
+    c.add(gdstk.rectangle((px0, py0), (px1, top), layer=poly[0], datatype=poly[1]))
+    c.add(gdstk.rectangle((ex0, dy0), (ex1, dy1), layer=dif[0], datatype=dif[1]))
+    for p in cuts:
+        p.translate(sgn * dl, 0)       # the GDS write rounds to its 1 nm unit
+    return _save(lib, out)
+
+
 def add_box(gds, cell, out, layer, box):
     """Add one `layer` rectangle (x0, y0, x1, y1 um, in `cell`'s own coordinates) to `cell`."""
     lib, c = _load(gds, cell)

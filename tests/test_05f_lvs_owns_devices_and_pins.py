@@ -7,7 +7,8 @@ temporary folder (a netlist made there, or a copy of a cell's between-taps GDS).
   extracted layout netlist: `python -m checks.lvs CELL --schematic|--extracted COPY` fails naming
   the cell and both orders, while DRC, the margin checker and the function check see nothing.
 - W and L just past and just inside the kit's netgen tolerance (read from sky130A_setup.tcl), in
-  the schematic netlist (both sides) and in the layout (the smallest change on the 5 nm grid).
+  the schematic netlist (both sides) and in the layout (the smallest change on the 5 nm grid,
+  clean in the three DRC decks and the margin checker: LVS alone fails it).
 - One of inv_16's sixteen fingers past / inside the tolerance: fails / passes.
 - A netgen that cannot run (exits non-zero, leaves no report or a cut-short one): exit 2.
 """
@@ -21,6 +22,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from checks import damage
 from conftest import ROOT
 from driverows import DESIGN_DIR, registry
 from driverows.build import TEST_DIR, cell_gds
@@ -365,8 +367,8 @@ def notch_nfet_finger(src, cell, out, finger, dw):
 # (kind, verdict): the edit and the extracted value of the damaged device
 LAYOUT_CASES = {("w_layout", "past"): (lambda s, o: widen_nfet_w(s, "drvhv_inv_1", o, 0.01), "w", 0.70),
                 ("w_layout", "inside"): (lambda s, o: widen_nfet_w(s, "drvhv_inv_1", o, 0.005), "w", 0.695),
-                ("l_layout", "past"): (lambda s, o: widen_nfet_l(s, "drvhv_inv_1", o, 0.005, 0.005), "l", 0.51),
-                ("l_layout", "inside"): (lambda s, o: widen_nfet_l(s, "drvhv_inv_1", o, 0.0, 0.005), "l", 0.505)}
+                ("l_layout", "past"): (lambda s, o: damage.lengthen_gate(s, "drvhv_inv_1", o, 0.01), "l", 0.51),
+                ("l_layout", "inside"): (lambda s, o: damage.lengthen_gate(s, "drvhv_inv_1", o, 0.005), "l", 0.505)}
 
 
 @pytest.fixture(scope="module")
@@ -381,9 +383,10 @@ def layout_copies(tmp_path_factory):
 @pytest.mark.parametrize("kind,verdict", list(LAYOUT_CASES), ids=[f"{k}-high-{v}" for k, v in LAYOUT_CASES])
 def test_w_and_l_in_the_layout(kind, verdict, layout_copies):
     """Damage: a copy of inv_1 (between taps) with its nfet's diffusion raised 10 nm (W 0.69 ->
-    0.70, +1.4 %: LVS fails) or 5 nm (0.695, +0.7 %: matches), or its nfet gate's poly widened
-    5 nm each side (L 0.50 -> 0.51, +2 %: fails) or on one side (0.505, +1.0 % of the pair's mean
-    0.995 %: matches). Magic extracts exactly those values."""
+    0.70, +1.4 %: LVS fails) or 5 nm (0.695, +0.7 %: matches), or its nfet gate drawn 10 nm
+    longer on the drain side with the drain's cut column moved 10 nm out and the diffusion's end
+    with it (damage.lengthen_gate: L 0.50 -> 0.51, +2 %: fails) or 5 nm (0.505, +1.0 % of the
+    pair's mean 0.995 %: matches). Magic extracts exactly those values."""
     from checks import lvs
     cell = "drvhv_inv_1"
     _, key, value = LAYOUT_CASES[(kind, verdict)]
@@ -395,21 +398,31 @@ def test_w_and_l_in_the_layout(kind, verdict, layout_copies):
 
 
 def test_drc_passes_the_w_and_l_layout_copies(layout_copies):
-    """The W and L copies above are DRC-clean in all three decks: LVS is the check that fails
-    the past ones. (The margin checker lists the L copies' 0.07 um from gate to source/drain
-    contact, under licon.11's relaxed 0.075 um, and passes the W copies; the function check
-    passes them all: a 2 % longer gate still switches.)"""
+    """The W and L copies above are clean in all three DRC decks and pass the margin checker (its
+    lists empty, nothing below deck), and the function check passes the past ones (a 2 % longer
+    gate or a 1.4 % wider one still switches): LVS alone fails the past copies."""
     from checks import drc, function, margin
     copies = [str(p) for p in layout_copies.values()]
     assert drc.failures(drc.run_all(copies)) == []
     for (kind, verdict), g in layout_copies.items():
-        listed = margin.failing(margin.check_gds(g))
-        if kind == "w_layout":
-            assert listed == [], listed
-        else:
-            assert {x[0] for x in listed} == {"licon.11"}, listed
+        assert margin.failing(margin.check_gds(g)) == [], (kind, verdict)
         if verdict == "past":
             assert function._check("drvhv_inv_1", None, ("tt",), None, f"fn_{kind}", 0.0, g)["ok"]
+
+
+def test_a_longer_gate_with_its_contacts_left_is_a_margin_item(tmp_path):
+    """Why the L copies move the drain's cut column: every gate side in the library faces its cut
+    column exactly licon.11's relaxed 0.075 um away (the pitch is L + 2 licon.11 + licon.1), so
+    inv_1's nfet gate widened 5 nm each side with the cuts left where they are (L 0.51) has them
+    0.07 um from the gate: the margin checker lists exactly those (licon.11), at or above the
+    deck's 0.055 um."""
+    from checks import margin
+    g = widen_nfet_l(TEST_DIR / "drvhv_inv_1__between_taps.gds", "drvhv_inv_1",
+                     tmp_path / "drvhv_inv_1_wide_gate__between_taps.gds", 0.005, 0.005)
+    res = margin.check_gds(g)
+    assert res["below"] == [] and res["a"] and {x[0] for x in res["a"]} == {"licon.11"}, res
+    assert all(x[1] == pytest.approx(0.07) for x in res["a"]), res["a"]
+    assert margin.failing(res) == res["a"]
 
 
 def test_one_finger_narrowed_in_the_layout_fails_lvs(tmp_path):

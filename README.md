@@ -551,8 +551,11 @@ netgen's match because netgen's report does not give the device pairing of match
 (a per-model list of widths would lose which device a finger belongs to) and because it keeps
 the kit's one tolerance for W and L. `tests/test_05f_lvs_owns_devices_and_pins.py` holds each
 side: in the schematic W or L ×1.011 / ×0.989 fail, ×1.009 / ×0.991 pass; one of inv_16's
-fingers ±1.1 % fails, ±0.9 % passes; in the layout (inv_1 between taps, DRC-clean in all three
-decks) W 0.69 → 0.70 µm and L 0.50 → 0.51 µm fail, 0.695 µm and 0.505 µm pass. No one-finger
+fingers ±1.1 % fails, ±0.9 % passes; in the layout (inv_1 between taps, clean in all three
+decks and the margin checker) W 0.69 → 0.70 µm and L 0.50 → 0.51 µm fail, 0.695 µm and 0.505 µm
+pass. Every gate side faces its cut column exactly licon.11's relaxed 0.075 µm away, so the L copy
+draws the gate 10 nm longer on the drain side and moves that cut column and the diffusion's end
+10 nm out with it (the gate widened alone is a licon.11 margin item). No one-finger
 W change in a multi-finger strip is DRC-clean (its step sits 0.32 µm between two gates, where
 poly.7 wants 0.25 µm of overhang and poly.4 0.075 µm to the next gate); the test's 10 nm notch
 under one of inv_16's gates fails LVS and DRC both. A netgen that exits non-zero, or leaves no
