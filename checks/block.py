@@ -11,11 +11,16 @@
   checker, whose spacing checks are quadratic, well over ten minutes);
 - gate-level simulation of the routed netlist with the cells' Verilog models in iverilog
   against the block's RTL testbench;
-- OpenSTA at tt and ss: worst setup slack at the SDC's clock and the resulting fmax, with
-  the routed block's OpenRCX parasitics (6_final.spef, the kit's rules file) and without;
+- OpenSTA with parasitics at the corners of the block's timing spec (block/<design>/spec.yaml,
+  read by checks.block_spec): one SPEF per corner extracted from the routed database with
+  OpenRCX and the kit's rules file of its RC corner; worst setup slack at ss with max RC and at
+  tt with nom, worst hold slack at ff with min RC and at tt with nom, and fmax at the setup
+  corners with parasitics and with ideal wires;
+- decaps: the decap instances the platform's filler put in the routed rows;
 - cell usage: every cell of the library in the routed block;
 - scan chains: each chain traced through its scan flops' scan-in pins (scan_chains).
-Writes reports/block.md. A part that cannot run (the flow's results missing, a tool missing,
+Writes reports/block.md, naming the commit the figures come from and each timing figure's
+corner and RC. A part that cannot run (the flow's results missing, a tool missing,
 exiting non-zero or printing nothing, an output it did not write, a figure that is not a number)
 is one error line naming the file or tool, and exit 2, with no report written.
 
@@ -34,7 +39,7 @@ from driverows import BUILD_DIR, DESIGN_DIR, ROOT, DriverowsError, registry, too
 from driverows.characterise.liberty import lib_path
 from driverows.tech import pdk_root
 
-from . import antenna, drc, lvs, margin, taps
+from . import antenna, block_spec, drc, lvs, margin, taps
 from .drc import WORK
 
 BLOCK_DIR = ROOT / "block"
@@ -137,6 +142,38 @@ def scan_chains(netlist):
     return {"chains": chains, "problems": problems}
 
 
+DECAP = re.compile(r"^drvhv_decap_\d+$")
+FILLER_PREFIX = "FILLER_"     # the instance names the platform's filler gives (fill_rows.tcl)
+
+
+def decap_counts(netlist):
+    """{decap cell: [instances, of which the filler's]} of a netlist: the decaps in the routed
+    rows, those the platform's filler placed (instance names FILLER_*) apart from those the RTL
+    instantiates."""
+    text = Path(netlist).read_text()
+    out = {}
+    for c in sorted(filter(DECAP.match, registry.cell_names())):
+        names = re.findall(rf"^\s*{c}\s+(\S+)\s*\(", text, re.M)
+        out[c] = [len(names), sum(n.lstrip("\\").startswith(FILLER_PREFIX) for n in names)]
+    return out
+
+
+def run_commit():
+    """The commit the sign-off runs on (short hash), 'with uncommitted changes' when a tracked
+    file outside reports/ differs from it (the reports are what the run writes)."""
+    import subprocess
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!reports"],
+                               cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    except (subprocess.CalledProcessError, FileNotFoundError) as exc:
+        raise DriverowsError(f"git in {ROOT}: the commit of the run cannot be named ({exc})") from None
+    if not re.fullmatch(r"[0-9a-f]{7,40}", head):
+        raise DriverowsError(f"git rev-parse in {ROOT} printed {head!r}, not a commit")
+    return head + (" with uncommitted changes" if dirty else "")
+
+
 def without_empty_cells(netlist, out):
     """The netlist without instances of cells that hold no devices (tap, fill): Magic's
     extraction has nothing of them, and netgen would count them as black boxes."""
@@ -229,8 +266,9 @@ def gls(design, work):
     return {**gls_verdict(code, out, GLS_CHECKS.get(design, 1)), "log": out[-1500:]}
 
 
-# CHECK lines a design's testbench prints when it runs to its end (gcd: one per pair of its 24)
-GLS_CHECKS = {"gcd": 24}
+# CHECK lines a design's testbench prints when it runs to its end on the routed netlist (gcd: one per
+# pair of its 24; counter8: its 32 RTL checks and 3 of the routed netlist's own)
+GLS_CHECKS = {"gcd": 24, "counter8": 35}
 
 
 def gls_verdict(code, out, least=1):
@@ -241,6 +279,78 @@ def gls_verdict(code, out, least=1):
     failed = [f"{name} {n}" for name, n, s in checks if s != "PASS"]
     return {"ok": code == 0 and bool(checks) and len(checks) >= least and not failed and "GLS PASS" in out,
             "checks": len(checks), "failed": failed}
+
+
+def extract_spef(design, rules, work):
+    """The routed block's parasitics at an RC corner: OpenRCX on the flow's final database with
+    the kit's rules file of that corner (rules.openrcx.<kit>.<rc>.<flavour>), written as SPEF."""
+    rules = Path(rules)
+    if not rules.is_file():
+        raise DriverowsError(f"{rules} missing: the kit's OpenRCX rules file")
+    rc = rules.name.split(".")[-2]
+    out = work / f"{design}_{rc}.spef"
+    tcl = work / f"rcx_{rc}.tcl"
+    tcl.write_text(f"read_db {results(design) / '6_final.odb'}\ndefine_process_corner -ext_model_index 0 X\n"
+                   f"extract_parasitics -ext_model_file {rules}\nwrite_spef {out}\nexit\n")
+    tools.clear(out)      # an earlier run's SPEF is never read as this one's
+    code, log = _run(["openroad", "-no_init", "-exit", str(tcl)], work)
+    tools.expect("openroad", code, log, tcl.with_suffix(".log"), f"{tcl.name} (OpenRCX, {rules.name})",
+                 outputs=[out])
+    return out
+
+
+def _sta_reads(design, corner, spef):
+    """OpenSTA's commands that load the routed block at a corner: the corner's Liberty (and the
+    level shifters' at the same corner with LVPWR 1.8 V), the netlist, the SDC, the SPEF."""
+    libs = [lib_path(corner)] + [lib_path(f"{corner}_lv1v80")] * lib_path(f"{corner}_lv1v80").exists()
+    return ("".join(f"read_liberty {lib}\n" for lib in libs) + f"read_verilog {results(design) / '6_final.v'}\n"
+            f"link_design {design}\nread_sdc {results(design) / '6_final.sdc'}\nread_spef {spef}\n")
+
+
+def sta_hold(design, corner, work, spef):
+    """Worst hold slack at a corner with the routed block's parasitics (OpenSTA's worst_slack
+    -min, the least over every path), and the nets the SPEF left without parasitics."""
+    tcl = work / f"sta_hold_{corner}.tcl"
+    tcl.write_text(_sta_reads(design, corner, spef) + "set h [sta::worst_slack -min]\nputs \"HOLD $h\"\n" +
+                   ANNOTATION_TCL + "report_checks -path_delay min -format full\nexit\n")
+    code, out = _run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], work)
+    log = tcl.with_suffix(".log")
+    tools.expect("sta", code, out, log, tcl.name)
+    lines = re.findall(r"^HOLD (.*)$", out, re.M)
+    try:       # one line, a finite number (a garbled one is never half read)
+        (slack,) = (float(v) for v in lines)
+    except ValueError:
+        slack = float("nan")
+    if not math.isfinite(slack):
+        raise DriverowsError(f"OpenSTA on {design} at {corner}: no hold slack read from {lines[:2]!r} (log {log})")
+    return {"slack": slack, "unannotated": unannotated(out, log)}
+
+
+# the drivers OpenSTA's report_parasitic_annotation lists as without parasitics, but for those
+# whose output is connected to no net (the clock tree's dummy loads): nothing to annotate there
+ANNOTATION_TCL = """sta::redirect_string_begin
+report_parasitic_annotation -report_unannotated
+set listed [sta::redirect_string_end]
+set bare 0
+foreach line [split $listed "\\n"] {
+  if {[regexp {^ (\\S+)$} $line -> name]} {
+    set pin [get_pins -quiet $name]
+    if {[llength $pin] != 1} { incr bare; continue }
+    set net [get_nets -quiet -of_objects $pin]
+    if {$net ne "NULL" && [llength $net] > 0} { incr bare }
+  }
+}
+if {[regexp {Found (\\d+) unannotated drivers} $listed]} { puts "UNANNOTATED $bare" }
+"""
+
+
+def unannotated(out, log):
+    """Drivers on a net that OpenSTA found without parasitics (a SPEF whose net names the
+    netlist does not hold leaves those wires ideal)."""
+    lines = re.findall(r"^UNANNOTATED (\d+)$", out, re.M)
+    if len(lines) != 1:
+        raise DriverowsError(f"OpenSTA printed no parasitic annotation count (log {log})")
+    return int(lines[0])
 
 
 def sta(design, corner, work, spef=None):
@@ -277,16 +387,20 @@ def _figure(value, what):
     return float(value)
 
 
-def sta_problems(sta, sta_spef):
+def sta_problems(sta, sta_spef, hold):
     """The timing verdict of a routed block over its corners: [(corner, term, text)], empty when
     it passes. Terms: 'slack', the worst setup slack with the routed block's parasitics must be
     above 0 ns (exactly 0 fails: the block meets its clock with some margin, and OpenSTA's slack
     is a rounded figure, so a 0 may hide a small negative); 'fmax', fmax with parasitics must be
-    below fmax with ideal wires (equal fails: parasitics that slow nothing were not read). Both
-    dicts are {corner: {'slack': ns, 'fmax_mhz': MHz}} over the same corners; a missing corner or
-    figure, or one that is not a finite number, is an error."""
+    below fmax with ideal wires (equal fails: parasitics that slow nothing were not read); 'hold',
+    the worst hold slack with parasitics must be above 0 ns (exactly 0 fails, as for setup).
+    sta and sta_spef are {corner: {'slack': ns, 'fmax_mhz': MHz}} over the same corners, hold
+    {corner: {'slack': ns}}; no corner, a missing figure, or one that is not a finite number, is
+    an error."""
     if not sta_spef or set(sta) != set(sta_spef):
         raise DriverowsError(f"block STA: corners {sorted(sta)} without parasitics, {sorted(sta_spef)} with")
+    if not hold:
+        raise DriverowsError("block STA: no corner with a hold slack")
     out = []
     for corner in sorted(sta_spef):
         slack = _figure(sta_spef[corner]["slack"], f"{corner} slack with parasitics")
@@ -297,6 +411,10 @@ def sta_problems(sta, sta_spef):
         if not fmax < ideal:
             out.append((corner, "fmax", f"{corner}: fmax {fmax:.3f} MHz with parasitics, not below "
                                         f"{ideal:.3f} MHz with ideal wires"))
+    for corner in sorted(hold):
+        slack = _figure(hold[corner]["slack"], f"{corner} hold slack with parasitics")
+        if not slack > 0:
+            out.append((corner, "hold", f"{corner}: worst hold slack {slack:.3f} ns with parasitics"))
     return out
 
 
@@ -338,11 +456,22 @@ def run(design):
     t = time.monotonic()
     res["gls"] = gls(design, work)
     times["gls"] = time.monotonic() - t
-    res["sta"] = {c: sta(design, c, work) for c in ("tt_025C_3v30", "ss_100C_3v30")}
-    spef = results(design) / "6_final.spef"
-    if not spef.exists():
-        raise DriverowsError(f"{spef} missing: the platform's RCX_RULES extraction did not run")
-    res["sta_spef"] = {c: sta(design, c, work, spef) for c in ("tt_025C_3v30", "ss_100C_3v30")}
+    # the corners, their RC and what is timed there: the block's timing spec
+    corners = block_spec.corners(design)
+    res["rc"] = {c.corner: [c.rc, c.rcx_rules.name] for c in corners}
+    setup = [c.corner for c in corners if "setup" in c.checks]
+    spefs = {c.corner: extract_spef(design, c.rcx_rules, work) for c in corners}
+    res["sta"] = {c: sta(design, c, work) for c in setup}
+    res["sta_spef"] = {c: sta(design, c, work, spefs[c]) for c in setup}
+    # every corner's SPEF read once with a hold run: the hold figure, and the nets it left bare
+    mins = {c: sta_hold(design, c, work, spef) for c, spef in spefs.items()}
+    bare = {c: m["unannotated"] for c, m in mins.items() if m["unannotated"]}
+    if bare:
+        raise DriverowsError(f"block STA: drivers without parasitics in the extracted SPEF {bare} "
+                             f"(its net names do not match the netlist's; log {work}/sta_hold_*.log)")
+    res["hold"] = {c.corner: {"slack": mins[c.corner]["slack"]} for c in corners if "hold" in c.checks}
+    res["decaps"] = decap_counts(net)
+    res["commit"] = run_commit()
     res["times"] = times
     return res
 
@@ -358,6 +487,9 @@ def write_report(res, path):
             util = f"cell area {m.group(1)} µm², {m.group(2)} % utilisation of the core"
     lines = [f"# Routed block: {d}", "", "Written by `make block` (checks/block.py) from the OpenROAD-flow-scripts "
              f"run on our platform `platform/drvhv` (build/block/{d}/, not committed).", "",
+             f"Every figure below is from the run at commit {res['commit']} (a later run that gives the same "
+             "figures leaves this file as it is). Timing: each row names its Liberty corner and the RC corner "
+             "of the OpenRCX rules its SPEF was extracted with.", "",
              f"Area: {util or 'see build/block/reports'}.", "", "| check | result |", "|---|---|"]
     for r in res["drc"]:
         lines.append(f"| DRC {r['check']} | {r['count']} |")
@@ -376,11 +508,18 @@ def write_report(res, path):
               f"| margin checker (a) / (b) | {len(res['margin']['a'])} / {len(res['margin']['b'])} |",
               f"| gate-level simulation (iverilog, routed netlist) | {'pass' if res['gls']['ok'] else 'FAIL'} "
               f"({res['gls']['checks']} checks) |"]
+    corner = lambda c: f"{c} Liberty, {res['rc'][c][0]} RC ({res['rc'][c][1]})"     # noqa: E731
     for c, s in res["sta"].items():
         p = res["sta_spef"][c]
-        lines.append(f"| OpenSTA {c}: period {s['period']:g} ns, worst setup slack {p['slack']:.3f} ns with "
-                     f"OpenRCX parasitics (SPEF), {s['slack']:.3f} ns with ideal wires | fmax {p['fmax_mhz']:.1f} MHz "
-                     f"with parasitics, {s['fmax_mhz']:.1f} MHz without |")
+        lines.append(f"| OpenSTA setup, {corner(c)}: period {s['period']:g} ns, worst setup slack {p['slack']:.3f} ns "
+                     f"with parasitics, {s['slack']:.3f} ns with ideal wires | fmax {p['fmax_mhz']:.1f} MHz with "
+                     f"parasitics, {s['fmax_mhz']:.1f} MHz without |")
+    for c, h in res["hold"].items():
+        lines.append(f"| OpenSTA hold, {corner(c)}: worst hold slack with parasitics | {h['slack']:.3f} ns |")
+    dc = res["decaps"]
+    lines.append(f"| decaps in the routed rows ({', '.join(f'{c} {n}' for c, (n, _) in dc.items())}; the platform's "
+                 f"filler, largest first, put {sum(f for _, f in dc.values())} of them where they fit) | "
+                 f"{sum(n for n, _ in dc.values())} |")
     if res.get("lvpwr_pins"):
         lines.append(f"| second supply LVPWR (1.8 V domain): a block port, wired by the router to the level shifters' "
                      f"LVPWR pins; in the LVS above | {res['lvpwr_pins']} pins |")
@@ -398,9 +537,32 @@ def write_report(res, path):
     if every:
         lines += gcd_comparison()
     # no check times here: the report is committed and `make test` must leave the tree clean
-    # (times are in the stage table, build/stages.tsv)
-    from driverows.files import write_atomic
-    write_atomic(path, "\n".join(lines) + "\n")
+    # (times are in the stage table, build/stages.tsv); for the same reason a run whose figures
+    # are those of the report already there keeps it, commit line and all
+    text = "\n".join(lines) + "\n"
+    if not same_figures(path, text):
+        from driverows.files import write_atomic
+        write_atomic(path, text)
+
+
+COMMIT_LINE = re.compile(r"^Every figure below is from the run at commit ([^(]*?) \(", re.M)
+
+
+def same_figures(path, text):
+    """True when the report at `path` holds `text` but for the commit its figures are named from."""
+    path = Path(path)
+    old = path.read_text() if path.is_file() else ""
+    strip = lambda t: COMMIT_LINE.sub("", t)     # noqa: E731
+    return bool(COMMIT_LINE.search(old)) and strip(old) == strip(text)
+
+
+def report_commit(path):
+    """The commit a written block report names for its figures; a report without its commit line
+    is a DriverowsError naming the file."""
+    m = COMMIT_LINE.search(Path(path).read_text()) if Path(path).is_file() else None
+    if not m:
+        raise DriverowsError(f"{path}: unreadable block report (no 'from the run at commit' line)")
+    return m.group(1)
 
 
 # gcd before the third-release cells (dfxtp_1, fa_1/ha_1 with the platform's adder
@@ -450,6 +612,7 @@ def gcd_comparison():
     reports/block_gcd.md missing or unreadable is a DriverowsError (never a dropped section)."""
     path = report_path("gcd")
     area, cells = report_figures(path)
+    commit = report_commit(path)
     b = GCD_BEFORE
     return ["", "## gcd before and after the third-release cells", "",
             f"ORFS's gcd on this platform at the same 20 ns clock (reports/block_gcd.md): the plain flop "
@@ -457,7 +620,7 @@ def gcd_comparison():
             f"clkbuf in the clock tree.", "",
             "| | logic cells (tap, fill, decap excluded) | cell area µm² |", "|---|---|---|",
             f"| before ({b['commit']}) | {b['logic_cells']} | {b['area_um2']:.0f} |",
-            f"| now | {cells} | {area:.0f} ({(area / b['area_um2'] - 1) * 100:+.1f} %) |"]
+            f"| now (commit {commit}) | {cells} | {area:.0f} ({(area / b['area_um2'] - 1) * 100:+.1f} %) |"]
 
 
 def report_path(design):
@@ -482,7 +645,8 @@ def main(argv=None):
         write_report(res, args.report)      # reads reports/block_gcd.md: missing or garbled is an error
         bad = drc.failures(res["drc"]) or taps.problems(res["taps"]) or antenna_problems(res["antenna"]) or \
             not res["lvs"]["ok"] or margin.failing(res["margin"]) or not res["gls"]["ok"] or res["scan"]["problems"] or \
-            sta_problems(res["sta"], res["sta_spef"]) or (args.design == "counter8" and unused_cells(res["usage"]))
+            sta_problems(res["sta"], res["sta_spef"], res["hold"]) or \
+            (args.design == "counter8" and unused_cells(res["usage"]))
     except DriverowsError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2

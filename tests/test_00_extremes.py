@@ -252,6 +252,44 @@ for order in ([1, 12], [12, 1]):
     got = slack(order, "_".join(map(str, order)))
     assert got == long, (order, got, long, short)
 """, ["lib"]),
+    # the block's worst hold slack (OpenSTA's worst_slack -min over every path): a block of a
+    # short and a long register-to-register path, in both orders, has the short path's
+    "block_sta_worst_hold_slack": ("minmax_block_sta_worst_hold_slack.patch", """
+import tempfile
+from pathlib import Path
+from checks import block
+root = Path(tempfile.mkdtemp())
+SPEF = ('*SPEF "IEEE 1481-1998"\\n*DESIGN "t"\\n*DATE "x"\\n*VENDOR "x"\\n*PROGRAM "x"\\n*VERSION "x"\\n'
+        '*DESIGN_FLOW "x"\\n*DIVIDER /\\n*DELIMITER :\\n*BUS_DELIMITER [ ]\\n*T_UNIT 1 NS\\n*C_UNIT 1 PF\\n'
+        '*R_UNIT 1 OHM\\n*L_UNIT 1 HENRY\\n\\n*PORTS\\nclk I\\n\\n*D_NET clk 0.001\\n*CONN\\n*P clk I\\n*END\\n')
+
+
+def hold(lengths, tag):
+    # worst hold slack of register-to-register paths, one per entry of `lengths` (inverter pairs
+    # between the two flops), in that order
+    d = root / tag
+    d.mkdir()
+    wires, body = [], []
+    for p, n in enumerate(lengths):
+        wires += [f"a{p}_{i}" for i in range(2 * n + 1)] + [f"q{p}"]
+        body.append(f"  drvhv_dfxtp_1 s{p} (.CLK(clk), .D(d{p}), .Q(a{p}_0));")
+        body += [f"  drvhv_inv_1 i{p}_{i} (.A(a{p}_{i}), .Y(a{p}_{i + 1}));" for i in range(2 * n)]
+        body.append(f"  drvhv_dfxtp_1 e{p} (.CLK(clk), .D(a{p}_{2 * n}), .Q(q{p}));")
+    ins = ["clk"] + [f"d{p}" for p in range(len(lengths))]
+    (d / "6_final.v").write_text(f"module t ({', '.join(ins)});\\n" + "".join(f"  input {i};\\n" for i in ins)
+                                 + "".join(f"  wire {w};\\n" for w in wires) + "\\n".join(body) + "\\nendmodule\\n")
+    (d / "6_final.sdc").write_text("create_clock -name clk -period 20 [get_ports clk]\\n")
+    (d / "t.spef").write_text(SPEF)
+    block.results = lambda design: d
+    return block.sta_hold("t", "tt_025C_3v30", d, d / "t.spef")["slack"]
+
+
+long, short = hold([6], "long"), hold([0], "short")
+assert short < long, (long, short)
+for order in ([0, 6], [6, 0]):
+    got = hold(order, "_".join(map(str, order)))
+    assert got == short, (order, got, long, short)
+""", ["lib"]),
     # the reltol report: the largest relative difference over the table and where it is
     "reltol_worst": ("minmax_reltol_worst.patch", """
 from checks.reltol import worst_differences

@@ -2,7 +2,8 @@
 $FLOW_HOME), hierarchical (OPENROAD_HIERARCHICAL=1, as ORFS's gcd configs), synthesised onto
 our Liberty and routed on our platform (`make block DESIGN=gcd`), with counter8's sign-off:
 three DRC decks, latch-up taps, antennas, LVS of the hierarchical netlist, margin, a random gate-level
-simulation against Euclid's algorithm, STA with parasitics at tt and ss (reports/block_gcd.md)."""
+simulation against Euclid's algorithm, setup and hold with parasitics at the spec's corners, decaps
+in the rows (reports/block_gcd.md)."""
 import re
 import shutil
 
@@ -82,13 +83,25 @@ def test_gcd_gate_level_simulation_passes(gcd):
     assert gcd["gls"]["ok"] and gcd["gls"]["checks"] == block.GLS_CHECKS["gcd"], gcd["gls"]["log"]
 
 
-def test_gcd_meets_its_clock_with_parasitics_at_tt_and_ss(gcd):
-    """checks.block.sta_problems: slack above 0 ns with parasitics, fmax with parasitics below
-    the ideal-wire one, at tt and ss."""
+def test_gcd_meets_its_clock_and_hold_checks_with_parasitics(gcd):
+    """checks.block.sta_problems: setup slack above 0 ns with parasitics and fmax with parasitics
+    below the ideal-wire one at tt (nom RC) and ss (max RC); hold slack above 0 ns with
+    parasitics at tt (nom RC) and ff (min RC)."""
     from checks import block
-    assert set(gcd["sta_spef"]) == {"tt_025C_3v30", "ss_100C_3v30"}
-    bad = block.sta_problems(gcd["sta"], gcd["sta_spef"])
+    assert tuple(gcd["sta_spef"]) == ("tt_025C_3v30", "ss_100C_3v30")
+    assert tuple(gcd["hold"]) == ("tt_025C_3v30", "ff_n40C_3v30")
+    assert {c: rc for c, (rc, _) in gcd["rc"].items()} == {"tt_025C_3v30": "nom", "ss_100C_3v30": "max",
+                                                           "ff_n40C_3v30": "min"}
+    bad = block.sta_problems(gcd["sta"], gcd["sta_spef"], gcd["hold"])
     assert not bad, bad
+
+
+def test_gcd_rows_hold_decaps(gcd):
+    """The platform's filler put decaps of both sizes in gcd's rows (gcd's RTL has none): all
+    of them the filler's, and in the LVS that matched."""
+    dc = gcd["decaps"]
+    assert set(dc) == {"drvhv_decap_4", "drvhv_decap_8"} and all(n == f >= 1 for n, f in dc.values()), dc
+    assert gcd["lvs"]["ok"]
 
 
 def test_gcd_is_smaller_than_before_the_third_release(gcd):

@@ -8,8 +8,9 @@ among items inside (the check fails naming that item only).
   +- 0.01 um, on small GDS files whose rows are instances of the real drvhv_tap;
 - antennas (checks.antenna): each layer's ratio of the rule table x 1.002 / x 0.998 on a gate
   whose poly is contacted up the stack to that layer;
-- block STA (checks.block.sta_problems): slack with parasitics +- 1 ps around 0, fmax with
-  parasitics +- 0.001 MHz around the ideal-wire fmax, tt and ss;
+- block STA (checks.block.sta_problems): setup slack with parasitics +- 1 ps around 0, fmax with
+  parasitics +- 0.001 MHz around the ideal-wire fmax, at tt and ss; hold slack with parasitics
+  +- 1 ps around 0 at tt and ff;
 - DRC (checks.drc.failures): one marker in one deck while the other two decks stay at 0;
 - margin checker (checks.margin): one grid step under the relaxed value per check kind, one cut
   per connection;
@@ -283,19 +284,25 @@ def test_block_antenna_verdict(case):
 
 # ---- block STA ----------------------------------------------------------------------------
 
+# the spec's corners (block/<design>/spec.yaml): setup at tt and ss, hold at tt and ff
 CORNERS = ("tt_025C_3v30", "ss_100C_3v30")
+HOLD = ("tt_025C_3v30", "ff_n40C_3v30")
 
 
-def sta_pair(slack=None, fmax=None):
-    """({corner: ideal-wire figures}, {corner: figures with parasitics}) of a block meeting its
-    clock with margin; slack / fmax: {corner: value} set with parasitics."""
+def sta_pair(slack=None, fmax=None, hold=None):
+    """({corner: ideal-wire figures}, {corner: figures with parasitics}, {corner: hold figures})
+    of a block meeting its clock and its hold checks with margin; slack / fmax / hold:
+    {corner: value} set with parasitics."""
     sta = {c: {"period": 10.0, "slack": 5.0, "fmax_mhz": 200.0} for c in CORNERS}
     spef = {c: {"period": 10.0, "slack": 4.5, "fmax_mhz": 190.0} for c in CORNERS}
+    held = {c: {"slack": 0.3} for c in HOLD}
     for c, v in (slack or {}).items():
         spef[c]["slack"] = v
     for c, v in (fmax or {}).items():
         spef[c]["fmax_mhz"] = v
-    return sta, spef
+    for c, v in (hold or {}).items():
+        held[c]["slack"] = v
+    return sta, spef, held
 
 
 STA_CASES = {
@@ -310,24 +317,33 @@ STA_CASES = {
     "fmax-high-one_bad": ({"fmax": {"tt_025C_3v30": 199.999, "ss_100C_3v30": 200.001}}, ["ss_100C_3v30"]),
     # equal fails: parasitics that slow nothing were not read
     "fmax-high-equal": ({"fmax": {c: 200.0 for c in CORNERS}}, list(CORNERS)),
+    "hold-low-past": ({"hold": {c: -0.001 for c in HOLD}}, list(HOLD)),
+    "hold-low-inside": ({"hold": {c: 0.001 for c in HOLD}}, []),
+    "hold-low-one_bad": ({"hold": {"tt_025C_3v30": 0.001, "ff_n40C_3v30": -0.001}}, ["ff_n40C_3v30"]),
+    # exactly 0 fails, as for setup
+    "hold-low-zero": ({"hold": {c: 0.0 for c in HOLD}}, list(HOLD)),
 }
 
 
 @pytest.mark.parametrize("case", sorted(STA_CASES))
 def test_block_timing_verdict_at_its_limit(case):
     """Worst setup slack with parasitics +- 1 ps around 0 ns, fmax with parasitics +- 0.001 MHz
-    around the ideal-wire fmax, at every corner or at ss alone among a passing tt: the failing
-    corners, and only they, are named for that term."""
+    around the ideal-wire fmax, worst hold slack with parasitics +- 1 ps around 0 ns, at every
+    corner or at one corner alone among a passing one (ss for setup, ff for hold): the failing
+    corners, and only they, are named for that term, and no other term fails."""
     change, failing = STA_CASES[case]
     term = case.split("-")[0]
     got = block.sta_problems(*sta_pair(**change))
     assert [(c, t) for c, t, _ in got] == [(c, term) for c in sorted(failing)], got
 
 
-@pytest.mark.parametrize("damage", ["slack_none", "slack_nan", "fmax_missing", "corner_missing", "ideal_inf"])
+@pytest.mark.parametrize("damage", ["slack_none", "slack_nan", "fmax_missing", "corner_missing", "ideal_inf",
+                                    "hold_nan", "hold_none", "hold_corners_none"])
 def test_block_timing_verdict_refuses_what_it_cannot_judge(damage):
-    sta, spef = sta_pair()
-    assert not block.sta_problems(sta, spef)
+    """A figure missing, None, NaN or infinite, a setup corner without its ideal-wire twin, or
+    no hold figure at all is an error, never a pass."""
+    sta, spef, hold = sta_pair()
+    assert not block.sta_problems(sta, spef, hold)
     if damage == "slack_none":
         spef["ss_100C_3v30"]["slack"] = None
     elif damage == "slack_nan":
@@ -336,10 +352,16 @@ def test_block_timing_verdict_refuses_what_it_cannot_judge(damage):
         del spef["ss_100C_3v30"]["fmax_mhz"]
     elif damage == "corner_missing":
         del spef["ss_100C_3v30"]
+    elif damage == "hold_nan":
+        hold["ff_n40C_3v30"]["slack"] = float("nan")
+    elif damage == "hold_none":
+        hold["tt_025C_3v30"]["slack"] = None
+    elif damage == "hold_corners_none":
+        hold = {}
     else:
         sta["tt_025C_3v30"]["fmax_mhz"] = float("inf")
     with pytest.raises((DriverowsError, KeyError)):
-        block.sta_problems(sta, spef)
+        block.sta_problems(sta, spef, hold)
 
 
 GCD_CASES = {"cells-high-past": ("cells", 0), "cells-high-inside": ("cells", -1),
@@ -408,13 +430,14 @@ def test_gate_level_simulation_verdict(case):
     assert got["ok"] is case.endswith("inside") and got["failed"] == failed, got
 
 
+@pytest.mark.parametrize("design", ["gcd", "counter8"])
 @pytest.mark.parametrize("where", ["past", "inside"], ids=["testbench_count-low-past", "testbench_count-low-inside"])
-def test_gate_level_simulation_prints_every_check_of_its_testbench(where):
-    """gcd's testbench prints one CHECK line per pair (block.GLS_CHECKS): a run that printed one
-    fewer, all PASS and GLS PASS, fails; all of them passes."""
-    assert block.GLS_CHECKS == {"gcd": 24}
-    n = block.GLS_CHECKS["gcd"] - (where == "past")
-    got = block.gls_verdict(0, _gls_out(*["PASS"] * n), block.GLS_CHECKS["gcd"])
+def test_gate_level_simulation_prints_every_check_of_its_testbench(where, design):
+    """Each block's testbench prints a known number of CHECK lines (block.GLS_CHECKS): a run that
+    printed one fewer, all PASS and GLS PASS, fails; all of them passes."""
+    assert block.GLS_CHECKS == {"gcd": 24, "counter8": 35}
+    n = block.GLS_CHECKS[design] - (where == "past")
+    got = block.gls_verdict(0, _gls_out(*["PASS"] * n), block.GLS_CHECKS[design])
     assert got["ok"] is (where == "inside") and got["checks"] == n, got
 
 

@@ -7,10 +7,12 @@
 // of the block: the shifters' LVPWR pins join it by the platform's global connection and the
 // router wires it (platform/drvhv/global_connect.tcl). Cells that synthesis would not pick for
 // this logic by itself are instantiated by name (and kept, see keep.tcl) on real nets: a "count
-// enable qualifier" chain that is logically 1 (it ANDs en with a function of tie cells and a
-// status latch whose result is always 1), so every cell of the library sits on a path that the
-// gate-level simulation exercises; an antenna diode sits on that chain's last net, which runs
-// through the two tri-state drivers (enabled); the enable comes in through the Schmitt input.
+// enable qualifier" that is logically 1 in every cycle, the first after an asynchronous reset
+// included (it ANDs en with a function of tie cells, a status latch and the kept flops whose
+// result is always 1), so the counter counts on every enabled edge and every cell of the library
+// sits on a path that the gate-level simulation exercises; the qualifier's first chain runs
+// through the two tri-state drivers (enabled), an antenna diode sits on its last net; the enable
+// comes in through the Schmitt input.
 // Scan: the flow (platform/drvhv/scan_replace.tcl, scan_chain.tcl) turns the counter's eight
 // flops into drvhv_sdfrtp_1 and stitches them into one chain with ports scan_en_0, scan_in_0 and
 // scan_out_0; the RTL has no such ports, the testbench drives them on the routed netlist only.
@@ -76,19 +78,14 @@ module counter8 (input clk, input rst_n, input load, input en, input [7:0] d, ou
   (* keep *) drvhv_mux2i_1 keep_d17 (.A0(r15), .A1(r15), .S(lo), .Y(r16));            // 0
   (* keep *) drvhv_inv_1 keep_d18 (.A(r16), .Y(r17));                                 // 1
   (* keep *) drvhv_buf_2 keep_d19 (.A(r17), .X(r18));                                 // 1
+  wire ok0;
   (* keep *) drvhv_and2_1 keep_d1  (.A(ok1), .B(r18), .X(ok0));                      // 1
-  // a plain flop kept as itself (dont_touch: scan insertion leaves it; the counter's own flops
-  // become drvhv_sdfrtp_1 on the scan chain): 1 from the first clock edge after reset, before
-  // the counter is first enabled
-  wire ok0, okf;
-  (* keep *) drvhv_dfrtp_1 keep_ff (.CLK(clk), .D(hi), .RESET_B(rst_n_hv), .Q(okf));
-  // the third-release cells on a chain of their own from the ties, each stage's side
-  // inputs tied so that the chain's output u24 is 1. The clock-tree cells (dont_use for logic:
-  // CTS places them in the clock tree) and the delay cell (for hold repair) are instantiated here
-  // by name so that the block holds every cell; the flops and the latch are kept as themselves
-  // (their Q is 1 from the first clock edge after reset, before the counter is first enabled)
-  wire u1, u2, u3, u4, u5, u6, u6s, u7, u7c, u8, u9, u10, u11, u12, u13, u14, u15, u16, u17, u18, u19, u20,
-       u21, u22, u23, u24;
+  // the third-release cells on a chain of their own from the ties, each stage's side inputs
+  // tied so that the chain's outputs u20 and u18 are 1 and 0 (the flops' D below). The
+  // clock-tree cells (dont_use for logic: CTS places them in the clock tree) and the delay cell
+  // (for hold repair) are instantiated here by name so that the block holds every cell
+  wire u1, u2, u3, u4, u5, u6, u6s, u7, u7c, u8, u9, u10, u11, u12, u13, u14, u15, u16, u17, u18, u19,
+       u20;
   (* keep *) drvhv_nand2_8 keep_e1  (.A(hi), .B(lo), .Y(u1));                                 // 1
   (* keep *) drvhv_xor2_2  keep_e2  (.A(u1), .B(lo), .Y(u2));                                 // 1
   (* keep *) drvhv_xnor2_2 keep_e3  (.A(u2), .B(hi), .Y(u3));                                 // 1
@@ -109,17 +106,31 @@ module counter8 (input clk, input rst_n, input load, input en, input [7:0] d, ou
   (* keep *) drvhv_dlygate4  keep_e18 (.A(u17), .X(u18));                                     // 0
   (* keep *) drvhv_nor2_1    keep_e19 (.A(u18), .B(u7c), .Y(u19));                            // 1
   (* keep *) drvhv_dlxtn_1   keep_ff3 (.D(u19), .GATE_N(lo), .Q(u20));                        // 1 (transparent)
-  (* keep *) drvhv_dfxtp_1   keep_ff4 (.CLK(clk), .D(u20), .Q(u21));                          // 1 after the first edge
-  (* keep *) drvhv_dfrtp_4   keep_ff2 (.CLK(clk), .D(u21), .RESET_B(rst_n_hv), .Q(u22));      // 1 after reset + 1 edge
-  wire us, ur, urn, ur2;
-  (* keep *) drvhv_dfstp_1   keep_ff5 (.CLK(clk), .D(u21), .SET_B(rst_n_hv), .Q(us));          // 1 (set, then 1)
-  (* keep *) drvhv_dfrbp_1   keep_ff6 (.CLK(clk), .D(u21), .RESET_B(rst_n_hv), .Q(ur), .Q_N(urn));  // 1, 0 after reset + 1 edge
-  (* keep *) drvhv_nor2_1    keep_e22 (.A(urn), .B(u18), .Y(ur2));                            // 1
-  (* keep *) drvhv_and3_1    keep_e20 (.A(u22), .B(us), .C(ur2), .X(u23));                    // 1
-  (* keep *) drvhv_buf_2     keep_e21 (.A(u23), .X(u24));                                     // 1
-  (* keep *) drvhv_and3_1 keep_d0  (.A(ok0), .B(okf), .C(u24), .X(ok));                      // 1
+  // the flops, kept as themselves (dont_touch: scan insertion leaves them; the counter's own
+  // flops become drvhv_sdfrtp_1 on the scan chain), all on the block clock and reset. After an
+  // asynchronous reset each reset flop shows its reset value until the first clock edge and its
+  // D (a tie, or a constant of the chain above) from then on, so each is f or !f, f being 0
+  // before that edge and 1 after it; the qualifier compares them in pairs that agree in both
+  // phases, so it is 1 on the first edge after reset as on every later one (a flop that missed
+  // its reset or a capture would stop the count)
+  wire f, u21, u21m, u22, us, ur, urn, g1, g2, g3, u23, u24;
+  (* keep *) drvhv_dfrtp_1 keep_ff  (.CLK(clk), .D(hi), .RESET_B(rst_n_hv), .Q(f));                 // f
+  (* keep *) drvhv_dfrtp_4 keep_ff2 (.CLK(clk), .D(u20), .RESET_B(rst_n_hv), .Q(u22));              // f
+  (* keep *) drvhv_dfstp_1 keep_ff5 (.CLK(clk), .D(u18), .SET_B(rst_n_hv), .Q(us));                 // !f
+  (* keep *) drvhv_dfrbp_1 keep_ff6 (.CLK(clk), .D(u20), .RESET_B(rst_n_hv), .Q(ur), .Q_N(urn));    // f, !f
+  (* keep *) drvhv_xnor2_1 keep_e22 (.A(u22), .B(ur), .Y(g1));                                // f == f: 1
+  (* keep *) drvhv_xnor2_1 keep_e23 (.A(us), .B(urn), .Y(g2));                                // !f == !f: 1
+  (* keep *) drvhv_xor2_1  keep_e24 (.A(f), .B(us), .Y(g3));                                  // f != !f: 1
+  (* keep *) drvhv_and3_1  keep_e20 (.A(g1), .B(g2), .C(g3), .X(u23));                        // 1
+  (* keep *) drvhv_buf_2   keep_e21 (.A(u23), .X(u24));                                       // 1
+  // the flop without reset holds an unknown value until its first edge (at power-up the reset
+  // does not reach it): the mux shows the tie until the first edge after reset (f = 0) and the
+  // flop's Q, by then 1, after it
+  (* keep *) drvhv_dfxtp_1 keep_ff4 (.CLK(clk), .D(u20), .Q(u21));                            // x, then 1
+  (* keep *) drvhv_mux2_1  keep_e25 (.A0(hi), .A1(u21), .S(f), .X(u21m));                     // 1
+  (* keep *) drvhv_and3_1  keep_d0  (.A(ok0), .B(u21m), .C(u24), .X(ok));                     // 1
   (* keep *) drvhv_diode_2 keep_diode (.DIODE(ok));                         // antenna diode, no logic
-  // decaps: placed and routed around like any cell (never as post-route filler)
+  // decaps: two kept here for the usage check; the filler (fill_rows.tcl, before routing) adds more
   (* keep *) drvhv_decap_8 keep_dc8 ();
   (* keep *) drvhv_decap_4 keep_dc4 ();
   always @(posedge clk or negedge rst_n_hv)
@@ -131,7 +142,7 @@ module counter8 (input clk, input rst_n, input load, input en, input [7:0] d, ou
     (* keep *) drvhv_lsup_1 keep_ls_d (.A(d[i]), .X(d_hv[i]));
     (* keep *) drvhv_buf_16 keep_drv (.A(cnt[i]), .X(q[i]));
     // the 1.8 V copy: the MSB on the stronger down-shifter
-    if (i == 7) begin : strong
+    if (i == 7) begin : msb
       (* keep *) drvhv_lsdn_4 keep_lv (.A(cnt[i]), .X(q_lv[i]));
     end else begin : plain
       (* keep *) drvhv_lsdn_1 keep_lv (.A(cnt[i]), .X(q_lv[i]));

@@ -8,6 +8,12 @@ export PROCESS = 130
 export TECH_LEF = $(PLATFORM_DIR)/drvhv.tlef
 export SC_LEF = $(DRIVEROWS)/build/platform/drvhv_cells.lef
 export LIB_FILES = $(DRIVEROWS)/lib/drvhv__tt_025C_3v30.lib $(ADDITIONAL_LIBS)
+# OpenROAD's steps time the block at tt and at ff, the fast corner where the sign-off judges hold
+# (the same files with the corner's name), so the repairs see the shortest paths; synthesis
+# reads LIB_FILES
+export CORNERS = tt ff
+export TT_LIB_FILES = $(LIB_FILES)
+export FF_LIB_FILES = $(subst tt_025C_3v30,ff_n40C_3v30,$(LIB_FILES))
 export GDS_FILES = $(sort $(wildcard $(DRIVEROWS)/build/gds/drvhv_*.gds)) $(ADDITIONAL_GDS)
 
 # physical-only cells are placed by their own steps, never by synthesis or resizing
@@ -19,12 +25,21 @@ export DONT_USE_CELLS = drvhv_tap drvhv_fill_1 drvhv_fill_2 drvhv_fill_4 drvhv_d
 	drvhv_lsup_1 drvhv_lsup_4 drvhv_lsdn_1 drvhv_lsdn_4 drvhv_schmitt_1 drvhv_einvp_1 drvhv_ebufn_2 \
 	drvhv_clkbuf_1 drvhv_clkbuf_2 drvhv_clkbuf_4 drvhv_clkbuf_8 drvhv_clkbuf_16 \
 	drvhv_clkinv_1 drvhv_clkinv_2 drvhv_clkinv_4 drvhv_clkinv_8 drvhv_clkinv_16 drvhv_dlygate4
+# hold repair with the delay cell after clock tree synthesis (hold_repair.tcl): ORFS's own repairs
+# (setup and hold in one call, with the buffers of OpenROAD's list, which the delay cell, dont_use
+# in its Liberty, is not in) are kept off hold by a margin below any slack
+export HOLD_SLACK_MARGIN ?= -100
+export POST_CTS_TCL ?= $(PLATFORM_DIR)/hold_repair.tcl
+export HOLD_REPAIR_CELL = drvhv_dlygate4
+export HOLD_REPAIR_MARGIN ?= 0.1
 # the clock tree: balanced buffers (rise and fall within 5 % at 0.2 ns, 20 fF x drive)
 export CTS_BUF_LIST = drvhv_clkbuf_2 drvhv_clkbuf_4 drvhv_clkbuf_8 drvhv_clkbuf_16
 export CTS_BUF_CELL = drvhv_clkbuf_4
-# filler after routing: the plain fills only. A decap as filler would land under routed met1
-# that never saw its met1 lanes (LVS caught the shorts); blocks place decaps before routing
-export FILL_CELLS = drvhv_fill_4 drvhv_fill_2 drvhv_fill_1
+# filler, largest first: decaps where they fit, fill cells elsewhere. Placed before the detailed
+# router (fill_rows.tcl): a decap's own met1 must be routed around (after routing it would lie
+# under routed met1: LVS caught the shorts)
+export FILL_CELLS = drvhv_decap_8 drvhv_decap_4 drvhv_fill_4 drvhv_fill_2 drvhv_fill_1
+export PRE_DETAIL_ROUTE_TCL ?= $(PLATFORM_DIR)/fill_rows.tcl
 
 export TIEHI_CELL_AND_PORT = drvhv_tiehi HI
 export TIELO_CELL_AND_PORT = drvhv_tielo LO

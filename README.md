@@ -923,8 +923,12 @@ tracks from the row template (li1 0.48, met1 0.37, met2 0.48, met3 0.74, met4 0.
 puts taps `latchup.2` apart in the first and last rows and 2 × `latchup.2` apart in every
 interior row, so no run of cells between taps exceeds 24 µm in any row), PDN on the met1 rails with
 met4/met5 straps, ties `drvhv_tiehi`/`drvhv_tielo`, minimum buffer `drvhv_buf_2`, fillers
-`drvhv_fill_4/2/1`. Decaps are not fillers: a filler lands after routing, under met1 that
-never saw its met1 lanes (LVS caught those shorts), so blocks place decaps as cells.
+`drvhv_decap_8/4` then `drvhv_fill_4/2/1` (`FILL_CELLS`, largest first: decaps where they fit,
+fill cells elsewhere). The fillers are placed before the detailed router (`fill_rows.tcl`,
+`PRE_DETAIL_ROUTE_TCL`), not after it as ORFS does: a decap holds met1 of its own (its gate
+straps), which the router must route around; placed after routing it would lie under routed
+met1 (LVS caught those shorts when decaps were post-route fillers). ORFS's fill step after
+routing then finds no free site.
 `block/counter8` is an 8-bit loadable counter with active-low reset whose outputs leave
 through `drvhv_buf_16`; the cells synthesis would not pick are instantiated on a qualifier
 chain that is logically 1 (kept by `keep.tcl`), so every cell of the library is in the
@@ -934,7 +938,11 @@ GDS, netgen LVS of its Magic extraction against OpenROAD's netlist with power pi
 cells' xschem netlists, the margin checker on the router's wires and vias (the cells inside
 are checked one by one between taps: the flat block takes the checker over ten minutes),
 iverilog gate-level simulation against `counter8_tb.v`, the latch-up tap check, and OpenSTA
-at tt and ss with and without wire parasitics. Results: `reports/block.md`. Gate cells keep
+with parasitics at the corners of the block's timing spec (`block/<design>/spec.yaml`): setup
+at ss with max RC and at tt with nom, hold at ff with min RC and at tt with nom. Results:
+`reports/block.md`, which names the commit the figures are from (a later run with the same
+figures leaves the file, commit line and all, as it is: `make test` rewrites it and must leave
+the tree clean) and the Liberty corner, RC corner and rules file of each timing figure. Gate cells keep
 one free met1 track over every pin, and the landings of a cell's pins m1.2 apart from each
 other (the lane router checks both): detailed routing found no access pattern for neighbouring
 pins whose landings crowded one met1 track.
@@ -947,10 +955,17 @@ pins whose landings crowded one met1 track.
   list must be empty (counter8: worst 11.20 / 11.35 µm, longest run between taps 21.6 µm; with
   the old `-distance 24` interior rows ran 46 µm). None of the three DRC decks checks this in a
   placed block. A copy of the routed block with its central tap deleted must trip it (test).
-- **Wire parasitics**: the platform sets `RCX_RULES` to the kit's OpenRCX rules for this
-  metal stack (`$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre`, used
-  where it lies), so the flow writes `6_final.spef` (not committed); `checks/block.py` reports
-  fmax at tt and ss with that SPEF next to the ideal-wire figure. `setRC.tcl` (the flow's
+- **Wire parasitics at their corners**: the platform sets `RCX_RULES` to the kit's OpenRCX
+  rules for this metal stack (`$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre`,
+  used where it lies), so the flow writes `6_final.spef` (not committed). The sign-off extracts
+  its own SPEF per corner of the spec from the routed database (`6_final.odb`, OpenRCX
+  `extract_parasitics` with the kit's `min` / `nom` / `max` rules of the same calibre-derived set)
+  and times with OpenSTA: worst setup slack (`worst_slack -max`) at ss_100C_3v30 with max RC and
+  at tt_025C_3v30 with nom, with fmax next to the ideal-wire figure; worst hold slack
+  (`worst_slack -min`) at ff_n40C_3v30 with min RC and at tt with nom. A hold slack at or below
+  0 ns fails the block (as a setup slack does), and a SPEF that leaves a driven net without
+  parasitics stops the sign-off (exit 2: its net names do not match the netlist's).
+  `setRC.tcl` (the flow's
   estimates before routing) is written by `driverows.platform` at our widths: R = sheet
   resistance / width, C = area cap × width + 2 × edge cap, sheet and cut resistance from the
   kit's Magic technology (extract section), capacitance from the kit's technology LEF.
@@ -979,6 +994,23 @@ pins whose landings crowded one met1 track.
   area in the units of the kit's `.option scale=1.0u` (1.02465e12 for a 1.02 µm² diode), which ngspice 45 does not
   apply to the diode subcircuit: the simulation netlist (`driverows/netlist.py`, `diode_units`)
   writes it in µm² and µm (1.24 fF measured in AC for the bare junction; 872 µF before).
+- **Hold repair with the delay cell**: the flow's OpenROAD steps time the block at tt and at ff
+  (`CORNERS`, the same Liberty files at ff), so repairs see the fast corner's short paths.
+  `drvhv_dlygate4` is `dont_use` in its Liberty, which keeps it out of OpenROAD's buffer list:
+  `repair_timing -hold` would buffer with `drvhv_buf_*` (with the cell's dont_use lifted by
+  `unset_dont_use` it still does; with the Liberty attribute removed it picks the delay cell, by
+  delay per area). So ORFS's own repairs are kept off hold (`HOLD_SLACK_MARGIN` -100 ns, below
+  any slack), and after clock tree synthesis `hold_repair.tcl` (`POST_CTS_TCL`) puts one delay
+  cell in front of every hold endpoint under `HOLD_REPAIR_MARGIN` (0.1 ns) per pass, taking out
+  any that leaves its endpoint's setup slack negative (a test on two placed flops: repaired;
+  a margin below the violation, or a clock too short for the cell's delay, leaves it failing).
+  Neither block needs one: with parasitics, gcd's worst hold slack is 0.835 ns at ff with min
+  RC (1.057 ns at tt with nom), counter8's 0.492 ns at ff (0.379 ns at tt).
+- **Decaps in the rows**: the filler puts 502 decaps in counter8's rows (334 `drvhv_decap_8`,
+  168 `drvhv_decap_4`, besides the RTL's kept pair) and 256 in gcd's (127 / 129);
+  `checks/block.py` counts them in the report. They hold devices, so they stay in the LVS
+  netlist (`without_empty_cells` drops only cells without devices): LVS matches, DRC is 0 in
+  the three decks and the tap check is clean with them.
 - **A block we did not write, hierarchical**: `make block DESIGN=gcd` runs ORFS's own gcd RTL
   (`$FLOW_HOME/designs/src/gcd/gcd.v`, used where it lies) with `OPENROAD_HIERARCHICAL=1`
   (as ORFS's gcd configs), at 20 ns, through the same sign-off (`reports/block_gcd.md`), in CI

@@ -2,7 +2,9 @@
 
 Written by `make block` (checks/block.py) from the OpenROAD-flow-scripts run on our platform `platform/drvhv` (build/block/counter8/, not committed).
 
-Area: cell area 9647 µm², 30 % utilisation of the core.
+Every figure below is from the run at commit ae11ea1 with uncommitted changes (a later run that gives the same figures leaves this file as it is). Timing: each row names its Liberty corner and the RC corner of the OpenRCX rules its SPEF was extracted with.
+
+Area: cell area 9943 µm², 30 % utilisation of the core.
 
 | check | result |
 |---|---|
@@ -10,14 +12,17 @@ Area: cell area 9647 µm², 30 % utilisation of the core.
 | DRC mr | 0 |
 | DRC lydrc | 0 |
 | latch-up: diffusions farther than 12 µm from a tap of their kind (worst n-diff 11.21 µm, p-diff 11.36 µm; longest run between taps 21.60 µm) | 0 |
-| antennas: OpenROAD check_antennas net violations / our KLayout check (every step li1..met5, 2136 gates) | 0 / 0 |
+| antennas: OpenROAD check_antennas net violations / our KLayout check (every step li1..met5, 8870 gates) | 0 / 0 |
 | LVS (netgen, Magic extraction vs OpenROAD netlist with power, flat) | match |
 | margin checker (a) / (b) | 0 / 0 |
-| gate-level simulation (iverilog, routed netlist) | pass (12 checks) |
-| OpenSTA tt_025C_3v30: period 10 ns, worst setup slack 5.266 ns with OpenRCX parasitics (SPEF), 5.560 ns with ideal wires | fmax 211.2 MHz with parasitics, 225.2 MHz without |
-| OpenSTA ss_100C_3v30: period 10 ns, worst setup slack 3.984 ns with OpenRCX parasitics (SPEF), 4.353 ns with ideal wires | fmax 166.2 MHz with parasitics, 177.1 MHz without |
+| gate-level simulation (iverilog, routed netlist) | pass (35 checks) |
+| OpenSTA setup, tt_025C_3v30 Liberty, nom RC (rules.openrcx.sky130A.nom.calibre): period 10 ns, worst setup slack 5.220 ns with parasitics, 5.546 ns with ideal wires | fmax 209.2 MHz with parasitics, 224.5 MHz without |
+| OpenSTA setup, ss_100C_3v30 Liberty, max RC (rules.openrcx.sky130A.max.calibre): period 10 ns, worst setup slack 3.896 ns with parasitics, 4.338 ns with ideal wires | fmax 163.8 MHz with parasitics, 176.6 MHz without |
+| OpenSTA hold, tt_025C_3v30 Liberty, nom RC (rules.openrcx.sky130A.nom.calibre): worst hold slack with parasitics | 0.379 ns |
+| OpenSTA hold, ff_n40C_3v30 Liberty, min RC (rules.openrcx.sky130A.min.calibre): worst hold slack with parasitics | 0.492 ns |
+| decaps in the routed rows (drvhv_decap_4 169, drvhv_decap_8 335; the platform's filler, largest first, put 502 of them where they fit) | 504 |
 | second supply LVPWR (1.8 V domain): a block port, wired by the router to the level shifters' LVPWR pins; in the LVS above | 19 pins |
-| scan chains (OpenROAD DFT after global placement; order from scan-in to scan-out, as the placement left them: cnt[0] -> cnt[1] -> cnt[3] -> cnt[4] -> cnt[5] -> cnt[6] -> cnt[7] -> cnt[2]) | 1 chain(s), 8 flops, 0 problems |
+| scan chains (OpenROAD DFT after global placement; order from scan-in to scan-out, as the placement left them: cnt[1] -> cnt[2] -> cnt[3] -> cnt[4] -> cnt[5] -> cnt[6] -> cnt[7] -> cnt[0]) | 1 chain(s), 8 flops, 0 problems |
 
 ## Cell usage (every library cell at least once)
 
@@ -44,8 +49,8 @@ Area: cell area 9647 µm², 30 % utilisation of the core.
 | drvhv_clkinv_2 | 1 |
 | drvhv_clkinv_4 | 1 |
 | drvhv_clkinv_8 | 1 |
-| drvhv_decap_4 | 1 |
-| drvhv_decap_8 | 1 |
+| drvhv_decap_4 | 169 |
+| drvhv_decap_8 | 335 |
 | drvhv_dfrbp_1 | 1 |
 | drvhv_dfrtp_1 | 1 |
 | drvhv_dfrtp_4 | 1 |
@@ -58,20 +63,20 @@ Area: cell area 9647 µm², 30 % utilisation of the core.
 | drvhv_ebufn_2 | 1 |
 | drvhv_einvp_1 | 1 |
 | drvhv_fa_1 | 1 |
-| drvhv_fill_1 | 260 |
-| drvhv_fill_2 | 77 |
-| drvhv_fill_4 | 1914 |
+| drvhv_fill_1 | 130 |
+| drvhv_fill_2 | 85 |
+| drvhv_fill_4 | 240 |
 | drvhv_ha_1 | 7 |
-| drvhv_inv_1 | 3 |
+| drvhv_inv_1 | 2 |
 | drvhv_inv_16 | 1 |
-| drvhv_inv_2 | 1 |
+| drvhv_inv_2 | 2 |
 | drvhv_inv_4 | 1 |
 | drvhv_inv_8 | 1 |
 | drvhv_lsdn_1 | 7 |
 | drvhv_lsdn_4 | 1 |
 | drvhv_lsup_1 | 10 |
 | drvhv_lsup_4 | 1 |
-| drvhv_mux2_1 | 1 |
+| drvhv_mux2_1 | 2 |
 | drvhv_mux2_4 | 1 |
 | drvhv_mux2i_1 | 7 |
 | drvhv_mux4_1 | 1 |
@@ -80,7 +85,7 @@ Area: cell area 9647 µm², 30 % utilisation of the core.
 | drvhv_nand2_4 | 1 |
 | drvhv_nand2_8 | 2 |
 | drvhv_nand3_1 | 2 |
-| drvhv_nor2_1 | 3 |
+| drvhv_nor2_1 | 2 |
 | drvhv_nor2_2 | 1 |
 | drvhv_nor2_4 | 1 |
 | drvhv_nor3_1 | 1 |
@@ -93,12 +98,12 @@ Area: cell area 9647 µm², 30 % utilisation of the core.
 | drvhv_or3_1 | 1 |
 | drvhv_schmitt_1 | 1 |
 | drvhv_sdfrtp_1 | 8 |
-| drvhv_tap | 300 |
+| drvhv_tap | 316 |
 | drvhv_tiehi | 1 |
 | drvhv_tielo | 1 |
-| drvhv_xnor2_1 | 1 |
+| drvhv_xnor2_1 | 3 |
 | drvhv_xnor2_2 | 1 |
-| drvhv_xor2_1 | 3 |
+| drvhv_xor2_1 | 4 |
 | drvhv_xor2_2 | 1 |
 
 ## gcd before and after the third-release cells
@@ -108,4 +113,4 @@ ORFS's gcd on this platform at the same 20 ns clock (reports/block_gcd.md): the 
 | | logic cells (tap, fill, decap excluded) | cell area µm² |
 |---|---|---|
 | before (ab5dc88) | 392 | 15177 |
-| now | 337 | 13571 (-10.6 %) |
+| now (commit ae11ea1 with uncommitted changes) | 337 | 13571 (-10.6 %) |

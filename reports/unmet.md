@@ -5,7 +5,7 @@ Every target figure the project has set and not yet met, with its measured value
 at the end of every `make test`. `make release` refuses to tag while a row is listed. A target
 not met goes here, not into a skipped or loosened test.
 
-83 unmet figures.
+78 unmet figures.
 
 | figure | target | measured | where measured | issue |
 |---|---|---|---|---|
@@ -22,11 +22,6 @@ not met goes here, not into a skipped or loosened test.
 | whole-library characterisation of one corner, cold (bench/char_bench.py), 2 CPUs / 8 CPUs | tt <= 6 min on 2 CPUs / <= 2 min on 8 CPUs (issue 14; the report states them) | 2 CPUs: tt 45.2 min (2712 s, 2093 benches, Liberty equal to lib/) at 5357e89 with the issue-27 benches (every non-unate state, every data pattern, clock-pin energy, tie limits: 1549 -> 2093 per corner); cores 0-1 while a cold 2-core CI and a warm 6/4-core CI used the others; ss 44.2 min (2649 s, 2093 benches, equal to lib/). Before issue 27: tt 21.2 min, ss 22.7 min at cc0fe21 (1549 benches). 8 CPUs not run this session (the 2-core cold CI held cores 6-7 until 23:03, too late for both corners); the four CI corners cold on 7 workers of this 8-core machine, shared with a helper's runs, took 24 m 14 s (3934 benches simulated, 324 cached) with the code committed as f3a58c3 | python bench/char_bench.py -> reports/char_bench.md | #26 |
 | worst edge over the inverter's, every input state, of the cells with non-unate arcs | the spec's worst_delay_ratio max: mux2_1 3.2, mux2_4 4.2, mux4_1 4.3, xor2_2 3.1, xnor2_2 3.2, fa_1 4.8 (tt, 0.1 ns, 20 fF x drive) | mux2_1 3.36, mux2_4 4.66, mux4_1 5.27, xor2_2 3.56, xnor2_2 3.67, fa_1 5.12 at 3f7972c (make test on a clean clone, the committed tt Liberty; the row held 4.58, 3.48 and 3.59 for mux2_4, xor2_2 and xnor2_2 from an earlier file) (the default group now holds the slowest sensitising state; the old tables held the first, where each met its row); xor2_1 2.31, xnor2_1 2.36, mux2i_1 2.21, ha_1 2.49 still meet theirs. Needs the select / input stages resized; the rows are not loosened | tests/test_08_logic_cells.py (tt Liberty from make test) | #15 |
 | the routed block's LVS (netgen over the whole block) ending in exit 2 when netgen cannot run, tested | 1 test with a stand-in netgen (exits non-zero, writes nothing) on the block sign-off's LVS | not tested: checks.block reads netgen's exit code and its report (tools.expect), but reaching that step needs a routed block (the flow's 6_final.gds) and xschem netlists of all 77 cells, which no light test has; the cell LVS's stand-in cases cover the same reader | tests/test_05e_checks_that_cannot_run.py | #30 |
-| a timing spec per block (clock, IO delays, input transition, load, derates, limits, corner-RC pairs) and a test against the SDC, platform and flow | 1 spec file each for counter8 and gcd; 1 planted mismatch per field fails the test | not built at 3211bb3: the SDCs' 10 ns clock, 1 ns IO delays and 0.05 pF loads are stated nowhere as a spec; no test compares them (issue 31) | block/<design>/spec.yaml; tests/test_10_block.py, tests/test_10b_block_gcd.py | #31 |
-| setup slack at ss with max RC and hold slack at ff with min RC, counter8 and gcd | both reported in CI with SPEF; hold slack >= 0 (negative fails); hold repaired with the library's delay cell | not built at 3211bb3: checks/block.py reports worst_slack -max only; one nominal SPEF serves tt and ss (issue 31) | checks/block.py -> reports/block.md, reports/block_gcd.md | #31 |
-| counter8 counts on the first enabled edge after reset; RTL compiles in iverilog; testbench on RTL and routed netlist in CI | 0 of 3435 independent checks fail, RTL and routed; the testbench checks the first edge after reset with en=1 | 519 of 3435 fail on the routed netlist and the same 519 on the RTL at 3211bb3; counter8.v does not compile in iverilog (ok0 used at line 79, declared at 83; strong a keyword with -g2012) (issue 31) | block/counter8/counter8.v, counter8_tb.v; tests/test_10_block.py | #31 |
-| decap cells in routed rows | decaps where they fit, fill cells elsewhere, counted in the block report; DRC 0, LVS match, taps clean | 0 decaps in either outside design at 3211bb3 (post-route filling uses fill cells only; issue 31) | platform/drvhv filler list -> reports/block.md | #31 |
-| reports/block.md names the commit and corner of each figure | every figure with its commit and corner (0 without) | not done at 3211bb3: the report names no commit for its figures (the STA rows name their corner) | checks/block.py -> reports/block.md, reports/block_gcd.md | #31 |
 | narrow two-cut channel primitives (channel under 0.69 um, every contacted S/D stripe with 2 cuts) | built, DRC-clean with margin in 3 decks, measured | not built at 3211bb3: our narrowest device 0.69 um; hvl uses 0.42 um for 23 of dfrtp_1's 32 devices (issue 32) | driverows primitives, docs/primitives.md, reports/margin.md | #32 |
 | flops, latches and scan flops re-sized (narrow transmission gates and keepers, no wide clocked device, shared master-output drains) | dfrtp_1 no larger than dfrtp_4 (43 vs 40 sites today) | not built at 3211bb3: dfrtp_1 43 sites vs dfrtp_4 40; total W 31.4 vs hvl 17.7 um; a 1.77 um clocked pfet; 5.22 um2 of diffusion on the master output (issue 32) | design/DRVHV_SKY130A/, driverows/gates.py, reports/cells.md | #32 |
 | re-sized sequential cells regenerated and clean in every check, make compare re-run | DRC 0 in 3 decks between taps and in the abutment array, LVS match, margin lists 0, function tt/ss, characterised, routed blocks clean | not built at 3211bb3 (the re-sized cells do not exist yet) | reports/drc.md, reports/lvs.md, reports/margin.md, reports/block.md, reports/kit_compare.md | #32 |
