@@ -268,64 +268,68 @@ Liberty before its regeneration (3.983 ns; 3.984 ns now, committed after this ru
 |   tests in test_14_core_budget.py | 0.0 | 0 |
 | **total (venv + build + pytest)** | 1718.0 (28 m 38 s) | |
 
-## 8 cores, warm cache (2026-12-18, 9695874)
+## 8 cores, warm cache (2026-12-18, ae11ea1)
 
-A clean clone of 9695874, `./.ci/run` on all 8 cores, HOME a new empty folder, the environment cut as above, DRIVEROWS_CACHE holding the characterisation cache of a cold CI run of bd46296 earlier the same morning (warm): 2469 passed (the 6 listed misses failed as reports/unmet.yaml says), tree clean, 19 m 15 s. Three helper sessions ran tests on up to 6 of the cores beside it. The gate cases and extremes added 1011 tests (test_00_extremes 84 s, test_00_gates 19 s). The `Liberty audit` stage's exit 1 marks the entries past tolerance that reports/unmet.yaml lists, not a failed stage. Before: 37 m 31 s at ad6dc16 (1401 passed, the same cache state); the cold run of bd46296 took 31 m 45 s of pytest.
+A clean clone of ae11ea1, `./.ci/run` on all 8 cores, HOME a new empty folder, the environment cut as above, DRIVEROWS_CACHE warm: 2664 passed (the 6 listed misses failed as reports/unmet.yaml says), tree clean, 20 m 07 s. A `make` build in a second worktree and three helper sessions ran beside it. New since the run at 9695874: LVS with every finger compared and the pin order, the checks-that-cannot-run cases (test_05e), the cut-coverage and DRC-attribution cases (test_05g, test_05h), the W / L / finger / pin-order damages (test_05f). The run before, at 9695874: 2469 passed, 19 m 15 s.
 
 | stage | seconds | exit |
 |---|---|---|
-| venv | 25.2 | 0 |
-| build | 47.4 | 0 |
-| pytest | 1083.1 | 0 |
-|   collection | 3.6 | 0 |
-|   margin (cells + primitives) | 4.5 | 0 |
-|   XOR against the kit | 21.7 | 0 |
-|   tie/decap DC+AC tt+ss | 142.5 | 0 |
-|   block flow (ORFS synth..GDS) | 166.0 | 0 |
-|   gcd flow (ORFS synth..GDS) | 188.9 | 0 |
-|   drc (3 decks, all layouts) | 348.2 | 0 |
-|   lvs (cells + primitives) | 371.0 | 0 |
-|   function tt+ss (logic cells) | 380.4 | 0 |
-|   characterise tt_025C_3v30+ss_100C_3v30+tt_025C_3v30_lv1v80+ss_100C_3v30_lv1v80 (0 benches simulated, 4258 from cache) | 387.8 | 0 |
-|   block sign-off (DRC, taps, LVS, margin, GLS, STA) | 238.4 | 0 |
-|   gcd sign-off (DRC, taps, LVS, margin, GLS, STA) | 163.8 | 0 |
-|   Liberty audit (tt_025C_3v30, ss_100C_3v30, tt_025C_3v30_lv1v80: 482 decks) | 549.8 | 1 |
-|   tests in test_00_determinism.py | 7.4 | 0 |
-|   tests in test_00_extremes.py | 83.5 | 0 |
-|   tests in test_00_gates.py | 18.5 | 0 |
-|   tests in test_00_imports.py | 0.4 | 0 |
-|   tests in test_00_jobs.py | 439.8 | 0 |
-|   tests in test_00_make_safety.py | 20.0 | 0 |
+| venv | 20.0 | 0 |
+| build | 29.6 | 0 |
+| pytest | 1157.8 | 0 |
+|   collection | 2.2 | 0 |
+|   margin (cells + primitives) | 2.0 | 0 |
+|   XOR against the kit | 13.3 | 0 |
+|   tie/decap DC+AC tt+ss | 75.9 | 0 |
+|   block flow (ORFS synth..GDS) | 88.8 | 0 |
+|   gcd flow (ORFS synth..GDS) | 114.8 | 0 |
+|   drc (3 decks, all layouts) | 210.5 | 0 |
+|   lvs (cells + primitives) | 223.5 | 0 |
+|   function tt+ss (logic cells) | 232.5 | 0 |
+|   characterise tt_025C_3v30+ss_100C_3v30+tt_025C_3v30_lv1v80+ss_100C_3v30_lv1v80 (0 benches simulated, 4258 from cache) | 242.6 | 0 |
+|   block sign-off (DRC, taps, LVS, margin, GLS, STA) | 171.9 | 0 |
+|   gcd sign-off (DRC, taps, LVS, margin, GLS, STA) | 134.7 | 0 |
+|   Liberty audit (tt_025C_3v30, ss_100C_3v30, tt_025C_3v30_lv1v80: 482 decks) | 402.4 | 1 |
+|   tests in test_00_determinism.py | 6.2 | 0 |
+|   tests in test_00_extremes.py | 49.2 | 0 |
+|   tests in test_00_gates.py | 9.5 | 0 |
+|   tests in test_00_imports.py | 0.2 | 0 |
+|   tests in test_00_jobs.py | 337.2 | 0 |
+|   tests in test_00_make_safety.py | 18.0 | 0 |
 |   tests in test_00_tools.py | 6.5 | 0 |
-|   tests in test_00_unmet.py | 3.6 | 0 |
-|   tests in test_01_rules.py | 7.6 | 0 |
-|   tests in test_02_row.py | 4.2 | 0 |
-|   tests in test_03_primitives.py | 0.8 | 0 |
-|   tests in test_04_cells.py | 35.3 | 0 |
-|   tests in test_05_cell_checks.py | 7.8 | 0 |
-|   tests in test_05b_check_inputs.py | 34.1 | 0 |
+|   tests in test_00_unmet.py | 3.4 | 0 |
+|   tests in test_01_rules.py | 6.5 | 0 |
+|   tests in test_02_row.py | 3.0 | 0 |
+|   tests in test_03_primitives.py | 0.9 | 0 |
+|   tests in test_04_cells.py | 37.3 | 0 |
+|   tests in test_05_cell_checks.py | 11.7 | 0 |
+|   tests in test_05b_check_inputs.py | 54.5 | 0 |
 |   tests in test_05c_xschem_netlists.py | 1.8 | 0 |
-|   tests in test_05d_check_gate_limits.py | 2.9 | 0 |
-|   tests in test_06_damage.py | 18.6 | 0 |
+|   tests in test_05d_check_gate_limits.py | 3.0 | 0 |
+|   tests in test_05e_checks_that_cannot_run.py | 69.5 | 0 |
+|   tests in test_05f_lvs_owns_devices_and_pins.py | 49.7 | 0 |
+|   tests in test_05g_cut_coverage.py | 26.3 | 0 |
+|   tests in test_05h_drc_attribution.py | 21.3 | 0 |
+|   tests in test_06_damage.py | 22.3 | 0 |
 |   tests in test_06b_faults.py | 0.4 | 0 |
-|   tests in test_07_liberty.py | 44.2 | 0 |
-|   tests in test_07b_one_thread.py | 0.9 | 0 |
-|   tests in test_07c_liberty_states.py | 6.7 | 0 |
-|   tests in test_07d_liberty_audit.py | 127.7 | 0 |
+|   tests in test_07_liberty.py | 48.1 | 0 |
+|   tests in test_07b_one_thread.py | 1.1 | 0 |
+|   tests in test_07c_liberty_states.py | 8.7 | 0 |
+|   tests in test_07d_liberty_audit.py | 133.8 | 0 |
 |   tests in test_07e_liberty_gate_limits.py | 2.5 | 0 |
 |   tests in test_07f_audit_gate_limits.py | 2.6 | 0 |
-|   tests in test_08_logic_cells.py | 11.0 | 0 |
+|   tests in test_08_logic_cells.py | 11.3 | 0 |
 |   tests in test_08b_level_shifters.py | 0.6 | 0 |
 |   tests in test_08c_schmitt_and_tristate.py | 0.9 | 0 |
-|   tests in test_08d_spec_gate_limits.py | 3.4 | 0 |
-|   tests in test_09_sequential.py | 7.1 | 0 |
-|   tests in test_09b_search_one_process.py | 4.1 | 0 |
+|   tests in test_08d_spec_gate_limits.py | 3.0 | 0 |
+|   tests in test_09_sequential.py | 6.8 | 0 |
+|   tests in test_09b_search_one_process.py | 4.6 | 0 |
 |   tests in test_10_block.py | 1.0 | 0 |
-|   tests in test_10b_block_gcd.py | 117.8 | 0 |
-|   tests in test_10c_synthesis_maps.py | 0.5 | 0 |
-|   tests in test_10d_block_gate_limits.py | 26.4 | 0 |
-|   tests in test_11_kit_xor.py | 18.5 | 0 |
-|   tests in test_12_kit_compare.py | 6.9 | 0 |
+|   tests in test_10b_block_gcd.py | 131.9 | 0 |
+|   tests in test_10c_synthesis_maps.py | 0.4 | 0 |
+|   tests in test_10d_block_gate_limits.py | 29.1 | 0 |
+|   tests in test_11_kit_xor.py | 20.4 | 0 |
+|   tests in test_12_kit_compare.py | 7.2 | 0 |
 |   tests in test_13_montecarlo.py | 2.1 | 0 |
 |   tests in test_14_core_budget.py | 0.0 | 0 |
-| **total (venv + build + pytest)** | 1155.7 (19 m 15 s) | |
+| **total (venv + build + pytest)** | 1207.4 (20 m 07 s) | |
