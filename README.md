@@ -566,8 +566,8 @@ report or one without its final result, is an error (exit 2), never a mismatch.
 Every comparison that decides pass or fail is a row of `docs/gates.yaml`: the functions that hold
 it, its limit, where our specification states the limit (a spec YAML row, a rule of
 `tech/rules.yaml`, a named constant), its kinds (entry kind, term of the verdict, device class,
-layer, deck, corner) with the sides each has, and the tests that hold it. At 4d829b9 it lists 82
-gates, 235 kinds, 298 kind-sides (counted from the file). `tests/test_00_gates.py` scans `checks/` and
+layer, deck, corner) with the sides each has, and the tests that hold it. At f521c52 it lists 83
+gates, 265 kinds, 328 kind-sides (counted from the file). `tests/test_00_gates.py` scans `checks/` and
 `driverows/characterise/` and fails on a function that compares a value with a limit-like name
 and is in no row (or in `not_gates` with its reason), and collects the named tests: each kind and
 side must have a case just past the limit that fails (`<kind>-<side>-past`) and one just inside
@@ -580,7 +580,7 @@ value our specification states; they live in `test_05d_check_gate_limits`, `test
 `test_07f_audit_gate_limits`, `test_08d_spec_gate_limits` and `test_10d_block_gate_limits`, on
 synthetic inputs and damaged copies, never on changed cells.
 
-At 4d829b9 the same file lists 57 worst, least or greatest values that a check judges, a report quotes or the
+At f521c52 the same file lists 58 worst, least or greatest values that a check judges, a report quotes or the
 Liberty holds (`extremes`): `tests/test_00_extremes.py` computes each on unequal inputs in both
 orders, and applies `tests/faults/minmax_<name>.patch` (min and max exchanged in that one place)
 to a copy of the tree, where the same case must fail on its assertion. The scan fails on a
