@@ -1005,7 +1005,8 @@ pins whose landings crowded one met1 track.
   any that leaves its endpoint's setup slack negative (a test on two placed flops: repaired;
   a margin below the violation, or a clock too short for the cell's delay, leaves it failing).
   Neither block needs one: with parasitics, gcd's worst hold slack is 0.835 ns at ff with min
-  RC (1.057 ns at tt with nom), counter8's 0.492 ns at ff (0.379 ns at tt).
+  RC (1.057 ns at tt with nom), counter8's 0.492 ns at ff (0.379 ns at tt) (`make block` on the
+  tree committed as 072c0f7; `make test` at 1eccf48 gave the same figures: reports/block.md, reports/block_gcd.md).
 - **Decaps in the rows**: the filler puts 502 decaps in counter8's rows (334 `drvhv_decap_8`,
   168 `drvhv_decap_4`, besides the RTL's kept pair) and 256 in gcd's (127 / 129);
   `checks/block.py` counts them in the report. They hold devices, so they stay in the LVS
