@@ -422,18 +422,26 @@ def make_vars(paths, given):
 
 def expand(value, variables, where, depth=0):
     """$(NAME) references expanded from variables and then the environment (a name set in
-    neither is empty, as in make); a make function is an error naming where."""
+    neither is empty, as in make), and $(subst FROM,TO,TEXT) (the platform names a corner's
+    Liberty files after another corner's); any other make function is an error naming where."""
     if depth > 20:
         raise DriverowsError(f"{where}: variables refer to each other without end")
 
     def one(m):
         name = m.group(1)
+        sub = re.fullmatch(r"subst ([^,]*),([^,]*),(.*)", name, re.S)
+        if sub:
+            return sub.group(3).replace(sub.group(1), sub.group(2))
         if not re.fullmatch(r"\w+", name):
             raise DriverowsError(f"{where}: cannot expand $({name})")
         if name in variables:
             return expand(variables[name], variables, where, depth + 1)
         return os.environ.get(name, "")
-    return re.sub(r"\$\(([^()]*)\)", one, value)
+    while True:     # innermost references first: a function's arguments hold no parentheses then
+        done = re.sub(r"\$\(([^()]*)\)", one, value)
+        if done == value:
+            return done
+        value = done
 
 
 def flow_config(design, platform=None):
@@ -456,6 +464,17 @@ def flow_config(design, platform=None):
             if not f.is_file():
                 raise DriverowsError(f"{name}: {f} not found")
         out[key] = files if key == "lib_files" else files[0]
+    # the corners OpenROAD's steps time the block at (CORNERS), each with <CORNER>_LIB_FILES
+    out["corner_libs"] = {}
+    for c in expand(v.get("CORNERS", ""), v, "CORNERS").split():
+        name = f"{c.upper()}_LIB_FILES"
+        files = [Path(p).resolve() for p in expand(v.get(name, ""), v, name).split()]
+        if not files:
+            raise DriverowsError(f"CORNERS names {c}, but {name} is not set")
+        for f in files:
+            if not f.is_file():
+                raise DriverowsError(f"{name}: {f} not found")
+        out["corner_libs"][c] = files
     return out
 
 
@@ -592,6 +611,9 @@ def corner_problems(spec_corners, libs, flow):
     if missing:
         out.append(("corners", f"no {' / '.join(missing)} corner (setup is signed off at ss with max RC, hold at ff "
                                f"with min RC)"))
+    for proc in flow.get("corner_libs", {}):
+        if not any(n[:2] == proc for n in spec_corners):
+            out.append(("corners", f"no {proc} corner: the flow times its repairs there (CORNERS)"))
     if flow_corner not in spec_corners:
         out.append(("corners", f"no {flow_corner}: the corner the flow places and routes at (LIB_FILES)"))
     for name, c in spec_corners.items():
@@ -616,6 +638,10 @@ def corner_problems(spec_corners, libs, flow):
         if name == flow_corner and sorted(c["liberty"]) != sorted(flow["lib_files"]):
             out.append((f"{f}.liberty", f"spec {[p.name for p in c['liberty']]}, the flow places and routes with "
                                         f"LIB_FILES {[p.name for p in flow['lib_files']]}"))
+        timed = flow.get("corner_libs", {}).get(proc)
+        if timed is not None and sorted(c["liberty"]) != sorted(timed):
+            out.append((f"{f}.liberty", f"spec {[p.name for p in c['liberty']]}, the flow times its repairs at "
+                                        f"{proc} with {proc.upper()}_LIB_FILES {[p.name for p in timed]}"))
         r = RULES_NAME.fullmatch(c["rcx_rules"].name)
         if not r:
             out.append((f"{f}.rcx_rules", f"{c['rcx_rules'].name} is not a kit OpenRCX rules file"))
@@ -662,7 +688,8 @@ def problems(design, spec=None, sdc=None, platform=None, flow_home=None):
     if not sdc_file.is_file():
         raise DriverowsError(f"{sdc_file}: SDC not found")
     parsed = parse_sdc(sdc_file.read_text(), str(sdc_file))
-    paths = [p for c in s["corners"].values() for p in c["liberty"]] + flow["lib_files"]
+    paths = [p for c in s["corners"].values() for p in c["liberty"]] + flow["lib_files"] + \
+        [p for files in flow.get("corner_libs", {}).values() for p in files]
     libs = {p: liberty_header(p) for p in dict.fromkeys(paths)}
     return compare(design, s, (str(sdc_file), parsed), tcl_sources(design, platform, flow_home), libs, flow)
 

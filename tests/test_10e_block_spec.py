@@ -281,6 +281,23 @@ def test_the_flows_rc_flavour_is_compared(design, platform_copy):
 
 
 @pytest.mark.parametrize("design", DESIGNS)
+def test_the_flows_fast_corner_liberty_is_compared(design, platform_copy):
+    """A copy of the platform whose FF_LIB_FILES (the Liberty files the flow's repairs time the
+    block with at ff) name the ss files instead: the spec's ff corner fails naming its Liberty
+    only; a copy whose CORNERS adds ss, which the flow would then time with SS_LIB_FILES it does
+    not set, cannot be read (exit 2)."""
+    cfg = platform_copy / "config.mk"
+    text = cfg.read_text()
+    assert "$(subst tt_025C_3v30,ff_n40C_3v30,$(LIB_FILES))" in text
+    cfg.write_text(text.replace("$(subst tt_025C_3v30,ff_n40C_3v30,$(LIB_FILES))",
+                                "$(subst tt_025C_3v30,ss_100C_3v30,$(LIB_FILES))"))
+    assert _fields(design, platform=platform_copy) == [f"corners.{CORNERS['ff']}.liberty"]
+    cfg.write_text(text.replace("export CORNERS = tt ff", "export CORNERS = tt ff ss"))
+    with pytest.raises(DriverowsError, match="SS_LIB_FILES is not set"):
+        bs.problems(design, platform=platform_copy)
+
+
+@pytest.mark.parametrize("design", DESIGNS)
 def test_a_liberty_default_limit_is_compared(design, tmp_path):
     """A copy of the ss Liberty with default_max_transition 3.0 (the spec's ss corner pointed at
     it) fails naming limits.max_transition only; one without any default_max_transition too (no
