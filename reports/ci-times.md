@@ -268,68 +268,70 @@ Liberty before its regeneration (3.983 ns; 3.984 ns now, committed after this ru
 |   tests in test_14_core_budget.py | 0.0 | 0 |
 | **total (venv + build + pytest)** | 1718.0 (28 m 38 s) | |
 
-## 8 cores, warm cache (2026-12-18, ae11ea1)
+## 8 cores, warm cache (2026-12-18, be79964)
 
-A clean clone of ae11ea1, `./.ci/run` on all 8 cores, HOME a new empty folder, the environment cut as above, DRIVEROWS_CACHE warm: 2664 passed (the 6 listed misses failed as reports/unmet.yaml says), tree clean, 20 m 07 s. A `make` build in a second worktree and three helper sessions ran beside it. New since the run at 9695874: LVS with every finger compared and the pin order, the checks-that-cannot-run cases (test_05e), the cut-coverage and DRC-attribution cases (test_05g, test_05h), the W / L / finger / pin-order damages (test_05f). The run before, at 9695874: 2469 passed, 19 m 15 s.
+A clean clone of be79964, `./.ci/run` on all 8 cores, HOME a new empty folder, the environment cut as above, DRIVEROWS_CACHE warm: 2926 passed (the 6 listed misses failed as reports/unmet.yaml says), tree clean, 20 m 48 s. New since ae11ea1 (2664 passed, 20 m 07 s): the block timing spec test (test_10e), counter8's RTL test (test_10f), and the block sign-off's per-corner SPEF extraction (setup at ss / max RC, hold at ff / min RC, both at tt / nom) in the counter8 and gcd stages.
 
 | stage | seconds | exit |
 |---|---|---|
-| venv | 20.0 | 0 |
-| build | 29.6 | 0 |
-| pytest | 1157.8 | 0 |
-|   collection | 2.2 | 0 |
+| venv | 19.9 | 0 |
+| build | 30.0 | 0 |
+| pytest | 1199.0 | 0 |
+|   collection | 2.6 | 0 |
 |   margin (cells + primitives) | 2.0 | 0 |
-|   XOR against the kit | 13.3 | 0 |
-|   tie/decap DC+AC tt+ss | 75.9 | 0 |
-|   block flow (ORFS synth..GDS) | 88.8 | 0 |
-|   gcd flow (ORFS synth..GDS) | 114.8 | 0 |
-|   drc (3 decks, all layouts) | 210.5 | 0 |
-|   lvs (cells + primitives) | 223.5 | 0 |
-|   function tt+ss (logic cells) | 232.5 | 0 |
-|   characterise tt_025C_3v30+ss_100C_3v30+tt_025C_3v30_lv1v80+ss_100C_3v30_lv1v80 (0 benches simulated, 4258 from cache) | 242.6 | 0 |
-|   block sign-off (DRC, taps, LVS, margin, GLS, STA) | 171.9 | 0 |
-|   gcd sign-off (DRC, taps, LVS, margin, GLS, STA) | 134.7 | 0 |
-|   Liberty audit (tt_025C_3v30, ss_100C_3v30, tt_025C_3v30_lv1v80: 482 decks) | 402.4 | 1 |
-|   tests in test_00_determinism.py | 6.2 | 0 |
+|   XOR against the kit | 12.9 | 0 |
+|   tie/decap DC+AC tt+ss | 72.4 | 0 |
+|   block flow (ORFS synth..GDS) | 118.8 | 0 |
+|   gcd flow (ORFS synth..GDS) | 106.0 | 0 |
+|   drc (3 decks, all layouts) | 208.7 | 0 |
+|   lvs (cells + primitives) | 236.1 | 0 |
+|   function tt+ss (logic cells) | 244.6 | 0 |
+|   characterise tt_025C_3v30+ss_100C_3v30+tt_025C_3v30_lv1v80+ss_100C_3v30_lv1v80 (0 benches simulated, 4258 from cache) | 253.9 | 0 |
+|   block sign-off (DRC, taps, LVS, margin, GLS, STA) | 189.5 | 0 |
+|   gcd sign-off (DRC, taps, LVS, margin, GLS, STA) | 210.2 | 0 |
+|   Liberty audit (tt_025C_3v30, ss_100C_3v30, tt_025C_3v30_lv1v80: 482 decks) | 423.2 | 1 |
+|   tests in test_00_determinism.py | 5.5 | 0 |
 |   tests in test_00_extremes.py | 49.2 | 0 |
-|   tests in test_00_gates.py | 9.5 | 0 |
-|   tests in test_00_imports.py | 0.2 | 0 |
-|   tests in test_00_jobs.py | 337.2 | 0 |
-|   tests in test_00_make_safety.py | 18.0 | 0 |
-|   tests in test_00_tools.py | 6.5 | 0 |
-|   tests in test_00_unmet.py | 3.4 | 0 |
-|   tests in test_01_rules.py | 6.5 | 0 |
-|   tests in test_02_row.py | 3.0 | 0 |
-|   tests in test_03_primitives.py | 0.9 | 0 |
-|   tests in test_04_cells.py | 37.3 | 0 |
-|   tests in test_05_cell_checks.py | 11.7 | 0 |
-|   tests in test_05b_check_inputs.py | 54.5 | 0 |
-|   tests in test_05c_xschem_netlists.py | 1.8 | 0 |
-|   tests in test_05d_check_gate_limits.py | 3.0 | 0 |
-|   tests in test_05e_checks_that_cannot_run.py | 69.5 | 0 |
-|   tests in test_05f_lvs_owns_devices_and_pins.py | 49.7 | 0 |
-|   tests in test_05g_cut_coverage.py | 26.3 | 0 |
-|   tests in test_05h_drc_attribution.py | 21.3 | 0 |
-|   tests in test_06_damage.py | 22.3 | 0 |
-|   tests in test_06b_faults.py | 0.4 | 0 |
-|   tests in test_07_liberty.py | 48.1 | 0 |
-|   tests in test_07b_one_thread.py | 1.1 | 0 |
-|   tests in test_07c_liberty_states.py | 8.7 | 0 |
-|   tests in test_07d_liberty_audit.py | 133.8 | 0 |
-|   tests in test_07e_liberty_gate_limits.py | 2.5 | 0 |
-|   tests in test_07f_audit_gate_limits.py | 2.6 | 0 |
-|   tests in test_08_logic_cells.py | 11.3 | 0 |
+|   tests in test_00_gates.py | 10.9 | 0 |
+|   tests in test_00_imports.py | 0.3 | 0 |
+|   tests in test_00_jobs.py | 357.2 | 0 |
+|   tests in test_00_make_safety.py | 18.7 | 0 |
+|   tests in test_00_tools.py | 7.1 | 0 |
+|   tests in test_00_unmet.py | 3.6 | 0 |
+|   tests in test_01_rules.py | 6.4 | 0 |
+|   tests in test_02_row.py | 3.1 | 0 |
+|   tests in test_03_primitives.py | 0.8 | 0 |
+|   tests in test_04_cells.py | 34.2 | 0 |
+|   tests in test_05_cell_checks.py | 7.7 | 0 |
+|   tests in test_05b_check_inputs.py | 50.8 | 0 |
+|   tests in test_05c_xschem_netlists.py | 1.5 | 0 |
+|   tests in test_05d_check_gate_limits.py | 2.8 | 0 |
+|   tests in test_05e_checks_that_cannot_run.py | 61.5 | 0 |
+|   tests in test_05f_lvs_owns_devices_and_pins.py | 36.2 | 0 |
+|   tests in test_05g_cut_coverage.py | 22.1 | 0 |
+|   tests in test_05h_drc_attribution.py | 19.5 | 0 |
+|   tests in test_06_damage.py | 18.9 | 0 |
+|   tests in test_06b_faults.py | 0.3 | 0 |
+|   tests in test_07_liberty.py | 43.9 | 0 |
+|   tests in test_07b_one_thread.py | 0.9 | 0 |
+|   tests in test_07c_liberty_states.py | 6.6 | 0 |
+|   tests in test_07d_liberty_audit.py | 161.1 | 0 |
+|   tests in test_07e_liberty_gate_limits.py | 2.9 | 0 |
+|   tests in test_07f_audit_gate_limits.py | 2.5 | 0 |
+|   tests in test_08_logic_cells.py | 10.9 | 0 |
 |   tests in test_08b_level_shifters.py | 0.6 | 0 |
-|   tests in test_08c_schmitt_and_tristate.py | 0.9 | 0 |
-|   tests in test_08d_spec_gate_limits.py | 3.0 | 0 |
-|   tests in test_09_sequential.py | 6.8 | 0 |
-|   tests in test_09b_search_one_process.py | 4.6 | 0 |
-|   tests in test_10_block.py | 1.0 | 0 |
-|   tests in test_10b_block_gcd.py | 131.9 | 0 |
-|   tests in test_10c_synthesis_maps.py | 0.4 | 0 |
-|   tests in test_10d_block_gate_limits.py | 29.1 | 0 |
-|   tests in test_11_kit_xor.py | 20.4 | 0 |
-|   tests in test_12_kit_compare.py | 7.2 | 0 |
-|   tests in test_13_montecarlo.py | 2.1 | 0 |
+|   tests in test_08c_schmitt_and_tristate.py | 1.0 | 0 |
+|   tests in test_08d_spec_gate_limits.py | 2.6 | 0 |
+|   tests in test_09_sequential.py | 6.3 | 0 |
+|   tests in test_09b_search_one_process.py | 4.1 | 0 |
+|   tests in test_10_block.py | 7.4 | 0 |
+|   tests in test_10b_block_gcd.py | 158.8 | 0 |
+|   tests in test_10c_synthesis_maps.py | 0.6 | 0 |
+|   tests in test_10d_block_gate_limits.py | 27.0 | 0 |
+|   tests in test_10e_block_spec.py | 3.9 | 0 |
+|   tests in test_10f_counter8_rtl.py | 1.2 | 0 |
+|   tests in test_11_kit_xor.py | 18.5 | 0 |
+|   tests in test_12_kit_compare.py | 6.9 | 0 |
+|   tests in test_13_montecarlo.py | 2.0 | 0 |
 |   tests in test_14_core_budget.py | 0.0 | 0 |
-| **total (venv + build + pytest)** | 1207.4 (20 m 07 s) | |
+| **total (venv + build + pytest)** | 1248.9 (20 m 48 s) | |

@@ -9,7 +9,7 @@ not met goes here, not into a skipped or loosened test.
 
 | figure | target | measured | where measured | issue |
 |---|---|---|---|---|
-| make test on a clean clone, 8 cores, warm cache | <= 8 min | 20 m 07 s at ae11ea1 (2664 passed; empty HOME, warm cache); 19 m 15 s at 9695874 (2469 passed; empty HOME, warm cache; the Liberty audit stage 550 s, the characterisation's cache replay 388 s, LVS 371 s, function 380 s beside the others); 37 m 31 s at ad6dc16 (1401 passed; empty HOME, warm cache): the Liberty audit stage (954 s, simulated afresh every run) and the per-state characterisation's larger cache replay (573 s) beside the others; 17 m 46 s at bbfaddb (1218 passed; empty HOME, cache of the cold run): the stages side by side took 436 s until the last finished (function 376 s, characterisation from the cache 378 s, DRC 364 s, LVS 361 s, counter8 sign-off 277 s, gcd flow 184 s + sign-off 203 s), then the tests one after another (gcd tests 163 s, Liberty 71 s, cells 54 s, check inputs 50 s); 17 m 37 s at 7b68abf | reports/ci-times.md (make ci-times after .ci/run) | #14 |
+| make test on a clean clone, 8 cores, warm cache | <= 8 min | 20 m 48 s at be79964 (2926 passed; empty HOME, warm cache); 20 m 07 s at ae11ea1 (2664 passed; empty HOME, warm cache); 19 m 15 s at 9695874 (2469 passed; empty HOME, warm cache; the Liberty audit stage 550 s, the characterisation's cache replay 388 s, LVS 371 s, function 380 s beside the others); 37 m 31 s at ad6dc16 (1401 passed; empty HOME, warm cache): the Liberty audit stage (954 s, simulated afresh every run) and the per-state characterisation's larger cache replay (573 s) beside the others; 17 m 46 s at bbfaddb (1218 passed; empty HOME, cache of the cold run): the stages side by side took 436 s until the last finished (function 376 s, characterisation from the cache 378 s, DRC 364 s, LVS 361 s, counter8 sign-off 277 s, gcd flow 184 s + sign-off 203 s), then the tests one after another (gcd tests 163 s, Liberty 71 s, cells 54 s, check inputs 50 s); 17 m 37 s at 7b68abf | reports/ci-times.md (make ci-times after .ci/run) | #14 |
 | make test on a clean clone, cold cache, 8 cores / 2 cores | <= 12 min / <= 25 min | 8 cores: 28 m 38 s at 65cad39 (1218 passed, empty HOME; characterisation 1009 s for 3170 benches, the longest stage; 35 m 32 s at 7af35fd); 2 cores: 87 m 31 s at bbfaddb | reports/ci-times.md (make ci-times after .ci/run with DRIVEROWS_CACHE empty) | #14 |
 | internal energy per cycle, geomean ours / hvl | <= 1.25x | 1.323x at 5357e89 (rise + fall energy at 0.2 ns / 10 fF; dfrtp_1 2.81x, dlxtp_1 2.53x, mux2_1 1.43x (ours the mean over S's two states, hvl's fixture its first state only), oai21_1 1.38x: the two-cut rule makes 0.69 um the narrowest device, hvl's clocked devices are narrower); 1.321x at 08d0b35 | reports/kit_compare.md (make compare; tt Liberty vs sky130_fd_sc_hvl figures in tests/fixtures/hvl_figures.yaml) | #15 |
 | drvhv_dfrtp_1 setup + hold, ours / hvl | <= 1.2x | 1.68x (0.250 vs 0.149 ns at 0.4 ns / 0.4 ns: setup 0.328, hold -0.078) | reports/kit_compare.md (make compare; tt Liberty vs sky130_fd_sc_hvl figures in tests/fixtures/hvl_figures.yaml) | #15 |
@@ -18,7 +18,7 @@ not met goes here, not into a skipped or loosened test.
 | make test on a clean clone, cold cache, empty HOME, 2 cores, inside CI's 120 min stop | well under 120 min (CI stops at 120 min and a later machine may have 2 cores) | 142 m 05 s at 5357e89 (1284 passed, tree clean; taskset -c 6,7, empty HOME and cache; warm CI runs and the 2-CPU characterisation benchmark on the other cores): past the 120 min stop. The characterisation stage took 7307 s: issue 27 took the CI corners from 3170 to 4258 benches (every non-unate state, every data pattern, clock-pin energy, tie limits) and the 2-CPU tt benchmark from 21.2 to 45.2 min; 87 m 31 s at bbfaddb before it. Needs cheaper arc benches (each point simulates 41 ns at a 20 ps step) or less tool work in CI's other stages | HOME=$(mktemp -d) taskset -c 6,7 .ci/run on a clean clone with DRIVEROWS_CACHE empty -> reports/ci-times.md | #27 |
 | make test on a clean clone, cold cache, empty HOME, 2 cores | <= 45 min (issue 26; CI stops at 120 min) | 142 m 05 s at 5357e89 (the row above); 87 m 31 s at bbfaddb (1218 passed, tree clean; taskset -c 6,7, empty HOME and cache; 137 m 47 s at 3211bb3 with 51 errors): the characterisation of the four CI corners is most of it (bench/char_bench.py: tt 21.2 min, ss 22.7 min cold on 2 CPUs) | reports/ci-times.md (HOME=$(mktemp -d) taskset -c 6,7 .ci/run with DRIVEROWS_CACHE empty, then make ci-times) | #26 |
 | make test on a clean clone, cold cache, empty HOME, 8 cores | <= 12 min | 28 m 38 s at 65cad39 (1218 passed; the tree check then failed on a stale reports/block.md, fixed in bbfaddb): characterisation of the four CI corners 1009 s (3170 benches, one process per constraint search), function 413 s, LVS 400 s, DRC 349 s, counter8 sign-off 346 s and gcd sign-off 280 s side by side; 54 m 03 s at 3211bb3 | reports/ci-times.md (.ci/run with HOME and DRIVEROWS_CACHE empty, then make ci-times) | #26 |
-| make test on a clean clone, warm cache, 8 cores (issue 26 target) | <= 6 min | 20 m 07 s at ae11ea1 (2664 passed); 19 m 15 s at 9695874 (2469 passed; the Liberty audit stage 550 s); 37 m 31 s at ad6dc16 (1401 passed; the Liberty audit stage 954 s); 17 m 46 s at bbfaddb (1218 passed): 436 s until the last of the side-by-side stages finished, then 550 s of tests one after another (reports/ci-times.md) | reports/ci-times.md (make ci-times after .ci/run) | #26 |
+| make test on a clean clone, warm cache, 8 cores (issue 26 target) | <= 6 min | 20 m 48 s at be79964 (2926 passed); 20 m 07 s at ae11ea1 (2664 passed); 19 m 15 s at 9695874 (2469 passed; the Liberty audit stage 550 s); 37 m 31 s at ad6dc16 (1401 passed; the Liberty audit stage 954 s); 17 m 46 s at bbfaddb (1218 passed): 436 s until the last of the side-by-side stages finished, then 550 s of tests one after another (reports/ci-times.md) | reports/ci-times.md (make ci-times after .ci/run) | #26 |
 | whole-library characterisation of one corner, cold (bench/char_bench.py), 2 CPUs / 8 CPUs | tt <= 6 min on 2 CPUs / <= 2 min on 8 CPUs (issue 14; the report states them) | 2 CPUs: tt 45.2 min (2712 s, 2093 benches, Liberty equal to lib/) at 5357e89 with the issue-27 benches (every non-unate state, every data pattern, clock-pin energy, tie limits: 1549 -> 2093 per corner); cores 0-1 while a cold 2-core CI and a warm 6/4-core CI used the others; ss 44.2 min (2649 s, 2093 benches, equal to lib/). Before issue 27: tt 21.2 min, ss 22.7 min at cc0fe21 (1549 benches). 8 CPUs not run this session (the 2-core cold CI held cores 6-7 until 23:03, too late for both corners); the four CI corners cold on 7 workers of this 8-core machine, shared with a helper's runs, took 24 m 14 s (3934 benches simulated, 324 cached) with the code committed as f3a58c3 | python bench/char_bench.py -> reports/char_bench.md | #26 |
 | worst edge over the inverter's, every input state, of the cells with non-unate arcs | the spec's worst_delay_ratio max: mux2_1 3.2, mux2_4 4.2, mux4_1 4.3, xor2_2 3.1, xnor2_2 3.2, fa_1 4.8 (tt, 0.1 ns, 20 fF x drive) | mux2_1 3.36, mux2_4 4.66, mux4_1 5.27, xor2_2 3.56, xnor2_2 3.67, fa_1 5.12 at 3f7972c (make test on a clean clone, the committed tt Liberty; the row held 4.58, 3.48 and 3.59 for mux2_4, xor2_2 and xnor2_2 from an earlier file) (the default group now holds the slowest sensitising state; the old tables held the first, where each met its row); xor2_1 2.31, xnor2_1 2.36, mux2i_1 2.21, ha_1 2.49 still meet theirs. Needs the select / input stages resized; the rows are not loosened | tests/test_08_logic_cells.py (tt Liberty from make test) | #15 |
 | the routed block's LVS (netgen over the whole block) ending in exit 2 when netgen cannot run, tested | 1 test with a stand-in netgen (exits non-zero, writes nothing) on the block sign-off's LVS | not tested: checks.block reads netgen's exit code and its report (tools.expect), but reaching that step needs a routed block (the flow's 6_final.gds) and xschem netlists of all 77 cells, which no light test has; the cell LVS's stand-in cases cover the same reader | tests/test_05e_checks_that_cannot_run.py | #30 |
