@@ -63,6 +63,7 @@ from pathlib import Path
 import yaml
 
 from driverows import ROOT, DriverowsError, command
+from driverows.rules import load_yaml_unique
 
 BLOCK_DIR = ROOT / "block"
 PLATFORM_DIR = ROOT / "platform" / "drvhv"
@@ -85,21 +86,6 @@ class Corner(namedtuple("Corner", "corner liberty rcx_rules checks")):
 
 
 # ---- the spec --------------------------------------------------------------------------------
-
-class _Loader(yaml.SafeLoader):
-    """YAML that refuses a key given twice (a second value would silently replace the first)."""
-
-
-def _mapping(loader, node, deep=False):
-    keys = [loader.construct_object(k, deep=deep) for k, _ in node.value]
-    twice = sorted({str(k) for k in keys if keys.count(k) > 1})
-    if twice:
-        raise yaml.constructor.ConstructorError(None, None, f"key {twice[0]} given twice", node.start_mark)
-    return loader.construct_mapping(node, deep)
-
-
-_Loader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _mapping)
-
 
 def spec_path(design):
     return BLOCK_DIR / design / "spec.yaml"
@@ -134,7 +120,7 @@ def load_spec(path):
     if not path.is_file():
         raise DriverowsError(f"{path}: no timing spec")
     try:
-        raw = yaml.load(path.read_text(), _Loader)
+        raw = load_yaml_unique(path.read_text())
     except yaml.YAMLError as exc:
         raise DriverowsError(f"{path}: not YAML ({str(exc).splitlines()[0]})") from None
     w = str(path)

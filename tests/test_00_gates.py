@@ -22,6 +22,7 @@ import pytest
 import yaml
 
 from conftest import ROOT
+from driverows.rules import DuplicateKeyError, load_yaml_unique
 
 TABLE = ROOT / "docs" / "gates.yaml"
 GATE_ROOTS = ("checks", "driverows/characterise")
@@ -33,23 +34,8 @@ SIDES = {"low", "high", "exact"}
 VERDICTS = ("past", "inside")
 
 
-class _Loader(yaml.SafeLoader):
-    """YAML that refuses a key given twice (a second entry would silently replace the first)."""
-
-
-def _mapping(loader, node, deep=False):
-    keys = [loader.construct_object(k, deep=deep) for k, _ in node.value]
-    twice = sorted({str(k) for k in keys if keys.count(k) > 1})
-    if twice:
-        raise yaml.constructor.ConstructorError(None, None, f"key {twice[0]} given twice", node.start_mark)
-    return loader.construct_mapping(node, deep)
-
-
-_Loader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _mapping)
-
-
 def load(path=TABLE):
-    return yaml.load(Path(path).read_text(), _Loader)
+    return load_yaml_unique(Path(path).read_text())
 
 
 def _files(root, roots):
@@ -261,5 +247,5 @@ def test_a_gate_given_twice_fails(tmp_path):
     block = text.split("\n  recheck:\n", 1)[1].split("\n  ", 1)[0]
     twice = tmp_path / "gates.yaml"
     twice.write_text(text.replace("\ngates:\n", "\ngates:\n  recheck:\n" + block + "\n", 1))
-    with pytest.raises(yaml.constructor.ConstructorError, match="recheck given twice"):
+    with pytest.raises(DuplicateKeyError, match="'recheck' given twice"):
         load(twice)
